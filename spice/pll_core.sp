@@ -1,0 +1,62 @@
+* ------------------------------------------------------------------------------
+* pll_core.sp  Tulip-Span loop, every block on transistors
+* ------------------------------------------------------------------------------
+* Wire estimate between blocks: 50 um of Metal2 at 0.1 fF/um, 5 fF a net.
+
+.subckt pll_core vdd vcc vss ref b0 b1 b2 b3 t0 t1 t2 s0 s1 loop_en hold0 hold1
++ mon_gate outp outn fb vctrl vmaster mon_q0 mon_q1 mon_q2 mon_q3 mon_clk
+
+* ------------------------------------------------------------------------------
+* Bias and control references
+* ------------------------------------------------------------------------------
+Xbias  vcc vss ivco iv2i idiv ic2c ibuf                          bias
+Xcref  vdd vss hold0 hold1 vmid vmaster vctrl                   ctrl_ref
+
+* ------------------------------------------------------------------------------
+* Detector and master-slave sampling filter
+* ------------------------------------------------------------------------------
+Xpd    vdd vss ref fb xo                                        xor_pd
+Xclk   vdd vss ref loop_en phi1 phi1b phi2 phi2b                nonoverlap
+Xmssf  vdd vss xo phi1 phi1b phi2 phi2b t0 t1 t2 vmaster vctrl  mssf
+
+* ------------------------------------------------------------------------------
+* Oscillator and output
+* ------------------------------------------------------------------------------
+Xv2i   vcc vss vctrl vmid iv2i itune                            v2i
+Xvco   vcc vdd vss ivco itune b0 b1 b2 b3 bufp bufn divp divn   vco
+Xbuf   vcc vss ibuf bufp bufn outp outn                         out_buffer
+
+* ------------------------------------------------------------------------------
+* Divider chain, N = 4P
+* ------------------------------------------------------------------------------
+Xdiv   vcc vss idiv divp divn d2p d2n                           cml_div2
+Xconv  vcc vdd vss ic2c d2p d2n clk2                            cml2cmos
+Xcnt   vdd vss clk2 s0 s1 cnt                                   prog_counter
+Xfb    vdd vss cnt fb                                           tspc_div2
+
+* ------------------------------------------------------------------------------
+* Frequency monitor front end
+* ------------------------------------------------------------------------------
+Xmon   vdd vss clk2 mon_gate mon_q0 mon_q1 mon_q2 mon_q3 mon_clk monitor_fe
+
+* ------------------------------------------------------------------------------
+* Wire loads between blocks
+* ------------------------------------------------------------------------------
+XCw1   fb     vss cparasitic c=5f
+XCw2   xo     vss cparasitic c=5f
+XCw3   phi1   vss cparasitic c=5f
+XCw4   phi1b  vss cparasitic c=5f
+XCw5   phi2   vss cparasitic c=5f
+XCw6   phi2b  vss cparasitic c=5f
+XCw7   vctrl  vss cparasitic c=5f
+XCw8   itune  vss cparasitic c=5f
+XCw9   bufp   vss cparasitic c=5f
+XCw10  bufn   vss cparasitic c=5f
+XCw11  divp   vss cparasitic c=5f
+XCw12  divn   vss cparasitic c=5f
+XCw13  d2p    vss cparasitic c=5f
+XCw14  d2n    vss cparasitic c=5f
+XCw15  clk2   vss cparasitic c=5f
+XCw16  cnt    vss cparasitic c=5f
+XCw17  vmaster vss cparasitic c=5f
+.ends pll_core
