@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile  Tulip-Span build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/tulip_span.toml
+SIGNOFF := signoff
+CORES   ?= $(shell nproc)
+
+.PHONY: all model test loop loop-behavioural signoff check pending crossings clean
+
+all: model
+
+# ------------------------------------------------------------------------------
+# Measurements and their tests
+# ------------------------------------------------------------------------------
+model:
+	$(MAKE) -C model
+
+test: model
+	$(MAKE) -C model test
+
+# ------------------------------------------------------------------------------
+# Main job: typical transistor loop at 2.8 GHz
+# ------------------------------------------------------------------------------
+loop: model
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop -j 1
+
+loop-behavioural: model
+	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out build/loop_behavioural -j 1
+
+# ------------------------------------------------------------------------------
+# Sign-off, whole, on every configuration
+# ------------------------------------------------------------------------------
+signoff: model
+	set -e; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config -j $(CORES); \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build
