@@ -1,0 +1,272 @@
+// ------------------------------------------------------------------------------
+// measure.cpp  Edge, frequency, jitter, ripple and power measurements
+// ------------------------------------------------------------------------------
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <numeric>
+
+namespace tulip {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+void require_same_length(const std::vector<double>& time, const std::vector<double>& value)
+{
+    if (time.size() != value.size())
+        throw MeasureError("signal has " + std::to_string(value.size()) + " samples against " +
+                           std::to_string(time.size()) + " time points");
+    if (time.size() < 2)
+        throw MeasureError("signal has fewer than two samples");
+}
+
+double interpolate(double t0, double v0, double t1, double v1, double at)
+{
+    if (t1 == t0)
+        return v1;
+    return v0 + (v1 - v0) * (at - t0) / (t1 - t0);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Sampled signals
+// ------------------------------------------------------------------------------
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double threshold, Edge edge)
+{
+    require_same_length(time, value);
+    std::vector<double> result;
+
+    // A sample exactly on the threshold keeps the previous side, so a signal that only touches
+    // the threshold gives no edge. A run of such samples that is left on the other side gives
+    // one edge at the first sample of the run.
+    int side = 0;
+    std::size_t first_on = 0;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        const double offset = value[i] - threshold;
+        if (offset == 0.0) {
+            if (i == 0 || value[i - 1] != threshold)
+                first_on = i;
+            continue;
+        }
+
+        const int now = offset > 0.0 ? 1 : -1;
+        const bool wanted = (now > 0) == (edge == Edge::rising);
+        if (side != 0 && now != side && wanted) {
+            if (value[i - 1] == threshold)
+                result.push_back(time[first_on]);
+            else
+                result.push_back(time[i - 1] + (threshold - value[i - 1]) *
+                                                   (time[i] - time[i - 1]) /
+                                                   (value[i] - value[i - 1]));
+        }
+        side = now;
+    }
+    return result;
+}
+
+std::vector<double> difference(const std::vector<double>& a, const std::vector<double>& b)
+{
+    if (a.size() != b.size())
+        throw MeasureError("differential pair sides differ in length");
+    std::vector<double> result(a.size());
+    for (std::size_t i = 0; i < a.size(); ++i)
+        result[i] = a[i] - b[i];
+    return result;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    require_same_length(time, value);
+    if (at < time.front() || at > time.back())
+        throw MeasureError("time " + std::to_string(at) + " s lies outside the data");
+
+    const auto after = std::upper_bound(time.begin(), time.end(), at);
+    if (after == time.end())
+        return value.back();
+    const std::size_t i = static_cast<std::size_t>(after - time.begin());
+    return interpolate(time[i - 1], value[i - 1], time[i], value[i], at);
+}
+
+Samples clip(const std::vector<double>& time, const std::vector<double>& value, Window window)
+{
+    require_same_length(time, value);
+    if (!(window.stop > window.start))
+        throw MeasureError("window is empty");
+    if (window.start < time.front() || window.stop > time.back())
+        throw MeasureError("window lies outside the data");
+
+    Samples result;
+    result.time.push_back(window.start);
+    result.value.push_back(value_at(time, value, window.start));
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] > window.start && time[i] < window.stop) {
+            result.time.push_back(time[i]);
+            result.value.push_back(value[i]);
+        }
+    }
+    result.time.push_back(window.stop);
+    result.value.push_back(value_at(time, value, window.stop));
+    return result;
+}
+
+double trapezoid(const std::vector<double>& time, const std::vector<double>& value)
+{
+    require_same_length(time, value);
+    double sum = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i)
+        sum += 0.5 * (value[i] + value[i - 1]) * (time[i] - time[i - 1]);
+    return sum;
+}
+
+double time_average(const std::vector<double>& time, const std::vector<double>& value,
+                    Window window)
+{
+    const Samples part = clip(time, value, window);
+    return trapezoid(part.time, part.value) / (window.stop - window.start);
+}
+
+double peak_to_peak(const std::vector<double>& time, const std::vector<double>& value,
+                    Window window)
+{
+    return peak_to_peak(clip(time, value, window).value);
+}
+
+double midpoint(const std::vector<double>& time, const std::vector<double>& value, Window window)
+{
+    const Samples part = clip(time, value, window);
+    const auto range = std::minmax_element(part.value.begin(), part.value.end());
+    return 0.5 * (*range.first + *range.second);
+}
+
+// ------------------------------------------------------------------------------
+// Edge trains
+// ------------------------------------------------------------------------------
+
+std::vector<double> edges_in(const std::vector<double>& edges, Window window)
+{
+    std::vector<double> result;
+    for (double edge : edges)
+        if (edge >= window.start && edge <= window.stop)
+            result.push_back(edge);
+    return result;
+}
+
+Window last_periods(const std::vector<double>& edges, std::size_t periods)
+{
+    if (periods == 0)
+        throw MeasureError("window of zero periods");
+    if (edges.size() < periods + 1)
+        throw MeasureError("window of " + std::to_string(periods) + " periods needs " +
+                           std::to_string(periods + 1) + " edges, found " +
+                           std::to_string(edges.size()));
+    return {edges[edges.size() - 1 - periods], edges.back()};
+}
+
+double mean_frequency(const std::vector<double>& edges)
+{
+    if (edges.size() < 2)
+        throw MeasureError("frequency needs two edges, found " + std::to_string(edges.size()));
+    const double span = edges.back() - edges.front();
+    if (!(span > 0.0))
+        throw MeasureError("edges span no time");
+    return static_cast<double>(edges.size() - 1) / span;
+}
+
+double lock_error_ppm(double feedback_hz, double reference_hz)
+{
+    if (!(reference_hz > 0.0))
+        throw MeasureError("reference frequency must be positive");
+    return std::fabs(feedback_hz - reference_hz) / reference_hz * 1e6;
+}
+
+std::vector<double> time_interval_error(const std::vector<double>& edges, double period)
+{
+    if (edges.size() < 2)
+        throw MeasureError("time interval error needs two edges, found " +
+                           std::to_string(edges.size()));
+    if (!(period > 0.0))
+        throw MeasureError("ideal period must be positive");
+
+    std::vector<double> error(edges.size());
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        error[k] = edges[k] - (edges.front() + static_cast<double>(k) * period);
+
+    const double mean = std::accumulate(error.begin(), error.end(), 0.0) /
+                        static_cast<double>(error.size());
+    for (double& e : error)
+        e -= mean;
+    return error;
+}
+
+double peak_to_peak(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw MeasureError("peak-to-peak of no values");
+    const auto range = std::minmax_element(values.begin(), values.end());
+    return *range.second - *range.first;
+}
+
+// ------------------------------------------------------------------------------
+// Ripple and spur
+// ------------------------------------------------------------------------------
+
+double fourier_amplitude(const std::vector<double>& time, const std::vector<double>& value,
+                         double frequency, double start, std::size_t periods)
+{
+    if (!(frequency > 0.0) || periods == 0)
+        throw MeasureError("Fourier window needs a positive frequency and whole periods");
+    const double length = static_cast<double>(periods) / frequency;
+    const Samples part = clip(time, value, {start, start + length});
+
+    // The mean is taken out first so that the integration error cannot leak the DC level
+    // into the tone. Over whole periods this changes nothing else.
+    const double mean = trapezoid(part.time, part.value) / length;
+    const double omega = 2.0 * pi * frequency;
+    double real = 0.0;
+    double imaginary = 0.0;
+    for (std::size_t i = 1; i < part.time.size(); ++i) {
+        const double t0 = part.time[i - 1] - start;
+        const double t1 = part.time[i] - start;
+        const double v0 = part.value[i - 1] - mean;
+        const double v1 = part.value[i] - mean;
+        real += 0.5 * (v0 * std::cos(omega * t0) + v1 * std::cos(omega * t1)) * (t1 - t0);
+        imaginary -= 0.5 * (v0 * std::sin(omega * t0) + v1 * std::sin(omega * t1)) * (t1 - t0);
+    }
+    return 2.0 / length * std::hypot(real, imaginary);
+}
+
+double spur_dbc(double gain_hz_per_volt, double ripple_volts, double reference_hz)
+{
+    if (!(reference_hz > 0.0) || !(gain_hz_per_volt > 0.0))
+        throw MeasureError("spur needs a positive reference frequency and band gain");
+    if (!(ripple_volts > 0.0))
+        throw MeasureError("spur needs a nonzero ripple");
+    return 20.0 * std::log10(gain_hz_per_volt * ripple_volts / (2.0 * reference_hz));
+}
+
+// ------------------------------------------------------------------------------
+// Output swing and supply power
+// ------------------------------------------------------------------------------
+
+double single_ended_swing(const std::vector<double>& time, const std::vector<double>& positive,
+                          const std::vector<double>& negative, Window window)
+{
+    return std::min(peak_to_peak(time, positive, window), peak_to_peak(time, negative, window));
+}
+
+double supply_power(const std::vector<double>& time, const std::vector<Supply>& supplies,
+                    Window window)
+{
+    // A source that delivers power carries a negative current.
+    double power = 0.0;
+    for (const Supply& supply : supplies)
+        power -= supply.voltage * time_average(time, supply.current, window);
+    return power;
+}
+
+}  // namespace tulip
