@@ -19,7 +19,7 @@ divide=28
 target=$(awk "BEGIN { print $divide * $fref }")
 run_ns=500
 step_ps=1.8
-trim=4
+trim=0
 
 for tool in loopmeas freqmeas; do
     [ -x "$bin/$tool" ] || { echo "error: $bin/$tool is missing, run make first" >&2; exit 1; }
@@ -114,7 +114,7 @@ spice loop_open \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     "alter ven dc=0" \
     "tran 1p 40n 0 $step_ps""p" "wrdata loop_open.dat fb" ".endc"
-first_fb=$("$bin/freqmeas" --data loop_open.dat --col1 fb --from 15e-9 --first | awk -F' = ' '$1 == "first_edge_s" { print $2 }')
+first_fb=$("$bin/freqmeas" --data loop_open.dat --col1 fb --from 15e-9 | awk -F' = ' '$1 == "first_edge_s" { print $2 }')
 ref_delay=$(awk "BEGIN { period = 1 / $fref; lag = (3.14159265 * $vctrl0 / $vdd) / 6.28318531 + 0.05;
                         t = $first_fb - lag * period; while (t > period + 1e-9) t -= period; print t }")
 echo "ref_delay_ns = $(awk "BEGIN { print $ref_delay * 1e9 }")"
