@@ -1,0 +1,61 @@
+* ------------------------------------------------------------------------------
+* bias.sp  Temperature-flat 50 uA references for the HBT blocks
+* ------------------------------------------------------------------------------
+* MOS junction areas are left to the kit's pre-layout estimate from w and ng.
+* Every node is static, so no wire loads are added.
+
+.subckt bias vcc vss ivco iv2i idiv ic2c ibuf
+
+* ------------------------------------------------------------------------------
+* Delta-Vbe core
+* ------------------------------------------------------------------------------
+
+* pmos mirror
+M1   p    p    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ about 1 V of Vsg at 8 uA
+M2   a    p    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ matches M1
+
+* 1:8 pair
+XQ1  a    a    vss  vss  npn13G2 Nx=1
+XQ2  c2   a    e2   vss  npn13G2 Nx=8                     $ 54 mV of Delta-Vbe at 27 C
+XR1  e2   vss  vss  rppd w=1u   l=24.9u                   $ 6.5 kohm, 8.4 uA of ptat current
+XRC2 p    c2   vss  rppd w=0.5u l=50u                     $ 26 kohm, keeps Vce2 under 1.6 V at -40 C
+
+* ------------------------------------------------------------------------------
+* Vbe/R branch
+* ------------------------------------------------------------------------------
+
+M3   c3   p    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ ptat copy biases Q3
+XRC3 c3   q3   vss  rppd w=0.5u l=100u                    $ 52 kohm, keeps Vce3 under 1.6 V at -40 C
+XQ3  q3   x    vss  vss  npn13G2 Nx=1
+XR2  x    vss  vss  rppd w=0.5u l=87.5u                   $ 46 kohm, 16 uA of Vbe/R current
+M4   s    c3   x    vss  sg13_hv_nmos w=20u  l=1u  ng=2   $ follower, wide for a low Vgs
+
+* ------------------------------------------------------------------------------
+* Sum and outputs
+* ------------------------------------------------------------------------------
+
+* sum of 24 uA
+XQ5  s    a    vss  vss  npn13G2 Nx=1                     $ ptat copy of Q1
+M5   s    s    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ 1.25 V of Vsg at 24 uA
+
+* sourced outputs
+M6   ivco s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
+M7   idiv s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
+M8   ic2c s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
+M9   ibuf s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
+
+* sinking output
+M10  n    s    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ 1x M5 for 24 uA
+M11  n    n    vss  vss  sg13_hv_nmos w=20u  l=4u  ng=2   $ long channel for the 0.7 V Vds step to the pin
+M12  iv2i n    vss  vss  sg13_hv_nmos w=40u  l=4u  ng=4   $ 2x M11 for 50 uA
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* M13 pulls the mirror gates down until Q4 copies the core current and turns it off.
+M14  st   vss  vcc  vcc  sg13_hv_pmos w=0.3u l=20u ng=1   $ weak pull-up, 0.5 to 1.2 uA
+XQ4  st   a    vss  vss  npn13G2 Nx=1                     $ 8 uA once running, overrides M14
+M13  p    st   vss  vss  sg13_hv_nmos w=1u   l=1u  ng=1   $ kick into the core
+
+.ends bias
