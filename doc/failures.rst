@@ -14,3 +14,64 @@ slave moves by alpha times 0.57 of the error each period instead of alpha. With 
 of 0.28 a period the poles sat at 0.91. The 2.8 GHz run now starts at the smallest slave
 (trim code 0, alpha = 0.67), which settles in about 20 periods. The trim map must be taken
 from the z-domain model with this memory term in it.
+
+2. Bias mirror in triode
+========================
+
+The first hv PMOS mirror of the bias cell (w = 1 um, l = 4 um) needed about 2.3 V of Vsg, so
+the mirror fell into triode, Q2 saturated and the Vbe/R branch starved. The hv PMOS gives only
+about 9 uA at 1 V of Vsg for W/L = 5. The mirror now uses w = 10 um, l = 2 um.
+
+3. Bias core HBTs over vce_max
+==============================
+
+Q3's collector sat at Vbe plus the follower's Vgs, 1.66 V at the slow corner and -40 C, and
+Q2 at vcc less one Vsg. Collector resistors (52 kohm on Q3, 26 kohm on Q2) and a wider
+follower bring the worst case down to 1.48 V.
+
+4. Bias bench without an operating point
+========================================
+
+The bench holds a second bias copy on a supply ramp. With that ramp at exactly 0 V the
+operating point of the steady copy failed at several corner and temperature points, although
+each copy converges alone. The ramp now starts at 1 mV.
+
+5. Bias current rose with temperature
+=====================================
+
+The first resistor ratio gave a current that rose 1.7 % from -40 to 125 C. A larger Vbe/R
+share (R1 24.9 um, R2 87.5 um long) leaves a bow of 0.2 to 0.35 % and centres the corner
+spread on 50 uA.
+
+6. Divider tail current moved with the clock
+============================================
+
+The divider tails swung by 30 % at twice the clock rate, and the output low level drifted by
+0.2 V in each half period. Cbc of the tail collectors coupled into the 2.5 kohm mirror node.
+A 0.5 pF cap_cmim on that node holds the tail within 4 %. The output buffer has the same cap.
+
+7. Short rppd resistors read low
+================================
+
+rppd at w = 2 um and l = 0.6 um gave 112 ohm instead of 200 ohm, so the divider tails ran at
+0.77 mA. The head resistance adds about 34 ohm at w = 2 um and 64 ohm at w = 1 um. Short
+resistors are now sized from measured R(w, l).
+
+8. Converter latched on its input
+=================================
+
+A weak cross-coupled pair on the converter's input inverters latched them, and 0.3 V of input
+could not flip it. The pair now sits after the second inverters.
+
+9. Converter stuck low at the slow corner
+=========================================
+
+At ss, 125 C and 1.14 V the 1u/2u input inverters had a gain of only 1.3, and the output
+stuck low at 2.2 GHz. The first stage is now 2u/4u and the coupling caps 96 fF.
+
+10. Converter duty high
+=======================
+
+With an ideal input the duty still ran 1.2 to 1.9 % high at every corner, because the
+self-biased stage clips asymmetrically. A wider driver NMOS (2.5 um) brings it to 49.4 to
+50.5 %.
