@@ -75,3 +75,17 @@ stuck low at 2.2 GHz. The first stage is now 2u/4u and the coupling caps 96 fF.
 With an ideal input the duty still ran 1.2 to 1.9 % high at every corner, because the
 self-biased stage clips asymmetrically. A wider driver NMOS (2.5 um) brings it to 49.4 to
 50.5 %.
+
+11. Counter divided by 6 at P = 7
+=================================
+
+At ff, 125 C, 1.14 V and a 0.64 GHz clock the counter divided by 6 with P = 7. The b input
+sat on top of each cell's first-stage pull-down stack, whose inner nodes charged up and then
+shared charge into the floating-low latch node while clk was high (0.47 V), which flipped the
+state. The select input now sits on top and b at the bottom in both cells.
+
+12. Final divider duty 50.5 %
+=============================
+
+The state node of the TSPC divide-by-2 rose through two stages and fell through one. A wider
+evaluation stack and a weaker third-stage pull-down bring the duty to 49.7 to 49.9 %.
