@@ -43,3 +43,6 @@ XCw2   bufn 0 cparasitic c=5f
 XCw3   divp 0 cparasitic c=5f
 XCw4   divn 0 cparasitic c=5f
 XCw5   itune 0 cparasitic c=5f
+
+* ring kick, so the balanced ring leaves its operating point
+.ic v(xvco.a1p)={vcc} v(xvco.a1n)={vcc-0.4}
