@@ -89,3 +89,58 @@ state. The select input now sits on top and b at the bottom in both cells.
 
 The state node of the TSPC divide-by-2 rose through two stages and fell through one. A wider
 evaluation stack and a weaker third-stage pull-down bring the duty to 49.7 to 49.9 %.
+
+13. XOR output stuck high
+=========================
+
+The output NMOS of the XOR had drain and source swapped, so xo never fell. It was reconnected.
+
+14. Negative non-overlap gap
+============================
+
+Long-channel gap inverters in a chain swallowed the short window pulse, so phi1 returned
+before phi2 fell. Cross-coupled gates, in which each phase waits for the delayed fall of the
+other, replaced the chain.
+
+15. Kpd collapsed at the ends of the lock range
+===============================================
+
+When the phi1 gap reached past 0.15 pi of the XOR edge, the master lost part of the shortest
+or longest XOR pulse. Both XOR inputs now pass through equal long-channel delay lines that
+centre the XOR edge in the gap and track the clock delays over the corners. phi2 is 0.2 to
+0.5 ns wide so that the whole gap fits.
+
+16. Kpd spread from the sampled RC
+==================================
+
+Sampling an RC-filtered XOR at a fixed instant weights the last XOR edge exponentially, which
+gives about 35 % of Kpd spread at R1 C1 = 10 ns. A pull-down resistor in the XOR output makes
+the master discharge 1.25 times slower than it charges. An RC model then predicts 2 %, but the
+transistors give 12 % at tt and 28 % at the slow corner. This row is still open.
+
+17. Incomplete charge sharing
+=============================
+
+With a 2u/4u phi2 switch the charge shared in a 0.3 ns phi2 was incomplete, the effective
+alpha was 0.14, and the loop settled by only 12 % a period. A 6u/12u switch with larger
+phi2 drivers gives an effective alpha of 0.32 at trim code 4.
+
+18. Dummy switches doubled the ripple
+=====================================
+
+Half-size dummies on the phi2 switch gave 13.2 mV of vctrl spike against 7.0 mV without,
+because phi2 and phi2b do not switch at the same instant. They were removed.
+
+19. Control references slow at the slow corner
+==============================================
+
+With a 6.4 kohm divider and 3u/6u switches the forced vctrl settled in 24.9 ns. A 5.1 kohm
+divider and 4u/8u switches bring it to 19.7 ns.
+
+20. Loop operating point did not converge
+=========================================
+
+The whole transistor loop failed its operating point (gmin and source stepping both failed),
+although every block converged in its own bench. Floating nodes of the held capacitors and
+the dynamic TSPC stages have no DC path. A 1 Tohm shunt on every node (rshunt) gives them one,
+at 1 pA per volt, and the operating point converges.
