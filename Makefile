@@ -5,6 +5,7 @@
 CONFIG  := signoff/tulip_span.toml
 SIGNOFF := signoff
 CORES   ?= $(shell nproc)
+space   := $(subst ,, )
 
 .PHONY: all model test loop loop-behavioural signoff check pending crossings clean
 
@@ -27,6 +28,11 @@ loop: model
 
 loop-behavioural: model
 	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out build/loop_behavioural -j 1
+
+# Stand-ins for every cell not named, e.g. make loop-swap CELLS="xor_pd mssf"
+loop-swap: model
+	LOOP_SWAPPED="$(CELLS)" $(SIGNOFF) sim $(CONFIG) loop_swap --corner tt \
+	    --out build/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
 
 # ------------------------------------------------------------------------------
 # Sign-off, whole, on every configuration

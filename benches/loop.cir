@@ -64,5 +64,4 @@ XCq2   mon_q2  0 cparasitic c=5f
 XCq3   mon_q3  0 cparasitic c=5f
 XCmc   mon_clk 0 cparasitic c=5f
 
-* ring kick, so the balanced ring leaves its operating point
-.ic v(vctrl)={vctrl0} v(vmaster)={vctrl0} v(xpll.xvco.a1p)={vcc} v(xpll.xvco.a1n)={vcc-0.4}
+.ic v(vctrl)={vctrl0} v(vmaster)={vctrl0}

@@ -3,10 +3,13 @@
 # loop.sh  Closed-loop run at 2.8 GHz and its figures
 # ------------------------------------------------------------------------------
 # Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST and
-# SIGNOFF_DIR come from it. With "behavioural" the stand-ins replace every cell.
+# SIGNOFF_DIR come from it. With "behavioural" the stand-ins replace every cell,
+# and with "mixed CELL..." they replace every cell not named.
 set -euo pipefail
 
 mode=${1:-transistor}
+shift || true
+swapped=" $* "
 root=$PWD
 bin=$root/build/bin
 work=${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}
@@ -30,11 +33,23 @@ cd "$work"
 # Deck assembly
 # ------------------------------------------------------------------------------
 cells() {
-    if [ "$mode" = behavioural ]; then
-        cat "$root"/benches/behavioural/*.sp
-    else
-        cat "${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}"
-    fi
+    local file name
+    case $mode in
+    behavioural)
+        cat "$root"/benches/behavioural/*.sp ;;
+    mixed)
+        for file in "$root"/benches/behavioural/*.sp; do
+            name=$(basename "$file" .sp)
+            if [[ $swapped == *" $name "* ]]; then
+                awk -v cell="$name" 'tolower($1) == ".subckt" && $2 == cell { on = 1 } on { print }
+                                     on && tolower($1) == ".ends" { on = 0 }' "${SIGNOFF_NETLIST:?}"
+            else
+                cat "$file"
+            fi
+        done ;;
+    *)
+        cat "${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}" ;;
+    esac
 }
 
 spice() {
@@ -70,10 +85,11 @@ ring_freq() {
     "$bin/freqmeas" --data "$name.dat" --col1 bufp --col2 bufn --from 4e-9 | awk -F' = ' '$1 == "freq_hz" { print $2 }'
 }
 
-if [ "$mode" = behavioural ]; then
-    band=12
-    gain=$(awk "BEGIN { print 0.118 * $target }")
-    vctrl0=$(awk "BEGIN { print 0.6 + log($target / (1.34e9 * 1.064^12)) / 0.118 }")
+if [ "$mode" != transistor ]; then
+    # Stand-in ring fitted to the transistor ring at tt: band 11 centre and gain
+    band=11
+    gain=$(awk "BEGIN { print 0.122 * $target }")
+    vctrl0=$(awk "BEGIN { print 0.6 + log($target / (1.34e9 * 1.0688^11)) / 0.122 }")
 else
     # Band search at Vmid, rounding to the nearest band
     vmid=$(awk "BEGIN { print $vdd / 2 }")
@@ -104,13 +120,18 @@ echo "vctrl_preset = $vctrl0"
 # Reference phase: fb lags by the lock phase plus 0.05 of a period
 # ------------------------------------------------------------------------------
 loop_params=".param band=$band trim=$trim vctrl0=$vctrl0 fref=$fref"
-if [ "$mode" = behavioural ]; then
-    loop_params="$loop_params v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.064 vco_s=0.118"
+kick="* stand-in ring"
+if [ "$mode" = transistor ] || [[ $swapped == *" vco "* ]]; then
+    # The balanced ring would stay at its operating point without a kick
+    kick=".ic v(xpll.xvco.a1p)={vcc} v(xpll.xvco.a1n)={vcc-0.4}"
+fi
+if [ "$mode" != transistor ]; then
+    loop_params="$loop_params v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"
 fi
 spice loop_open \
     "$loop_params ref_delay=1n" \
     ".include $root/spice/pll_core.sp" \
-    ".include $root/benches/loop.cir" \
+    ".include $root/benches/loop.cir" "$kick" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     "alter ven dc=0" \
     "tran 1p 40n 0 $step_ps""p" "wrdata loop_open.dat fb" ".endc"
@@ -126,7 +147,7 @@ start=$(date +%s.%N)
 spice loop \
     "$loop_params ref_delay=$ref_delay" \
     ".include $root/spice/pll_core.sp" \
-    ".include $root/benches/loop.cir" \
+    ".include $root/benches/loop.cir" "$kick" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     "save ref fb outp outn vctrl vmaster vvdd#branch vvcc#branch" \
     "tran 1p ${run_ns}n 0 ${step_ps}p" \

@@ -142,5 +142,8 @@ divider and 4u/8u switches bring it to 19.7 ns.
 
 The whole transistor loop failed its operating point (gmin and source stepping both failed),
 although every block converged in its own bench. Floating nodes of the held capacitors and
-the dynamic TSPC stages have no DC path. A 1 Tohm shunt on every node (rshunt) gives them one,
-at 1 pA per volt, and the operating point converges.
+the dynamic TSPC stages have no DC path, and the bias core has a zero-current state. A
+1 Tohm shunt on every node (rshunt) was not enough once the ring cell changed, and a nodeset
+on the bias core did not help. A 1 Gohm shunt converges. It leaks 0.6 nA from the held
+control node, 12 uV a reference period against a step of about 1 mV, and its time constant
+on a 5 fF dynamic node is 5 us, so it stands as a numerical aid only.
