@@ -19,7 +19,7 @@ rm -f bands.txt
     echo "error: ngspice failed, see $PWD/bands.log" >&2
     exit 1
 }
-if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' bands.log; then
+if grep -Eqi '^error|timestep too small|simulation\(s\) aborted|meas.*failed|measure.*fail' bands.log; then
     echo "error: ngspice reported an error, see $PWD/bands.log" >&2
     exit 1
 fi

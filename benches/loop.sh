@@ -123,7 +123,7 @@ loop_params=".param band=$band trim=$trim vctrl0=$vctrl0 fref=$fref"
 kick="* stand-in ring"
 if [ "$mode" = transistor ] || [[ $swapped == *" vco "* ]]; then
     # The balanced ring would stay at its operating point without a kick
-    kick=".ic v(xpll.xvco.a1p)={vcc} v(xpll.xvco.a1n)={vcc-0.4}"
+    kick=".ic v(xpll.xvco.a1p)=2.3 v(xpll.xvco.a1n)=2.1"
 fi
 if [ "$mode" != transistor ]; then
     loop_params="$loop_params v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"

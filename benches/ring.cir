@@ -45,4 +45,4 @@ XCw4   divn 0 cparasitic c=5f
 XCw5   itune 0 cparasitic c=5f
 
 * ring kick, so the balanced ring leaves its operating point
-.ic v(xvco.a1p)={vcc} v(xvco.a1n)={vcc-0.4}
+.ic v(xvco.a1p)=2.3 v(xvco.a1n)=2.1
