@@ -49,7 +49,7 @@ XQ3   d3  d3  0  0  npn13G2 Nx=1
 .meas tran slope_ratio  param='(itune_hi_ua-itune_mid_ua)/(itune_mid_ua-itune_lo_ua)'
 .meas tran span_v       avg par('v(chi)-v(clo)') from=4n to=5n
 .meas tran slope_ua_per_v param='(itune_hi_ua-itune_lo_ua)/span_v'
-.meas tran flatness_pct param='100*(slope_ratio-1)'
+.meas tran flatness_pct param='100*abs(slope_ratio-1)'
 .meas tran itune_pin_v  avg v(d2) from=4n to=5n
 .meas tran iref_pin_v   avg v(ir2) from=4n to=5n
 .meas tran power_mw     avg par('-i(vcc)*{vcc}*1e3/3') from=4n to=5n

@@ -147,3 +147,47 @@ the dynamic TSPC stages have no DC path, and the bias core has a zero-current st
 on the bias core did not help. A 1 Gohm shunt converges. It leaks 0.6 nA from the held
 control node, 12 uV a reference period against a step of about 1 mV, and its time constant
 on a 5 fF dynamic node is 5 us, so it stands as a numerical aid only.
+
+21. Resistor-loaded ring hardly tuned with tail current
+=======================================================
+
+The first ring, resistor-loaded stages with tail-current tuning, gave d ln f / d ln I of only
+0.07 to 0.26, because an RC-limited stage delay does not depend on the current. Slew-limited
+loads (diode clamps, PMOS sources) left no headroom at 2.5 V. Each stage now has a
+cross-coupled latch pair on iref beside its switching pair on itune, and the frequency follows
+the ratio of the two currents.
+
+22. Ring pair over vce_max at the crossing
+==========================================
+
+At -40 C the pair HBTs reached 1.9 to 2.0 V of Vce at the crossing. Two Vbe less the swing
+holds only for a fully switched pair. At the crossing both devices conduct, with Vbe of the
+follower plus Vbe of the pair across them. A diode between each follower input and its pair
+collector brings the worst case to 1.33 V at the fast corner.
+
+23. Band switches turned themselves off
+=======================================
+
+The floating switch nodes of the band bank charged to the gate voltage through PSP gate
+leakage and turned the switches off, so the bank had no effect. Each element has a 40 kohm
+keeper to vss. Because the switch node now sits near vss, an sg13_lv_nmos with a 1.2 V gate
+serves, and the ring has no level shifters.
+
+24. Summed tuning currents would not simulate
+=============================================
+
+iref and itune were first summed by a wire inside the ring cell, which would not simulate.
+Each now has its own mirror with a series pin resistor.
+
+25. V2I tails in triode
+=======================
+
+A W/L = 5 diode put the V2I reference pin at vcc less 1.5 V and pushed the tails into triode
+at the slow corner (slope flatness 9 %). A W/L = 40 diode and tails give vcc less 0.92 V and
+2.3 %.
+
+26. Ring kick at the slow corner
+================================
+
+An initial condition of 2.5 V on a ring load node that cannot reach vcc at the slow corner
+stopped the operating point. The kick is now 2.3 V and 2.1 V.
