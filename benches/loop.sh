@@ -134,7 +134,7 @@ spice loop_open \
     ".include $root/benches/loop.cir" "$kick" \
     ".control" "set wr_singlescale" "set wr_vecnames" \
     "alter ven dc=0" \
-    "tran 1p 30n 0 ${step_ps}p" "wrdata loop_open.dat fb" ".endc"
+    "tran 1p 36n 0 ${step_ps}p" "wrdata loop_open.dat fb" ".endc"
 first_fb=$("$bin/freqmeas" --data loop_open.dat --col1 fb --from 12e-9 | awk -F' = ' '$1 == "first_edge_s" { print $2 }')
 ref_delay=$(awk "BEGIN { period = 1 / $fref; lag = (3.14159265 * $vctrl0 / $vdd) / 6.28318531 + 0.05;
                         t = $first_fb - lag * period; while (t > period + 1e-9) t -= period; print t }")
