@@ -146,7 +146,10 @@ the dynamic TSPC stages have no DC path, and the bias core has a zero-current st
 1 Tohm shunt on every node (rshunt) was not enough once the ring cell changed, and a nodeset
 on the bias core did not help. A 1 Gohm shunt converges. It leaks 0.6 nA from the held
 control node, 12 uV a reference period against a step of about 1 mV, and its time constant
-on a 5 fF dynamic node is 5 us, so it stands as a numerical aid only.
+on a 5 fF dynamic node is 5 us, so it stands as a numerical aid only. At the fast corner the
+operating point with the ring kick still failed, while the same deck without the kick
+converged. Longer iteration limits (itl1 = 1000, itl2 = 200) let it converge with the kick at
+every corner.
 
 21. Resistor-loaded ring hardly tuned with tail current
 =======================================================
