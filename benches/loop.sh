@@ -122,8 +122,10 @@ echo "vctrl_preset = $vctrl0"
 loop_params=".param band=$band trim=$trim vctrl0=$vctrl0 fref=$fref"
 kick="* stand-in ring"
 if [ "$mode" = transistor ] || [[ $swapped == *" vco "* ]]; then
-    # The balanced ring would stay at its operating point without a kick
-    kick=".ic v(xpll.xvco.a1p)=2.3 v(xpll.xvco.a1n)=2.1"
+    # The balanced ring would stay at its operating point without a kick. A 100 ps
+    # pulse at t = 0 starts it. An initial condition on the ring nodes in its place
+    # stopped the operating point at the fast corner.
+    kick="Ikick 0 xpll.xvco.a1n pulse(0 1m 0 10p 10p 100p 1)"
 fi
 if [ "$mode" != transistor ]; then
     loop_params="$loop_params v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"

@@ -44,5 +44,5 @@ XCw3   divp 0 cparasitic c=5f
 XCw4   divn 0 cparasitic c=5f
 XCw5   itune 0 cparasitic c=5f
 
-* ring kick, so the balanced ring leaves its operating point
-.ic v(xvco.a1p)=2.3 v(xvco.a1n)=2.1
+* A 100 ps pulse at t = 0 starts the balanced ring
+Ikick 0 xvco.a1n pulse(0 1m 0 10p 10p 100p 1)
