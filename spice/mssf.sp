@@ -29,13 +29,13 @@ Mp2  vctrl phi2b vmaster vdd sg13_lv_pmos w=12u  l=0.13u ng=4
 * ------------------------------------------------------------------------------
 * Slave bank
 * ------------------------------------------------------------------------------
-* The fixed part sets alpha near 0.7 at code 0 with a 35 fF v2i gate and wire
-* on vctrl. An active bit grounds its bottom plate. An idle bit ties its bottom
+* The fixed part sets alpha near 0.85 at code 0 with a 35 fF v2i gate and wire
+* on vctrl. A larger fixed part (alpha 0.7) left the loop ringing for 50 periods. An active bit grounds its bottom plate. An idle bit ties its bottom
 * plate to vctrl, because a floating plate would drift to vss through the
 * leakage of the off switch, most of all when hot, and the idle capacitor
 * would then load vctrl at low frequency.
 
-XC2  vctrl vss   cap_cmim w=10.5u l=10.5u                    $ 0.165 pF fixed
+XC2  vctrl vss   cap_cmim w=4.5u  l=4.5u                     $ 30 fF fixed
 XCb0 vctrl s0    cap_cmim w=7.7u  l=7.7u                     $ 90 fF, 0.18 C1
 XCb1 vctrl s1    cap_cmim w=10.9u l=10.9u                    $ 180 fF
 XCb2 vctrl s2    cap_cmim w=15.4u l=15.4u                    $ 360 fF

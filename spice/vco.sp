@@ -12,19 +12,19 @@
 * ------------------------------------------------------------------------------
 * itune feeds the switching pairs and iref the latches, so the ring speeds up as
 * itune gains on iref. A series resistor lifts each pin to about 0.7 V.
+* Only the latch mirror is filtered. The tuning mirror is inside the loop, so its
+* pole must stay far above the loop bandwidth: short tail devices and no RC.
 XRPA     iref   ma     vss              rppd w=1u l=22.55u             $ 5.9 kohm, pin level
 XMA      ma     ma     vss    vss       sg13_lv_nmos w=5u l=1u ng=1    $ 50 uA near threshold
 XRFA     ma     ga     vss              rppd w=0.5u l=37.99u           $ 19.7 kohm, filter
 XCFA     ga     vss                     cap_cmim w=36.51u l=36.51u     $ 2 pF, corner at 4 MHz
 XRPB     itune  mb     vss              rppd w=1u l=22.55u             $ 5.9 kohm, pin level
-XMB      mb     mb     vss    vss       sg13_lv_nmos w=5u l=1u ng=1    $ 40 uA at mid control
-XRFB     mb     gb     vss              rppd w=0.5u l=37.99u           $ 19.7 kohm, filter
-XCFB     gb     vss                     cap_cmim w=36.51u l=36.51u     $ 2 pF
-XMT1     t1     gb     vss    vss       sg13_lv_nmos w=150u l=1u ng=30 $ 30 fingers, 1.2 mA
+XMB      mb     mb     vss    vss       sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 40 uA at mid control
+XMT1     t1     mb     vss    vss       sg13_lv_nmos w=75u l=0.5u ng=15 $ 15 fingers, 1.2 mA, short for a fast mirror
 XML1     l1     ga     vss    vss       sg13_lv_nmos w=40u l=1u ng=8   $ 8 fingers, 0.4 mA
-XMT2     t2     gb     vss    vss       sg13_lv_nmos w=150u l=1u ng=30 $ 30 fingers, 1.2 mA
+XMT2     t2     mb     vss    vss       sg13_lv_nmos w=75u l=0.5u ng=15 $ 15 fingers, 1.2 mA, short for a fast mirror
 XML2     l2     ga     vss    vss       sg13_lv_nmos w=40u l=1u ng=8   $ 8 fingers, 0.4 mA
-XMT3     t3     gb     vss    vss       sg13_lv_nmos w=150u l=1u ng=30 $ 30 fingers, 1.2 mA
+XMT3     t3     mb     vss    vss       sg13_lv_nmos w=75u l=0.5u ng=15 $ 15 fingers, 1.2 mA, short for a fast mirror
 XML3     l3     ga     vss    vss       sg13_lv_nmos w=40u l=1u ng=8   $ 8 fingers, 0.4 mA
 
 * ------------------------------------------------------------------------------
