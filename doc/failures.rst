@@ -194,3 +194,24 @@ at the slow corner (slope flatness 9 %). A W/L = 40 diode and tails give vcc les
 
 An initial condition of 2.5 V on a ring load node that cannot reach vcc at the slow corner
 stopped the operating point. The kick is now 2.3 V and 2.1 V.
+
+27. Transistor loop oscillated
+==============================
+
+The first whole transistor loop at tt did not lock. vctrl swung from 0.35 to 0.81 V with a
+period of about 25 reference cycles and a growing amplitude, while the same loop with the
+stand-in ring and dividers had settled. The ring's tuning mirror carried a 19.7 kohm, 2 pF
+filter and 450 um2 of tail gate, which put a pole near 1.3 MHz inside a loop meant for about
+7 MHz. The tuning mirror now has no filter and 0.5 um tail devices with a quarter of the gate
+area, which moves its pole to about 60 MHz. The 4 MHz filter stays on the latch mirror, which
+carries no loop signal.
+
+28. Loop still ringing after 0.5 us
+===================================
+
+With the stand-in ring and the transistor detector and filter, the loop rang for the whole
+run and read 57 ppm of lock error. Incomplete charge sharing in the short phi2 and the master
+memory put the poles near 0.9 a period. A 30 fF fixed slave part in place of 165 fF raises
+alpha at trim code 0 from 0.69 to about 0.86, and the same run then reads 9.5 ppm and 4.5 ps
+of TIE (make loop-swap CELLS="xor_pd nonoverlap mssf ctrl_ref", tt). Doubling the phi2
+switch as well gave the same lock error with more ripple, so it was not kept.
