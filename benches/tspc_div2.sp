@@ -30,7 +30,7 @@ XCw2   fb     0 cparasitic c=5f
 XMp3l  fbl    fb    vaux vaux sg13_lv_pmos w=1u   l=0.13u ng=1
 XMn3l  fbl    fb    0    0    sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-.tran 2p 66n 0 2p
+.tran 2p 80n 0 2p
 
 * ------------------------------------------------------------------------------
 * Figures over the last four fb periods

@@ -215,3 +215,19 @@ memory put the poles near 0.9 a period. A 30 fF fixed slave part in place of 165
 alpha at trim code 0 from 0.69 to about 0.86, and the same run then reads 9.5 ppm and 4.5 ps
 of TIE (make loop-swap CELLS="xor_pd nonoverlap mssf ctrl_ref", tt). Doubling the phi2
 switch as well gave the same lock error with more ripple, so it was not kept.
+
+29. Comb moved out of the settings
+==================================
+
+The fast tuning mirror lowered the ring frequency by about 3 %, and 2.8 GHz fell above the
+top band at the slow corner (margin -11.5 % of a band). A 36 fF cross capacitor in place of
+44 fF moved 1.6 GHz below the bottom band at the fast corner (margin -14.4 %). The corner
+spread of the comb leaves little room, and 40 fF is the value between. The bands run at
+every corner is the check.
+
+30. Feedback divider bench window too short
+===========================================
+
+After the simulator options changed, the divide-by-2 bench started one period later and its
+fifth rising edge fell outside the 66 ns run, so the duty measure failed. The run is now
+80 ns long.
