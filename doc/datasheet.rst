@@ -62,7 +62,31 @@ The blocks, their devices and their main figures at tt are listed below. Figures
 each block's own bench (``signoff sim signoff/tulip_span.toml BENCH --corner tt``,
 schematic). Power counts the block's own supply pins.
 
-BLOCK_TABLE
+=============  ======  =======  ===========  ============================================
+Block          Supply  Devices  Power (mW)   Main figure at tt
+=============  ======  =======  ===========  ============================================
+bias           vcc     23       0.81         ivco 49.6 uA, 49.4 to 49.6 uA from -40 to 125 C
+vco            vcc     303      23.0 (1)     2.233 GHz at band 8 and Vmid, largest Vce 1.33 V
+v2i            vcc     6        0.32         itune 34.7 to 44.8 uA over Vlo to Vhi, flat within 1.7 %
+ctrl_ref       vdd     28       0.28         Vlo 0.180, Vmid 0.600, Vhi 1.020 V, settles in 14.6 ns
+xor_pd         vdd     31       0.034        equal delay from ref and fb (644 ps rising)
+mssf           vdd     25       0 (2)        Kpd 0.40 / 0.46 / 0.42 V/rad at 0.15, 0.5, 0.85 pi
+nonoverlap     vdd     40       0.029        gaps 185 and 173 ps, phi2 311 ps
+cml_div2       vcc     29       2.60         divides 4.4 GHz, largest Vce 1.02 V
+cml2cmos       vcc     20       0.32         duty 50.1 % at 1.4 and 2.2 GHz
+prog_counter   vdd     52       0.086        P = 4 to 7 exact at 1.4 and 1.8 GHz
+tspc_div2      vdd     11       0.005        fb duty 49.8 %
+out_buffer     vcc     17       4.79         410 mV single-ended into 200 fF at 2.8 GHz
+monitor_fe     vdd     78       0.13         count error 0 over 37 cycles at 1.4 GHz
+=============  ======  =======  ===========  ============================================
+
+(1) ring with v2i. (2) R1 loss is counted in xor_pd. Devices exclude wire-load elements.
+
+The project rows on these benches are met at all three corners, except kpd_flatness. The
+sampled Kpd spreads by 13.1 % at tt, 11.9 % at fast and 28.4 % at slow against a target of
+10 %, and the row stands in signoff/pending. The bias current spans 44.9 to 55.2 uA over the
+corners and temperatures, which follows the rppd sheet resistance (about 10 %), and it moves
+by less than 0.4 % with temperature at any one corner.
 
 Two choices differ from the plan. The ring tunes by the ratio of two tail currents, a
 switching pair on itune and a latch pair on iref in each stage, because a resistor-loaded
