@@ -231,3 +231,13 @@ every corner is the check.
 After the simulator options changed, the divide-by-2 bench started one period later and its
 fifth rising edge fell outside the 66 ns run, so the duty measure failed. The run is now
 80 ns long.
+
+31. Loop unsettled at tt after the comb moved
+=============================================
+
+With the 40 fF cross capacitor the band search at tt still picks band 11, but the loop now
+locks at vctrl = 0.59 V instead of 0.44 V, where the ring's gain is lower and the preset is
+18 mV off the lock point. The loop rings at about 0.9 a period and reads 61.5 ppm of lock
+error and 21.8 ps of TIE over the last 20 cycles of the 0.5 us run, against 7.05 ppm and
+7.88 ps before. This is not fixed yet. The slave bank, the trim preset and the vctrl preset
+are to be set from the z-domain model, and the rows stand in signoff/pending.
