@@ -40,7 +40,7 @@ loop-swap: model
 signoff: model
 	set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config -j $(CORES); \
+	    signoff run $$config -j $(CORES); \
 	done
 
 pending:
