@@ -241,3 +241,12 @@ locks at vctrl = 0.59 V instead of 0.44 V, where the ring's gain is lower and th
 error and 21.8 ps of TIE over the last 20 cycles of the 0.5 us run, against 7.05 ppm and
 7.88 ps before. This is not fixed yet. The slave bank, the trim preset and the vctrl preset
 are to be set from the z-domain model, and the rows stand in signoff/pending.
+
+32. Comb and settling in conflict
+=================================
+
+The 40 fF cross capacitor of note 29 met the bands rows at every corner, but it left the tt
+loop unsettled (note 31), and lock at tt is the row that this release must meet. The ring is
+back at 44 fF, where the tt loop reads 7.05 ppm and 7.88 ps and 2.8 GHz lies above the top
+band at the slow corner. The way out is a comb with more reach at the slow corner and a loop
+whose settling does not depend on where in the band it locks. Both are still open.
