@@ -167,7 +167,7 @@ The loop was closed first on stand-ins for every block and then with the transis
 swapped in, with these results at tt.
 
 ==========================================================  ==========  =========  ==========================
-Transistor blocks in the loop (the rest stand-ins)           Lock (ppm)  TIE (ps)   Run
+Transistor blocks in the loop (the rest stand-ins)          Lock (ppm)  TIE (ps)   Run
 ==========================================================  ==========  =========  ==========================
 none                                                        0.37        0.84       make loop-behavioural
 xor_pd, nonoverlap, mssf, ctrl_ref                          56.8        14.6       make loop-swap, first slave
