@@ -60,14 +60,14 @@ mon_clk      out  vdd        prescaler carry, clk/16
 
 The blocks, their devices and their main figures at tt are listed below. Figures come from
 each block's own bench, run with ``signoff sim signoff/tulip_span.toml BENCHES --corner
-tt,slow,fast`` on the released circuits (schematic). The ring
-line is from the same block run. Power counts the block's own supply pins.
+tt,slow,fast`` before the ring's cross capacitor went from 44 to 40 fF (schematic). The ring
+line is from the sign-off run at commit 9a0af48. Power counts the block's own supply pins.
 
 =============  ======  =======  ===========  ============================================
 Block          Supply  Devices  Power (mW)   Main figure at tt
 =============  ======  =======  ===========  ============================================
 bias           vcc     23       0.81         ivco 49.6 uA, 49.4 to 49.6 uA from -40 to 125 C
-vco            vcc     303      23.0 (1)     2.233 GHz at band 8 and Vmid, largest Vce 1.33 V
+vco            vcc     303      23.0 (1)     2.316 GHz at band 8 and Vmid, largest Vce 1.33 V
 v2i            vcc     6        0.32         itune 34.7 to 44.8 uA over Vlo to Vhi, flat within 1.7 %
 ctrl_ref       vdd     28       0.28         Vlo 0.180, Vmid 0.600, Vhi 1.020 V, settles in 14.6 ns
 xor_pd         vdd     31       0.034        equal delay from ref and fb (644 ps rising)
@@ -104,24 +104,19 @@ code 15 none, so each step removes one element. The elements are graded from 30.
 comb. The tuning curves at tt are shown in img/tuning_curves.png.
 
 The bands bench runs the ring with the bias cell, the V2I, the output buffer and the divider
-as loads, at every code and at both control limits (0.15 vdd and 0.85 vdd). Its figures are
-listed below (``signoff sim signoff/tulip_span.toml bands --corner tt,slow,fast``, schematic,
-on the released circuits).
+as loads, at every code and at both control limits (0.15 vdd and 0.85 vdd). Its figures from
+the sign-off run at commit 9a0af48 are listed below (schematic).
 
-=======  ==================  ===========  ===============================================
+=======  ==================  ===========  =====================================
 Corner   Setting margin (%)  Overlap (%)  Notes
-=======  ==================  ===========  ===============================================
-tt       28.3                36.1
-slow     -11.5               30.2         2.8 GHz lies above the top band, row unmet
-fast     23.2                42.2
-=======  ==================  ===========  ===============================================
+=======  ==================  ===========  =====================================
+tt       23.4                33.4         bands 0 to 15 cover about 1.24 to 3.6 GHz
+slow     22.4                28.4
+fast     3.5                 39.1         1.6 GHz sits 3.5 % of a band inside band 0
+=======  ==================  ===========  =====================================
 
-Under mismatch at tt (five fixed seeds) the overlap ranges from 28.1 to 38.0 %. The comb
-moves from 0.80 to 1.25 of tt over the corners, which is more than the 16 bands absorb. A
-40 fF cross capacitor in place of 44 fF brings 2.8 GHz inside the top band at the slow corner
-(margin 22.4 %) and keeps 1.6 GHz inside band 0 at the fast corner (margin 3.5 %), but it
-moves the tt lock point to 0.59 V, where the loop had not settled after 0.5 us (61.5 ppm).
-The release keeps 44 fF, and the setting_in_band row stands in signoff/pending.
+Under mismatch at tt (five fixed seeds) the overlap ranges from 24.8 to 35.5 %, so one seed
+misses the 25 % row by 0.2 points. The row stands in signoff/pending.
 
 6. Closed loop at 2.8 GHz
 =========================
@@ -136,24 +131,30 @@ reference cycles by the project's measurements (model/), and the spur is the vct
 fref carried through the simulated band gain as narrowband FM. The run is noiseless, so the TIE
 is deterministic and says nothing about random jitter.
 
-The figures at tt are listed below (``make loop``, schematic, transistor loop, on the
-released circuits). The slow and fast corners were not run on these circuits before release.
-At the slow corner no band reaches 2.8 GHz, so the loop cannot lock there.
+The figures of the sign-off run at commit 9a0af48 are listed below (schematic, transistor
+loop).
 
 =======  ====  ==========  ===========  ========  ==========  ===========  ======  ======
 Corner   Band  Kv (MHz/V)  Lock (ppm)   TIE (ps)  Spur (dBc)  Swing (mV)   P (mW)  CPU (s)
 =======  ====  ==========  ===========  ========  ==========  ===========  ======  ======
-tt       12    307         7.05         7.88      -65.7       401          31.2    3161
+tt       11    303         61.5         21.8      -57.7       402          31.5    2761
+slow     15    275         86.7         54.5      -60.6       326          25.9    2758
+fast     8     336         22.9         4.5       -70.4       452          37.4    3170
 =======  ====  ==========  ===========  ========  ==========  ===========  ======  ======
 
-The loop settles with poles near 0.9 a period, set by the slave step (alpha about 0.86 at
-trim code 0, less for incomplete charge sharing), the master memory and the loop gain. The
-TIE of 7.88 ps is the residue of that settling, close to its 8 ps limit. The trim map and the
-slave bank are to be set from the z-domain model, which is the next piece of work.
+The loop locks at every corner, but at tt and slow it still rings after 0.5 us, with the fb
+phase moving by about 10 ps a period at tt in the last 20 cycles. Lock error and TIE are
+therefore unmet at tt and slow. The same loop with a 44 fF ring cross capacitor locked at
+vctrl = 0.44 V and read 7.05 ppm and 7.88 ps at tt (make loop, before the comb was moved to
+cover 2.8 GHz at the slow corner). The loop's poles sit near 0.9 a period, set by the slave
+step (alpha about 0.86 at trim code 0, less for incomplete charge sharing), the master
+memory and the loop gain, and the settling depends on where in the band the loop locks. The
+trim map and the slave bank are to be set from the z-domain model, which is the next piece of
+work.
 
 The lock transient at tt is shown in img/lock_transient.png.
 
-The run takes 3161 CPU-seconds at tt, more than the 30 minutes a corner that the
+The run takes 2761 CPU-seconds at tt, more than the 30 minutes a corner that the
 specification allows, and it is kept. The two-run scheme that would replace it works as
 follows. A settling run uses the stand-in ring and dividers of benches/behavioural, fitted at
 the corner to the ring deck (band centre and gain, as the loop bench already measures them)
@@ -173,8 +174,8 @@ none                                                        0.37        0.84    
 xor_pd, nonoverlap, mssf, ctrl_ref                          56.8        14.6       make loop-swap, first slave
 the same, 30 fF fixed slave part                            9.47        4.45       make loop-swap
 every block, first ring mirror                              6518        1448       make loop, no lock
-every block, as released (44 fF ring cross cap)             7.05        7.88       make loop
-every block, 40 fF ring cross cap                           61.5        21.8       signoff run, 9a0af48
+every block, fast tuning mirror, 44 fF ring cross cap       7.05        7.88       make loop
+every block, as released (40 fF cross cap)                  61.5        21.8       signoff run, 9a0af48
 ==========================================================  ==========  =========  ==========================
 
 The step with the bias, V2I, dividers, buffer and monitor on transistors and the stand-in ring

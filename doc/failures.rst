@@ -245,8 +245,10 @@ are to be set from the z-domain model, and the rows stand in signoff/pending.
 32. Comb and settling in conflict
 =================================
 
-The 40 fF cross capacitor of note 29 met the bands rows at every corner, but it left the tt
-loop unsettled (note 31), and lock at tt is the row that this release must meet. The ring is
-back at 44 fF, where the tt loop reads 7.05 ppm and 7.88 ps and 2.8 GHz lies above the top
-band at the slow corner. The way out is a comb with more reach at the slow corner and a loop
+With the 44 fF cross capacitor of note 29 the tt loop reads 7.05 ppm and 7.88 ps, but 2.8 GHz
+lies above the top band at the slow corner, so the loop cannot lock there, and the vctrl of a
+loop that slips cycles at that corner can carry a reference spur near the -33 dBc limit. With
+40 fF the bands rows hold at every corner and the loop locks at every corner, but the tt loop
+has not settled after 0.5 us (note 31). The release keeps 40 fF, the configuration whose
+every row was measured. The way out is a comb with more reach at the slow corner and a loop
 whose settling does not depend on where in the band it locks. Both are still open.

@@ -47,7 +47,7 @@ XQ1p     vcc    a1p    e1p    vss       npn13G2 Nx=1                   $ followe
 XQ1n     vcc    a1n    e1n    vss       npn13G2 Nx=1                   $ follower, 0.4 mA
 XRE1p    e1p    vss    vss              rppd w=1u l=13.01u             $ 3.4 kohm, 0.4 mA
 XRE1n    e1n    vss    vss              rppd w=1u l=13.01u             $ 3.4 kohm, 0.4 mA
-XCX1     a1p    a1n                    cap_cmim w=5.45u l=5.45u        $ 44 fF across, sets the top band
+XCX1     a1p    a1n                    cap_cmim w=5.17u l=5.17u        $ 40 fF across, sets the top band
 
 * stage 2
 XQ2a     c2n    e1p    t2     vss       npn13G2 Nx=1                   $ 0.6 mA each at the crossing
@@ -62,7 +62,7 @@ XQ2p     vcc    a2p    e2p    vss       npn13G2 Nx=1                   $ followe
 XQ2n     vcc    a2n    e2n    vss       npn13G2 Nx=1                   $ follower, 0.4 mA
 XRE2p    e2p    vss    vss              rppd w=1u l=13.01u             $ 3.4 kohm, 0.4 mA
 XRE2n    e2n    vss    vss              rppd w=1u l=13.01u             $ 3.4 kohm, 0.4 mA
-XCX2     a2p    a2n                    cap_cmim w=5.45u l=5.45u        $ 44 fF across, sets the top band
+XCX2     a2p    a2n                    cap_cmim w=5.17u l=5.17u        $ 40 fF across, sets the top band
 
 * stage 3
 XQ3a     c3n    e2p    t3     vss       npn13G2 Nx=1                   $ 0.6 mA each at the crossing
@@ -77,7 +77,7 @@ XQ3p     vcc    a3p    e3p    vss       npn13G2 Nx=1                   $ followe
 XQ3n     vcc    a3n    e3n    vss       npn13G2 Nx=1                   $ follower, 0.4 mA
 XRE3p    e3p    vss    vss              rppd w=1u l=13.01u             $ 3.4 kohm, 0.4 mA
 XRE3n    e3n    vss    vss              rppd w=1u l=13.01u             $ 3.4 kohm, 0.4 mA
-XCX3     a3p    a3n                    cap_cmim w=5.45u l=5.45u        $ 44 fF across, sets the top band
+XCX3     a3p    a3n                    cap_cmim w=5.17u l=5.17u        $ 40 fF across, sets the top band
 
 * ------------------------------------------------------------------------------
 * Output followers

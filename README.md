@@ -36,29 +36,26 @@ The figures below come from the runs named in each row. "Schematic" means the ha
 transistor netlists with estimated wire loads, simulated in ngspice with the kit's models. No
 figure comes from an extracted layout or from the loop model yet.
 
-The table gives each row of the specification with its limit and its worst figure. The
-bands figures come from `signoff sim signoff/tulip_span.toml bands` at tt, slow and fast and
-with five mismatch seeds at tt. The loop figures at tt come from `make loop` (the loop bench
-at tt). Both runs were made on the released circuits (commit ee16061 holds the same netlists
-and benches). The loop was not run at the slow and fast corners on these circuits before
-release, so those figures are the ones that CI's sign-off run prints.
+The table gives each row of the specification with its limit and the figure of the last
+whole sign-off run (`signoff run signoff/tulip_span.toml`, commit 9a0af48, the run that CI
+repeats), at its worst corner.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | -11.5 %, unmet (fast 23.2, tt 28.3) | slow | schematic, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 30.2 % | slow | schematic, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 28.1 % | tt, sample 2 | schematic, bands bench |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 7.05 ppm | tt | schematic, transistor loop |
-| Lock error, every corner (lock) | 25 ppm or less | unmet: no band reaches 2.8 GHz at slow | slow | schematic, bands bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -65.7 dBc | tt | schematic, transistor loop |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 7.88 ps at tt, unmet at slow | tt | schematic, transistor loop |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 401 mV | tt | schematic, transistor loop |
-| Power at 2.8 GHz (power) | 50 mW or less | 31.2 mW | tt | schematic, transistor loop |
+| Every setting inside a band (setting_in_band) | 0 % or more | 3.5 % | fast | schematic, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 28.4 % | slow | schematic, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 24.8 %, unmet | tt, sample 2 | schematic, bands bench |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 61.5 ppm, unmet | tt | schematic, transistor loop |
+| Lock error, every corner (lock) | 25 ppm or less | 86.7 ppm, unmet (fast 22.9) | slow | schematic, transistor loop |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -57.7 dBc | tt | schematic, transistor loop |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 54.5 ps, unmet (tt 21.8, fast 4.5) | slow | schematic, transistor loop |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 326 mV | slow | schematic, transistor loop |
+| Power at 2.8 GHz (power) | 50 mW or less | 31.5 mW | tt | schematic, transistor loop |
 | Bandwidth, peaking, lock time, jitter, model agreement | see specification | not built | | loop model not built |
 | Monitor count | 1 count or less | not built | | monitor bench not built |
 | Logic checks, reset, slack, route | see specification | not built | | logic not built |
 
-The whole transistor loop at tt took 3161 CPU-seconds (cpu_s of the loop bench, one ngspice
+The whole transistor loop at tt took 2761 CPU-seconds (cpu_s of the loop bench, one ngspice
 thread), which is over the 30 minutes that the specification allows for one corner. It is kept
 as the sign-off run. The two-run scheme that would replace it is described in section 6 of the
 datasheet.
