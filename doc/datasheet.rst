@@ -125,7 +125,12 @@ The loop bench runs the whole transistor deck (spice/pll_core.sp with every bloc
 P = 7. Before the loop run it picks the band by a four-step search on the ring deck at Vmid,
 rounding to the nearest band, and measures the band's gain between 0.4 vdd and 0.6 vdd. The
 slave trim is preset to code 0, vctrl and the master start at the predicted lock point, and
-the reference is placed so that fb lags by the lock phase plus 0.05 of a period. The loop then
+the reference is placed so that fb lags by the lock phase plus 0.05 of a period. The lock
+phase is estimated from the preset as pi vctrl / vdd, the plain XOR average, while the
+sampled detector locks about 0.2 ns away from that at tt, so the true starting error differs
+from 0.05 of a period and the bench does not print it. Kv for the spur is the secant between
+0.4 vdd and 0.6 vdd, not the slope at the lock point. The ring is started by a 1 mA, 100 ps
+current pulse from the bench into one ring node at t = 0. The loop then
 runs for 0.5 us with a time step of 1.8 ps or less. The figures are taken over the last 20
 reference cycles by the project's measurements (model/), and the spur is the vctrl ripple at
 fref carried through the simulated band gain as narrowband FM. The run is noiseless, so the TIE
