@@ -43,6 +43,10 @@ signoff: model
 	    signoff run $$config -j $(CORES); \
 	done
 
+crossings:
+	@echo "error: the crossing benches (slow-cold, fast-hot at low supply, passives against transistors) are not built yet" >&2
+	@exit 1
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
