@@ -256,7 +256,21 @@ double spur_dbc(double gain_hz_per_volt, double ripple_volts, double reference_h
 double single_ended_swing(const std::vector<double>& time, const std::vector<double>& positive,
                           const std::vector<double>& negative, Window window)
 {
-    return std::min(peak_to_peak(time, positive, window), peak_to_peak(time, negative, window));
+    // Each cycle runs between rising zero crossings of the pair, so a drift of the common
+    // mode adds only its share within one cycle, and the weakest cycle sets the figure.
+    const std::vector<double> edges =
+        edges_in(crossings(time, difference(positive, negative), 0.0, Edge::rising), window);
+    if (edges.size() < 2)
+        throw MeasureError("swing needs one whole cycle of the pair in the window, found " +
+                           std::to_string(edges.size()) + " rising crossings");
+
+    double smallest = peak_to_peak(time, positive, {edges[0], edges[1]});
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k) {
+        const Window cycle{edges[k], edges[k + 1]};
+        smallest = std::min(smallest, peak_to_peak(time, positive, cycle));
+        smallest = std::min(smallest, peak_to_peak(time, negative, cycle));
+    }
+    return smallest;
 }
 
 double supply_power(const std::vector<double>& time, const std::vector<Supply>& supplies,

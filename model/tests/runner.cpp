@@ -61,6 +61,10 @@ int main(int argc, char** argv)
         std::cerr << "usage: meas_tests [--cases DIR] [--scratch DIR]\n";
         return 2;
     }
+    if (!std::filesystem::is_directory(cases_path)) {
+        std::cerr << "meas_tests: case folder " << cases_path << " is missing\n";
+        return 2;
+    }
     std::filesystem::create_directories(scratch_path);
 
     int passed = 0;

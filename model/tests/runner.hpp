@@ -63,3 +63,23 @@ std::string location(const char* file, int line);
             throw tulip::testing::CheckFailure(tulip::testing::location(__FILE__, __LINE__) + \
                                                ": no error from " #expression);           \
     } while (false)
+
+// The error must name its cause, so a missing input cannot pass for a refused one.
+#define CHECK_THROWS_WITH(expression, text)                                                \
+    do {                                                                                   \
+        std::string message;                                                               \
+        bool thrown = false;                                                               \
+        try {                                                                              \
+            (void)(expression);                                                            \
+        } catch (const tulip::MeasureError& error) {                                       \
+            thrown = true;                                                                 \
+            message = error.what();                                                        \
+        }                                                                                  \
+        if (!thrown)                                                                       \
+            throw tulip::testing::CheckFailure(tulip::testing::location(__FILE__, __LINE__) + \
+                                               ": no error from " #expression);           \
+        if (message.find(text) == std::string::npos)                                      \
+            throw tulip::testing::CheckFailure(tulip::testing::location(__FILE__, __LINE__) + \
+                                               ": error '" + message + "' lacks '" +       \
+                                               std::string(text) + "'");                   \
+    } while (false)

@@ -276,6 +276,77 @@ TEST_CASE(swing_with_outn_smaller)
     CHECK_NEAR(swing_of(0.2, 0.15), 0.3, 1e-3);
 }
 
+namespace {
+
+// 290 mV pair on one side and 400 mV on the other, with the common mode of the 290 mV side
+// ramping by 20 mV over the 28 cycles of the window
+double swing_with_drift(bool drift_on_outp)
+{
+    const double frequency = 2.8e9;
+    const std::vector<double> time = irregular_grid(12e-9, 2e-12, 59);
+    const auto side = [&](double amplitude, double sign, bool drifting) {
+        return sample(time, [=](double t) {
+            const double drift = drifting ? 0.02 * (t - 2e-9) / 10e-9 : 0.0;
+            return 1.5 + drift + sign * amplitude * std::sin(2.0 * pi * frequency * t);
+        });
+    };
+    const std::vector<double> positive = side(drift_on_outp ? 0.145 : 0.2, 1.0, drift_on_outp);
+    const std::vector<double> negative = side(drift_on_outp ? 0.2 : 0.145, -1.0, !drift_on_outp);
+    return single_ended_swing(time, positive, negative, {2e-9, 12e-9});
+}
+
+// Cycles alternate between 280 mV and 300 mV on one side, the other side holds 320 mV.
+double swing_with_modulation(bool modulated_outp)
+{
+    const double frequency = 2.8e9;
+    const std::vector<double> time = irregular_grid(12e-9, 2e-12, 61);
+    const auto side = [&](double sign, bool modulated) {
+        return sample(time, [=](double t) {
+            const long cycle = static_cast<long>(std::floor(t * frequency));
+            const double amplitude = !modulated ? 0.16 : (cycle % 2 == 0 ? 0.14 : 0.15);
+            return 1.5 + sign * amplitude * std::sin(2.0 * pi * frequency * t);
+        });
+    };
+    return single_ended_swing(time, side(1.0, modulated_outp), side(-1.0, !modulated_outp),
+                              {2e-9, 12e-9});
+}
+
+}  // namespace
+
+TEST_CASE(swing_ignores_common_mode_drift_on_outp)
+{
+    CHECK_NEAR(swing_with_drift(true) * 1e3, 290.0, 1.0);
+}
+
+TEST_CASE(swing_ignores_common_mode_drift_on_outn)
+{
+    CHECK_NEAR(swing_with_drift(false) * 1e3, 290.0, 1.0);
+}
+
+TEST_CASE(swing_takes_weakest_cycle_on_outp)
+{
+    CHECK_NEAR(swing_with_modulation(true) * 1e3, 280.0, 0.5);
+}
+
+TEST_CASE(swing_takes_weakest_cycle_on_outn)
+{
+    CHECK_NEAR(swing_with_modulation(false) * 1e3, 280.0, 0.5);
+}
+
+TEST_CASE(swing_without_a_whole_cycle_fails)
+{
+    const std::vector<double> time = irregular_grid(2e-9, 2e-12, 67);
+    const std::vector<double> positive =
+        sample(time, [](double t) { return 1.5 + 0.15 * std::sin(2.0 * pi * 2.8e9 * t); });
+    const std::vector<double> negative =
+        sample(time, [](double t) { return 1.5 - 0.15 * std::sin(2.0 * pi * 2.8e9 * t); });
+    CHECK_THROWS_WITH(single_ended_swing(time, positive, negative, {0.1e-9, 0.4e-9}),
+                      "swing needs one whole cycle");
+    CHECK_THROWS_WITH(single_ended_swing(time, positive, positive, {0.1e-9, 1.9e-9}),
+                      "found 0 rising crossings");
+    CHECK_NEAR(single_ended_swing(time, positive, negative, {0.1e-9, 1.9e-9}), 0.3, 1e-3);
+}
+
 TEST_CASE(time_average_of_ramp)
 {
     const std::vector<double> time = irregular_grid(10.0, 0.37, 43);

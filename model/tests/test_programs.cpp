@@ -43,11 +43,13 @@ Run run(Program program, const std::vector<std::string>& arguments)
     return result;
 }
 
-void check_refused(const Run& result)
+void check_refused(const Run& result, const std::string& cause = "")
 {
     CHECK(result.status != 0);
     CHECK(result.out.empty());
     CHECK(!result.err.empty());
+    if (result.err.find(cause) == std::string::npos)
+        throw CheckFailure("error '" + result.err + "' lacks '" + cause + "'");
 }
 
 // ------------------------------------------------------------------------------
@@ -136,12 +138,13 @@ TEST_CASE(loopmeas_locked_run)
                                                      "spur_dbc", "swing_mv", "power_mw",
                                                      "fb_periods"}));
 
-    // Spur of 1 GHz/V and 3 mV at 100 MHz is 20 log10(0.015).
+    // Spur of 1 GHz/V and 3 mV at 100 MHz is 20 log10(0.015). The swing of outn is 340 mV,
+    // and a cycle whose peaks fall between samples of the 8 ps grid reads up to 1.9 mV less.
     CHECK_NEAR(result.figures.at("lock_error_ppm"), 0.0, 0.01);
     CHECK_NEAR(result.figures.at("tie_pp_ps"), 5.0, 0.05);
     CHECK_NEAR(result.figures.at("ripple_mv"), 3.0, 0.003);
     CHECK_NEAR(result.figures.at("spur_dbc"), -36.478, 0.01);
-    CHECK_NEAR(result.figures.at("swing_mv"), 340.0, 1.0);
+    CHECK_NEAR(result.figures.at("swing_mv"), 339.0, 1.0);
     CHECK_NEAR(result.figures.at("power_mw"), 32.0, 0.01);
     CHECK(result.figures.at("fb_periods") == 19);
 }
@@ -173,9 +176,14 @@ TEST_CASE(loopmeas_too_few_edges_fails)
 
 TEST_CASE(loopmeas_bad_input_fails)
 {
-    check_refused(run(run_loopmeas, loop_arguments(scratch_folder() + "/no_such_run.dat")));
-    check_refused(run(run_loopmeas, loop_arguments(cases_folder() + "/wave_garbled.dat")));
-    check_refused(run(run_loopmeas, loop_arguments(cases_folder() + "/wave_backwards.dat")));
+    check_refused(run(run_loopmeas, loop_arguments(scratch_folder() + "/no_such_run.dat")),
+                  "cannot open");
+    check_refused(run(run_loopmeas, loop_arguments(cases_folder() + "/wave_garbled.txt")),
+                  "line 4: '6.00000O0000e-01' is not a number");
+    check_refused(run(run_loopmeas, loop_arguments(cases_folder() + "/wave_backwards.txt")),
+                  "line 5: time goes backwards");
+    check_refused(run(run_loopmeas, loop_arguments(cases_folder() + "/wave_short_row.txt")),
+                  "line 4: 7 fields, header has 8");
 }
 
 TEST_CASE(loopmeas_bad_options_fail)
@@ -256,14 +264,18 @@ TEST_CASE(freqmeas_pair_before_and_after_change)
 TEST_CASE(freqmeas_bad_input_fails)
 {
     const std::string path = write_two_rate_clock();
-    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clock"}));
-    check_refused(run(run_freqmeas, {"--data", path, "--col1", "flat"}));
-    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "299.99e-9"}));
-    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "1e-6"}));
-    check_refused(run(run_freqmeas, {"--data", cases_folder() + "/wave_garbled.dat", "--col1",
-                                     "ref"}));
-    check_refused(run(run_freqmeas, {"--data", scratch_folder() + "/no_such.dat", "--col1", "a"}));
-    check_refused(run(run_freqmeas, {"--col1", "clk"}));
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clock"}), "no column 'clock'");
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "flat"}), "too few rising edges");
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "299.99e-9"}),
+                  "too few rising edges");
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "1e-6"}),
+                  "--from lies at or after the end");
+    check_refused(run(run_freqmeas, {"--data", cases_folder() + "/wave_garbled.txt", "--col1",
+                                     "ref"}),
+                  "is not a number");
+    check_refused(run(run_freqmeas, {"--data", scratch_folder() + "/no_such.dat", "--col1", "a"}),
+                  "cannot open");
+    check_refused(run(run_freqmeas, {"--col1", "clk"}), "option --data is required");
 }
 
 // ------------------------------------------------------------------------------
