@@ -35,6 +35,17 @@ loop-swap: model
 	    --out build/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
 
 # ------------------------------------------------------------------------------
+# Control logic: lint, synthesis and bench, then the reset test
+# ------------------------------------------------------------------------------
+.PHONY: logic reset
+
+logic: model
+	$(SIGNOFF) sim $(CONFIG) logic --out build/logic_bench -j 1
+
+reset:
+	$(SIGNOFF) sim $(CONFIG) reset --out build/reset -j 1
+
+# ------------------------------------------------------------------------------
 # Sign-off, whole, on every configuration
 # ------------------------------------------------------------------------------
 signoff: model

@@ -58,6 +58,9 @@ module tulip_registers (
     assign table_value   = reg_wdata[11:0];
     assign unused_wdata  = reg_wdata[15:12];
 
+    // lost_lock clears at the edge that takes the write, so a read that follows sees it clear
+    assign lost_lock_clear = reg_we && reg_addr == STATUS && reg_wdata[1];
+
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,11 +72,9 @@ module tulip_registers (
             trim_override        <= 3'd0;
             selftest_start       <= 1'b0;
             divide_write         <= 1'b0;
-            lost_lock_clear      <= 1'b0;
         end else begin
-            selftest_start  <= reg_we && reg_addr == CONTROL && reg_wdata[0];
-            divide_write    <= reg_we && reg_addr == DIVIDE;
-            lost_lock_clear <= reg_we && reg_addr == STATUS && reg_wdata[1];
+            selftest_start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
+            divide_write   <= reg_we && reg_addr == DIVIDE;
 
             if (reg_we && reg_addr == CONTROL) begin
                 auto_relock          <= reg_wdata[1];

@@ -1,0 +1,208 @@
+// ------------------------------------------------------------------------------
+// logic_bench.cpp  Self-checking bench of the control logic
+// ------------------------------------------------------------------------------
+#include "logic_bench.hpp"
+
+#include <cstdarg>
+#include <cstdio>
+#include <cstring>
+#include <exception>
+#include <iostream>
+
+namespace tulip::bench {
+
+// ------------------------------------------------------------------------------
+// Checks
+// ------------------------------------------------------------------------------
+
+bool Checks::record(const std::string& name, bool pass, const std::string& detail)
+{
+    ++count_;
+    if (!pass)
+        misses_.push_back(name);
+    std::cout << (pass ? "pass  " : "FAIL  ") << name;
+    if (!detail.empty())
+        std::cout << "  " << detail;
+    std::cout << std::endl;
+    return pass;
+}
+
+// ------------------------------------------------------------------------------
+// Disturbance
+// ------------------------------------------------------------------------------
+
+void Disturbance::run_period(const Controls& controls, std::vector<MonitorEdge>& edges,
+                             int& mon_state)
+{
+    Controls applied = controls;
+    if (forced_periods_ > 0) {
+        applied.hold_sel = forced_hold_;
+        --forced_periods_;
+    }
+    if (stuck_hold_ != 0 && controls.loop_en)
+        applied.hold_sel = stuck_hold_;
+    inner_.run_period(applied, edges, mon_state);
+}
+
+void Disturbance::force(int hold_sel, int periods)
+{
+    forced_hold_    = hold_sel;
+    forced_periods_ = periods;
+}
+
+void Disturbance::stick_when_closed(int hold_sel)
+{
+    stuck_hold_ = hold_sel;
+}
+
+// ------------------------------------------------------------------------------
+// Loop
+// ------------------------------------------------------------------------------
+
+Loop::Loop(const TestPlantSettings& settings) : ring_(settings), disturbance_(ring_)
+{
+    logic_.reset();
+}
+
+void Loop::step()
+{
+    run_period(logic_, disturbance_, edges_);
+    ++periods_;
+}
+
+void Loop::run(long periods)
+{
+    for (long period = 0; period < periods; ++period)
+        step();
+}
+
+long Loop::run_until(const std::function<bool()>& condition, long limit)
+{
+    for (long taken = 0; taken <= limit; ++taken) {
+        if (condition())
+            return taken;
+        if (taken < limit)
+            step();
+    }
+    return -1;
+}
+
+void Loop::write(int address, int data)
+{
+    logic_.write(address, data);
+    step();
+}
+
+int Loop::read(int address)
+{
+    logic_.select(address);
+    step();
+    return logic_.read_data();
+}
+
+// ------------------------------------------------------------------------------
+// Expected results
+// ------------------------------------------------------------------------------
+
+int divide_ratio(int div_sel)
+{
+    return 16 + 4 * div_sel;
+}
+
+int target_count(int div_sel)
+{
+    return 16 * divide_ratio(div_sel);
+}
+
+std::set<int> expected_bands(const TestPlant& ring, int div_sel)
+{
+    const double  ratio       = divide_ratio(div_sel);
+    const double  short_limit = 8.0 * ratio + ratio / 4.0;
+    const double  long_limit  = 16.0 * ratio + ratio / 2.0;
+    std::set<int> bands;
+
+    std::function<void(int, int)> search = [&](int band, int bit) {
+        const bool   last  = bit == 0;
+        const double count = ring.window_count(band, ring.control_mid()) * (last ? 1.0 : 0.5);
+        const double limit = last ? long_limit : short_limit;
+        for (const bool too_fast : {true, false}) {
+            if (too_fast && count <= limit - 1.0)
+                continue;
+            if (!too_fast && count >= limit + 1.0)
+                continue;
+            const int next = too_fast ? band & ~(1 << bit) : band;
+            if (last)
+                bands.insert(next);
+            else
+                search(next | (1 << (bit - 1)), bit - 1);
+        }
+    };
+    search(8, 3);
+    return bands;
+}
+
+std::string describe(const std::set<int>& bands)
+{
+    std::string text;
+    for (const int band : bands)
+        text += (text.empty() ? "" : " or ") + std::to_string(band);
+    return text;
+}
+
+std::string format(const char* pattern, ...)
+{
+    char    buffer[512];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(buffer, sizeof buffer, pattern, arguments);
+    va_end(arguments);
+    return buffer;
+}
+
+}  // namespace tulip::bench
+
+// ------------------------------------------------------------------------------
+// Main
+// ------------------------------------------------------------------------------
+
+int main(int argc, char** argv)
+{
+    using namespace tulip::bench;
+
+    Checks checks;
+
+    // results of the lint and synthesis steps, as --check NAME=pass|fail
+    for (int index = 1; index < argc; index += 2) {
+        if (std::strcmp(argv[index], "--check") != 0 || index + 1 >= argc) {
+            std::cerr << "usage: logic_bench [--check NAME=pass|fail]...\n";
+            return 2;
+        }
+        const std::string result = argv[index + 1];
+        const std::size_t split  = result.find('=');
+        const std::string value  = split == std::string::npos ? "" : result.substr(split + 1);
+        if (split == std::string::npos || split == 0 || (value != "pass" && value != "fail")) {
+            std::cerr << "error: garbled check result '" << result << "'\n";
+            return 2;
+        }
+        checks.record(result.substr(0, split), value == "pass");
+    }
+
+    const std::vector<void (*)(Checks&)> cases = {
+        start_from_reset, divide_changes, band_boundary, out_of_band, warm_ring,
+        loss_of_lock,     lock_timeout,   register_port, overrides,
+    };
+    for (const auto run_case : cases) {
+        try {
+            run_case(checks);
+        } catch (const std::exception& error) {
+            checks.record("case_completed", false, error.what());
+        }
+    }
+
+    for (const std::string& miss : checks.misses())
+        std::cout << "miss: " << miss << '\n';
+    std::cout << "checks = " << checks.count() << '\n';
+    std::cout << "failures = " << checks.failures() << '\n';
+    std::cout << "out_of_band_reported = " << checks.out_of_band_reported << std::endl;
+    return 0;
+}

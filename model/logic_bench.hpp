@@ -1,0 +1,122 @@
+// ------------------------------------------------------------------------------
+// logic_bench.hpp  Harness of the self-checking logic bench
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include "logic.hpp"
+#include "logic_plant.hpp"
+
+#include <functional>
+#include <memory>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace tulip::bench {
+
+constexpr double reference_period = 10e-9;
+
+// ------------------------------------------------------------------------------
+// Checks
+// ------------------------------------------------------------------------------
+
+class Checks {
+public:
+    bool record(const std::string& name, bool pass, const std::string& detail = "");
+
+    int                             count() const { return count_; }
+    int                             failures() const { return static_cast<int>(misses_.size()); }
+    const std::vector<std::string>& misses() const { return misses_; }
+
+    int out_of_band_reported = 0;
+
+private:
+    int                      count_ = 0;
+    std::vector<std::string> misses_;
+};
+
+// ------------------------------------------------------------------------------
+// Plant with faults on its controls
+// ------------------------------------------------------------------------------
+
+// Forces the control for a number of periods (a disturbance), or from every loop closure on
+// (a filter stuck at a limit), on top of another plant.
+class Disturbance : public Plant {
+public:
+    explicit Disturbance(Plant& inner) : inner_(inner) {}
+
+    void   run_period(const Controls& controls, std::vector<MonitorEdge>& edges,
+                      int& mon_state) override;
+    double time() const override { return inner_.time(); }
+    double output_frequency() const override { return inner_.output_frequency(); }
+
+    void force(int hold_sel, int periods);
+    void stick_when_closed(int hold_sel);
+
+private:
+    Plant& inner_;
+    int    forced_hold_    = 0;
+    int    forced_periods_ = 0;
+    int    stuck_hold_     = 0;
+};
+
+// ------------------------------------------------------------------------------
+// Logic around the plant
+// ------------------------------------------------------------------------------
+
+class Loop {
+public:
+    explicit Loop(const TestPlantSettings& settings = {});
+
+    void step();
+    void run(long periods);
+
+    // Steps until the condition holds, at most limit periods. Returns the periods taken, or -1.
+    long run_until(const std::function<bool()>& condition, long limit);
+
+    void write(int address, int data);
+    int  read(int address);
+
+    Status      status() const { return logic_.status(); }
+    Controls    controls() const { return logic_.controls(); }
+    TestPlant&  ring() { return ring_; }
+    Disturbance& disturbance() { return disturbance_; }
+    long        periods() const { return periods_; }
+
+private:
+    Logic                    logic_;
+    TestPlant                ring_;
+    Disturbance              disturbance_;
+    std::vector<MonitorEdge> edges_;
+    long                     periods_ = 0;
+};
+
+// ------------------------------------------------------------------------------
+// Expected results
+// ------------------------------------------------------------------------------
+
+int divide_ratio(int div_sel);
+int target_count(int div_sel);
+
+// The bands that the four-step search can end on, from the exact window counts at Vmid. A
+// count within one of a step's limit may go either way, so both branches are followed.
+std::set<int> expected_bands(const TestPlant& ring, int div_sel);
+
+std::string describe(const std::set<int>& bands);
+std::string format(const char* pattern, ...);
+
+// ------------------------------------------------------------------------------
+// Cases
+// ------------------------------------------------------------------------------
+
+void start_from_reset(Checks& checks);
+void divide_changes(Checks& checks);
+void band_boundary(Checks& checks);
+void out_of_band(Checks& checks);
+void warm_ring(Checks& checks);
+void loss_of_lock(Checks& checks);
+void lock_timeout(Checks& checks);
+void register_port(Checks& checks);
+void overrides(Checks& checks);
+
+}  // namespace tulip::bench

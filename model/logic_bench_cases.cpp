@@ -1,0 +1,492 @@
+// ------------------------------------------------------------------------------
+// logic_bench_cases.cpp  Cases of the self-checking logic bench
+// ------------------------------------------------------------------------------
+#include "logic_bench.hpp"
+
+#include <cmath>
+
+namespace tulip::bench {
+
+namespace {
+
+constexpr long startup_limit = 6000;   // periods from reset, bias wait and self-test included
+constexpr long search_limit  = 2000;   // periods from a divide write
+constexpr long window_span   = 70;     // periods, two lock windows
+constexpr double ppm_limit   = 1000.0;
+
+double microseconds(long periods)
+{
+    return periods * reference_period * 1e6;
+}
+
+// a time in microseconds, or "never" for a wait that ran out
+std::string when(long periods)
+{
+    return periods < 0 ? std::string("never") : format("%.2f us", microseconds(periods));
+}
+
+double error_ppm(Loop& loop)
+{
+    const int ratio = divide_ratio(loop.controls().div_sel);
+    return (loop.ring().output_frequency() / (ratio / reference_period) - 1.0) * 1e6;
+}
+
+bool settled(Loop& loop)
+{
+    const Status status = loop.status();
+    return status.locked || status.search_fail;
+}
+
+// Waits for a search that a write has just started, and returns the periods from the write to
+// the locked bit or the failure, or -1.
+long search_after_write(Loop& loop, long start)
+{
+    loop.run_until([&] { return loop.status().busy; }, 4);
+    if (loop.run_until([&] { return settled(loop); }, search_limit) < 0)
+        return -1;
+    return loop.periods() - start;
+}
+
+long startup(Loop& loop)
+{
+    return loop.run_until([&] { return settled(loop); }, startup_limit);
+}
+
+std::string lock_detail(Loop& loop, long periods, const char* from)
+{
+    if (periods < 0 || !loop.status().locked)
+        return format("no lock%s", loop.status().search_fail ? ", search_fail set" : "");
+    loop.run(window_span);
+    return format("locked %.2f us after %s, fb %+.1f ppm two windows later", microseconds(periods),
+                  from, error_ppm(loop));
+}
+
+bool locked_and_near(Loop& loop, long periods)
+{
+    return periods >= 0 && loop.status().locked && std::abs(error_ppm(loop)) < ppm_limit;
+}
+
+int status_state(int status)
+{
+    return (status >> registers::state_shift) & 0xf;
+}
+
+int pick(int div_sel)
+{
+    return 4 + div_sel;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Start from reset
+// ------------------------------------------------------------------------------
+
+void start_from_reset(Checks& checks)
+{
+    Loop loop;
+    long selftest_end = -1;
+    bool at_high      = false;
+    const long taken  = loop.run_until(
+        [&] {
+            const Controls controls = loop.controls();
+            at_high = at_high || controls.hold_sel == 3;
+            if (at_high && selftest_end < 0 && controls.hold_sel == 2)
+                selftest_end = loop.periods();
+            return settled(loop);
+        },
+        startup_limit);
+
+    const int           band     = loop.controls().band;
+    const std::set<int> expected = expected_bands(loop.ring(), 3);
+    const bool          locked   = loop.status().locked;
+    const std::string   detail   = lock_detail(loop, taken, "reset");
+    checks.record("reset_start_band", expected.count(band) == 1,
+                  format("band %d, expected %s", band, describe(expected).c_str()));
+    checks.record("reset_start_lock", locked && locked_and_near(loop, taken),
+                  detail + ", self-test done after reset: " + when(selftest_end));
+
+    // band table against the exact counts, two windows averaged
+    double worst       = 0.0;
+    int    worst_entry = 0;
+    for (int entry = 0; entry < 32; ++entry) {
+        const double control = entry % 2 ? loop.ring().control_high() : loop.ring().control_low();
+        const double exact   = loop.ring().window_count(entry / 2, control);
+        const double error   = loop.read(registers::table + entry) - exact;
+        if (std::abs(error) > std::abs(worst)) {
+            worst       = error;
+            worst_entry = entry;
+        }
+    }
+    checks.record("reset_band_table", std::abs(worst) <= 1.0,
+                  format("worst entry %d off by %+.2f counts", worst_entry, worst));
+
+    const int status = loop.read(registers::status);
+    checks.record("reset_coverage_flag", (status & registers::coverage_ok) != 0,
+                  format("status 0x%04x", status));
+    checks.record("reset_status_after_lock",
+                  !loop.status().busy && (status & registers::locked) &&
+                      status_state(status) == static_cast<int>(SequencerState::track),
+                  format("status 0x%04x", status));
+}
+
+// ------------------------------------------------------------------------------
+// Divide changes, the 12 ordered pairs
+// ------------------------------------------------------------------------------
+
+void divide_changes(Checks& checks)
+{
+    Loop loop;
+    startup(loop);
+
+    int from = 3;
+    for (const int to : {0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3}) {
+        loop.write(registers::divide, to);
+        const long          taken    = search_after_write(loop, loop.periods());
+        const int           band     = loop.controls().band;
+        const std::set<int> expected = expected_bands(loop.ring(), to);
+        const std::string   name     = format("divide_p%d_to_p%d", pick(from), pick(to));
+        checks.record(name + "_band", expected.count(band) == 1,
+                      format("band %d, expected %s", band, describe(expected).c_str()));
+        const bool        locked = loop.status().locked;
+        const std::string detail = lock_detail(loop, taken, "the write");
+        checks.record(name + "_lock", locked && locked_and_near(loop, taken), detail);
+        from = to;
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Targets on both sides of a band boundary
+// ------------------------------------------------------------------------------
+
+// The comb is placed so that band 10 counts two above or two below the last step's limit
+// 16N + N/2 at P = 6, so the search must keep band 10 or fall back to band 9.
+void band_boundary(Checks& checks)
+{
+    const int div_sel = 2;
+    const int limit   = target_count(div_sel) + divide_ratio(div_sel) / 2;
+
+    for (const int offset : {-2, 2}) {
+        TestPlantSettings settings;
+        settings.band0_hz = (limit + offset) * 2.0 / 32.0 * settings.reference_hz /
+                            std::pow(settings.band_ratio, 10);
+        Loop loop(settings);
+        loop.run(3);
+        loop.write(registers::divide, div_sel);
+        const long taken    = startup(loop);
+        const int  band     = loop.controls().band;
+        const int  expected = offset < 0 ? 10 : 9;
+        const bool locked   = loop.status().locked;
+        const std::string name = format("boundary_band10_at_limit%+d", offset);
+        checks.record(name + "_band", band == expected,
+                      format("band %d, expected %d", band, expected));
+        const std::string detail = lock_detail(loop, taken, "reset");
+        checks.record(name + "_lock", locked && locked_and_near(loop, taken), detail);
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Target outside every band
+// ------------------------------------------------------------------------------
+
+void out_of_band(Checks& checks)
+{
+    TestPlantSettings settings;
+    settings.speed = 0.75;
+    Loop loop(settings);
+    const double top_hz = loop.ring().frequency(15, loop.ring().control_high());
+
+    startup(loop);
+    bool closed = false;
+    loop.run_until(
+        [&] {
+            closed = closed || loop.controls().loop_en;
+            return false;
+        },
+        500);
+    const Status   status   = loop.status();
+    const Controls controls = loop.controls();
+    const bool reported = status.search_fail && !status.locked && !controls.loop_en &&
+                          controls.hold_sel == 2 && !closed;
+    checks.out_of_band_reported = reported ? 1 : 0;
+    checks.record("out_of_band_search_fail", reported,
+                  format("2.8 GHz against a top band reaching %.3f GHz: search_fail %d, loop_en "
+                         "%d, hold_sel %d, closed in the 5 us after %d",
+                         top_hz * 1e-9, status.search_fail, controls.loop_en, controls.hold_sel,
+                         closed));
+
+    const int register_status = loop.read(registers::status);
+    checks.record("out_of_band_coverage_flag", (register_status & registers::coverage_ok) == 0,
+                  format("status 0x%04x", register_status));
+
+    loop.write(registers::divide, 0);
+    const long        taken  = search_after_write(loop, loop.periods());
+    const bool        locked = loop.status().locked;
+    const std::string detail = lock_detail(loop, taken, "the write");
+    checks.record("out_of_band_then_p4_lock", locked && locked_and_near(loop, taken), detail);
+}
+
+// ------------------------------------------------------------------------------
+// Band table written cold, searched on a ring 5 % slower
+// ------------------------------------------------------------------------------
+
+void warm_ring(Checks& checks)
+{
+    Loop loop;
+    startup(loop);
+    std::vector<int> table;
+    for (int entry = 0; entry < 32; ++entry)
+        table.push_back(loop.read(registers::table + entry));
+    loop.ring().set_speed(0.95);
+
+    int needs_scaling = 0;
+    for (const int to : {0, 1, 2, 3}) {
+        loop.write(registers::divide, to);
+        const long          taken    = search_after_write(loop, loop.periods());
+        const int           band     = loop.controls().band;
+        const std::set<int> expected = expected_bands(loop.ring(), to);
+        const int           target   = target_count(to);
+        const bool unscaled_ok = table[2 * band] + 2 <= target && target + 2 <= table[2 * band + 1];
+        needs_scaling += unscaled_ok ? 0 : 1;
+
+        const std::string name = format("warm_ring_p%d", pick(to));
+        checks.record(name + "_band", expected.count(band) == 1,
+                      format("band %d, expected %s, stored range %d to %d against %d%s", band,
+                             describe(expected).c_str(), table[2 * band], table[2 * band + 1],
+                             target, unscaled_ok ? "" : " (fails unscaled)"));
+        const bool        locked = loop.status().locked;
+        const std::string detail = lock_detail(loop, taken, "the write");
+        checks.record(name + "_lock", locked && locked_and_near(loop, taken), detail);
+    }
+    checks.record("warm_ring_needs_scaling", needs_scaling > 0,
+                  format("%d of 4 settings fail the range check on the stored limits alone",
+                         needs_scaling));
+}
+
+// ------------------------------------------------------------------------------
+// Loss of lock, with and without automatic relock
+// ------------------------------------------------------------------------------
+
+void loss_of_lock(Checks& checks)
+{
+    Loop loop;
+    startup(loop);
+    loop.run(window_span);
+
+    // control forced to Vhi for 200 ns
+    loop.disturbance().force(3, 20);
+    long taken = loop.run_until([&] { return loop.status().lost_lock; }, 300);
+    checks.record("loss_sets_lost_lock", taken >= 0 && !loop.status().locked,
+                  "lost_lock after the disturbance: " + when(taken));
+
+    bool searched = false;
+    taken = loop.run_until(
+        [&] {
+            searched = searched || loop.status().busy;
+            return searched && settled(loop);
+        },
+        search_limit);
+    checks.record("loss_relocks", searched && loop.status().locked,
+                  format("search %s, locked: %s", searched ? "ran" : "did not run",
+                         when(taken).c_str()));
+    checks.record("loss_lost_lock_sticky", loop.status().lost_lock);
+
+    loop.write(registers::status, registers::lost_lock);
+    const int status = loop.read(registers::status);
+    checks.record("loss_write_one_clears", !(status & registers::lost_lock) &&
+                                               !loop.status().lost_lock,
+                  format("status 0x%04x", status));
+
+    // relock disabled: the loop stays closed and the lock detector recovers
+    loop.write(registers::control, 0);
+    loop.run(window_span);
+    loop.disturbance().force(3, 20);
+    taken = loop.run_until([&] { return loop.status().lost_lock; }, 300);
+    checks.record("loss_without_relock_sets_lost_lock", taken >= 0);
+
+    bool opened = false;
+    bool busy   = false;
+    taken       = loop.run_until(
+        [&] {
+            opened = opened || !loop.controls().loop_en;
+            busy   = busy || loop.status().busy;
+            return loop.status().locked;
+        },
+        search_limit);
+    checks.record("loss_without_relock_stays_closed", taken >= 0 && !opened && !busy,
+                  format("loop opened %d, busy %d, locked again: %s", opened, busy,
+                         when(taken).c_str()));
+}
+
+// ------------------------------------------------------------------------------
+// Lock timeout
+// ------------------------------------------------------------------------------
+
+// The control sticks at the band limit farther from the target once the loop closes, as a
+// filter with stopped clocks would, so the loop can never lock.
+void lock_timeout(Checks& checks)
+{
+    Loop loop;
+    startup(loop);
+
+    const int     div_sel = 1;
+    const int     band    = *expected_bands(loop.ring(), div_sel).begin();
+    const double  target  = target_count(div_sel);
+    const double  low     = loop.ring().window_count(band, loop.ring().control_low());
+    const double  high    = loop.ring().window_count(band, loop.ring().control_high());
+    const int     far     = target - low > high - target ? 1 : 3;
+    loop.disturbance().stick_when_closed(far);
+
+    loop.write(registers::divide, div_sel);
+    long closure = -1;
+    loop.run_until([&] { return loop.status().busy; }, 4);
+    loop.run_until(
+        [&] {
+            if (closure < 0 && loop.controls().loop_en)
+                closure = loop.periods();
+            return settled(loop);
+        },
+        search_limit);
+
+    const Status   status   = loop.status();
+    const Controls controls = loop.controls();
+    const long     after    = closure < 0 ? -1 : loop.periods() - closure;
+    checks.record("lock_timeout_sets_search_fail",
+                  status.search_fail && !status.locked && !controls.loop_en &&
+                      controls.hold_sel == 2,
+                  format("search_fail %d, loop_en %d, hold_sel %d", status.search_fail,
+                         controls.loop_en, controls.hold_sel));
+    checks.record("lock_timeout_after_four_windows", after >= 4 * 32 && after <= 4 * 36,
+                  "failed after closure: " + when(after));
+
+    loop.disturbance().stick_when_closed(0);
+    loop.write(registers::divide, div_sel);
+    const long        taken  = search_after_write(loop, loop.periods());
+    const bool        locked = loop.status().locked;
+    const std::string detail = lock_detail(loop, taken, "the write");
+    checks.record("lock_timeout_recovers", locked && locked_and_near(loop, taken), detail);
+}
+
+// ------------------------------------------------------------------------------
+// Register port
+// ------------------------------------------------------------------------------
+
+void register_port(Checks& checks)
+{
+    Loop loop;
+    loop.run(3);
+
+    const int control = loop.read(registers::control);
+    const int divide  = loop.read(registers::divide);
+    const int status  = loop.read(registers::status);
+    checks.record("register_reset_values",
+                  control == registers::auto_relock && divide == 3 &&
+                      (status & registers::busy) &&
+                      status_state(status) == static_cast<int>(SequencerState::bias),
+                  format("control 0x%04x, divide %d, status 0x%04x", control, divide, status));
+
+    const int unmapped = loop.read(0x05) | loop.read(0x10) | loop.read(0x1f);
+    checks.record("register_unmapped_read_zero", unmapped == 0, format("0x%04x", unmapped));
+
+    // written during the bias wait, before the self-test takes the table
+    loop.write(registers::table + 5, 0x123);
+    const int entry = loop.read(registers::table + 5);
+    checks.record("register_table_write_read", entry == 0x123, format("0x%03x", entry));
+
+    const int fields = registers::auto_relock | registers::band_override_enable |
+                       (5 << registers::band_override_shift) | registers::trim_override_enable |
+                       (6 << registers::trim_override_shift);
+    loop.write(registers::control, fields);
+    const int control_back = loop.read(registers::control);
+    loop.write(registers::control, registers::auto_relock);
+    checks.record("register_control_write_read", control_back == fields,
+                  format("wrote 0x%04x, read 0x%04x", fields, control_back));
+
+    loop.write(registers::divide, 1);
+    const int divide_back = loop.read(registers::divide);
+    checks.record("register_divide_write_read", divide_back == 1 && loop.controls().div_sel == 1,
+                  format("read %d", divide_back));
+
+    // dropped while the self-test owns the table
+    loop.run_until([&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 2; },
+                   startup_limit);
+    const int stored = loop.read(registers::table);
+    loop.write(registers::table, 0xabc);
+    const int kept = loop.read(registers::table);
+    checks.record("register_table_write_dropped_in_selftest", kept == stored && kept != 0xabc,
+                  format("self-test value %d, read %d", stored, kept));
+
+    startup(loop);
+    loop.run(window_span);
+    const int codes = loop.read(registers::codes);
+    loop.write(registers::codes, 0xffff);
+    const int      codes_back = loop.read(registers::codes);
+    const Controls controls   = loop.controls();
+    const int      expected   = controls.band | (controls.trim << registers::trim_shift) |
+                         (controls.loop_en ? registers::loop_en : 0) |
+                         (controls.hold_sel << registers::hold_shift);
+    checks.record("register_codes_read_only", codes == codes_back && codes == expected,
+                  format("before 0x%04x, after writing 0xffff 0x%04x, outputs 0x%04x", codes,
+                         codes_back, expected));
+
+    const int count = loop.read(registers::count);
+    checks.record("register_last_count", std::abs(count - target_count(1)) <= 1,
+                  format("%d against %d", count, target_count(1)));
+
+    // self-test started from the register while locked
+    loop.write(registers::control, registers::auto_relock | registers::selftest_start);
+    const int control_after = loop.read(registers::control);
+    bool      table_run     = false;
+    const long taken        = loop.run_until(
+        [&] {
+            table_run = table_run || loop.controls().hold_sel == 1;
+            return table_run && settled(loop);
+        },
+        startup_limit);
+    checks.record("register_selftest_restart",
+                  control_after == registers::auto_relock && table_run && taken >= 0 &&
+                      loop.status().locked,
+                  format("control 0x%04x, table %s, locked: %s", control_after,
+                         table_run ? "run" : "not run", when(taken).c_str()));
+}
+
+// ------------------------------------------------------------------------------
+// Band and trim overrides
+// ------------------------------------------------------------------------------
+
+void overrides(Checks& checks)
+{
+    Loop loop;
+    startup(loop);
+    const int natural = loop.controls().band;
+
+    loop.write(registers::control, registers::auto_relock | registers::band_override_enable |
+                                       (natural << registers::band_override_shift) |
+                                       registers::trim_override_enable |
+                                       (6 << registers::trim_override_shift));
+    loop.write(registers::divide, 3);
+    long taken = search_after_write(loop, loop.periods());
+    checks.record("override_band_and_trim",
+                  taken >= 0 && loop.status().locked && loop.controls().band == natural &&
+                      loop.controls().trim == 6,
+                  format("band %d, trim %d, %s", loop.controls().band, loop.controls().trim,
+                         loop.status().locked ? "locked" : "not locked"));
+
+    loop.write(registers::control, registers::auto_relock | registers::band_override_enable);
+    loop.write(registers::divide, 3);
+    taken = search_after_write(loop, loop.periods());
+    checks.record("override_band_out_of_range_fails",
+                  taken >= 0 && loop.status().search_fail && loop.controls().band == 0 &&
+                      !loop.controls().loop_en,
+                  format("band %d, search_fail %d, loop_en %d", loop.controls().band,
+                         loop.status().search_fail, loop.controls().loop_en));
+
+    loop.write(registers::control, registers::auto_relock);
+    loop.write(registers::divide, 3);
+    taken = search_after_write(loop, loop.periods());
+    checks.record("override_cleared_relocks",
+                  taken >= 0 && loop.status().locked && loop.controls().band == natural,
+                  format("band %d against %d", loop.controls().band, natural));
+}
+
+}  // namespace tulip::bench
