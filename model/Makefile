@@ -61,9 +61,11 @@ $(BIN):
 VERILATOR      := verilator
 VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2> /dev/null)
 VERILATED      := $(BUILD)/verilated
+VERILATED_TRIM := $(BUILD)/verilated_trim
 RTL            := $(wildcard ../rtl/*.sv) ../rtl/trim_map.svh
+TRIM_TEST_MAP  := ../tests/cases/logic/trim_map.svh
 LOGIC_LIBRARY  := $(OBJ)/logic.o $(VERILATED)/libVtulip_ctrl.a $(VERILATED)/libverilated.a
-LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases
+LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim
 LOGIC_OBJECTS  := $(OBJ)/logic.o $(LOGIC_BENCH:%=$(OBJ)/%.o)
 LOGIC_LDLIBS   := -pthread
 
@@ -74,12 +76,14 @@ clean: logic-clean
 
 logic: $(BIN)/logic_bench
 
-$(BIN)/logic_bench: $(LOGIC_BENCH:%=$(OBJ)/%.o) $(LOGIC_LIBRARY) | $(BIN)
+$(BIN)/logic_bench: $(LOGIC_BENCH:%=$(OBJ)/%.o) $(VERILATED_TRIM)/libVtulip_trim.a \
+                    $(LOGIC_LIBRARY) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LDLIBS)
 
-$(LOGIC_OBJECTS): CPPFLAGS += -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
+$(LOGIC_OBJECTS): CPPFLAGS += -I$(VERILATED) -I$(VERILATED_TRIM) \
+                             -isystem $(VERILATOR_ROOT)/include \
                              -isystem $(VERILATOR_ROOT)/include/vltstd
-$(LOGIC_OBJECTS): $(VERILATED)/libVtulip_ctrl.a
+$(LOGIC_OBJECTS): $(VERILATED)/libVtulip_ctrl.a $(VERILATED_TRIM)/libVtulip_trim.a
 
 # Lint warnings are left to the logic bench, so they do not stop the build.
 $(VERILATED)/libVtulip_ctrl.a: $(RTL)
@@ -92,7 +96,17 @@ $(VERILATED)/libVtulip_ctrl.a: $(RTL)
 
 $(VERILATED)/libverilated.a: $(VERILATED)/libVtulip_ctrl.a ;
 
+# the trim lookup alone, around the test map
+$(VERILATED_TRIM)/libVtulip_trim.a: ../rtl/tulip_trim.sv $(TRIM_TEST_MAP)
+	@test -n "$(VERILATOR_ROOT)" || { echo "error: verilator is not installed" >&2; exit 1; }
+	rm -rf $(VERILATED_TRIM)
+	mkdir -p $(VERILATED_TRIM)
+	$(VERILATOR) --cc -Wno-fatal -I$(dir $(TRIM_TEST_MAP)) --top-module tulip_trim \
+	    -Mdir $(VERILATED_TRIM) ../rtl/tulip_trim.sv > /dev/null
+	$(MAKE) -C $(VERILATED_TRIM) -f Vtulip_trim.mk CXX=$(CXX) libVtulip_trim.a
+
 logic-clean:
-	rm -rf $(VERILATED) $(LOGIC_OBJECTS) $(LOGIC_OBJECTS:.o=.d) $(BIN)/logic_bench
+	rm -rf $(VERILATED) $(VERILATED_TRIM) $(LOGIC_OBJECTS) $(LOGIC_OBJECTS:.o=.d) \
+	    $(BIN)/logic_bench
 
 -include $(wildcard $(LOGIC_OBJECTS:.o=.d))

@@ -118,5 +118,6 @@ void loss_of_lock(Checks& checks);
 void lock_timeout(Checks& checks);
 void register_port(Checks& checks);
 void overrides(Checks& checks);
+void trim_mechanism(Checks& checks);
 
 }  // namespace tulip::bench
