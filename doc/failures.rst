@@ -252,3 +252,11 @@ loop that slips cycles at that corner can carry a reference spur near the -33 dB
 has not settled after 0.5 us (note 31). The release keeps 40 fF, the configuration whose
 every row was measured. The way out is a comb with more reach at the slow corner and a loop
 whose settling does not depend on where in the band it locks. Both are still open.
+
+33. Lost-lock flag cleared one cycle late
+=========================================
+
+The first register block turned a write of 1 to the lost_lock bit into a registered pulse, so
+the flag cleared one reference cycle after the write. A read issued right after the write still
+returned the flag set, and the logic bench failed its write-one-to-clear check. The clear now
+acts at the edge that takes the write.
