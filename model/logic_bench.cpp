@@ -8,6 +8,7 @@
 #include <cstring>
 #include <exception>
 #include <iostream>
+#include <stdexcept>
 
 namespace tulip::bench {
 
@@ -56,11 +57,29 @@ void Disturbance::stick_when_closed(int hold_sel)
 }
 
 // ------------------------------------------------------------------------------
+// Plant under test
+// ------------------------------------------------------------------------------
+
+double TestBenchPlant::window_count(int band, int hold_sel) const
+{
+    const double controls[] = {ring_.control_low(), ring_.control_mid(), ring_.control_high()};
+    if (hold_sel < 1 || hold_sel > 3)
+        throw std::invalid_argument("hold_sel out of range: " + std::to_string(hold_sel));
+    return ring_.window_count(band, controls[hold_sel - 1]);
+}
+
+std::unique_ptr<BenchPlant> make_plant()
+{
+    return std::make_unique<TestBenchPlant>();
+}
+
+// ------------------------------------------------------------------------------
 // Loop
 // ------------------------------------------------------------------------------
 
-Loop::Loop(const TestPlantSettings& settings) : ring_(settings), disturbance_(ring_)
+Loop::Loop(double speed) : ring_(make_plant()), disturbance_(ring_->plant())
 {
+    ring_->set_speed(speed);
     logic_.reset();
 }
 
@@ -114,7 +133,7 @@ int target_count(int div_sel)
     return 16 * divide_ratio(div_sel);
 }
 
-std::set<int> expected_bands(const TestPlant& ring, int div_sel)
+std::set<int> expected_bands(const BenchPlant& ring, int div_sel)
 {
     const double  ratio       = divide_ratio(div_sel);
     const double  short_limit = 8.0 * ratio + ratio / 4.0;
@@ -123,7 +142,7 @@ std::set<int> expected_bands(const TestPlant& ring, int div_sel)
 
     std::function<void(int, int)> search = [&](int band, int bit) {
         const bool   last  = bit == 0;
-        const double count = ring.window_count(band, ring.control_mid()) * (last ? 1.0 : 0.5);
+        const double count = ring.window_count(band, 2) * (last ? 1.0 : 0.5);
         const double limit = last ? long_limit : short_limit;
         for (const bool too_fast : {true, false}) {
             if (too_fast && count <= limit - 1.0)

@@ -61,12 +61,42 @@ private:
 };
 
 // ------------------------------------------------------------------------------
+// Plant under test
+// ------------------------------------------------------------------------------
+
+// A plant with what the checks need to know of its ring
+class BenchPlant {
+public:
+    virtual ~BenchPlant() = default;
+
+    virtual Plant& plant() = 0;
+
+    // exact count of a 32-cycle window at a band with the control forced (hold_sel 1 to 3)
+    virtual double window_count(int band, int hold_sel) const = 0;
+
+    // ring frequency times speed, from the next period on
+    virtual void set_speed(double speed) = 0;
+};
+
+class TestBenchPlant : public BenchPlant {
+public:
+    Plant& plant() override { return ring_; }
+    double window_count(int band, int hold_sel) const override;
+    void   set_speed(double speed) override { ring_.set_speed(speed); }
+
+private:
+    TestPlant ring_;
+};
+
+std::unique_ptr<BenchPlant> make_plant();
+
+// ------------------------------------------------------------------------------
 // Logic around the plant
 // ------------------------------------------------------------------------------
 
 class Loop {
 public:
-    explicit Loop(const TestPlantSettings& settings = {});
+    explicit Loop(double speed = 1.0);
 
     void step();
     void run(long periods);
@@ -77,18 +107,19 @@ public:
     void write(int address, int data);
     int  read(int address);
 
-    Status      status() const { return logic_.status(); }
-    Controls    controls() const { return logic_.controls(); }
-    TestPlant&  ring() { return ring_; }
+    Status       status() const { return logic_.status(); }
+    Controls     controls() const { return logic_.controls(); }
+    double       output_frequency() const { return disturbance_.output_frequency(); }
+    BenchPlant&  ring() { return *ring_; }
     Disturbance& disturbance() { return disturbance_; }
-    long        periods() const { return periods_; }
+    long         periods() const { return periods_; }
 
 private:
-    Logic                    logic_;
-    TestPlant                ring_;
-    Disturbance              disturbance_;
-    std::vector<MonitorEdge> edges_;
-    long                     periods_ = 0;
+    Logic                       logic_;
+    std::unique_ptr<BenchPlant> ring_;
+    Disturbance                 disturbance_;
+    std::vector<MonitorEdge>    edges_;
+    long                        periods_ = 0;
 };
 
 // ------------------------------------------------------------------------------
@@ -100,7 +131,7 @@ int target_count(int div_sel);
 
 // The bands that the four-step search can end on, from the exact window counts at Vmid. A
 // count within one of a step's limit may go either way, so both branches are followed.
-std::set<int> expected_bands(const TestPlant& ring, int div_sel);
+std::set<int> expected_bands(const BenchPlant& ring, int div_sel);
 
 std::string describe(const std::set<int>& bands);
 std::string format(const char* pattern, ...);

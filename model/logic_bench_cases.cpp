@@ -28,7 +28,7 @@ std::string when(long periods)
 double error_ppm(Loop& loop)
 {
     const int ratio = divide_ratio(loop.controls().div_sel);
-    return (loop.ring().output_frequency() / (ratio / reference_period) - 1.0) * 1e6;
+    return (loop.output_frequency() / (ratio / reference_period) - 1.0) * 1e6;
 }
 
 bool settled(Loop& loop)
@@ -110,8 +110,7 @@ void start_from_reset(Checks& checks)
     double worst       = 0.0;
     int    worst_entry = 0;
     for (int entry = 0; entry < 32; ++entry) {
-        const double control = entry % 2 ? loop.ring().control_high() : loop.ring().control_low();
-        const double exact   = loop.ring().window_count(entry / 2, control);
+        const double exact = loop.ring().window_count(entry / 2, entry % 2 ? 3 : 1);
         const double error   = loop.read(registers::table + entry) - exact;
         if (std::abs(error) > std::abs(worst)) {
             worst       = error;
@@ -159,18 +158,16 @@ void divide_changes(Checks& checks)
 // Targets on both sides of a band boundary
 // ------------------------------------------------------------------------------
 
-// The comb is placed so that band 10 counts two above or two below the last step's limit
+// The comb is moved so that band 10 counts two above or two below the last step's limit
 // 16N + N/2 at P = 6, so the search must keep band 10 or fall back to band 9.
 void band_boundary(Checks& checks)
 {
-    const int div_sel = 2;
-    const int limit   = target_count(div_sel) + divide_ratio(div_sel) / 2;
+    const int    div_sel = 2;
+    const int    limit   = target_count(div_sel) + divide_ratio(div_sel) / 2;
+    const double count   = make_plant()->window_count(10, 2);
 
     for (const int offset : {-2, 2}) {
-        TestPlantSettings settings;
-        settings.band0_hz = (limit + offset) * 2.0 / 32.0 * settings.reference_hz /
-                            std::pow(settings.band_ratio, 10);
-        Loop loop(settings);
+        Loop loop((limit + offset) / count);
         loop.run(3);
         loop.write(registers::divide, div_sel);
         const long taken    = startup(loop);
@@ -189,12 +186,13 @@ void band_boundary(Checks& checks)
 // Target outside every band
 // ------------------------------------------------------------------------------
 
+// The comb is slowed until the top band reaches 5 % short of 16N at P = 7.
 void out_of_band(Checks& checks)
 {
-    TestPlantSettings settings;
-    settings.speed = 0.75;
-    Loop loop(settings);
-    const double top_hz = loop.ring().frequency(15, loop.ring().control_high());
+    const double top   = make_plant()->window_count(15, 3);
+    const double speed = 0.95 * target_count(3) / top;
+    Loop loop(speed);
+    const double top_hz = speed * top * 2.0 / 32.0 / reference_period;
 
     startup(loop);
     bool closed = false;
@@ -211,9 +209,9 @@ void out_of_band(Checks& checks)
     checks.out_of_band_reported = reported ? 1 : 0;
     checks.record("out_of_band_search_fail", reported,
                   format("2.8 GHz against a top band reaching %.3f GHz: search_fail %d, loop_en "
-                         "%d, hold_sel %d, closed in the 5 us after %d",
+                         "%d, hold_sel %d, loop %s over the next 5 us",
                          top_hz * 1e-9, status.search_fail, controls.loop_en, controls.hold_sel,
-                         closed));
+                         closed ? "closed" : "stayed open"));
 
     const int register_status = loop.read(registers::status);
     checks.record("out_of_band_coverage_flag", (register_status & registers::coverage_ok) == 0,
@@ -332,8 +330,8 @@ void lock_timeout(Checks& checks)
     const int     div_sel = 1;
     const int     band    = *expected_bands(loop.ring(), div_sel).begin();
     const double  target  = target_count(div_sel);
-    const double  low     = loop.ring().window_count(band, loop.ring().control_low());
-    const double  high    = loop.ring().window_count(band, loop.ring().control_high());
+    const double  low     = loop.ring().window_count(band, 1);
+    const double  high    = loop.ring().window_count(band, 3);
     const int     far     = target - low > high - target ? 1 : 3;
     loop.disturbance().stick_when_closed(far);
 
