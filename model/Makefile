@@ -110,3 +110,38 @@ logic-clean:
 	    $(BIN)/logic_bench
 
 -include $(wildcard $(LOGIC_OBJECTS:.o=.d))
+
+# ------------------------------------------------------------------------------
+# Loop model, its program and tests
+# ------------------------------------------------------------------------------
+
+MODEL          := fit fitting loop_model loop_analysis zdomain
+MODEL_OBJECTS  := $(MODEL:%=$(OBJ)/%.o)
+MODEL_TESTS    := tests/test_fit tests/test_zdomain tests/test_loop_model
+MODEL_CASES    := $(abspath ../tests/cases/model)
+MODEL_SCRATCH  := $(abspath $(BUILD)/tmp/model_tests)
+
+.PHONY: loop-model loop-model-test loop-model-clean
+
+all: loop-model
+test: loop-model-test
+clean: loop-model-clean
+
+loop-model: $(BIN)/loopmodel $(BIN)/model_tests
+
+$(BIN)/loopmodel: $(OBJ)/loopmodel.o $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(BIN)/model_tests: $(OBJ)/tests/runner.o $(MODEL_TESTS:%=$(OBJ)/%.o) $(MODEL_OBJECTS) \
+                    $(LIBRARY_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+loop-model-test: loop-model
+	$(BIN)/model_tests --cases $(MODEL_CASES) --scratch $(MODEL_SCRATCH)
+
+loop-model-clean:
+	rm -rf $(MODEL_OBJECTS) $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.o $(OBJ)/loopmodel.d \
+	    $(MODEL_TESTS:%=$(OBJ)/%.o) $(MODEL_TESTS:%=$(OBJ)/%.d) $(BIN)/loopmodel \
+	    $(BIN)/model_tests $(MODEL_SCRATCH)
+
+-include $(wildcard $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.d $(MODEL_TESTS:%=$(OBJ)/%.d))

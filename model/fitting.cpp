@@ -1,0 +1,274 @@
+// ------------------------------------------------------------------------------
+// fitting.cpp  Model parameters from the ring, filter and divider runs
+// ------------------------------------------------------------------------------
+#include "fitting.hpp"
+
+#include "loop_model.hpp"
+#include "measure.hpp"
+#include "text.hpp"
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <regex>
+
+namespace tulip {
+
+// ------------------------------------------------------------------------------
+// Ring runs
+// ------------------------------------------------------------------------------
+
+CycleFrequency cycle_frequency(const std::vector<double>& rising_edges)
+{
+    CycleFrequency cycles;
+    for (std::size_t i = 1; i < rising_edges.size(); ++i) {
+        const double period = rising_edges[i] - rising_edges[i - 1];
+        if (!(period > 0.0))
+            throw ModelError("ring edges do not ascend");
+        cycles.time.push_back(0.5 * (rising_edges[i] + rising_edges[i - 1]));
+        cycles.frequency.push_back(1.0 / period);
+    }
+    return cycles;
+}
+
+namespace {
+
+// Least squares of settled + offset x for fixed x = exp(-t / tau)
+Settling linear_settling(const std::vector<double>& time, const std::vector<double>& frequency,
+                         double tau)
+{
+    const std::size_t n = time.size();
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        const double x = std::exp(-(time[i] - time.front()) / tau);
+        sx += x;
+        sy += frequency[i];
+        sxx += x * x;
+        sxy += x * frequency[i];
+    }
+    const double determinant = n * sxx - sx * sx;
+    Settling settling;
+    settling.tau = tau;
+    settling.cycles = static_cast<int>(n);
+    if (std::abs(determinant) < 1e-12 * n * n) {
+        settling.settled = sy / n;
+    } else {
+        settling.offset  = (n * sxy - sx * sy) / determinant;
+        settling.settled = (sy - settling.offset * sx) / n;
+    }
+    double squares = 0.0;
+    for (std::size_t i = 0; i < n; ++i) {
+        const double x = std::exp(-(time[i] - time.front()) / tau);
+        const double error = frequency[i] - settling.settled - settling.offset * x;
+        squares += error * error;
+    }
+    settling.rms_ppm = 1e6 * std::sqrt(squares / n) / settling.settled;
+    settling.offset *= std::exp(time.front() / tau);
+    return settling;
+}
+
+}  // namespace
+
+Settling fit_settling(const CycleFrequency& cycles, double from, double tau)
+{
+    std::vector<double> time, frequency;
+    for (std::size_t i = 0; i < cycles.time.size(); ++i)
+        if (cycles.time[i] >= from) {
+            time.push_back(cycles.time[i]);
+            frequency.push_back(cycles.frequency[i]);
+        }
+    if (time.size() < 6)
+        throw ModelError("fewer than six ring cycles to fit after " + format_figure(from) + " s");
+    if (tau > 0.0)
+        return linear_settling(time, frequency, tau);
+
+    // Time constant by a log scan and a golden-section refinement
+    auto residual = [&](double trial) { return linear_settling(time, frequency, trial).rms_ppm; };
+    double best = 0.2e-9;
+    for (double trial = 0.2e-9; trial <= 20e-9; trial *= 1.05)
+        if (residual(trial) < residual(best))
+            best = trial;
+    double low = best / 1.05, high = best * 1.05;
+    for (int iteration = 0; iteration < 60; ++iteration) {
+        const double a = low + 0.382 * (high - low);
+        const double b = low + 0.618 * (high - low);
+        if (residual(a) < residual(b))
+            high = b;
+        else
+            low = a;
+    }
+    return linear_settling(time, frequency, 0.5 * (low + high));
+}
+
+Settling ring_run(const std::string& path, double from, double tau)
+{
+    const Waveform wave = Waveform::read_file(path);
+    const std::vector<double> swing = difference(wave.column("bufp"), wave.column("bufn"));
+    const std::vector<double> edges = crossings(wave.time(), swing, 0.0, Edge::rising);
+    return fit_settling(cycle_frequency(edges), from, tau);
+}
+
+double resolve_delay(const std::vector<double>& residues, const std::vector<double>& periods,
+                     double largest)
+{
+    if (residues.empty() || residues.size() != periods.size())
+        throw ModelError("no delay residues to resolve");
+    double best = 0.0, best_cost = 1e300;
+    for (double delay = 0.0; delay <= largest; delay += 0.5e-12) {
+        double cost = 0.0;
+        for (std::size_t i = 0; i < residues.size(); ++i) {
+            const double error = std::remainder(delay - residues[i], periods[i]);
+            cost += error * error;
+        }
+        if (cost < best_cost) {
+            best_cost = cost;
+            best = delay;
+        }
+    }
+    return best;
+}
+
+// ------------------------------------------------------------------------------
+// Printed figures
+// ------------------------------------------------------------------------------
+
+FitEntries read_figures(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw ModelError(path + ": cannot open");
+    static const std::regex pattern("\\s*([A-Za-z][A-Za-z0-9_]*)\\s*=\\s*(\\S+)(\\s.*)?");
+    FitEntries figures;
+    std::string line;
+    while (std::getline(input, line)) {
+        std::smatch match;
+        if (!std::regex_match(line, match, pattern))
+            continue;
+        double value = 0.0;
+        if (!parse_number(match[2], value))
+            continue;
+        // A measure repeated by a later analysis replaces the earlier value.
+        figures[match[1]] = match[2];
+    }
+    return figures;
+}
+
+// ------------------------------------------------------------------------------
+// Master fit
+// ------------------------------------------------------------------------------
+
+namespace {
+
+std::vector<double> nelder_mead(const std::function<double(const std::vector<double>&)>& cost,
+                                std::vector<double> start, const std::vector<double>& steps)
+{
+    const std::size_t n = start.size();
+    std::vector<std::vector<double>> simplex(n + 1, start);
+    for (std::size_t i = 0; i < n; ++i)
+        simplex[i + 1][i] += steps[i];
+    std::vector<double> values;
+    for (const auto& point : simplex)
+        values.push_back(cost(point));
+
+    for (int iteration = 0; iteration < 2000; ++iteration) {
+        std::vector<std::size_t> order(n + 1);
+        for (std::size_t i = 0; i <= n; ++i)
+            order[i] = i;
+        std::sort(order.begin(), order.end(),
+                  [&](std::size_t a, std::size_t b) { return values[a] < values[b]; });
+        const std::size_t best = order[0], worst = order[n], second = order[n - 1];
+        if (std::abs(values[worst] - values[best]) < 1e-16 + 1e-12 * values[best])
+            break;
+
+        std::vector<double> centre(n, 0.0);
+        for (std::size_t i = 0; i <= n; ++i)
+            if (i != worst)
+                for (std::size_t j = 0; j < n; ++j)
+                    centre[j] += simplex[i][j] / n;
+        auto along = [&](double factor) {
+            std::vector<double> point(n);
+            for (std::size_t j = 0; j < n; ++j)
+                point[j] = centre[j] + factor * (simplex[worst][j] - centre[j]);
+            return point;
+        };
+        const std::vector<double> reflected = along(-1.0);
+        const double reflected_value = cost(reflected);
+        if (reflected_value < values[best]) {
+            const std::vector<double> expanded = along(-2.0);
+            const double expanded_value = cost(expanded);
+            if (expanded_value < reflected_value) {
+                simplex[worst] = expanded;
+                values[worst]  = expanded_value;
+            } else {
+                simplex[worst] = reflected;
+                values[worst]  = reflected_value;
+            }
+        } else if (reflected_value < values[second]) {
+            simplex[worst] = reflected;
+            values[worst]  = reflected_value;
+        } else {
+            const std::vector<double> contracted = along(0.5);
+            const double contracted_value = cost(contracted);
+            if (contracted_value < values[worst]) {
+                simplex[worst] = contracted;
+                values[worst]  = contracted_value;
+            } else {
+                for (std::size_t i = 0; i <= n; ++i)
+                    if (i != best) {
+                        for (std::size_t j = 0; j < n; ++j)
+                            simplex[i][j] = simplex[best][j] + 0.5 * (simplex[i][j] - simplex[best][j]);
+                        values[i] = cost(simplex[i]);
+                    }
+            }
+        }
+    }
+    std::size_t best = 0;
+    for (std::size_t i = 1; i <= n; ++i)
+        if (values[i] < values[best])
+            best = i;
+    return simplex[best];
+}
+
+}  // namespace
+
+MasterFit fit_master(const LoopFit& fit)
+{
+    const double largest_delay = 3e-9;
+    auto unpack = [&](const std::vector<double>& p) {
+        MasterFit master;
+        master.tau_charge    = std::exp(p[0]) * 1e-9;
+        master.tau_discharge = std::exp(p[1]) * 1e-9;
+        master.xor_delay     = p[2] * 1e-9;
+        return master;
+    };
+    auto cost = [&](const std::vector<double>& p) {
+        if (p[2] < 0.0 || p[2] * 1e-9 > largest_delay || std::abs(p[0]) > 7.0 || std::abs(p[1]) > 7.0)
+            return 1e6;
+        const MasterParameters parameters = master_parameters(fit, unpack(p));
+        double squares = 0.0;
+        for (int i = 0; i < curve_points; ++i) {
+            const double error = sampled_master(parameters, curve_phase(i)) - fit.filter.curve[i];
+            squares += error * error;
+        }
+        return squares / curve_points;
+    };
+
+    const double start = std::log(fit.filter.r1c1 * 1e9);
+    std::vector<double> best;
+    double best_cost = 1e300;
+    for (double delay : {0.1, 0.4, 0.8}) {
+        const std::vector<double> result = nelder_mead(cost, {start, start, delay}, {0.3, 0.3, 0.2});
+        const double value = cost(result);
+        if (value < best_cost) {
+            best_cost = value;
+            best = result;
+        }
+    }
+    MasterFit master = unpack(best);
+    master.rms_error = std::sqrt(best_cost);
+    return master;
+}
+
+}  // namespace tulip

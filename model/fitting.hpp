@@ -1,0 +1,41 @@
+// ------------------------------------------------------------------------------
+// fitting.hpp  Model parameters from the ring, filter and divider runs
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include "fit.hpp"
+
+#include <string>
+#include <vector>
+
+namespace tulip {
+
+// Settling of a ring run: f(t) = settled + offset exp(-t / tau)
+struct Settling {
+    double settled = 0.0;              // Hz
+    double offset  = 0.0;              // Hz
+    double tau     = 0.0;              // s
+    double rms_ppm = 0.0;              // fit residual
+    int    cycles  = 0;
+};
+
+struct CycleFrequency {
+    std::vector<double> time;          // cycle centres
+    std::vector<double> frequency;
+};
+
+CycleFrequency cycle_frequency(const std::vector<double>& rising_edges);
+Settling fit_settling(const CycleFrequency& cycles, double from, double tau);   // tau <= 0: fitted
+Settling ring_run(const std::string& path, double from, double tau);
+
+// Delay that agrees with each residue modulo its period
+double resolve_delay(const std::vector<double>& residues, const std::vector<double>& periods,
+                     double largest);
+
+// Measured figures printed as name = value in a log
+FitEntries read_figures(const std::string& path);
+
+// Master time constants and XOR delay that reproduce the sampled curve
+MasterFit fit_master(const LoopFit& fit);
+
+}  // namespace tulip

@@ -1,0 +1,511 @@
+// ------------------------------------------------------------------------------
+// loop_analysis.cpp  Lock, small-step response, band search and trim map
+// ------------------------------------------------------------------------------
+#include "loop_analysis.hpp"
+
+#include "text.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace tulip {
+
+namespace {
+
+constexpr int settle_periods      = 400;
+constexpr int open_loop_periods   = 24;
+constexpr int closed_loop_periods = 300;
+
+const int settings[divide_settings] = {16, 20, 24, 28};
+
+std::vector<double> fb_edges(LoopModel model, const Controls& controls, int periods)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < periods; ++k) {
+        model.run(controls, 1);
+        const auto& rise = model.record().fb_rise;
+        edges.insert(edges.end(), rise.begin(), rise.end());
+    }
+    return edges;
+}
+
+}  // namespace
+
+int divide_ratio(int div_sel)
+{
+    return 4 * (4 + div_sel);
+}
+
+// ------------------------------------------------------------------------------
+// Locked loop and its responses
+// ------------------------------------------------------------------------------
+
+Lock lock_point(const LoopFit& fit, const Controls& controls)
+{
+    const RingTable ring(fit.ring);
+    Lock lock;
+    lock.vctrl = ring.vctrl_for(controls.band, divide_ratio(controls.div_sel) * fit.fref);
+    lock.phase = lock_phase(master_parameters(fit, fit.master), lock.vctrl);
+    return lock;
+}
+
+LoopModel locked_model(const LoopFit& fit, const Controls& controls, const Lock& lock)
+{
+    LoopModel model(fit);
+    model.set_ring_scale(lock.scale);
+    model.preset_lock(controls, lock.vctrl, lock.phase);
+    model.run(controls, settle_periods);
+
+    // Settled means one fb edge a period at a fixed offset from ref.
+    double first = 0.0;
+    for (int k = 0; k < 10; ++k) {
+        model.run(controls, 1);
+        const PeriodRecord& record = model.record();
+        if (record.fb_rise.size() != 1)
+            throw ModelError("the loop did not settle at band " + std::to_string(controls.band) +
+                             ": " + std::to_string(record.fb_rise.size()) + " fb edges a period");
+        const double offset = record.fb_rise.front() - record.start;
+        const double expected = lock.phase / (2.0 * M_PI) * model.period();
+        if (std::abs(std::remainder(offset - expected, model.period())) > 1e-3 * model.period())
+            throw ModelError("the loop at band " + std::to_string(controls.band) + " settled " +
+                             format_figure(offset * 1e9, 4) + " ns after ref instead of " +
+                             format_figure(expected * 1e9, 4) + " ns");
+        if (k == 0)
+            first = offset;
+        else if (std::abs(offset - first) > 1e-7 * model.period())
+            throw ModelError("the loop did not settle at band " + std::to_string(controls.band));
+    }
+    return model;
+}
+
+double formula_gain(const LoopModel& model, int band, double vctrl)
+{
+    const double phase = lock_phase(model.master(), vctrl);
+    return 2.0 * M_PI * model.ring().gain(band, vctrl) * sampled_slope(model.master(), phase);
+}
+
+OpenLoop measure_open_loop(const LoopModel& locked, const Controls& controls)
+{
+    const double delta = 2e-4;
+    const FilterFit& filter = locked.fit().filter;
+    const double sample_offset =
+        filter.phi1_end - locked.period() * std::floor(filter.phi1_end / locked.period());
+    const bool sample_first = sample_offset < locked.share_offset();
+
+    auto samples = [&](double step) {
+        LoopModel model = locked;
+        model.step_slave(step);
+        std::vector<double> values;
+        for (int k = 0; k <= open_loop_periods; ++k) {
+            model.run(controls, 1);
+            if (k == 0 && sample_first)
+                continue;
+            if (!model.record().sampled)
+                throw ModelError("a period of the open-loop run took no sample");
+            values.push_back(model.record().sample);
+        }
+        return values;
+    };
+    const std::vector<double> up   = samples(delta);
+    const std::vector<double> down = samples(-delta);
+
+    std::vector<double> response = {0.0};
+    for (std::size_t k = 0; k < up.size() && k < down.size(); ++k)
+        response.push_back((up[k] - down[k]) / (2.0 * delta));
+    return open_loop_from_step(response);
+}
+
+Closed measure_closed_loop(const LoopModel& locked, const Controls& controls)
+{
+    const double step = 1e-3 * locked.period();
+    auto run = [&](double shift) {
+        LoopModel model = locked;
+        model.shift_reference(shift);
+        return fb_edges(model, controls, closed_loop_periods);
+    };
+    const std::vector<double> later   = run(step);
+    const std::vector<double> earlier = run(-step);
+    if (later.size() != earlier.size())
+        throw ModelError("the closed-loop step runs gave different fb edge counts");
+    std::vector<double> response;
+    for (std::size_t k = 0; k < later.size(); ++k)
+        response.push_back(0.5 * (later[k] - earlier[k]));
+    return closed_from_step(response, step, locked.fit().fref);
+}
+
+std::vector<StepSample> reference_step(const LoopModel& locked, const Controls& controls,
+                                       double step_ui, int periods)
+{
+    LoopModel model = locked;
+    model.run(controls, 1);
+    if (model.record().fb_rise.size() != 1)
+        throw ModelError("the locked loop has no single fb edge a period");
+    const double offset = model.record().fb_rise.front() - model.record().start;
+
+    // The shift moves the end of the next period, so the reference edges from there
+    // on are the stepped ones.
+    model.shift_reference(step_ui * model.period());
+    model.run(controls, 1);
+
+    std::vector<double> starts, edges;
+    std::vector<long>   cycles;
+    for (int k = 0; k < periods + 2; ++k) {
+        model.run(controls, 1);
+        const PeriodRecord& record = model.record();
+        starts.push_back(record.start);
+        cycles.push_back(record.ring_cycles);
+        edges.insert(edges.end(), record.fb_rise.begin(), record.fb_rise.end());
+    }
+    std::vector<StepSample> samples;
+    for (int k = 0; k < periods; ++k) {
+        if (static_cast<std::size_t>(k) >= edges.size())
+            throw ModelError("the step run lost fb edges");
+        samples.push_back({edges[k] - starts[k] - offset, cycles[k]});
+    }
+    return samples;
+}
+
+// ------------------------------------------------------------------------------
+// Band search and band table
+// ------------------------------------------------------------------------------
+
+double window_count(double frequency, double fref, int cycles)
+{
+    return frequency * cycles / (2.0 * fref);
+}
+
+Search search_band(const LoopFit& fit, int div_sel)
+{
+    const RingTable ring(fit.ring);
+    const int divide = divide_ratio(div_sel);
+    const FilterFit& filter = fit.filter;
+
+    // Four steps at Vmid, rounding to the nearest band: a step keeps its bit unless
+    // the count exceeds the target by half a band step (N / 2 in a 32-cycle count).
+    Search search;
+    for (int bit = 8; bit >= 1; bit /= 2) {
+        const int trial  = search.band | bit;
+        const int cycles = bit == 1 ? 32 : 16;
+        const double target = divide * cycles / 2.0;
+        const double count  = window_count(ring.frequency(trial, filter.vmid), fit.fref, cycles);
+        if (count <= target + divide * cycles / 64.0)
+            search.band = trial;
+    }
+    search.low    = window_count(ring.frequency(search.band, filter.vlo), fit.fref, 32);
+    search.high   = window_count(ring.frequency(search.band, filter.vhi), fit.fref, 32);
+    search.target = 16.0 * divide;
+    search.in_range = search.low + 2.0 <= search.target && search.target + 2.0 <= search.high;
+    return search;
+}
+
+// ------------------------------------------------------------------------------
+// Trim map
+// ------------------------------------------------------------------------------
+
+int trim_code(const TrimMap& map, double low, double high, double target)
+{
+    const double span = high - low;
+    const double sum  = high + low;
+    std::size_t gain_bin = 0;
+    for (int bound : map.gain_bounds)
+        if (2048.0 * span >= bound * sum)
+            ++gain_bin;
+    std::size_t point_bin = 0;
+    for (int bound : map.point_bounds)
+        if (16.0 * (target - low) >= bound * span)
+            ++point_bin;
+    if (point_bin >= map.codes.size() || gain_bin >= map.codes[point_bin].size())
+        throw ModelError("the trim map has no code for its own bin");
+    return map.codes[point_bin][gain_bin];
+}
+
+TrimMap read_trim_map(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw ModelError(path + ": cannot open");
+    static const std::regex bins("\\s*localparam\\s+int\\s+TRIM_(GAIN|POINT)_BINS\\s*=\\s*([0-9]+)\\s*;.*");
+    static const std::regex bound("\\s*([0-9]+)\\s*:\\s*trim_(gain|point)_bound\\s*=\\s*[0-9]+'d([0-9]+)\\s*;.*");
+    static const std::regex code("\\s*\\{\\s*2'd([0-9]+)\\s*,\\s*3'd([0-9]+)\\s*\\}\\s*:\\s*trim_code\\s*=\\s*3'd([0-9]+)\\s*;.*");
+    static const std::regex tolerance("// Gain estimate error tolerated: ([0-9.]+) %.*");
+
+    int gain_bins = 0, point_bins = 0;
+    std::map<int, int> gain_bounds, point_bounds;
+    std::map<std::pair<int, int>, int> codes;
+    TrimMap map;
+    std::string line;
+    while (std::getline(input, line)) {
+        std::smatch match;
+        if (std::regex_match(line, match, bins)) {
+            (match[1] == "GAIN" ? gain_bins : point_bins) = std::stoi(match[2]);
+        } else if (std::regex_match(line, match, bound)) {
+            (match[2] == "gain" ? gain_bounds : point_bounds)[std::stoi(match[1])] = std::stoi(match[3]);
+        } else if (std::regex_match(line, match, code)) {
+            codes[{std::stoi(match[1]), std::stoi(match[2])}] = std::stoi(match[3]);
+        } else if (std::regex_match(line, match, tolerance)) {
+            map.tolerance = 0.01 * std::stod(match[1]);
+        }
+    }
+    if (gain_bins < 1 || point_bins < 1 || gain_bins > 8 || point_bins > 4)
+        throw ModelError(path + ": TRIM_GAIN_BINS or TRIM_POINT_BINS is missing or out of range");
+    for (int i = 0; i + 1 < gain_bins; ++i) {
+        if (!gain_bounds.count(i))
+            throw ModelError(path + ": gain bound " + std::to_string(i) + " is missing");
+        map.gain_bounds.push_back(gain_bounds[i]);
+    }
+    for (int i = 0; i + 1 < point_bins; ++i) {
+        if (!point_bounds.count(i))
+            throw ModelError(path + ": point bound " + std::to_string(i) + " is missing");
+        map.point_bounds.push_back(point_bounds[i]);
+    }
+    for (int point = 0; point < point_bins; ++point) {
+        map.codes.emplace_back();
+        for (int gain = 0; gain < gain_bins; ++gain) {
+            const auto found = codes.find({point, gain});
+            if (found == codes.end() || found->second > 7)
+                throw ModelError(path + ": no valid code for point bin " + std::to_string(point) +
+                                 " and gain bin " + std::to_string(gain));
+            map.codes.back().push_back(found->second);
+        }
+    }
+    return map;
+}
+
+void write_trim_map(std::ostream& output, const TrimMap& map, const std::string& origin)
+{
+    const int gain_bins  = static_cast<int>(map.gain_bounds.size()) + 1;
+    const int point_bins = static_cast<int>(map.point_bounds.size()) + 1;
+    char line[160];
+
+    output << "// ------------------------------------------------------------------------------\n"
+              "// trim_map.svh  Slave bank code by band gain and lock point\n"
+              "// ------------------------------------------------------------------------------\n"
+              "// Generated by build/bin/loopmodel trim-map (model/loop_analysis.cpp), never by hand.\n";
+    output << "// " << origin << "\n";
+    std::snprintf(line, sizeof line, "// Gain estimate error tolerated: %.1f %%\n", 100.0 * map.tolerance);
+    output << line << '\n';
+
+    output << "localparam int TRIM_GAIN_BINS  = " << gain_bins << ";\n";
+    output << "localparam int TRIM_POINT_BINS = " << point_bins << ";\n\n";
+
+    output << "// Gain bounds, band span over its mid count, in 1/1024\n"
+              "function automatic logic [9:0] trim_gain_bound(input int index);\n"
+              "    case (index)\n";
+    for (int i = 0; i + 1 < gain_bins; ++i) {
+        std::snprintf(line, sizeof line, "        %d:       trim_gain_bound = 10'd%d;\n", i,
+                      map.gain_bounds[i]);
+        output << line;
+    }
+    output << "        default: trim_gain_bound = 10'd1023;\n"
+              "    endcase\n"
+              "endfunction\n\n";
+
+    output << "// Lock point bounds, 16N above the Vlo count as a share of the span, in 1/16\n"
+              "function automatic logic [4:0] trim_point_bound(input int index);\n"
+              "    case (index)\n";
+    for (int i = 0; i + 1 < point_bins; ++i) {
+        std::snprintf(line, sizeof line, "        %d:       trim_point_bound = 5'd%d;\n", i,
+                      map.point_bounds[i]);
+        output << line;
+    }
+    output << "        default: trim_point_bound = 5'd16;\n"
+              "    endcase\n"
+              "endfunction\n\n";
+
+    output << "// Code by lock point bin and gain bin\n"
+              "function automatic logic [2:0] trim_code(input logic [1:0] point_bin, input logic [2:0] gain_bin);\n"
+              "    case ({point_bin, gain_bin})\n";
+    for (int point = 0; point < point_bins; ++point)
+        for (int gain = 0; gain < gain_bins; ++gain) {
+            std::snprintf(line, sizeof line, "        {2'd%d, 3'd%d}: trim_code = 3'd%d;\n", point,
+                          gain, map.codes[point][gain]);
+            output << line;
+        }
+    std::snprintf(line, sizeof line, "        default:      trim_code = 3'd%d;\n",
+                  map.codes[0][gain_bins / 2]);
+    output << line;
+    output << "    endcase\n"
+              "endfunction\n";
+}
+
+std::vector<TrimPoint> trim_population(const LoopFit& fit, int lock_points)
+{
+    const RingTable ring(fit.ring);
+    const FilterFit& filter = fit.filter;
+    const MasterParameters master = master_parameters(fit, fit.master);
+    std::vector<TrimPoint> points;
+
+    for (int band : ring.bands()) {
+        const double low  = ring.frequency(band, filter.vlo);
+        const double high = ring.frequency(band, filter.vhi);
+        for (int j = 0; j < lock_points; ++j) {
+            // Lock points between the search guards, spread over the control range
+            const double share = lock_points > 1 ? 0.05 + 0.9 * j / (lock_points - 1) : 0.5;
+            TrimPoint point;
+            point.corner = fit.corner;
+            point.band   = band;
+            point.vctrl  = filter.vlo + share * (filter.vhi - filter.vlo);
+            point.width  = (high - low) / (0.5 * (high + low));
+            const double frequency = ring.frequency(band, point.vctrl);
+            point.point = (frequency - low) / (high - low);
+
+            int div_sel = 0;
+            for (int i = 1; i < divide_settings; ++i)
+                if (std::abs(settings[i] * fit.fref - frequency) <
+                    std::abs(settings[div_sel] * fit.fref - frequency))
+                    div_sel = i;
+            Controls controls;
+            controls.band    = band;
+            controls.trim    = 4;
+            controls.div_sel = div_sel;
+            controls.loop_en = true;
+            Lock lock;
+            lock.vctrl = point.vctrl;
+            lock.phase = lock_phase(master, point.vctrl);
+            lock.scale = settings[div_sel] * fit.fref / frequency;
+
+            const LoopModel model = locked_model(fit, controls, lock);
+            const OpenLoop  open  = measure_open_loop(model, controls);
+            point.gain    = open.gain;
+            point.latency = open.latency;
+            for (int code = 0; code < trim_codes; ++code) {
+                Controls trimmed = controls;
+                trimmed.trim = code;
+                point.codes.push_back(measure_closed_loop(model, trimmed));
+            }
+            points.push_back(point);
+        }
+    }
+    return points;
+}
+
+namespace {
+
+unsigned code_mask(const TrimPoint& point, double bandwidth_low, double bandwidth_high,
+                   double peaking_db)
+{
+    unsigned mask = 0;
+    for (std::size_t code = 0; code < point.codes.size(); ++code) {
+        const Closed& closed = point.codes[code];
+        if (closed.bandwidth >= bandwidth_low && closed.bandwidth <= bandwidth_high &&
+            closed.peaking_db <= peaking_db)
+            mask |= 1u << code;
+    }
+    return mask;
+}
+
+// Smallest number of gain bins, bounds in 1/1024, that gives every point an allowed
+// code over its width widened by the tolerance
+bool segment(const std::vector<TrimPoint>& points, const std::vector<unsigned>& masks,
+             double tolerance, std::vector<int>& bounds, std::vector<unsigned>& allowed)
+{
+    int first = 1 << 20, last = 0;
+    for (const TrimPoint& point : points) {
+        first = std::min(first, static_cast<int>(std::floor(1024.0 * point.width * (1.0 - tolerance))));
+        last  = std::max(last, static_cast<int>(std::floor(1024.0 * point.width * (1.0 + tolerance))));
+    }
+    bounds.clear();
+    allowed.clear();
+    unsigned running = 0xff;
+    for (int cell = first; cell <= last; ++cell) {
+        unsigned mask = 0xff;
+        for (std::size_t p = 0; p < points.size(); ++p) {
+            const double low  = 1024.0 * points[p].width * (1.0 - tolerance);
+            const double high = 1024.0 * points[p].width * (1.0 + tolerance);
+            if (high >= cell && low < cell + 1)
+                mask &= masks[p];
+        }
+        if (mask == 0)
+            return false;
+        if ((running & mask) == 0) {
+            allowed.push_back(running);
+            bounds.push_back(cell);
+            running = mask;
+        } else {
+            running &= mask;
+        }
+    }
+    allowed.push_back(running);
+    return bounds.size() < 8 && (bounds.empty() || (bounds.front() > 0 && bounds.back() < 1023));
+}
+
+}  // namespace
+
+TrimMap design_trim_map(const std::vector<TrimPoint>& points, const TrimTargets& targets,
+                        std::ostream& log)
+{
+    if (points.empty())
+        throw ModelError("no points to design the trim map from");
+
+    // Targets first; a point that no code brings inside the targets is held to the
+    // specification's limits instead, and one that misses those too is left out.
+    std::vector<TrimPoint> kept;
+    std::vector<unsigned>  masks;
+    for (const TrimPoint& point : points) {
+        unsigned mask = code_mask(point, targets.bandwidth_low, targets.bandwidth_high,
+                                  targets.peaking_db);
+        if (mask == 0) {
+            mask = code_mask(point, 4e6, 10e6, 1.5);
+            log << "trim map: " << point.corner << " band " << point.band << " at "
+                << format_figure(point.vctrl, 4) << " V (K " << format_figure(point.gain, 3)
+                << ") meets the targets with no code"
+                << (mask ? ", held to the limits\n" : " and misses the limits, left out\n");
+        }
+        if (mask == 0)
+            continue;
+        kept.push_back(point);
+        masks.push_back(mask);
+    }
+    if (kept.empty())
+        throw ModelError("no point of the trim map can meet the limits");
+
+    std::vector<int>      bounds;
+    std::vector<unsigned> allowed;
+    if (!segment(kept, masks, 0.0, bounds, allowed))
+        throw ModelError("no trim map of 8 gain bins fits every point even with an exact gain");
+    double good = 0.0, bad = 0.5;
+    for (int iteration = 0; iteration < 30; ++iteration) {
+        const double middle = 0.5 * (good + bad);
+        std::vector<int>      trial_bounds;
+        std::vector<unsigned> trial_allowed;
+        if (segment(kept, masks, middle, trial_bounds, trial_allowed))
+            good = middle;
+        else
+            bad = middle;
+    }
+    segment(kept, masks, good, bounds, allowed);
+
+    // In each bin, the allowed code with the most room to the bandwidth targets
+    TrimMap map;
+    map.gain_bounds = bounds;
+    map.tolerance   = good;
+    map.codes.emplace_back();
+    const double centre = 0.5 * (targets.bandwidth_low + targets.bandwidth_high);
+    for (std::size_t bin = 0; bin < allowed.size(); ++bin) {
+        const double low  = bin == 0 ? -1e9 : bounds[bin - 1];
+        const double high = bin == bounds.size() ? 1e9 : bounds[bin];
+        int    best = -1;
+        double best_score = 1e300;
+        for (int code = 0; code < trim_codes; ++code) {
+            if (!(allowed[bin] & (1u << code)))
+                continue;
+            double score = 0.0;
+            for (const TrimPoint& point : kept) {
+                const double width = 1024.0 * point.width;
+                if (width >= low && width < high)
+                    score = std::max(score, std::abs(point.codes[code].bandwidth - centre));
+            }
+            if (score < best_score) {
+                best_score = score;
+                best = code;
+            }
+        }
+        map.codes.back().push_back(best);
+    }
+    return map;
+}
+
+}  // namespace tulip

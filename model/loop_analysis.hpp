@@ -1,0 +1,92 @@
+// ------------------------------------------------------------------------------
+// loop_analysis.hpp  Lock, small-step response, band search and trim map
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include "loop_model.hpp"
+#include "zdomain.hpp"
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace tulip {
+
+int divide_ratio(int div_sel);
+
+// ------------------------------------------------------------------------------
+// Locked loop and its responses
+// ------------------------------------------------------------------------------
+
+struct Lock {
+    double vctrl = 0.0;
+    double phase = 0.0;                // rad, fb behind ref
+    double scale = 1.0;                // ring frequency scale that puts the lock here
+};
+
+Lock lock_point(const LoopFit& fit, const Controls& controls);
+LoopModel locked_model(const LoopFit& fit, const Controls& controls, const Lock& lock);
+
+double formula_gain(const LoopModel& model, int band, double vctrl);
+OpenLoop measure_open_loop(const LoopModel& locked, const Controls& controls);
+Closed measure_closed_loop(const LoopModel& locked, const Controls& controls);
+
+struct StepSample {
+    double error;                      // s, fb against the stepped ref, less the lock offset
+    long   cycles;                     // ring cycles between the ref edges
+};
+std::vector<StepSample> reference_step(const LoopModel& locked, const Controls& controls,
+                                       double step_ui, int periods);
+
+// ------------------------------------------------------------------------------
+// Band search and band table, as the logic does them
+// ------------------------------------------------------------------------------
+
+double window_count(double frequency, double fref, int cycles);
+
+struct Search {
+    int    band      = 0;
+    bool   in_range  = false;
+    double low       = 0.0;            // 32-cycle counts at Vlo and Vhi
+    double high      = 0.0;
+    double target    = 0.0;
+};
+Search search_band(const LoopFit& fit, int div_sel);
+
+// ------------------------------------------------------------------------------
+// Trim map
+// ------------------------------------------------------------------------------
+
+struct TrimMap {
+    std::vector<int> gain_bounds;      // band span over mid count, 1/1024
+    std::vector<int> point_bounds;     // lock point over span, 1/16
+    std::vector<std::vector<int>> codes;   // [point bin][gain bin]
+    double tolerance = 0.0;            // gain estimate error tolerated, fraction
+};
+
+int trim_code(const TrimMap& map, double low, double high, double target);
+TrimMap read_trim_map(const std::string& path);
+void write_trim_map(std::ostream& output, const TrimMap& map, const std::string& origin);
+
+struct TrimTargets {
+    double bandwidth_low  = 6e6;
+    double bandwidth_high = 9.5e6;
+    double peaking_db     = 1.2;
+};
+
+struct TrimPoint {
+    std::string corner;
+    int    band    = 0;
+    double vctrl   = 0.0;
+    double width   = 0.0;              // span over mid count
+    double point   = 0.0;              // lock point over span
+    double gain    = 0.0;
+    double latency = 0.0;
+    std::vector<Closed> codes;         // closed loop at each trim code
+};
+
+std::vector<TrimPoint> trim_population(const LoopFit& fit, int lock_points);
+TrimMap design_trim_map(const std::vector<TrimPoint>& points, const TrimTargets& targets,
+                        std::ostream& log);
+
+}  // namespace tulip

@@ -1,0 +1,459 @@
+// ------------------------------------------------------------------------------
+// loopmodel.cpp  Loop model program: fit, analysis, step and trim map
+// ------------------------------------------------------------------------------
+#include "fit.hpp"
+#include "fitting.hpp"
+#include "loop_analysis.hpp"
+#include "loop_model.hpp"
+#include "measure.hpp"
+#include "text.hpp"
+#include "waveform.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+using namespace tulip;
+
+namespace {
+
+const char* usage =
+    "usage: loopmodel fit --corner C --vdd V --fref HZ --ring LIST --from S --step DAT\n"
+    "                     --step-at S --divider DAT --filter LOG --hold LOG --out FIT\n"
+    "       loopmodel analyze --fit FIT --trim-map SVH\n"
+    "       loopmodel step --fit FIT --band B --trim T --divide P --step-ui X --periods M\n"
+    "                      [--vctrl V]\n"
+    "       loopmodel trim-map --fit FIT [--fit FIT ...] --out SVH\n"
+    "\n"
+    "LIST lines are 'band vctrl run.dat'. step prints err_<k>_ps, the k-th fb rising edge\n"
+    "after the k-th stepped ref edge less the locked offset (negative after a later ref),\n"
+    "and cycles_<k>, the ring cycles between stepped ref edges k and k + 1.\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(int argc, char** argv, int first, const std::vector<std::string>& known)
+    {
+        for (int i = first; i < argc; i += 2) {
+            const std::string name = argv[i];
+            if (std::find(known.begin(), known.end(), name) == known.end())
+                throw UsageError("unknown option '" + name + "'");
+            if (i + 1 >= argc)
+                throw UsageError("option " + name + " needs a value");
+            values_.emplace(name, argv[i + 1]);
+        }
+    }
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+    std::string text(const std::string& name) const
+    {
+        const auto range = values_.equal_range(name);
+        if (range.first == range.second)
+            throw UsageError("option " + name + " is required");
+        if (std::next(range.first) != range.second)
+            throw UsageError("option " + name + " is given twice");
+        return range.first->second;
+    }
+    std::vector<std::string> all(const std::string& name) const
+    {
+        std::vector<std::string> list;
+        const auto range = values_.equal_range(name);
+        for (auto it = range.first; it != range.second; ++it)
+            list.push_back(it->second);
+        return list;
+    }
+    double number(const std::string& name) const
+    {
+        double value = 0.0;
+        if (!parse_number(text(name), value))
+            throw UsageError("option " + name + " needs a number, not '" + text(name) + "'");
+        return value;
+    }
+    int whole(const std::string& name, int low, int high) const
+    {
+        long value = 0;
+        if (!parse_count(text(name), value) || value < low || value > high)
+            throw UsageError("option " + name + " needs a whole number from " +
+                             std::to_string(low) + " to " + std::to_string(high));
+        return static_cast<int>(value);
+    }
+
+private:
+    std::multimap<std::string, std::string> values_;
+};
+
+void figure(const std::string& name, double value, int digits = 6)
+{
+    std::cout << name << " = " << format_figure(value, digits) << '\n';
+}
+
+std::string fixed(double value, int decimals)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
+    return buffer;
+}
+
+// ------------------------------------------------------------------------------
+// fit
+// ------------------------------------------------------------------------------
+
+int command_fit(const Options& options)
+{
+    LoopFit fit;
+    fit.corner = options.text("--corner");
+    fit.vdd    = options.number("--vdd");
+    fit.fref   = options.number("--fref");
+    const double from = options.number("--from");
+
+    // Tuning lag from the control step, then every ring point settled with it
+    const double step_at = options.number("--step-at");
+    const Settling step  = ring_run(options.text("--step"), step_at + 0.3e-9, 0.0);
+    fit.tune_tau = step.tau;
+
+    std::ifstream list(options.text("--ring"));
+    if (!list)
+        throw ModelError(options.text("--ring") + ": cannot open");
+    std::string line;
+    std::map<int, int> counts;
+    double worst_rms = 0.0;
+    std::vector<double> residues, periods;
+    while (std::getline(list, line)) {
+        const std::vector<std::string> fields = split_fields(line);
+        if (fields.empty())
+            continue;
+        long band = 0;
+        double vctrl = 0.0;
+        if (fields.size() != 3 || !parse_count(fields[0], band) || !parse_number(fields[1], vctrl))
+            throw ModelError(options.text("--ring") + ": bad line '" + line + "'");
+        const Settling settling = ring_run(fields[2], from, fit.tune_tau);
+        worst_rms = std::max(worst_rms, settling.rms_ppm);
+        fit.ring[static_cast<int>(band)].push_back({vctrl, settling.settled});
+        ++counts[static_cast<int>(band)];
+
+        // Ring edge to the divide-by-2 CMOS clock, modulo a ring period
+        const Waveform wave = Waveform::read_file(fields[2]);
+        const std::vector<double> ring =
+            crossings(wave.time(), difference(wave.column("divp"), wave.column("divn")), 0.0, Edge::rising);
+        const std::vector<double> clock =
+            crossings(wave.time(), wave.column("clk2"), 0.5 * fit.vdd, Edge::rising);
+        double sum = 0.0;
+        int used = 0;
+        for (double edge : clock) {
+            if (edge < from)
+                continue;
+            const auto after = std::lower_bound(ring.begin(), ring.end(), edge);
+            if (after == ring.begin())
+                continue;
+            sum += edge - *(after - 1);
+            ++used;
+        }
+        if (used < 3)
+            throw ModelError(fields[2] + ": fewer than three divided clock edges");
+        residues.push_back(sum / used);
+        periods.push_back(1.0 / settling.settled);
+    }
+    for (auto& [band, points] : fit.ring)
+        std::sort(points.begin(), points.end(),
+                  [](const RingPoint& a, const RingPoint& b) { return a.vctrl < b.vctrl; });
+    const double to_clock = resolve_delay(residues, periods, 1.5e-9);
+
+    // Divided clock to fb at each P
+    const Waveform divider = Waveform::read_file(options.text("--divider"));
+    for (int setting = 0; setting < divide_settings; ++setting) {
+        const std::string p = std::to_string(4 + setting);
+        const std::vector<double> clock =
+            crossings(divider.time(), divider.column("clk_p" + p), 0.5 * fit.vdd, Edge::rising);
+        const std::vector<double> count =
+            crossings(divider.time(), divider.column("cnt_p" + p), 0.5 * fit.vdd, Edge::rising);
+        auto delay = [&](Edge edge) {
+            const std::vector<double> fb =
+                crossings(divider.time(), divider.column("fb_p" + p), 0.5 * fit.vdd, edge);
+            double sum = 0.0;
+            int used = 0;
+            for (double time : fb) {
+                const auto counter = std::lower_bound(count.begin(), count.end(), time);
+                if (counter == count.begin())
+                    continue;
+                const auto source = std::lower_bound(clock.begin(), clock.end(), *(counter - 1));
+                if (source == clock.begin())
+                    continue;
+                sum += time - *(source - 1);
+                ++used;
+            }
+            if (used < 2)
+                throw ModelError(options.text("--divider") + ": fewer than two fb edges at P = " + p);
+            return sum / used;
+        };
+        fit.divider_rise[setting] = to_clock + delay(Edge::rising);
+        fit.divider_fall[setting] = to_clock + delay(Edge::falling);
+    }
+
+    // Filter figures from the MSSF bench, forced settling from the control reference bench
+    FitEntries entries = read_figures(options.text("--filter"));
+    const FitEntries hold = read_figures(options.text("--hold"));
+    const auto settle = hold.find("settle_ns");
+    if (settle == hold.end())
+        throw ModelError(options.text("--hold") + ": settle_ns is missing");
+    entries["corner"]      = fit.corner;
+    entries["vdd_v"]       = format_figure(fit.vdd, 9);
+    entries["fref_hz"]     = format_figure(fit.fref, 9);
+    entries["tune_tau_ns"] = format_figure(1e9 * fit.tune_tau, 9);
+    entries["hold_tau_ns"] = "1";
+    for (const auto& [band, points] : fit.ring)
+        for (std::size_t i = 0; i < points.size(); ++i) {
+            const std::string stem = "ring_b" + std::to_string(band) + "_p" + std::to_string(i);
+            entries[stem + "_v"]  = format_figure(points[i].vctrl, 9);
+            entries[stem + "_hz"] = format_figure(points[i].frequency, 9);
+        }
+    for (int setting = 0; setting < divide_settings; ++setting) {
+        const std::string p = std::to_string(4 + setting);
+        entries["div_rise_p" + p + "_ns"] = format_figure(1e9 * fit.divider_rise[setting], 9);
+        entries["div_fall_p" + p + "_ns"] = format_figure(1e9 * fit.divider_fall[setting], 9);
+    }
+    LoopFit filled = parse_fit(entries, options.text("--filter"), false);
+
+    // Settled to 4 mV from a step of Vhi less Vmid, as the control reference bench reads it
+    double settle_ns = 0.0;
+    if (!parse_number(settle->second, settle_ns) || !(settle_ns > 0.0))
+        throw ModelError(options.text("--hold") + ": settle_ns is not a positive number");
+    filled.hold_tau = 1e-9 * settle_ns / std::log((filled.filter.vhi - filled.filter.vmid) / 0.004);
+
+    filled.master     = fit_master(filled);
+    filled.has_master = true;
+
+    std::ofstream output(options.text("--out"));
+    if (!output)
+        throw ModelError(options.text("--out") + ": cannot write");
+    output << "# Loop model fit at " << fit.corner << ", written by build/bin/loopmodel fit\n";
+    write_fit(output, filled);
+    if (!output)
+        throw ModelError(options.text("--out") + ": write failed");
+
+    figure("tune_tau_ns", 1e9 * filled.tune_tau, 4);
+    figure("tune_fit_rms_ppm", step.rms_ppm, 3);
+    figure("ring_fit_rms_ppm", worst_rms, 3);
+    figure("ring_to_clock_ns", 1e9 * to_clock, 4);
+    for (int setting = 0; setting < divide_settings; ++setting)
+        figure("divider_p" + std::to_string(4 + setting) + "_ns", 1e9 * filled.divider_rise[setting], 4);
+    figure("master_tau_charge_ns", 1e9 * filled.master.tau_charge, 4);
+    figure("master_tau_discharge_ns", 1e9 * filled.master.tau_discharge, 4);
+    figure("master_xor_delay_ns", 1e9 * filled.master.xor_delay, 4);
+    figure("master_fit_rms_mv", 1e3 * filled.master.rms_error, 3);
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// analyze
+// ------------------------------------------------------------------------------
+
+int command_analyze(const Options& options)
+{
+    const LoopFit fit = read_fit_file(options.text("--fit"));
+    const TrimMap map = read_trim_map(options.text("--trim-map"));
+    const RingTable ring(fit.ring);
+    const FilterFit& filter = fit.filter;
+
+    std::cout << "# corner " << fit.corner << ", trim map " << options.text("--trim-map") << '\n';
+    std::cout << "# setting  band  trim  update  vctrl_V  phase_pi  K       K_formula  latency  "
+                 "poles (|z| angle_deg)            bw_MHz  bw_taps  peak_dB\n";
+
+    double bandwidth_low = 1e300, bandwidth_high = 0.0, peaking = -1e300, latency = 0.0;
+    bool failed = false;
+    for (int div_sel = 0; div_sel < divide_settings; ++div_sel) {
+        const int divide = divide_ratio(div_sel);
+        const Search search = search_band(fit, div_sel);
+        if (!search.in_range) {
+            std::cout << "# N = " << divide << ": band " << search.band << " spans "
+                      << fixed(search.low, 1) << " .. " << fixed(search.high, 1)
+                      << " counts and does not hold " << fixed(search.target, 0)
+                      << " inside its guards, so the search fails\n";
+            failed = true;
+            continue;
+        }
+        Controls controls;
+        controls.band    = search.band;
+        controls.trim    = trim_code(map, search.low, search.high, search.target);
+        controls.div_sel = div_sel;
+        controls.loop_en = true;
+        const double update = filter.update[controls.trim];
+
+        const Lock      lock   = lock_point(fit, controls);
+        const LoopModel model  = locked_model(fit, controls, lock);
+        const OpenLoop  open   = measure_open_loop(model, controls);
+        const Closed    closed = measure_closed_loop(model, controls);
+        const Closed    taps   = closed_from_taps(open, update, fit.fref);
+        const std::vector<Complex> poles = loop_poles(open, update);
+
+        std::ostringstream pole_text;
+        for (std::size_t i = 0; i < poles.size() && i < 3; ++i)
+            pole_text << fixed(std::abs(poles[i]), 3) << " " << fixed(std::arg(poles[i]) * 180 / M_PI, 1)
+                      << (i + 1 < std::min<std::size_t>(poles.size(), 3) ? ", " : "");
+        char row[320];
+        std::snprintf(row, sizeof row,
+                      "# N = %-4d %4d  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
+                      divide, controls.band, controls.trim, update, lock.vctrl, lock.phase / M_PI,
+                      open.gain, formula_gain(model, controls.band, lock.vctrl), open.latency,
+                      pole_text.str().c_str(), closed.bandwidth / 1e6, taps.bandwidth / 1e6,
+                      closed.peaking_db);
+        std::cout << row;
+
+        bandwidth_low  = std::min(bandwidth_low, closed.bandwidth);
+        bandwidth_high = std::max(bandwidth_high, closed.bandwidth);
+        peaking        = std::max(peaking, closed.peaking_db);
+        latency        = std::max(latency, open.latency);
+    }
+
+    // K at every band over its control range
+    double gain_low = 1e300, gain_high = 0.0;
+    const LoopModel probe(fit);
+    std::cout << "# K over Vlo .. Vhi by band:";
+    for (int band : ring.bands()) {
+        double low = 1e300, high = 0.0;
+        for (int j = 0; j <= 8; ++j) {
+            const double vctrl = filter.vlo + (filter.vhi - filter.vlo) * j / 8.0;
+            const double gain  = formula_gain(probe, band, vctrl);
+            low  = std::min(low, gain);
+            high = std::max(high, gain);
+        }
+        std::cout << (band % 4 == 0 ? "\n#  " : "  ") << "b" << band << " " << fixed(low, 3) << ".."
+                  << fixed(high, 3);
+        gain_low  = std::min(gain_low, low);
+        gain_high = std::max(gain_high, high);
+    }
+    std::cout << '\n';
+
+    if (failed) {
+        std::cerr << "error: the band search fails at one or more settings\n";
+        return 1;
+    }
+    figure("bw_min_mhz", bandwidth_low / 1e6, 4);
+    figure("bw_max_mhz", bandwidth_high / 1e6, 4);
+    figure("peaking_db", std::max(peaking, 0.0), 3);
+    figure("latency_periods", latency, 4);
+    figure("k_min", gain_low, 4);
+    figure("k_max", gain_high, 4);
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// step
+// ------------------------------------------------------------------------------
+
+int command_step(const Options& options)
+{
+    const LoopFit fit = read_fit_file(options.text("--fit"));
+    Controls controls;
+    controls.band    = options.whole("--band", 0, 15);
+    controls.trim    = options.whole("--trim", 0, 7);
+    controls.div_sel = options.whole("--divide", 4, 7) - 4;
+    controls.loop_en = true;
+    const double step_ui = options.number("--step-ui");
+    const int periods    = options.whole("--periods", 1, 10000);
+    if (std::abs(step_ui) > 0.2)
+        throw UsageError("--step-ui must lie within +-0.2 of a period");
+
+    const Lock      lock  = lock_point(fit, controls);
+    const LoopModel model = locked_model(fit, controls, lock);
+    figure("vctrl_model_v", lock.vctrl, 6);
+    if (options.has("--vctrl"))
+        figure("vctrl_offset_mv", 1e3 * (lock.vctrl - options.number("--vctrl")), 4);
+    figure("lock_phase_ui", lock.phase / (2.0 * M_PI), 5);
+    figure("step_ui", step_ui, 5);
+
+    const std::vector<StepSample> samples = reference_step(model, controls, step_ui, periods);
+    for (std::size_t k = 0; k < samples.size(); ++k) {
+        figure("err_" + std::to_string(k) + "_ps", 1e12 * samples[k].error, 6);
+        figure("cycles_" + std::to_string(k), static_cast<double>(samples[k].cycles), 6);
+    }
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// trim-map
+// ------------------------------------------------------------------------------
+
+int command_trim_map(const Options& options)
+{
+    const std::vector<std::string> paths = options.all("--fit");
+    if (paths.empty())
+        throw UsageError("option --fit is required");
+
+    std::vector<TrimPoint> points;
+    std::string corners;
+    double smallest_span = 1e300;
+    for (const std::string& path : paths) {
+        const LoopFit fit = read_fit_file(path);
+        const std::vector<TrimPoint> more = trim_population(fit, 7);
+        points.insert(points.end(), more.begin(), more.end());
+        corners += (corners.empty() ? "" : ", ") + fit.corner;
+        const RingTable ring(fit.ring);
+        for (int band : ring.bands())
+            smallest_span = std::min(smallest_span,
+                                     window_count(ring.frequency(band, fit.filter.vhi), fit.fref, 32) -
+                                     window_count(ring.frequency(band, fit.filter.vlo), fit.fref, 32));
+    }
+
+    const TrimMap map = design_trim_map(points, TrimTargets(), std::cerr);
+    std::ofstream output(options.text("--out"));
+    if (!output)
+        throw ModelError(options.text("--out") + ": cannot write");
+    write_trim_map(output, map, "From the loop model fitted at " + corners + ".");
+    if (!output)
+        throw ModelError(options.text("--out") + ": write failed");
+
+    std::cout << "# trim map from " << corners << ", " << points.size() << " lock points\n";
+    std::cout << "# gain bin  W from   W below  code  update (first fit)\n";
+    const LoopFit first = read_fit_file(paths.front());
+    for (std::size_t bin = 0; bin < map.codes[0].size(); ++bin) {
+        const double low  = bin == 0 ? 0.0 : map.gain_bounds[bin - 1] / 1024.0;
+        const double high = bin < map.gain_bounds.size() ? map.gain_bounds[bin] / 1024.0 : 1.0;
+        char row[160];
+        std::snprintf(row, sizeof row, "# %8zu  %7.4f  %7.4f  %4d  %6.3f\n", bin, low, high,
+                      map.codes[0][bin], first.filter.update[map.codes[0][bin]]);
+        std::cout << row;
+    }
+    figure("trim_tolerance_pct", 100.0 * map.tolerance, 3);
+    figure("trim_count_error_pct", 100.0 / smallest_span, 3);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "fit")
+            return command_fit(Options(argc, argv, 2,
+                                       {"--corner", "--vdd", "--fref", "--ring", "--from", "--step",
+                                        "--step-at", "--divider", "--filter", "--hold", "--out"}));
+        if (command == "analyze")
+            return command_analyze(Options(argc, argv, 2, {"--fit", "--trim-map"}));
+        if (command == "step")
+            return command_step(Options(argc, argv, 2,
+                                        {"--fit", "--band", "--trim", "--divide", "--step-ui",
+                                         "--periods", "--vctrl"}));
+        if (command == "trim-map")
+            return command_trim_map(Options(argc, argv, 2, {"--fit", "--out"}));
+        std::cerr << "error: unknown command '" << command << "'\n" << usage;
+        return 2;
+    } catch (const UsageError& error) {
+        std::cerr << "error: " << error.what() << '\n' << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "error: " << error.what() << '\n';
+        return 1;
+    }
+}

@@ -1,0 +1,320 @@
+// ------------------------------------------------------------------------------
+// test_loop_model.cpp  Ring table, master, event-driven loop and trim map
+// ------------------------------------------------------------------------------
+#include "loop_analysis.hpp"
+#include "loop_model.hpp"
+#include "model_cases.hpp"
+#include "runner.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+using namespace tulip;
+using namespace tulip::testing;
+
+namespace {
+
+Controls loop_controls(int band, int div_sel = 3, int trim = 4)
+{
+    Controls controls;
+    controls.band    = band;
+    controls.trim    = trim;
+    controls.div_sel = div_sel;
+    controls.loop_en = true;
+    return controls;
+}
+
+// Locked at half a period of lag, with the ring scaled to put the lock there
+LoopModel locked_at_quarter(const LoopFit& fit, const Controls& controls)
+{
+    const MasterParameters master = master_parameters(fit, fit.master);
+    Lock lock;
+    lock.phase = 0.5 * M_PI;
+    lock.vctrl = sampled_master(master, lock.phase);
+    lock.scale = divide_ratio(controls.div_sel) * fit.fref /
+                 RingTable(fit.ring).frequency(controls.band, lock.vctrl);
+    return locked_model(fit, controls, lock);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Ring table
+// ------------------------------------------------------------------------------
+
+TEST_CASE(ring_table_is_exact_for_an_exponential_ring)
+{
+    const RingTable ring(linear_fit().ring);
+    const double centre = 1.5e9 * std::pow(1.06, 5);
+    CHECK_NEAR(ring.frequency(5, 0.6), centre, 1e-3);
+    CHECK_NEAR(ring.frequency(5, 0.57), centre * std::exp(10.0 * -0.03), 1e-3);
+    CHECK_NEAR(ring.gain(5, 0.63), 10.0, 1e-9);
+    CHECK_NEAR(ring.frequency(5, 0.8), centre * std::exp(2.0), 1.0);     // beyond the points
+    CHECK_NEAR(ring.vctrl_for(5, centre * std::exp(0.4)), 0.64, 1e-9);
+}
+
+TEST_CASE(ring_table_reproduces_a_quadratic)
+{
+    std::map<int, std::vector<RingPoint>> points;
+    for (double vctrl : {0.4, 0.55, 0.8})
+        points[2].push_back({vctrl, std::exp(21.0 + 0.3 * vctrl - 0.2 * vctrl * vctrl)});
+    const RingTable ring(points);
+    CHECK_NEAR(std::log(ring.frequency(2, 0.7)), 21.0 + 0.21 - 0.098, 1e-12);
+    CHECK_NEAR(ring.gain(2, 0.5), 0.3 - 0.2, 1e-12);
+    CHECK_MODEL_ERROR(ring.frequency(7, 0.5), "no band 7");
+}
+
+// ------------------------------------------------------------------------------
+// Master
+// ------------------------------------------------------------------------------
+
+TEST_CASE(master_follows_the_xor_segments)
+{
+    // phi1 from -8.5 to 0.5 ns, fb 2.5 ns behind ref: XOR high 1 ns, low 2.5, high 2.5,
+    // low 2.5, high 0.5, from Vmid with no memory
+    LoopFit fit = linear_fit(10.0, 20e-9);
+    fit.master.tau_discharge = 15e-9;
+    const MasterParameters master = master_parameters(fit, fit.master);
+    double v = 0.6;
+    auto segment = [&](bool high, double span) {
+        const double level = high ? 1.2 : 0.0;
+        v = level + (v - level) * std::exp(-span / (high ? 20e-9 : 15e-9));
+    };
+    segment(true, 1e-9);
+    segment(false, 2.5e-9);
+    segment(true, 2.5e-9);
+    segment(false, 2.5e-9);
+    segment(true, 0.5e-9);
+    CHECK_NEAR(sampled_master(master, 0.5 * M_PI), v, 1e-12);
+}
+
+TEST_CASE(master_slope_of_a_slow_master)
+{
+    // Both fb edges widen the XOR pulses, so Kpd = 2 vdd T / (2 pi tau)
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    const MasterParameters master = master_parameters(fit, fit.master);
+    const double expected = 2.0 * 1.2 * 10e-9 / (2.0 * M_PI * 1e-6);
+    CHECK_NEAR(sampled_slope(master, 0.5 * M_PI), expected, 0.02 * expected);
+    CHECK_NEAR(lock_phase(master, sampled_master(master, 0.6 * M_PI)), 0.6 * M_PI, 1e-9);
+    CHECK_MODEL_ERROR(lock_phase(master, 0.9), "outside the sampled curve");
+}
+
+// ------------------------------------------------------------------------------
+// Event-driven loop
+// ------------------------------------------------------------------------------
+
+TEST_CASE(loop_gain_and_latency_have_their_closed_form)
+{
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    const Controls controls = loop_controls(9);
+    const LoopModel model = locked_at_quarter(fit, controls);
+    const OpenLoop open = measure_open_loop(model, controls);
+
+    const double period = 10e-9;
+    const double gain = 2.0 * 10.0 * 1.2 * period / 1e-6;
+    const double lag  = 0.25 * period;
+    const double latency = 1.75 - (lag - 1e-9 - model.share_offset()) / period;
+    CHECK_NEAR(open.gain, gain, 0.02 * gain);
+    CHECK_NEAR(open.latency, latency, 0.02);
+    CHECK_NEAR(formula_gain(model, 9, model.vctrl()), open.gain, 0.01 * open.gain);
+}
+
+TEST_CASE(tuning_lag_adds_its_time_constant_to_the_latency)
+{
+    LoopFit fit = linear_fit(10.0, 1e-6);
+    const Controls controls = loop_controls(9);
+    const OpenLoop plain = measure_open_loop(locked_at_quarter(fit, controls), controls);
+    fit.tune_tau = 2e-9;
+    const OpenLoop lagged = measure_open_loop(locked_at_quarter(fit, controls), controls);
+    CHECK_NEAR(lagged.gain, plain.gain, 0.01 * plain.gain);
+    CHECK_NEAR(lagged.latency - plain.latency, 0.2, 0.01);
+}
+
+TEST_CASE(slow_loop_has_the_continuous_time_bandwidth)
+{
+    // K = 0.024, far below one, so the loop is first order with fc = K fref / 2 pi, raised
+    // by about K times the two periods of delay in the loop.
+    const LoopFit fit = linear_fit(1.0, 1e-6);
+    const Controls controls = loop_controls(9, 3, 0);
+    const LoopModel model = locked_at_quarter(fit, controls);
+    const OpenLoop open   = measure_open_loop(model, controls);
+    const Closed   closed = measure_closed_loop(model, controls);
+    const double expected = 0.024 * 100e6 / (2.0 * M_PI);
+    CHECK_NEAR(open.gain, 0.024, 0.02 * 0.024);
+    CHECK_NEAR(closed.bandwidth, expected * (1.0 + 0.024 * 2.0), 0.03 * expected);
+    CHECK(closed.peaking_db < 0.05);
+}
+
+TEST_CASE(reference_and_fb_steps_share_their_poles)
+{
+    // The loop gain seen from fb and the reference step response agree near K = 0.24,
+    // where the detector window and the reference edges move almost alike.
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    const Controls controls = loop_controls(9, 3, 2);
+    const LoopModel model = locked_at_quarter(fit, controls);
+    const OpenLoop open   = measure_open_loop(model, controls);
+    const Closed   closed = measure_closed_loop(model, controls);
+    const Closed   taps   = closed_from_taps(open, fit.filter.update[2], fit.fref);
+    CHECK_NEAR(closed.bandwidth, taps.bandwidth, 0.1 * taps.bandwidth);
+}
+
+TEST_CASE(inverted_ring_does_not_lock)
+{
+    LoopFit fit = linear_fit(10.0, 1e-6);
+    for (auto& [band, points] : fit.ring) {
+        const double first = points.front().frequency;
+        points.front().frequency = points.back().frequency;
+        points.back().frequency  = first;
+    }
+    const Controls controls = loop_controls(9);
+    CHECK_MODEL_ERROR(locked_at_quarter(fit, controls), "instead of");
+}
+
+TEST_CASE(reference_step_is_corrected_with_the_right_sign)
+{
+    const LoopFit fit = linear_fit(25.0, 1e-6);
+    const Controls controls = loop_controls(9);
+    const LoopModel model = locked_at_quarter(fit, controls);
+    for (double step : {0.02, -0.02}) {
+        const std::vector<StepSample> samples = reference_step(model, controls, step, 60);
+        CHECK_NEAR(samples[0].error, -step * 10e-9, 0.02 * std::abs(step) * 10e-9);
+        CHECK(std::abs(samples[59].error) < 0.05 * std::abs(step) * 10e-9);
+        CHECK(std::abs(samples[3].error) < std::abs(samples[0].error));
+        // Every ring cycle falls in exactly one period, 0.56 cycles more or less in all.
+        long cycles = 0;
+        for (int k = 0; k < 60; ++k)
+            cycles += samples[k].cycles;
+        CHECK(std::abs(cycles - 60 * 28) <= 1);
+    }
+}
+
+TEST_CASE(monitor_counts_sixteen_n_in_a_window)
+{
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    for (int div_sel : {0, 3}) {
+        Controls controls = loop_controls(9, div_sel);
+        LoopModel model = locked_at_quarter(fit, controls);
+        std::vector<MonitorEdge> edges;
+        int before = 0, after = 0;
+        model.run_period(controls, edges, before);
+        controls.mon_gate = true;
+        int rises = 0;
+        for (int k = 0; k < 32; ++k) {
+            model.run_period(controls, edges, after);
+            for (const MonitorEdge& edge : edges)
+                rises += edge.rising ? 1 : 0;
+        }
+        controls.mon_gate = false;
+        for (int k = 0; k < 2; ++k) {
+            model.run_period(controls, edges, after);
+            for (const MonitorEdge& edge : edges)
+                rises += edge.rising ? 1 : 0;
+        }
+        const int count = 16 * rises + before - after;
+        CHECK(std::abs(count - 16 * divide_ratio(div_sel)) <= 1);
+    }
+}
+
+TEST_CASE(forced_control_settles_to_its_level)
+{
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    LoopModel model(fit);
+    Controls controls;
+    controls.band = 4;
+    controls.hold_sel = 3;
+    model.run(controls, 3);
+    CHECK_NEAR(model.vctrl(), 0.75, 1e-6);
+    controls.hold_sel = 1;
+    model.run(controls, 3);
+    CHECK_NEAR(model.vctrl(), 0.45, 1e-6);
+    CHECK_NEAR(model.output_frequency(), 1.5e9 * std::pow(1.06, 4) * std::exp(-1.5), 1e3);
+}
+
+TEST_CASE(model_refuses_controls_outside_the_fit)
+{
+    LoopFit fit = linear_fit();
+    fit.ring.erase(12);
+    LoopModel model(fit);
+    CHECK_MODEL_ERROR(model.run(loop_controls(12), 1), "band 12 is not in the fit");
+    CHECK_MODEL_ERROR(model.run(loop_controls(3, 3, 8), 1), "trim code 8");
+    fit.has_master = false;
+    CHECK_MODEL_ERROR(LoopModel{fit}, "no master time constants");
+}
+
+// ------------------------------------------------------------------------------
+// Band search and trim map
+// ------------------------------------------------------------------------------
+
+TEST_CASE(band_search_rounds_to_the_nearest_band)
+{
+    // Band centres at 1.5 GHz times 1.06 to the band, 2.8 GHz lies between bands 10 and 11
+    const LoopFit fit = linear_fit(0.5, 20e-9);
+    const Search search = search_band(fit, 3);
+    const double low  = 1.5e9 * std::pow(1.06, 10);
+    const double high = 1.5e9 * std::pow(1.06, 11);
+    CHECK(search.band == (2.8e9 / low < high / 2.8e9 ? 10 : 11));
+    CHECK_NEAR(search.target, 448.0, 1e-12);
+}
+
+TEST_CASE(trim_map_round_trips_and_bins_like_the_logic)
+{
+    TrimMap map;
+    map.gain_bounds = {80, 96, 112};
+    map.codes = {{6, 5, 4, 3}};
+    map.tolerance = 0.083;
+    const std::string path = scratch_folder() + "/trim_map.svh";
+    {
+        std::ofstream output(path);
+        write_trim_map(output, map, "Test map.");
+    }
+    const TrimMap again = read_trim_map(path);
+    CHECK(again.gain_bounds == map.gain_bounds);
+    CHECK(again.codes == map.codes);
+    CHECK_NEAR(again.tolerance, 0.083, 1e-9);
+
+    // span over mid: 20 / 230 = 0.087 -> 89 in 1/1024, bin 1
+    CHECK(trim_code(again, 220.0, 240.0, 230.0) == 5);
+    CHECK(trim_code(again, 215.0, 245.0, 230.0) == 3);
+    CHECK(trim_code(again, 225.0, 235.0, 230.0) == 6);
+}
+
+TEST_CASE(trim_map_reader_refuses_a_garbled_map)
+{
+    const std::string path = scratch_folder() + "/trim_map_garbled.svh";
+    {
+        std::ofstream output(path);
+        output << "localparam int TRIM_GAIN_BINS  = 3;\nlocalparam int TRIM_POINT_BINS = 1;\n"
+                  "        0:       trim_gain_bound = 10'd80;\n";
+    }
+    CHECK_MODEL_ERROR(read_trim_map(path), "gain bound 1 is missing");
+    CHECK_MODEL_ERROR(read_trim_map(scratch_folder() + "/none.svh"), "cannot open");
+}
+
+TEST_CASE(trim_map_design_is_the_same_in_either_order)
+{
+    auto point = [](double width, double low_code_bandwidth, double high_code_bandwidth) {
+        TrimPoint p;
+        p.corner = "synthetic";
+        p.width  = width;
+        for (int code = 0; code < trim_codes; ++code) {
+            Closed closed;
+            closed.bandwidth  = code < 4 ? low_code_bandwidth : high_code_bandwidth;
+            closed.peaking_db = 0.5;
+            p.codes.push_back(closed);
+        }
+        return p;
+    };
+    // A low-gain band needs a large update (codes 0..3), a high-gain band a small one.
+    const TrimPoint low  = point(0.070, 7e6, 4.5e6);
+    const TrimPoint high = point(0.110, 10.5e6, 8e6);
+    std::ostringstream log;
+    const TrimMap forward  = design_trim_map({low, high}, TrimTargets(), log);
+    const TrimMap backward = design_trim_map({high, low}, TrimTargets(), log);
+    CHECK(forward.gain_bounds == backward.gain_bounds);
+    CHECK(forward.codes == backward.codes);
+    CHECK(forward.codes[0].size() == 2);
+    CHECK(forward.codes[0][0] < 4 && forward.codes[0][1] >= 4);
+    CHECK(forward.tolerance > 0.2 && forward.tolerance < 0.23);
+}
