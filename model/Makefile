@@ -65,7 +65,7 @@ VERILATED_TRIM := $(BUILD)/verilated_trim
 RTL            := $(wildcard ../rtl/*.sv) ../rtl/trim_map.svh
 TRIM_TEST_MAP  := ../tests/cases/logic/trim_map.svh
 LOGIC_LIBRARY  := $(OBJ)/logic.o $(VERILATED)/libVtulip_ctrl.a $(VERILATED)/libverilated.a
-LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim
+LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim logic_bench_model
 LOGIC_OBJECTS  := $(OBJ)/logic.o $(LOGIC_BENCH:%=$(OBJ)/%.o)
 LOGIC_LDLIBS   := -pthread
 
@@ -76,8 +76,8 @@ clean: logic-clean
 
 logic: $(BIN)/logic_bench
 
-$(BIN)/logic_bench: $(LOGIC_BENCH:%=$(OBJ)/%.o) $(VERILATED_TRIM)/libVtulip_trim.a \
-                    $(LOGIC_LIBRARY) | $(BIN)
+$(BIN)/logic_bench: $(LOGIC_BENCH:%=$(OBJ)/%.o) $(OBJ)/loop_model.o $(OBJ)/fit.o \
+                    $(LIBRARY_OBJECTS) $(VERILATED_TRIM)/libVtulip_trim.a $(LOGIC_LIBRARY) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LDLIBS)
 
 $(LOGIC_OBJECTS): CPPFLAGS += -I$(VERILATED) -I$(VERILATED_TRIM) \

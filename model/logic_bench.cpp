@@ -5,7 +5,6 @@
 
 #include <cstdarg>
 #include <cstdio>
-#include <cstring>
 #include <exception>
 #include <iostream>
 #include <stdexcept>
@@ -68,9 +67,22 @@ double TestBenchPlant::window_count(int band, int hold_sel) const
     return ring_.window_count(band, controls[hold_sel - 1]);
 }
 
+namespace {
+
+PlantKind plant_kind = PlantKind::model;
+
+}  // namespace
+
+void select_plant(PlantKind kind)
+{
+    plant_kind = kind;
+}
+
 std::unique_ptr<BenchPlant> make_plant()
 {
-    return std::make_unique<TestBenchPlant>();
+    if (plant_kind == PlantKind::test)
+        return std::make_unique<TestBenchPlant>();
+    return make_model_plant();
 }
 
 // ------------------------------------------------------------------------------
@@ -191,20 +203,37 @@ int main(int argc, char** argv)
     Checks checks;
 
     // results of the lint and synthesis steps, as --check NAME=pass|fail
+    const char* usage = "usage: logic_bench [--plant model|test] [--check NAME=pass|fail]...\n";
     for (int index = 1; index < argc; index += 2) {
-        if (std::strcmp(argv[index], "--check") != 0 || index + 1 >= argc) {
-            std::cerr << "usage: logic_bench [--check NAME=pass|fail]...\n";
+        if (index + 1 >= argc) {
+            std::cerr << usage;
             return 2;
         }
-        const std::string result = argv[index + 1];
-        const std::size_t split  = result.find('=');
-        const std::string value  = split == std::string::npos ? "" : result.substr(split + 1);
-        if (split == std::string::npos || split == 0 || (value != "pass" && value != "fail")) {
-            std::cerr << "error: garbled check result '" << result << "'\n";
+        const std::string option = argv[index];
+        const std::string value  = argv[index + 1];
+        if (option == "--plant") {
+            if (value != "model" && value != "test") {
+                std::cerr << "error: unknown plant '" << value << "'\n";
+                return 2;
+            }
+            select_plant(value == "test" ? PlantKind::test : PlantKind::model);
+            continue;
+        }
+        if (option != "--check") {
+            std::cerr << usage;
             return 2;
         }
-        checks.record(result.substr(0, split), value == "pass");
+        const std::size_t split  = value.find('=');
+        const std::string result = split == std::string::npos ? "" : value.substr(split + 1);
+        if (split == std::string::npos || split == 0 || (result != "pass" && result != "fail")) {
+            std::cerr << "error: garbled check result '" << value << "'\n";
+            return 2;
+        }
+        checks.record(value.substr(0, split), result == "pass");
     }
+
+    std::cout << (plant_kind == PlantKind::test ? "plant: small test plant\n"
+                                                : "plant: loop model with the bench's own fit\n");
 
     const std::vector<void (*)(Checks&)> cases = {
         start_from_reset, divide_changes, band_boundary, out_of_band, warm_ring,

@@ -88,7 +88,12 @@ private:
     TestPlant ring_;
 };
 
+// The loop model is the plant, and the small test plant stands in for it on request.
+enum class PlantKind { model, test };
+
+void                        select_plant(PlantKind kind);
 std::unique_ptr<BenchPlant> make_plant();
+std::unique_ptr<BenchPlant> make_model_plant();
 
 // ------------------------------------------------------------------------------
 // Logic around the plant

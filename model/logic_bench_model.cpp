@@ -1,0 +1,115 @@
+// ------------------------------------------------------------------------------
+// logic_bench_model.cpp  Loop model as the logic bench's plant
+// ------------------------------------------------------------------------------
+#include "logic_bench.hpp"
+#include "loop_model.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace tulip::bench {
+
+namespace {
+
+// ------------------------------------------------------------------------------
+// Fit
+// ------------------------------------------------------------------------------
+
+// Comb and gain
+constexpr double band0_hz     = 1.45e9;   // band 0 at Vmid
+constexpr double band_ratio   = 1.055;    // between band centres
+constexpr double loop_gain    = 0.27;     // K = 2 pi s Kpd at Vmid
+constexpr double ring_lowest  = 0.2;      // V, ends of the ring curves
+constexpr double ring_highest = 1.0;
+
+// The comb and the gain are the plan's, and the filter and divider figures are typical of the
+// block benches at tt. Vlo, Vhi and the sampled curve come from the model's own master, so the
+// forced limits agree with the phases 0.15 pi and 0.85 pi in the loop.
+LoopFit bench_fit()
+{
+    LoopFit fit;
+    fit.corner   = "logic";
+    fit.vdd      = 1.2;
+    fit.fref     = 100e6;
+    fit.tune_tau = 1e-9;
+    fit.hold_tau = 4e-9;
+
+    FilterFit& filter = fit.filter;
+    filter.r1c1       = 20e-9;
+    filter.phi1_width = 9e-9;
+    filter.phi1_end   = 0.5e-9;
+    filter.phi2_width = 0.6e-9;
+    filter.memory     = 0.02;
+    for (int code = 0; code < trim_codes; ++code) {
+        filter.update[code] = 0.75 - 0.057 * code;
+        filter.share[code]  = 0.97 - 0.003 * code;
+    }
+    filter.vmid = 0.5 * fit.vdd;
+
+    for (int setting = 0; setting < divide_settings; ++setting) {
+        fit.divider_rise[setting] = 0.90e-9 + 0.01e-9 * setting;
+        fit.divider_fall[setting] = 0.95e-9 + 0.01e-9 * setting;
+    }
+
+    fit.has_master           = true;
+    fit.master.tau_charge    = 19e-9;
+    fit.master.tau_discharge = 21e-9;
+    fit.master.xor_delay     = 0.3e-9;
+
+    const MasterParameters master = master_parameters(fit, fit.master);
+    for (int index = 0; index < curve_points; ++index)
+        filter.curve[index] = sampled_master(master, curve_phase(index));
+    filter.vlo = sampled_master(master, 0.15 * M_PI);
+    filter.vhi = sampled_master(master, 0.85 * M_PI);
+
+    const double tuning = loop_gain / (2.0 * M_PI * sampled_slope(master, 0.5 * M_PI));
+    for (int band = 0; band < 16; ++band) {
+        for (int point = 0; point < 5; ++point) {
+            const double vctrl = ring_lowest + (ring_highest - ring_lowest) * point / 4.0;
+            fit.ring[band].push_back(
+                {vctrl, band0_hz * std::pow(band_ratio, band) *
+                            std::exp(tuning * (vctrl - filter.vmid))});
+        }
+    }
+    return fit;
+}
+
+// ------------------------------------------------------------------------------
+// Plant
+// ------------------------------------------------------------------------------
+
+class ModelBenchPlant : public BenchPlant {
+public:
+    ModelBenchPlant() : fit_(bench_fit()), model_(fit_), ring_(fit_.ring) {}
+
+    Plant& plant() override { return model_; }
+
+    double window_count(int band, int hold_sel) const override
+    {
+        const double levels[] = {fit_.filter.vlo, fit_.filter.vmid, fit_.filter.vhi};
+        if (hold_sel < 1 || hold_sel > 3)
+            throw std::invalid_argument("hold_sel out of range: " + std::to_string(hold_sel));
+        return speed_ * ring_.frequency(band, levels[hold_sel - 1]) / 2.0 * 32.0 / fit_.fref;
+    }
+
+    void set_speed(double speed) override
+    {
+        speed_ = speed;
+        model_.set_ring_scale(speed);
+    }
+
+private:
+    LoopFit   fit_;
+    LoopModel model_;
+    RingTable ring_;
+    double    speed_ = 1.0;
+};
+
+}  // namespace
+
+std::unique_ptr<BenchPlant> make_model_plant()
+{
+    return std::make_unique<ModelBenchPlant>();
+}
+
+}  // namespace tulip::bench
