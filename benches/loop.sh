@@ -158,4 +158,4 @@ spice loop \
 echo "cpu_s = $(awk '{ print $1 + $2 }' loop.cpu)"
 echo "wall_s = $(awk "BEGIN { print $(date +%s.%N) - $start }")"
 
-"$bin/loopmeas" --data loop.dat --fref "$fref" --n "$divide" --last 20 --kv "$gain" --vdd "$vdd" --vcc "$vcc"
+"$bin/loopmeas" locked --data loop.dat --fref "$fref" --n "$divide" --last 20 --kv "$gain" --vdd "$vdd" --vcc "$vcc"

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <numeric>
 
 namespace tulip {
@@ -20,6 +21,13 @@ void require_same_length(const std::vector<double>& time, const std::vector<doub
                            std::to_string(time.size()) + " time points");
     if (time.size() < 2)
         throw MeasureError("signal has fewer than two samples");
+}
+
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
 }
 
 double interpolate(double t0, double v0, double t1, double v1, double at)
@@ -209,6 +217,68 @@ double peak_to_peak(const std::vector<double>& values)
         throw MeasureError("peak-to-peak of no values");
     const auto range = std::minmax_element(values.begin(), values.end());
     return *range.second - *range.first;
+}
+
+// ------------------------------------------------------------------------------
+// Feedback phase against the reference
+// ------------------------------------------------------------------------------
+
+std::vector<double> feedback_offsets(const std::vector<double>& reference_edges,
+                                     const std::vector<double>& feedback_edges)
+{
+    if (reference_edges.size() < 2)
+        throw MeasureError("feedback phase needs two ref edges, found " +
+                           std::to_string(reference_edges.size()));
+
+    // Each ref edge but the last takes the first fb edge of its own period.
+    std::vector<double> offsets;
+    auto next = feedback_edges.begin();
+    for (std::size_t k = 0; k + 1 < reference_edges.size(); ++k) {
+        next = std::lower_bound(next, feedback_edges.end(), reference_edges[k]);
+        if (next == feedback_edges.end() || *next >= reference_edges[k + 1])
+            throw MeasureError("reference period " + std::to_string(k) + " holds no fb edge");
+        offsets.push_back(*next - reference_edges[k]);
+    }
+    return offsets;
+}
+
+std::size_t settled_from(const std::vector<double>& values, double band, std::size_t span)
+{
+    if (span < 2)
+        throw MeasureError("settling test needs a span of two values or more");
+    if (values.size() < span)
+        throw MeasureError("settling test needs " + std::to_string(span) + " values, found " +
+                           std::to_string(values.size()));
+
+    // Walk back from the end while every window of the span stays inside the band.
+    std::size_t start = values.size();
+    for (std::size_t first = values.size() - span + 1; first-- > 0;) {
+        const auto window = values.begin() + static_cast<std::ptrdiff_t>(first);
+        const auto range = std::minmax_element(window, window + static_cast<std::ptrdiff_t>(span));
+        if (*range.second - *range.first > band)
+            break;
+        start = first;
+    }
+    if (start == values.size())
+        throw MeasureError("the last " + std::to_string(span) + " values spread by more than " +
+                           number_text(band));
+    return start;
+}
+
+std::vector<long> cycles_between(const std::vector<double>& reference_edges,
+                                 const std::vector<double>& output_edges)
+{
+    if (reference_edges.size() < 2)
+        throw MeasureError("cycle count needs two ref edges, found " +
+                           std::to_string(reference_edges.size()));
+    std::vector<long> counts;
+    for (std::size_t k = 0; k + 1 < reference_edges.size(); ++k) {
+        const auto first = std::lower_bound(output_edges.begin(), output_edges.end(),
+                                            reference_edges[k]);
+        const auto last = std::lower_bound(first, output_edges.end(), reference_edges[k + 1]);
+        counts.push_back(static_cast<long>(last - first));
+    }
+    return counts;
 }
 
 // ------------------------------------------------------------------------------

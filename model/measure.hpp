@@ -53,6 +53,13 @@ double lock_error_ppm(double feedback_hz, double reference_hz);
 std::vector<double> time_interval_error(const std::vector<double>& edges, double period);
 double peak_to_peak(const std::vector<double>& values);
 
+// Feedback phase against the reference
+std::vector<double> feedback_offsets(const std::vector<double>& reference_edges,
+                                     const std::vector<double>& feedback_edges);
+std::size_t settled_from(const std::vector<double>& values, double band, std::size_t span);
+std::vector<long> cycles_between(const std::vector<double>& reference_edges,
+                                 const std::vector<double>& output_edges);
+
 // Ripple and spur
 double fourier_amplitude(const std::vector<double>& time, const std::vector<double>& value,
                          double frequency, double start, std::size_t periods);

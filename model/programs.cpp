@@ -10,7 +10,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <map>
+#include <numeric>
+#include <sstream>
 #include <utility>
 
 namespace tulip {
@@ -125,68 +128,275 @@ int guarded(const std::string& program, const std::string& usage, std::ostream& 
 // loopmeas
 // ------------------------------------------------------------------------------
 
+namespace {
+
+const char* const loopmeas_usage =
+    "loopmeas locked --data FILE --fref HZ --n N --last PERIODS --kv HZ_PER_V --vdd V --vcc V\n"
+    "                [--preset V]\n"
+    "       loopmeas settle --data FILE --fref HZ --vdd V --band-ps PS --span PERIODS\n"
+    "                --before-ref S\n"
+    "       loopmeas step --data FILE --fref HZ --n N --vdd V --lock-ps PS --periods M\n"
+    "                [--model FILE --step-ui X]\n"
+    "       loopmeas warmup --data FILE --vdd V --from S [--to S]";
+
+// Reference edges at mid-supply, and their rate checked against the nominal one
+std::vector<double> reference_edges(const Waveform& wave, double vdd, double nominal,
+                                    std::size_t minimum)
+{
+    const std::vector<double> edges = require_edges(
+        crossings(wave.time(), wave.column("ref"), 0.5 * vdd, Edge::rising), minimum, "ref");
+    const double rate = mean_frequency(edges);
+    if (std::fabs(rate / nominal - 1.0) > 0.01)
+        throw MeasureError("ref runs at " + format_figure(rate) + " Hz, not near " +
+                           format_figure(nominal) + " Hz");
+    return edges;
+}
+
+void locked(const Options& options, std::ostream& out)
+{
+    const std::string path = options.text("--data");
+    const double nominal_reference = options.positive("--fref");
+    const std::size_t ratio = options.count("--n");
+    const std::size_t periods = options.count("--last");
+    const double gain = options.positive("--kv");
+    const double vdd = options.positive("--vdd");
+    const double vcc = options.positive("--vcc");
+
+    const Waveform wave = Waveform::read_file(path);
+    const std::vector<double>& time = wave.time();
+    const std::vector<double>& feedback = wave.column("fb");
+    const std::vector<double>& positive = wave.column("outp");
+    const std::vector<double>& negative = wave.column("outn");
+    const std::vector<double>& control = wave.column("vctrl");
+    const std::vector<double>& vdd_current = wave.column("ivdd");
+    const std::vector<double>& vcc_current = wave.column("ivcc");
+
+    // Window of the last reference periods
+    const Window window =
+        last_periods(reference_edges(wave, vdd, nominal_reference, periods + 1), periods);
+    const double reference_hz = static_cast<double>(periods) / (window.stop - window.start);
+
+    // Lock error
+    const std::vector<double> feedback_edges = require_edges(
+        edges_in(crossings(time, feedback, 0.5 * vdd, Edge::rising), window), 2, "fb");
+    const double lock_error = lock_error_ppm(mean_frequency(feedback_edges), reference_hz);
+
+    // Output time interval error
+    const std::vector<double> output_edges = require_edges(
+        edges_in(crossings(time, difference(positive, negative), 0.0, Edge::rising), window), 2,
+        "outp-outn");
+    const double ideal_period = 1.0 / (static_cast<double>(ratio) * reference_hz);
+    const double tie = peak_to_peak(time_interval_error(output_edges, ideal_period));
+
+    // Control ripple and spur
+    const double ripple = fourier_amplitude(time, control, reference_hz, window.start, periods);
+    const double spur = spur_dbc(gain, ripple, reference_hz);
+
+    // Swing and power
+    const double swing = single_ended_swing(time, positive, negative, window);
+    const double power = supply_power(time, {{vdd, vdd_current}, {vcc, vcc_current}}, window);
+
+    Figures figures = {{"lock_error_ppm", format_figure(lock_error)},
+                       {"tie_pp_ps", format_figure(tie * 1e12)},
+                       {"ripple_mv", format_figure(ripple * 1e3)},
+                       {"spur_dbc", format_figure(spur)},
+                       {"swing_mv", format_figure(swing * 1e3)},
+                       {"power_mw", format_figure(power * 1e3)},
+                       {"fb_periods", std::to_string(feedback_edges.size() - 1)}};
+
+    // How far the loop moved vctrl from its preset
+    if (options.has("--preset")) {
+        const double moved = time_average(time, control, window) - options.number("--preset");
+        figures.push_back({"preset_error_mv", format_figure(moved * 1e3)});
+        figures.push_back({"preset_error_ppm", format_figure(moved * gain /
+                                                             (static_cast<double>(ratio) *
+                                                              reference_hz) * 1e6)});
+    }
+    print(out, figures);
+}
+
+void settle(const Options& options, std::ostream& out)
+{
+    const Waveform wave = Waveform::read_file(options.text("--data"));
+    const double vdd = options.positive("--vdd");
+    const double band = options.positive("--band-ps") * 1e-12;
+    const std::size_t span = options.count("--span");
+    const double before = options.positive("--before-ref");
+    const std::vector<double>& time = wave.time();
+
+    const std::vector<double> references =
+        reference_edges(wave, vdd, options.positive("--fref"), span + 2);
+    const double period = 1.0 / mean_frequency(references);
+    if (!(before < period))
+        throw MeasureError("--before-ref must lie inside one reference period");
+    const std::vector<double> offsets = feedback_offsets(
+        references, crossings(time, wave.column("fb"), 0.5 * vdd, Edge::rising));
+
+    // The state is read in the last whole period, which the settling test must cover.
+    const std::size_t settled = settled_from(offsets, band, span);
+    const std::vector<double> last(offsets.end() - static_cast<std::ptrdiff_t>(span),
+                                   offsets.end());
+    const double lock = std::accumulate(last.begin(), last.end(), 0.0) / last.size();
+    const Window window{references[references.size() - 1 - span], references.back()};
+    const double at = references.back() - before;
+
+    print(out, {{"start_error_ui", format_figure((offsets.front() - lock) / period)},
+                {"settled_ns", format_figure(references[settled] * 1e9)},
+                {"lock_offset_ps", format_figure(lock * 1e12)},
+                {"lock_spread_ps", format_figure(peak_to_peak(last) * 1e12)},
+                {"vctrl_lock_v", format_figure(time_average(time, wave.column("vctrl"), window))},
+                {"vctrl_at_v", format_figure(value_at(time, wave.column("vctrl"), at))},
+                {"vmaster_at_v", format_figure(value_at(time, wave.column("vmaster"), at))},
+                {"periods", std::to_string(offsets.size())}});
+}
+
+// err_<k>_ps lines of the loop model's step response
+std::vector<double> model_errors(const std::string& path, std::size_t periods)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw MeasureError("cannot open " + path);
+    std::map<std::string, double> values;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        const std::vector<std::string> fields = split_fields(line);
+        if (fields.empty() || fields[0].rfind("err_", 0) != 0)
+            continue;
+        double value = 0.0;
+        if (fields.size() != 3 || fields[1] != "=" || !parse_number(fields[2], value))
+            throw MeasureError(path + " line " + std::to_string(number) + ": cannot read '" +
+                               line + "'");
+        values[fields[0]] = value;
+    }
+    std::vector<double> errors;
+    for (std::size_t k = 0; k < periods; ++k) {
+        const std::string key = "err_" + std::to_string(k) + "_ps";
+        const auto found = values.find(key);
+        if (found == values.end())
+            throw MeasureError(path + " has no " + key);
+        errors.push_back(found->second * 1e-12);
+    }
+    return errors;
+}
+
+void step(const Options& options, std::ostream& out)
+{
+    const Waveform wave = Waveform::read_file(options.text("--data"));
+    const double vdd = options.positive("--vdd");
+    const long ratio = static_cast<long>(options.count("--n"));
+    const double lock = options.number("--lock-ps") * 1e-12;
+    const std::size_t periods = options.count("--periods");
+    const std::vector<double>& time = wave.time();
+
+    const std::vector<double> references =
+        reference_edges(wave, vdd, options.positive("--fref"), periods + 1);
+    const std::vector<double> offsets = feedback_offsets(
+        references, crossings(time, wave.column("fb"), 0.5 * vdd, Edge::rising));
+    const std::vector<long> cycles = cycles_between(
+        references, crossings(time, difference(wave.column("outp"), wave.column("outn")), 0.0,
+                              Edge::rising));
+    if (offsets.size() < periods)
+        throw MeasureError("the step run holds " + std::to_string(offsets.size()) +
+                           " whole reference periods, need " + std::to_string(periods));
+
+    Figures figures;
+    std::vector<double> errors;
+    long total = 0;
+    bool counts_in_range = true;
+    for (std::size_t k = 0; k < periods; ++k) {
+        errors.push_back(offsets[k] - lock);
+        total += cycles[k];
+        counts_in_range = counts_in_range && std::labs(cycles[k] - ratio) <= 1;
+        figures.push_back({"err_" + std::to_string(k) + "_ps", format_figure(errors[k] * 1e12)});
+        figures.push_back({"cycles_" + std::to_string(k), std::to_string(cycles[k])});
+    }
+
+    // The error must move towards zero, so its first and last values lie on the same side
+    // and the last is the smaller.
+    const double first = errors.front();
+    const double last = errors.back();
+    const bool towards_zero = first * last >= 0.0 && std::fabs(last) < std::fabs(first);
+    const long expected = ratio * static_cast<long>(periods);
+    figures.push_back({"cycles_total", std::to_string(total)});
+    figures.push_back({"count_ok", counts_in_range && std::labs(total - expected) <= 1 ? "1" : "0"});
+    figures.push_back({"correction_sign", towards_zero ? "1" : "-1"});
+
+    // Largest difference from the model over the periods, as a share of the step
+    if (options.has("--model")) {
+        const double step_size = std::fabs(options.number("--step-ui")) / mean_frequency(references);
+        if (!(step_size > 0.0))
+            throw UsageError("option --step-ui must not be zero");
+        const std::vector<double> model = model_errors(options.text("--model"), periods);
+        double largest = 0.0;
+        for (std::size_t k = 0; k < periods; ++k)
+            largest = std::max(largest, std::fabs(errors[k] - model[k]));
+        figures.push_back({"model_error_pct", format_figure(100.0 * largest / step_size)});
+    }
+    print(out, figures);
+}
+
+void warmup(const Options& options, std::ostream& out)
+{
+    const Waveform wave = Waveform::read_file(options.text("--data"));
+    const double vdd = options.positive("--vdd");
+    const std::vector<double>& time = wave.time();
+    const double from = options.number("--from");
+    const double to = options.has("--to") ? options.number("--to") : time.back();
+    if (!(from >= time.front() && from < to && to <= time.back()))
+        throw MeasureError("window " + format_figure(from) + " to " + format_figure(to) +
+                           " s lies outside the data");
+    const Window window{from, to};
+    const Window first_half{from, 0.5 * (from + to)};
+    const Window second_half{0.5 * (from + to), to};
+
+    const std::vector<double> output =
+        crossings(time, difference(wave.column("outp"), wave.column("outn")), 0.0, Edge::rising);
+    const std::vector<double> feedback = require_edges(
+        edges_in(crossings(time, wave.column("fb"), 0.5 * vdd, Edge::rising), window), 2, "fb");
+    const double frequency = mean_frequency(require_edges(edges_in(output, window), 3, "output"));
+    const double early = mean_frequency(require_edges(edges_in(output, first_half), 2, "output"));
+    const double late = mean_frequency(require_edges(edges_in(output, second_half), 2, "output"));
+
+    print(out, {{"freq_hz", format_figure(frequency, 10)},
+                {"drift_ppm", format_figure((late / early - 1.0) * 1e6)},
+                {"vctrl_v", format_figure(time_average(time, wave.column("vctrl"), window), 8)},
+                {"fb_last_s", format_figure(feedback.back(), 12)},
+                {"fb_period_s", format_figure((feedback.back() - feedback.front()) /
+                                                  static_cast<double>(feedback.size() - 1),
+                                              10)}});
+}
+
+}  // namespace
+
 int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    const std::string usage =
-        "loopmeas --data FILE --fref HZ --n N --last PERIODS --kv HZ_PER_V --vdd V --vcc V";
-    return guarded("loopmeas", usage, err, [&] {
-        const Options options(arguments,
-                              {"--data", "--fref", "--n", "--last", "--kv", "--vdd", "--vcc"});
-        const std::string path = options.text("--data");
-        const double nominal_reference = options.positive("--fref");
-        const std::size_t ratio = options.count("--n");
-        const std::size_t periods = options.count("--last");
-        const double gain = options.positive("--kv");
-        const double vdd = options.positive("--vdd");
-        const double vcc = options.positive("--vcc");
+    return guarded("loopmeas", loopmeas_usage, err, [&] {
+        if (arguments.empty())
+            throw UsageError("name a measurement: locked, settle, step or warmup");
+        const std::string command = arguments.front();
+        const std::vector<std::string> rest(arguments.begin() + 1, arguments.end());
 
-        const Waveform wave = Waveform::read_file(path);
-        const std::vector<double>& time = wave.time();
-        const std::vector<double>& reference = wave.column("ref");
-        const std::vector<double>& feedback = wave.column("fb");
-        const std::vector<double>& positive = wave.column("outp");
-        const std::vector<double>& negative = wave.column("outn");
-        const std::vector<double>& control = wave.column("vctrl");
-        const std::vector<double>& vdd_current = wave.column("ivdd");
-        const std::vector<double>& vcc_current = wave.column("ivcc");
-
-        // Window of the last reference periods
-        const std::vector<double> reference_edges =
-            require_edges(crossings(time, reference, 0.5 * vdd, Edge::rising), periods + 1, "ref");
-        const Window window = last_periods(reference_edges, periods);
-        const double reference_hz = static_cast<double>(periods) / (window.stop - window.start);
-        if (std::fabs(reference_hz / nominal_reference - 1.0) > 0.01)
-            throw MeasureError("ref runs at " + format_figure(reference_hz) + " Hz, not near " +
-                               format_figure(nominal_reference) + " Hz");
-
-        // Lock error
-        const std::vector<double> feedback_edges = require_edges(
-            edges_in(crossings(time, feedback, 0.5 * vdd, Edge::rising), window), 2, "fb");
-        const double lock_error = lock_error_ppm(mean_frequency(feedback_edges), reference_hz);
-
-        // Output time interval error
-        const std::vector<double> output_edges = require_edges(
-            edges_in(crossings(time, difference(positive, negative), 0.0, Edge::rising), window),
-            2, "outp-outn");
-        const double ideal_period = 1.0 / (static_cast<double>(ratio) * reference_hz);
-        const double tie = peak_to_peak(time_interval_error(output_edges, ideal_period));
-
-        // Control ripple and spur
-        const double ripple = fourier_amplitude(time, control, reference_hz, window.start, periods);
-        const double spur = spur_dbc(gain, ripple, reference_hz);
-
-        // Swing and power
-        const double swing = single_ended_swing(time, positive, negative, window);
-        const double power =
-            supply_power(time, {{vdd, vdd_current}, {vcc, vcc_current}}, window);
-
-        print(out, {{"lock_error_ppm", format_figure(lock_error)},
-                    {"tie_pp_ps", format_figure(tie * 1e12)},
-                    {"ripple_mv", format_figure(ripple * 1e3)},
-                    {"spur_dbc", format_figure(spur)},
-                    {"swing_mv", format_figure(swing * 1e3)},
-                    {"power_mw", format_figure(power * 1e3)},
-                    {"fb_periods", std::to_string(feedback_edges.size() - 1)}});
+        // Figures are gathered before any is printed, so a failed run prints none.
+        std::ostringstream figures;
+        if (command == "locked")
+            locked(Options(rest, {"--data", "--fref", "--n", "--last", "--kv", "--vdd", "--vcc",
+                                  "--preset"}),
+                   figures);
+        else if (command == "settle")
+            settle(Options(rest, {"--data", "--fref", "--vdd", "--band-ps", "--span",
+                                  "--before-ref"}),
+                   figures);
+        else if (command == "step")
+            step(Options(rest, {"--data", "--fref", "--n", "--vdd", "--lock-ps", "--periods",
+                                "--model", "--step-ui"}),
+                 figures);
+        else if (command == "warmup")
+            warmup(Options(rest, {"--data", "--vdd", "--from", "--to"}), figures);
+        else
+            throw UsageError("unknown measurement '" + command + "'");
+        out << figures.str();
     });
 }
 
@@ -196,9 +406,10 @@ int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, s
 
 int run_freqmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    const std::string usage = "freqmeas --data FILE --col1 A [--col2 B] [--from SECONDS]";
+    const std::string usage =
+        "freqmeas --data FILE --col1 A [--col2 B] [--from SECONDS] [--to SECONDS]";
     return guarded("freqmeas", usage, err, [&] {
-        const Options options(arguments, {"--data", "--col1", "--col2", "--from"});
+        const Options options(arguments, {"--data", "--col1", "--col2", "--from", "--to"});
         const std::string path = options.text("--data");
         const std::string first = options.text("--col1");
 
@@ -210,9 +421,12 @@ int run_freqmeas(const std::vector<std::string>& arguments, std::ostream& out, s
         double from = time.front();
         if (options.has("--from"))
             from = std::max(from, options.number("--from"));
-        if (!(from < time.back()))
-            throw MeasureError("--from lies at or after the end of the data");
-        const Window window{from, time.back()};
+        double to = time.back();
+        if (options.has("--to"))
+            to = std::min(to, options.number("--to"));
+        if (!(from < to))
+            throw MeasureError("--from lies at or after the end of the window");
+        const Window window{from, to};
 
         // A pair crosses zero, a single column its midpoint after --from
         std::vector<double> edges;

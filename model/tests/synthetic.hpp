@@ -44,6 +44,22 @@ inline double pulse(double t, double low, double high, double delay, double rise
     return low;
 }
 
+// Rail-to-rail clock with linear edges of the given rise time, rising at each listed time
+// and falling half a period later
+inline double edge_train(double t, const std::vector<double>& rising, double half_period,
+                         double rise, double high)
+{
+    double level = 0.0;
+    for (double edge : rising) {
+        if (t < edge - 0.5 * rise)
+            break;
+        const double up = std::min(1.0, (t - edge + 0.5 * rise) / rise);
+        const double down = std::min(1.0, std::max(0.0, (t - edge - half_period + 0.5 * rise) / rise));
+        level = up - down;
+    }
+    return high * std::max(0.0, level);
+}
+
 template <typename Function>
 std::vector<double> sample(const std::vector<double>& time, Function function)
 {

@@ -158,6 +158,61 @@ TEST_CASE(window_of_last_periods)
 }
 
 // ------------------------------------------------------------------------------
+// Feedback phase, settling and cycle counts
+// ------------------------------------------------------------------------------
+
+TEST_CASE(feedback_offsets_pair_each_period)
+{
+    // An fb edge ahead of the first ref edge belongs to no period.
+    const std::vector<double> references = {0.0, 10.0, 20.0, 30.0};
+    const std::vector<double> offsets =
+        feedback_offsets(references, {-7.0, 2.5, 7.5, 12.4, 22.6, 32.0});
+    CHECK(offsets.size() == 3);
+    CHECK_NEAR(offsets[0], 2.5, 1e-12);
+    CHECK_NEAR(offsets[1], 2.4, 1e-12);
+    CHECK_NEAR(offsets[2], 2.6, 1e-12);
+}
+
+TEST_CASE(feedback_offsets_need_an_edge_each_period)
+{
+    CHECK_THROWS_WITH(feedback_offsets({0.0, 10.0, 20.0}, {2.5, 22.5}),
+                      "reference period 1 holds no fb edge");
+    CHECK_THROWS_WITH(feedback_offsets({0.0}, {2.5}), "two ref edges");
+}
+
+TEST_CASE(settled_from_falling_approach)
+{
+    CHECK(settled_from({5.0, 3.0, 1.0, 0.2, 0.1, 0.15, 0.12}, 0.2, 3) == 3);
+}
+
+TEST_CASE(settled_from_rising_approach)
+{
+    CHECK(settled_from({-5.0, -3.0, -1.0, -0.2, -0.1, -0.15, -0.12}, 0.2, 3) == 3);
+}
+
+TEST_CASE(settled_from_restarts_after_a_late_kick)
+{
+    CHECK(settled_from({0.1, 0.1, 0.1, 2.0, 0.1, 0.1, 0.1}, 0.2, 3) == 4);
+    CHECK_THROWS_WITH(settled_from({0.1, 0.1, 0.1, 0.1, 2.0, 0.1}, 0.2, 3),
+                      "spread by more than");
+    CHECK_THROWS_WITH(settled_from({0.1, 0.1}, 0.2, 3), "needs 3 values");
+}
+
+TEST_CASE(cycles_between_reference_edges)
+{
+    // 28 output edges a period, with the first period two short and an edge on a ref edge
+    std::vector<double> output;
+    for (int k = 0; k < 84; ++k)
+        if (k != 3 && k != 4)
+            output.push_back(k * 10.0 / 28.0);
+    const std::vector<long> counts = cycles_between({0.0, 10.0, 20.0, 30.0}, output);
+    CHECK(counts.size() == 3);
+    CHECK(counts[0] == 26);
+    CHECK(counts[1] == 28);
+    CHECK(counts[2] == 28);
+}
+
+// ------------------------------------------------------------------------------
 // Time interval error
 // ------------------------------------------------------------------------------
 

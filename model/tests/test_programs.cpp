@@ -7,6 +7,8 @@
 #include "synthetic.hpp"
 #include "text.hpp"
 
+#include <cmath>
+#include <fstream>
 #include <map>
 #include <sstream>
 
@@ -119,7 +121,7 @@ std::string write_loop_run(const std::string& name, const LoopRun& setup)
 
 std::vector<std::string> loop_arguments(const std::string& path, const std::string& last = "20")
 {
-    return {"--data", path, "--fref", "100e6", "--n", "28", "--last", last,
+    return {"locked", "--data", path, "--fref", "100e6", "--n", "28", "--last", last,
             "--kv", "1e9", "--vdd", "1.2", "--vcc", "2.5"};
 }
 
@@ -194,17 +196,269 @@ TEST_CASE(loopmeas_bad_options_fail)
     check_refused(run(run_loopmeas, arguments));
 
     arguments = loop_arguments(path);
-    arguments[3] = "1e8x";
-    check_refused(run(run_loopmeas, arguments));
+    arguments[4] = "1e8x";
+    check_refused(run(run_loopmeas, arguments), "--fref needs a number");
 
     arguments = loop_arguments(path);
-    arguments[3] = "50e6";
-    check_refused(run(run_loopmeas, arguments));
+    arguments[4] = "50e6";
+    check_refused(run(run_loopmeas, arguments), "not near 5e+07 Hz");
 
     arguments = loop_arguments(path);
     arguments.push_back("--seed");
     arguments.push_back("1");
-    check_refused(run(run_loopmeas, arguments));
+    check_refused(run(run_loopmeas, arguments), "unknown option '--seed'");
+
+    arguments = loop_arguments(path);
+    arguments[0] = "lock";
+    check_refused(run(run_loopmeas, arguments), "unknown measurement 'lock'");
+    check_refused(run(run_loopmeas, {}), "name a measurement");
+}
+
+TEST_CASE(loopmeas_preset_error)
+{
+    // vctrl averages 0.6 V over the window, and 1 GHz/V at 2.8 GHz makes 1 mV 357 ppm.
+    std::vector<std::string> arguments = loop_arguments(write_loop_run("locked.dat", {}));
+    arguments.push_back("--preset");
+    arguments.push_back("0.601");
+    const Run result = run(run_loopmeas, arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("preset_error_mv"), -1.0, 1e-3);
+    CHECK_NEAR(result.figures.at("preset_error_ppm"), -357.14, 0.5);
+}
+
+// ------------------------------------------------------------------------------
+// loopmeas settle, step and warmup
+// ------------------------------------------------------------------------------
+
+namespace {
+
+std::vector<double> reference_rises(int count)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k)
+        edges.push_back(1e-9 + k * 10e-9);
+    return edges;
+}
+
+// 30 periods with fb 3 ns behind ref plus a start error that decays by e every 3 periods.
+// A kick on the last measured fb edge leaves the run unsettled. The 200 ps edges keep the
+// crossings exact on the irregular grid.
+std::string write_settle_run(const std::string& name, double start_error, bool kicked)
+{
+    const std::vector<double> references = reference_rises(30);
+    std::vector<double> feedback;
+    for (int k = 0; k < 30; ++k)
+        feedback.push_back(references[k] + 3e-9 + start_error * std::exp(-k / 3.0) +
+                           (kicked && k == 28 ? 5e-12 : 0.0));
+    const std::vector<double> time = irregular_grid(300e-9, 20e-12, 71);
+
+    const std::string path = scratch_folder() + "/" + name;
+    write_table(path, {"time", "ref", "fb", "vctrl", "vmaster"},
+                {time,
+                 sample(time, [&](double t) { return edge_train(t, references, 5e-9, 200e-12, 1.2); }),
+                 sample(time, [&](double t) { return edge_train(t, feedback, 5e-9, 200e-12, 1.2); }),
+                 sample(time, [](double t) { return 0.6 + 0.01 * std::exp(-t / 30e-9); }),
+                 sample(time, [](double t) { return 0.6 + 0.1 * std::sin(2.0 * pi * 1e8 * t); })});
+    return path;
+}
+
+std::vector<std::string> settle_arguments(const std::string& path)
+{
+    return {"settle", "--data", path, "--fref", "100e6", "--vdd", "1.2", "--band-ps", "1",
+            "--span", "8", "--before-ref", "2.5e-9"};
+}
+
+}  // namespace
+
+TEST_CASE(settle_from_late_feedback)
+{
+    const Run result = run(run_loopmeas, settle_arguments(write_settle_run("late.dat", 400e-12, false)));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("start_error_ui"), 0.04, 1e-4);
+    CHECK_NEAR(result.figures.at("lock_offset_ps"), 3000.1497, 0.001);
+    CHECK_NEAR(result.figures.at("settled_ns"), 181.0, 0.01);
+    CHECK_NEAR(result.figures.at("vctrl_lock_v"), 0.6, 1e-4);
+
+    // vmaster at 288.5 ns is 0.6 + 0.1 sin(2 pi 0.85)
+    CHECK_NEAR(result.figures.at("vmaster_at_v"), 0.6 + 0.1 * std::sin(2.0 * pi * 0.85), 1e-3);
+    CHECK(result.figures.at("periods") == 29);
+}
+
+TEST_CASE(settle_from_early_feedback)
+{
+    const Run result = run(run_loopmeas, settle_arguments(write_settle_run("early.dat", -400e-12, false)));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("start_error_ui"), -0.04, 1e-4);
+    CHECK_NEAR(result.figures.at("settled_ns"), 181.0, 0.01);
+}
+
+TEST_CASE(settle_unsettled_run_fails)
+{
+    check_refused(run(run_loopmeas, settle_arguments(write_settle_run("kicked.dat", 400e-12, true))),
+                  "the last 8 values spread by more than 1e-12");
+    std::vector<std::string> arguments =
+        settle_arguments(write_settle_run("late.dat", 400e-12, false));
+    arguments[12] = "12e-9";
+    check_refused(run(run_loopmeas, arguments), "--before-ref must lie inside");
+    arguments = settle_arguments(cases_folder() + "/wave_short_row.txt");
+    check_refused(run(run_loopmeas, arguments), "7 fields, header has 8");
+}
+
+namespace {
+
+// 12 periods, fb 3 ns behind ref plus the listed errors, output at 28 cycles a period.
+// The 200 ps edges keep the crossings exact on the irregular grid.
+std::string write_step_run(const std::string& name, const std::vector<double>& errors)
+{
+    const std::vector<double> references = reference_rises(12);
+    std::vector<double> feedback;
+    for (int k = 0; k < 12; ++k)
+        feedback.push_back(references[k] + 3e-9 + errors[static_cast<std::size_t>(k)]);
+    const std::vector<double> time = irregular_grid(120e-9, 12e-12, 73);
+    const auto output = [](double t) { return 0.15 * std::sin(2.0 * pi * 2.8e9 * (t - 0.1e-9)); };
+
+    const std::string path = scratch_folder() + "/" + name;
+    write_table(path, {"time", "ref", "fb", "outp", "outn"},
+                {time,
+                 sample(time, [&](double t) { return edge_train(t, references, 5e-9, 200e-12, 1.2); }),
+                 sample(time, [&](double t) { return edge_train(t, feedback, 5e-9, 200e-12, 1.2); }),
+                 sample(time, [&](double t) { return 1.5 + output(t); }),
+                 sample(time, [&](double t) { return 1.5 - output(t); })});
+    return path;
+}
+
+std::vector<double> geometric(double first, double ratio)
+{
+    std::vector<double> values;
+    for (int k = 0; k < 12; ++k)
+        values.push_back(first * std::pow(ratio, k));
+    return values;
+}
+
+std::vector<std::string> step_arguments(const std::string& path)
+{
+    return {"step", "--data", path, "--fref", "100e6", "--n", "28", "--vdd", "1.2",
+            "--lock-ps", "3000", "--periods", "10"};
+}
+
+// The model's answer: the same errors, with 10 ps more at period 3
+std::string write_model_answer(const std::vector<double>& errors, std::size_t count)
+{
+    const std::string path = scratch_folder() + "/model_step.txt";
+    std::ofstream output(path);
+    output << "step_ui = 0.02\n";
+    for (std::size_t k = 0; k < count; ++k)
+        output << "err_" << k << "_ps = " << errors[k] * 1e12 + (k == 3 ? 10.0 : 0.0) << "\n"
+               << "cycles_" << k << " = 28\n";
+    return path;
+}
+
+}  // namespace
+
+TEST_CASE(step_later_reference_corrected)
+{
+    const std::vector<double> errors = geometric(-200e-12, 0.7);
+    const Run result = run(run_loopmeas, step_arguments(write_step_run("step_late.dat", errors)));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("err_0_ps"), -200.0, 0.05);
+    CHECK_NEAR(result.figures.at("err_9_ps"), -200.0 * std::pow(0.7, 9), 0.05);
+    CHECK(result.figures.at("cycles_0") == 28);
+    CHECK(result.figures.at("cycles_total") == 280);
+    CHECK(result.figures.at("count_ok") == 1);
+    CHECK(result.figures.at("correction_sign") == 1);
+}
+
+TEST_CASE(step_earlier_reference_corrected)
+{
+    const Run result = run(run_loopmeas, step_arguments(write_step_run("step_early.dat",
+                                                                      geometric(200e-12, 0.7))));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("err_0_ps"), 200.0, 0.05);
+    CHECK(result.figures.at("correction_sign") == 1);
+}
+
+TEST_CASE(step_growing_error_has_wrong_sign)
+{
+    const Run late = run(run_loopmeas, step_arguments(write_step_run("grow_late.dat",
+                                                                    geometric(-100e-12, 1.1))));
+    CHECK(late.status == 0);
+    CHECK(late.figures.at("correction_sign") == -1);
+    const Run early = run(run_loopmeas, step_arguments(write_step_run("grow_early.dat",
+                                                                     geometric(100e-12, 1.1))));
+    CHECK(early.figures.at("correction_sign") == -1);
+}
+
+TEST_CASE(step_against_the_model)
+{
+    const std::vector<double> errors = geometric(-200e-12, 0.7);
+    std::vector<std::string> arguments = step_arguments(write_step_run("step_model.dat", errors));
+    arguments.insert(arguments.end(), {"--model", write_model_answer(errors, 10), "--step-ui", "0.02"});
+    const Run result = run(run_loopmeas, arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("model_error_pct"), 5.0, 0.01);
+
+    // The share is of the step, whichever its sign.
+    arguments.back() = "-0.02";
+    CHECK_NEAR(run(run_loopmeas, arguments).figures.at("model_error_pct"), 5.0, 0.01);
+}
+
+TEST_CASE(step_bad_model_fails)
+{
+    const std::vector<double> errors = geometric(-200e-12, 0.7);
+    std::vector<std::string> arguments = step_arguments(write_step_run("step_model.dat", errors));
+    arguments.insert(arguments.end(), {"--model", write_model_answer(errors, 9), "--step-ui", "0.02"});
+    check_refused(run(run_loopmeas, arguments), "has no err_9_ps");
+    arguments[14] = scratch_folder() + "/no_model.txt";
+    check_refused(run(run_loopmeas, arguments), "cannot open");
+    arguments[14] = cases_folder() + "/wave_garbled.txt";
+    check_refused(run(run_loopmeas, arguments), "has no err_0_ps");
+    arguments = step_arguments(write_step_run("step_model.dat", errors));
+    arguments[12] = "12";
+    check_refused(run(run_loopmeas, arguments), "too few ref edges in the window (12, need 13)");
+}
+
+namespace {
+
+// Output chirping by 100 ppm between the halves of 5 to 25 ns, fb every 10 ns from 3 ns
+std::string write_warmup_run()
+{
+    const double start = 2.79e9;
+    const double slope = 100e-6 * start / 10e-9;
+    const std::vector<double> time = irregular_grid(30e-9, 2e-12, 79);
+    const auto phase = [&](double t) { return 2.0 * pi * (start * t + 0.5 * slope * t * t); };
+
+    const std::string path = scratch_folder() + "/warmup.dat";
+    write_table(path, {"time", "fb", "outp", "outn", "vctrl"},
+                {time,
+                 sample(time, [](double t) { return edge_train(t, {3e-9, 13e-9, 23e-9}, 5e-9, 40e-12, 1.2); }),
+                 sample(time, [&](double t) { return 1.5 + 0.15 * std::sin(phase(t)); }),
+                 sample(time, [&](double t) { return 1.5 - 0.15 * std::sin(phase(t)); }),
+                 sample(time, [](double t) { return 0.55 + 0.002 * std::sin(2.0 * pi * 1e8 * t); })});
+    return path;
+}
+
+}  // namespace
+
+TEST_CASE(warmup_frequency_and_drift)
+{
+    const Run result = run(run_loopmeas, {"warmup", "--data", write_warmup_run(), "--vdd", "1.2",
+                                          "--from", "5e-9", "--to", "25e-9"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("freq_hz") / (2.79e9 * (1.0 + 150e-6)) - 1.0, 0.0, 10e-6);
+    CHECK_NEAR(result.figures.at("drift_ppm"), 100.0, 10.0);
+    CHECK_NEAR(result.figures.at("vctrl_v"), 0.55, 1e-5);
+    CHECK_NEAR(result.figures.at("fb_last_s"), 23e-9, 1e-13);
+    CHECK_NEAR(result.figures.at("fb_period_s"), 10e-9, 1e-13);
+}
+
+TEST_CASE(warmup_bad_window_fails)
+{
+    const std::string path = write_warmup_run();
+    check_refused(run(run_loopmeas, {"warmup", "--data", path, "--vdd", "1.2", "--from", "5e-9",
+                                     "--to", "40e-9"}),
+                  "lies outside the data");
+    check_refused(run(run_loopmeas, {"warmup", "--data", path, "--vdd", "1.2", "--from", "24e-9"}),
+                  "too few fb edges");
 }
 
 // ------------------------------------------------------------------------------
@@ -269,6 +523,9 @@ TEST_CASE(freqmeas_bad_input_fails)
     check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "299.99e-9"}),
                   "too few rising edges");
     check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "1e-6"}),
+                  "--from lies at or after the end");
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--from", "50e-9", "--to",
+                                     "40e-9"}),
                   "--from lies at or after the end");
     check_refused(run(run_freqmeas, {"--data", cases_folder() + "/wave_garbled.txt", "--col1",
                                      "ref"}),
