@@ -35,6 +35,21 @@ loop-swap: model
 	    --out build/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
 
 # ------------------------------------------------------------------------------
+# Trim map from the loop model fitted at every corner
+# ------------------------------------------------------------------------------
+# The model bench may fail its own analysis with the old map, so only its fit
+# files are needed here, and a missing one stops the target.
+TRIM_RUNS := build/trim_map/spec/model
+.PHONY: trim-map
+
+trim-map: model
+	rm -rf build/trim_map
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --out build/trim_map -j 3
+	build/bin/loopmodel trim-map --fit $(TRIM_RUNS)/tt/fit/fit.txt \
+	    --fit $(TRIM_RUNS)/slow/fit/fit.txt --fit $(TRIM_RUNS)/fast/fit/fit.txt \
+	    --out rtl/trim_map.svh
+
+# ------------------------------------------------------------------------------
 # Control logic: lint, synthesis and bench, then the reset test
 # ------------------------------------------------------------------------------
 .PHONY: logic reset

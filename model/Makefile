@@ -127,7 +127,7 @@ all: loop-model
 test: loop-model-test
 clean: loop-model-clean
 
-loop-model: $(BIN)/loopmodel $(BIN)/model_tests
+loop-model: $(BIN)/loopmodel $(BIN)/model_tests $(BIN)/locktime
 
 $(BIN)/loopmodel: $(OBJ)/loopmodel.o $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
@@ -136,12 +136,20 @@ $(BIN)/model_tests: $(OBJ)/tests/runner.o $(MODEL_TESTS:%=$(OBJ)/%.o) $(MODEL_OB
                     $(LIBRARY_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
+# lock time needs the Verilated logic of the section above
+$(BIN)/locktime: $(OBJ)/locktime.o $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) $(LOGIC_LIBRARY) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LDLIBS)
+
+$(OBJ)/locktime.o: $(VERILATED)/libVtulip_ctrl.a
+
 loop-model-test: loop-model
 	$(BIN)/model_tests --cases $(MODEL_CASES) --scratch $(MODEL_SCRATCH)
 
 loop-model-clean:
 	rm -rf $(MODEL_OBJECTS) $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.o $(OBJ)/loopmodel.d \
+	    $(OBJ)/locktime.o $(OBJ)/locktime.d $(BIN)/locktime \
 	    $(MODEL_TESTS:%=$(OBJ)/%.o) $(MODEL_TESTS:%=$(OBJ)/%.d) $(BIN)/loopmodel \
 	    $(BIN)/model_tests $(MODEL_SCRATCH)
 
--include $(wildcard $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.d $(MODEL_TESTS:%=$(OBJ)/%.d))
+-include $(wildcard $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.d $(OBJ)/locktime.d \
+                   $(MODEL_TESTS:%=$(OBJ)/%.d))

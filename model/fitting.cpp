@@ -79,8 +79,8 @@ Settling fit_settling(const CycleFrequency& cycles, double from, double tau)
             time.push_back(cycles.time[i]);
             frequency.push_back(cycles.frequency[i]);
         }
-    if (time.size() < 6)
-        throw ModelError("fewer than six ring cycles to fit after " + format_figure(from) + " s");
+    if (time.size() < 4 || (tau <= 0.0 && time.size() < 8))
+        throw ModelError("too few ring cycles to fit after " + format_figure(from) + " s");
     if (tau > 0.0)
         return linear_settling(time, frequency, tau);
 

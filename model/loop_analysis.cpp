@@ -6,6 +6,8 @@
 #include "text.hpp"
 
 #include <algorithm>
+#include <array>
+#include <map>
 #include <cmath>
 #include <fstream>
 #include <regex>
@@ -444,21 +446,32 @@ TrimMap design_trim_map(const std::vector<TrimPoint>& points, const TrimTargets&
     // specification's limits instead, and one that misses those too is left out.
     std::vector<TrimPoint> kept;
     std::vector<unsigned>  masks;
+    std::map<std::pair<std::string, int>, std::array<int, 3>> missed;   // limits, left out, points
+    std::map<std::pair<std::string, int>, std::pair<double, double>> gains;
     for (const TrimPoint& point : points) {
+        const auto key = std::make_pair(point.corner, point.band);
+        auto& count = missed[key];
+        auto& range = gains.emplace(key, std::make_pair(point.gain, point.gain)).first->second;
+        range.first  = std::min(range.first, point.gain);
+        range.second = std::max(range.second, point.gain);
+        ++count[2];
         unsigned mask = code_mask(point, targets.bandwidth_low, targets.bandwidth_high,
                                   targets.peaking_db);
         if (mask == 0) {
             mask = code_mask(point, 4e6, 10e6, 1.5);
-            log << "trim map: " << point.corner << " band " << point.band << " at "
-                << format_figure(point.vctrl, 4) << " V (K " << format_figure(point.gain, 3)
-                << ") meets the targets with no code"
-                << (mask ? ", held to the limits\n" : " and misses the limits, left out\n");
+            ++count[mask ? 0 : 1];
         }
         if (mask == 0)
             continue;
         kept.push_back(point);
         masks.push_back(mask);
     }
+    for (const auto& [key, count] : missed)
+        if (count[0] + count[1] > 0)
+            log << "trim map: " << key.first << " band " << key.second << " (K "
+                << format_figure(gains[key].first, 3) << " .. " << format_figure(gains[key].second, 3)
+                << "): no code meets the targets at " << count[0] + count[1] << " of " << count[2]
+                << " lock points, " << count[1] << " of them miss the limits and are left out\n";
     if (kept.empty())
         throw ModelError("no point of the trim map can meet the limits");
 

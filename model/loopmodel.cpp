@@ -155,8 +155,8 @@ int command_fit(const Options& options)
             sum += edge - *(after - 1);
             ++used;
         }
-        if (used < 3)
-            throw ModelError(fields[2] + ": fewer than three divided clock edges");
+        if (used < 2)
+            throw ModelError(fields[2] + ": fewer than two divided clock edges");
         residues.push_back(sum / used);
         periods.push_back(1.0 / settling.settled);
     }
@@ -188,20 +188,24 @@ int command_fit(const Options& options)
                 sum += time - *(source - 1);
                 ++used;
             }
-            if (used < 2)
-                throw ModelError(options.text("--divider") + ": fewer than two fb edges at P = " + p);
+            if (used < 1)
+                throw ModelError(options.text("--divider") + ": no fb edge at P = " + p);
             return sum / used;
         };
         fit.divider_rise[setting] = to_clock + delay(Edge::rising);
         fit.divider_fall[setting] = to_clock + delay(Edge::falling);
     }
 
-    // Filter figures from the MSSF bench, forced settling from the control reference bench
+    // Filter figures from the MSSF bench. The forced levels, which are also the reset
+    // level and the band table's limits, and their settling from the control reference bench.
     FitEntries entries = read_figures(options.text("--filter"));
     const FitEntries hold = read_figures(options.text("--hold"));
+    for (const char* key : {"vlo_v", "vmid_v", "vhi_v", "settle_ns"})
+        if (!hold.count(key))
+            throw ModelError(options.text("--hold") + ": " + key + " is missing");
     const auto settle = hold.find("settle_ns");
-    if (settle == hold.end())
-        throw ModelError(options.text("--hold") + ": settle_ns is missing");
+    for (const char* key : {"vlo_v", "vmid_v", "vhi_v"})
+        entries[key] = hold.at(key);
     entries["corner"]      = fit.corner;
     entries["vdd_v"]       = format_figure(fit.vdd, 9);
     entries["fref_hz"]     = format_figure(fit.fref, 9);
@@ -271,7 +275,7 @@ int command_analyze(const Options& options)
         const int divide = divide_ratio(div_sel);
         const Search search = search_band(fit, div_sel);
         if (!search.in_range) {
-            std::cout << "# N = " << divide << ": band " << search.band << " spans "
+            std::cout << "# N " << divide << ": band " << search.band << " spans "
                       << fixed(search.low, 1) << " .. " << fixed(search.high, 1)
                       << " counts and does not hold " << fixed(search.target, 0)
                       << " inside its guards, so the search fails\n";
@@ -298,7 +302,7 @@ int command_analyze(const Options& options)
                       << (i + 1 < std::min<std::size_t>(poles.size(), 3) ? ", " : "");
         char row[320];
         std::snprintf(row, sizeof row,
-                      "# N = %-4d %4d  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
+                      "# N %-4d %4d  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
                       divide, controls.band, controls.trim, update, lock.vctrl, lock.phase / M_PI,
                       open.gain, formula_gain(model, controls.band, lock.vctrl), open.latency,
                       pole_text.str().c_str(), closed.bandwidth / 1e6, taps.bandwidth / 1e6,

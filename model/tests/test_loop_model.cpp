@@ -2,6 +2,7 @@
 // test_loop_model.cpp  Ring table, master, event-driven loop and trim map
 // ------------------------------------------------------------------------------
 #include "loop_analysis.hpp"
+#include "fitting.hpp"
 #include "loop_model.hpp"
 #include "model_cases.hpp"
 #include "runner.hpp"
@@ -317,4 +318,60 @@ TEST_CASE(trim_map_design_is_the_same_in_either_order)
     CHECK(forward.codes[0].size() == 2);
     CHECK(forward.codes[0][0] < 4 && forward.codes[0][1] >= 4);
     CHECK(forward.tolerance > 0.2 && forward.tolerance < 0.23);
+}
+
+// ------------------------------------------------------------------------------
+// Master fit
+// ------------------------------------------------------------------------------
+
+TEST_CASE(master_fit_recovers_its_own_curve)
+{
+    // A curve made with unequal charge and discharge constants, fitted both ways round
+    for (const auto& [charge, discharge] : {std::pair{18e-9, 23e-9}, std::pair{23e-9, 18e-9}}) {
+        LoopFit fit = linear_fit(10.0, 20e-9);
+        fit.filter.memory = 0.03;
+        MasterFit truth;
+        truth.tau_charge    = charge;
+        truth.tau_discharge = discharge;
+        truth.xor_delay     = 0.35e-9;
+        const MasterParameters parameters = master_parameters(fit, truth);
+        for (int i = 0; i < curve_points; ++i)
+            fit.filter.curve[i] = sampled_master(parameters, curve_phase(i));
+        const MasterFit found = fit_master(fit);
+        CHECK_NEAR(found.tau_charge, charge, 0.01 * charge);
+        CHECK_NEAR(found.tau_discharge, discharge, 0.01 * discharge);
+        CHECK_NEAR(found.xor_delay, 0.35e-9, 0.02e-9);
+        CHECK(found.rms_error < 1e-5);
+    }
+}
+
+TEST_CASE(settling_fit_finds_the_settled_frequency)
+{
+    // 2.3 GHz settling from 2.35 GHz with 3 ns, cycle by cycle
+    std::vector<double> edges = {0.0};
+    double time = 0.0;
+    while (time < 8e-9) {
+        const double frequency = 2.3e9 + 0.05e9 * std::exp(-time / 3e-9);
+        time += 1.0 / frequency;
+        edges.push_back(time);
+    }
+    const Settling free  = fit_settling(cycle_frequency(edges), 1e-9, 0.0);
+    const Settling fixed = fit_settling(cycle_frequency(edges), 1e-9, 3e-9);
+    CHECK_NEAR(free.settled, 2.3e9, 0.3e6);
+    CHECK_NEAR(free.tau, 3e-9, 0.1e-9);
+    CHECK_NEAR(fixed.settled, 2.3e9, 0.3e6);
+    CHECK_MODEL_ERROR(fit_settling(cycle_frequency({0.0, 0.4e-9, 0.8e-9, 1.2e-9}), 0.0, 3e-9),
+                      "too few ring cycles");
+}
+
+TEST_CASE(delay_is_resolved_across_ring_periods)
+{
+    // 0.62 ns through the divider, seen modulo three ring periods
+    std::vector<double> periods = {0.36e-9, 0.42e-9, 0.55e-9}, residues;
+    for (double period : periods)
+        residues.push_back(std::fmod(0.62e-9, period));
+    CHECK_NEAR(resolve_delay(residues, periods, 1.5e-9), 0.62e-9, 1e-12);
+    std::reverse(periods.begin(), periods.end());
+    std::reverse(residues.begin(), residues.end());
+    CHECK_NEAR(resolve_delay(residues, periods, 1.5e-9), 0.62e-9, 1e-12);
 }

@@ -1,0 +1,166 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# fit.sh  Ring, filter and divider runs fitted into one loop model file
+# ------------------------------------------------------------------------------
+# usage: benches/fit.sh OUT all
+#        benches/fit.sh OUT band B V1 V2 V3 [V ...]
+# Runs at the corner that signoff gives and writes OUT/fit.txt. "all" fits every
+# band at Vlo, Vmid and Vhi; "band" fits band B and its neighbours at the given
+# control voltages. Prints the fit figures and fit_cpu_s.
+set -euo pipefail
+
+usage() { echo "usage: benches/fit.sh OUT all | OUT band B V1 V2 V3 [V ...]" >&2; exit 2; }
+[ $# -ge 2 ] || usage
+out=$1
+mode=$2
+shift 2
+
+root=$PWD
+bin=$root/build/bin
+header=${SIGNOFF_HEADER:?signoff sets SIGNOFF_HEADER}
+netlist=${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}
+corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
+vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
+fref=100e6
+ring_step=7p
+ring_run=5.5n
+step_at=6e-9
+step_run=14n
+
+[ -x "$bin/loopmodel" ] || { echo "error: $bin/loopmodel is missing, run make first" >&2; exit 1; }
+case $mode in
+all)  [ $# -eq 0 ] || usage ;;
+band) [ $# -ge 4 ] || usage ;;
+*)    usage ;;
+esac
+mkdir -p "$out"
+cd "$out"
+rm -f ./*.dat ./*.log ./*.cpu points.txt fit.txt
+
+# ------------------------------------------------------------------------------
+# Deck runner
+# ------------------------------------------------------------------------------
+spice() {
+    local name=$1 body=$2
+    {
+        echo "* $name at $corner"
+        cat "$header" "$netlist"
+        cat "$body"
+        grep -qi '^\.end\s*$' "$body" || echo ".end"
+    } > "$name.sp"
+    if ! /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1; then
+        echo "error: ngspice failed on $name, see $PWD/$name.log" >&2
+        exit 1
+    fi
+    if grep -Eqi '^error|timestep too small|simulation\(s\) aborted|no simulations run' "$name.log"; then
+        echo "error: ngspice reported an error in $name, see $PWD/$name.log" >&2
+        exit 1
+    fi
+}
+
+figure() {
+    local value
+    value=$(awk -v key="$1" '$1 == key && $2 == "=" { value = $3 } END { print value }' "$2")
+    [ -n "$value" ] || { echo "error: $2 prints no $1" >&2; exit 1; }
+    echo "$value"
+}
+
+# ------------------------------------------------------------------------------
+# Control references: the forced levels and their settling
+# ------------------------------------------------------------------------------
+tail -n +2 "$root/benches/ctrl_ref.sp" > ctrl_ref.body
+spice ctrl_ref ctrl_ref.body
+vlo=$(figure vlo_v ctrl_ref.log)
+vmid=$(figure vmid_v ctrl_ref.log)
+vhi=$(figure vhi_v ctrl_ref.log)
+
+# ------------------------------------------------------------------------------
+# Ring points and the control step, one ngspice session
+# ------------------------------------------------------------------------------
+if [ "$mode" = all ]; then
+    bands=$(seq 0 15)
+    voltages="$vlo $vmid $vhi"
+else
+    centre=$1
+    shift
+    bands=""
+    for band in $((centre - 1)) "$centre" $((centre + 1)); do
+        [ "$band" -ge 0 ] && [ "$band" -le 15 ] && bands="$bands $band"
+    done
+    voltages="$*"
+fi
+
+bit() { awk -v code="$1" -v weight="$2" -v vdd="$vdd" 'BEGIN { print (int(code / weight) % 2) * vdd }'; }
+{
+    echo ".param band=0 vctrl_set=$vlo"
+    echo ".include $root/benches/ring.cir"
+    echo ".include $root/benches/fit_ring.cir"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    index=0
+    for band in $bands; do
+        echo "alter vb0 dc = $(bit "$band" 1)"
+        echo "alter vb1 dc = $(bit "$band" 2)"
+        echo "alter vb2 dc = $(bit "$band" 4)"
+        echo "alter vb3 dc = $(bit "$band" 8)"
+        for voltage in $voltages; do
+            echo "alter vctl dc = $voltage"
+            echo "tran $ring_step $ring_run 0 $ring_step"
+            echo "wrdata ring_$index.dat bufp bufn divp divn clk2 vctrl"
+            echo "$band $voltage ring_$index.dat" >> points.txt
+            index=$((index + 1))
+        done
+    done
+
+    # Vlo to Vhi at the middle band (or the chosen one)
+    step_band=${centre:-8}
+    current=$(awk -v low="$vlo" -v high="$vhi" 'BEGIN { print (high - low) / 1000 }')
+    echo "alter vb0 dc = $(bit "$step_band" 1)"
+    echo "alter vb1 dc = $(bit "$step_band" 2)"
+    echo "alter vb2 dc = $(bit "$step_band" 4)"
+    echo "alter vb3 dc = $(bit "$step_band" 8)"
+    echo "alter vctl dc = $vlo"
+    echo "alter @istep[pulse] = [ 0 $current $step_at 20p 20p 1 2 ]"
+    echo "tran $ring_step $step_run 0 $ring_step"
+    echo "wrdata step.dat bufp bufn divp divn clk2 vctrl"
+    echo ".endc"
+} > ring.body
+spice ring ring.body
+
+# The step must have reached vctrl through the 1 kohm source resistor.
+awk -v at="$step_at" -v low="$vlo" -v high="$vhi" '
+    NR == 1 { next }
+    $1 < at - 0.5e-9 { before = $NF }
+    $1 > at + 1e-9   { after = $NF }
+    END {
+        if (before == "" || after == "" || (before - low)^2 > 1e-6 || (after - high)^2 > 1e-6) {
+            printf "error: the control step ran from %s to %s V, not %s to %s V\n", before, after, low, high > "/dev/stderr"
+            exit 1
+        }
+    }' step.dat
+
+# ------------------------------------------------------------------------------
+# Divider chain and filter
+# ------------------------------------------------------------------------------
+{
+    echo ".include $root/benches/fit_divider.cir"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran 15p 12n 0 15p"
+    echo "wrdata divider.dat clk_p4 cnt_p4 fb_p4 clk_p5 cnt_p5 fb_p5 clk_p6 cnt_p6 fb_p6 clk_p7 cnt_p7 fb_p7"
+    echo ".endc"
+} > divider.body
+spice divider divider.body
+
+tail -n +2 "$root/benches/mssf.sp" > mssf.body
+spice mssf mssf.body
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+"$bin/loopmodel" fit --corner "$corner" --vdd "$vdd" --fref "$fref" --ring points.txt \
+    --from 1.0e-9 --step step.dat --step-at "$step_at" --divider divider.dat \
+    --filter mssf.log --hold ctrl_ref.log --out fit.txt
+echo "fit_cpu_s = $(cat ./*.cpu | awk '{ total += $1 + $2 } END { print total }')"
