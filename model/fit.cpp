@@ -210,7 +210,8 @@ LoopFit parse_fit(const FitEntries& entries, const std::string& source, bool nee
     fit.corner   = reader.text("corner");
     fit.vdd      = reader.within("vdd_v", 0.9, 1.5);
     fit.fref     = reader.within("fref_hz", 1e6, 1e9);
-    fit.tune_tau = 1e-9 * reader.within("tune_tau_ns", 0.0, 50.0);
+    fit.tune_delay = 1e-9 * reader.within("tune_delay_ns", 0.0, 5.0);
+    fit.tune_tau   = 1e-9 * reader.within("tune_tau_ns", 0.0, 50.0);
     fit.hold_tau = 1e-9 * reader.within("hold_tau_ns", 0.0, 50.0);
     fit.ring     = parse_ring(reader);
 
@@ -270,6 +271,7 @@ void write_fit(std::ostream& output, const LoopFit& fit)
     output << "corner = " << fit.corner << '\n';
     line("vdd_v", fit.vdd);
     line("fref_hz", fit.fref);
+    line("tune_delay_ns", 1e9 * fit.tune_delay);
     line("tune_tau_ns", 1e9 * fit.tune_tau);
     line("hold_tau_ns", 1e9 * fit.hold_tau);
 

@@ -52,7 +52,8 @@ struct LoopFit {
     std::string corner;
     double vdd      = 0.0;
     double fref     = 0.0;
-    double tune_tau = 0.0;             // s, frequency lag behind vctrl
+    double tune_delay = 0.0;           // s, dead time from vctrl to the ring frequency
+    double tune_tau   = 0.0;           // s, then a first-order lag
     double hold_tau = 0.0;             // s, forced control settling
     std::map<int, std::vector<RingPoint>> ring;
     FilterFit filter;

@@ -27,6 +27,8 @@ CycleFrequency cycle_frequency(const std::vector<double>& rising_edges)
         const double period = rising_edges[i] - rising_edges[i - 1];
         if (!(period > 0.0))
             throw ModelError("ring edges do not ascend");
+        cycles.start.push_back(rising_edges[i - 1]);
+        cycles.stop.push_back(rising_edges[i]);
         cycles.time.push_back(0.5 * (rising_edges[i] + rising_edges[i - 1]));
         cycles.frequency.push_back(1.0 / period);
     }
@@ -35,18 +37,21 @@ CycleFrequency cycle_frequency(const std::vector<double>& rising_edges)
 
 namespace {
 
-// Least squares of settled + offset x for fixed x = exp(-t / tau)
-Settling linear_settling(const std::vector<double>& time, const std::vector<double>& frequency,
-                         double tau)
+// Least squares of settled + offset x, x the cycle average of exp(-(t - t0) / tau)
+Settling linear_settling(const std::vector<double>& start, const std::vector<double>& stop,
+                         const std::vector<double>& frequency, double tau)
 {
-    const std::size_t n = time.size();
+    const std::size_t n = start.size();
+    const double origin = start.front();
+    std::vector<double> x(n);
     double sx = 0, sy = 0, sxx = 0, sxy = 0;
     for (std::size_t i = 0; i < n; ++i) {
-        const double x = std::exp(-(time[i] - time.front()) / tau);
-        sx += x;
+        x[i] = tau * (std::exp(-(start[i] - origin) / tau) - std::exp(-(stop[i] - origin) / tau)) /
+               (stop[i] - start[i]);
+        sx += x[i];
         sy += frequency[i];
-        sxx += x * x;
-        sxy += x * frequency[i];
+        sxx += x[i] * x[i];
+        sxy += x[i] * frequency[i];
     }
     const double determinant = n * sxx - sx * sx;
     Settling settling;
@@ -60,32 +65,111 @@ Settling linear_settling(const std::vector<double>& time, const std::vector<doub
     }
     double squares = 0.0;
     for (std::size_t i = 0; i < n; ++i) {
-        const double x = std::exp(-(time[i] - time.front()) / tau);
-        const double error = frequency[i] - settling.settled - settling.offset * x;
+        const double error = frequency[i] - settling.settled - settling.offset * x[i];
         squares += error * error;
     }
     settling.rms_ppm = 1e6 * std::sqrt(squares / n) / settling.settled;
-    settling.offset *= std::exp(time.front() / tau);
+    settling.offset *= std::exp(origin / tau);
     return settling;
 }
 
 }  // namespace
 
-Settling fit_settling(const CycleFrequency& cycles, double from, double tau)
+TuningStep fit_tuning_step(const CycleFrequency& cycles, double step_at)
 {
-    std::vector<double> time, frequency;
+    // The cycles just before the step fix the level that the dead time holds.
+    std::vector<double> start, stop, frequency;
     for (std::size_t i = 0; i < cycles.time.size(); ++i)
-        if (cycles.time[i] >= from) {
-            time.push_back(cycles.time[i]);
+        if (cycles.start[i] > step_at - 1.5e-9) {
+            start.push_back(cycles.start[i]);
+            stop.push_back(cycles.stop[i]);
             frequency.push_back(cycles.frequency[i]);
         }
-    if (time.size() < 4 || (tau <= 0.0 && time.size() < 8))
+    if (start.size() < 10 || start.back() < step_at + 2e-9)
+        throw ModelError("too few ring cycles after the control step");
+
+    // A cycle's frequency is its average, so the shape x (1 before the dead time ends,
+    // then exp(-t / tau)) is averaged over the cycle too.
+    auto average = [&](std::size_t i, double delay, double tau) {
+        const double knee = step_at + delay;
+        const double a = start[i], b = stop[i];
+        double area = std::max(0.0, std::min(b, knee) - a);
+        const double from = std::max(a, knee);
+        if (b > from)
+            area += tau * (std::exp(-(from - knee) / tau) - std::exp(-(b - knee) / tau));
+        return area / (b - a);
+    };
+    auto residual = [&](double delay, double tau) {
+        const std::size_t n = start.size();
+        double sx = 0, sy = 0, sxx = 0, sxy = 0;
+        std::vector<double> x(n);
+        for (std::size_t i = 0; i < n; ++i) {
+            x[i] = average(i, delay, tau);
+            sx += x[i];
+            sy += frequency[i];
+            sxx += x[i] * x[i];
+            sxy += x[i] * frequency[i];
+        }
+        const double determinant = n * sxx - sx * sx;
+        if (std::abs(determinant) < 1e-12 * n * n)
+            return 1e300;
+        const double offset  = (n * sxy - sx * sy) / determinant;
+        const double settled = (sy - offset * sx) / n;
+        double squares = 0.0;
+        for (std::size_t i = 0; i < n; ++i) {
+            const double error = frequency[i] - settled - offset * x[i];
+            squares += error * error;
+        }
+        return 1e6 * std::sqrt(squares / n) / settled;
+    };
+
+    TuningStep best;
+    best.rms_ppm = 1e300;
+    for (double delay = 0.0; delay <= 1.5e-9 + 1e-15; delay += 10e-12)
+        for (double tau = 0.05e-9; tau <= 20e-9; tau *= 1.03) {
+            const double value = residual(delay, tau);
+            if (value < best.rms_ppm)
+                best = {delay, tau, value};
+        }
+
+    // Alternate golden sections on the lag and the dead time around the grid point
+    auto golden = [](double low, double high, const std::function<double(double)>& cost) {
+        for (int iteration = 0; iteration < 50; ++iteration) {
+            const double a = low + 0.382 * (high - low);
+            const double b = low + 0.618 * (high - low);
+            if (cost(a) < cost(b))
+                high = b;
+            else
+                low = a;
+        }
+        return 0.5 * (low + high);
+    };
+    for (int round = 0; round < 4; ++round) {
+        best.tau = golden(best.tau / 1.05, best.tau * 1.05,
+                          [&](double tau) { return residual(best.delay, tau); });
+        best.delay = golden(std::max(0.0, best.delay - 15e-12), best.delay + 15e-12,
+                            [&](double delay) { return residual(delay, best.tau); });
+    }
+    best.rms_ppm = residual(best.delay, best.tau);
+    return best;
+}
+
+Settling fit_settling(const CycleFrequency& cycles, double from, double tau)
+{
+    std::vector<double> start, stop, frequency;
+    for (std::size_t i = 0; i < cycles.time.size(); ++i)
+        if (cycles.start[i] >= from) {
+            start.push_back(cycles.start[i]);
+            stop.push_back(cycles.stop[i]);
+            frequency.push_back(cycles.frequency[i]);
+        }
+    if (start.size() < 4 || (tau <= 0.0 && start.size() < 8))
         throw ModelError("too few ring cycles to fit after " + format_figure(from) + " s");
     if (tau > 0.0)
-        return linear_settling(time, frequency, tau);
+        return linear_settling(start, stop, frequency, tau);
 
     // Time constant by a log scan and a golden-section refinement
-    auto residual = [&](double trial) { return linear_settling(time, frequency, trial).rms_ppm; };
+    auto residual = [&](double trial) { return linear_settling(start, stop, frequency, trial).rms_ppm; };
     double best = 0.2e-9;
     for (double trial = 0.2e-9; trial <= 20e-9; trial *= 1.05)
         if (residual(trial) < residual(best))
@@ -99,7 +183,7 @@ Settling fit_settling(const CycleFrequency& cycles, double from, double tau)
         else
             low = a;
     }
-    return linear_settling(time, frequency, 0.5 * (low + high));
+    return linear_settling(start, stop, frequency, 0.5 * (low + high));
 }
 
 Settling ring_run(const std::string& path, double from, double tau)

@@ -20,11 +20,21 @@ struct Settling {
 };
 
 struct CycleFrequency {
+    std::vector<double> start;         // rising edge that opens the cycle
+    std::vector<double> stop;
     std::vector<double> time;          // cycle centres
     std::vector<double> frequency;
 };
 
+// Response to a control step at step_at: a dead time, then a first-order lag
+struct TuningStep {
+    double delay   = 0.0;              // s
+    double tau     = 0.0;              // s
+    double rms_ppm = 0.0;
+};
+
 CycleFrequency cycle_frequency(const std::vector<double>& rising_edges);
+TuningStep fit_tuning_step(const CycleFrequency& cycles, double step_at);
 Settling fit_settling(const CycleFrequency& cycles, double from, double tau);   // tau <= 0: fitted
 Settling ring_run(const std::string& path, double from, double tau);
 

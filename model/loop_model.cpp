@@ -256,7 +256,7 @@ LoopModel::LoopModel(const LoopFit& fit)
     const double gap = 0.25 * (period_ - fit.filter.phi1_width - fit.filter.phi2_width);
     share_offset_ = wrap(fit.filter.phi1_end + gap + 0.5 * fit.filter.phi2_width, period_);
 
-    slave_ = master_ = sample_ = fit.filter.vmid;
+    slave_ = master_ = sample_ = tuned_ = fit.filter.vmid;
     controls_.band = ring_->bands().front();
     apply_controls(controls_);
     frequency_ = target_;
@@ -285,13 +285,23 @@ void LoopModel::apply_controls(const Controls& controls)
         phi1_ = false;
     gate_request_ = controls.mon_gate;
     controls_ = controls;
-    update_target();
+    retarget();
 }
 
-void LoopModel::update_target()
+// A new band acts on the ring at once, a new vctrl through the tuning path's dead time.
+void LoopModel::update_target(bool through_tuning)
 {
-    const double vctrl = std::clamp(slave_, 0.0, fit_->vdd);
-    target_ = ring_scale_ * ring_->frequency(controls_.band, vctrl);
+    if (through_tuning && fit_->tune_delay > 0.0) {
+        queue(time_ + fit_->tune_delay, Kind::retune, false, slave_);
+    } else {
+        tuned_ = slave_;
+        retarget();
+    }
+}
+
+void LoopModel::retarget()
+{
+    target_ = ring_scale_ * ring_->frequency(controls_.band, std::clamp(tuned_, 0.0, fit_->vdd));
     if (!(fit_->tune_tau > 0.0))
         frequency_ = target_;
 }
@@ -299,7 +309,7 @@ void LoopModel::update_target()
 void LoopModel::set_ring_scale(double scale)
 {
     ring_scale_ = scale;
-    update_target();
+    retarget();
 }
 
 void LoopModel::shift_reference(double seconds)
@@ -316,7 +326,7 @@ void LoopModel::step_slave(double delta)
 void LoopModel::set_slave(double vctrl)
 {
     slave_ = vctrl;
-    update_target();
+    update_target(false);
 }
 
 double LoopModel::forced_level() const
@@ -329,9 +339,9 @@ double LoopModel::forced_level() const
     }
 }
 
-void LoopModel::queue(double time, Kind kind, bool level)
+void LoopModel::queue(double time, Kind kind, bool level, double value)
 {
-    pending_.push({time, kind, level, order_++});
+    pending_.push({time, kind, level, order_++, value});
 }
 
 double LoopModel::next_ring_edge() const
@@ -469,6 +479,10 @@ void LoopModel::run_period(const Controls& controls, std::vector<MonitorEdge>& e
             case Kind::xor_fb:
                 fb_input_ = item.level;
                 break;
+            case Kind::retune:
+                tuned_ = item.value;
+                retarget();
+                break;
             }
             continue;
         }
@@ -498,7 +512,7 @@ void LoopModel::run_period(const Controls& controls, std::vector<MonitorEdge>& e
                 slave_ += filter.update[controls_.trim] * (sample_ - slave_);
             }
             master_ = slave_;
-            update_target();
+            update_target(true);
             break;
         case Fixed::reset:
             master_ = filter.vmid + filter.memory * (master_ - filter.vmid);
@@ -509,7 +523,7 @@ void LoopModel::run_period(const Controls& controls, std::vector<MonitorEdge>& e
             const double factor = fit_->hold_tau > 0.0 ? std::exp(-length / 8.0 / fit_->hold_tau) : 0.0;
             slave_  = level + (slave_ - level) * factor;
             master_ = slave_;
-            update_target();
+            update_target(true);
             break;
         }
         case Fixed::stop:
@@ -533,13 +547,13 @@ void LoopModel::run(const Controls& controls, int periods)
 void LoopModel::preset_lock(const Controls& controls, double vctrl, double phase)
 {
     controls_ = controls;
-    slave_ = master_ = sample_ = vctrl;
+    slave_ = master_ = sample_ = tuned_ = vctrl;
+    while (!pending_.empty())
+        pending_.pop();
     apply_controls(controls);
     frequency_ = target_;
     frozen_    = false;
     stepping_  = false;
-    while (!pending_.empty())
-        pending_.pop();
     time_ = ref_time_;
 
     // Place the counter so that fb rises phase after the next ref edge.

@@ -103,12 +103,13 @@ public:
     const LoopFit& fit() const { return *fit_; }
 
 private:
-    enum class Kind { xor_ref, xor_fb, fb_pin };
+    enum class Kind { xor_ref, xor_fb, fb_pin, retune };
     struct Pending {
         double time;
         Kind   kind;
         bool   level;
         long   order;
+        double value;
         bool operator>(const Pending& other) const
         {
             return time != other.time ? time > other.time : order > other.order;
@@ -121,11 +122,12 @@ private:
     };
 
     void apply_controls(const Controls& controls);
-    void update_target();
+    void update_target(bool through_tuning);
+    void retarget();
     double next_ring_edge() const;
     void advance(double to);
     void ring_edge(std::vector<MonitorEdge>& edges);
-    void queue(double time, Kind kind, bool level);
+    void queue(double time, Kind kind, bool level, double value = 0.0);
     double forced_level() const;
 
     std::shared_ptr<const LoopFit>   fit_;
@@ -147,6 +149,7 @@ private:
     // ring and divider
     double frequency_ = 0.0;
     double target_    = 0.0;
+    double tuned_     = 0.0;          // vctrl as the ring sees it, after the dead time
     double fraction_  = 0.0;          // ring cycle since the last rising edge
     long   edges_     = 0;
     int    counter_   = 0;

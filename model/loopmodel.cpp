@@ -115,8 +115,14 @@ int command_fit(const Options& options)
 
     // Tuning lag from the control step, then every ring point settled with it
     const double step_at = options.number("--step-at");
-    const Settling step  = ring_run(options.text("--step"), step_at + 0.3e-9, 0.0);
-    fit.tune_tau = step.tau;
+    const Waveform step_wave = Waveform::read_file(options.text("--step"));
+    const TuningStep step = fit_tuning_step(
+        cycle_frequency(crossings(step_wave.time(),
+                                  difference(step_wave.column("bufp"), step_wave.column("bufn")), 0.0,
+                                  Edge::rising)),
+        step_at);
+    fit.tune_delay = step.delay;
+    fit.tune_tau   = step.tau;
 
     std::ifstream list(options.text("--ring"));
     if (!list)
@@ -209,7 +215,8 @@ int command_fit(const Options& options)
     entries["corner"]      = fit.corner;
     entries["vdd_v"]       = format_figure(fit.vdd, 9);
     entries["fref_hz"]     = format_figure(fit.fref, 9);
-    entries["tune_tau_ns"] = format_figure(1e9 * fit.tune_tau, 9);
+    entries["tune_delay_ns"] = format_figure(1e9 * fit.tune_delay, 9);
+    entries["tune_tau_ns"]   = format_figure(1e9 * fit.tune_tau, 9);
     entries["hold_tau_ns"] = "1";
     for (const auto& [band, points] : fit.ring)
         for (std::size_t i = 0; i < points.size(); ++i) {
@@ -241,6 +248,7 @@ int command_fit(const Options& options)
     if (!output)
         throw ModelError(options.text("--out") + ": write failed");
 
+    figure("tune_delay_ns", 1e9 * filled.tune_delay, 4);
     figure("tune_tau_ns", 1e9 * filled.tune_tau, 4);
     figure("tune_fit_rms_ppm", step.rms_ppm, 3);
     figure("ring_fit_rms_ppm", worst_rms, 3);

@@ -37,6 +37,7 @@ TEST_CASE(fit_reads_every_section)
     const LoopFit fit = read_fit_file(case_path("fit_small.txt"));
     CHECK(fit.corner == "tt");
     CHECK_NEAR(fit.vdd, 1.2, 1e-12);
+    CHECK_NEAR(fit.tune_delay, 0.4e-9, 1e-18);
     CHECK_NEAR(fit.tune_tau, 0.8e-9, 1e-18);
     CHECK(fit.ring.size() == 2);
     CHECK(fit.ring.at(4).size() == 3);

@@ -131,6 +131,29 @@ TEST_CASE(tuning_lag_adds_its_time_constant_to_the_latency)
     const OpenLoop lagged = measure_open_loop(locked_at_quarter(fit, controls), controls);
     CHECK_NEAR(lagged.gain, plain.gain, 0.01 * plain.gain);
     CHECK_NEAR(lagged.latency - plain.latency, 0.2, 0.01);
+    fit.tune_delay = 1e-9;
+    const OpenLoop delayed = measure_open_loop(locked_at_quarter(fit, controls), controls);
+    CHECK_NEAR(delayed.gain, plain.gain, 0.01 * plain.gain);
+    CHECK_NEAR(delayed.latency - plain.latency, 0.3, 0.01);
+}
+
+TEST_CASE(tuning_step_fit_finds_dead_time_and_lag)
+{
+    // 2.2 GHz stepping to 2.4 GHz at 6 ns, 0.4 ns dead time, then 2.5 ns
+    std::vector<double> edges;
+    double phase = 0.0;
+    for (double time = 0.0; time < 16e-9; time += 0.1e-12) {
+        const double late = time - 6.4e-9;
+        const double frequency = late < 0.0 ? 2.2e9 : 2.4e9 - 0.2e9 * std::exp(-late / 2.5e-9);
+        const double next = phase + frequency * 0.1e-12;
+        if (std::floor(next) > std::floor(phase))
+            edges.push_back(time + (std::floor(next) - phase) / frequency);
+        phase = next;
+    }
+    const TuningStep step = fit_tuning_step(cycle_frequency(edges), 6e-9);
+    CHECK_NEAR(step.delay, 0.4e-9, 0.03e-9);
+    CHECK_NEAR(step.tau, 2.5e-9, 0.05e-9);
+    CHECK_MODEL_ERROR(fit_tuning_step(cycle_frequency(edges), 15e-9), "too few ring cycles");
 }
 
 TEST_CASE(slow_loop_has_the_continuous_time_bandwidth)
@@ -348,18 +371,20 @@ TEST_CASE(master_fit_recovers_its_own_curve)
 TEST_CASE(settling_fit_finds_the_settled_frequency)
 {
     // 2.3 GHz settling from 2.35 GHz with 3 ns, cycle by cycle
-    std::vector<double> edges = {0.0};
-    double time = 0.0;
-    while (time < 8e-9) {
+    std::vector<double> edges;
+    double phase = 0.0;
+    for (double time = 0.0; time < 8e-9; time += 0.1e-12) {
         const double frequency = 2.3e9 + 0.05e9 * std::exp(-time / 3e-9);
-        time += 1.0 / frequency;
-        edges.push_back(time);
+        const double next = phase + frequency * 0.1e-12;
+        if (std::floor(next) > std::floor(phase))
+            edges.push_back(time + (std::floor(next) - phase) / frequency);
+        phase = next;
     }
     const Settling free  = fit_settling(cycle_frequency(edges), 1e-9, 0.0);
     const Settling fixed = fit_settling(cycle_frequency(edges), 1e-9, 3e-9);
-    CHECK_NEAR(free.settled, 2.3e9, 0.3e6);
-    CHECK_NEAR(free.tau, 3e-9, 0.1e-9);
-    CHECK_NEAR(fixed.settled, 2.3e9, 0.3e6);
+    CHECK_NEAR(free.settled, 2.3e9, 0.1e6);
+    CHECK_NEAR(free.tau, 3e-9, 0.03e-9);
+    CHECK_NEAR(fixed.settled, 2.3e9, 0.1e6);
     CHECK_MODEL_ERROR(fit_settling(cycle_frequency({0.0, 0.4e-9, 0.8e-9, 1.2e-9}), 0.0, 3e-9),
                       "too few ring cycles");
 }
