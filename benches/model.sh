@@ -22,16 +22,19 @@ fit_cpu=$(awk '$1 == "fit_cpu_s" { print $3 }' "$work/fit.out")
 # ------------------------------------------------------------------------------
 # Dynamics after band search and trim, K over every band
 # ------------------------------------------------------------------------------
+status=0
 /usr/bin/time -o "$work/analyze.cpu" -f "%U %S" \
     "$bin/loopmodel" analyze --fit "$work/fit/fit.txt" --trim-map "$root/rtl/trim_map.svh" \
-    > "$work/analyze.out"
+    > "$work/analyze.out" || status=1
 cat "$work/analyze.out"
 
 # ------------------------------------------------------------------------------
 # Lock time of the logic around the model
 # ------------------------------------------------------------------------------
 /usr/bin/time -o "$work/locktime.cpu" -f "%U %S" \
-    "$bin/locktime" --fit "$work/fit/fit.txt" > "$work/locktime.out"
+    "$bin/locktime" --fit "$work/fit/fit.txt" > "$work/locktime.out" || status=1
 cat "$work/locktime.out"
 
-echo "cpu_s = $(cat "$work/analyze.cpu" "$work/locktime.cpu" | awk -v fit="$fit_cpu" '{ total += $1 + $2 } END { print fit + total }')"
+echo "cpu_s = $(awk -v fit="$fit_cpu" '$1 ~ /^[0-9.]+$/ { total += $1 + $2 } END { print fit + total }' \
+                   "$work/analyze.cpu" "$work/locktime.cpu")"
+exit $status

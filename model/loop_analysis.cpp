@@ -351,6 +351,7 @@ std::vector<TrimPoint> trim_population(const LoopFit& fit, int lock_points)
             point.band   = band;
             point.vctrl  = filter.vlo + share * (filter.vhi - filter.vlo);
             point.width  = (high - low) / (0.5 * (high + low));
+            point.span   = window_count(high, fit.fref, 32) - window_count(low, fit.fref, 32);
             const double frequency = ring.frequency(band, point.vctrl);
             point.point = (frequency - low) / (high - low);
 
@@ -399,38 +400,68 @@ unsigned code_mask(const TrimPoint& point, double bandwidth_low, double bandwidt
     return mask;
 }
 
-// Smallest number of gain bins, bounds in 1/1024, that gives every point an allowed
-// code over its width widened by the tolerance
+// Point bins that a point may land in: its own, and a neighbour within one count of
+// the span, because the logic reads the lock point from counts
+std::vector<std::size_t> point_bins(const TrimPoint& point, const std::vector<int>& bounds)
+{
+    const double slack = point.span > 0.0 ? 1.0 / point.span : 0.0;
+    std::vector<std::size_t> bins;
+    for (std::size_t bin = 0; bin <= bounds.size(); ++bin) {
+        const double low  = bin == 0 ? -1e9 : bounds[bin - 1] / 16.0;
+        const double high = bin == bounds.size() ? 1e9 : bounds[bin] / 16.0;
+        if (point.point + slack >= low && point.point - slack < high)
+            bins.push_back(bin);
+    }
+    return bins;
+}
+
+// Fewest gain bins, bounds in 1/1024 shared by every point bin, that give each point an
+// allowed code over its width widened by the tolerance
 bool segment(const std::vector<TrimPoint>& points, const std::vector<unsigned>& masks,
-             double tolerance, std::vector<int>& bounds, std::vector<unsigned>& allowed)
+             const std::vector<int>& point_bounds, double tolerance, std::vector<int>& bounds,
+             std::vector<std::vector<unsigned>>& allowed)
 {
     int first = 1 << 20, last = 0;
     for (const TrimPoint& point : points) {
         first = std::min(first, static_cast<int>(std::floor(1024.0 * point.width * (1.0 - tolerance))));
         last  = std::max(last, static_cast<int>(std::floor(1024.0 * point.width * (1.0 + tolerance))));
     }
+    const std::size_t bins = point_bounds.size() + 1;
+    std::vector<std::vector<std::size_t>> membership;
+    for (const TrimPoint& point : points)
+        membership.push_back(point_bins(point, point_bounds));
+
     bounds.clear();
-    allowed.clear();
-    unsigned running = 0xff;
+    allowed.assign(bins, {});
+    std::vector<unsigned> running(bins, 0xff);
     for (int cell = first; cell <= last; ++cell) {
-        unsigned mask = 0xff;
+        std::vector<unsigned> mask(bins, 0xff);
         for (std::size_t p = 0; p < points.size(); ++p) {
             const double low  = 1024.0 * points[p].width * (1.0 - tolerance);
             const double high = 1024.0 * points[p].width * (1.0 + tolerance);
             if (high >= cell && low < cell + 1)
-                mask &= masks[p];
+                for (std::size_t bin : membership[p])
+                    mask[bin] &= masks[p];
         }
-        if (mask == 0)
-            return false;
-        if ((running & mask) == 0) {
-            allowed.push_back(running);
+        bool cut = false;
+        for (std::size_t bin = 0; bin < bins; ++bin) {
+            if (mask[bin] == 0)
+                return false;
+            cut = cut || (running[bin] & mask[bin]) == 0;
+        }
+        for (std::size_t bin = 0; bin < bins; ++bin) {
+            if (cut) {
+                allowed[bin].push_back(running[bin]);
+                running[bin] = mask[bin];
+            } else {
+                running[bin] &= mask[bin];
+            }
+        }
+        if (cut)
             bounds.push_back(cell);
-            running = mask;
-        } else {
-            running &= mask;
-        }
     }
-    allowed.push_back(running);
+    for (std::size_t bin = 0; bin < bins; ++bin)
+        allowed[bin].push_back(running[bin]);
     return bounds.size() < 8 && (bounds.empty() || (bounds.front() > 0 && bounds.back() < 1023));
 }
 
@@ -475,48 +506,65 @@ TrimMap design_trim_map(const std::vector<TrimPoint>& points, const TrimTargets&
     if (kept.empty())
         throw ModelError("no point of the trim map can meet the limits");
 
-    std::vector<int>      bounds;
-    std::vector<unsigned> allowed;
-    if (!segment(kept, masks, 0.0, bounds, allowed))
-        throw ModelError("no trim map of 8 gain bins fits every point even with an exact gain");
-    double good = 0.0, bad = 0.5;
-    for (int iteration = 0; iteration < 30; ++iteration) {
-        const double middle = 0.5 * (good + bad);
-        std::vector<int>      trial_bounds;
-        std::vector<unsigned> trial_allowed;
-        if (segment(kept, masks, middle, trial_bounds, trial_allowed))
-            good = middle;
-        else
-            bad = middle;
+    // The most tolerant map over a few lock point splits, fewer point bins on a tie
+    const std::vector<std::vector<int>> splits = {{}, {8}, {5, 11}, {4, 8, 12}};
+    double best_tolerance = -1.0;
+    std::vector<int> point_bounds;
+    for (const std::vector<int>& split : splits) {
+        std::vector<int> trial_bounds;
+        std::vector<std::vector<unsigned>> trial_allowed;
+        if (!segment(kept, masks, split, 0.0, trial_bounds, trial_allowed))
+            continue;
+        double good = 0.0, bad = 0.5;
+        for (int iteration = 0; iteration < 30; ++iteration) {
+            const double middle = 0.5 * (good + bad);
+            if (segment(kept, masks, split, middle, trial_bounds, trial_allowed))
+                good = middle;
+            else
+                bad = middle;
+        }
+        if (good > best_tolerance + 0.005) {
+            best_tolerance = good;
+            point_bounds = split;
+        }
     }
-    segment(kept, masks, good, bounds, allowed);
+    if (best_tolerance < 0.0)
+        throw ModelError("no trim map of 8 gain bins fits every point even with an exact gain");
+    std::vector<int> bounds;
+    std::vector<std::vector<unsigned>> allowed;
+    segment(kept, masks, point_bounds, best_tolerance, bounds, allowed);
 
     // In each bin, the allowed code with the most room to the bandwidth targets
     TrimMap map;
-    map.gain_bounds = bounds;
-    map.tolerance   = good;
-    map.codes.emplace_back();
+    map.gain_bounds  = bounds;
+    map.point_bounds = point_bounds;
+    map.tolerance    = best_tolerance;
     const double centre = 0.5 * (targets.bandwidth_low + targets.bandwidth_high);
-    for (std::size_t bin = 0; bin < allowed.size(); ++bin) {
-        const double low  = bin == 0 ? -1e9 : bounds[bin - 1];
-        const double high = bin == bounds.size() ? 1e9 : bounds[bin];
-        int    best = -1;
-        double best_score = 1e300;
-        for (int code = 0; code < trim_codes; ++code) {
-            if (!(allowed[bin] & (1u << code)))
-                continue;
-            double score = 0.0;
-            for (const TrimPoint& point : kept) {
-                const double width = 1024.0 * point.width;
-                if (width >= low && width < high)
-                    score = std::max(score, std::abs(point.codes[code].bandwidth - centre));
+    for (std::size_t point_bin = 0; point_bin < allowed.size(); ++point_bin) {
+        map.codes.emplace_back();
+        for (std::size_t bin = 0; bin < allowed[point_bin].size(); ++bin) {
+            const double low  = bin == 0 ? -1e9 : bounds[bin - 1];
+            const double high = bin == bounds.size() ? 1e9 : bounds[bin];
+            int    best = -1;
+            double best_score = 1e300;
+            for (int code = 0; code < trim_codes; ++code) {
+                if (!(allowed[point_bin][bin] & (1u << code)))
+                    continue;
+                double score = 0.0;
+                for (const TrimPoint& point : kept) {
+                    const double width = 1024.0 * point.width;
+                    const std::vector<std::size_t> member = point_bins(point, point_bounds);
+                    if (width >= low && width < high &&
+                        std::find(member.begin(), member.end(), point_bin) != member.end())
+                        score = std::max(score, std::abs(point.codes[code].bandwidth - centre));
+                }
+                if (score < best_score) {
+                    best_score = score;
+                    best = code;
+                }
             }
-            if (score < best_score) {
-                best_score = score;
-                best = code;
-            }
+            map.codes.back().push_back(best);
         }
-        map.codes.back().push_back(best);
     }
     return map;
 }

@@ -80,6 +80,7 @@ struct TrimPoint {
     double vctrl   = 0.0;
     double width   = 0.0;              // span over mid count
     double point   = 0.0;              // lock point over span
+    double span    = 0.0;              // band span, 32-cycle counts
     double gain    = 0.0;
     double latency = 0.0;
     std::vector<Closed> codes;         // closed loop at each trim code

@@ -422,16 +422,20 @@ int command_trim_map(const Options& options)
         throw ModelError(options.text("--out") + ": write failed");
 
     std::cout << "# trim map from " << corners << ", " << points.size() << " lock points\n";
-    std::cout << "# gain bin  W from   W below  code  update (first fit)\n";
+    std::cout << "# lock point  W from   W below  code  update (first fit)\n";
     const LoopFit first = read_fit_file(paths.front());
-    for (std::size_t bin = 0; bin < map.codes[0].size(); ++bin) {
-        const double low  = bin == 0 ? 0.0 : map.gain_bounds[bin - 1] / 1024.0;
-        const double high = bin < map.gain_bounds.size() ? map.gain_bounds[bin] / 1024.0 : 1.0;
-        char row[160];
-        std::snprintf(row, sizeof row, "# %8zu  %7.4f  %7.4f  %4d  %6.3f\n", bin, low, high,
-                      map.codes[0][bin], first.filter.update[map.codes[0][bin]]);
-        std::cout << row;
-    }
+    for (std::size_t point = 0; point < map.codes.size(); ++point)
+        for (std::size_t bin = 0; bin < map.codes[point].size(); ++bin) {
+            const double low  = bin == 0 ? 0.0 : map.gain_bounds[bin - 1] / 1024.0;
+            const double high = bin < map.gain_bounds.size() ? map.gain_bounds[bin] / 1024.0 : 1.0;
+            const double from = point == 0 ? 0.0 : map.point_bounds[point - 1] / 16.0;
+            const double to   = point < map.point_bounds.size() ? map.point_bounds[point] / 16.0 : 1.0;
+            const int    code = map.codes[point][bin];
+            char row[160];
+            std::snprintf(row, sizeof row, "# %4.2f..%4.2f  %7.4f  %7.4f  %4d  %6.3f\n", from, to, low,
+                          high, code, first.filter.update[code]);
+            std::cout << row;
+        }
     figure("trim_tolerance_pct", 100.0 * map.tolerance, 3);
     figure("trim_count_error_pct", 100.0 / smallest_span, 3);
     return 0;

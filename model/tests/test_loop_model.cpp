@@ -316,12 +316,39 @@ TEST_CASE(trim_map_reader_refuses_a_garbled_map)
     CHECK_MODEL_ERROR(read_trim_map(scratch_folder() + "/none.svh"), "cannot open");
 }
 
+TEST_CASE(trim_map_splits_the_lock_point_where_gain_alone_cannot_choose)
+{
+    // Same band width, but the low end of the band needs a large update, the high end a
+    // small one, so the map needs a lock point bound between them.
+    auto point = [](double share, int first_good, int last_good) {
+        TrimPoint p;
+        p.corner = "synthetic";
+        p.width  = 0.09;
+        p.point  = share;
+        p.span   = 30.0;
+        for (int code = 0; code < trim_codes; ++code) {
+            Closed closed;
+            closed.bandwidth  = code >= first_good && code <= last_good ? 7.5e6 : 11e6;
+            closed.peaking_db = 0.5;
+            p.codes.push_back(closed);
+        }
+        return p;
+    };
+    std::ostringstream log;
+    const TrimMap map = design_trim_map({point(0.1, 0, 2), point(0.3, 0, 2), point(0.7, 5, 7),
+                                         point(0.9, 5, 7)}, TrimTargets(), log);
+    CHECK(!map.point_bounds.empty());
+    CHECK(trim_code(map, 300.0, 330.0, 303.0) <= 2);
+    CHECK(trim_code(map, 300.0, 330.0, 327.0) >= 5);
+}
+
 TEST_CASE(trim_map_design_is_the_same_in_either_order)
 {
     auto point = [](double width, double low_code_bandwidth, double high_code_bandwidth) {
         TrimPoint p;
         p.corner = "synthetic";
         p.width  = width;
+        p.point  = 0.5;
         for (int code = 0; code < trim_codes; ++code) {
             Closed closed;
             closed.bandwidth  = code < 4 ? low_code_bandwidth : high_code_bandwidth;
