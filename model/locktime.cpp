@@ -84,9 +84,16 @@ int main(int argc, char** argv)
         double worst = 0.0;
         std::string worst_case;
 
-        // From reset: the self-test forces Vlo and Vhi, the first search Vmid.
+        // From reset: the self-test forces Vlo and Vhi, then the first search forces Vmid.
         logic.reset();
-        const long search = loop.run_until([&] { return logic.controls().hold_sel == 2; }, startup_limit);
+        bool tested = false;
+        const long search = loop.run_until(
+            [&] {
+                const int hold = logic.controls().hold_sel;
+                tested = tested || hold == 1 || hold == 3;
+                return tested && hold == 2;
+            },
+            startup_limit);
         const long first  = search < 0 ? -1 : loop.run_until([&] { return settled(logic); }, change_limit);
         report("reset, from the search", first, loop.period(), logic.status());
         if (first >= 0)
