@@ -154,11 +154,11 @@ TuningStep fit_tuning_step(const CycleFrequency& cycles, double step_at)
     return best;
 }
 
-Settling fit_settling(const CycleFrequency& cycles, double from, double tau)
+Settling fit_settling(const CycleFrequency& cycles, double from, double tau, double to)
 {
     std::vector<double> start, stop, frequency;
     for (std::size_t i = 0; i < cycles.time.size(); ++i)
-        if (cycles.start[i] >= from) {
+        if (cycles.start[i] >= from && cycles.stop[i] <= to) {
             start.push_back(cycles.start[i]);
             stop.push_back(cycles.stop[i]);
             frequency.push_back(cycles.frequency[i]);

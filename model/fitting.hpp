@@ -35,7 +35,8 @@ struct TuningStep {
 
 CycleFrequency cycle_frequency(const std::vector<double>& rising_edges);
 TuningStep fit_tuning_step(const CycleFrequency& cycles, double step_at);
-Settling fit_settling(const CycleFrequency& cycles, double from, double tau);   // tau <= 0: fitted
+// Cycles from from to to; tau <= 0 fits the time constant too
+Settling fit_settling(const CycleFrequency& cycles, double from, double tau, double to = 1.0);
 Settling ring_run(const std::string& path, double from, double tau);
 
 // Delay that agrees with each residue modulo its period

@@ -124,6 +124,14 @@ int command_fit(const Options& options)
     fit.tune_delay = step.delay;
     fit.tune_tau   = step.tau;
 
+    // The start-up drift, from the same run before its step, sets the time constant
+    // with which every short ring run is extrapolated to its settled frequency.
+    const Settling startup = fit_settling(
+        cycle_frequency(crossings(step_wave.time(),
+                                  difference(step_wave.column("bufp"), step_wave.column("bufn")), 0.0,
+                                  Edge::rising)),
+        from, 0.0, step_at);
+
     std::ifstream list(options.text("--ring"));
     if (!list)
         throw ModelError(options.text("--ring") + ": cannot open");
@@ -139,7 +147,7 @@ int command_fit(const Options& options)
         double vctrl = 0.0;
         if (fields.size() != 3 || !parse_count(fields[0], band) || !parse_number(fields[1], vctrl))
             throw ModelError(options.text("--ring") + ": bad line '" + line + "'");
-        const Settling settling = ring_run(fields[2], from, fit.tune_tau);
+        const Settling settling = ring_run(fields[2], from, startup.tau);
         worst_rms = std::max(worst_rms, settling.rms_ppm);
         fit.ring[static_cast<int>(band)].push_back({vctrl, settling.settled});
         ++counts[static_cast<int>(band)];
@@ -251,6 +259,7 @@ int command_fit(const Options& options)
     figure("tune_delay_ns", 1e9 * filled.tune_delay, 4);
     figure("tune_tau_ns", 1e9 * filled.tune_tau, 4);
     figure("tune_fit_rms_ppm", step.rms_ppm, 3);
+    figure("startup_tau_ns", 1e9 * startup.tau, 4);
     figure("ring_fit_rms_ppm", worst_rms, 3);
     figure("ring_to_clock_ns", 1e9 * to_clock, 4);
     for (int setting = 0; setting < divide_settings; ++setting)
