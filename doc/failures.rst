@@ -260,3 +260,21 @@ The first register block turned a write of 1 to the lost_lock bit into a registe
 the flag cleared one reference cycle after the write. A read issued right after the write still
 returned the flag set, and the logic bench failed its write-one-to-clear check. The clear now
 acts at the edge that takes the write.
+
+34. Ring fit runs aborted at a coarser step
+===========================================
+
+The first fit script capped the ring runs at 50 steps a cycle of each band's own top
+frequency, 15.6 ps at band 0. ngspice stopped most of those runs with "timestep too small" in
+the converter and bias HBTs at 0.06 to 0.1 ns, at the end of the 100 ps start-up kick. Every
+ring run of the fit now uses a 7 ps cap, which ran all 48 points and the control step without
+a stop, at 0.72 CPU-seconds a simulated nanosecond at tt.
+
+35. Slow tuning path of the first ring
+======================================
+
+The control step of the fit (band 8, Vlo to Vhi at 6 ns, schematic of the first landing at tt)
+shows the ring frequency following vctrl after a dead time of 0.29 ns and then with a lag of
+3.45 ns. In a loop that updates vctrl once a period this adds about 0.37 of a period to the
+latency, so it cannot stay under 1.7 periods. The model carries the dead time and the lag as
+fitted, and the redesigned ring answers the same step in under a cycle of the ring.
