@@ -277,4 +277,4 @@ The control step of the fit (band 8, Vlo to Vhi at 6 ns, schematic of the first 
 shows the ring frequency following vctrl after a dead time of 0.29 ns and then with a lag of
 3.45 ns. In a loop that updates vctrl once a period this adds about 0.37 of a period to the
 latency, so it cannot stay under 1.7 periods. The model carries the dead time and the lag as
-fitted, and the redesigned ring answers the same step in under a cycle of the ring.
+fitted from each corner's own step run, so a faster tuning path shows in its latency.
