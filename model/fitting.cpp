@@ -327,13 +327,16 @@ MasterFit fit_master(const LoopFit& fit)
         master.xor_delay     = p[2] * 1e-9;
         return master;
     };
+    // The MSSF bench starts master and slave at Vmid and samples the first full phi1, so
+    // its curve carries no memory of an earlier sample.
     auto cost = [&](const std::vector<double>& p) {
         if (p[2] < 0.0 || p[2] * 1e-9 > largest_delay || std::abs(p[0]) > 7.0 || std::abs(p[1]) > 7.0)
             return 1e6;
         const MasterParameters parameters = master_parameters(fit, unpack(p));
         double squares = 0.0;
         for (int i = 0; i < curve_points; ++i) {
-            const double error = sampled_master(parameters, curve_phase(i)) - fit.filter.curve[i];
+            const double error = master_after_phi1(parameters, curve_phase(i), fit.filter.vmid) -
+                                 fit.filter.curve[i];
             squares += error * error;
         }
         return squares / curve_points;

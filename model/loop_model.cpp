@@ -163,10 +163,8 @@ MasterParameters master_parameters(const LoopFit& fit, const MasterFit& master)
     return parameters;
 }
 
-namespace {
-
 // Master at the end of phi1 from v0 at its start, fb lagging ref by phase
-double integrate_master(const MasterParameters& p, double phase, double v0)
+double master_after_phi1(const MasterParameters& p, double phase, double v0)
 {
     const double period = p.period;
     const double lag    = phase / (2.0 * M_PI) * period;
@@ -201,14 +199,12 @@ double integrate_master(const MasterParameters& p, double phase, double v0)
     return v;
 }
 
-}  // namespace
-
 double sampled_master(const MasterParameters& p, double phase)
 {
     // The master starts each phi1 from Vmid plus the memory of the shared value, which
     // equals the sample itself once the loop has settled at this phase.
-    const double offset = integrate_master(p, phase, 0.0);
-    const double gain   = integrate_master(p, phase, 1.0) - offset;
+    const double offset = master_after_phi1(p, phase, 0.0);
+    const double gain   = master_after_phi1(p, phase, 1.0) - offset;
     return (offset + gain * p.vmid * (1.0 - p.memory)) / (1.0 - gain * p.memory);
 }
 

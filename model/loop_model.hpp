@@ -57,7 +57,8 @@ struct MasterParameters {
 };
 
 MasterParameters master_parameters(const LoopFit& fit, const MasterFit& master);
-double sampled_master(const MasterParameters& parameters, double phase);
+double master_after_phi1(const MasterParameters& parameters, double phase, double v0);
+double sampled_master(const MasterParameters& parameters, double phase);   // settled, with memory
 double sampled_slope(const MasterParameters& parameters, double phase);     // V/rad
 double lock_phase(const MasterParameters& parameters, double vctrl);        // rad
 

@@ -386,7 +386,7 @@ TEST_CASE(master_fit_recovers_its_own_curve)
         truth.xor_delay     = 0.35e-9;
         const MasterParameters parameters = master_parameters(fit, truth);
         for (int i = 0; i < curve_points; ++i)
-            fit.filter.curve[i] = sampled_master(parameters, curve_phase(i));
+            fit.filter.curve[i] = master_after_phi1(parameters, curve_phase(i), fit.filter.vmid);
         const MasterFit found = fit_master(fit);
         CHECK_NEAR(found.tau_charge, charge, 0.01 * charge);
         CHECK_NEAR(found.tau_discharge, discharge, 0.01 * discharge);
