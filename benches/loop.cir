@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * loop.cir  Closed loop at 2.8 GHz, body shared by the loop decks
 * ------------------------------------------------------------------------------
-* The including deck defines vdd, vcc, band, trim, vctrl0 and ref_delay, and
-* the cells (transistor or behavioural).
+* The including deck defines vdd, vcc, band, trim, vctrl0, vmaster0, fref and
+* ref_delay, and the cells (transistor or behavioural).
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -64,4 +64,4 @@ XCq2   mon_q2  0 cparasitic c=5f
 XCq3   mon_q3  0 cparasitic c=5f
 XCmc   mon_clk 0 cparasitic c=5f
 
-.ic v(vctrl)={vctrl0} v(vmaster)={vctrl0}
+.ic v(vctrl)={vctrl0} v(vmaster)={vmaster0}

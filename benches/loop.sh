@@ -1,161 +1,561 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# loop.sh  Closed-loop run at 2.8 GHz and its figures
+# loop.sh  Loop bench at 2.8 GHz: settling, step and locked runs
 # ------------------------------------------------------------------------------
-# Runs under signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST and
-# SIGNOFF_DIR come from it. With "behavioural" the stand-ins replace every cell,
-# and with "mixed CELL..." they replace every cell not named.
+# Runs under signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and
+# SIGNOFF_DIR come from it). With no argument it runs the two-run scheme. "whole"
+# runs every block on transistors from the preset, "behavioural" replaces every
+# cell by its stand-in and "mixed CELL..." every cell not named. Only lines of
+# the form "name = number" are figures, so progress lines carry no equals sign.
 set -euo pipefail
 
-mode=${1:-transistor}
+mode=${1:-scheme}
 shift || true
 swapped=" $* "
 root=$PWD
 bin=$root/build/bin
 work=${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}
 header=${SIGNOFF_HEADER:?signoff sets SIGNOFF_HEADER}
-vdd=${SIGNOFF_VDD:?}
-vcc=${SIGNOFF_VCC:?}
+netlist=${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}
+corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
+vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
+vcc=${SIGNOFF_VCC:?signoff sets SIGNOFF_VCC}
+started=$(date +%s.%N)
 
+# ------------------------------------------------------------------------------
+# Setting and run lengths
+# ------------------------------------------------------------------------------
 fref=100e6
-divide=28
+divide=28                 # P = 7, both select pins high in loop.cir
 target=$(awk "BEGIN { print $divide * $fref }")
-run_ns=500
-step_ps=1.8
-trim=0
+period=$(awk "BEGIN { print 1 / $fref }")
+trim=4                    # middle slave code until the trim map is read here
 
-for tool in loopmeas freqmeas; do
+start_error=0.05          # settling run, of a reference period, fb late
+settle_cap=7p
+settle_ns=400
+settle_band_ps=0.5        # fb phase spread that counts as settled
+settle_span=8             # over this many reference periods
+
+warm_ns=80                # open-loop transistor run that the transistor runs start from
+warm_cap=7p
+prerun_ns=14              # open-loop rerun at the locked run's step cap
+
+step_ui=0.02              # reference later by this share of a period
+step_cap=7p
+step_periods=10
+
+locked_cap=1.8p
+locked_periods=22
+measured=20
+
+whole_ns=500
+whole_cap=1.8p
+
+cells="bias vco v2i ctrl_ref xor_pd mssf nonoverlap cml_div2 cml2cmos prog_counter
+       tspc_div2 out_buffer monitor_fe"
+ring_side="bias vco v2i cml_div2 cml2cmos prog_counter tspc_div2 out_buffer monitor_fe"
+phase_side="vco out_buffer cml_div2 cml2cmos prog_counter tspc_div2 monitor_fe"
+
+for tool in loopmeas freqmeas loopmodel; do
     [ -x "$bin/$tool" ] || { echo "error: $bin/$tool is missing, run make first" >&2; exit 1; }
 done
 cd "$work"
+rm -f ./*.dat ./*.cpu
+
+calc() { awk "BEGIN { printf \"%.10g\", ($1) }"; }
+figure() {
+    local value
+    value=$(awk -F' = ' -v key="$1" '$1 == key { value = $2 } END { print value }' "$2")
+    [ -n "$value" ] || { echo "error: $2 gives no $1" >&2; exit 1; }
+    echo "$value"
+}
+cpu_of() {
+    local file total=0
+    for file in "$@"; do
+        [ -f "$file" ] || { echo "error: no CPU time in $file" >&2; return 1; }
+        total=$(awk -v sum="$total" '{ sum += $1 + $2 } END { printf "%.1f", sum }' "$file")
+    done
+    echo "$total"
+}
 
 # ------------------------------------------------------------------------------
-# Deck assembly
+# Deck assembly and runs
 # ------------------------------------------------------------------------------
-cells() {
-    local file name
+# Cells as signoff gives them, or stand-ins for the behavioural modes
+deck_cells() {
+    local name
     case $mode in
     behavioural)
-        cat "$root"/benches/behavioural/*.sp ;;
+        for name in $cells; do cat "$root/benches/behavioural/$name.sp"; done ;;
     mixed)
-        for file in "$root"/benches/behavioural/*.sp; do
-            name=$(basename "$file" .sp)
+        for name in $cells; do
             if [[ $swapped == *" $name "* ]]; then
                 awk -v cell="$name" 'tolower($1) == ".subckt" && $2 == cell { on = 1 } on { print }
-                                     on && tolower($1) == ".ends" { on = 0 }' "${SIGNOFF_NETLIST:?}"
+                                     on && tolower($1) == ".ends" { on = 0 }' "$netlist"
             else
-                cat "$file"
+                cat "$root/benches/behavioural/$name.sp"
             fi
         done ;;
     *)
-        cat "${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}" ;;
+        cat "$netlist" ;;
     esac
 }
 
+# spice NAME LINE... writes NAME.sp around the given lines and runs it. KLU gives
+# the same waveforms as the default solver here in three quarters of the time.
 spice() {
     local name=$1
     shift
     {
-        echo "* $name at $SIGNOFF_CORNER"
+        echo "* $name at $corner"
         cat "$header"
-        cells
+        echo ".option klu"
+        deck_cells
         printf '%s\n' "$@"
         echo ".end"
     } > "$name.sp"
     if ! /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1; then
         echo "error: ngspice failed on $name, see $work/$name.log" >&2
-        exit 1
+        return 1
     fi
-    if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted' "$name.log"; then
+    if grep -Eqi '^error|timestep too small|simulation\(s\) aborted|no simulations run' "$name.log"; then
         echo "error: ngspice reported an error in $name, see $work/$name.log" >&2
-        exit 1
+        return 1
     fi
 }
 
-# ------------------------------------------------------------------------------
-# Ring alone at one band and control voltage
-# ------------------------------------------------------------------------------
-ring_freq() {
-    local band=$1 control=$2 name=ring_b$1_v$2
-    spice "$name" \
-        ".param band=$band vctrl_set=$control" \
-        ".include $root/benches/ring.cir" \
-        ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p 8n 0 2p" "wrdata $name.dat bufp bufn" ".endc"
-    "$bin/freqmeas" --data "$name.dat" --col1 bufp --col2 bufn --from 4e-9 | awk -F' = ' '$1 == "freq_hz" { print $2 }'
+# Two commands side by side, each one thread; either failing fails the bench
+together() {
+    local first second
+    eval "$1" & first=$!
+    eval "$2" & second=$!
+    wait "$first" || { wait "$second" || true; exit 1; }
+    wait "$second" || exit 1
 }
 
-if [ "$mode" != transistor ]; then
-    # Stand-in ring fitted to the transistor ring at tt: band 11 centre and gain
-    band=11
-    gain=$(awk "BEGIN { print 0.122 * $target }")
-    vctrl0=$(awk "BEGIN { print 0.6 + log($target / (1.34e9 * 1.0688^11)) / 0.122 }")
-else
-    # Band search at Vmid, rounding to the nearest band
-    vmid=$(awk "BEGIN { print $vdd / 2 }")
+band_bits() { awk -v code="$1" 'BEGIN { for (w = 1; w <= 8; w *= 2) printf "%d ", int(code / w) % 2 }'; }
+
+# ------------------------------------------------------------------------------
+# Ring alone at one band and control voltage, 50 steps a cycle
+# ------------------------------------------------------------------------------
+# ring_run BAND VCTRL LENGTH_NS, measured over its second half
+ring_run() {
+    local name=ring_b$1_v$2
+    spice "$name" \
+        ".param band=$1 vctrl_set=$2" \
+        ".include $root/benches/ring.cir" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran 7p $3n 0 7p" "wrdata $name.dat bufp bufn" ".endc"
+    figure freq_hz <("$bin/freqmeas" --data "$name.dat" --col1 bufp --col2 bufn --from "$(calc "$3 / 2")e-9") > "$name.hz"
+}
+
+# ------------------------------------------------------------------------------
+# Closed-loop cores
+# ------------------------------------------------------------------------------
+# The settling core is pll_core with the ring and the divider chain replaced by
+# the fitted phase-domain stand-in. A bias or tuning output that fed a removed
+# cell is loaded by 15 kohm, about the mirror input that it drove.
+settle_core() {
+    awk -v drop=" $phase_side " '
+        function flush() {
+            if (held == "") return
+            count = split(held, token, " ")
+            cell = ""
+            for (i = count; i > 1; --i) if (token[i] !~ /=/) { cell = token[i]; last = i - 1; break }
+            if (inside && toupper(substr(token[1], 1, 1)) == "X" && cell !~ /^(cparasitic|cap_cmim|rppd|rsil)$/) {
+                for (i = 2; i <= last; ++i) {
+                    if (index(drop, " " cell " ")) removed[token[i]] = 1
+                    else kept[token[i]] = 1
+                }
+                if (index(drop, " " cell " ")) { held = ""; return }
+            }
+            print held
+            held = ""
+        }
+        /^\+/ { held = held " " substr($0, 2); next }
+        { flush() }
+        tolower($1) == ".subckt" && $2 == "pll_core" { inside = 1 }
+        tolower($1) == ".ends" && inside {
+            for (net in removed)
+                if (net in kept && net !~ /^(vdd|vcc|vss|fb)$/)
+                    printf "Rterm_%s %s vss 15k\n", net, net
+            print "Xring vdd vss vctrl fb ring_phase f0={ring_f0} f1={ring_f1} f2={ring_f2}"
+            print "+ vc={ring_vc} n={divide} fref={fref} delay={ring_delay} phase0={ring_phase0}"
+            inside = 0
+        }
+        { held = $0 }
+        END { flush() }' "$root/spice/pll_core.sp"
+}
+
+# The ring starts from a kick at the node that the ring bench kicks.
+kick_line() {
+    awk '$1 == "Ikick" { $3 = "xpll." $3; print; found = 1 } END { exit !found }' \
+        "$root/benches/ring.cir" || { echo "error: benches/ring.cir has no Ikick line" >&2; exit 1; }
+}
+
+# Every ring-side node of the warm-up at one time, as initial conditions: the
+# nodes inside the ring-side cells, the nets that join only those cells, and the
+# outputs. The filter side is left to the operating point, and vctrl and
+# vmaster come from the settled state.
+snapshot() {
+    local table=$1 at=$2 keep
+    keep=$(awk -v side=" $ring_side " '
+        toupper(substr($1, 1, 1)) == "X" && $NF !~ /^(cparasitic|cap_cmim|rppd|rsil)$/ {
+            ring = index(side, " " $NF " ") > 0
+            if (ring) printf " xpll.%s.", tolower($1)
+            for (i = 2; i < NF; ++i) if (ring) inner[$i] = 1; else outer[$i] = 1
+        }
+        END {
+            for (net in inner) if (!(net in outer) && net !~ /^(vdd|vcc|vss)$/) printf " =xpll.%s", net
+            printf " =outp =outn\n"
+        }' "$root/spice/pll_core.sp")
+    awk -v at="$at" -v keep="$keep" '
+        NR == 1 { for (i = 1; i <= NF; ++i) name[i] = $i; next }
+        { gap = $1 - at; if (gap < 0) gap = -gap; if (best == "" || gap < best) { best = gap; row = $0 } }
+        END {
+            count = split(row, value, " ")
+            split(keep, wanted, " ")
+            for (i = 2; i <= count; ++i) {
+                if (name[i] ~ /#/) continue
+                for (w in wanted) {
+                    exact = substr(wanted[w], 1, 1) == "="
+                    if ((exact && name[i] == substr(wanted[w], 2)) || (!exact && index(name[i], wanted[w]) == 1)) {
+                        printf ".ic v(%s)=%s\n", name[i], value[i]
+                        break
+                    }
+                }
+            }
+        }' "$table"
+}
+
+loop_deck_lines() {
+    printf '%s\n' \
+        ".param band=$band trim=$trim fref=$fref divide=$divide" \
+        ".param vctrl0=$1 vmaster0=$2 ref_delay=$3" \
+        ".include $root/benches/loop.cir"
+}
+
+# ------------------------------------------------------------------------------
+# Band search at Vmid, as the logic rounds it
+# ------------------------------------------------------------------------------
+band_search() {
+    local vmid bit trial freq
+    vmid=$(calc "$vdd / 2")
     band=0
     for bit in 8 4 2 1; do
         trial=$((band | bit))
-        freq=$(ring_freq "$trial" "$vmid")
-        echo "search band $trial: $freq Hz"
-        if awk "BEGIN { exit !($freq <= $target * 1.032) }"; then
+        ring_run "$trial" "$vmid" 5
+        freq=$(cat "ring_b${trial}_v$vmid.hz")
+        echo "band search: band $trial runs at $freq Hz at Vmid"
+        if awk "BEGIN { exit !($freq <= $target * (1 + 1 / 32)) }"; then
             band=$trial
         fi
     done
+    echo "band = $band"
 
-    # Band gain and predicted lock point
-    low=$(awk "BEGIN { print $vdd * 0.40 }")
-    high=$(awk "BEGIN { print $vdd * 0.60 }")
-    f_low=$(ring_freq "$band" "$low")
-    f_high=$(ring_freq "$band" "$high")
-    gain=$(awk "BEGIN { print ($f_high - $f_low) / ($high - $low) }")
-    vctrl0=$(awk "BEGIN { v = $low + ($target - $f_low) / $gain; lo = 0.15 * $vdd; hi = 0.85 * $vdd;
-                         print (v < lo ? lo : (v > hi ? hi : v)) }")
-fi
-echo "band = $band"
-echo "kv_mhz_per_v = $(awk "BEGIN { print $gain / 1e6 }")"
-echo "vctrl_preset = $vctrl0"
-
-# ------------------------------------------------------------------------------
-# Reference phase: fb lags by the lock phase plus 0.05 of a period
-# ------------------------------------------------------------------------------
-loop_params=".param band=$band trim=$trim vctrl0=$vctrl0 fref=$fref"
-kick="* stand-in ring"
-if [ "$mode" = transistor ] || [[ $swapped == *" vco "* ]]; then
-    # The balanced ring would stay at its operating point without a kick. A 100 ps
-    # pulse at t = 0 starts it. An initial condition on the ring nodes in its place
-    # stopped the operating point at the fast corner.
-    kick="Ikick 0 xpll.xvco.a1n pulse(0 1m 0 10p 10p 100p 1)"
-fi
-if [ "$mode" != transistor ]; then
-    loop_params="$loop_params v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"
-fi
-spice loop_open \
-    "$loop_params ref_delay=1n" \
-    ".include $root/spice/pll_core.sp" \
-    ".include $root/benches/loop.cir" "$kick" \
-    ".control" "set wr_singlescale" "set wr_vecnames" \
-    "alter ven dc=0" \
-    "tran 1p 36n 0 ${step_ps}p" "wrdata loop_open.dat fb" ".endc"
-first_fb=$("$bin/freqmeas" --data loop_open.dat --col1 fb --from 12e-9 | awk -F' = ' '$1 == "first_edge_s" { print $2 }')
-ref_delay=$(awk "BEGIN { period = 1 / $fref; lag = (3.14159265 * $vctrl0 / $vdd) / 6.28318531 + 0.05;
-                        t = $first_fb - lag * period; while (t > period + 1e-9) t -= period; print t }")
-echo "ref_delay_ns = $(awk "BEGIN { print $ref_delay * 1e9 }")"
+    # First estimate of the lock point from two points 60 mV either side of Vmid
+    low=$(calc "$vmid - 0.06")
+    high=$(calc "$vmid + 0.06")
+    together "ring_run $band $low 8" "ring_run $band $high 8"
+    local f_low f_high
+    f_low=$(cat "ring_b${band}_v$low.hz")
+    f_high=$(cat "ring_b${band}_v$high.hz")
+    estimate=$(calc "$low + ($target - $f_low) * ($high - $low) / ($f_high - $f_low)")
+    echo "lock estimate: $estimate V from $f_low and $f_high Hz"
+}
 
 # ------------------------------------------------------------------------------
-# Closed loop
+# Fits at this corner, and the fitted lock point
 # ------------------------------------------------------------------------------
-start=$(date +%s.%N)
-spice loop \
-    "$loop_params ref_delay=$ref_delay" \
-    ".include $root/spice/pll_core.sp" \
-    ".include $root/benches/loop.cir" "$kick" \
-    ".control" "set wr_singlescale" "set wr_vecnames" \
-    "save ref fb outp outn vctrl vmaster vvdd#branch vvcc#branch" \
-    "tran 1p ${run_ns}n 0 ${step_ps}p" \
-    "let ivdd = i(vvdd)" "let ivcc = i(vvcc)" \
-    "wrdata loop.dat ref fb outp outn vctrl vmaster ivdd ivcc" ".endc"
-echo "cpu_s = $(awk '{ print $1 + $2 }' loop.cpu)"
-echo "wall_s = $(awk "BEGIN { print $(date +%s.%N) - $start }")"
+# The chosen band's three points give a quadratic. Its root at the target is the
+# lock point, and its slope there is the band gain of the spur.
+read_fit() {
+    local fit=$1 line
+    line=$(awk -F' = ' -v band="$band" -v target="$target" '
+        $1 ~ "^ring_b" band "_p[0-9]+_v$" { key = $1; sub(/_v$/, "", key); v[key] = $2 }
+        $1 ~ "^ring_b" band "_p[0-9]+_hz$" { key = $1; sub(/_hz$/, "", key); f[key] = $2 }
+        END {
+            n = 0
+            for (key in v) if (key in f) { ++n; x[n] = v[key]; y[n] = f[key] }
+            if (n < 3) { print "error: fewer than three ring points of band " band > "/dev/stderr"; exit 1 }
+            # three points nearest the target, then Newton on the quadratic through them
+            for (i = 1; i <= n; ++i) for (j = i + 1; j <= n; ++j)
+                if ((y[j] - target)^2 < (y[i] - target)^2) { t = x[i]; x[i] = x[j]; x[j] = t; t = y[i]; y[i] = y[j]; y[j] = t }
+            c = (x[1] + x[2] + x[3]) / 3
+            d1 = (y[2] - y[1]) / (x[2] - x[1]); d2 = (y[3] - y[2]) / (x[3] - x[2])
+            f2 = (d2 - d1) / (x[3] - x[1])
+            f1 = d1 - f2 * (x[1] + x[2] - 2 * c)
+            f0 = y[1] - f1 * (x[1] - c) - f2 * (x[1] - c)^2
+            u = (x[1] - c)
+            for (k = 0; k < 20; ++k) u -= (f0 + f1 * u + f2 * u * u - target) / (f1 + 2 * f2 * u)
+            lo = x[1]; hi = x[1]
+            for (i = 2; i <= 3; ++i) { if (x[i] < lo) lo = x[i]; if (x[i] > hi) hi = x[i] }
+            if (c + u < lo - 0.02 || c + u > hi + 0.02) {
+                printf "error: the lock point %.4f V lies outside the fitted points %.4f to %.4f V\n", c + u, lo, hi > "/dev/stderr"; exit 1
+            }
+            printf "%.10g %.10g %.10g %.10g %.10g %.10g\n", f0, f1, f2, c, c + u, f1 + 2 * f2 * u
+        }' "$fit")
+    read -r ring_f0 ring_f1 ring_f2 ring_vc vlock kv <<< "$line"
 
-"$bin/loopmeas" locked --data loop.dat --fref "$fref" --n "$divide" --last 20 --kv "$gain" --vdd "$vdd" --vcc "$vcc"
+    ring_delay=$(calc "$(figure div_rise_p7_ns "$fit") * 1e-9")
+
+    # Lock phase from the sampled detector curve, 0.05 pi to 0.95 pi in steps of 0.1 pi
+    line=$(awk -F' = ' -v v="$vlock" '
+        $1 ~ /^vs_p[0-9][0-9]$/ { p = substr($1, 5) / 100; curve[p] = $2; ++n }
+        END {
+            if (n != 10) { print "error: the fit holds " n " points of the sampled curve, not 10" > "/dev/stderr"; exit 1 }
+            for (k = 0; k < 9; ++k) {
+                a = 0.05 + 0.1 * k; b = a + 0.1
+                if ((curve[a] - v) * (curve[b] - v) <= 0 && curve[a] != curve[b]) {
+                    slope = (curve[b] - curve[a]) / (b - a)
+                    # phase in units of pi, reported in reference periods
+                    printf "%.10g %.10g\n", (a + (v - curve[a]) / slope) / 2, 2 * slope
+                    exit 0
+                }
+            }
+            print "error: vctrl " v " V lies outside the sampled curve" > "/dev/stderr"; exit 1
+        }' "$fit")
+    read -r lock_ui kpd_per_ui <<< "$line"
+    echo "fitted lock point: $vlock V, band gain $(calc "$kv / 1e6") MHz/V, lock phase $lock_ui of a period"
+}
+
+# ------------------------------------------------------------------------------
+# Settling run: fitted ring and dividers, every other block on transistors
+# ------------------------------------------------------------------------------
+settling_run() {
+    local first_fb=6e-9 delay phase0
+    delay=$(calc "$first_fb - ($lock_ui + $start_error) * $period")
+    phase0=$(calc "6.283185307 * ($fref * $ring_delay - $target / $divide * $first_fb)")
+    settle_core > settle_core.sp
+    spice settle \
+        "$(loop_deck_lines "$vlock" "$vlock" "$delay")" \
+        ".param ring_f0=$ring_f0 ring_f1=$ring_f1 ring_f2=$ring_f2 ring_vc=$ring_vc" \
+        ".param ring_delay=$ring_delay ring_phase0=$phase0" \
+        ".include $root/benches/behavioural/ring_phase.sp" \
+        ".include settle_core.sp" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save ref fb vctrl vmaster" \
+        "tran 10p ${settle_ns}n 0 $settle_cap" \
+        "wrdata settle.dat ref fb vctrl vmaster" ".endc"
+}
+
+# ------------------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------------------
+# Open loop from a kick at the first lock estimate, long enough for the ring's
+# slow nodes; its last 24 ns of every node are kept for the restarts.
+warmup_run() {
+    spice warmup \
+        "$(loop_deck_lines "$estimate" "$estimate" 1n)" \
+        ".include $root/spice/pll_core.sp" \
+        "$(kick_line)" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "alter ven dc=0" \
+        "tran 25p ${warm_ns}n $((warm_ns - 24))n $warm_cap" \
+        "wrdata warmup.dat ref fb outp outn vctrl" \
+        "linearize" "wrdata warmup_nodes.dat all" ".endc"
+}
+
+# restart NAME CAP LENGTH_S VCTRL VMASTER REF_DELAY OPEN starts from snapshot.ic
+restart() {
+    local name=$1 cap=$2 length=$3 open=$7 enable=""
+    [ "$open" = open ] && enable="alter ven dc=0"
+    spice "$name" \
+        "$(loop_deck_lines "$4" "$5" "$6")" \
+        ".include $root/spice/pll_core.sp" \
+        ".include snapshot.ic" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "$enable" \
+        "save ref fb outp outn vctrl vmaster vvdd#branch vvcc#branch" \
+        "tran 10p $length 0 $cap" \
+        "let ivdd = i(vvdd)" "let ivcc = i(vvcc)" \
+        "wrdata $name.dat ref fb outp outn vctrl vmaster ivdd ivcc" ".endc"
+}
+
+# Open loop at the locked run's step cap, whose frequency sets that run's preset
+prerun_run() {
+    restart prerun "$locked_cap" "${prerun_ns}n" "$warm_vctrl" "$warm_vctrl" "$ref_after" open
+}
+
+# step_run NAME SHARE: the reference moved later by SHARE of a period
+step_run() {
+    restart "$1" "$step_cap" "$(calc "$step_ref + ($step_periods + 0.6) * $period")" \
+        "$step_vctrl" "$step_vmaster" "$(calc "$step_ref + $2 * $period")" closed
+}
+step_pair() {
+    step_run step_later "$step_ui"
+    step_run step_earlier "-$step_ui"
+}
+
+locked_run() {
+    restart locked "$locked_cap" "$(calc "$locked_ref + ($locked_periods + 0.3) * $period")" \
+        "$locked_vctrl" "$locked_vmaster" "$locked_ref" closed
+}
+
+# ------------------------------------------------------------------------------
+# Two-run scheme
+# ------------------------------------------------------------------------------
+scheme() {
+    band_search
+
+    # Fits, and beside them the warm-up at the first estimate
+    fit_step() {
+        (cd "$root" && benches/fit.sh "$work/fit" band "$band" \
+            "$(calc "$estimate - 0.03")" "$estimate" "$(calc "$estimate + 0.03")") > fit.log 2>&1 ||
+            { echo "error: benches/fit.sh failed, see $work/fit.log" >&2; return 1; }
+    }
+    together fit_step warmup_run
+    read_fit fit/fit.txt
+
+    # Warm-up figures at its end, and the restart point. The transistor runs start
+    # in the middle of the quiet stretch from the fb falling edge to the next ref
+    # edge, so nothing switches at t = 0, and the first fb edge follows fb_after.
+    "$bin/loopmeas" warmup --data warmup.dat --vdd "$vdd" --from "$((warm_ns - 22))e-9" > warmup.txt
+    local f_warm fb_last fb_after restart_at
+    f_warm=$(figure freq_hz warmup.txt)
+    warm_vctrl=$(figure vctrl_v warmup.txt)
+    fb_last=$(figure fb_last_s warmup.txt)
+    fb_after=$(calc "(0.25 + $lock_ui / 2) * $period")
+    restart_at=$(calc "$fb_last - $fb_after")
+    snapshot warmup_nodes.dat "$restart_at" > snapshot.ic
+    [ -s snapshot.ic ] || { echo "error: the warm-up gave no ring-side nodes" >&2; exit 1; }
+    ref_after=$(calc "$fb_after - $lock_ui * $period")
+    echo "warm-up: $f_warm Hz at $warm_vctrl V, restart from $restart_at s"
+
+    # Settling run, and beside it the open-loop rerun at the locked run's step cap
+    together settling_run prerun_run
+    "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
+        --span "$settle_span" --before-ref "$ref_after" > settle.txt
+    lock_ps=$(figure lock_offset_ps settle.txt)
+    settled_vctrl=$(figure vctrl_lock_v settle.txt)
+
+    # Presets: the transistor lock point at each run's own step cap, from the local
+    # slope, and the ref edge where the settled phase puts the first fb edge. The
+    # phase moves with vctrl along the sampled curve, and the fb edge moves with
+    # the frequency change from t = 0.
+    step_vctrl=$(calc "$warm_vctrl + ($target - $f_warm) / $kv")
+    local step_lock locked_lock f_pre v_pre fb_pre
+    step_lock=$(calc "$lock_ps + ($step_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
+    step_ref=$(calc "$fb_after * (1 - ($target - $f_warm) / $target) - $step_lock * 1e-12")
+
+    "$bin/loopmeas" warmup --data prerun.dat --vdd "$vdd" --from 2e-9 > prerun.txt
+    f_pre=$(figure freq_hz prerun.txt)
+    v_pre=$(figure vctrl_v prerun.txt)
+    fb_pre=$(awk -F' = ' '$1 == "fb_last_s" { t = $2 } $1 == "fb_period_s" { p = $2 }
+                          END { while (t - p > 0) t -= p; print t }' prerun.txt)
+    locked_vctrl=$(calc "$v_pre + ($target - $f_pre) / $kv")
+    locked_lock=$(calc "$lock_ps + ($locked_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
+    locked_ref=$(calc "$fb_pre * (1 - ($target - $f_pre) / $target) - $locked_lock * 1e-12")
+    for start in "$step_ref" "$locked_ref"; do
+        [ "$(calc "$start > 0.1e-9")" = 1 ] ||
+            { echo "error: a transistor run's first ref edge falls at $start s" >&2; exit 1; }
+    done
+
+    # The master and slave at t = 0 as the settled run has them that long before a
+    # ref edge, moved with the lock point
+    "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
+        --span "$settle_span" --before-ref "$step_ref" > settle_step.txt
+    "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
+        --span "$settle_span" --before-ref "$locked_ref" > settle_locked.txt
+    step_vmaster=$(calc "$(figure vmaster_at_v settle_step.txt) + $step_vctrl - $settled_vctrl")
+    locked_vmaster=$(calc "$(figure vmaster_at_v settle_locked.txt) + $locked_vctrl - $settled_vctrl")
+
+    together step_pair locked_run
+
+    # Model answer to the same step from the same fit
+    local model_ok=1
+    "$bin/loopmodel" step --fit fit/fit.txt --band "$band" --trim "$trim" --divide 7 \
+        --step-ui "$step_ui" --periods "$step_periods" --vctrl "$step_vctrl" > model_step.txt 2> model_step.log ||
+        { model_ok=0; echo "error: loopmodel step failed, see $work/model_step.log" >&2; }
+
+    # Figures
+    "$bin/loopmeas" step --data step_later.dat --mirror step_earlier.dat --fref "$fref" \
+        --n "$divide" --vdd "$vdd" --lock-ps "$step_lock" --periods "$step_periods" \
+        $([ $model_ok = 1 ] && echo "--model model_step.txt --step-ui $step_ui") > step.txt
+    "$bin/loopmeas" locked --data locked.dat --fref "$fref" --n "$divide" --last "$measured" \
+        --kv "$kv" --vdd "$vdd" --vcc "$vcc" --preset "$locked_vctrl" > locked.txt
+
+    echo "band = $band"
+    echo "trim = $trim"
+    echo "kv_mhz_per_v = $(calc "$kv / 1e6")"
+    echo "vctrl_fitted_v = $vlock"
+    echo "start_error_ui = $(figure start_error_ui settle.txt)"
+    echo "settled_ns = $(figure settled_ns settle.txt)"
+    echo "settled_spread_ps = $(figure lock_spread_ps settle.txt)"
+    echo "settled_vctrl_v = $settled_vctrl"
+    echo "warm_freq_hz = $f_warm"
+    echo "warm_drift_ppm = $(figure drift_ppm warmup.txt)"
+    echo "step_vctrl_v = $step_vctrl"
+    echo "prerun_freq_hz = $f_pre"
+    echo "prerun_drift_ppm = $(figure drift_ppm prerun.txt)"
+    echo "locked_vctrl_v = $locked_vctrl"
+    sed -e 's/^/step_/' -e 's/^step_model_error_pct/model_error_pct/' step.txt
+    [ $model_ok = 1 ] && grep -E '^(err_[0-9]+_ps|cycles_[0-9]+|vctrl_offset_mv) = ' model_step.txt | sed 's/^/model_/'
+    cat locked.txt
+
+    echo "cpu_fit_s = $(cpu_of ring_*.cpu fit/*.cpu)"
+    echo "cpu_warmup_s = $(cpu_of warmup.cpu)"
+    echo "cpu_settle_s = $(cpu_of settle.cpu)"
+    echo "cpu_step_s = $(cpu_of step_later.cpu step_earlier.cpu)"
+    echo "cpu_locked_s = $(cpu_of prerun.cpu locked.cpu)"
+    echo "cpu_s = $(cpu_of ring_*.cpu fit/*.cpu warmup.cpu settle.cpu step_later.cpu step_earlier.cpu prerun.cpu locked.cpu)"
+}
+
+# ------------------------------------------------------------------------------
+# Whole loop on transistors, or with stand-ins, from the preset
+# ------------------------------------------------------------------------------
+whole() {
+    if [ "$mode" = whole ]; then
+        band_search
+        (cd "$root" && benches/fit.sh "$work/fit" band "$band" \
+            "$(calc "$estimate - 0.03")" "$estimate" "$(calc "$estimate + 0.03")") > fit.log 2>&1 ||
+            { echo "error: benches/fit.sh failed, see $work/fit.log" >&2; exit 1; }
+        read_fit fit/fit.txt
+    else
+        # Stand-in ring with the constants of the first landing at tt, band 11
+        band=11
+        kv=$(calc "0.122 * $target")
+        vlock=$(calc "0.6 + log($target / (1.34e9 * 1.0688^11)) / 0.122")
+        lock_ui=$(calc "$vlock / $vdd / 2")
+    fi
+
+    # Open loop to find the fb edges, then the reference placed for the start error
+    local params="" kick="* stand-in ring"
+    [ "$mode" != whole ] && params=".param v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"
+    if [ "$mode" = whole ] || [[ $swapped == *" vco "* ]]; then kick=$(kick_line); fi
+    spice open "$(loop_deck_lines "$vlock" "$vlock" 1n)" "$params" \
+        ".include $root/spice/pll_core.sp" "$kick" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "alter ven dc=0" \
+        "tran 10p 36n 0 $whole_cap" "wrdata open.dat fb" ".endc"
+    local first_fb delay
+    first_fb=$(figure first_edge_s <("$bin/freqmeas" --data open.dat --col1 fb --from 12e-9))
+    delay=$(calc "$first_fb - ($lock_ui + $start_error) * $period")
+    while [ "$(calc "$delay > $period + 1e-9")" = 1 ]; do delay=$(calc "$delay - $period"); done
+
+    spice loop "$(loop_deck_lines "$vlock" "$vlock" "$delay")" "$params" \
+        ".include $root/spice/pll_core.sp" "$kick" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save ref fb outp outn vctrl vmaster vvdd#branch vvcc#branch" \
+        "tran 10p ${whole_ns}n 0 $whole_cap" \
+        "let ivdd = i(vvdd)" "let ivcc = i(vvcc)" \
+        "wrdata loop.dat ref fb outp outn vctrl vmaster ivdd ivcc" ".endc"
+
+    echo "band = $band"
+    echo "kv_mhz_per_v = $(calc "$kv / 1e6")"
+    echo "vctrl_preset_v = $vlock"
+    "$bin/loopmeas" settle --data loop.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
+        --span "$settle_span" --before-ref 1e-9 > settle.txt ||
+        echo "error: the loop did not settle within ${whole_ns} ns" >&2
+    grep -E '^(start_error_ui|settled_ns) = ' settle.txt || true
+    "$bin/loopmeas" locked --data loop.dat --fref "$fref" --n "$divide" --last "$measured" \
+        --kv "$kv" --vdd "$vdd" --vcc "$vcc"
+    echo "cpu_s = $(cpu_of ./*.cpu fit/*.cpu 2>/dev/null)"
+}
+
+case $mode in
+scheme)                  scheme ;;
+whole|behavioural|mixed) whole ;;
+*) echo "error: unknown mode '$mode'" >&2; exit 2 ;;
+esac
+echo "wall_s = $(calc "$(date +%s.%N) - $started")"

@@ -135,8 +135,8 @@ const char* const loopmeas_usage =
     "                [--preset V]\n"
     "       loopmeas settle --data FILE --fref HZ --vdd V --band-ps PS --span PERIODS\n"
     "                --before-ref S\n"
-    "       loopmeas step --data FILE --fref HZ --n N --vdd V --lock-ps PS --periods M\n"
-    "                [--model FILE --step-ui X]\n"
+    "       loopmeas step --data FILE [--mirror FILE] --fref HZ --n N --vdd V --lock-ps PS\n"
+    "                --periods M [--model FILE --step-ui X]\n"
     "       loopmeas warmup --data FILE --vdd V --from S [--to S]";
 
 // Reference edges at mid-supply, and their rate checked against the nominal one
@@ -281,13 +281,16 @@ std::vector<double> model_errors(const std::string& path, std::size_t periods)
     return errors;
 }
 
-void step(const Options& options, std::ostream& out)
+struct StepRun {
+    std::vector<double> errors;        // fb against each ref edge, less the lock offset
+    std::vector<long>   cycles;        // output cycles between ref edges
+    double              period;
+};
+
+StepRun step_run(const std::string& path, const Options& options, std::size_t periods)
 {
-    const Waveform wave = Waveform::read_file(options.text("--data"));
+    const Waveform wave = Waveform::read_file(path);
     const double vdd = options.positive("--vdd");
-    const long ratio = static_cast<long>(options.count("--n"));
-    const double lock = options.number("--lock-ps") * 1e-12;
-    const std::size_t periods = options.count("--periods");
     const std::vector<double>& time = wave.time();
 
     const std::vector<double> references =
@@ -298,34 +301,68 @@ void step(const Options& options, std::ostream& out)
         references, crossings(time, difference(wave.column("outp"), wave.column("outn")), 0.0,
                               Edge::rising));
     if (offsets.size() < periods)
-        throw MeasureError("the step run holds " + std::to_string(offsets.size()) +
+        throw MeasureError(path + " holds " + std::to_string(offsets.size()) +
                            " whole reference periods, need " + std::to_string(periods));
 
+    StepRun run{{}, std::vector<long>(cycles.begin(), cycles.begin() + static_cast<long>(periods)),
+                1.0 / mean_frequency(references)};
+    const double lock = options.number("--lock-ps") * 1e-12;
+    for (std::size_t k = 0; k < periods; ++k)
+        run.errors.push_back(offsets[k] - lock);
+    return run;
+}
+
+void step(const Options& options, std::ostream& out)
+{
+    const long ratio = static_cast<long>(options.count("--n"));
+    const std::size_t periods = options.count("--periods");
+    const StepRun forward = step_run(options.text("--data"), options, periods);
+
+    // A mirror run steps the other way from the same state. Half the difference is the
+    // step response, and what both runs share (a preset error, a drift) drops out.
+    std::vector<double> errors = forward.errors;
+    std::vector<double> common(periods, 0.0);
+    std::vector<long> cycles = forward.cycles;
+    if (options.has("--mirror")) {
+        const StepRun mirror = step_run(options.text("--mirror"), options, periods);
+        for (std::size_t k = 0; k < periods; ++k) {
+            errors[k] = 0.5 * (forward.errors[k] - mirror.errors[k]);
+            common[k] = 0.5 * (forward.errors[k] + mirror.errors[k]);
+        }
+        cycles.insert(cycles.end(), mirror.cycles.begin(), mirror.cycles.end());
+    }
+
     Figures figures;
-    std::vector<double> errors;
     long total = 0;
     bool counts_in_range = true;
     for (std::size_t k = 0; k < periods; ++k) {
-        errors.push_back(offsets[k] - lock);
-        total += cycles[k];
-        counts_in_range = counts_in_range && std::labs(cycles[k] - ratio) <= 1;
+        total += forward.cycles[k];
         figures.push_back({"err_" + std::to_string(k) + "_ps", format_figure(errors[k] * 1e12)});
-        figures.push_back({"cycles_" + std::to_string(k), std::to_string(cycles[k])});
+        if (options.has("--mirror"))
+            figures.push_back({"common_" + std::to_string(k) + "_ps",
+                               format_figure(common[k] * 1e12)});
+        figures.push_back({"cycles_" + std::to_string(k), std::to_string(forward.cycles[k])});
     }
+    for (long count : cycles)
+        counts_in_range = counts_in_range && std::labs(count - ratio) <= 1;
 
-    // The error must move towards zero, so its first and last values lie on the same side
-    // and the last is the smaller.
+    // The first period whose error has moved by a tenth of the first error decides the
+    // sign: towards zero is right. A ringing loop may overshoot later on.
     const double first = errors.front();
-    const double last = errors.back();
-    const bool towards_zero = first * last >= 0.0 && std::fabs(last) < std::fabs(first);
+    std::string sign = "0";
+    for (double error : errors)
+        if (std::fabs(error - first) >= 0.1 * std::fabs(first)) {
+            sign = first * (first - error) > 0.0 ? "1" : "-1";
+            break;
+        }
     const long expected = ratio * static_cast<long>(periods);
     figures.push_back({"cycles_total", std::to_string(total)});
     figures.push_back({"count_ok", counts_in_range && std::labs(total - expected) <= 1 ? "1" : "0"});
-    figures.push_back({"correction_sign", towards_zero ? "1" : "-1"});
+    figures.push_back({"correction_sign", sign});
 
     // Largest difference from the model over the periods, as a share of the step
     if (options.has("--model")) {
-        const double step_size = std::fabs(options.number("--step-ui")) / mean_frequency(references);
+        const double step_size = std::fabs(options.number("--step-ui")) * forward.period;
         if (!(step_size > 0.0))
             throw UsageError("option --step-ui must not be zero");
         const std::vector<double> model = model_errors(options.text("--model"), periods);
@@ -389,8 +426,8 @@ int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, s
                                   "--before-ref"}),
                    figures);
         else if (command == "step")
-            step(Options(rest, {"--data", "--fref", "--n", "--vdd", "--lock-ps", "--periods",
-                                "--model", "--step-ui"}),
+            step(Options(rest, {"--data", "--mirror", "--fref", "--n", "--vdd", "--lock-ps",
+                                "--periods", "--model", "--step-ui"}),
                  figures);
         else if (command == "warmup")
             warmup(Options(rest, {"--data", "--vdd", "--from", "--to"}), figures);

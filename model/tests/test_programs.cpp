@@ -388,6 +388,55 @@ TEST_CASE(step_growing_error_has_wrong_sign)
     CHECK(early.figures.at("correction_sign") == -1);
 }
 
+TEST_CASE(step_mirror_removes_a_shared_drift)
+{
+    // Both runs drift 100 ps a period, enough to hide the correction in one run alone. The
+    // later ref gives -200 ps decaying, the earlier +200 ps.
+    std::vector<double> later = geometric(-200e-12, 0.7);
+    std::vector<double> earlier = geometric(200e-12, 0.7);
+    for (std::size_t k = 0; k < later.size(); ++k) {
+        later[k] -= 100e-12 * k;
+        earlier[k] -= 100e-12 * k;
+    }
+    std::vector<std::string> arguments = step_arguments(write_step_run("mirror_late.dat", later));
+    const Run alone = run(run_loopmeas, arguments);
+    CHECK_NEAR(alone.figures.at("err_9_ps"), -200.0 * std::pow(0.7, 9) - 900.0, 0.05);
+    CHECK(alone.figures.at("correction_sign") == -1);
+
+    arguments.insert(arguments.end(), {"--mirror", write_step_run("mirror_early.dat", earlier)});
+    const Run both = run(run_loopmeas, arguments);
+    CHECK(both.status == 0);
+    CHECK_NEAR(both.figures.at("err_0_ps"), -200.0, 0.05);
+    CHECK_NEAR(both.figures.at("err_9_ps"), -200.0 * std::pow(0.7, 9), 0.05);
+    CHECK_NEAR(both.figures.at("common_9_ps"), -900.0, 0.05);
+    CHECK(both.figures.at("correction_sign") == 1);
+
+    // The mirror in place of the forward run turns the response over.
+    arguments[2] = scratch_folder() + "/mirror_early.dat";
+    arguments.back() = scratch_folder() + "/mirror_late.dat";
+    CHECK_NEAR(run(run_loopmeas, arguments).figures.at("err_0_ps"), 200.0, 0.05);
+}
+
+TEST_CASE(step_overshoot_keeps_the_right_sign)
+{
+    // Ringing at 0.85 a period with a phase that carries the error through zero
+    std::vector<double> errors;
+    for (int k = 0; k < 12; ++k)
+        errors.push_back(-200e-12 * std::pow(0.85, k) * std::cos(0.35 * k));
+    const Run result = run(run_loopmeas, step_arguments(write_step_run("ringing.dat", errors)));
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("err_9_ps") > 0.0);
+    CHECK(result.figures.at("correction_sign") == 1);
+}
+
+TEST_CASE(step_without_correction_has_no_sign)
+{
+    const Run result = run(run_loopmeas, step_arguments(write_step_run("flat.dat",
+                                                                      geometric(-200e-12, 0.995))));
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("correction_sign") == 0);
+}
+
 TEST_CASE(step_against_the_model)
 {
     const std::vector<double> errors = geometric(-200e-12, 0.7);
