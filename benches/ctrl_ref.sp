@@ -1,4 +1,4 @@
-ctrl_ref bench: control limits, forcing and settling into a 2 pF slave
+ctrl_ref bench: control limits, forcing and settling into the largest slave
 * ------------------------------------------------------------------------------
 * ctrl_ref.sp  Limit levels, settling from Vmid to Vhi and power
 * ------------------------------------------------------------------------------
@@ -19,13 +19,13 @@ rh0    h0s hold0 100
 * ------------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------------
-* The mssf at code 7 with 1.1 pF beside it makes a slave of about 2 pF.
+* The mssf holds (loop_en low) at code 7, its largest slave, with the V2I
+* gate beside it.
 
 xdut   vdd_cr 0 hold0 hold1 vmid vmaster vctrl ctrl_ref
-xfilt  vdd 0 xo 0 vdd 0 vdd vdd vdd vdd vmaster vctrl mssf
-xcload vctrl 0 cap_cmim w=27u l=27u
-vxo    xo 0 0.6
-cgate  vctrl 0 30f
+xfilt  vdd 0 xo 0 vdd 0 vdd 0 vdd vmid vdd vdd vdd vmaster vctrl mssf
+vxo    xo 0 0
+xgate  vctrl 0 cap_cmim w=5.4u l=5.4u                      $ 44 fF, the V2I input
 
 .tran 10p 160n 0 20p
 
@@ -41,7 +41,7 @@ cgate  vctrl 0 30f
 .meas tran vmid_ratio  param='vmid_v/vdd'
 .meas tran vhi_ratio   param='vhi_v/vdd'
 .meas tran vlo_ratio   param='vlo_v/vdd'
-.meas tran t_settle when v(vctrl)={0.85*vdd-0.004} rise=1 td=40n
+.meas tran t_settle when v(vctrl)={0.605*vdd-0.004} rise=1 td=40n
 .meas tran settle_ns param='1e9*(t_settle-40.02n)'
 .meas tran v_early find v(vctrl) at=121n
 .meas tran v_late  find v(vctrl) at=159n

@@ -18,15 +18,17 @@ rlead  leads  lead 100
 rlag   lags   lag  100
 
 * ------------------------------------------------------------------------------
-* Detectors with the master as load
+* Detectors with the master as load, phi1 held on
 * ------------------------------------------------------------------------------
 
 xdirect  vdd_pd 0 lead lag xo1 xor_pd
 xswapped vdd    0 lag  lead xo2 xor_pd
-xfilt1   vdd 0 xo1 vdd 0 0 vdd 0 0 0 vmaster1 vctrl1 mssf
-xfilt2   vdd 0 xo2 vdd 0 0 vdd 0 0 0 vmaster2 vctrl2 mssf
+xfilt1   vdd 0 xo1 vdd 0 0 vdd 0 vdd vmid1 0 0 0 vmaster1 vctrl1 mssf
+xfilt2   vdd 0 xo2 vdd 0 0 vdd 0 vdd vmid2 0 0 0 vmaster2 vctrl2 mssf
+xcr1     vdd 0 0 0 vmid1 vmaster1 vctrl1 ctrl_ref
+xcr2     vdd 0 0 0 vmid2 vmaster2 vctrl2 ctrl_ref
 
-.tran 1p 42n 0 2p
+.tran 1p 42n 0 5p
 
 * ------------------------------------------------------------------------------
 * Delays in the fourth period

@@ -1,21 +1,33 @@
 * ------------------------------------------------------------------------------
-* ctrl_ref.sp  Control limits and forcing switches for master and slave
+* ctrl_ref.sp  Control limits, reset level and forcing switches
 * ------------------------------------------------------------------------------
 * Junction areas come from the kit's pre-layout formula (as/ad left at 0).
-* Wire loads are 2 fF on the switch nodes and 5 fF on the outputs.
+* Wire loads are 2 fF on the switch nodes. vmaster and vslave are loaded in
+* the mssf, which they run to.
 
 .subckt ctrl_ref vdd vss hold0 hold1 vmid vmaster vslave
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-* Segments of 3, 7, 7 and 3 units of 256 ohm, with the head resistance of
-* each rppd counted in its length.
+* Vlo and Vhi keep the locked phase inside 0.15 pi to 0.85 pi at every
+* corner. The slow corner, whose longer R1 C1 flattens the sampled curve,
+* sets both, so the taps sit at 0.395 and 0.605 of vdd. One rppd string
+* sets all three, so they follow vdd as the detector output does.
 
-XRa  vlo   vss   vss rppd w=1u l=2.77u                       $ 768 ohm, 3 units
-XRb  vmid  vlo   vss rppd w=1u l=6.83u                       $ 1.79k, 7 units
-XRc  vhi   vmid  vss rppd w=1u l=6.83u                       $ 1.79k, 7 units
-XRd  vdd   vhi   vss rppd w=1u l=2.77u                       $ 768 ohm, 3 units, 0.28 mW in all
+XRa  vlo   vss   vss rppd w=2u l=15.38u                      $ 2.02k, 0.395 of the string
+XRb  vmid  vlo   vss rppd w=2u l=3.89u                       $ 0.54k
+XRc  vhi   vmid  vss rppd w=2u l=3.89u                       $ 0.54k
+XRd  vdd   vhi   vss rppd w=2u l=15.38u                      $ 2.02k, 0.28 mW in all
+
+* ------------------------------------------------------------------------------
+* Reset level decoupling
+* ------------------------------------------------------------------------------
+* Each master reset dumps up to 70 fC into vmid. The MOS capacitors hold the
+* kick under 2 mV, and their short channels let them answer within the reset.
+
+Mcn  vss   vmid  vss vss sg13_lv_nmos w=1700u l=1u ng=170   $ about 20 pF to vss
+Mcp  vdd   vmid  vdd vdd sg13_lv_pmos w=1700u l=1u ng=170   $ about 20 pF to vdd
 
 * ------------------------------------------------------------------------------
 * Select decode
@@ -30,24 +42,24 @@ Mh1n hold1b hold1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Slave tree
 * ------------------------------------------------------------------------------
 * hold0 picks Vhi or Vmid on the upper branch and connects Vlo on the lower
-* branch, and hold1 picks the branch. Code 00 leaves the lower branch open.
+* branch, and hold1 picks the branch. Code 00 leaves both branches open.
 
-Msn1 su    hold0  vhi   vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 2 pF in 20 ns through two gates
-Msp1 su    hold0b vhi   vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Msn2 su    hold0b vmid  vss sg13_lv_nmos w=4u l=0.13u ng=2
-Msp2 su    hold0  vmid  vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Msn3 sl    hold0  vlo   vss sg13_lv_nmos w=4u l=0.13u ng=2
-Msp3 sl    hold0b vlo   vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Msn4 vslave hold1  su   vss sg13_lv_nmos w=4u l=0.13u ng=2
-Msp4 vslave hold1b su   vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Msn5 vslave hold1b sl   vss sg13_lv_nmos w=4u l=0.13u ng=2
-Msp5 vslave hold1  sl   vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Msn1 su    hold0  vhi   vss sg13_lv_nmos w=2u l=0.13u ng=1   $ 0.8 pF slave in 20 ns through two gates
+Msp1 su    hold0b vhi   vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Msn2 su    hold0b vmid  vss sg13_lv_nmos w=2u l=0.13u ng=1
+Msp2 su    hold0  vmid  vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Msn3 sl    hold0  vlo   vss sg13_lv_nmos w=2u l=0.13u ng=1
+Msp3 sl    hold0b vlo   vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Msn4 vslave hold1  su   vss sg13_lv_nmos w=2u l=0.13u ng=1
+Msp4 vslave hold1b su   vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Msn5 vslave hold1b sl   vss sg13_lv_nmos w=2u l=0.13u ng=1
+Msp5 vslave hold1  sl   vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Master tree
 * ------------------------------------------------------------------------------
 
-Mmn1 mu    hold0  vhi   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 0.5 pF, one third of the slave gates
+Mmn1 mu    hold0  vhi   vss sg13_lv_nmos w=1u l=0.13u ng=1   $ 0.35 pF master, half the slave gates
 Mmp1 mu    hold0b vhi   vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Mmn2 mu    hold0b vmid  vss sg13_lv_nmos w=1u l=0.13u ng=1
 Mmp2 mu    hold0  vmid  vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -66,8 +78,7 @@ XCW1 su     vss cparasitic c=2f
 XCW2 sl     vss cparasitic c=2f
 XCW3 mu     vss cparasitic c=2f
 XCW4 ml     vss cparasitic c=2f
-XCW5 vmid   vss cparasitic c=5f
-XCW6 vslave vss cparasitic c=5f
-XCW7 vmaster vss cparasitic c=5f
+XCW5 vlo    vss cparasitic c=2f
+XCW6 vhi    vss cparasitic c=2f
 
 .ends ctrl_ref

@@ -1,107 +1,185 @@
 * ------------------------------------------------------------------------------
-* nonoverlap.sp  Two-phase sampling clocks for the master-slave filter
+* nonoverlap.sp  Sampling, sharing and reset clocks for the MSSF
 * ------------------------------------------------------------------------------
 * Junction areas come from the kit's pre-layout formula (as/ad left at 0).
-* Wire loads are 1 fF inside a gate, 2 fF between gates and 5 fF on the
-* phase lines that run to the mssf switches.
+* Wire loads are 1 fF inside a gate, 2 fF between gates and 5 fF on the six
+* lines that run to the mssf switches.
 
-.subckt nonoverlap vdd vss ref loop_en phi1 phi1b phi2 phi2b
+.subckt nonoverlap vdd vss ref loop_en phi1 phi1b phi2 phi2b rst rstb
 
 * ------------------------------------------------------------------------------
-* Window pulse
+* Input and delay line
 * ------------------------------------------------------------------------------
-* w is high for about 0.5 ns after each rising ref edge. The whole phi1 gap
-* must stay within 0.15 pi of the XOR edge, or the master loses part of the
-* shortest XOR pulse and Kpd drops at the lock range ends.
+* Every edge of the sequence is a tap of one line of equal stages, so the
+* gaps and widths scale together over the corners and the order can never
+* change. The stages move with the detector delay lines, which keeps the
+* window centred on the delayed ref edge.
 
 Mip1 refb  ref   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ input stage, about 2 fF at the pin
 Min1 refb  ref   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Mip2 refp  refb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-Min2 refp  refb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Mip2 k0    refb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Min2 k0    refb  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* pulse width delay
-Mdp1 d1    refp  vdd vdd sg13_lv_pmos w=0.5u l=0.55u ng=1  $ long channel for about 0.3 ns a stage
-Mdn1 d1    refp  vss vss sg13_lv_nmos w=0.3u l=0.55u ng=1
-Mdp2 refd  d1    vdd vdd sg13_lv_pmos w=0.5u l=0.55u ng=1
-Mdn2 refd  d1    vss vss sg13_lv_nmos w=0.3u l=0.55u ng=1
-
-* w = refp and not refd
-Mwp1 wn    refb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ series pair, twice the inverter width
-Mwp2 w     refd  wn  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-Mwn1 w     refb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Mwn2 w     refd  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Mwp3 wb    w     vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ minimum inverter
-Mwn3 wb    w     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* loop enable
-Mep  enb   loop_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ static, minimum size
-Men  enb   loop_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Mkp1  k1  k0  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1  $ 40 to 55 ps a stage, set by length
+Mkn1  k1  k0  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
+Mkp2  k2  k1  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1
+Mkn2  k2  k1  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
+Mkp3  k3  k2  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1
+Mkn3  k3  k2  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
+Mkp4  k4  k3  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1
+Mkn4  k4  k3  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
+Mkp5  k5  k4  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
+Mkn5  k5  k4  vss vss sg13_lv_nmos w=0.5u l=0.178u ng=1
+Mkp6  k6  k5  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
+Mkn6  k6  k5  vss vss sg13_lv_nmos w=0.5u l=0.178u ng=1
+Mkp7  k7  k6  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
+Mkn7  k7  k6  vss vss sg13_lv_nmos w=0.5u l=0.178u ng=1
+Mkp8  k8  k7  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
+Mkn8  k8  k7  vss vss sg13_lv_nmos w=0.5u l=0.178u ng=1
+Mkp9  k9  k8  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
+Mkn9  k9  k8  vss vss sg13_lv_nmos w=0.5u l=0.178u ng=1
+Mkp10 k10 k9  vdd vdd sg13_lv_pmos w=1u   l=0.13u  ng=1
+Mkn10 k10 k9  vss vss sg13_lv_nmos w=0.5u l=0.13u  ng=1
+Mkp11 k11 k10 vdd vdd sg13_lv_pmos w=1u   l=0.13u  ng=1
+Mkn11 k11 k10 vss vss sg13_lv_nmos w=0.5u l=0.13u  ng=1
+Mkp12 k12 k11 vdd vdd sg13_lv_pmos w=1u   l=0.13u  ng=1
+Mkn12 k12 k11 vss vss sg13_lv_nmos w=0.5u l=0.13u  ng=1
+Mkp13 k13 k12 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn13 k13 k12 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp14 k14 k13 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn14 k14 k13 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp15 k15 k14 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn15 k15 k14 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp16 k16 k15 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn16 k16 k15 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp17 k17 k16 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn17 k17 k16 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp18 k18 k17 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn18 k18 k17 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp19 k19 k18 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
+Mkn19 k19 k18 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
+Mkp20 k20 k19 vdd vdd sg13_lv_pmos w=1u   l=0.205u ng=1
+Mkn20 k20 k19 vss vss sg13_lv_nmos w=0.5u l=0.205u ng=1
+Mkp21 k21 k20 vdd vdd sg13_lv_pmos w=1u   l=0.205u ng=1
+Mkn21 k21 k20 vss vss sg13_lv_nmos w=0.5u l=0.205u ng=1
 
 * ------------------------------------------------------------------------------
-* Cross-coupled phase gates
+* Phase gates
 * ------------------------------------------------------------------------------
-* Each phase waits for the other to fall and pass one long-channel inverter,
-* so both gaps hold whatever the pulse width.
+* Each gate output is low while its phase is on: phi2 from k4 to k9, rst
+* from k12 to k19, and phi1 off from k0 to k21. With loop_en low every phase
+* stays off and the filter holds.
 
-* phi2 = w and not delayed phi1 and loop_en
-Mtp1 tn1   enb   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  $ series triple
-Mtp2 tn2   p1d   tn1 vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-Mtp3 t2    wb    tn2 vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-Mtn1 t2    enb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Mtn2 t2    p1d   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Mtn3 t2    wb    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* phi2
+Mgp1 g2    k4    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mgp2 g2    k9    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mgp3 g2    loop_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Mgn1 g2    k4    gn1 vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ series triple
+Mgn2 gn1   k9    gn2 vss sg13_lv_nmos w=3u   l=0.13u ng=1
+Mgn3 gn2   loop_en vss vss sg13_lv_nmos w=3u   l=0.13u ng=1
 
-* phi1 = not w and not delayed phi2 and loop_en
-Msp1 sn1   enb   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1  $ series triple
-Msp2 sn2   p2d   sn1 vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-Msp3 t1    w     sn2 vdd sg13_lv_pmos w=3u   l=0.13u ng=1
-Msn1 t1    enb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Msn2 t1    p2d   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Msn3 t1    w     vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* rst
+Mhp1 g3    k12   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mhp2 g3    k19   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mhp3 g3    loop_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Mhn1 g3    k12   hn1 vss sg13_lv_nmos w=3u   l=0.13u ng=1  $ series triple
+Mhn2 hn1   k19   hn2 vss sg13_lv_nmos w=3u   l=0.13u ng=1
+Mhn3 hn2   loop_en vss vss sg13_lv_nmos w=3u   l=0.13u ng=1
 
-* gap delays
-Mgp1 p1d   phi1b vdd vdd sg13_lv_pmos w=0.6u l=0.2u  ng=1  $ sized for 100 ps at the fast corner
-Mgn1 p1d   phi1b vss vss sg13_lv_nmos w=0.4u l=0.2u  ng=1
-Mgp2 p2d   phi2b vdd vdd sg13_lv_pmos w=0.6u l=0.2u  ng=1
-Mgn2 p2d   phi2b vss vss sg13_lv_nmos w=0.4u l=0.2u  ng=1
+* phi1, window wn = not (k0 and not k21)
+Mwp1 wn    k0    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+Mwp2 wn    k21   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+Mwn1 wn    k0    wn1 vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ series pair
+Mwn2 wn1   k21   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+Mfp1 g1    wn    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+Mfp2 g1    loop_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Mfn1 g1    wn    fn1 vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ series pair
+Mfn2 fn1   loop_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Drivers
 * ------------------------------------------------------------------------------
-* Each line drives one transmission gate and its dummy, about 25 fF with wire.
+* Each gate output is buffered once, then the true line passes an inverter
+* and the complement an always-on transmission gate of the same delay, so
+* each pair switches within a few picoseconds of itself.
 
-Mbp1 phi1b t1    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ 25 fF at about 40 ps on phi1, 45 fF on phi2
-Mbn1 phi1b t1    vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-Mbp2 phi1  phi1b vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-Mbn2 phi1  phi1b vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-Mbp3 phi2b t2    vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2
-Mbn3 phi2b t2    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-Mbp4 phi2  phi2b vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2
-Mbn4 phi2  phi2b vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+* phi1
+Mxp1 x1    g1    vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1
+Mxn1 x1    g1    vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Mpa1 u1    x1    vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
+Mna1 u1    x1    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+Mpt1 v1    vss   x1  vdd sg13_lv_pmos w=2.8u l=0.13u ng=1  $ always on, matches the inverter above
+Mnt1 v1    vdd   x1  vss sg13_lv_nmos w=1.4u l=0.13u ng=1
+Mpc1 phi1  u1    vdd vdd sg13_lv_pmos w=12u  l=0.13u ng=2  $ phi1 switch 10u/20u with wire, about 50 fF a line
+Mnc1 phi1  u1    vss vss sg13_lv_nmos w=6u   l=0.13u ng=1
+Mpb1 phi1b v1    vdd vdd sg13_lv_pmos w=12u  l=0.13u ng=2
+Mnb1 phi1b v1    vss vss sg13_lv_nmos w=6u   l=0.13u ng=1
+
+* phi2
+Mxp2 x2    g2    vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
+Mxn2 x2    g2    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+Mpa2 u2    x2    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2
+Mna2 u2    x2    vss vss sg13_lv_nmos w=4u   l=0.13u ng=1
+Mpt2 v2    vss   x2  vdd sg13_lv_pmos w=5u   l=0.13u ng=1
+Mnt2 v2    vdd   x2  vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+Mpc2 phi2  u2    vdd vdd sg13_lv_pmos w=28u  l=0.13u ng=4  $ sharing switch 36u/42u, about 90 fF a line
+Mnc2 phi2  u2    vss vss sg13_lv_nmos w=14u  l=0.13u ng=2
+Mpb2 phi2b v2    vdd vdd sg13_lv_pmos w=28u  l=0.13u ng=4
+Mnb2 phi2b v2    vss vss sg13_lv_nmos w=14u  l=0.13u ng=2
+
+* rst
+Mxp3 x3    g3    vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
+Mxn3 x3    g3    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+Mpa3 u3    x3    vdd vdd sg13_lv_pmos w=10u  l=0.13u ng=2
+Mna3 u3    x3    vss vss sg13_lv_nmos w=5u   l=0.13u ng=1
+Mpt3 v3    vss   x3  vdd sg13_lv_pmos w=6u   l=0.13u ng=1
+Mnt3 v3    vdd   x3  vss sg13_lv_nmos w=3u   l=0.13u ng=1
+Mpc3 rst   u3    vdd vdd sg13_lv_pmos w=36u  l=0.13u ng=4  $ reset switches 56u/66u, about 130 fF a line
+Mnc3 rst   u3    vss vss sg13_lv_nmos w=18u  l=0.13u ng=2
+Mpb3 rstb  v3    vdd vdd sg13_lv_pmos w=36u  l=0.13u ng=4
+Mnb3 rstb  v3    vss vss sg13_lv_nmos w=18u  l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
 XCW1  refb  vss cparasitic c=2f
-XCW2  refp  vss cparasitic c=2f
-XCW3  d1    vss cparasitic c=2f
-XCW4  refd  vss cparasitic c=2f
-XCW5  wn    vss cparasitic c=1f
-XCW6  w     vss cparasitic c=2f
-XCW7  wb    vss cparasitic c=2f
-XCW8  enb   vss cparasitic c=2f
-XCW9  tn1   vss cparasitic c=1f
-XCW10 tn2   vss cparasitic c=1f
-XCW11 t2    vss cparasitic c=2f
-XCW12 sn1   vss cparasitic c=1f
-XCW13 sn2   vss cparasitic c=1f
-XCW14 t1    vss cparasitic c=2f
-XCW15 p1d   vss cparasitic c=2f
-XCW16 p2d   vss cparasitic c=2f
-XCW17 phi1  vss cparasitic c=5f
-XCW18 phi1b vss cparasitic c=5f
-XCW19 phi2  vss cparasitic c=5f
-XCW20 phi2b vss cparasitic c=5f
+XCW2  k0    vss cparasitic c=2f
+XCW3  k4    vss cparasitic c=1f
+XCW4  k9    vss cparasitic c=1f
+XCW5  k12   vss cparasitic c=1f
+XCW6  k19   vss cparasitic c=1f
+XCW7  k21   vss cparasitic c=1f
+XCW8  wn    vss cparasitic c=1f
+XCW9  g1    vss cparasitic c=2f
+XCW10 g2    vss cparasitic c=2f
+XCW11 g3    vss cparasitic c=2f
+XCW12 u1    vss cparasitic c=1f
+XCW24 x1    vss cparasitic c=1f
+XCW25 x2    vss cparasitic c=1f
+XCW26 x3    vss cparasitic c=1f
+XCW13 v1    vss cparasitic c=1f
+XCW14 u2    vss cparasitic c=1f
+XCW15 v2    vss cparasitic c=1f
+XCW16 u3    vss cparasitic c=1f
+XCW17 v3    vss cparasitic c=1f
+XCW18 phi1  vss cparasitic c=5f
+XCW19 phi1b vss cparasitic c=5f
+XCW20 phi2  vss cparasitic c=5f
+XCW21 phi2b vss cparasitic c=5f
+XCW22 rst   vss cparasitic c=5f
+XCW23 rstb  vss cparasitic c=5f
+
+* ------------------------------------------------------------------------------
+* Operating point hint
+* ------------------------------------------------------------------------------
+* The cell settles with ref low and loop_en high. Without the hint the
+* 22-stage line needs gmin stepping, which costs seconds in every deck that
+* holds this cell.
+
+.nodeset v(refb)=1.2 v(k0)=0 v(k1)=1.2 v(k2)=0 v(k3)=1.2 v(k4)=0 v(k5)=1.2 v(k6)=0 v(k7)=1.2 v(k8)=0 v(k9)=1.2 v(k10)=0
++ v(k11)=1.2 v(k12)=0 v(k13)=1.2 v(k14)=0 v(k15)=1.2 v(k16)=0 v(k17)=1.2 v(k18)=0 v(k19)=1.2 v(k20)=0 v(k21)=1.2 v(wn)=1.2
++ v(g1)=0 v(x1)=1.2 v(u1)=0 v(v1)=1.2 v(phi1)=1.2 v(phi1b)=0 v(g2)=1.2 v(x2)=0 v(u2)=1.2 v(v2)=0 v(phi2)=0 v(phi2b)=1.2
++ v(g3)=1.2 v(x3)=0 v(u3)=1.2 v(v3)=0 v(rst)=0 v(rstb)=1.2
 
 .ends nonoverlap

@@ -16,8 +16,8 @@ Xcref  vdd vss hold0 hold1 vmid vmaster vctrl                   ctrl_ref
 * Detector and master-slave sampling filter
 * ------------------------------------------------------------------------------
 Xpd    vdd vss ref fb xo                                        xor_pd
-Xclk   vdd vss ref loop_en phi1 phi1b phi2 phi2b                nonoverlap
-Xmssf  vdd vss xo phi1 phi1b phi2 phi2b t0 t1 t2 vmaster vctrl  mssf
+Xclk   vdd vss ref loop_en phi1 phi1b phi2 phi2b rst rstb       nonoverlap
+Xmssf  vdd vss xo phi1 phi1b phi2 phi2b rst rstb vmid t0 t1 t2 vmaster vctrl mssf
 
 * ------------------------------------------------------------------------------
 * Oscillator and output
@@ -43,12 +43,6 @@ Xmon   vdd vss clk2 mon_gate mon_q0 mon_q1 mon_q2 mon_q3 mon_clk monitor_fe
 * Wire loads between blocks
 * ------------------------------------------------------------------------------
 XCw1   fb     vss cparasitic c=5f
-XCw2   xo     vss cparasitic c=5f
-XCw3   phi1   vss cparasitic c=5f
-XCw4   phi1b  vss cparasitic c=5f
-XCw5   phi2   vss cparasitic c=5f
-XCw6   phi2b  vss cparasitic c=5f
-XCw7   vctrl  vss cparasitic c=5f
 XCw8   itune  vss cparasitic c=5f
 XCw9   bufp   vss cparasitic c=5f
 XCw10  bufn   vss cparasitic c=5f
@@ -58,5 +52,4 @@ XCw13  d2p    vss cparasitic c=5f
 XCw14  d2n    vss cparasitic c=5f
 XCw15  clk2   vss cparasitic c=5f
 XCw16  cnt    vss cparasitic c=5f
-XCw17  vmaster vss cparasitic c=5f
 .ends pll_core
