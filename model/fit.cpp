@@ -251,6 +251,8 @@ LoopFit parse_fit(const FitEntries& entries, const std::string& source, bool nee
         fit.master.tau_charge    = 1e-9 * reader.positive("master_tau_charge_ns");
         fit.master.tau_discharge = 1e-9 * reader.positive("master_tau_discharge_ns");
         fit.master.xor_delay     = 1e-9 * reader.within("master_xor_delay_ns", 0.0, 5.0);
+        fit.master.high_drop     = 1e-3 * reader.within("master_high_drop_mv", -500.0, 500.0);
+        fit.master.low_rise      = 1e-3 * reader.within("master_low_rise_mv", -500.0, 500.0);
         fit.master.rms_error     = 1e-3 * reader.within("master_fit_rms_mv", 0.0, 1000.0);
     }
     return fit;
@@ -310,6 +312,8 @@ void write_fit(std::ostream& output, const LoopFit& fit)
         line("master_tau_charge_ns", 1e9 * fit.master.tau_charge);
         line("master_tau_discharge_ns", 1e9 * fit.master.tau_discharge);
         line("master_xor_delay_ns", 1e9 * fit.master.xor_delay);
+        line("master_high_drop_mv", 1e3 * fit.master.high_drop);
+        line("master_low_rise_mv", 1e3 * fit.master.low_rise);
         line("master_fit_rms_mv", 1e3 * fit.master.rms_error);
     }
 }

@@ -45,6 +45,8 @@ struct MasterFit {
     double tau_charge    = 0.0;        // s, XOR output high
     double tau_discharge = 0.0;        // s, XOR output low
     double xor_delay     = 0.0;        // s, both XOR inputs
+    double high_drop     = 0.0;        // V, XOR drive level below vdd when high
+    double low_rise      = 0.0;        // V, XOR drive level above vss when low
     double rms_error     = 0.0;        // V, against the sampled curve
 };
 

@@ -317,42 +317,61 @@ std::vector<double> nelder_mead(const std::function<double(const std::vector<dou
 
 }  // namespace
 
-MasterFit fit_master(const LoopFit& fit)
+MasterFit fit_master(const LoopFit& fit, double tau_charge, double tau_discharge)
 {
+    // The XOR drives R1 C1 toward levels that sit off the rails (the master's input network
+    // is a divider), so both levels are fitted with the delay. The curve alone hardly tells
+    // a long time constant toward a far level from a short one toward a near level, so the
+    // time constants come from the MSSF bench's own measurement where it has one.
+    const bool measured = tau_charge > 0.0 && tau_discharge > 0.0;
     const double largest_delay = 3e-9;
     auto unpack = [&](const std::vector<double>& p) {
         MasterFit master;
-        master.tau_charge    = std::exp(p[0]) * 1e-9;
-        master.tau_discharge = std::exp(p[1]) * 1e-9;
-        master.xor_delay     = p[2] * 1e-9;
+        master.xor_delay     = p[0] * 1e-9;
+        master.high_drop     = p[1];
+        master.low_rise      = p[2];
+        master.tau_charge    = measured ? tau_charge : std::exp(p[3]) * 1e-9;
+        master.tau_discharge = measured ? tau_discharge : std::exp(p[4]) * 1e-9;
         return master;
     };
-    // The MSSF bench starts master and slave at Vmid and samples the first full phi1, so
-    // its curve carries no memory of an earlier sample.
+
+    // The ends of the curve, 0.05 pi and 0.95 pi, put an fb edge in the gap around the
+    // reference edge, outside the lock range, so only 0.15 pi to 0.85 pi is fitted.
     auto cost = [&](const std::vector<double>& p) {
-        if (p[2] < 0.0 || p[2] * 1e-9 > largest_delay || std::abs(p[0]) > 7.0 || std::abs(p[1]) > 7.0)
+        if (p[0] < 0.0 || p[0] * 1e-9 > largest_delay || std::abs(p[1]) > 0.5 || std::abs(p[2]) > 0.5 ||
+            (!measured && (std::abs(p[3]) > 7.0 || std::abs(p[4]) > 7.0)))
             return 1e6;
+        // The bench starts master and slave at Vmid and samples the first full phi1, so
+        // its curve carries no memory of an earlier sample.
         const MasterParameters parameters = master_parameters(fit, unpack(p));
         double squares = 0.0;
-        for (int i = 0; i < curve_points; ++i) {
+        for (int i = 1; i + 1 < curve_points; ++i) {
             const double error = master_after_phi1(parameters, curve_phase(i), fit.filter.vmid) -
                                  fit.filter.curve[i];
             squares += error * error;
         }
-        return squares / curve_points;
+        return squares / (curve_points - 2);
     };
 
     const double start = std::log(fit.filter.r1c1 * 1e9);
     std::vector<double> best;
     double best_cost = 1e300;
-    for (double delay : {0.1, 0.4, 0.8}) {
-        const std::vector<double> result = nelder_mead(cost, {start, start, delay}, {0.3, 0.3, 0.2});
-        const double value = cost(result);
-        if (value < best_cost) {
-            best_cost = value;
-            best = result;
+    for (double delay : {0.1, 0.4, 0.8})
+        for (double drop : {0.0, 0.2}) {
+            std::vector<double> result = {delay, drop, 0.0};
+            std::vector<double> steps  = {0.2, 0.05, 0.05};
+            if (!measured) {
+                result.insert(result.end(), {start, start});
+                steps.insert(steps.end(), {0.3, 0.3});
+            }
+            for (int round = 0; round < 3; ++round)
+                result = nelder_mead(cost, result, steps);
+            const double value = cost(result);
+            if (value < best_cost) {
+                best_cost = value;
+                best = result;
+            }
         }
-    }
     MasterFit master = unpack(best);
     master.rms_error = std::sqrt(best_cost);
     return master;

@@ -46,7 +46,8 @@ double resolve_delay(const std::vector<double>& residues, const std::vector<doub
 // Measured figures printed as name = value in a log
 FitEntries read_figures(const std::string& path);
 
-// Master time constants and XOR delay that reproduce the sampled curve
-MasterFit fit_master(const LoopFit& fit);
+// XOR delay and drive levels that reproduce the sampled curve over the lock range, with
+// the time constants that the MSSF bench measured, or fitted too where it gave none (0)
+MasterFit fit_master(const LoopFit& fit, double tau_charge = 0.0, double tau_discharge = 0.0);
 
 }  // namespace tulip

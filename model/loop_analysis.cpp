@@ -83,10 +83,17 @@ LoopModel locked_model(const LoopFit& fit, const Controls& controls, const Lock&
     return model;
 }
 
+// K = 2 pi s Kpd, with Kpd the slope of one phi1 from the start that the memory leaves at
+// this lock point. The memory itself feeds vctrl, not the phase, back into the sample.
 double formula_gain(const LoopModel& model, int band, double vctrl)
 {
-    const double phase = lock_phase(model.master(), vctrl);
-    return 2.0 * M_PI * model.ring().gain(band, vctrl) * sampled_slope(model.master(), phase);
+    const MasterParameters& master = model.master();
+    const double phase = lock_phase(master, vctrl);
+    const double start = master.vmid + master.memory * (vctrl - master.vmid);
+    const double step  = 1e-4;
+    const double slope = (master_after_phi1(master, phase + step, start) -
+                          master_after_phi1(master, phase - step, start)) / (2.0 * step);
+    return 2.0 * M_PI * model.ring().gain(band, vctrl) * slope;
 }
 
 OpenLoop measure_open_loop(const LoopModel& locked, const Controls& controls)

@@ -160,6 +160,8 @@ MasterParameters master_parameters(const LoopFit& fit, const MasterFit& master)
     parameters.tau_charge    = master.tau_charge;
     parameters.tau_discharge = master.tau_discharge;
     parameters.xor_delay     = master.xor_delay;
+    parameters.level_high    = fit.vdd - master.high_drop;
+    parameters.level_low     = master.low_rise;
     return parameters;
 }
 
@@ -192,7 +194,7 @@ double master_after_phi1(const MasterParameters& p, double phase, double v0)
             continue;
         const double middle = 0.5 * (times[i] + times[i + 1]) - p.xor_delay;
         const bool   high   = high_half(middle, period) != high_half(middle - lag, period);
-        const double level  = high ? p.vdd : 0.0;
+        const double level  = high ? p.level_high : p.level_low;
         const double tau    = high ? p.tau_charge : p.tau_discharge;
         v = level + (v - level) * std::exp(-span / tau);
     }
@@ -382,7 +384,7 @@ void LoopModel::advance(double to)
 
     if (phi1_) {
         const bool   high  = ref_input_ != fb_input_;
-        const double level = high ? fit_->vdd : 0.0;
+        const double level = high ? master_parameters_.level_high : master_parameters_.level_low;
         const double rc    = high ? master_parameters_.tau_charge : master_parameters_.tau_discharge;
         master_ = level + (master_ - level) * std::exp(-span / rc);
     }

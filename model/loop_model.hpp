@@ -54,6 +54,8 @@ struct MasterParameters {
     double tau_charge    = 0.0;
     double tau_discharge = 0.0;
     double xor_delay     = 0.0;
+    double level_high    = 0.0;        // XOR drive levels
+    double level_low     = 0.0;
 };
 
 MasterParameters master_parameters(const LoopFit& fit, const MasterFit& master);

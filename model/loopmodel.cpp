@@ -245,7 +245,11 @@ int command_fit(const Options& options)
         throw ModelError(options.text("--hold") + ": settle_ns is not a positive number");
     filled.hold_tau = 1e-9 * settle_ns / std::log((filled.filter.vhi - filled.filter.vmid) / 0.004);
 
-    filled.master     = fit_master(filled);
+    double tau_rise = 0.0, tau_fall = 0.0;
+    if (!parse_number(entries.count("tau_rise_ns") ? entries.at("tau_rise_ns") : "", tau_rise) ||
+        !parse_number(entries.count("tau_fall_ns") ? entries.at("tau_fall_ns") : "", tau_fall))
+        throw ModelError(options.text("--filter") + ": tau_rise_ns or tau_fall_ns is missing");
+    filled.master     = fit_master(filled, 1e-9 * tau_rise, 1e-9 * tau_fall);
     filled.has_master = true;
 
     std::ofstream output(options.text("--out"));
@@ -267,6 +271,8 @@ int command_fit(const Options& options)
     figure("master_tau_charge_ns", 1e9 * filled.master.tau_charge, 4);
     figure("master_tau_discharge_ns", 1e9 * filled.master.tau_discharge, 4);
     figure("master_xor_delay_ns", 1e9 * filled.master.xor_delay, 4);
+    figure("master_high_drop_mv", 1e3 * filled.master.high_drop, 4);
+    figure("master_low_rise_mv", 1e3 * filled.master.low_rise, 4);
     figure("master_fit_rms_mv", 1e3 * filled.master.rms_error, 3);
     return 0;
 }

@@ -55,6 +55,8 @@ TEST_CASE(fit_reads_every_section)
     CHECK(fit.has_master);
     CHECK_NEAR(fit.master.tau_charge, 19e-9, 1e-18);
     CHECK_NEAR(fit.master.tau_discharge, 21e-9, 1e-18);
+    CHECK_NEAR(fit.master.high_drop, 0.04, 1e-12);
+    CHECK_NEAR(fit.master.low_rise, 0.015, 1e-12);
 }
 
 TEST_CASE(fit_round_trips_through_its_writer)

@@ -376,22 +376,30 @@ TEST_CASE(trim_map_design_is_the_same_in_either_order)
 
 TEST_CASE(master_fit_recovers_its_own_curve)
 {
-    // A curve made with unequal charge and discharge constants, fitted both ways round
-    for (const auto& [charge, discharge] : {std::pair{18e-9, 23e-9}, std::pair{23e-9, 18e-9}}) {
+    // A curve made with unequal charge and discharge constants and off-rail levels, fitted
+    // both ways round, with the time constants given and with them fitted as well
+    for (const auto& [charge, discharge] : {std::pair{14e-9, 25e-9}, std::pair{25e-9, 14e-9}}) {
         LoopFit fit = linear_fit(10.0, 20e-9);
         fit.filter.memory = 0.03;
         MasterFit truth;
         truth.tau_charge    = charge;
         truth.tau_discharge = discharge;
         truth.xor_delay     = 0.35e-9;
+        truth.high_drop     = 0.20;
+        truth.low_rise      = 0.02;
         const MasterParameters parameters = master_parameters(fit, truth);
         for (int i = 0; i < curve_points; ++i)
             fit.filter.curve[i] = master_after_phi1(parameters, curve_phase(i), fit.filter.vmid);
-        const MasterFit found = fit_master(fit);
-        CHECK_NEAR(found.tau_charge, charge, 0.01 * charge);
-        CHECK_NEAR(found.tau_discharge, discharge, 0.01 * discharge);
-        CHECK_NEAR(found.xor_delay, 0.35e-9, 0.02e-9);
-        CHECK(found.rms_error < 1e-5);
+
+        const MasterFit given = fit_master(fit, charge, discharge);
+        CHECK_NEAR(given.tau_charge, charge, 1e-15);
+        CHECK_NEAR(given.xor_delay, 0.35e-9, 0.01e-9);
+        CHECK_NEAR(given.high_drop, 0.20, 0.002);
+        CHECK_NEAR(given.low_rise, 0.02, 0.002);
+        CHECK(given.rms_error < 1e-5);
+
+        const MasterFit free = fit_master(fit);
+        CHECK(free.rms_error < 2e-4);
     }
 }
 
