@@ -34,8 +34,9 @@ band) [ $# -ge 4 ] || usage ;;
 *)    usage ;;
 esac
 mkdir -p "$out"
+out=$(cd "$out" && pwd)
 cd "$out"
-rm -f ./*.dat ./*.log ./*.cpu points.txt fit.txt
+rm -rf ./*.dat ./*.log ./*.cpu points.txt fit.txt mssf
 
 # ------------------------------------------------------------------------------
 # Deck runner
@@ -154,8 +155,13 @@ awk -v at="$step_at" -v low="$vlo" -v high="$vhi" '
 } > divider.body
 spice divider divider.body
 
-tail -n +2 "$root/benches/mssf.sp" > mssf.body
-spice mssf mssf.body
+# The MSSF bench runs in its own folder and prints its figures and its own cpu_s.
+mkdir -p mssf
+if ! (cd "$root" && SIGNOFF_DIR="$out/mssf" benches/mssf.sh) > mssf.log 2> mssf.err; then
+    echo "error: the MSSF bench failed, see $PWD/mssf.err" >&2
+    exit 1
+fi
+mssf_cpu=$(figure cpu_s mssf.log)
 
 # ------------------------------------------------------------------------------
 # Fit
@@ -163,4 +169,4 @@ spice mssf mssf.body
 "$bin/loopmodel" fit --corner "$corner" --vdd "$vdd" --fref "$fref" --ring points.txt \
     --from 1.0e-9 --step step.dat --step-at "$step_at" --divider divider.dat \
     --filter mssf.log --hold ctrl_ref.log --out fit.txt
-echo "fit_cpu_s = $(cat ./*.cpu | awk '{ total += $1 + $2 } END { print total }')"
+echo "fit_cpu_s = $(awk -v mssf="$mssf_cpu" '$1 ~ /^[0-9.]+$/ { total += $1 + $2 } END { print mssf + total }' ./*.cpu)"
