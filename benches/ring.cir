@@ -25,9 +25,9 @@ Rb3    b3_src  b3    1k
 * ------------------------------------------------------------------------------
 * Ring, tuning and the blocks it drives
 * ------------------------------------------------------------------------------
-Xbias  vcc 0 ivco iv2i idiv ic2c ibuf                          bias
-Xv2i   vcc 0 vctrl vmid iv2i itune                             v2i
-Xvco   vcc vdd 0 ivco itune b0 b1 b2 b3 bufp bufn divp divn    vco
+Xbias  vcc 0 ictat iptat idiv ic2c ibuf                        bias
+Xv2i   vcc vdd 0 vctrl vmid iptat ictat itune ilatch           v2i
+Xvco   vcc vdd 0 ilatch itune b0 b1 b2 b3 bufp bufn divp divn  vco
 Xbuf   vcc 0 ibuf bufp bufn outp outn                          out_buffer
 Xdiv   vcc 0 idiv divp divn d2p d2n                            cml_div2
 Xconv  vcc vdd 0 ic2c d2p d2n clk2                             cml2cmos
@@ -43,6 +43,9 @@ XCw2   bufn 0 cparasitic c=5f
 XCw3   divp 0 cparasitic c=5f
 XCw4   divn 0 cparasitic c=5f
 XCw5   itune 0 cparasitic c=5f
+XCw6   ilatch 0 cparasitic c=5f
 
-* A 100 ps pulse at t = 0 starts the balanced ring
-Ikick 0 xvco.a1n pulse(0 1m 0 10p 10p 100p 1)
+* A 100 ps pull on one ring node, 100 ps after the start, sets off the balanced
+* ring. A kick at t = 0, or one that pushed the node above vcc, stopped some
+* fast-corner runs on a timestep failure in the bias core.
+Ikick xvco.a1n 0 pulse(0 0.3m 100p 50p 50p 100p 1)

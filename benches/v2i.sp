@@ -1,56 +1,84 @@
-v2i bench: tuning current at the control limits and mid-range
+v2i bench: tune and latch currents at the control limits and mid-range
 * ------------------------------------------------------------------------------
-* v2i.sp  Tuning current at Vlo, Vmid and Vhi
+* v2i.sp  Tune-to-latch ratio at Vlo, Vmid and Vhi
 * ------------------------------------------------------------------------------
 
 vcc   vcc  0  {vcc}
+vccv  vccv 0  {vcc}
 vdd   vdd  0  {vdd}
+vddm  vddm 0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Control and reference levels
 * ------------------------------------------------------------------------------
 vmid  vmid 0  {0.50*vdd}
-vlo   clo  0  {0.15*vdd}
+vlo   clo  0  {0.37*vdd}
 vmd   cmd  0  {0.50*vdd}
-vhi   chi  0  {0.85*vdd}
+vhi   chi  0  {0.63*vdd}
 
 * ------------------------------------------------------------------------------
-* One v2i per control level
+* One bias cell and one v2i per control level
 * ------------------------------------------------------------------------------
-* The bias cell sinks 50 uA from each iref pin, modelled by a source behind 10 kohm.
-ib1   rb1  0  50u
-rb1   ir1  rb1 10k
-ib2   rb2  0  50u
-rb2   ir2  rb2 10k
-ib3   rb3  0  50u
-rb3   ir3  rb3 10k
+* The V2I copies run from their own vcc source and the middle one from its own
+* vdd source, so their power can be read apart from the bias cells.
+XB1   vcc 0 ct1 pt1 nc1 nc2 nc3 bias
+XB2   vcc 0 ct2 pt2 nc4 nc5 nc6 bias
+XB3   vcc 0 ct3 pt3 nc7 nc8 nc9 bias
+XQn1  nc1 nc1 0 0 npn13G2 Nx=1
+XQn2  nc2 nc2 0 0 npn13G2 Nx=1
+XQn3  nc3 nc3 0 0 npn13G2 Nx=1
+XQn4  nc4 nc4 0 0 npn13G2 Nx=1
+XQn5  nc5 nc5 0 0 npn13G2 Nx=1
+XQn6  nc6 nc6 0 0 npn13G2 Nx=1
+XQn7  nc7 nc7 0 0 npn13G2 Nx=1
+XQn8  nc8 nc8 0 0 npn13G2 Nx=1
+XQn9  nc9 nc9 0 0 npn13G2 Nx=1
 
-X1    vcc 0 clo vmid ir1 o1 v2i
-X2    vcc 0 cmd vmid ir2 o2 v2i
-X3    vcc 0 chi vmid ir3 o3 v2i
+X1    vccv vdd  0 clo vmid pt1 ct1 t1 l1 v2i
+X2    vccv vddm 0 cmd vmid pt2 ct2 t2 l2 v2i
+X3    vccv vdd  0 chi vmid pt3 ct3 t3 l3 v2i
 
 * ------------------------------------------------------------------------------
-* Loads: the vco's summing diode, here a diode-connected HBT
+* Loads: the ring's pin resistor and mirror diode on each output
 * ------------------------------------------------------------------------------
-vm1   o1  d1  0
-vm2   o2  d2  0
-vm3   o3  d3  0
-XQ1   d1  d1  0  0  npn13G2 Nx=1
-XQ2   d2  d2  0  0  npn13G2 Nx=1
-XQ3   d3  d3  0  0  npn13G2 Nx=1
+vmt1  t1  rt1 0
+vml1  l1  rl1 0
+vmt2  t2  rt2 0
+vml2  l2  rl2 0
+vmt3  t3  rt3 0
+vml3  l3  rl3 0
+XRt1  rt1 dt1 0 rppd w=1u l=22.55u
+XRl1  rl1 dl1 0 rppd w=1u l=22.55u
+XRt2  rt2 dt2 0 rppd w=1u l=22.55u
+XRl2  rl2 dl2 0 rppd w=1u l=22.55u
+XRt3  rt3 dt3 0 rppd w=1u l=22.55u
+XRl3  rl3 dl3 0 rppd w=1u l=22.55u
+XMt1  dt1 dt1 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+XMl1  dl1 dl1 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+XMt2  dt2 dt2 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+XMl2  dl2 dl2 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+XMt3  dt3 dt3 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+XMl3  dl3 dl3 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* The ring follows the ratio of the two currents, so the slope is taken on its
+* logarithm.
 .tran 0.1n 5n 0 0.1n
-.meas tran itune_lo_ua  avg par('i(vm1)*1e6') from=4n to=5n
-.meas tran itune_mid_ua avg par('i(vm2)*1e6') from=4n to=5n
-.meas tran itune_hi_ua  avg par('i(vm3)*1e6') from=4n to=5n
-.meas tran slope_ratio  param='(itune_hi_ua-itune_mid_ua)/(itune_mid_ua-itune_lo_ua)'
-.meas tran span_v       avg par('v(chi)-v(clo)') from=4n to=5n
-.meas tran slope_ua_per_v param='(itune_hi_ua-itune_lo_ua)/span_v'
-.meas tran flatness_pct param='100*abs(slope_ratio-1)'
-.meas tran itune_pin_v  avg v(d2) from=4n to=5n
-.meas tran iref_pin_v   avg v(ir2) from=4n to=5n
-.meas tran power_mw     avg par('-i(vcc)*{vcc}*1e3/3') from=4n to=5n
+.meas tran itune_lo_ua   avg par('i(vmt1)*1e6') from=4n to=5n
+.meas tran ilatch_lo_ua  avg par('i(vml1)*1e6') from=4n to=5n
+.meas tran itune_mid_ua  avg par('i(vmt2)*1e6') from=4n to=5n
+.meas tran ilatch_mid_ua avg par('i(vml2)*1e6') from=4n to=5n
+.meas tran itune_hi_ua   avg par('i(vmt3)*1e6') from=4n to=5n
+.meas tran ilatch_hi_ua  avg par('i(vml3)*1e6') from=4n to=5n
+.meas tran span_v        avg par('v(chi)-v(clo)') from=4n to=5n
+.meas tran slope_low     param='2*log(itune_mid_ua*ilatch_lo_ua/(ilatch_mid_ua*itune_lo_ua))/span_v'
+.meas tran slope_high    param='2*log(itune_hi_ua*ilatch_mid_ua/(ilatch_hi_ua*itune_mid_ua))/span_v'
+.meas tran ratio_gain_per_v param='log(itune_hi_ua*ilatch_lo_ua/(ilatch_hi_ua*itune_lo_ua))/span_v'
+.meas tran flatness_pct  param='100*abs(slope_high-slope_low)/ratio_gain_per_v'
+.meas tran ratio_mid     param='itune_mid_ua/ilatch_mid_ua'
+.meas tran sum_mid_ua    param='itune_mid_ua+ilatch_mid_ua'
+.meas tran vdd_copy_mv   avg par('(v(x2.n)-v(vddm))*1e3') from=4n to=5n
+.meas tran power_mw      avg par('(-i(vccv)*v(vccv)/3-i(vddm)*v(vddm))*1e3') from=4n to=5n
 .end

@@ -1,44 +1,63 @@
-vco bench: ring at band 8 and mid control, frequency, Vce and power
+vco bench: ring gain at Vlo, Vmid and Vhi of band 15, Vce and power
 * ------------------------------------------------------------------------------
-* vco.sp  Ring with v2i at band 8 and vctrl = vdd/2
+* vco.sp  Ring gain spread across a band, largest Vce, ring power
 * ------------------------------------------------------------------------------
+* Band 15, with the whole bank off, has the largest share of fixed delay. Its
+* gain spread was the larger of bands 0 and 15 at tt, so it stands for the comb.
 
-vcc   vcc   0  {vcc}
-vdd   vdd   0  {vdd}
-vctl  vctrl 0  {0.50*vdd}
-vmid  vmid  0  {0.50*vdd}
+.param band_code=15
 
-* ------------------------------------------------------------------------------
-* Band code 8
-* ------------------------------------------------------------------------------
-vb0   b0    0  0
-vb1   b1    0  0
-vb2   b2    0  0
-vb3   b3    0  {vdd}
+vdd    vdd    0  {vdd}
+vcc    vcc    0  {vcc}
+vddr   vddr   0  {vdd}
+vccr   vccr   0  {vcc}
 
 * ------------------------------------------------------------------------------
-* Bias currents from sources behind 10 kohm
+* Band code and hold select
 * ------------------------------------------------------------------------------
-irv   vcc   rv   50u
-rrv   rv    ivco 10k
-iri   ri    0    50u
-rri   iv2i  ri   10k
+vb0    b0s    0  {vdd*(floor(band_code/1)-2*floor(band_code/2))}
+vb1    b1s    0  {vdd*(floor(band_code/2)-2*floor(band_code/4))}
+vb2    b2s    0  {vdd*(floor(band_code/4)-2*floor(band_code/8))}
+vb3    b3s    0  {vdd*(floor(band_code/8)-2*floor(band_code/16))}
+rb0    b0s    b0 1k
+rb1    b1s    b1 1k
+rb2    b2s    b2 1k
+rb3    b3s    b3 1k
+vh0    h0s    0  {vdd}
+vh1    h1s    0  0
+rh0    h0s    hold0 100
+rh1    h1s    hold1 100
 
 * ------------------------------------------------------------------------------
-* Tuning stage and ring
+* Control references, bias, tuning and ring
 * ------------------------------------------------------------------------------
-Xv2i  vcc 0 vctrl vmid iv2i itune                              v2i
-Xvco  vcc vdd 0 ivco itune b0 b1 b2 b3 bufp bufn divp divn     vco
+* The ring and the V2I run from their own sources, so the power figure holds
+* them alone.
+Xcref  vdd  0 hold0 hold1 vmid vmaster vctrl                    ctrl_ref
+Xbias  vcc  0 ictat iptat idiv ic2c ibuf                        bias
+Xv2i   vccr vddr 0 vctrl vmid iptat ictat itune ilatch          v2i
+Xvco   vccr vddr 0 ilatch itune b0 b1 b2 b3 bufp bufn divp divn vco
 
 * ------------------------------------------------------------------------------
-* Loads: input capacitance of the out_buffer and cml_div2 pairs with route
+* Loads
 * ------------------------------------------------------------------------------
-XCL1  bufp 0 cap_cmim w=2.6u l=2.6u
-XCL2  bufn 0 cap_cmim w=2.6u l=2.6u
-XCL3  divp 0 cap_cmim w=2.6u l=2.6u
-XCL4  divn 0 cap_cmim w=2.6u l=2.6u
+Xbuf   vcc 0 ibuf bufp bufn outp outn                           out_buffer
+Xdiv   vcc 0 idiv divp divn d2p d2n                             cml_div2
+XCo1   outp 0 cap_cmim w=11.5u l=11.5u
+XCo2   outn 0 cap_cmim w=11.5u l=11.5u
+XCw1   bufp 0 cparasitic c=5f
+XCw2   bufn 0 cparasitic c=5f
+XCw3   divp 0 cparasitic c=5f
+XCw4   divn 0 cparasitic c=5f
+XCw5   d2p  0 cparasitic c=5f
+XCw6   d2n  0 cparasitic c=5f
+XCw7   vctrl 0 cparasitic c=5f
+XCw8   itune 0 cparasitic c=5f
+XCw9   ilatch 0 cparasitic c=5f
+XCw10  vmaster 0 cparasitic c=5f
+XQd1   ic2c ic2c 0 0 npn13G2 Nx=1
 
-.ic v(xvco.a1p)=2.3 v(xvco.a1n)=2.1
+Ikick  xvco.a1n 0 pulse(0 0.3m 100p 50p 50p 100p 1)
 
 * ------------------------------------------------------------------------------
 * Vce of each HBT while it conducts (Vbe above 0.7 V at 27 C, -1.8 mV/K)
@@ -49,28 +68,28 @@ BH1p   vce_h1p    0 v = (v(xvco.a1p)-v(xvco.c1p))*(v(xvco.a1p)-v(xvco.c1p) > 0.7
 BH1n   vce_h1n    0 v = (v(xvco.a1n)-v(xvco.c1n))*(v(xvco.a1n)-v(xvco.c1n) > 0.7-0.0018*(temper-27))
 BL1a   vce_l1a    0 v = (v(xvco.c1n)-v(xvco.l1))*(v(xvco.e1p)-v(xvco.l1) > 0.7-0.0018*(temper-27))
 BL1b   vce_l1b    0 v = (v(xvco.c1p)-v(xvco.l1))*(v(xvco.e1n)-v(xvco.l1) > 0.7-0.0018*(temper-27))
-BQ1p   vce_q1p    0 v = (v(vcc)-v(xvco.e1p))*(v(xvco.a1p)-v(xvco.e1p) > 0.7-0.0018*(temper-27))
-BQ1n   vce_q1n    0 v = (v(vcc)-v(xvco.e1n))*(v(xvco.a1n)-v(xvco.e1n) > 0.7-0.0018*(temper-27))
+BQ1p   vce_q1p    0 v = (v(vccr)-v(xvco.e1p))*(v(xvco.a1p)-v(xvco.e1p) > 0.7-0.0018*(temper-27))
+BQ1n   vce_q1n    0 v = (v(vccr)-v(xvco.e1n))*(v(xvco.a1n)-v(xvco.e1n) > 0.7-0.0018*(temper-27))
 BQ2a   vce_q2a    0 v = (v(xvco.c2n)-v(xvco.t2))*(v(xvco.e1p)-v(xvco.t2) > 0.7-0.0018*(temper-27))
 BQ2b   vce_q2b    0 v = (v(xvco.c2p)-v(xvco.t2))*(v(xvco.e1n)-v(xvco.t2) > 0.7-0.0018*(temper-27))
 BH2p   vce_h2p    0 v = (v(xvco.a2p)-v(xvco.c2p))*(v(xvco.a2p)-v(xvco.c2p) > 0.7-0.0018*(temper-27))
 BH2n   vce_h2n    0 v = (v(xvco.a2n)-v(xvco.c2n))*(v(xvco.a2n)-v(xvco.c2n) > 0.7-0.0018*(temper-27))
 BL2a   vce_l2a    0 v = (v(xvco.c2n)-v(xvco.l2))*(v(xvco.e2p)-v(xvco.l2) > 0.7-0.0018*(temper-27))
 BL2b   vce_l2b    0 v = (v(xvco.c2p)-v(xvco.l2))*(v(xvco.e2n)-v(xvco.l2) > 0.7-0.0018*(temper-27))
-BQ2p   vce_q2p    0 v = (v(vcc)-v(xvco.e2p))*(v(xvco.a2p)-v(xvco.e2p) > 0.7-0.0018*(temper-27))
-BQ2n   vce_q2n    0 v = (v(vcc)-v(xvco.e2n))*(v(xvco.a2n)-v(xvco.e2n) > 0.7-0.0018*(temper-27))
+BQ2p   vce_q2p    0 v = (v(vccr)-v(xvco.e2p))*(v(xvco.a2p)-v(xvco.e2p) > 0.7-0.0018*(temper-27))
+BQ2n   vce_q2n    0 v = (v(vccr)-v(xvco.e2n))*(v(xvco.a2n)-v(xvco.e2n) > 0.7-0.0018*(temper-27))
 BQ3a   vce_q3a    0 v = (v(xvco.c3n)-v(xvco.t3))*(v(xvco.e2p)-v(xvco.t3) > 0.7-0.0018*(temper-27))
 BQ3b   vce_q3b    0 v = (v(xvco.c3p)-v(xvco.t3))*(v(xvco.e2n)-v(xvco.t3) > 0.7-0.0018*(temper-27))
 BH3p   vce_h3p    0 v = (v(xvco.a3p)-v(xvco.c3p))*(v(xvco.a3p)-v(xvco.c3p) > 0.7-0.0018*(temper-27))
 BH3n   vce_h3n    0 v = (v(xvco.a3n)-v(xvco.c3n))*(v(xvco.a3n)-v(xvco.c3n) > 0.7-0.0018*(temper-27))
 BL3a   vce_l3a    0 v = (v(xvco.c3n)-v(xvco.l3))*(v(xvco.e3p)-v(xvco.l3) > 0.7-0.0018*(temper-27))
 BL3b   vce_l3b    0 v = (v(xvco.c3p)-v(xvco.l3))*(v(xvco.e3n)-v(xvco.l3) > 0.7-0.0018*(temper-27))
-BQ3p   vce_q3p    0 v = (v(vcc)-v(xvco.e3p))*(v(xvco.a3p)-v(xvco.e3p) > 0.7-0.0018*(temper-27))
-BQ3n   vce_q3n    0 v = (v(vcc)-v(xvco.e3n))*(v(xvco.a3n)-v(xvco.e3n) > 0.7-0.0018*(temper-27))
-BQbp   vce_qbp    0 v = (v(vcc)-v(bufp))*(v(xvco.a3p)-v(bufp) > 0.7-0.0018*(temper-27))
-BQbn   vce_qbn    0 v = (v(vcc)-v(bufn))*(v(xvco.a3n)-v(bufn) > 0.7-0.0018*(temper-27))
-BQdp   vce_qdp    0 v = (v(vcc)-v(divp))*(v(xvco.a2p)-v(divp) > 0.7-0.0018*(temper-27))
-BQdn   vce_qdn    0 v = (v(vcc)-v(divn))*(v(xvco.a2n)-v(divn) > 0.7-0.0018*(temper-27))
+BQ3p   vce_q3p    0 v = (v(vccr)-v(xvco.e3p))*(v(xvco.a3p)-v(xvco.e3p) > 0.7-0.0018*(temper-27))
+BQ3n   vce_q3n    0 v = (v(vccr)-v(xvco.e3n))*(v(xvco.a3n)-v(xvco.e3n) > 0.7-0.0018*(temper-27))
+BQbp   vce_qbp    0 v = (v(vccr)-v(bufp))*(v(xvco.a3p)-v(bufp) > 0.7-0.0018*(temper-27))
+BQbn   vce_qbn    0 v = (v(vccr)-v(bufn))*(v(xvco.a3n)-v(bufn) > 0.7-0.0018*(temper-27))
+BQdp   vce_qdp    0 v = (v(vccr)-v(divp))*(v(xvco.a2p)-v(divp) > 0.7-0.0018*(temper-27))
+BQdn   vce_qdn    0 v = (v(vccr)-v(divn))*(v(xvco.a2n)-v(divn) > 0.7-0.0018*(temper-27))
 
 Bmax1  vce_1      0 v = max(max(max(max(v(vce_q1a),v(vce_q1b)),v(vce_h1p)),v(vce_h1n)),
 + max(max(max(v(vce_l1a),v(vce_l1b)),v(vce_q1p)),v(vce_q1n)))
@@ -83,16 +102,60 @@ Bmaxo  vce_o      0 v = max(max(v(vce_qbp),v(vce_qbn)),
 Ball   vce_all    0 v = max(max(max(v(vce_1),v(vce_2)),v(vce_3)),v(vce_o))
 
 * ------------------------------------------------------------------------------
-* Figures
+* Runs at Vlo, Vmid and Vhi
 * ------------------------------------------------------------------------------
-.tran 1.8p 10n 0 1.8p
-.meas tran ta       when v(bufp)=v(bufn) rise=1 td=4n
-.meas tran tb       when v(bufp)=v(bufn) rise=6 td=4n
-.meas tran freq_ghz param='5/(tb-ta)*1e-9'
-.meas tran vce_max_v max v(vce_all) from=4n to=10n
-.meas tran swing_v   pp v(xvco.a1p) from=4n to=10n
-.meas tran buf_cm_v  avg v(bufp) from=4n to=10n
-.meas tran buf_pp_v  pp v(bufp) from=4n to=10n
-.meas tran div_pp_v  pp v(divp) from=4n to=10n
-.meas tran power_mw  avg par('-i(vcc)*v(vcc)*1e3') from=4n to=10n
+* Hold codes 01, 10 and 11 force Vlo, Vmid and Vhi through the ctrl_ref paths.
+* Each run measures 10 periods from 4 ns at 5 ps steps. A failed measure leaves
+* its time at zero, so the figures that use it come out wrong, never stale.
+.control
+set noaskquit
+option numdgt=10
+op
+let vs = v(vdd)
+set vsup = "$&vs"
+foreach run 0 1 2
+  if $run = 1
+    alter vh0 dc = 0
+  else
+    alter vh0 dc = $vsup
+  end
+  if $run = 0
+    alter vh1 dc = 0
+  else
+    alter vh1 dc = $vsup
+  end
+  tran 5p 14n 0 5p
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(bufp)=v(bufn) rise=1 td=4n
+  meas tran tb when v(bufp)=v(bufn) rise=11 td=4n
+  let fring = 10/(tb-ta)
+  set f$run = "$&fring"
+  meas tran vlimit avg v(vctrl) from=4n to=14n
+  set v$run = "$&vlimit"
+  meas tran vcepeak max v(vce_all) from=4n to=14n
+  set vce$run = "$&vcepeak"
+  let pring = -i(vccr)*v(vccr)-i(vddr)*v(vddr)
+  meas tran pavg avg pring from=4n to=14n
+  set p$run = "$&pavg"
+end
+
+* Gain is d ln f / d vctrl over each half of the band.
+let gain_low = ln({$f1}/{$f0})/({$v1}-{$v0})
+let gain_high = ln({$f2}/{$f1})/({$v2}-{$v1})
+let gain_per_v = ln({$f2}/{$f0})/({$v2}-{$v0})
+let gain_spread_pct = 100*abs(gain_high-gain_low)/gain_per_v
+let vlo_v = $v0
+let vmid_v = $v1
+let vhi_v = $v2
+let f_lo_ghz = $f0*1e-9
+let f_mid_ghz = $f1*1e-9
+let f_hi_ghz = $f2*1e-9
+let vce_max_v = max(max({$vce0}, {$vce1}), {$vce2})
+let power_mw = max(max({$p0}, {$p1}), {$p2})*1e3
+print gain_per_v gain_low gain_high gain_spread_pct
+print vlo_v vmid_v vhi_v f_lo_ghz f_mid_ghz f_hi_ghz
+print vce_max_v power_mw
+rusage time
+.endc
 .end

@@ -278,3 +278,72 @@ shows the ring frequency following vctrl after a dead time of 0.29 ns and then w
 3.45 ns. In a loop that updates vctrl once a period this adds about 0.37 of a period to the
 latency, so it cannot stay under 1.7 periods. The model carries the dead time and the lag as
 fitted from each corner's own step run, so a faster tuning path shows in its latency.
+
+36. Ring gain compressed across a band
+======================================
+
+At the first landing the V2I moved only the tune tail, and the ring gain fell from 0.15 to
+0.11 per volt across band 8. The ring follows the ratio of tune to latch current, and the log
+of one current bends where the log of a ratio of two opposite currents does not. The V2I now
+steers one degenerated pair between the tune and the latch tail. Its ratio slope is flat to
+0.3 % from Vlo to Vhi (v2i bench, tt), and the ring gain within a band to about 7 % (vco bench,
+band 0, tt and slow).
+
+37. Ring frequency spread over the corners
+==========================================
+
+The ring at band 8 ran at 0.80 and 1.24 of tt at the slow and fast corners. Runs that moved one
+factor at a time from tt (ring deck, band 8, Vmid, schematic) gave 0.934 and 1.077 for rppd,
+0.926 and 1.088 for cap_cmim, 0.969 and 1.031 for the HBT, 0.967 at 125 C and 1.016 at -40 C,
+and under 0.5 % for MOS and supply. The ring frequency is set by R C, and the tail current level
+does not move it (20 % more current in both tails moved it by 0.2 %), so no bias current made
+of the same passives can take the R C spread out. The V2I tails now carry a zero-sum term, PTAT
+into the tune tail and Vbe/R out of it, with the reverse on the latch tail. The tune-to-latch
+ratio rises when hot, which is where the slow corner sits, and the shift at the band 8 centre
+came down to 0.89 and 1.15 (bands bench, slow and fast). This rests on the corners pairing slow passives with heat. The slow-cold and
+fast-hot crossings will see the R C spread with the temperature term working against it, and
+they have not been run.
+
+38. Ring gain fell at the hot corner
+====================================
+
+With the temperature term of note 37, the gain at band 0 was 0.414, 0.346 and 0.269 per volt
+at -40, 27 and 125 C (ring deck, tt process). The latch is weaker when hot, and the raised
+ratio lowers the ring's own gain further. The V2I reference resistor is now rsil, whose
+3100 ppm/K lowers both tails when hot and raises the V2I gain there. The same runs gave 0.336,
+0.339 and 0.309 per volt.
+
+39. Band bench halves did not agree
+===================================
+
+The first bands run failed its settling check at band 0, where the two halves of the window
+differed by 0.27 %. The period still rose 1 % over the first 12 ns because the tune mirror
+gate, with 90 um2 of tail gate behind a 41 uA diode, settled with a 2.5 ns time constant after
+the ring started. Tail devices of 0.3 um in place of 0.5 um settle within 4 ns, and the halves
+now agree to 0.05 %. The same change shortens the tuning lag of note 35.
+
+40. Band bank too slow to simulate
+==================================
+
+The first sg13_hv_nmos bank, with a keeper on each switch node, a decoder at vdd and a level
+shifter on each line, took about 10 ms of CPU a time step. An rppd keeper costs about twice an
+sg13_hv_nmos in the solver. Each element now switches both of its caps to vss, so a switch
+that is on holds its own node and no keeper is needed, and the decoder is one ratioed stage at
+vcc whose pull-down networks take the vdd-level bits directly.
+
+41. Start kick stopped some bands runs
+======================================
+
+At the fast corner 1 to 4 of the 32 bands runs stopped with "timestep too small" in an HBT of
+the bias core or the ring during the 100 ps start kick, with every kick shape that was tried,
+while no bias node moved by more than 0.4 mV. The gear method also stopped 2 runs at tt. A
+5 to 7 ps step cap ran every failing case, but at every run it would cost about 40 % more CPU
+time. The bench keeps trap at 50 steps a cycle and repeats a run that stops, once, at a 5 ps
+cap. It prints how many runs it repeated, and a second stop fails it.
+
+42. Ring over its power budget
+==============================
+
+With 1.6 mA in each stage, 0.4 mA followers and 0.3 mA output followers, the ring and V2I took
+24.2 mW at band 0 and tt, against 20 mW. Tails of 1.33 mA with 397 ohm loads, which keep the
+swing, 0.3 mA followers and 0.25 mA output followers bring it to 19.4 mW (vco bench, tt).

@@ -5,10 +5,14 @@
 
 #include "measure.hpp"
 #include "text.hpp"
+#include "waveform.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <limits>
+#include <map>
+#include <sstream>
 
 namespace tulip {
 
@@ -126,6 +130,146 @@ BandSummary summarize_bands(const std::vector<Band>& bands, const std::vector<do
         }
     }
     return summary;
+}
+
+// ------------------------------------------------------------------------------
+// Ring frequency and its settling check
+// ------------------------------------------------------------------------------
+
+RingFrequency ring_frequency(const std::vector<double>& time, const std::vector<double>& positive,
+                             const std::vector<double>& negative, double from,
+                             std::size_t minimum_periods)
+{
+    if (minimum_periods < 2)
+        throw MeasureError("need at least two periods to split the window");
+    if (time.empty() || !(from < time.back()))
+        throw MeasureError("the window start lies at or after the end of the data");
+
+    const std::vector<double> edges =
+        edges_in(crossings(time, difference(positive, negative), 0.0, Edge::rising),
+                 Window{from, time.back()});
+    if (edges.size() < minimum_periods + 1)
+        throw MeasureError("only " + std::to_string(edges.empty() ? 0 : edges.size() - 1) +
+                           " periods after " + format_figure(from) + " s, need " +
+                           std::to_string(minimum_periods));
+
+    const std::size_t periods = edges.size() - 1;
+    const std::size_t middle = periods / 2;
+    RingFrequency frequency{};
+    frequency.periods = periods;
+    frequency.whole = static_cast<double>(periods) / (edges.back() - edges.front());
+    frequency.first_half = static_cast<double>(middle) / (edges[middle] - edges.front());
+    frequency.second_half = static_cast<double>(periods - middle) / (edges.back() - edges[middle]);
+    return frequency;
+}
+
+double halves_mismatch_pct(const RingFrequency& frequency)
+{
+    return 100.0 * std::fabs(frequency.second_half - frequency.first_half) / frequency.whole;
+}
+
+// ------------------------------------------------------------------------------
+// bandsum --data
+// ------------------------------------------------------------------------------
+
+namespace {
+
+std::map<std::string, std::string> wave_options(const std::vector<std::string>& arguments)
+{
+    const std::vector<std::string> known = {"--data", "--from", "--periods", "--agree-pct",
+                                            "--table"};
+    std::map<std::string, std::string> values;
+    for (std::size_t i = 0; i < arguments.size(); i += 2) {
+        if (std::find(known.begin(), known.end(), arguments[i]) == known.end())
+            throw MeasureError("unknown option '" + arguments[i] + "'");
+        if (i + 1 >= arguments.size())
+            throw MeasureError("option " + arguments[i] + " needs a value");
+        if (!values.emplace(arguments[i], arguments[i + 1]).second)
+            throw MeasureError("option " + arguments[i] + " is given twice");
+    }
+    for (const std::string& name : known)
+        if (values.count(name) == 0)
+            throw MeasureError("option " + name + " is required");
+    return values;
+}
+
+double positive_number(const std::map<std::string, std::string>& values, const std::string& name)
+{
+    double number = 0.0;
+    if (!parse_number(values.at(name), number) || !(number > 0.0))
+        throw MeasureError("option " + name + " needs a positive number, not '" +
+                           values.at(name) + "'");
+    return number;
+}
+
+}  // namespace
+
+int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    try {
+        const std::map<std::string, std::string> values = wave_options(arguments);
+        const std::string folder = values.at("--data");
+        const double from = positive_number(values, "--from");
+        const double agree = positive_number(values, "--agree-pct");
+        long periods = 0;
+        if (!parse_count(values.at("--periods"), periods) || periods < 2)
+            throw MeasureError("option --periods needs a whole number of 2 or more");
+
+        // One file a band and limit: bandK-0.dat at Vlo, bandK-1.dat at Vhi
+        std::vector<Band> bands;
+        double worst_halves = 0.0;
+        std::size_t fewest = std::numeric_limits<std::size_t>::max();
+        std::ofstream table(values.at("--table"));
+        if (!table)
+            throw MeasureError("cannot write " + values.at("--table"));
+        for (int code = 0; code < band_count; ++code) {
+            double limits[2] = {0.0, 0.0};
+            for (int limit = 0; limit < 2; ++limit) {
+                const std::string path =
+                    folder + "/band" + std::to_string(code) + "-" + std::to_string(limit) + ".dat";
+                const Waveform wave = Waveform::read_file(path);
+                const RingFrequency frequency =
+                    ring_frequency(wave.time(), wave.column("bufp"), wave.column("bufn"), from,
+                                   static_cast<std::size_t>(periods));
+                const double halves = halves_mismatch_pct(frequency);
+                if (halves > agree)
+                    throw MeasureError(path + ": the halves of the window differ by " +
+                                       format_figure(halves) + " %, more than " +
+                                       format_figure(agree) + " %, so the ring has not settled");
+                worst_halves = std::max(worst_halves, halves);
+                fewest = std::min(fewest, frequency.periods);
+                limits[limit] = frequency.whole;
+            }
+            table << code << ' ' << format_figure(limits[0], 10) << ' '
+                  << format_figure(limits[1], 10) << '\n';
+            bands.push_back({code, limits[0], limits[1]});
+        }
+        if (!table)
+            throw MeasureError("write error on " + values.at("--table"));
+
+        // Same checks as a table read from a file, the tuning sign among them
+        std::ostringstream text;
+        for (const Band& band : bands)
+            text << band.code << ' ' << format_figure(band.low, 10) << ' '
+                 << format_figure(band.high, 10) << '\n';
+        std::istringstream input(text.str());
+        const BandSummary summary =
+            summarize_bands(read_bands(input, folder), output_settings());
+
+        out << "setting_margin_pct = " << format_figure(summary.setting_margin_pct) << '\n'
+            << "overlap_pct = " << format_figure(summary.overlap_pct) << '\n'
+            << "worst_pair = " << summary.worst_pair << '\n'
+            << "worst_setting_ghz = " << format_figure(summary.worst_setting_hz * 1e-9) << '\n'
+            << "lowest_ghz = " << format_figure(bands.front().low * 1e-9) << '\n'
+            << "highest_ghz = " << format_figure(bands.back().high * 1e-9) << '\n'
+            << "fewest_periods = " << fewest << '\n'
+            << "halves_pct = " << format_figure(worst_halves) << '\n';
+        return 0;
+    } catch (const std::exception& error) {
+        err << "bandsum: " << error.what()
+            << "\nusage: bandsum --data DIR --from SECONDS --periods N --agree-pct PCT --table FILE\n";
+        return 1;
+    }
 }
 
 }  // namespace tulip

@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
 #include <istream>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -32,5 +34,22 @@ std::vector<Band> read_bands_file(const std::string& path);
 double pair_overlap_pct(const Band& lower, const Band& upper);
 double setting_margin_pct(const Band& band, double frequency);
 BandSummary summarize_bands(const std::vector<Band>& bands, const std::vector<double>& settings);
+
+// Ring frequency over a window, and over each half of its periods
+struct RingFrequency {
+    double      whole;
+    double      first_half;
+    double      second_half;
+    std::size_t periods;
+};
+
+RingFrequency ring_frequency(const std::vector<double>& time, const std::vector<double>& positive,
+                             const std::vector<double>& negative, double from,
+                             std::size_t minimum_periods);
+double halves_mismatch_pct(const RingFrequency& frequency);
+
+// Band table from one waveform a band and limit (bandsum --data)
+int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
+                   std::ostream& err);
 
 }  // namespace tulip

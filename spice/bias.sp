@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
-* bias.sp  Temperature-flat 50 uA references for the HBT blocks
+* bias.sp  Temperature-flat, PTAT and Vbe/R references
 * ------------------------------------------------------------------------------
 * MOS junction areas are left to the kit's pre-layout estimate from w and ng.
 * Every node is static, so no wire loads are added.
 
-.subckt bias vcc vss ivco iv2i idiv ic2c ibuf
+.subckt bias vcc vss ictat iptat idiv ic2c ibuf
 
 * ------------------------------------------------------------------------------
 * Delta-Vbe core
@@ -30,6 +30,11 @@ XQ3  q3   x    vss  vss  npn13G2 Nx=1
 XR2  x    vss  vss  rppd w=0.5u l=87.5u                   $ 46 kohm, 16 uA of Vbe/R current
 M4   s    c3   x    vss  sg13_hv_nmos w=20u  l=1u  ng=2   $ follower, wide for a low Vgs
 
+* Vbe/R sink for the V2I. Matched follower and resistor, so xc
+* sits at the Vbe of Q3.
+M4c  ictat c3  xc   vss  sg13_hv_nmos w=20u  l=1u  ng=2   $ matches M4
+XR2c xc   vss  vss  rppd w=0.5u l=87.5u                   $ matches R2, 16 uA
+
 * ------------------------------------------------------------------------------
 * Sum and outputs
 * ------------------------------------------------------------------------------
@@ -39,15 +44,14 @@ XQ5  s    a    vss  vss  npn13G2 Nx=1                     $ ptat copy of Q1
 M5   s    s    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ 1.25 V of Vsg at 24 uA
 
 * sourced outputs
-M6   ivco s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
 M7   idiv s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
 M8   ic2c s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
 M9   ibuf s    vcc  vcc  sg13_hv_pmos w=20u  l=2u  ng=2   $ 2x M5 for 50 uA
 
-* sinking output
-M10  n    s    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ 1x M5 for 24 uA
+* PTAT sink for the V2I
+M10  n    p    vcc  vcc  sg13_hv_pmos w=10u  l=2u  ng=1   $ 1x M1 for 8.4 uA
 M11  n    n    vss  vss  sg13_hv_nmos w=20u  l=4u  ng=2   $ long channel for the 0.7 V Vds step to the pin
-M12  iv2i n    vss  vss  sg13_hv_nmos w=40u  l=4u  ng=4   $ 2x M11 for 50 uA
+M12  iptat n   vss  vss  sg13_hv_nmos w=40u  l=4u  ng=4   $ 2x M11 for 17 uA
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Bias and control references
 * ------------------------------------------------------------------------------
-Xbias  vcc vss ivco iv2i idiv ic2c ibuf                          bias
+Xbias  vcc vss ictat iptat idiv ic2c ibuf                        bias
 Xcref  vdd vss hold0 hold1 vmid vmaster vctrl                   ctrl_ref
 
 * ------------------------------------------------------------------------------
@@ -22,8 +22,8 @@ Xmssf  vdd vss xo phi1 phi1b phi2 phi2b rst rstb vmid t0 t1 t2 vmaster vctrl mss
 * ------------------------------------------------------------------------------
 * Oscillator and output
 * ------------------------------------------------------------------------------
-Xv2i   vcc vss vctrl vmid iv2i itune                            v2i
-Xvco   vcc vdd vss ivco itune b0 b1 b2 b3 bufp bufn divp divn   vco
+Xv2i   vcc vdd vss vctrl vmid iptat ictat itune ilatch          v2i
+Xvco   vcc vdd vss ilatch itune b0 b1 b2 b3 bufp bufn divp divn vco
 Xbuf   vcc vss ibuf bufp bufn outp outn                         out_buffer
 
 * ------------------------------------------------------------------------------
@@ -44,6 +44,7 @@ Xmon   vdd vss clk2 mon_gate mon_q0 mon_q1 mon_q2 mon_q3 mon_clk monitor_fe
 * ------------------------------------------------------------------------------
 XCw1   fb     vss cparasitic c=5f
 XCw8   itune  vss cparasitic c=5f
+XCw8b  ilatch vss cparasitic c=5f
 XCw9   bufp   vss cparasitic c=5f
 XCw10  bufn   vss cparasitic c=5f
 XCw11  divp   vss cparasitic c=5f

@@ -5,6 +5,12 @@
 #include "measure.hpp"
 #include "runner.hpp"
 
+#include "synthetic.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <sstream>
 
 using namespace tulip;
@@ -157,4 +163,159 @@ TEST_CASE(garbled_band_line_fails)
     CHECK_THROWS(read_bands(out_of_range, "text"));
     std::istringstream extra_field("0 1.5e9 1.7e9 1.9e9\n");
     CHECK_THROWS(read_bands(extra_field, "text"));
+}
+
+// ------------------------------------------------------------------------------
+// Ring frequency from a waveform
+// ------------------------------------------------------------------------------
+
+namespace {
+
+// Differential pair whose frequency steps from first to second at the switch time
+struct SteppedRing {
+    std::vector<double> time;
+    std::vector<double> positive;
+    std::vector<double> negative;
+};
+
+SteppedRing stepped_ring(double first, double second, double switch_time, double stop)
+{
+    SteppedRing ring;
+    ring.time = irregular_grid(stop, 1.0 / (50.0 * std::max(first, second)), 7u);
+    for (double t : ring.time) {
+        const double phase = t < switch_time
+                                 ? first * t
+                                 : first * switch_time + second * (t - switch_time);
+        const double swing = 0.2 * std::sin(2.0 * pi * phase);
+        ring.positive.push_back(1.4 + swing);
+        ring.negative.push_back(1.4 - swing);
+    }
+    return ring;
+}
+
+void write_ring(const std::string& path, const SteppedRing& ring)
+{
+    write_table(path, {"time", "bufp", "bufn"}, {ring.time, ring.positive, ring.negative});
+}
+
+std::string band_folder(const std::string& name)
+{
+    const std::string folder = scratch_folder() + "/" + name;
+    std::remove((folder + "/table.txt").c_str());
+    const std::string command = "mkdir -p '" + folder + "'";
+    if (std::system(command.c_str()) != 0)
+        throw CheckFailure("cannot make " + folder);
+    return folder;
+}
+
+// Bands of width 10 % every 5 %, except band 3 of 9 %, which overlaps band 4 by
+// 4/9 of itself while every other pair overlaps by half
+void write_band_files(const std::string& folder)
+{
+    for (int code = 0; code < band_count; ++code) {
+        const double low = 1.5e9 * std::pow(1.05, code);
+        const double high = (code == 3 ? 1.09 : 1.1) * low;
+        write_ring(folder + "/band" + std::to_string(code) + "-0.dat",
+                   stepped_ring(low, low, 1.0, 12e-9));
+        write_ring(folder + "/band" + std::to_string(code) + "-1.dat",
+                   stepped_ring(high, high, 1.0, 12e-9));
+    }
+}
+
+}  // namespace
+
+TEST_CASE(ring_frequency_known_answer)
+{
+    // Rising crossings at every 0.5 ns, 4.5 to 10.0 ns inside the window
+    const SteppedRing ring = stepped_ring(2.0e9, 2.0e9, 1.0, 10.2e-9);
+    const RingFrequency frequency =
+        ring_frequency(ring.time, ring.positive, ring.negative, 4.2e-9, 10);
+    CHECK_NEAR(frequency.whole, 2.0e9, 2e5);
+    CHECK(frequency.periods == 11);
+    CHECK_NEAR(halves_mismatch_pct(frequency), 0.0, 0.01);
+}
+
+TEST_CASE(ring_halves_in_both_orders)
+{
+    // The step at 7 ns splits the 4 to 10 ns window near its middle edge.
+    const SteppedRing rising = stepped_ring(2.0e9, 2.2e9, 7e-9, 10e-9);
+    const RingFrequency up = ring_frequency(rising.time, rising.positive, rising.negative, 4e-9, 10);
+    CHECK_NEAR(up.first_half, 2.0e9, 2e6);
+    CHECK_NEAR(up.second_half, 2.2e9, 2e6);
+    CHECK_NEAR(halves_mismatch_pct(up), 100.0 * 0.2 / 2.1, 0.3);
+
+    const SteppedRing falling = stepped_ring(2.2e9, 2.0e9, 7e-9, 10e-9);
+    const RingFrequency down =
+        ring_frequency(falling.time, falling.positive, falling.negative, 4e-9, 10);
+    // Here the middle edge falls before the step, so the second half is mixed.
+    CHECK_NEAR(down.first_half, 2.2e9, 2e6);
+    CHECK_NEAR(down.second_half, 2.0e9, 2e7);
+    CHECK(halves_mismatch_pct(down) > 8.0);
+}
+
+TEST_CASE(ring_with_too_few_periods_fails)
+{
+    const SteppedRing ring = stepped_ring(1.2e9, 1.2e9, 1.0, 10e-9);
+    CHECK_THROWS(ring_frequency(ring.time, ring.positive, ring.negative, 4e-9, 10));
+    CHECK_THROWS(ring_frequency(ring.time, ring.positive, ring.negative, 11e-9, 2));
+    const std::vector<double> flat(ring.time.size(), 1.4);
+    CHECK_THROWS(ring_frequency(ring.time, flat, flat, 4e-9, 10));
+}
+
+TEST_CASE(band_waves_give_table_and_overlap)
+{
+    const std::string folder = band_folder("band_waves");
+    write_band_files(folder);
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = run_band_waves({"--data", folder, "--from", "4e-9", "--periods", "10",
+                                       "--agree-pct", "0.2", "--table", folder + "/table.txt"},
+                                      out, err);
+    CHECK(status == 0);
+    const std::string text = out.str();
+    const std::size_t at = text.find("overlap_pct = ");
+    CHECK(at != std::string::npos);
+    CHECK_NEAR(std::stod(text.substr(at + 14)), 400.0 / 9.0, 0.2);
+    CHECK(text.find("worst_pair = 3") != std::string::npos);
+    const std::vector<Band> bands = read_bands_file(folder + "/table.txt");
+    CHECK_NEAR(bands[15].high, 1.1 * 1.5e9 * std::pow(1.05, 15), 2e6);
+    CHECK_NEAR(bands[0].low, 1.5e9, 2e6);
+}
+
+TEST_CASE(band_waves_unsettled_run_fails)
+{
+    const std::string folder = band_folder("band_waves_unsettled");
+    write_band_files(folder);
+    write_ring(folder + "/band9-1.dat", stepped_ring(2.4e9, 2.45e9, 7e-9, 12e-9));
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = run_band_waves({"--data", folder, "--from", "4e-9", "--periods", "10",
+                                       "--agree-pct", "0.2", "--table", folder + "/table.txt"},
+                                      out, err);
+    CHECK(status != 0);
+    CHECK(err.str().find("band9-1.dat") != std::string::npos);
+    CHECK(out.str().empty());
+}
+
+TEST_CASE(band_waves_missing_or_garbled_file_fails)
+{
+    const std::string folder = band_folder("band_waves_broken");
+    write_band_files(folder);
+    std::remove((folder + "/band4-0.dat").c_str());
+    std::ostringstream out;
+    std::ostringstream err;
+    const std::vector<std::string> arguments = {"--data", folder, "--from", "4e-9", "--periods",
+                                                "10", "--agree-pct", "0.2", "--table",
+                                                folder + "/table.txt"};
+    CHECK(run_band_waves(arguments, out, err) != 0);
+    CHECK(err.str().find("band4-0.dat") != std::string::npos);
+
+    std::ofstream garbled(folder + "/band4-0.dat");
+    garbled << "time bufp bufn\n1e-9 1.4 oops\n2e-9 1.5 1.3\n";
+    garbled.close();
+    CHECK(run_band_waves(arguments, out, err) != 0);
+
+    write_band_files(folder);
+    CHECK(run_band_waves({"--data", folder, "--from", "4e-9"}, out, err) != 0);
+    CHECK(out.str().empty());
 }
