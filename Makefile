@@ -21,18 +21,29 @@ test: model
 	$(MAKE) -C model test
 
 # ------------------------------------------------------------------------------
-# Main job: typical transistor loop at 2.8 GHz
+# Main job: loop at 2.8 GHz
 # ------------------------------------------------------------------------------
+# The two-run scheme of CI at one corner, e.g. make loop CORNER=slow
+CORNER       ?= tt
+LOOP_CORNERS ?= tt slow fast
+.PHONY: loop-whole loop-swap
+
 loop: model
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/loop -j 1
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/sim/loop_$(CORNER) -j 1
+
+# Every block on transistors for 0.5 us, once a corner outside CI
+loop-whole: model
+	set -e; for corner in $(LOOP_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) loop_whole --corner $$corner --out build/sim/loop_whole_$$corner -j 1; \
+	done
 
 loop-behavioural: model
-	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out build/loop_behavioural -j 1
+	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out build/sim/loop_behavioural -j 1
 
 # Stand-ins for every cell not named, e.g. make loop-swap CELLS="xor_pd mssf"
 loop-swap: model
 	LOOP_SWAPPED="$(CELLS)" $(SIGNOFF) sim $(CONFIG) loop_swap --corner tt \
-	    --out build/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
+	    --out build/sim/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
 
 # ------------------------------------------------------------------------------
 # Trim map from the loop model fitted at every corner

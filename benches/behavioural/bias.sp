@@ -1,11 +1,13 @@
 * ------------------------------------------------------------------------------
 * bias.sp  Behavioural stand-in for the bias cell
 * ------------------------------------------------------------------------------
-.subckt bias vcc vss ivco iv2i idiv ic2c ibuf
-Ivco  vcc ivco 50u
-Idiv  vcc idiv 50u
-Ic2c  vcc ic2c 50u
-Ibuf  vcc ibuf 50u
-Iv2i  iv2i vss 50u
-Rload vcc vss 12k
+* Sinks for the V2I's temperature references and sources for the CML tails, at
+* the transistor cell's currents.
+.subckt bias vcc vss ictat iptat idiv ic2c ibuf
+Ictat  ictat vss  16u
+Iptat  iptat vss  17u
+Idiv   vcc   idiv 50u
+Ic2c   vcc   ic2c 50u
+Ibuf   vcc   ibuf 50u
+Rload  vcc   vss  12k
 .ends bias
