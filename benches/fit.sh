@@ -23,9 +23,9 @@ corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
 vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
 fref=100e6
 ring_step=7p
-ring_run=5.5n
+ring_run=4.5n
 step_at=6e-9
-step_run=14n
+step_run=12n
 
 [ -x "$bin/loopmodel" ] || { echo "error: $bin/loopmodel is missing, run make first" >&2; exit 1; }
 case $mode in
@@ -36,7 +36,7 @@ esac
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"
-rm -rf ./*.dat ./*.log ./*.cpu points.txt fit.txt mssf
+rm -f ./*.dat ./*.log ./*.cpu points.txt fit.txt
 
 # ------------------------------------------------------------------------------
 # Deck runner
@@ -53,7 +53,7 @@ spice() {
         echo "error: ngspice failed on $name, see $PWD/$name.log" >&2
         exit 1
     fi
-    if grep -Eqi '^error|timestep too small|simulation\(s\) aborted|no simulations run' "$name.log"; then
+    if grep -Eqi '^ *error|timestep too small|simulation\(s\) aborted|no simulations run|no such variable' "$name.log"; then
         echo "error: ngspice reported an error in $name, see $PWD/$name.log" >&2
         exit 1
     fi
@@ -155,13 +155,13 @@ awk -v at="$step_at" -v low="$vlo" -v high="$vhi" '
 } > divider.body
 spice divider divider.body
 
-# The MSSF bench runs in its own folder and prints its figures and its own cpu_s.
-mkdir -p mssf
-if ! (cd "$root" && SIGNOFF_DIR="$out/mssf" benches/mssf.sh) > mssf.log 2> mssf.err; then
-    echo "error: the MSSF bench failed, see $PWD/mssf.err" >&2
-    exit 1
-fi
-mssf_cpu=$(figure cpu_s mssf.log)
+# Only the MSSF bench's curve and update decks: the sharing and ripple decks print
+# nothing that the model reads.
+: > mssf.log
+for part in curve update; do
+    spice "mssf_$part" "$root/benches/mssf_$part.cir"
+    sed -n 's/^figure \([a-z0-9_]*\) = \(.*\)$/\1 = \2/p' "mssf_$part.log" >> mssf.log
+done
 
 # ------------------------------------------------------------------------------
 # Fit
@@ -169,4 +169,4 @@ mssf_cpu=$(figure cpu_s mssf.log)
 "$bin/loopmodel" fit --corner "$corner" --vdd "$vdd" --fref "$fref" --ring points.txt \
     --from 1.0e-9 --step step.dat --step-at "$step_at" --divider divider.dat \
     --filter mssf.log --hold ctrl_ref.log --out fit.txt
-echo "fit_cpu_s = $(awk -v mssf="$mssf_cpu" '$1 ~ /^[0-9.]+$/ { total += $1 + $2 } END { print mssf + total }' ./*.cpu)"
+echo "fit_cpu_s = $(awk '$1 ~ /^[0-9.]+$/ { total += $1 + $2 } END { print total }' ./*.cpu)"

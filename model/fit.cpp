@@ -226,7 +226,8 @@ LoopFit parse_fit(const FitEntries& entries, const std::string& source, bool nee
         throw ModelError(source + ": phi1 and phi2 do not fit in one reference period");
     for (int code = 0; code < trim_codes; ++code) {
         filter.update[code] = reader.within(code_key("update_c", code), 0.0, 1.0);
-        filter.share[code]  = 0.01 * reader.within(code_key("share_c", code), 0.0, 100.0);
+        if (reader.has(code_key("share_c", code)))
+            filter.share[code] = 0.01 * reader.within(code_key("share_c", code), 0.0, 100.0);
         if (!(filter.update[code] > 0.0))
             throw ModelError(source + ": " + code_key("update_c", code) + " must be positive");
     }
@@ -293,8 +294,6 @@ void write_fit(std::ostream& output, const LoopFit& fit)
     line("memory_pct", 100.0 * filter.memory);
     for (int code = 0; code < trim_codes; ++code)
         line(code_key("update_c", code), filter.update[code]);
-    for (int code = 0; code < trim_codes; ++code)
-        line(code_key("share_c", code), 100.0 * filter.share[code]);
     for (int index = 0; index < curve_points; ++index)
         line(curve_key(index), filter.curve[index]);
     line("vlo_v", filter.vlo);

@@ -34,7 +34,7 @@ struct FilterFit {
     double phi2_width = 0.0;           // s
     double memory     = 0.0;           // share of the last master value left after reset
     std::array<double, trim_codes> update{};
-    std::array<double, trim_codes> share{};
+    std::array<double, trim_codes> share{};     // read where given, the model uses the update
     std::array<double, curve_points> curve{};   // sampled master voltage, V
     double vlo  = 0.0;
     double vmid = 0.0;
