@@ -347,3 +347,72 @@ cap. It prints how many runs it repeated, and a second stop fails it.
 With 1.6 mA in each stage, 0.4 mA followers and 0.3 mA output followers, the ring and V2I took
 24.2 mW at band 0 and tt, against 20 mW. Tails of 1.33 mA with 397 ohm loads, which keep the
 swing, 0.3 mA followers and 0.25 mA output followers bring it to 19.4 mW (vco bench, tt).
+
+43. Reset started while phi2 was still on
+=========================================
+
+The first sequencer for the integrate-and-dump master started rst from a delay tap and held it
+off with a delayed copy of phi2. When the tap came before phi2 had risen, the delayed copy was
+still low and rst and phi2 overlapped, which would reset the slave. Every edge of phi1, phi2
+and rst is now a tap of one inverter line, so their order is fixed by construction, and the
+stage lengths set the gaps.
+
+44. Master kept its last sample through node m
+==============================================
+
+With the master reset but node m (the junction of Ra, Rs and the phi1 switch) left floating
+in the window, m carried about 50 fF charged to the last sample into the next phi1. The memory
+read 0.5 ns after phi1 closed was 23 % at tt. Node m is now reset to vmid with the master, Rs
+moved to the master side behind a phi1 switch, and faster rst drivers give 3.9 % at tt, 4.3 %
+at slow and 2.6 % at fast (mssf bench).
+
+45. Kpd fell near 0.85 pi at the slow corner
+============================================
+
+At the slow corner the slope of the sampled curve dropped by 30 % over 0.81 pi to 0.83 pi,
+although the fb edge reached the detector output 170 ps before phi1 opened. The XOR output
+fell in 200 ps, the Rb switch turned off 100 ps after xo through a minimum inverter, and node
+m settled through a 6u/12u phi1 switch. A faster XNOR and output stage, a complement for the
+Rb switch through a matched transmission gate, and a 10u/20u phi1 switch bring the slow-corner
+spread to 6.0 % (mssf bench, slow).
+
+46. Sharing read above 100 %
+============================
+
+The first pair of slices for the sharing figure ended at different levels, and the switch
+charge, which moves with level, read as 101 % at code 0. The pair now starts from levels that
+both share to Vmid, so the charge cancels, and the update is taken from a second pair that
+keeps the level-dependent part.
+
+47. Rs loaded the forced master
+===============================
+
+With Rs tied from vmaster to vss, the hold paths of ctrl_ref carried 5 uA, and the forced
+master sat 44 mV below Vhi. Rs now opens with phi1, and the forced master is within 0.1 mV of
+vctrl (ctrl_ref bench, tt).
+
+48. Forced control settling at the slow corner
+==============================================
+
+Slave forcing switches of 2u/4u, sized for the new 0.8 pF slave, settled Vmid to Vhi in
+24.0 ns at the slow corner against 20 ns. Switches of 4u/8u settle in 15.6 ns, and the fixed
+slave capacitor is 15 fF smaller to keep the update at code 0.
+
+49. Operating point of the delay lines
+======================================
+
+The 22-stage tap line and the detector delay lines needed gmin stepping, about 1300
+iterations a run, which was most of the CPU time of a 2 ns sharing run. Operating point hints
+for the state with ref and fb low bring every operating point to under 50 iterations.
+
+50. Control range set by the slow corner
+========================================
+
+R1 C1 spreads by +23 % and -20 % over the corners, so the sampled curve and Kpd spread with it:
+0.303, 0.347 and 0.396 vdd/pi at slow, tt and fast. The curve at 0.15 pi and 0.85 pi reads 0.401
+and 0.613 of vdd at slow but 0.361 and 0.639 at fast. Taps taken from the typical curve would put
+the locked fb edge inside the phi1 gap at the slow corner, so Vlo and Vhi sit at 0.395 and 0.605
+of vdd. With the lock offset and the master memory that the mssf bench measures at the slow
+corner, the slow curve puts the locked phase at about 0.18 pi and 0.82 pi there (estimated from
+the curve, not run in a loop). The control range is 0.21 vdd, not the 0.26 vdd of the typical
+curve, and Kpd still spreads 1.3 over the corners, which the loop gain budget must carry.

@@ -44,16 +44,16 @@ Mh1n hold1b hold1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * hold0 picks Vhi or Vmid on the upper branch and connects Vlo on the lower
 * branch, and hold1 picks the branch. Code 00 leaves both branches open.
 
-Msn1 su    hold0  vhi   vss sg13_lv_nmos w=2u l=0.13u ng=1   $ 0.8 pF slave in 20 ns through two gates
-Msp1 su    hold0b vhi   vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Msn2 su    hold0b vmid  vss sg13_lv_nmos w=2u l=0.13u ng=1
-Msp2 su    hold0  vmid  vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Msn3 sl    hold0  vlo   vss sg13_lv_nmos w=2u l=0.13u ng=1
-Msp3 sl    hold0b vlo   vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Msn4 vslave hold1  su   vss sg13_lv_nmos w=2u l=0.13u ng=1
-Msp4 vslave hold1b su   vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Msn5 vslave hold1b sl   vss sg13_lv_nmos w=2u l=0.13u ng=1
-Msp5 vslave hold1  sl   vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Msn1 su    hold0  vhi   vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 0.8 pF slave in 20 ns through two gates, slow corner
+Msp1 su    hold0b vhi   vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Msn2 su    hold0b vmid  vss sg13_lv_nmos w=4u l=0.13u ng=2
+Msp2 su    hold0  vmid  vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Msn3 sl    hold0  vlo   vss sg13_lv_nmos w=4u l=0.13u ng=2
+Msp3 sl    hold0b vlo   vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Msn4 vslave hold1  su   vss sg13_lv_nmos w=4u l=0.13u ng=2
+Msp4 vslave hold1b su   vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Msn5 vslave hold1b sl   vss sg13_lv_nmos w=4u l=0.13u ng=2
+Msp5 vslave hold1  sl   vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Master tree

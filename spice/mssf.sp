@@ -11,45 +11,50 @@
 * Master input network
 * ------------------------------------------------------------------------------
 * Ra discharges and, with Rb switched in while xo is high, charges the master
-* 1.75 times faster than it discharges. That cancels the exponential weighting
-* that a plain RC gives the later fb edges. Rs then centres the sampled curve
-* on Vmid. Rb hangs from vdd through its own switch, so no slow node lies
-* between the detector and the master.
+* 1.7 times faster than it discharges (14 and 25 ns at tt). That cancels the
+* exponential weighting that a plain RC gives the later fb edges. Rs then
+* centres the sampled curve on Vmid. Rb hangs from vdd through its own
+* switch, so no slow node lies between the detector and the master. All three
+* are rppd, so the curve keeps its shape over the corners.
 
-XRa  xo    m     vss rppd w=0.5u l=136.2u                    $ 70k
-XRb  vdd   nb    vss rppd w=0.5u l=117.6u                      $ 60k
-XRs  vmaster rsb  vss rppd w=0.5u l=278.5u                     $ 142k
+XRa  xo    m     vss rppd w=0.5u l=136.2u                    $ 69.5k
+XRb  vdd   nb    vss rppd w=0.5u l=117.6u                    $ 60k
+XRs  vmaster rsb vss rppd w=0.5u l=278.5u                    $ 142k
 Mrs  rsb   phi1  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ opens Rs in hold, so the forced master is not loaded
 
 Mxp  xob   xo    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1    $ complement for the Rb switch
 Mxn  xob   xo    vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 Mxtp xod   vss   xo  vdd sg13_lv_pmos w=1.4u l=0.13u ng=1    $ always on, delay of the inverter above
 Mxtn xod   vdd   xo  vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-Mbn  nb    xod   m   vss sg13_lv_nmos w=2u   l=0.13u ng=1    $ 2k to 3k at mid-rail, small against Rb
+Mbn  nb    xod   m   vss sg13_lv_nmos w=2u   l=0.13u ng=1    $ 4k at mid-rail, slow corner, small against Rb
 Mbp  nb    xob   m   vdd sg13_lv_pmos w=3u   l=0.13u ng=1    $ gate charge cancels the NMOS's
 
 * ------------------------------------------------------------------------------
 * Master
 * ------------------------------------------------------------------------------
 
-Mn1  vmaster phi1  m     vss sg13_lv_nmos w=10u  l=0.13u ng=2  $ about 1k at mid-rail, slow corner, keeps node m fast
+Mn1  vmaster phi1  m     vss sg13_lv_nmos w=10u  l=0.13u ng=2  $ 650 ohm at mid-rail, slow corner, keeps node m fast
 Mp1  vmaster phi1b m     vdd sg13_lv_pmos w=20u  l=0.13u ng=4
-XC1  vmaster vss   cap_cmim w=13.6u l=13.6u                      $ 0.28 pF, 0.35 pF with the switches
+XC1  vmaster vss   cap_cmim w=13.6u l=13.6u                      $ 0.28 pF, 0.44 pF with the switches
 
 * reset to Vmid
-Mrn  vmaster rst   vmid  vss sg13_lv_nmos w=48u  l=0.13u ng=8  $ about 120 ohm at mid-rail
+Mrn  vmaster rst   vmid  vss sg13_lv_nmos w=48u  l=0.13u ng=8  $ 180 ohm at mid-rail, slow corner
 Mrp  vmaster rstb  vmid  vdd sg13_lv_pmos w=56u  l=0.13u ng=8  $ its charge cancels the NMOS's at mid-rail
 
-* Node m is reset with the master. It holds 50 fF, mostly the ends of Rs
-* and Ra, and would otherwise carry the last sample into the next period.
+* Node m is reset with the master. It holds about 40 fF of switch junction
+* and resistor end, and would otherwise carry the last sample into the next
+* period.
 Mmn  m       rst   vmid  vss sg13_lv_nmos w=8u   l=0.13u ng=2
 Mmp  m       rstb  vmid  vdd sg13_lv_pmos w=10u  l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Sampling switch
 * ------------------------------------------------------------------------------
+* Mid-rail leaves either half little overdrive, so the pair is wide enough to
+* finish the sharing into the largest slave to 97 % in the 0.34 ns phi2 of
+* the slow corner.
 
-Mn2  vctrl phi2  vmaster vss sg13_lv_nmos w=36u  l=0.13u ng=6  $ about 200 ohm at mid-rail, slow corner
+Mn2  vctrl phi2  vmaster vss sg13_lv_nmos w=36u  l=0.13u ng=6  $ 250 ohm at mid-rail, slow corner
 Mp2  vctrl phi2b vmaster vdd sg13_lv_pmos w=42u  l=0.13u ng=6  $ its charge cancels the NMOS's at mid-rail
 
 * ------------------------------------------------------------------------------
@@ -60,7 +65,7 @@ Mp2  vctrl phi2b vmaster vdd sg13_lv_pmos w=42u  l=0.13u ng=6  $ its charge canc
 * element keeps its plate at vctrl through a weak PMOS, so the plate never
 * drifts and the idle element loads vctrl only with its switch junction.
 
-XC2  vctrl vss   cap_cmim w=5.24u l=5.24u                   $ 42 fF fixed, the rest is the V2I gate and the switches
+XC2  vctrl vss   cap_cmim w=4.19u l=4.19u                   $ 27 fF, 0.14 pF with the switches, plus the V2I gate
 XCe1 vctrl s1    cap_cmim w=5.36u  l=5.36u                  $ 44 fF
 XCe2 vctrl s2    cap_cmim w=5.72u  l=5.72u                  $ 50 fF
 XCe3 vctrl s3    cap_cmim w=6.32u  l=6.32u                  $ 61 fF

@@ -10,24 +10,24 @@
 * ------------------------------------------------------------------------------
 * Input and delay line
 * ------------------------------------------------------------------------------
-* Every edge of the sequence is a tap of one line of equal stages, so the
-* gaps and widths scale together over the corners and the order can never
-* change. The stages move with the detector delay lines, which keeps the
-* window centred on the delayed ref edge.
+* Every edge of the sequence is a tap of one inverter line whose stage
+* lengths set the spacing, so the gaps and widths scale together over the
+* corners and the order can never change. The line scales like the detector
+* delay lines, which keeps the window centred on the delayed ref edge.
 
 Mip1 refb  ref   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ input stage, about 2 fF at the pin
 Min1 refb  ref   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Mip2 k0    refb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 Min2 k0    refb  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
-Mkp1  k1  k0  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1  $ 40 to 55 ps a stage, set by length
-Mkn1  k1  k0  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
-Mkp2  k2  k1  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1
-Mkn2  k2  k1  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
-Mkp3  k3  k2  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1
-Mkn3  k3  k2  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
-Mkp4  k4  k3  vdd vdd sg13_lv_pmos w=1u   l=0.15u  ng=1
-Mkn4  k4  k3  vss vss sg13_lv_nmos w=0.5u l=0.15u  ng=1
+Mkp1  k1  k0  vdd vdd sg13_lv_pmos w=1u   l=0.155u ng=1  $ 35 to 60 ps a stage, set by length
+Mkn1  k1  k0  vss vss sg13_lv_nmos w=0.5u l=0.155u ng=1
+Mkp2  k2  k1  vdd vdd sg13_lv_pmos w=1u   l=0.155u ng=1
+Mkn2  k2  k1  vss vss sg13_lv_nmos w=0.5u l=0.155u ng=1
+Mkp3  k3  k2  vdd vdd sg13_lv_pmos w=1u   l=0.155u ng=1
+Mkn3  k3  k2  vss vss sg13_lv_nmos w=0.5u l=0.155u ng=1
+Mkp4  k4  k3  vdd vdd sg13_lv_pmos w=1u   l=0.155u ng=1
+Mkn4  k4  k3  vss vss sg13_lv_nmos w=0.5u l=0.155u ng=1
 Mkp5  k5  k4  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
 Mkn5  k5  k4  vss vss sg13_lv_nmos w=0.5u l=0.178u ng=1
 Mkp6  k6  k5  vdd vdd sg13_lv_pmos w=1u   l=0.178u ng=1
@@ -58,10 +58,10 @@ Mkp18 k18 k17 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
 Mkn18 k18 k17 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
 Mkp19 k19 k18 vdd vdd sg13_lv_pmos w=1u   l=0.135u ng=1
 Mkn19 k19 k18 vss vss sg13_lv_nmos w=0.5u l=0.135u ng=1
-Mkp20 k20 k19 vdd vdd sg13_lv_pmos w=1u   l=0.205u ng=1
-Mkn20 k20 k19 vss vss sg13_lv_nmos w=0.5u l=0.205u ng=1
-Mkp21 k21 k20 vdd vdd sg13_lv_pmos w=1u   l=0.205u ng=1
-Mkn21 k21 k20 vss vss sg13_lv_nmos w=0.5u l=0.205u ng=1
+Mkp20 k20 k19 vdd vdd sg13_lv_pmos w=1u   l=0.215u ng=1
+Mkn20 k20 k19 vss vss sg13_lv_nmos w=0.5u l=0.215u ng=1
+Mkp21 k21 k20 vdd vdd sg13_lv_pmos w=1u   l=0.215u ng=1
+Mkn21 k21 k20 vss vss sg13_lv_nmos w=0.5u l=0.215u ng=1
 
 * ------------------------------------------------------------------------------
 * Phase gates
@@ -128,16 +128,16 @@ Mpb2 phi2b v2    vdd vdd sg13_lv_pmos w=28u  l=0.13u ng=4
 Mnb2 phi2b v2    vss vss sg13_lv_nmos w=14u  l=0.13u ng=2
 
 * rst
-Mxp3 x3    g3    vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
-Mxn3 x3    g3    vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-Mpa3 u3    x3    vdd vdd sg13_lv_pmos w=10u  l=0.13u ng=2
-Mna3 u3    x3    vss vss sg13_lv_nmos w=5u   l=0.13u ng=1
-Mpt3 v3    vss   x3  vdd sg13_lv_pmos w=6u   l=0.13u ng=1
-Mnt3 v3    vdd   x3  vss sg13_lv_nmos w=3u   l=0.13u ng=1
-Mpc3 rst   u3    vdd vdd sg13_lv_pmos w=36u  l=0.13u ng=4  $ reset switches 56u/66u, about 130 fF a line
-Mnc3 rst   u3    vss vss sg13_lv_nmos w=18u  l=0.13u ng=2
-Mpb3 rstb  v3    vdd vdd sg13_lv_pmos w=36u  l=0.13u ng=4
-Mnb3 rstb  v3    vss vss sg13_lv_nmos w=18u  l=0.13u ng=2
+Mxp3 x3    g3    vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=1
+Mxn3 x3    g3    vss vss sg13_lv_nmos w=3u   l=0.13u ng=1
+Mpa3 u3    x3    vdd vdd sg13_lv_pmos w=14u  l=0.13u ng=2
+Mna3 u3    x3    vss vss sg13_lv_nmos w=7u   l=0.13u ng=1
+Mpt3 v3    vss   x3  vdd sg13_lv_pmos w=8u   l=0.13u ng=2
+Mnt3 v3    vdd   x3  vss sg13_lv_nmos w=4u   l=0.13u ng=1
+Mpc3 rst   u3    vdd vdd sg13_lv_pmos w=48u  l=0.13u ng=6  $ reset switches 56u/66u, about 130 fF a line
+Mnc3 rst   u3    vss vss sg13_lv_nmos w=24u  l=0.13u ng=4
+Mpb3 rstb  v3    vdd vdd sg13_lv_pmos w=48u  l=0.13u ng=6
+Mnb3 rstb  v3    vss vss sg13_lv_nmos w=24u  l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * Wire loads
