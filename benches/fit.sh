@@ -23,9 +23,10 @@ corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
 vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
 fref=100e6
 ring_step=7p
-ring_run=4.5n
+ring_run=4.5e-9
+ring_run_low=5.5e-9
 step_at=6e-9
-step_run=12n
+step_run=12e-9
 
 [ -x "$bin/loopmodel" ] || { echo "error: $bin/loopmodel is missing, run make first" >&2; exit 1; }
 case $mode in
@@ -92,42 +93,89 @@ else
 fi
 
 bit() { awk -v code="$1" -v weight="$2" -v vdd="$vdd" 'BEGIN { print (int(code / weight) % 2) * vdd }'; }
-{
-    echo ".param band=0 vctrl_set=$vlo"
-    echo ".include $root/benches/ring.cir"
-    echo ".include $root/benches/fit_ring.cir"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    index=0
-    for band in $bands; do
-        echo "alter vb0 dc = $(bit "$band" 1)"
-        echo "alter vb1 dc = $(bit "$band" 2)"
-        echo "alter vb2 dc = $(bit "$band" 4)"
-        echo "alter vb3 dc = $(bit "$band" 8)"
-        for voltage in $voltages; do
-            echo "alter vctl dc = $voltage"
-            echo "tran $ring_step $ring_run 0 $ring_step"
-            echo "wrdata ring_$index.dat bufp bufn divp divn clk2 vctrl"
-            echo "$band $voltage ring_$index.dat" >> points.txt
-            index=$((index + 1))
-        done
-    done
 
-    # Vlo to Vhi at the middle band (or the chosen one)
-    step_band=${centre:-8}
-    current=$(awk -v low="$vlo" -v high="$vhi" 'BEGIN { print (high - low) / 1000 }')
-    echo "alter vb0 dc = $(bit "$step_band" 1)"
-    echo "alter vb1 dc = $(bit "$step_band" 2)"
-    echo "alter vb2 dc = $(bit "$step_band" 4)"
-    echo "alter vb3 dc = $(bit "$step_band" 8)"
-    echo "alter vctl dc = $vlo"
-    echo "alter @istep[pulse] = [ 0 $current $step_at 20p 20p 1 2 ]"
-    echo "tran $ring_step $step_run 0 $ring_step"
-    echo "wrdata step.dat bufp bufn divp divn clk2 vctrl"
-    echo ".endc"
-} > ring.body
-spice ring ring.body
+# Run table: name, band, vctrl, stop time, step current. The six lowest bands run
+# 1 ns longer, so that the slow corner still gives five cycles after 1 ns.
+: > runs.txt
+index=0
+for band in $bands; do
+    stop=$ring_run
+    [ "$band" -lt 6 ] && stop=$ring_run_low
+    for voltage in $voltages; do
+        echo "ring_$index $band $voltage $stop 0" >> runs.txt
+        echo "$band $voltage ring_$index.dat" >> points.txt
+        index=$((index + 1))
+    done
+done
+
+# Vlo to Vhi at the middle band (or the chosen one)
+step_band=${centre:-8}
+current=$(awk -v low="$vlo" -v high="$vhi" 'BEGIN { print (high - low) / 1000 }')
+echo "step $step_band $vlo $step_run $current" >> runs.txt
+
+ring_session() {
+    local name=$1 cap=$2 run band voltage stop step
+    shift 2
+    {
+        echo ".param band=0 vctrl_set=$vlo"
+        echo ".include $root/benches/ring.cir"
+        echo ".include $root/benches/fit_ring.cir"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        while read -r run band voltage stop step; do
+            printf '%s\n' "$@" | grep -qx "$run" || continue
+            echo "alter vb0 dc = $(bit "$band" 1)"
+            echo "alter vb1 dc = $(bit "$band" 2)"
+            echo "alter vb2 dc = $(bit "$band" 4)"
+            echo "alter vb3 dc = $(bit "$band" 8)"
+            echo "alter vctl dc = $voltage"
+            echo "alter @istep[pulse] = [ 0 $step $step_at 20p 20p 1 2 ]"
+            echo "tran $cap $stop 0 $cap"
+            echo "wrdata $run.dat bufp bufn divp divn clk2 vctrl"
+        done < runs.txt
+        echo ".endc"
+    } > "$name.body"
+    rm -f "${@/%/.dat}"
+    {
+        echo "* $name at $corner"
+        cat "$header" "$netlist" "$name.body"
+        echo ".end"
+    } > "$name.sp"
+    /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+}
+
+# Runs whose waveform is missing or stops short of its end time
+unfinished() {
+    local run band voltage stop step
+    while read -r run band voltage stop step; do
+        [ -s "$run.dat" ] && awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= 0.999 * stop) }' \
+            "$run.dat" 2> /dev/null || echo "$run"
+    done < runs.txt
+}
+
+# ngspice stops a few runs on a timestep failure in an HBT during the start-up kick,
+# mostly at the fast corner. Those runs are repeated once at a 5 ps cap, and a second
+# stop, or any other error, fails the fit.
+mapfile -t all < <(cut -d' ' -f1 runs.txt)
+ring_session ring "$ring_step" "${all[@]}"
+mapfile -t again < <(unfinished)
+if [ "${#again[@]}" -gt 0 ]; then
+    echo "fit: repeating ${again[*]} at a 5 ps step cap" >&2
+    ring_session ring_retry 5p "${again[@]}"
+    mapfile -t lost < <(unfinished)
+    if [ "${#lost[@]}" -gt 0 ]; then
+        echo "error: no whole waveform for ${lost[*]}, see $PWD/ring_retry.log" >&2
+        exit 1
+    fi
+fi
+for log in ring.log ring_retry.log; do
+    [ -f "$log" ] || continue
+    if grep -Ei '^ *error' "$log" | grep -Evi 'no such vector' | grep -q .; then
+        echo "error: ngspice reported an error in $PWD/$log" >&2
+        exit 1
+    fi
+done
 
 # The step must have reached vctrl through the 1 kohm source resistor.
 awk -v at="$step_at" -v low="$vlo" -v high="$vhi" '

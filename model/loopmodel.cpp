@@ -451,6 +451,20 @@ int command_trim_map(const Options& options)
                           high, code, first.filter.update[code]);
             std::cout << row;
         }
+    // Every lock point of every fit with the code that the map gives it
+    double low = 1e300, high = 0.0, peak = 0.0;
+    for (const TrimPoint& point : points) {
+        const double span = point.width * 100.0;
+        const double below = 100.0 - 0.5 * span, above = 100.0 + 0.5 * span;
+        const Closed& closed =
+            point.codes[trim_code(map, below, above, below + point.point * span)];
+        low  = std::min(low, closed.bandwidth);
+        high = std::max(high, closed.bandwidth);
+        peak = std::max(peak, closed.peaking_db);
+    }
+    figure("trim_bw_min_mhz", low / 1e6, 4);
+    figure("trim_bw_max_mhz", high / 1e6, 4);
+    figure("trim_peaking_db", peak, 3);
     figure("trim_tolerance_pct", 100.0 * map.tolerance, 3);
     figure("trim_count_error_pct", 100.0 / smallest_span, 3);
     return 0;
