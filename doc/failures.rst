@@ -416,3 +416,27 @@ of vdd. With the lock offset and the master memory that the mssf bench measures 
 corner, the slow curve puts the locked phase at about 0.18 pi and 0.82 pi there (estimated from
 the curve, not run in a loop). The control range is 0.21 vdd, not the 0.26 vdd of the typical
 curve, and Kpd still spreads 1.3 over the corners, which the loop gain budget must carry.
+
+51. Transistor runs from a start kick were not in lock
+======================================================
+
+The first two-run loop bench started each transistor run from the ring's start kick with vctrl
+preset. On the first landing's ring (tt, loop open, 7 ps cap) the output frequency rose by
+3200 ppm over 200 ns after the kick while the floating nodes of the switched-off band elements
+charged up, and a restart of the same state at a 1.8 ps cap drifted by another 2800 ppm in
+30 ns, because the tuning input fell 2 mV in 16 ns there (3.8 mV at a 1 ps cap). A vctrl preset
+taken from any other run was then far outside the 0.3 mV that 20 locked cycles tolerate. The
+transistor runs now restart from every ring-side node of a 160 ns open-loop run at 7 ps, and
+each run takes its vctrl preset at its own step cap, the locked run from a 14 ns rerun at
+1.8 ps. On the present ring, restarts of one state at 7 ps and 1.8 ps agree within 40 ppm, and
+the shared part of the mirrored step runs stays within 3 ps over 10 cycles (loop bench, tt).
+
+52. One step run read the correction with the wrong sign
+========================================================
+
+On the first landing's blocks (tt, 40 ns warm-up) the error of the step run grew from -214 to
+-237 ps over 10 cycles, because the ring drift moved fb by 250 ps in that time, and the sign
+check failed on a loop that corrects. The step is now run twice from the same state, with the
+reference 0.02 of a period later and earlier. Half the difference is the step response, which
+the sign check and the model comparison use, and half the sum, the preset error and any drift,
+is printed beside it.
