@@ -189,6 +189,17 @@ double window_count(double frequency, double fref, int cycles)
     return frequency * cycles / (2.0 * fref);
 }
 
+LockRange lock_range(const LoopFit& fit, const RingTable& ring, int band)
+{
+    const double guard = 2.0 * 2.0 * fit.fref / 32.0;     // two counts, in Hz
+    LockRange range;
+    range.low  = ring.vctrl_for(band, ring.frequency(band, fit.filter.vlo) + guard);
+    range.high = ring.vctrl_for(band, ring.frequency(band, fit.filter.vhi) - guard);
+    if (!(range.low < range.high))
+        throw ModelError("band " + std::to_string(band) + " spans fewer than four counts");
+    return range;
+}
+
 Search search_band(const LoopFit& fit, int div_sel)
 {
     const RingTable ring(fit.ring);
@@ -355,13 +366,14 @@ std::vector<TrimPoint> trim_population(const LoopFit& fit, int lock_points)
     for (int band : ring.bands()) {
         const double low  = ring.frequency(band, filter.vlo);
         const double high = ring.frequency(band, filter.vhi);
+        const LockRange range = lock_range(fit, ring, band);
         for (int j = 0; j < lock_points; ++j) {
-            // Lock points between the search guards, spread over the control range
-            const double share = lock_points > 1 ? 0.05 + 0.9 * j / (lock_points - 1) : 0.5;
+            // Lock points spread over the range that the band check lets through
+            const double share = lock_points > 1 ? static_cast<double>(j) / (lock_points - 1) : 0.5;
             TrimPoint point;
             point.corner = fit.corner;
             point.band   = band;
-            point.vctrl  = filter.vlo + share * (filter.vhi - filter.vlo);
+            point.vctrl  = range.low + share * (range.high - range.low);
             point.width  = (high - low) / (0.5 * (high + low));
             point.span   = window_count(high, fit.fref, 32) - window_count(low, fit.fref, 32);
             const double frequency = ring.frequency(band, point.vctrl);

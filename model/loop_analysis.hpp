@@ -44,6 +44,14 @@ std::vector<StepSample> reference_step(const LoopModel& locked, const Controls& 
 
 double window_count(double frequency, double fref, int cycles);
 
+// Control range of the lock points that the band check lets through: the band's
+// 32-cycle counts at Vlo and Vhi, each less the two-count guard
+struct LockRange {
+    double low  = 0.0;
+    double high = 0.0;
+};
+LockRange lock_range(const LoopFit& fit, const RingTable& ring, int band);
+
 struct Search {
     int    band      = 0;
     bool   in_range  = false;

@@ -341,11 +341,12 @@ int command_analyze(const Options& options)
     // K at every band over its control range
     double gain_low = 1e300, gain_high = 0.0;
     const LoopModel probe(fit);
-    std::cout << "# K over Vlo .. Vhi by band:";
+    std::cout << "# K over the lock points that the band check lets through, by band:";
     for (int band : ring.bands()) {
         double low = 1e300, high = 0.0;
+        const LockRange range = lock_range(fit, ring, band);
         for (int j = 0; j <= 8; ++j) {
-            const double vctrl = filter.vlo + (filter.vhi - filter.vlo) * j / 8.0;
+            const double vctrl = range.low + (range.high - range.low) * j / 8.0;
             const double gain  = formula_gain(probe, band, vctrl);
             low  = std::min(low, gain);
             high = std::max(high, gain);
