@@ -2,8 +2,8 @@
 Tulip-Span plan review
 =====================================
 
-1. Findings
-===========
+1. Plan before design work
+==========================
 
 The plan was reviewed before design work by reviewers who had the requirements and the plan
 only. Each finding below was a failing case worked through by hand. The table gives the fix
@@ -24,16 +24,18 @@ that is not built yet, the row says so and the item stands in signoff/pending.
        highest-gain band (fc = 7.4 MHz) the closed-loop bandwidth in z is 12.5 to 14 MHz,
        above the 10 MHz limit, and a continuous-time trim map runs the wrong way.
      - high
-     - Loop and trim map sized in z. fc held at 3.9 to 5.1 MHz over bands, corners and lock
-       points, control range widened to 0.15 to 0.85 vdd.
-     - Model rows bandwidth_low, bandwidth_high and peaking, and model_agreement. Not built
-       yet: the model is the next piece of work.
+     - Loop and trim map sized in z by the fitted model. The gain window and the control
+       limits were set again after the first transistor loop (P-1 to P-3).
+     - Model bench rows bandwidth_low, bandwidth_high and peaking, and model_agreement from
+       the loop bench. No sign-off run has recorded them yet, so they stand in
+       signoff/pending.
    * - DR-2
      - With R1 C1 = 2.6 ns the sampled master slope changes 3:1 over the lock range, giving
        fc from 2.2 to 10.3 MHz.
      - high
-     - R1 C1 between 8 and 12 ns, Kpd within 10 % over 0.15 pi to 0.85 pi, trim uses the
-       predicted lock point as well as the band span.
+     - Kpd within 10 % over 0.15 pi to 0.85 pi, trim uses the predicted lock point as well as
+       the band span. The R1 C1 of 8 to 12 ns first chosen gave way to the reset master of
+       P-1.
      - MSSF bench (Kpd at three lock points, every corner), project row kpd_flatness.
    * - DR-3
      - The band search rounds down. A third of targets land outside the chosen band, and a
@@ -43,8 +45,9 @@ that is not built yet, the row says so and the item stands in signoff/pending.
      - A step clears its bit only above 16N + N/2, the chosen band must hold the target
        inside its table range less two counts, and a lock timeout of four windows sets
        search_fail.
-     - Logic bench with targets across a band boundary and outside every band, row
-       search_failure_reported, model lock_time. Not built yet (logic).
+     - Logic bench cases with band 10 two counts either side of the step limit, a target
+       outside every band (row search_failure_reported) and a lock timeout. Model bench row
+       lock_time.
    * - DR-4
      - A PTAT tail current moves the tuning gain as 1/T, a spread of 1.71 against 1.3, and
        leaves 2.8 GHz without a band at the slow, cold crossing.
@@ -58,7 +61,8 @@ that is not built yet, the row says so and the item stands in signoff/pending.
      - medium
      - 16-cycle counts for the first three search steps, lock windows aligned to loop
        closure, lock time taken to the locked bit (2.2 us budget).
-     - Model row lock_time. Not built yet (logic and model).
+     - Model bench row lock_time, from the Verilated logic around the fitted model. Stands in
+       signoff/pending until a sign-off run records it.
    * - DR-6
      - 1.0 us of transistor loop at 1.8 ps steps takes 22 to 51 min a corner, and the
        fallback keeps too few cycles on transistors for the 20-cycle rows.
@@ -72,20 +76,23 @@ that is not built yet, the row says so and the item stands in signoff/pending.
      - medium
      - The planted fault swaps the smallest and largest elements, and each fault names its
        row.
-     - The four fault entries. Not built yet, and listed in signoff/pending.
+     - Faults search_compare_inverted (logic_failures), v2i_degeneration_halved
+       (bandwidth_high) and band_elements_swapped (band_overlap). The layout fault waits for
+       the drawn vco cell (pending key fault_bank_contact).
    * - DR-8
      - A pair driven by a follower on the same rail sees about 2 Vbe less its swing. At
        -40 C a 300 mV swing leaves 1.6 V across a conducting HBT.
      - medium
      - Ring swing of 0.4 V or more with a current density to suit, every conducting HBT
        below 1.6 V at -40 C and 2.625 V, divider and buffer included.
-     - vco, cml_div2 and out_buffer benches (vce_max_v), project rows vce_vco, vce_div and
-       vce_buffer at every corner.
+     - vco, cml_div2 and out_buffer benches (vce_max_v), project rows vce_vco, vce_divider
+       and vce_buffer at every corner.
    * - DR-9
      - Tail-current flicker noise is direct frequency modulation with a gain of about 600.
      - low
      - RC filter on the tail mirror, tail noise listed as its own source.
-     - Jitter row with its noise-by-source table. Not built yet (model).
+     - Jitter row with its noise-by-source table. Not built yet (model), listed in
+       signoff/pending.
    * - R2-1
      - The band table is written by the self-test at start-up temperature only. After a die
        that started at -40 C warms and the ring slows by 5 %, a search for 2.4 GHz picks
@@ -96,14 +103,220 @@ that is not built yet, the row says so and the item stands in signoff/pending.
      - Before the range check and the trim, the logic scales the stored limits of the
        chosen band by the live Vmid count of the search divided by the mean of that band's
        stored limits.
-     - Logic bench case with the table written at one temperature and the search run after
-       a 5 % shift. Not built yet (logic), listed in signoff/pending.
+     - Logic bench warm_ring cases. The table is written at start-up, the ring is then made
+       5 % slower, and every setting must find its band and lock. A further check requires
+       that at least one setting fails on the unscaled limits.
 
-2. Checked and found sound
+2. First transistor loop
+========================
+
+The first transistor landing (13 cells and the whole loop at three corners) was read as a
+design, from its netlists, benches, measurements and loop waveforms. One filter run at tt and
+a z-domain calculation backed the first finding. The plan was corrected in its loop,
+frequency plan, dynamics and bench sections. Figures in the Fix and Covered by columns name
+their run, and notes are those of the Design failures document. The findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - At tt and trim code 0 the slave took 0.34 of an open-loop step in a period, against a
+       capacitor ratio of 0.86. Sharing reached 0.735 in the 0.30 ns phi2, and the master
+       (R1 C1 of 12 to 14 ns over a 9.3 ns phi1) kept about half its last value. With
+       K = 0.31 the poles sat at 0.82 to 0.88, and the loop still rang after 0.5 us.
+     - high
+     - The master and node m are reset to Vmid before phi1, which left 3.9, 4.3 and 2.6 % of
+       the last sample at tt, slow and fast (mssf bench, note 44). A wide sampling switch
+       and a seven-element thermometer slave bank set the update, measured at every code.
+       The trim map is generated from the model fitted at tt, slow and fast.
+     - mssf bench rows sharing and update_mid, confirmed at three corners (commit d244d8c).
+       Model rows bandwidth_low, bandwidth_high and peaking, and the loop bench lock rows,
+       which stand in signoff/pending.
+   * - L-2
+     - The ring gain fell from 0.15 to 0.11 per volt across band 8, and Kpd spread by 13 %
+       at tt and 28 % at slow. With the corners, K spread well past the 1.3 that the comb
+       and the bandwidth limits leave.
+     - high
+     - The V2I steers one degenerated pair between the tune and latch tails, flat to 0.3 %
+       from Vlo to Vhi (v2i bench, tt), and the ring gain within a band to about 7 %
+       (vco bench, band 0, tt and slow, note 36). A switched charge resistor flattens the
+       sampled curve, and Kpd spreads 6.0 % at slow (mssf bench, note 45).
+     - Rows tuning_flatness, vco_gain_spread and kpd_flatness at every corner. The spread
+       of K over bands is left open (P-2).
+   * - L-3
+     - The whole transistor loop took 2758 to 3170 CPU-seconds a corner (sign-off run at
+       commit 9a0af48), over 30 minutes, because all 500 ns ran at the 1.8 ps cap. Its
+       stand-ins carried tt constants at every corner.
+     - high
+     - The loop bench runs the two-run scheme, with the stand-in ring and dividers fitted at
+       its own corner (benches/fit.sh). The whole run stays as the loop_whole bench
+       (make loop-whole), outside CI.
+     - cpu_s and the CPU time of each run, printed by the loop bench. No CPU time of the
+       two-run bench is recorded yet (pending key loop_cpu_time).
+   * - L-4
+     - Kv was the secant from 0.4 to 0.6 vdd, which left the vctrl preset 18 mV off (about
+       1950 ppm). The lock phase came from the plain XOR average, 0.2 ns off the sampled
+       detector, so the start error was 0.03 or 0.07 of a period. The run had no settling
+       test, and the spur used the secant gain.
+     - medium
+     - Lock point and band gain from a quadratic through the three fitted points nearest the
+       target, lock phase from the measured sampled curve, and a settling test (fb phase
+       within 0.5 ps over 8 periods). Each transistor run takes its preset at its own step
+       cap (note 51).
+     - Loop bench figures start_error_ui, settled_ns and preset_error_mv.
+   * - L-5
+     - The 45 band switches were sg13_lv_nmos, while the cap_cmim banks are to be switched
+       by sg13_hv MOS. No overvoltage was found, so this is a conformance fault.
+     - medium
+     - sg13_hv_nmos switches that tie both capacitors of an element to vss, so no keeper is
+       needed, driven by a ratioed decoder at vcc (note 40). The comb was re-sized.
+     - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch, the last
+       met under five seeds (commit 7dfdf0f).
+   * - L-6
+     - The bands bench measured from 1.6 ns after the kick over floor(2.3 ns / T) periods,
+       one period at band 0 at tt and slow. The worst setting margin, 3.5 % of a band at
+       fast, is 0.35 % of the frequency.
+     - medium
+     - Runs of 8 ns or more at 50 steps a cycle, 10 periods measured from 4 ns, and halves
+       that must agree within 0.2 %. They agree to 0.05 % at band 0 (note 39). A run stopped
+       in the start kick is repeated once at a 5 ps cap (note 41).
+     - Bands bench, which prints halves_pct, fewest_periods and retried_runs.
+   * - L-7
+     - 290 mV of swing a cycle with 20 mV of common-mode drift read 309.7 mV, and cycles
+       alternating between 280 and 300 mV read 300 mV. Both passed output_swing, which had
+       26 mV of margin at slow.
+     - medium
+     - Swing taken peak to peak within each period, the smallest over cycles and both sides.
+     - Measurement unit tests with drift and with alternating amplitude, each on either side.
+   * - L-8
+     - Three waveform tests read .dat files that .gitignore hides, so in a clean clone they
+       passed only because the file could not be opened. With the backwards-time check
+       removed or the field-count check loosened, all 53 tests still passed.
+     - medium
+     - The cases are committed in tests/cases/meas, each test matches its expected error
+       text, and a short row and time going backwards are also tested in memory.
+     - Unit tests (make test). A run with each check removed on a copy is not recorded.
+   * - L-9
+     - pll_core added 5 fF on xo, phi1, phi1b, phi2, phi2b, d2p, d2n and clk2, which their
+       blocks already load, and vctrl and vmaster carried 15 fF each from three files. The
+       slave was about 10 fF heavier than intended.
+     - low
+     - pll_core no longer loads xo, the phase lines, vctrl or vmaster. The fix is only
+       partly met, because d2p, d2n (5 fF in cml_div2) and clk2 (5 fF in cml2cmos) still get
+       5 fF more in pll_core. This is not listed in signoff/pending.
+     - mssf bench and the loop runs.
+   * - L-10
+     - The datasheet said the loop locks at every corner while the lock rows were unmet at
+       tt and slow, gave 10 ps a period of phase drift where 61.5 ppm is 0.62 ps, and called
+       the swap bench fitted at each corner. Some figures named no run, and make crossings
+       passed while doing nothing.
+     - low
+     - make crossings fails with a message while the crossing benches are not built. The
+       fix is only partly met, because the datasheet still gives 10 ps a period and
+       describes the band switches, logic and model as at the first landing. This is not
+       listed in signoff/pending.
+     - Reading the datasheet at the next review.
+   * - L-11
+     - make check on a clean clone on a second 8-core machine ended SIGNOFF FAIL after 85.6
+       minutes. The bands bench hit its 10 minutes at every corner and sample (about 4.7
+       CPU-seconds a simulated ns under full load), and the loop bench its 75 minutes.
+       The margins had been below 1.2.
+     - high
+     - Every bench prints cpu_s, and ring runs that read only a frequency use 50 steps a
+       cycle or a 7 ps cap. The model bench limit of 30 minutes is twice its 10.6
+       CPU-minutes at tt under load (commit 18f1c08). The fix is only partly met. The bands,
+       mssf and loop limits rest on no CPU time recorded in the tree.
+     - A clean-clone CI run under the full load of signoff run, with each bench's cpu_s.
+       Not run yet.
+
+3. Revised plan
+===============
+
+The plan as corrected after the first transistor loop was given, with the requirements, to a
+reviewer who had no part in it. Each finding was worked with numbers in z and on the comb,
+and the plan was corrected again. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - At tt with a 9.3 ns phi1, R1 C1 = 8 ns weights the fb edges so that Kpd is 0.80 of
+       its mid value at 0.15 pi and 1.24 at 0.85 pi, a spread of 1.55. At 13 ns it is 0.87
+       and 1.14, the 13 % seen at the first landing.
+     - high
+     - Master reset to Vmid before phi1. It charges through Ra and a switched Rb and
+       discharges through Ra (14 and 25 ns at tt by design), which cancels the weighting.
+       Vlo and Vhi come from the measured curve, at 0.395 and 0.605 vdd to suit the slow
+       corner (note 50).
+     - mssf bench, row kpd_flatness at every corner, met at three corners (commit d244d8c).
+       Kpd still spreads 1.3 over the corners (0.303 to 0.396 vdd/pi, note 50), which the
+       K budget carries.
+   * - P-2
+     - Kpd scales with vdd while s is a resistor ratio, so the supply alone moves K by
+       1.105. With Kpd and s each allowed 10 % about mid, K spreads 1.65 within one band at
+       one temperature, against 1.31 for the window, and the trim moves only the update.
+     - high
+     - The V2I reference current is vdd over an rsil resistor, so s scales as 1/vdd. Kpd and
+       the ring gain within a band are each held within 10 %. The model prints K over every
+       band and every lock point that the band check accepts.
+     - Model bench rows loop_gain_low and loop_gain_high. This is only partly met. s falls
+       about 12 % from band 0 to band 15, so K at band 15 of the slow corner lies under 0.23
+       (pending key ring_gain_window).
+   * - P-3
+     - At 2 periods of latency and K = 0.32, an update of 0.60 gives 10.1 MHz and 0.50 gives
+       1.76 dB. Only 0.54 to 0.57 meets both, narrower than a trim step of about 0.057. At 1
+       period and K = 0.2 the bandwidth falls as the update rises, so the trim's direction
+       depends on the latency. One count of a 15-count band span is 7 % of gain error.
+     - high
+     - K is held under 0.30 and the latency under 1.7 periods by rows, with the tuning path
+       fitted at each corner as a dead time and a lag (note 35). The trim map, generated
+       from the model fitted at tt, slow and fast, gives code 4 at every gain and tolerates
+       a gain error of 50 % or more.
+     - Model bench rows loop_latency, bandwidth_low, bandwidth_high and peaking, which stand
+       in signoff/pending until a sign-off run records them.
+   * - P-4
+     - With W = 0.0858 and the ring 1.25 times faster at fast, band 0 starts at 1.605 GHz,
+       so 1.6 GHz lies in no band, and the two-count search guard needs W of 0.107 there.
+     - high
+     - A zero-sum temperature term on the V2I tails brought the band 8 centre to 0.89 and
+       1.15 of tt (bands bench, slow and fast, note 37), and the comb was re-sized. This is
+       only partly met. Steps reach 5.9 % at fast against 5.7 %, and band 15 at slow ends
+       1.7 % above 2.8 GHz where 2.45 % is needed (pending key comb_guard).
+     - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch. The
+       crossings where heat no longer pairs with slow passives are not run (pending key
+       crossing_runs).
+   * - P-5
+     - The only phase step in CI was the settling run's, with ring and dividers fitted to
+       the benches the model uses, so the agreement row compared the model with itself. An
+       inverted loop started 0.03 ps from balance grows to only 2.5 to 7 ps in 25 cycles,
+       inside the TIE limit, and 25 locked cycles took 20 to 22.5 minutes.
+     - high
+     - Two 10-cycle step runs on transistors at a 7 ps cap from one restart state, with ref
+       0.02 of a period later and earlier. Half their difference is the step response for
+       the sign check and the model comparison (note 52). A 22-cycle locked run at 1.8 ps
+       runs beside them and gives the 20-cycle rows.
+     - Loop bench figures step_count_ok, step_correction_sign and model_error_pct (row
+       model_agreement). No model_error_pct is recorded yet, and the row stands in
+       signoff/pending.
+
+4. Checked and found sound
 ==========================
 
-The reviewers recomputed these and found no fault: the power of about 41 mW, N = 4P with 50 %
-duty, counts of 16N at 6.25 MHz resolution, the monitor carry clock under 160 MHz, control taps
-that track vdd as the XOR output does, spur and TIE from 4 mV of ripple, kT/C under 0.3 ps,
-acquisition from half a band step, the register map in a 6-bit address and a self-test of
-about 11 us.
+The reviewers of the plan recomputed these and found no fault: the power of about 41 mW,
+N = 4P with 50 % duty, counts of 16N at 6.25 MHz resolution, the monitor carry clock under
+160 MHz, control taps that track vdd as the XOR output does, spur and TIE from 4 mV of ripple,
+kT/C under 0.3 ps, acquisition from half a band step, the register map in a 6-bit address and
+a self-test of about 11 us.
