@@ -2,6 +2,8 @@
 * pll_core.sp  Tulip-Span loop, every block on transistors
 * ------------------------------------------------------------------------------
 * Wire estimate between blocks: 50 um of Metal2 at 0.1 fF/um, 5 fF a net.
+* Nets that a block already loads at its output (d2p, d2n, clk2, the filter
+* nets) get no second load here.
 
 .subckt pll_core vdd vcc vss ref b0 b1 b2 b3 t0 t1 t2 s0 s1 loop_en hold0 hold1
 + mon_gate outp outn fb vctrl vmaster mon_q0 mon_q1 mon_q2 mon_q3 mon_clk
@@ -49,8 +51,5 @@ XCw9   bufp   vss cparasitic c=5f
 XCw10  bufn   vss cparasitic c=5f
 XCw11  divp   vss cparasitic c=5f
 XCw12  divn   vss cparasitic c=5f
-XCw13  d2p    vss cparasitic c=5f
-XCw14  d2n    vss cparasitic c=5f
-XCw15  clk2   vss cparasitic c=5f
 XCw16  cnt    vss cparasitic c=5f
 .ends pll_core
