@@ -440,3 +440,27 @@ check failed on a loop that corrects. The step is now run twice from the same st
 reference 0.02 of a period later and earlier. Half the difference is the step response, which
 the sign check and the model comparison use, and half the sum, the preset error and any drift,
 is printed beside it.
+
+53. Loop latency over 1.7 periods at low lock phases
+====================================================
+
+The model bench at commit 0aa6ada (schematic fits at each corner) measures 1.84 periods of
+latency at tt, 1.99 at slow and 1.68 at fast, against the 1.7 that the plan sized the loop
+for. From the small-step response the latency follows 1.75 - (lag - divider - phi2) / T,
+where lag is the fb delay behind ref at lock, divider the 0.7 to 1.3 ns from the ring edge to
+fb and phi2 the 0.6 ns from the ref edge to the middle of the sharing. It therefore grows as
+the lock phase falls, and N = 20 at the slow corner locks at 0.25 pi. Bandwidth and peaking
+still hold (5.2 to 8.8 MHz, 0.62 dB at most), so this is not fixed yet. A shorter divider
+path or an earlier phi2 lowers it everywhere, and the row stands in signoff/pending.
+
+54. Master model fitted along a flat valley
+===========================================
+
+The sampled curve of the MSSF bench is nearly straight over 0.15 pi to 0.85 pi, so a fit of
+both time constants, both XOR drive levels and the delay found equally good answers from
+24 ns towards the rails to 46 ns towards a level 0.5 V below ground. The fit now takes the
+time constants that the MSSF bench measures while the XOR holds still and fits the delay and
+the two levels, which lands within 0.3 mV of the curve at every corner. The model's phi1
+window has sharp edges, so near 0.15 pi its Kpd drops to half where the transistor curve
+falls by about 10 %. K is therefore taken only over the lock points that the band check lets
+through, two counts inside each end of a band.
