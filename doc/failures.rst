@@ -457,10 +457,11 @@ path or an earlier phi2 lowers it everywhere, and the row stands in signoff/pend
 ===========================================
 
 The sampled curve of the MSSF bench is nearly straight over 0.15 pi to 0.85 pi, so a fit of
-both time constants, both XOR drive levels and the delay found equally good answers from
-24 ns towards the rails to 46 ns towards a level 0.5 V below ground. The fit now takes the
-time constants that the MSSF bench measures while the XOR holds still and fits the delay and
-the two levels, which lands within 0.3 mV of the curve at every corner. The model's phi1
+both time constants, both XOR drive levels and the delay found fits of equal quality with
+very different time constants, one of them with its low level at the 0.5 V bound below
+ground. The fit now takes the time constants that the MSSF bench measures while the XOR holds
+still and fits the delay and the two levels, which lands within 0.3 mV rms of the curve at
+every corner in the model bench at commit 0aa6ada. The model's phi1
 window has sharp edges, so near 0.15 pi its Kpd drops to half where the transistor curve
 falls by about 10 %. K is therefore taken only over the lock points that the band check lets
 through, two counts inside each end of a band.
