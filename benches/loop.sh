@@ -37,9 +37,9 @@ settle_ns=400
 settle_band_ps=0.5        # fb phase spread that counts as settled
 settle_span=8             # over this many reference periods
 
-warm_ns=80                # open-loop transistor run that the transistor runs start from
+warm_ns=160               # open-loop transistor run that the transistor runs start from
 warm_cap=7p
-prerun_ns=14              # open-loop rerun at the locked run's step cap
+prerun_ns=40              # its open-loop continuation at the locked run's step cap
 
 step_ui=0.02              # reference later by this share of a period
 step_cap=7p
@@ -134,8 +134,6 @@ together() {
     wait "$second" || exit 1
 }
 
-band_bits() { awk -v code="$1" 'BEGIN { for (w = 1; w <= 8; w *= 2) printf "%d ", int(code / w) % 2 }'; }
-
 # ------------------------------------------------------------------------------
 # Ring alone at one band and control voltage, 50 steps a cycle
 # ------------------------------------------------------------------------------
@@ -196,8 +194,9 @@ kick_line() {
 
 # Every ring-side node of the warm-up at one time, as initial conditions: the
 # nodes inside the ring-side cells, the nets that join only those cells, and the
-# outputs. The filter side is left to the operating point, and vctrl and
-# vmaster come from the settled state.
+# outputs. The filter side is left to the operating point, and vctrl, vmaster
+# and vmid come from the settled state. The first line names the grid time
+# taken, which the ring's phase follows.
 snapshot() {
     local table=$1 at=$2 keep
     keep=$(awk -v side=" $ring_side " '
@@ -215,6 +214,7 @@ snapshot() {
         { gap = $1 - at; if (gap < 0) gap = -gap; if (best == "" || gap < best) { best = gap; row = $0 } }
         END {
             count = split(row, value, " ")
+            printf "* snapshot at %s s\n", value[1]
             split(keep, wanted, " ")
             for (i = 2; i <= count; ++i) {
                 if (name[i] ~ /#/) continue
@@ -327,6 +327,7 @@ settling_run() {
     local first_fb=6e-9 delay phase0
     delay=$(calc "$first_fb - ($lock_ui + $start_error) * $period")
     phase0=$(calc "6.283185307 * ($fref * $ring_delay - $target / $divide * $first_fb)")
+    echo "$delay" > settle_delay.txt
     settle_core > settle_core.sp
     spice settle \
         "$(loop_deck_lines "$vlock" "$vlock" "$delay")" \
@@ -335,9 +336,10 @@ settling_run() {
         ".include $root/benches/behavioural/ring_phase.sp" \
         ".include settle_core.sp" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save ref fb vctrl vmaster" \
+        "save ref fb vctrl vmaster xpll.vmid" \
         "tran 10p ${settle_ns}n 0 $settle_cap" \
-        "wrdata settle.dat ref fb vctrl vmaster" ".endc"
+        "let vmid = xpll.vmid" \
+        "wrdata settle.dat ref fb vctrl vmaster vmid" ".endc"
 }
 
 # ------------------------------------------------------------------------------
@@ -353,35 +355,48 @@ warmup_run() {
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "alter ven dc=0" \
         "tran 25p ${warm_ns}n $((warm_ns - 24))n $warm_cap" \
-        "wrdata warmup.dat ref fb outp outn vctrl" \
+        "let vmid = xpll.vmid" \
+        "wrdata warmup.dat ref fb outp outn vctrl vmid" \
         "linearize" "wrdata warmup_nodes.dat all" ".endc"
 }
 
-# restart NAME CAP LENGTH_S VCTRL VMASTER REF_DELAY OPEN starts from snapshot.ic
+# restart NAME CAP LENGTH_S VCTRL VMASTER VMID REF_DELAY SNAPSHOT runs the closed
+# loop from a snapshot of the ring side, with the filter side's slow nodes preset
 restart() {
-    local name=$1 cap=$2 length=$3 open=$7 enable=""
-    [ "$open" = open ] && enable="alter ven dc=0"
+    local name=$1 cap=$2 length=$3
     spice "$name" \
-        "$(loop_deck_lines "$4" "$5" "$6")" \
+        "$(loop_deck_lines "$4" "$5" "$7")" \
         ".include $root/spice/pll_core.sp" \
-        ".include snapshot.ic" \
+        ".include $8" \
+        ".ic v(xpll.vmid)=$6" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "$enable" \
-        "save ref fb outp outn vctrl vmaster vvdd#branch vvcc#branch" \
+        "save ref fb outp outn vctrl vmaster xpll.vmid vvdd#branch vvcc#branch" \
         "tran 10p $length 0 $cap" \
-        "let ivdd = i(vvdd)" "let ivcc = i(vvcc)" \
-        "wrdata $name.dat ref fb outp outn vctrl vmaster ivdd ivcc" ".endc"
+        "let ivdd = i(vvdd)" "let ivcc = i(vvcc)" "let vmid = xpll.vmid" \
+        "wrdata $name.dat ref fb outp outn vctrl vmaster vmid ivdd ivcc" ".endc"
 }
 
-# Open loop at the locked run's step cap, whose frequency sets that run's preset
+# The warm-up continued with the loop open at the locked run's step cap. The
+# ring side's slow nodes settle again there, its frequency sets the locked run's
+# preset, and its last 24 ns of every node are kept for that run's restart.
 prerun_run() {
-    restart prerun "$locked_cap" "${prerun_ns}n" "$warm_vctrl" "$warm_vctrl" "$ref_after" open
+    spice prerun \
+        "$(loop_deck_lines "$warm_vctrl" "$warm_vctrl" 1n)" \
+        ".include $root/spice/pll_core.sp" \
+        ".include snapshot_warm.ic" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "alter ven dc=0" \
+        "tran 25p ${prerun_ns}n $((prerun_ns - 24))n $locked_cap" \
+        "let vmid = xpll.vmid" \
+        "wrdata prerun.dat ref fb outp outn vctrl vmid" \
+        "linearize" "wrdata prerun_nodes.dat all" ".endc"
 }
 
 # step_run NAME SHARE: the reference moved later by SHARE of a period
 step_run() {
     restart "$1" "$step_cap" "$(calc "$step_ref + ($step_periods + 0.6) * $period")" \
-        "$step_vctrl" "$step_vmaster" "$(calc "$step_ref + $2 * $period")" closed
+        "$step_vctrl" "$step_vmaster" "$step_vmid" "$(calc "$step_ref + $2 * $period")" \
+        snapshot_warm.ic
 }
 step_pair() {
     step_run step_later "$step_ui"
@@ -390,7 +405,7 @@ step_pair() {
 
 locked_run() {
     restart locked "$locked_cap" "$(calc "$locked_ref + ($locked_periods + 0.3) * $period")" \
-        "$locked_vctrl" "$locked_vmaster" "$locked_ref" closed
+        "$locked_vctrl" "$locked_vmaster" "$locked_vmid" "$locked_ref" snapshot_locked.ic
 }
 
 # ------------------------------------------------------------------------------
@@ -412,54 +427,68 @@ scheme() {
     # in the middle of the quiet stretch from the fb falling edge to the next ref
     # edge, so nothing switches at t = 0, and the first fb edge follows fb_after.
     "$bin/loopmeas" warmup --data warmup.dat --vdd "$vdd" --from "$((warm_ns - 22))e-9" > warmup.txt
-    local f_warm fb_last fb_after restart_at
+    local f_warm v_warm vmid_warm fb_after
     f_warm=$(figure freq_hz warmup.txt)
-    warm_vctrl=$(figure vctrl_v warmup.txt)
-    fb_last=$(figure fb_last_s warmup.txt)
+    v_warm=$(figure vctrl_v warmup.txt)
+    vmid_warm=$(figure vmid_v warmup.txt)
+    warm_vctrl=$v_warm
     fb_after=$(calc "(0.25 + $lock_ui / 2) * $period")
-    restart_at=$(calc "$fb_last - $fb_after")
-    snapshot warmup_nodes.dat "$restart_at" > snapshot.ic
-    [ -s snapshot.ic ] || { echo "error: the warm-up gave no ring-side nodes" >&2; exit 1; }
-    ref_after=$(calc "$fb_after - $lock_ui * $period")
-    echo "warm-up: $f_warm Hz at $warm_vctrl V, restart from $restart_at s"
+    snapshot warmup_nodes.dat "$(calc "$(figure fb_last_s warmup.txt) - $fb_after")" > snapshot_warm.ic
+    [ "$(wc -l < snapshot_warm.ic)" -gt 1 ] || { echo "error: the warm-up gave no ring-side nodes" >&2; exit 1; }
+    local fb_step
+    fb_step=$(calc "$(figure fb_last_s warmup.txt) - $(awk 'NR == 1 { print $4 }' snapshot_warm.ic)")
+    echo "warm-up: $f_warm Hz at $v_warm V"
 
-    # Settling run, and beside it the open-loop rerun at the locked run's step cap
+    # Settling run, and beside it the warm-up's continuation at the locked run's cap
     together settling_run prerun_run
     "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
-        --span "$settle_span" --before-ref "$ref_after" > settle.txt
+        --span "$settle_span" --before-ref "$(calc "$fb_after - $lock_ui * $period")" > settle.txt
     lock_ps=$(figure lock_offset_ps settle.txt)
     settled_vctrl=$(figure vctrl_lock_v settle.txt)
+    local vmid_lock
+    vmid_lock=$(figure vmid_lock_v settle.txt)
 
-    # Presets: the transistor lock point at each run's own step cap, from the local
-    # slope, and the ref edge where the settled phase puts the first fb edge. The
-    # phase moves with vctrl along the sampled curve, and the fb edge moves with
-    # the frequency change from t = 0.
-    step_vctrl=$(calc "$warm_vctrl + ($target - $f_warm) / $kv")
-    local step_lock locked_lock f_pre v_pre fb_pre
-    step_lock=$(calc "$lock_ps + ($step_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
-    step_ref=$(calc "$fb_after * (1 - ($target - $f_warm) / $target) - $step_lock * 1e-12")
-
-    "$bin/loopmeas" warmup --data prerun.dat --vdd "$vdd" --from 2e-9 > prerun.txt
+    "$bin/loopmeas" warmup --data prerun.dat --vdd "$vdd" --from "$((prerun_ns - 22))e-9" > prerun.txt
+    local f_pre v_pre vmid_pre
     f_pre=$(figure freq_hz prerun.txt)
     v_pre=$(figure vctrl_v prerun.txt)
-    fb_pre=$(awk -F' = ' '$1 == "fb_last_s" { t = $2 } $1 == "fb_period_s" { p = $2 }
-                          END { while (t - p > 0) t -= p; print t }' prerun.txt)
-    locked_vctrl=$(calc "$v_pre + ($target - $f_pre) / $kv")
+    vmid_pre=$(figure vmid_v prerun.txt)
+    snapshot prerun_nodes.dat "$(calc "$(figure fb_last_s prerun.txt) - $fb_after")" > snapshot_locked.ic
+    [ "$(wc -l < snapshot_locked.ic)" -gt 1 ] || { echo "error: the prerun gave no ring-side nodes" >&2; exit 1; }
+    local fb_locked ref_lag
+    fb_locked=$(calc "$(figure fb_last_s prerun.txt) - $(awk 'NR == 1 { print $4 }' snapshot_locked.ic)")
+
+    # The lock offset is read at the ref pin, whose mid-level crossing lags the
+    # source's delay by its edge and load.
+    ref_lag=$(calc "$(figure first_edge_s <("$bin/freqmeas" --data settle.dat --col1 ref)) - $(cat settle_delay.txt)")
+
+    # Presets: the transistor lock point at each run's own step cap from the local
+    # slope, with the V2I's reference moved from the open loop's vmid to the
+    # settled one, and the ref edge where the settled phase puts the first fb
+    # edge. The phase moves with vctrl along the sampled curve, and the fb edge
+    # moves with the frequency change from t = 0.
+    step_vctrl=$(calc "$v_warm + ($target - $f_warm) / $kv + $vmid_lock - $vmid_warm")
+    locked_vctrl=$(calc "$v_pre + ($target - $f_pre) / $kv + $vmid_lock - $vmid_pre")
+    local step_lock locked_lock
+    step_lock=$(calc "$lock_ps + ($step_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
     locked_lock=$(calc "$lock_ps + ($locked_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
-    locked_ref=$(calc "$fb_pre * (1 - ($target - $f_pre) / $target) - $locked_lock * 1e-12")
+    step_ref=$(calc "$fb_step * (1 - ($target - $f_warm) / $target) - $step_lock * 1e-12 - $ref_lag")
+    locked_ref=$(calc "$fb_locked * (1 - ($target - $f_pre) / $target) - $locked_lock * 1e-12 - $ref_lag")
     for start in "$step_ref" "$locked_ref"; do
         [ "$(calc "$start > 0.1e-9")" = 1 ] ||
             { echo "error: a transistor run's first ref edge falls at $start s" >&2; exit 1; }
     done
 
-    # The master and slave at t = 0 as the settled run has them that long before a
-    # ref edge, moved with the lock point
+    # The master and the reset level at t = 0 as the settled run has them that long
+    # before a ref edge, the master moved with the lock point
     "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
         --span "$settle_span" --before-ref "$step_ref" > settle_step.txt
     "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
         --span "$settle_span" --before-ref "$locked_ref" > settle_locked.txt
     step_vmaster=$(calc "$(figure vmaster_at_v settle_step.txt) + $step_vctrl - $settled_vctrl")
     locked_vmaster=$(calc "$(figure vmaster_at_v settle_locked.txt) + $locked_vctrl - $settled_vctrl")
+    step_vmid=$(figure vmid_at_v settle_step.txt)
+    locked_vmid=$(figure vmid_at_v settle_locked.txt)
 
     together step_pair locked_run
 
@@ -484,6 +513,7 @@ scheme() {
     echo "settled_ns = $(figure settled_ns settle.txt)"
     echo "settled_spread_ps = $(figure lock_spread_ps settle.txt)"
     echo "settled_vctrl_v = $settled_vctrl"
+    echo "settled_vmid_v = $vmid_lock"
     echo "warm_freq_hz = $f_warm"
     echo "warm_drift_ppm = $(figure drift_ppm warmup.txt)"
     echo "step_vctrl_v = $step_vctrl"
@@ -491,15 +521,24 @@ scheme() {
     echo "prerun_drift_ppm = $(figure drift_ppm prerun.txt)"
     echo "locked_vctrl_v = $locked_vctrl"
     sed -e 's/^/step_/' -e 's/^step_model_error_pct/model_error_pct/' step.txt
-    [ $model_ok = 1 ] && grep -E '^(err_[0-9]+_ps|cycles_[0-9]+|vctrl_offset_mv) = ' model_step.txt | sed 's/^/model_/'
+    if [ $model_ok = 1 ]; then
+        grep -E '^(err_[0-9]+_ps|cycles_[0-9]+|vctrl_offset_mv) = ' model_step.txt | sed 's/^/model_/'
+    fi
     cat locked.txt
 
-    echo "cpu_fit_s = $(cpu_of ring_*.cpu fit/*.cpu)"
-    echo "cpu_warmup_s = $(cpu_of warmup.cpu)"
-    echo "cpu_settle_s = $(cpu_of settle.cpu)"
-    echo "cpu_step_s = $(cpu_of step_later.cpu step_earlier.cpu)"
-    echo "cpu_locked_s = $(cpu_of prerun.cpu locked.cpu)"
-    echo "cpu_s = $(cpu_of ring_*.cpu fit/*.cpu warmup.cpu settle.cpu step_later.cpu step_earlier.cpu prerun.cpu locked.cpu)"
+    # The fit script counts its own runs, the MSSF bench's among them.
+    local cpu_fit cpu_warmup cpu_settle cpu_step cpu_locked
+    cpu_fit=$(calc "$(cpu_of ring_*.cpu) + $(figure fit_cpu_s fit.log)")
+    cpu_warmup=$(cpu_of warmup.cpu)
+    cpu_settle=$(cpu_of settle.cpu)
+    cpu_step=$(cpu_of step_later.cpu step_earlier.cpu)
+    cpu_locked=$(cpu_of prerun.cpu locked.cpu)
+    echo "cpu_fit_s = $cpu_fit"
+    echo "cpu_warmup_s = $cpu_warmup"
+    echo "cpu_settle_s = $cpu_settle"
+    echo "cpu_step_s = $cpu_step"
+    echo "cpu_locked_s = $cpu_locked"
+    echo "cpu_s = $(calc "$cpu_fit + $cpu_warmup + $cpu_settle + $cpu_step + $cpu_locked")"
 }
 
 # ------------------------------------------------------------------------------
@@ -522,7 +561,9 @@ whole() {
 
     # Open loop to find the fb edges, then the reference placed for the start error
     local params="" kick="* stand-in ring"
-    [ "$mode" != whole ] && params=".param v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"
+    if [ "$mode" != whole ]; then
+        params=".param v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"
+    fi
     if [ "$mode" = whole ] || [[ $swapped == *" vco "* ]]; then kick=$(kick_line); fi
     spice open "$(loop_deck_lines "$vlock" "$vlock" 1n)" "$params" \
         ".include $root/spice/pll_core.sp" "$kick" \
@@ -550,7 +591,10 @@ whole() {
     grep -E '^(start_error_ui|settled_ns) = ' settle.txt || true
     "$bin/loopmeas" locked --data loop.dat --fref "$fref" --n "$divide" --last "$measured" \
         --kv "$kv" --vdd "$vdd" --vcc "$vcc"
-    echo "cpu_s = $(cpu_of ./*.cpu fit/*.cpu 2>/dev/null)"
+    local cpu
+    cpu=$(cpu_of ./*.cpu)
+    [ -f fit.log ] && cpu=$(calc "$cpu + $(figure fit_cpu_s fit.log)")
+    echo "cpu_s = $cpu"
 }
 
 case $mode in

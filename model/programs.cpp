@@ -240,14 +240,22 @@ void settle(const Options& options, std::ostream& out)
     const Window window{references[references.size() - 1 - span], references.back()};
     const double at = references.back() - before;
 
-    print(out, {{"start_error_ui", format_figure((offsets.front() - lock) / period)},
-                {"settled_ns", format_figure(references[settled] * 1e9)},
-                {"lock_offset_ps", format_figure(lock * 1e12)},
-                {"lock_spread_ps", format_figure(peak_to_peak(last) * 1e12)},
-                {"vctrl_lock_v", format_figure(time_average(time, wave.column("vctrl"), window))},
-                {"vctrl_at_v", format_figure(value_at(time, wave.column("vctrl"), at))},
-                {"vmaster_at_v", format_figure(value_at(time, wave.column("vmaster"), at))},
-                {"periods", std::to_string(offsets.size())}});
+    Figures figures = {
+        {"start_error_ui", format_figure((offsets.front() - lock) / period)},
+        {"settled_ns", format_figure(references[settled] * 1e9)},
+        {"lock_offset_ps", format_figure(lock * 1e12)},
+        {"lock_spread_ps", format_figure(peak_to_peak(last) * 1e12)},
+        {"vctrl_lock_v", format_figure(time_average(time, wave.column("vctrl"), window))},
+        {"vctrl_at_v", format_figure(value_at(time, wave.column("vctrl"), at))},
+        {"vmaster_at_v", format_figure(value_at(time, wave.column("vmaster"), at))}};
+
+    // The reset level, where the run keeps it
+    if (wave.has("vmid")) {
+        figures.push_back({"vmid_lock_v", format_figure(time_average(time, wave.column("vmid"), window))});
+        figures.push_back({"vmid_at_v", format_figure(value_at(time, wave.column("vmid"), at))});
+    }
+    figures.push_back({"periods", std::to_string(offsets.size())});
+    print(out, figures);
 }
 
 // err_<k>_ps lines of the loop model's step response
@@ -396,13 +404,17 @@ void warmup(const Options& options, std::ostream& out)
     const double early = mean_frequency(require_edges(edges_in(output, first_half), 2, "output"));
     const double late = mean_frequency(require_edges(edges_in(output, second_half), 2, "output"));
 
-    print(out, {{"freq_hz", format_figure(frequency, 10)},
-                {"drift_ppm", format_figure((late / early - 1.0) * 1e6)},
-                {"vctrl_v", format_figure(time_average(time, wave.column("vctrl"), window), 8)},
-                {"fb_last_s", format_figure(feedback.back(), 12)},
-                {"fb_period_s", format_figure((feedback.back() - feedback.front()) /
-                                                  static_cast<double>(feedback.size() - 1),
-                                              10)}});
+    Figures figures = {
+        {"freq_hz", format_figure(frequency, 10)},
+        {"drift_ppm", format_figure((late / early - 1.0) * 1e6)},
+        {"vctrl_v", format_figure(time_average(time, wave.column("vctrl"), window), 8)},
+        {"fb_last_s", format_figure(feedback.back(), 12)},
+        {"fb_period_s", format_figure((feedback.back() - feedback.front()) /
+                                          static_cast<double>(feedback.size() - 1),
+                                      10)}};
+    if (wave.has("vmid"))
+        figures.push_back({"vmid_v", format_figure(time_average(time, wave.column("vmid"), window), 8)});
+    print(out, figures);
 }
 
 }  // namespace

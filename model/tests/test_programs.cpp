@@ -253,12 +253,13 @@ std::string write_settle_run(const std::string& name, double start_error, bool k
     const std::vector<double> time = irregular_grid(300e-9, 20e-12, 71);
 
     const std::string path = scratch_folder() + "/" + name;
-    write_table(path, {"time", "ref", "fb", "vctrl", "vmaster"},
+    write_table(path, {"time", "ref", "fb", "vctrl", "vmaster", "vmid"},
                 {time,
                  sample(time, [&](double t) { return edge_train(t, references, 5e-9, 200e-12, 1.2); }),
                  sample(time, [&](double t) { return edge_train(t, feedback, 5e-9, 200e-12, 1.2); }),
                  sample(time, [](double t) { return 0.6 + 0.01 * std::exp(-t / 30e-9); }),
-                 sample(time, [](double t) { return 0.6 + 0.1 * std::sin(2.0 * pi * 1e8 * t); })});
+                 sample(time, [](double t) { return 0.6 + 0.1 * std::sin(2.0 * pi * 1e8 * t); }),
+                 sample(time, [](double t) { return 0.59 + 0.002 * std::cos(2.0 * pi * 1e8 * t); })});
     return path;
 }
 
@@ -279,8 +280,10 @@ TEST_CASE(settle_from_late_feedback)
     CHECK_NEAR(result.figures.at("settled_ns"), 181.0, 0.01);
     CHECK_NEAR(result.figures.at("vctrl_lock_v"), 0.6, 1e-4);
 
-    // vmaster at 288.5 ns is 0.6 + 0.1 sin(2 pi 0.85)
+    // vmaster at 288.5 ns is 0.6 + 0.1 sin(2 pi 0.85), vmid there 0.59 + 0.002 cos(2 pi 0.85)
     CHECK_NEAR(result.figures.at("vmaster_at_v"), 0.6 + 0.1 * std::sin(2.0 * pi * 0.85), 1e-3);
+    CHECK_NEAR(result.figures.at("vmid_at_v"), 0.59 + 0.002 * std::cos(2.0 * pi * 0.85), 2e-5);
+    CHECK_NEAR(result.figures.at("vmid_lock_v"), 0.59, 2e-6);
     CHECK(result.figures.at("periods") == 29);
 }
 
@@ -477,12 +480,13 @@ std::string write_warmup_run()
     const auto phase = [&](double t) { return 2.0 * pi * (start * t + 0.5 * slope * t * t); };
 
     const std::string path = scratch_folder() + "/warmup.dat";
-    write_table(path, {"time", "fb", "outp", "outn", "vctrl"},
+    write_table(path, {"time", "fb", "outp", "outn", "vctrl", "vmid"},
                 {time,
                  sample(time, [](double t) { return edge_train(t, {3e-9, 13e-9, 23e-9}, 5e-9, 40e-12, 1.2); }),
                  sample(time, [&](double t) { return 1.5 + 0.15 * std::sin(phase(t)); }),
                  sample(time, [&](double t) { return 1.5 - 0.15 * std::sin(phase(t)); }),
-                 sample(time, [](double t) { return 0.55 + 0.002 * std::sin(2.0 * pi * 1e8 * t); })});
+                 sample(time, [](double t) { return 0.55 + 0.002 * std::sin(2.0 * pi * 1e8 * t); }),
+                 sample(time, [](double t) { return 0.6 - 1e-3 * t / 30e-9; })});
     return path;
 }
 
@@ -496,6 +500,7 @@ TEST_CASE(warmup_frequency_and_drift)
     CHECK_NEAR(result.figures.at("freq_hz") / (2.79e9 * (1.0 + 150e-6)) - 1.0, 0.0, 10e-6);
     CHECK_NEAR(result.figures.at("drift_ppm"), 100.0, 10.0);
     CHECK_NEAR(result.figures.at("vctrl_v"), 0.55, 1e-5);
+    CHECK_NEAR(result.figures.at("vmid_v"), 0.6 - 0.5e-3, 1e-7);
     CHECK_NEAR(result.figures.at("fb_last_s"), 23e-9, 1e-13);
     CHECK_NEAR(result.figures.at("fb_period_s"), 10e-9, 1e-13);
 }
