@@ -21,7 +21,15 @@ test: model
 	$(MAKE) -C model test
 
 # ------------------------------------------------------------------------------
-# Main job: loop at 2.8 GHz
+# Main job: loop model fitted at one corner, e.g. make dynamics CORNER=slow
+# ------------------------------------------------------------------------------
+.PHONY: dynamics
+
+dynamics: model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER) -j 1
+
+# ------------------------------------------------------------------------------
+# Loop at 2.8 GHz on transistors
 # ------------------------------------------------------------------------------
 # The two-run scheme of CI at one corner, e.g. make loop CORNER=slow
 CORNER       ?= tt
