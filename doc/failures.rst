@@ -465,3 +465,17 @@ every corner in the model bench at commit 0aa6ada. The model's phi1
 window has sharp edges, so near 0.15 pi its Kpd drops to half where the transistor curve
 falls by about 10 %. K is therefore taken only over the lock points that the band check lets
 through, two counts inside each end of a band.
+
+55. Bias core moved by the CML edges at the locked run's step cap
+=================================================================
+
+The locked run of the loop bench (tt) starts from the 7 ps warm-up state with 40 ns of 1.8 ps
+prerun, and vctrl still climbed 6 mV in its 22 cycles while the fb phase slid by 90 ps (lock
+error 440 ppm, TIE 85 ps). Restarts of one state for 30 ns show why. At a 7 ps cap the bias
+node q3 and the PTAT pin of the V2I stay within 0.01 mV, at 3.5 ps q3 rises 0.96 mV, and at
+1.8 ps it rises 2.69 mV with iptat 1.3 mV and the CML tail pins 1.4 mV lower. The shift grows as
+the step falls, so the current spikes of the divider and buffer tails reach the shared bias
+core, and the V2I's 50 ns PTAT filter carries the shift into the tuning ratio over about
+70 ns. This is not fixed. The locked run cannot start at the steady state of its own step cap
+in the bench's time, and the lock and TIE rows stay open. A bias core that the CML tails cannot
+disturb (cascoded or filtered tail mirrors) would take the slow drift out of the locked run.
