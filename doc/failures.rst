@@ -479,3 +479,44 @@ core, and the V2I's 50 ns PTAT filter carries the shift into the tuning ratio ov
 70 ns. This is not fixed. The locked run cannot start at the steady state of its own step cap
 in the bench's time, and the lock and TIE rows stay open. A bias core that the CML tails cannot
 disturb (cascoded or filtered tail mirrors) would take the slow drift out of the locked run.
+
+56. Saturated start-up HBT moved the bias core with the step cap
+================================================================
+
+The drift of note 55 comes from the bias cell itself and not from the CML tails. The bias
+cell alone, with the bias bench's diode loads and nothing switching, was run from its
+operating point at tt and 27 C for 3 ns (schematic). Node a fell 0.28 mV at a 7 ps cap,
+1.02 mV at 1.8 ps and 5.2 mV at 0.25 ps, while the start-up node st went from 8.3 mV to 8.7,
+9.6 and 15.9 mV. The transient therefore has no small-step limit that matches the operating
+point. Q4, which sensed the core for the start-up, was starved by the 1 uA pull-up M14 and sat
+at a Vce of 8 mV, deep in saturation, where the kit's HBT model draws a base current from a
+that depends on the time step. Without Q4 the cell holds its operating point within 1 uV at
+7 and 1.8 ps, and a 1 pF capacitor on st left the drift as it was.
+
+Q4 is replaced by M15, an NMOS copy of M11, which holds st at 5 to 12 mV in triode once the
+core runs. The cell alone now holds its operating point within 1 uV at 7, 1.8 and 0.5 ps, and
+the bias bench still starts from the vcc ramp at tt, slow and fast at -40, 27 and 125 C.
+Open-loop restarts of one warm state of the loop bench (tt, band 13, vctrl 0.521 V, 30 ns,
+schematic) moved the bias nodes as listed below, from their mean over 1 to 5 ns to their mean
+over 25 to 30 ns.
+
+========  ===============  ===============  ===============
+Cap (ps)  q3 (mV)          iptat (mV)       ictat (mV)
+          before / after   before / after   before / after
+========  ===============  ===============  ===============
+7         -0.003 / 0.000   +0.009 / 0.000   0.000 / 0.000
+3.5       +1.466 / 0.000   +0.522 / 0.000   +0.024 / 0.000
+1.8       +4.092 / 0.000   +1.442 / 0.000   +0.068 / 0.000
+========  ===============  ===============  ===============
+
+Against the 7 ps restart in 8 ns windows, the ring of the 1.8 ps restart fell from -34 to
+-211 ppm over the run with Q4 and stays between -33 and -45 ppm with M15. The remaining offset
+is mostly the ring's own step error at 7 ps, which the prerun at the locked run's cap takes up.
+
+The core current rises a little because Q4's base current no longer loads a. In the bias bench
+idiv moves by +0.07, +0.19 and +0.51 % at -40, 27 and 125 C (tt) and by up to +0.72 % at slow
+and 125 C, iptat by up to +0.50 % and ictat by 0.03 % at most (old and new cell in the same
+decks). The ring at band 13 and Vmid runs 0.029 % faster at tt and 27 C and 0.12 % faster at
+slow and 125 C (ring deck with bias, V2I and loads, 7 ps cap, 12 ns). The vco bench at tt
+moves from 3.2017 to 3.2026 GHz at Vmid and its gain spread from 7.14 to 7.11 %. The CML
+benches take their reference currents from sources and do not change.

@@ -57,9 +57,12 @@ M12  iptat n   vss  vss  sg13_hv_nmos w=40u  l=4u  ng=4   $ 2x M11 for 17 uA
 * Start-up
 * ------------------------------------------------------------------------------
 
-* M13 pulls the mirror gates down until Q4 copies the core current and turns it off.
+* M13 pulls the mirror gates down until M15 copies the core current and turns it off.
+* The sense device must stay a MOS. An HBT there sits in deep saturation against the
+* weak pull-up, and the kit's HBT model then draws a base current from a that depends
+* on the time step, which moved the core current by 1 % in 30 ns at a 1.8 ps cap.
 M14  st   vss  vcc  vcc  sg13_hv_pmos w=0.3u l=20u ng=1   $ weak pull-up, 0.5 to 1.2 uA
-XQ4  st   a    vss  vss  npn13G2 Nx=1                     $ 8 uA once running, overrides M14
+M15  st   n    vss  vss  sg13_hv_nmos w=20u  l=4u  ng=2   $ copy of M11, holds st at 5 to 12 mV
 M13  p    st   vss  vss  sg13_hv_nmos w=1u   l=1u  ng=1   $ kick into the core
 
 .ends bias
