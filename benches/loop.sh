@@ -585,10 +585,15 @@ whole() {
     echo "band = $band"
     echo "kv_mhz_per_v = $(calc "$kv / 1e6")"
     echo "vctrl_preset_v = $vlock"
-    "$bin/loopmeas" settle --data loop.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
-        --span "$settle_span" --before-ref 1e-9 > settle.txt ||
-        echo "error: the loop did not settle within ${whole_ns} ns" >&2
-    grep -E '^(start_error_ui|settled_ns) = ' settle.txt || true
+    # Whether the fb phase settled is a figure of this run, not a failure of the bench
+    if "$bin/loopmeas" settle --data loop.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
+           --span "$settle_span" --before-ref 1e-9 > settle.txt 2> settle.err; then
+        echo "settled = 1"
+        grep -E '^(start_error_ui|settled_ns|lock_spread_ps) = ' settle.txt
+    else
+        echo "settled = 0"
+        echo "note: $(cat settle.err)" >&2
+    fi
     "$bin/loopmeas" locked --data loop.dat --fref "$fref" --n "$divide" --last "$measured" \
         --kv "$kv" --vdd "$vdd" --vcc "$vcc"
     local cpu
