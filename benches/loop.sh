@@ -49,6 +49,12 @@ locked_cap=1.8p
 locked_periods=22
 measured=20
 
+# The detector's ten-stage input lines and output stage pass an fb edge to the
+# master about 1.1 ns late at the slow corner (settling run at slow). A
+# transistor run that starts from an operating point would lose an edge still
+# in flight, so t = 0 keeps this far behind the fb falling edge.
+detector_lag=1.3e-9
+
 whole_ns=500
 whole_cap=1.8p
 
@@ -424,15 +430,20 @@ scheme() {
     read_fit fit/fit.txt
 
     # Warm-up figures at its end, and the restart point. The transistor runs start
-    # in the middle of the quiet stretch from the fb falling edge to the next ref
-    # edge, so nothing switches at t = 0, and the first fb edge follows fb_after.
+    # in the middle of the quiet stretch from the detector's answer to the fb
+    # falling edge to the next ref edge, so nothing switches or is in flight at
+    # t = 0, and the first fb edge follows fb_after.
     "$bin/loopmeas" warmup --data warmup.dat --vdd "$vdd" --from "$((warm_ns - 22))e-9" > warmup.txt
-    local f_warm v_warm vmid_warm fb_after
+    local f_warm v_warm vmid_warm fb_after quiet
     f_warm=$(figure freq_hz warmup.txt)
     v_warm=$(figure vctrl_v warmup.txt)
     vmid_warm=$(figure vmid_v warmup.txt)
     warm_vctrl=$v_warm
-    fb_after=$(calc "(0.25 + $lock_ui / 2) * $period")
+    quiet=$(calc "(0.5 - $lock_ui) * $period - $detector_lag")
+    [ "$(calc "$quiet > 0.3e-9")" = 1 ] ||
+        { echo "error: at a lock phase of $lock_ui of a period the quiet stretch is $quiet s" >&2; exit 1; }
+    fb_after=$(calc "$lock_ui * $period + $quiet / 2")
+    echo "quiet stretch: $(calc "$quiet * 1e9") ns, runs start $(calc "$quiet / 2 * 1e9") ns before a ref edge"
     snapshot warmup_nodes.dat "$(calc "$(figure fb_last_s warmup.txt) - $fb_after")" > snapshot_warm.ic
     [ "$(wc -l < snapshot_warm.ic)" -gt 1 ] || { echo "error: the warm-up gave no ring-side nodes" >&2; exit 1; }
     local fb_step

@@ -520,3 +520,62 @@ decks). The ring at band 13 and Vmid runs 0.029 % faster at tt and 27 C and 0.12
 slow and 125 C (ring deck with bias, V2I and loads, 7 ps cap, 12 ns). The vco bench at tt
 moves from 3.2017 to 3.2026 GHz at Vmid and its gain spread from 7.14 to 7.11 %. The CML
 benches take their reference currents from sources and do not change.
+
+57. Transistor runs started while the detector still carried an fb edge
+=======================================================================
+
+The loop bench at slow read a lock error of 158.81 ppm and a TIE of 32.0 ps against 25 ppm and
+8 ps, in the sign-off run of commit 7141a6c and again in ``signoff sim signoff/tulip_span.toml
+loop --corner slow`` on the same commit (schematic, same figures to the last digit). tt met
+its row at 17.7 ppm in that sign-off run. In the slow locked run the fb offset rose from 3147 to
+3173 ps in three periods and then crept down to 3141 ps, still moving 0.3 ps a period at the
+end, while the held vctrl fell 6.6 mV at the first update from a preset that the run's own mean
+later matched within 0.07 mV. The mirrored step runs showed the same start: their common part
+rose from 8 to 29 ps and fell back to 12 ps over 10 periods.
+
+The transistor runs restart from a snapshot of the ring side with the filter side at its
+operating point, so t = 0 must find no edge in flight on the filter side. The bench put t = 0
+in the middle of the stretch from the fb falling edge to the next ref edge. The detector's
+ten-stage input lines and output stage pass an edge to the master about 1.1 ns late at slow
+(the settling run's master keeps charging 1.1 ns after the fb fall). With the slow corner's
+lock phase of 0.32 of a period that stretch is 1.8 ns, so t = 0 came 0.9 ns after the fb fall,
+and the operating point settled the lines with the edge already through. The master began to
+discharge about 0.3 ns early, its first sample came out 14 mV low, and the first update kicked
+vctrl 6.6 mV down. At tt the lock phase of 0.15 leaves 3.5 ns, and the start was clean.
+
+The runs now start in the middle of the stretch from 1.3 ns after the fb falling edge to the
+next ref edge (0.47 ns at slow), and the bench fails if that stretch is under 0.3 ns. On the
+same slow fit the common part of the step runs stays between 5.9 and 7.4 ps over the 10
+periods, and the step response itself is unchanged (model error 1.5 %). A slow run with the
+locked run stretched to 26 periods (the same commit with that one change) read 31.99 ppm and
+6.35 ps: the start error was gone, and what was left is the steady drift of note 58. The
+locked run stays at the plan's 22 periods.
+
+58. Band-bank drains of the off elements creep under the ring swing
+===================================================================
+
+With a clean start (note 57), the locked run at slow still slides. Over the 26-period run of
+that note the fb offset fell at a steady 0.32 ps a period from the third period to the last,
+and the held vctrl fell 0.025 mV a period, so the loop was tracking a ring whose free-running
+frequency rises about 0.65 ppm a nanosecond (0.32 ps a period times K of about 0.2, over
+10 ns). It reads 31.99 ppm over the last 20 of 26 periods and 27.25 ppm over periods 2 to 22
+of the same run, against 25. The open-loop prerun shows the same rise once the slave's own
+droop of 20 uV/ns at 125 C (0.025 mV a period is the loop replacing it) is taken out: -53 ppm
+over its 22 ns window, of which the droop accounts for about -62 ppm.
+
+The likely cause is the band bank. An off element's switch has no keeper, so its drain node
+floats on the switch junction, and the ring swing coupled through the element pumps that node
+through the junction on each negative peak. In the slow prerun the drains of the off elements
+of band 15 rise 50 to 72 uV/ns, and the ring load nodes 50 to 62 uV/ns. The rising drain
+reverse-biases the junction further, which lowers the element's off capacitance and speeds the
+ring; a first estimate (15 elements, about 1.8 fF/V of off capacitance each) gives a few ppm
+a nanosecond, enough for the drift seen. Band 15 at the slow corner has all 15 elements off and
+the hottest junctions. Two other slow paths were looked at. The ring HBTs' thermal nodes move
+by tens of microkelvin a nanosecond in the same window. The V2I with the bias cell alone (slow,
+400 ns) answers a common step of 4.5 mV on vctrl and Vmid, as the locked run's preset makes,
+with a slow part of under 1e-4 of its current ratio.
+
+Not fixed here. A keeper from each drain to the complement of its gate (a high-value rppd, so
+an off drain sits at vcc and an on drain at vss) would pin the off drains and shrink their
+junction capacitance, which moves every band and must be sized with the comb (bands bench at
+the three corners and under mismatch). The lock row at slow stays open with its figure.
