@@ -24,10 +24,10 @@ search, the trim and the lock detection.
 
 Every figure below names the run that made it and says where it comes from. "Schematic" is
 the hand-written transistor netlist with estimated wire loads, simulated in ngspice with the
-kit's models through ``signoff sim signoff/tulip_span.toml BENCH --corner C -j 1``. "Model" is
-the event-driven loop model fitted at each corner to those schematic benches. Nothing here
-comes from an extracted layout, and no sign-off run has been made of the blocks as they now
-are.
+kit's models, either through ``signoff sim signoff/tulip_span.toml BENCH --corner C -j 1`` or in
+the sign-off run of commit 1036bb4 (``.ci/run`` on a clean clone, 8 cores), as each section
+says. "Model" is the event-driven loop model fitted at each corner to those schematic benches.
+Nothing here comes from an extracted layout.
 
 2. Operating conditions
 =======================
@@ -266,18 +266,18 @@ fast    28   10    0.452       0.307  1.662    0.766, 21.3        8.40        0.
 ======  ===  ====  ==========  =====  =======  =================  ==========  ===========
 
 Each setting has a second pole pair near 0.44 to 0.46 at about 9 degrees. The rows of the
-specification and of the project on the model are summarised below (model bench at commit
-0aa6ada).
+specification and of the project on the model are summarised below (model bench in the sign-off
+run of commit 1036bb4; the fits moved the bandwidths by up to 0.02 MHz from the table above).
 
 =====================  ===========  ===========  ===========  ============  ======
 Row                    tt           slow         fast         Limit         Met
 =====================  ===========  ===========  ===========  ============  ======
-bandwidth_low (MHz)    7.51         5.17         8.25         4 or more     yes
-bandwidth_high (MHz)   8.11         6.87         8.82         10 or less    yes
+bandwidth_low (MHz)    7.52         5.19         8.25         4 or more     yes
+bandwidth_high (MHz)   8.10         6.88         8.82         10 or less    yes
 peaking (dB)           0.47         0.18         0.62         1.5 or less   yes
 lock_time (us)         2.35         2.35         2.35         3 or less     yes
 loop_latency (T)       1.84         1.99         1.68         1.7 or less   no
-loop_gain_low (K)      0.242        0.192        0.270        0.23 or more  no
+loop_gain_low (K)      0.242        0.191        0.270        0.23 or more  no
 loop_gain_high (K)     0.306        0.253        0.330        0.30 or less  no
 =====================  ===========  ===========  ===========  ============  ======
 
@@ -285,7 +285,7 @@ The last three are project rows that bound the loop's sizing. The
 latency is 1.84 periods at tt and 1.99 at slow, because N = 24 and 28 at tt and N = 20 at slow
 lock at low phases (0.25 to 0.37 pi). K spans 0.19 to 0.33 over bands, corners and lock points,
 a ratio of 1.72 against the 1.3 that the gain window allows. The ring gain falls about 12 % from
-band 0 to band 15 and Kpd moves 1.3 times over the corners, so band 15 at slow reads 0.192 and
+band 0 to band 15 and Kpd moves 1.3 times over the corners, so band 15 at slow reads 0.191 and
 band 0 at fast 0.330. Bandwidth and peaking still hold at every setting and corner, so these
 rows stand in signoff/pending rather than being fixed. A shorter divider path or an earlier phi2
 would lower the latency everywhere.
@@ -316,7 +316,97 @@ lock comes at the second or third 35-cycle window after closure.
 7. Closed loop at 2.8 GHz
 =========================
 
-The two-run loop bench and its figures are described in this section.
+7.1 Loop bench
+--------------
+
+The loop bench (benches/loop.sh, bench ``loop``) runs the two-run scheme of the plan at P = 7
+at each corner. Each ngspice run has one thread, and two runs go side by side where they do not
+depend on each other.
+
+1. Band search on the ring deck at Vmid, rounding as the logic does, then the fits of
+   benches/fit.sh: the ring at three control voltages about the lock point of the chosen band,
+   the divider delays and the MSSF curves. Beside them, a 160 ns open-loop warm-up of the whole
+   deck at a 7 ps cap from a kick at the first lock estimate.
+2. The settling run: the fitted phase-domain ring and divider, every other block on
+   transistors, for 400 ns from a phase error of 0.05 of a period, in which the settling test
+   (fb phase spread under 0.5 ps over 8 periods) must hold. It gives the lock phase, vctrl, the
+   master at each point of the period and
+   the reset level Vmid. Beside it, the warm-up continued open-loop for 40 ns at the 1.8 ps cap.
+3. The step runs: every block on transistors at a 7 ps cap for 10 periods from the warm-up
+   state, with the reference moved 0.02 of a period later and, in a mirror run, earlier. Half
+   their difference is the step response, compared with the model's answer from the same fit
+   (loop.model_error_pct). The two run one after the other, beside the locked run.
+4. The locked run: every block on transistors at a 1.8 ps cap for 22 periods from the 1.8 ps
+   prerun state, preset in lock. Lock error, TIE, ripple, spur, swing and power are taken over
+   its last 20 periods.
+
+The transistor runs restart from a snapshot of every ring-side node, with vctrl taken from the
+local slope at the lock point and the reference placed from the settled phase. They start in
+the middle of the stretch from 1.3 ns after an fb falling edge to the next ref edge, where no
+edge is in flight in the detector's delay lines or the clock generator (failure note 57).
+
+7.2 Figures
+-----------
+
+The loop bench's figures at each corner are listed below (sign-off run of commit 1036bb4, ``.ci/run`` on a clean clone, 8 cores,
+schematic). The lock phase is in periods; the start error is that of the settling run, and
+the model error is the largest gap between the step responses of the transistors and the
+model as a share of the step.
+
+======================  ==========  ==========  ==========  ===========
+Figure                  tt          slow        fast        Limit
+======================  ==========  ==========  ==========  ===========
+Band                    13          15          10
+Band gain (MHz/V)       933.3       784.6       853.6
+Lock point vctrl (V)    0.5192      0.6287      0.6056
+Lock phase (period)     0.147       0.323       0.226
+Start error (period)    0.0404      0.0520      0.0458
+Settled after (ns)      244.0       262.3       233.3
+model_error_pct (%)     3.11        1.46        2.34        20 or less
+lock_error_ppm          16.29       27.25       27.14       25 or less
+tie_pp_ps               4.11        5.52        6.44        8 or less
+spur_dbc                -53.9       -74.1       -59.6       -33 or less
+swing_mv                412.1       334.3       466.3       300 or more
+power_mw                27.84       21.68       36.65       50 or less (tt)
+CPU, fits (s)           326         311         373
+CPU, warm-up (s)        529         527         733
+CPU, settling run (s)   330         335         302
+CPU, step runs (s)      621         749         804
+CPU, locked run (s)     2236        2336        2773
+CPU, bench (s)          4041        4259        4985
+Wall, bench (s)         2945        3059        3718
+======================  ==========  ==========  ==========  ===========
+
+The lock row is met at tt (lock_typical) and missed at slow and fast by about 2 ppm, and every
+other row of the loop bench is met at every corner. The two misses have different causes, as
+the fb offset at each ref edge of the locked runs shows. At fast the offset rises about 8 ps
+over the first 9 periods and then moves 0.8 ps in the last 12: the settling run's stand-in
+puts the lock phase about 8 ps from the transistors' (the step runs' common part rises 6.5 ps
+the same way), and the locked run measures from its third period, before that start has died
+out. The plan's settling test before the measured 20 periods is not applied in the locked run,
+which has a fixed length. At slow the start is clean to 0.7 ps, and the offset then falls a
+steady 0.32 ps a period while the held vctrl falls with it: the loop tracks a ring whose
+free-running frequency keeps rising (failure note 58). A locked run of 26 periods at slow read
+31.99 ppm, so a longer run does not help there. Both stay open in signoff/pending.
+
+The bench takes 49 to 62 minutes of wall time a corner under the full load of a sign-off run,
+over the plan's 30 minutes; the locked run at the 1.8 ps cap is about half of its CPU time.
+
+The step response and the lock transient at slow are plotted below (the same run, folder
+spec/loop/slow). The model follows the transistors within 1.5 % of the step at every
+period, with a latency of about two periods and a dominant pole near 0.75.
+
+.. image:: img/phase_step.png
+
+.. image:: img/lock_transient.png
+
+7.3 Whole transistor run
+------------------------
+
+The whole transistor run (bench loop_whole, ``make loop-whole``, 500 ns at the 1.8 ps cap from
+the preset) is kept as a make target outside CI. It has not been run on the blocks as they now
+are, so no figure of it is given here; on the first landing's blocks it took 2758 to 3170
+CPU-seconds a corner (sign-off run at commit 9a0af48).
 
 8. Control logic
 ================
@@ -440,21 +530,21 @@ Band   Vlo (GHz)    Vhi (GHz)    Count at Vlo  Count at Vhi
 10. Open items
 ==============
 
-signoff/pending holds the list of open items, and CI prints it on every run. In summary, it
-holds the following.
+signoff/pending holds the list of open items, and CI prints it on every run. In summary, after
+the sign-off run of commit 1036bb4, it holds the following.
 
-* Transistor loop rows: lock_typical, lock and tie, with the figures of the first landing's
-  sign-off run at commit 9a0af48 (61.5 ppm at tt and 86.7 ppm at slow against 25 ppm, 21.8 ps
-  and 54.5 ps against 8 ps).
-* Model rows: loop_latency, loop_gain_low and loop_gain_high (section 6.2), the jitter
-  estimate, which is not built, and model_agreement, for which the loop bench prints no
-  model_error_pct yet.
+* Transistor loop row lock: 27.25 ppm at slow and 27.14 ppm at fast against 25 ppm (tt meets
+  it at 16.29 ppm), for the two causes of section 7.2. lock_typical, tie, reference_spur,
+  output_swing, power and model_agreement are met at every corner that they name.
+* Model rows: loop_latency, loop_gain_low and loop_gain_high (section 6.2), and the jitter
+  estimate, which is not built.
 * Monitor and logic rows: monitor_count, whose bench with co-simulated logic is not built, and
   the slack, derate and route rows of the OpenROAD flow script, which is not built.
 * Parts not built: the monitor bench, the flow script, the vco layout with its extraction and
-  analog configuration, the crossing runs, and the four planted faults. Three of the faults
-  (halved V2I degeneration, swapped band elements, inverted search comparison) have entries in
-  the configuration, and the fourth waits for the layout.
-* Design items: the comb guard at the top of band 15 at slow (section 5), the ring gain window that
-  leaves band 15 at slow under K = 0.23, and the CPU time of the whole transistor loop
-  (2761 CPU-seconds at tt on the first landing), over 30 minutes a corner.
+  analog configuration, the layout fault (a dropped band-bank contact), and the crossing runs.
+  The three other planted faults (halved V2I degeneration, swapped band elements, inverted
+  search comparison) are built and were caught, 3 of 3, in the sign-off run of commit
+  7141a6c; the run of 1036bb4 was cut off before its fault stage reported.
+* Design items: the comb guard at the top of band 15 at slow (section 5), the ring gain window
+  that leaves band 15 at slow under K = 0.23, and the loop bench's wall time of 49 to 62
+  minutes a corner under load, over 30 minutes.

@@ -158,8 +158,10 @@ below.
      - The loop bench runs the two-run scheme, with the stand-in ring and dividers fitted at
        its own corner (benches/fit.sh). The whole run stays as the loop_whole bench
        (make loop-whole), outside CI.
-     - cpu_s and the CPU time of each run, printed by the loop bench. No CPU time of the
-       two-run bench is recorded yet (pending key loop_cpu_time).
+     - cpu_s and the CPU time of each run, printed by the loop bench: 4041, 4259 and 4985
+       CPU-seconds and 49, 51 and 62 minutes of wall time at tt, slow and fast under the full
+       load of the sign-off run of commit 1036bb4. That is over the 30 minutes a corner, and
+       stands in signoff/pending (key loop_cpu_time).
    * - L-4
      - Kv was the secant from 0.4 to 0.6 vdd, which left the vctrl preset 18 mV off (about
        1950 ppm). The lock phase came from the plain XOR average, 0.2 ns off the sampled
@@ -202,15 +204,19 @@ below.
      - medium
      - The cases are committed in tests/cases/meas, each test matches its expected error
        text, and a short row and time going backwards are also tested in memory.
-     - Unit tests (make test). A run with each check removed on a copy is not recorded.
+     - Unit tests (make test). Each waveform check was removed in turn on a clean clone of
+       commit 1036bb4 and meas_tests rebuilt: without the number check 4 tests fail
+       (garbled_number_in_case_fails among them), without the time order check 3 fail
+       (time_going_backwards_in_case_fails among them), and without the field count check
+       the test binary stops on a segmentation fault (exit 139).
    * - L-9
      - pll_core added 5 fF on xo, phi1, phi1b, phi2, phi2b, d2p, d2n and clk2, which their
        blocks already load, and vctrl and vmaster carried 15 fF each from three files. The
        slave was about 10 fF heavier than intended.
      - low
-     - pll_core no longer loads xo, the phase lines, vctrl or vmaster. The fix is only
-       partly met, because d2p, d2n (5 fF in cml_div2) and clk2 (5 fF in cml2cmos) still get
-       5 fF more in pll_core. This is not listed in signoff/pending.
+     - pll_core no longer loads xo, the phase lines, vctrl or vmaster, and since commit
+       e78c678 neither d2p, d2n nor clk2, which cml_div2 and cml2cmos load at their
+       outputs.
      - mssf bench and the loop runs.
    * - L-10
      - The datasheet said the loop locks at every corner while the lock rows were unmet at
@@ -219,9 +225,8 @@ below.
        passed while doing nothing.
      - low
      - make crossings fails with a message while the crossing benches are not built. The
-       fix is only partly met, because the datasheet still gives 10 ps a period and
-       describes the band switches, logic and model as at the first landing. This is not
-       listed in signoff/pending.
+       datasheet was rewritten for the rebuilt blocks, the logic and the model (commit
+       1ff045a), and its closed-loop section gives the loop bench's figures with their run.
      - Reading the datasheet at the next review.
    * - L-11
      - make check on a clean clone on a second 8-core machine ended SIGNOFF FAIL after 85.6
@@ -230,11 +235,11 @@ below.
        The margins had been below 1.2.
      - high
      - Every bench prints cpu_s, and ring runs that read only a frequency use 50 steps a
-       cycle or a 7 ps cap. The model bench limit of 30 minutes is twice its 10.6
-       CPU-minutes at tt under load (commit 18f1c08). The fix is only partly met. The bands,
-       mssf and loop limits rest on no CPU time recorded in the tree.
-     - A clean-clone CI run under the full load of signoff run, with each bench's cpu_s.
-       Not run yet.
+       cycle or a 7 ps cap. Each time limit is at least twice the cpu_s that the bench printed
+       in a clean-clone run of .ci/run under the full load of signoff run (commit 1036bb4):
+       bands 40 minutes against 724 s at most, model 45 against 713 s, mssf 15 against 178 s,
+       loop 200 against 4985 s, and the 30-minute default for deck benches of 154 s at most.
+     - That clean-clone run, whose cpu_s figures are quoted here.
 
 3. Revised plan
 ===============
@@ -309,8 +314,8 @@ and the plan was corrected again. The findings are listed below.
        the sign check and the model comparison (note 52). A 22-cycle locked run at 1.8 ps
        runs beside them and gives the 20-cycle rows.
      - Loop bench figures step_count_ok, step_correction_sign and model_error_pct (row
-       model_agreement). No model_error_pct is recorded yet, and the row stands in
-       signoff/pending.
+       model_agreement): 3.11, 1.46 and 2.34 % at tt, slow and fast against 20 % (sign-off run
+       of commit 1036bb4).
 
 4. Checked and found sound
 ==========================

@@ -549,7 +549,8 @@ same slow fit the common part of the step runs stays between 5.9 and 7.4 ps over
 periods, and the step response itself is unchanged (model error 1.5 %). A slow run with the
 locked run stretched to 26 periods (the same commit with that one change) read 31.99 ppm and
 6.35 ps: the start error was gone, and what was left is the steady drift of note 58. The
-locked run stays at the plan's 22 periods.
+locked run stays at the plan's 22 periods. In the sign-off run of commit 1036bb4, which has
+this fix, slow reads 27.25 ppm and 5.52 ps, and tt 16.29 ppm and 4.11 ps.
 
 58. Band-bank drains of the off elements creep under the ring swing
 ===================================================================
@@ -579,3 +580,17 @@ Not fixed here. A keeper from each drain to the complement of its gate (a high-v
 an off drain sits at vcc and an on drain at vss) would pin the off drains and shrink their
 junction capacitance, which moves every band and must be sized with the comb (bands bench at
 the three corners and under mismatch). The lock row at slow stays open with its figure.
+
+59. Locked run measured before its start had died out at fast
+=============================================================
+
+In the sign-off run of commit 1036bb4 the loop bench read 27.14 ppm at fast against 25 (tt
+16.29, slow 27.25 for the cause of note 58), with a TIE of 6.44 ps. Its fb offset rose 8 ps over
+the first 9 periods of the locked run and then moved 0.8 ps over the last 12, so the miss is the
+start and not a drift (fast runs at -40 C). The settling run's stand-in ring and divider put
+the lock phase about 8 ps from the transistors': the mirrored step runs' common part rose
+6.5 ps in the same way. The locked run has the plan's fixed 22 periods and measures from its
+third, with no settling test before the measured 20, which the plan asks for. Not fixed here.
+Taking the lock phase from the step runs' common part before the locked run starts, or
+running the locked run until a settling test holds, would remove it; the first costs the step
+runs' time on the bench's critical path, the second 80 to 110 CPU-seconds a period.

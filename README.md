@@ -6,7 +6,8 @@ drives a master-slave sampling filter (MSSF), which holds the control voltage be
 so that the XOR ripple never reaches the oscillator. The oscillator is a three-stage npn13G2
 ring with emitter followers, tuned finely by tail current through a V2I stage and coarsely by
 16 bands of switched cap_cmim. CMOS runs at 1.2 V (vdd) and the HBT and CML circuits at 2.5 V
-(vcc).
+(vcc). Control logic in SystemVerilog runs the start-up, a self-test of every band, the band
+search, the bandwidth trim, lock detection and a frequency monitor.
 
 ## 1. Block diagram
 
@@ -28,53 +29,79 @@ spice/pll_core.sp connects them.
                                                        |
                                                   [monitor_fe] --> mon_q[3:0], mon_clk
   [bias] --> 50 uA references for vco, v2i, cml_div2, cml2cmos, out_buffer
+  [tulip_ctrl, rtl/] <-- mon_q, mon_clk;  --> band, trim, div_sel, loop_en, hold_sel
 ```
 
 ## 2. Results
 
-The figures below come from the runs named in each row. "Schematic" means the hand-written
-transistor netlists with estimated wire loads, simulated in ngspice with the kit's models. No
-figure comes from an extracted layout or from the loop model yet.
+Every figure below comes from the sign-off run of commit 1036bb4 (`.ci/run` on a clean clone,
+`signoff run signoff/tulip_span.toml -j 8`, 2026-12-20), which CI repeats, and is given at its
+worst corner with the others beside it. "Schematic" means the hand-written transistor netlists
+with estimated wire loads, simulated in ngspice with the kit's models; "model" means the
+event-driven loop model fitted at each corner to those schematic benches in the same run. No
+figure comes from an extracted layout yet.
 
-The table gives each row of the specification with its limit and the figure of the last
-whole sign-off run (`signoff run signoff/tulip_span.toml`, commit 9a0af48, the run that CI
-repeats), at its worst corner.
+| Row | Limit | Worst figure | Corner | Others | Source |
+|---|---|---|---|---|---|
+| Every setting inside a band (setting_in_band) | 0 % or more | 17.4 % | tt | slow 22.9, fast 33.4 | schematic, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 26.1 % | fast | tt 32.0, slow 33.1 | schematic, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 28.4 % | tt, sample 2 | 30.2 to 36.8 | schematic, bands bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 5.19 MHz | slow | tt 7.52, fast 8.25 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.82 MHz | fast | tt 8.10, slow 6.88 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.62 dB | fast | tt 0.47, slow 0.18 | model |
+| Lock after any divide change, search included (lock_time) | 3 us or less | 2.35 us | all | | model |
+| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | not built | | | |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 16.3 ppm | tt | | schematic, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 27.3 ppm, unmet | slow | tt 16.3, fast 27.1 (unmet) | schematic, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -53.9 dBc | tt | slow -74.1, fast -59.6 | schematic, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 6.44 ps | fast | tt 4.11, slow 5.52 | schematic, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 334 mV | slow | tt 412, fast 466 | schematic, loop bench |
+| Power at 2.8 GHz (power) | 50 mW or less | 27.8 mW | tt | | schematic, loop bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 3.11 % | tt | slow 1.46, fast 2.34 | schematic and model, loop bench |
+| Monitor count (monitor_count) | 1 count or less | not built | | | |
+| Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 77, 0, 1 | | | logic bench (RTL with the model) |
+| Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
+| Setup and hold slack, derate, route violations | see specification | not built | | | OpenROAD flow not built |
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | 3.5 % | fast | schematic, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 28.4 % | slow | schematic, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 24.8 %, unmet | tt, sample 2 | schematic, bands bench |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 61.5 ppm, unmet | tt | schematic, transistor loop |
-| Lock error, every corner (lock) | 25 ppm or less | 86.7 ppm, unmet (fast 22.9) | slow | schematic, transistor loop |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -57.7 dBc | tt | schematic, transistor loop |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 54.5 ps, unmet (tt 21.8, fast 4.5) | slow | schematic, transistor loop |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 326 mV | slow | schematic, transistor loop |
-| Power at 2.8 GHz (power) | 50 mW or less | 31.5 mW | tt | schematic, transistor loop |
-| Bandwidth, peaking, lock time, jitter, model agreement | see specification | not built | | loop model not built |
-| Monitor count | 1 count or less | not built | | monitor bench not built |
-| Logic checks, reset, slack, route | see specification | not built | | logic not built |
+The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
+sharing, slave update, settling, tuning flatness, bias current, ring gain spread and power) are
+met at every corner in the same run. Three project rows on the model are missed: the loop
+latency (1.99 periods at slow against 1.7), and the loop gain window (K of 0.191 at slow and
+0.330 at fast against 0.23 to 0.30).
 
-The whole transistor loop at tt took 2761 CPU-seconds (cpu_s of the loop bench, one ngspice
-thread), which is over the 30 minutes that the specification allows for one corner. It is kept
-as the sign-off run. The two-run scheme that would replace it is described in section 6 of the
-datasheet.
+The loop bench at tt took 4041 CPU-seconds (cpu_s, one ngspice thread a run) and 49 minutes of
+wall time under the full load of that run, and 4259 and 4985 CPU-seconds at slow and fast, over
+the 30 minutes a corner of the plan. Section 7 of the datasheet describes its runs and gives
+each run's CPU time.
 
-The rows of the specification that are not met yet, and the parts that are not built yet, are
-listed in signoff/pending, which CI prints.
+The three planted faults (halved V2I degeneration resistor, swapped band elements, inverted
+band-search comparison) were each caught (3 of 3) in the sign-off run of commit 7141a6c; the
+run of 1036bb4 was cut off before its fault stage reported, and between the two commits the
+benches that the faults run (model, bands, logic) changed only in their time limits, which
+were raised. The rows not met yet and the parts not
+built yet are listed in signoff/pending, which CI prints.
 
 ## 3. Use
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
-ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, g++ and make. `.ci/run` installs
-the Debian packages it uses.
+ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator and Icarus
+Verilog for the logic, and Yosys with read_slang for its synthesis check. `.ci/run` installs
+the Debian packages it uses (make, g++, time, verilator, iverilog); ngspice, the kit, Yosys and
+`signoff` come with the machine image. `doc/plots.sh` needs gnuplot (gnuplot-nox).
 
-The main job runs the typical transistor loop at 2.8 GHz and prints its figures:
+The main job fits the loop model at one corner to the schematic benches and prints its
+figures (bandwidth, peaking, poles, latency, K and lock time at every setting) in about ten
+minutes:
 
-    make loop
+    make dynamics CORNER=tt
 
-The tests build the measurements, run their unit tests, run `signoff run` on every
-configuration in signoff/ and print the open items:
+The transistor loop at 2.8 GHz (the two-run scheme of the loop bench) has its own target and
+takes about 45 minutes at one corner:
+
+    make loop CORNER=tt
+
+The tests build the measurements, the model and the logic, run their unit tests, run
+`signoff run` on every configuration in signoff/ and print the open items:
 
     make check
 
@@ -89,7 +116,10 @@ The folders hold the following.
 |---|---|
 | spice/ | One subcircuit per block, and pll_core.sp |
 | benches/ | Block benches, the ring and loop decks, the loop and bands commands, behavioural stand-ins |
-| model/ | C++17 measurements (edges, frequency, lock error, TIE, ripple, spur, swing, power, bands) and their tests |
+| model/ | C++17 measurements (edges, frequency, lock error, TIE, ripple, spur, swing, power, bands), the event-driven loop model and its fits, the logic bench around the Verilated logic, and their tests |
+| rtl/ | Control logic in SystemVerilog (tulip_ctrl) and the generated trim map |
 | signoff/ | The configuration, the locked limits and the list of open items |
-| doc/ | Datasheet, plan review table, design failures |
+| doc/ | Datasheet, review table, design failures, and plots.sh, which makes the PNGs in doc/img from named run folders |
 | tests/cases/ | Inputs the tests read |
+| tests/logic/ | The reset test of the logic |
+| tests/faults/ | Planted faults, each a patch that signoff applies to a copy |
