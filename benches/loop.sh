@@ -185,7 +185,7 @@ settle_core() {
                 if (net in kept && net !~ /^(vdd|vcc|vss|fb)$/)
                     printf "Rterm_%s %s vss 15k\n", net, net
             print "Xring vdd vss vctrl fb ring_phase f0={ring_f0} f1={ring_f1} f2={ring_f2}"
-            print "+ vc={ring_vc} n={divide} fref={fref} delay={ring_delay} phase0={ring_phase0}"
+            print "+ vc={ring_vc} n={divide} fref={fref} delay={ring_delay} fall={ring_fall} phase0={ring_phase0}"
             inside = 0
         }
         { held = $0 }
@@ -305,6 +305,7 @@ read_fit() {
     read -r ring_f0 ring_f1 ring_f2 ring_vc vlock kv <<< "$line"
 
     ring_delay=$(calc "$(figure div_rise_p7_ns "$fit") * 1e-9")
+    ring_fall=$(calc "$(figure div_fall_p7_ns "$fit") * 1e-9")
 
     # Lock phase from the sampled detector curve, 0.05 pi to 0.95 pi in steps of 0.1 pi
     line=$(awk -F' = ' -v v="$vlock" '
@@ -338,7 +339,7 @@ settling_run() {
     spice settle \
         "$(loop_deck_lines "$vlock" "$vlock" "$delay")" \
         ".param ring_f0=$ring_f0 ring_f1=$ring_f1 ring_f2=$ring_f2 ring_vc=$ring_vc" \
-        ".param ring_delay=$ring_delay ring_phase0=$phase0" \
+        ".param ring_delay=$ring_delay ring_fall=$ring_fall ring_phase0=$phase0" \
         ".include $root/benches/behavioural/ring_phase.sp" \
         ".include settle_core.sp" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \

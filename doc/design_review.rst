@@ -177,8 +177,10 @@ below.
      - The 45 band switches were sg13_lv_nmos, while the cap_cmim banks are to be switched
        by sg13_hv MOS. No overvoltage was found, so this is a conformance fault.
      - medium
-     - sg13_hv_nmos switches that tie both capacitors of an element to vss, so no keeper is
-       needed, driven by a ratioed decoder at vcc (note 40). The comb was re-sized.
+     - sg13_hv_nmos switches that tie both capacitors of an element to vss, driven by a
+       ratioed decoder at vcc (note 40). The comb was re-sized. An off switch's drain
+       floated and crept under the ring swing (note 58); a keeper on the switch gate now
+       holds it at vcc (note 60).
      - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch, the last
        met under five seeds (commit 7dfdf0f).
    * - L-6

@@ -594,3 +594,41 @@ third, with no settling test before the measured 20, which the plan asks for. No
 Taking the lock phase from the step runs' common part before the locked run starts, or
 running the locked run until a settling test holds, would remove it; the first costs the step
 runs' time on the bench's critical path, the second 80 to 110 CPU-seconds a period.
+
+60. Keepers on the off band-bank drains
+=======================================
+
+Note 58 was checked on the ring alone: the ring deck (benches/ring.cir with the divider's
+CMOS converter left out) at slow, band 15 and a fixed vctrl of 0.62 V behind 1 kohm, 120 ns
+at a 1.8 ps step cap, frequency over 10 ns windows. Without keepers the ring rose 0.72 ppm a
+nanosecond from 20 ns to the end, 147 ppm in all, with no sign of slowing, while the off
+drains that started at 0 V from the operating point were pumped below ground. That is the drift
+that the loop tracked at slow. With a keeper on each off drain (sg13_hv_pmos, w 0.3 um, l 2 um,
+its gate on the switch gate, so it conducts only while the element is off and holds the drain
+at vcc) the same run rose 67 ppm over the first 40 ns after the kick and then moved less
+than 0.1 ppm in each 10 ns from 70 ns on. The band moved 0.27 % up (2.7984 to 2.8059 GHz at
+that point), as the reverse-biased junction adds less to an off element.
+
+The bands bench on the keepers (``signoff sim`` of the bands bench at the three corners and
+five mismatch samples at tt, schematic, before the sign-off run) gave an overlap of 35.7, 34.0
+and 30.3 % at tt, slow and fast (26.1 % at fast before), a setting margin of 22.1, 31.1 and
+18.2 %, the top of band 15 at slow at 2.859 GHz (2.848 before) and 32.3 to 40.1 % of overlap
+under mismatch. The off drain now has a defined voltage in silicon as well, where before it
+was left to junction leakage. The cost is 90 more MOS devices in the ring: the ring deck above
+took 1032 CPU-seconds with keepers against 756 without, and the bands bench 1155 to 1587
+CPU-seconds at three corners run beside eight other runs. The bands and model benches' time
+limits were raised to 60 minutes and the loop bench's to 240.
+
+61. Settling stand-in with one divider delay for both fb edges
+==============================================================
+
+The settling run's phase-domain ring (benches/behavioural/ring_phase.sp) put fb's falling
+edge half a cycle after its rising edge, both behind the divider's rise delay. The TSPC
+stage delays the two edges differently: the divider deck of the fit (benches/fit_divider.cir
+at P = 7, run on its own) gave 509.7 ps from the divided clock to the fb rising edge and
+493.2 ps to the falling edge at tt, and 366.4 and 355.8 ps at fast. The XOR detector averages
+both edges, so the transistors lock with the rising edge about half the difference (5 to 8 ps)
+from where the stand-in put it, which is the size of the start error of note 59. The loop
+model already used both fitted delays. The stand-in now takes the fit's fall delay too, and
+its edge is a threshold crossing about the mean of the two, so the rising edge stays at the
+rise delay and the falling edge comes at the fall delay.
