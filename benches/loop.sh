@@ -143,14 +143,24 @@ together() {
 # ------------------------------------------------------------------------------
 # Ring alone at one band and control voltage, 50 steps a cycle
 # ------------------------------------------------------------------------------
-# ring_run BAND VCTRL LENGTH_NS, measured over its second half
+# ring_run BAND VCTRL LENGTH_NS, measured over its second half. As in the bands
+# bench and the fit, a run that ngspice stops (at the fast corner, on a timestep
+# failure in an HBT during the start kick) is repeated once at a 5 ps step cap,
+# and a second stop fails the bench.
 ring_run() {
-    local name=ring_b$1_v$2
-    spice "$name" \
-        ".param band=$1 vctrl_set=$2" \
-        ".include $root/benches/ring.cir" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran 7p $3n 0 7p" "wrdata $name.dat bufp bufn" ".endc"
+    local name=ring_b$1_v$2 cap
+    for cap in 7p 5p; do
+        if spice "$name" \
+            ".param band=$1 vctrl_set=$2" \
+            ".include $root/benches/ring.cir" \
+            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "tran $cap $3n 0 $cap" "wrdata $name.dat bufp bufn" ".endc" 2> "$name.err"; then
+            break
+        fi
+        [ "$cap" = 7p ] || { cat "$name.err" >&2; return 1; }
+        mv "$name.cpu" "$name.stopped.cpu"
+        echo "ring run $name stopped, repeated at a 5 ps step cap"
+    done
     figure freq_hz <("$bin/freqmeas" --data "$name.dat" --col1 bufp --col2 bufn --from "$(calc "$3 / 2")e-9") > "$name.hz"
 }
 
