@@ -109,19 +109,40 @@ deck_cells() {
 }
 
 # spice NAME LINE... writes NAME.sp around the given lines and runs it. KLU gives
-# the same waveforms as the default solver here in three quarters of the time.
+# the same waveforms as the default solver here in three quarters of the time, but
+# at tt with the band-bank keepers it found no operating point for the warm-up
+# (singular matrix at an rppd node), where the default solver finds it at once. A
+# run whose operating point fails under KLU is therefore repeated once with the
+# default solver, and both attempts count in its CPU time.
 spice() {
-    local name=$1
+    local name=$1 solver status
     shift
-    {
-        echo "* $name at $corner"
-        cat "$header"
-        echo ".option klu"
-        deck_cells
-        printf '%s\n' "$@"
-        echo ".end"
-    } > "$name.sp"
-    if ! /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1; then
+    rm -f "$name.klu.cpu"
+    for solver in klu default; do
+        {
+            echo "* $name at $corner"
+            cat "$header"
+            [ "$solver" = klu ] && echo ".option klu"
+            deck_cells
+            printf '%s\n' "$@"
+            echo ".end"
+        } > "$name.sp"
+        status=0
+        /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+        if [ "$solver" = klu ] &&
+           grep -Eqi 'operating point could not be simulated|transient op failed' "$name.log"; then
+            mv "$name.cpu" "$name.klu.cpu"
+            mv "$name.log" "$name.klu.log"
+            echo "ngspice found no operating point for $name under KLU, repeated with the default solver"
+            continue
+        fi
+        break
+    done
+    if [ -f "$name.klu.cpu" ]; then
+        cat "$name.klu.cpu" >> "$name.cpu"
+        rm -f "$name.klu.cpu"
+    fi
+    if [ "$status" -ne 0 ]; then
         echo "error: ngspice failed on $name, see $work/$name.log" >&2
         return 1
     fi
