@@ -78,21 +78,12 @@ missing() {
 # ------------------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------------------
-# Two ngspice sessions side by side, one thread each: every run starts from its own
-# operating point, so the split does not change a waveform. Each takes both limits
-# of every other band, so that the longer low-band runs are shared.
-rm -f band*-*.dat bands.txt bands_*.* bands.sp bands.log bands.cpu
-even=()
-odd=()
+rm -f band*-*.dat bands.txt bands_retry.*
+all=()
 for code in $(seq 0 15); do
-    if [ $((code % 2)) -eq 0 ]; then even+=("$code-0" "$code-1"); else odd+=("$code-0" "$code-1"); fi
+    all+=("$code-0" "$code-1")
 done
-simulate bands_a 0 "${even[@]}" &
-first=$!
-simulate bands_b 0 "${odd[@]}" &
-second=$!
-wait "$first" || { wait "$second" || true; exit 1; }
-wait "$second"
+simulate bands 0 "${all[@]}"
 
 # At every kick that was tried, ngspice stopped a few runs at the fast corner on
 # a timestep failure in an HBT during the kick, while no bias node moved by more
@@ -110,7 +101,7 @@ if [ "${#again[@]}" -gt 0 ]; then
 fi
 
 # Any other ngspice error fails the bench.
-logs=(bands_a.log bands_b.log)
+logs=(bands.log)
 [ -f bands_retry.log ] && logs+=(bands_retry.log)
 if grep -hEi '^error' "${logs[@]}" | grep -Evi 'no such vector bufp' | grep -q .; then
     echo "error: ngspice reported an error, see ${logs[*]} in $PWD" >&2
@@ -120,4 +111,4 @@ fi
 # 10 periods from 4 ns, whose halves must agree within 0.2 % (2 % of a band)
 "$bin/bandsum" --data . --from 4e-9 --periods 10 --agree-pct 0.2 --table bands.txt
 echo "retried_runs = ${#again[@]}"
-echo "cpu_s = $(cat bands_a.cpu bands_b.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"
+echo "cpu_s = $(cat bands.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"

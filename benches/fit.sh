@@ -154,22 +154,11 @@ unfinished() {
     done < runs.txt
 }
 
-# The runs go to two ngspice sessions side by side, one thread each, every other run
-# to each so that the longer low-band runs are shared. Each run starts from its own
-# operating point, so the split does not change a waveform.
 # ngspice stops a few runs on a timestep failure in an HBT during the start-up kick,
 # mostly at the fast corner. Those runs are repeated once at a 5 ps cap, and a second
 # stop, or any other error, fails the fit.
 mapfile -t all < <(cut -d' ' -f1 runs.txt)
-even=()
-odd=()
-for index in "${!all[@]}"; do
-    if [ $((index % 2)) -eq 0 ]; then even+=("${all[$index]}"); else odd+=("${all[$index]}"); fi
-done
-ring_session ring_a "$ring_step" "${even[@]}" &
-first=$!
-[ "${#odd[@]}" -gt 0 ] && ring_session ring_b "$ring_step" "${odd[@]}"
-wait "$first"
+ring_session ring "$ring_step" "${all[@]}"
 mapfile -t again < <(unfinished)
 if [ "${#again[@]}" -gt 0 ]; then
     echo "fit: repeating ${again[*]} at a 5 ps step cap" >&2
@@ -180,7 +169,7 @@ if [ "${#again[@]}" -gt 0 ]; then
         exit 1
     fi
 fi
-for log in ring_a.log ring_b.log ring_retry.log; do
+for log in ring.log ring_retry.log; do
     [ -f "$log" ] || continue
     if grep -Ei '^ *error' "$log" | grep -Evi 'no such vector' | grep -q .; then
         echo "error: ngspice reported an error in $PWD/$log" >&2

@@ -110,10 +110,10 @@ deck_cells() {
 
 # spice NAME LINE... writes NAME.sp around the given lines and runs it. KLU gives
 # the same waveforms as the default solver here in three quarters of the time, but
-# at tt with the band-bank keepers it found no operating point for the warm-up
-# (singular matrix at an rppd node), where the default solver finds it at once. A
+# with band-bank keepers tried at tt it found no operating point for the warm-up
+# (singular matrix at an rppd node), where the default solver found it at once. A
 # run whose operating point fails under KLU is therefore repeated once with the
-# default solver, and both attempts count in its CPU time.
+# default solver, and both attempts count in its CPU time (failure note 62).
 spice() {
     local name=$1 solver status
     shift
@@ -216,7 +216,7 @@ settle_core() {
                 if (net in kept && net !~ /^(vdd|vcc|vss|fb)$/)
                     printf "Rterm_%s %s vss 15k\n", net, net
             print "Xring vdd vss vctrl fb ring_phase f0={ring_f0} f1={ring_f1} f2={ring_f2}"
-            print "+ vc={ring_vc} n={divide} fref={fref} delay={ring_delay} fall={ring_fall} phase0={ring_phase0}"
+            print "+ vc={ring_vc} n={divide} fref={fref} delay={ring_delay} phase0={ring_phase0}"
             inside = 0
         }
         { held = $0 }
@@ -336,7 +336,6 @@ read_fit() {
     read -r ring_f0 ring_f1 ring_f2 ring_vc vlock kv <<< "$line"
 
     ring_delay=$(calc "$(figure div_rise_p7_ns "$fit") * 1e-9")
-    ring_fall=$(calc "$(figure div_fall_p7_ns "$fit") * 1e-9")
 
     # Lock phase from the sampled detector curve, 0.05 pi to 0.95 pi in steps of 0.1 pi
     line=$(awk -F' = ' -v v="$vlock" '
@@ -370,7 +369,7 @@ settling_run() {
     spice settle \
         "$(loop_deck_lines "$vlock" "$vlock" "$delay")" \
         ".param ring_f0=$ring_f0 ring_f1=$ring_f1 ring_f2=$ring_f2 ring_vc=$ring_vc" \
-        ".param ring_delay=$ring_delay ring_fall=$ring_fall ring_phase0=$phase0" \
+        ".param ring_delay=$ring_delay ring_phase0=$phase0" \
         ".include $root/benches/behavioural/ring_phase.sp" \
         ".include settle_core.sp" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \

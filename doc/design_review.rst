@@ -178,9 +178,9 @@ below.
        by sg13_hv MOS. No overvoltage was found, so this is a conformance fault.
      - medium
      - sg13_hv_nmos switches that tie both capacitors of an element to vss, driven by a
-       ratioed decoder at vcc (note 40). The comb was re-sized. An off switch's drain
-       floated and crept under the ring swing (note 58); a keeper on the switch gate now
-       holds it at vcc (note 60).
+       ratioed decoder at vcc (note 40). The comb was re-sized. An off switch's drain floats
+       and creeps under the ring swing (notes 58 and 60); keepers were tried and reverted, as
+       the loop then drifted the other way, and the lock row at slow stays open.
      - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch, the last
        met under five seeds (commit 7dfdf0f).
    * - L-6

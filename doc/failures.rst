@@ -595,8 +595,8 @@ Taking the lock phase from the step runs' common part before the locked run star
 running the locked run until a settling test holds, would remove it; the first costs the step
 runs' time on the bench's critical path, the second 80 to 110 CPU-seconds a period.
 
-60. Keepers on the off band-bank drains
-=======================================
+60. Keepers on the off band-bank drains, tried and reverted
+==========================================================
 
 Note 58 was checked on the ring alone: the ring deck (benches/ring.cir with the divider's
 CMOS converter left out) at slow, band 15 and a fixed vctrl of 0.62 V behind 1 kohm, 120 ns
@@ -605,45 +605,50 @@ nanosecond from 20 ns to the end, 147 ppm in all, with no sign of slowing, while
 drains that started at 0 V from the operating point were pumped below ground. That is the drift
 that the loop tracked at slow. With a keeper on each off drain (sg13_hv_pmos, w 0.3 um, l 2 um,
 its gate on the switch gate, so it conducts only while the element is off and holds the drain
-at vcc) the same run rose 67 ppm over the first 40 ns after the kick and then moved less
-than 0.1 ppm in each 10 ns from 70 ns on. The band moved 0.27 % up (2.7984 to 2.8059 GHz at
-that point), as the reverse-biased junction adds less to an off element.
+at vcc) the same run rose 67 ppm over the first 40 ns after the kick and then moved less than
+0.1 ppm in each 10 ns from 70 ns on, and the band moved 0.27 % up. The ring deck took 1032
+CPU-seconds with keepers against 756 without.
 
-The bands bench on the keepers (``signoff sim`` of the bands bench at the three corners and
-five mismatch samples at tt, schematic, before the sign-off run) gave an overlap of 35.7, 34.0
-and 30.3 % at tt, slow and fast (26.1 % at fast before), a setting margin of 22.1, 31.1 and
-18.2 %, the top of band 15 at slow at 2.859 GHz (2.848 before) and 32.3 to 40.1 % of overlap
-under mismatch. The off drain now has a defined voltage in silicon as well, where before it
-was left to junction leakage. The cost is 90 more MOS devices in the ring: the ring deck above
-took 1032 CPU-seconds with keepers against 756 without, and the bands bench 1155 to 1587
-CPU-seconds at three corners run beside eight other runs. The bands and model benches' time
-limits were raised to 60 minutes and the loop bench's to 240.
+With the keepers the bands bench met its rows with more room (overlap 35.7, 34.0 and 30.3 % at
+tt, slow and fast, 32.3 to 40.1 % under mismatch; setting margin 22.1, 31.1 and 18.2 %; top of
+band 15 at slow 2.859 GHz), and the model rows moved little (latency 1.72, 1.885 and 1.723
+periods; K 0.192 to 0.330), all in the sign-off run of commit 1cddcb3. The loop did not: in the
+same run the locked run read 30.86 ppm and 6.85 ps at tt and 77.75 ppm and 15.47 ps at slow
+(fast unfinished when this was written), against 16.29 and 27.25 ppm before. The warm-up ring
+in the whole loop deck still fell 95 ppm at tt and 57 ppm at slow over its last 22 ns, and
+the common part of the mirrored step runs drifted 8.7 and 15.5 ps over 10 periods, so the loop
+tracked a drifting ring again, now downwards. What drifts in the loop deck and not in the ring
+deck was not found; note 63 is one difference (the loop deck's ring is not kicked). The
+keepers, and the stand-in change of note 61 that went into the same run, were reverted. Every
+run in the loop bench also took about 1.8 times its earlier CPU time, the settling run without
+any keeper as well, so the machine was slower in that run; the keepers' own share is the 37 %
+of the ring deck above.
 
 61. Settling stand-in with one divider delay for both fb edges
 ==============================================================
 
-The settling run's phase-domain ring (benches/behavioural/ring_phase.sp) put fb's falling
-edge half a cycle after its rising edge, both behind the divider's rise delay. The TSPC
-stage delays the two edges differently: the divider deck of the fit (benches/fit_divider.cir
-at P = 7, run on its own) gave 509.7 ps from the divided clock to the fb rising edge and
-493.2 ps to the falling edge at tt, and 366.4 and 355.8 ps at fast. The XOR detector averages
-both edges, so the transistors lock with the rising edge about half the difference (5 to 8 ps)
-from where the stand-in put it, which is the size of the start error of note 59. The loop
-model already used both fitted delays. The stand-in now takes the fit's fall delay too, and
-its edge is a threshold crossing about the mean of the two, so the rising edge stays at the
-rise delay and the falling edge comes at the fall delay.
+The settling run's phase-domain ring (benches/behavioural/ring_phase.sp) puts fb's falling
+edge half a cycle after its rising edge, both behind the divider's rise delay. The TSPC stage
+delays the two edges differently: the divider deck of the fit (benches/fit_divider.cir at
+P = 7, run on its own) gave 509.7 ps from the divided clock to the fb rising edge and 493.2 ps
+to the falling edge at tt, and 366.4 and 355.8 ps at fast. The XOR detector averages both
+edges, so the transistors would lock with the rising edge about half the difference away from
+where the stand-in puts it, the size of the start error of note 59. A stand-in with the fit's
+fall delay as well went into the run of note 60 with the keepers, and was reverted with them,
+since that run cannot tell the two changes apart. It is to be tried again on its own.
 
 62. Warm-up operating point lost under KLU at tt
 ================================================
 
-The first clean-clone CI run with the keepers of note 60 (commit 8ada6f8) stopped the loop
-bench at tt: the warm-up, the first run of the whole loop deck from an operating point (band
+The first clean-clone CI run with the keepers of note 60 (commit 8ada6f8, since reverted)
+stopped the loop bench at tt: the warm-up, the first run of the whole loop deck from an operating point (band
 12, vctrl 0.648 V), ended with "Transient op failed" after a singular matrix at an internal
 node of an rppd in the output buffer. The same deck without ``.option klu`` found the
 operating point at once, and slow and fast found theirs under KLU. The loop bench keeps KLU,
 which runs its transient in three quarters of the default solver's time, and repeats once with
 the default solver any run whose operating point fails under KLU; the CPU time of both attempts
-counts. Checked on the failing warm-up deck, cut to 0.5 ns: the KLU attempt took 115
+counts. The repeat kept the tt warm-up going in the run of note 60, and stays in the bench
+after the keepers were reverted, where no run needs it in the sign-off run of commit 1036bb4. Checked on the failing warm-up deck, cut to 0.5 ns: the KLU attempt took 115
 CPU-seconds to fail, and the repeat went through.
 
 63. The loop deck's start kick lands on two floating nodes
