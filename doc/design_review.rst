@@ -241,6 +241,10 @@ below.
        in a clean-clone run of .ci/run under the full load of signoff run (commit 1036bb4):
        bands 40 minutes against 724 s at most, model 45 against 713 s, mssf 15 against 178 s,
        loop 200 against 4985 s, and the 30-minute default for deck benches of 154 s at most.
+       The clean-clone run of commit 1cddcb3, with keepers that were then reverted (failure
+       note 60) and on a machine about 1.8 times slower, printed 1622 s for bands, 1678 s for
+       model and 8044 s for the loop bench at slow, so bands and model now have 60 minutes and
+       the loop 240, at least twice the first two and enough for the loop bench as it now is.
      - That clean-clone run, whose cpu_s figures are quoted here.
 
 3. Revised plan
