@@ -244,7 +244,7 @@ below.
        The clean-clone run of commit 1cddcb3, with keepers that were then reverted (failure
        note 60) and on a machine about 1.8 times slower, printed 1622 s for bands, 1678 s for
        model and 8044 s for the loop bench at slow, so bands and model now have 60 minutes and
-       the loop 240, at least twice the first two and enough for the loop bench as it now is.
+       the loop 300, at least twice each of those.
      - That clean-clone run, whose cpu_s figures are quoted here.
 
 3. Revised plan
