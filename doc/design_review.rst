@@ -243,7 +243,7 @@ below.
        loop 200 against 4985 s, and the 30-minute default for deck benches of 154 s at most.
        The clean-clone run of commit 1cddcb3, with keepers that were then reverted (failure
        note 60) and on a machine about 1.8 times slower, printed 1622 s for bands, 1678 s for
-       model and 8044 s for the loop bench at slow, so bands and model now have 60 minutes and
+       model and 8044 s for the loop bench at tt, so bands and model now have 60 minutes and
        the loop 300, at least twice each of those.
      - That clean-clone run, whose cpu_s figures are quoted here.
 
