@@ -245,7 +245,7 @@ below.
        note 60) and on a machine about 1.8 times slower, printed 1622 s for bands, 1678 s for
        model and 8044 s for the loop bench at tt, so bands and model now have 60 minutes and
        the loop 300, at least twice each of those.
-     - That clean-clone run, whose cpu_s figures are quoted here.
+     - Those two clean-clone runs, whose cpu_s figures are quoted here.
 
 3. Revised plan
 ===============

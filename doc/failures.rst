@@ -641,15 +641,16 @@ since that run cannot tell the two changes apart. It is to be tried again on its
 ================================================
 
 The first clean-clone CI run with the keepers of note 60 (commit 8ada6f8, since reverted)
-stopped the loop bench at tt: the warm-up, the first run of the whole loop deck from an operating point (band
-12, vctrl 0.648 V), ended with "Transient op failed" after a singular matrix at an internal
-node of an rppd in the output buffer. The same deck without ``.option klu`` found the
-operating point at once, and slow and fast found theirs under KLU. The loop bench keeps KLU,
-which runs its transient in three quarters of the default solver's time, and repeats once with
-the default solver any run whose operating point fails under KLU; the CPU time of both attempts
-counts. The repeat kept the tt warm-up going in the run of note 60, and stays in the bench
-after the keepers were reverted, where no run needs it in the sign-off run of commit 1036bb4. Checked on the failing warm-up deck, cut to 0.5 ns: the KLU attempt took 115
-CPU-seconds to fail, and the repeat went through.
+stopped the loop bench at tt: the warm-up, the first run of the whole loop deck from an
+operating point (band 12, vctrl 0.648 V), ended with "Transient op failed" after a singular
+matrix at an internal node of an rppd in the output buffer. The same deck without ``.option
+klu`` found the operating point at once, and slow and fast found theirs under KLU. The loop
+bench keeps KLU, which runs its transient in three quarters of the default solver's time, and
+repeats once with the default solver any run whose operating point fails under KLU; the CPU
+time of both attempts counts. Checked on the failing warm-up deck, cut to 0.5 ns: the KLU
+attempt took 115 CPU-seconds to fail, and the repeat went through. The repeat kept the tt
+warm-up going in the run of note 60, and stays in the bench after the keepers were reverted;
+no run needed it in the sign-off run of commit 1036bb4.
 
 63. The loop deck's start kick lands on two floating nodes
 ==========================================================
@@ -657,11 +658,11 @@ CPU-seconds to fail, and the repeat went through.
 Found while reading the warm-up deck of note 62, not fixed yet. The loop bench takes its start
 kick from the ring bench's line ``Ikick xvco.a1n 0 pulse(...)`` and prefixes the third field
 with ``xpll.``, which was right while that line read ``Ikick 0 xvco.a1n``. Since the ring
-bench's kick was turned into a pull on the node (note 41), the loop deck has carried ``Ikick
-xvco.a1n xpll.0``: a current source between two new top-level nodes that only rshunt ties to
-ground, and no kick on the ring. The warm-up rings all the same, started by the operating
-point's numerical imbalance: its frequency over the last 22 ns, without which the bench fails,
-was read at every corner in the sign-off run of commit 1036bb4, so no figure rests on the
-kick. The fix is to prefix the second field; it changes
-every warm-up's start and needs a loop run at the three corners, since kicks have stopped fast
-runs before (note 41). It stands in signoff/pending.
+bench's kick was turned round (commit 093932e), the loop deck has carried ``Ikick xvco.a1n
+xpll.0``: a current source between two new top-level nodes that only rshunt ties to ground,
+and no kick on the ring. The warm-up rings all the same, as far as can be told started by the
+operating point's numerical imbalance: its frequency over the last 22 ns, without which the
+bench fails, was read at every corner in the sign-off run of commit 1036bb4, so no figure rests
+on the kick. The fix is to prefix the second field; it changes every warm-up's start and needs
+a loop run at the three corners, since kicks have stopped fast runs before (note 41). It stands
+in signoff/pending.
