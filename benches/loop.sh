@@ -38,15 +38,15 @@ settle_band_ps=0.5        # fb phase spread that counts as settled
 settle_span=8             # over this many reference periods
 
 warm_ns=160               # open-loop transistor run that the transistor runs start from
-warm_cap=7p
-prerun_ns=40              # its open-loop continuation at the locked run's step cap
+warm_cap=7p               # every transistor run keeps this cap, so each starts at its steady state
 
 step_ui=0.02              # reference later by this share of a period
-step_cap=7p
 step_periods=10
 
-locked_cap=1.8p
-locked_periods=22
+# The locked run keeps 10 periods for the start from the stand-in's lock phase to die
+# out (dominant pole near 0.75 a period), then measures 20. At 7 ps its figures agree
+# with a rerun at 3.5 ps (failure note 64).
+locked_periods=30
 measured=20
 
 # The detector's ten-stage input lines and output stage pass an fb edge to the
@@ -68,6 +68,8 @@ for tool in loopmeas freqmeas loopmodel; do
 done
 cd "$work"
 rm -f ./*.dat ./*.cpu
+# A run still going when the bench stops on an error is stopped with it
+trap 'kill $(jobs -p) 2> /dev/null || true' EXIT
 
 calc() { awk "BEGIN { printf \"%.10g\", ($1) }"; }
 figure() {
@@ -152,13 +154,18 @@ spice() {
     fi
 }
 
-# Two commands side by side, each one thread; either failing fails the bench
-together() {
-    local first second
-    eval "$1" & first=$!
-    eval "$2" & second=$!
-    wait "$first" || { wait "$second" || true; exit 1; }
-    wait "$second" || exit 1
+# Commands side by side, each one thread; any failing fails the bench once all
+# have ended
+side_by_side() {
+    local command job failed=0
+    local -a jobs=()
+    for command in "$@"; do
+        eval "$command" & jobs+=($!)
+    done
+    for job in "${jobs[@]}"; do
+        wait "$job" || failed=1
+    done
+    [ "$failed" = 0 ] || exit 1
 }
 
 # ------------------------------------------------------------------------------
@@ -223,9 +230,9 @@ settle_core() {
         END { flush() }' "$root/spice/pll_core.sp"
 }
 
-# The ring starts from a kick at the node that the ring bench kicks.
+# The ring starts from a kick at the node that the ring bench kicks, inside xpll.
 kick_line() {
-    awk '$1 == "Ikick" { $3 = "xpll." $3; print; found = 1 } END { exit !found }' \
+    awk '$1 == "Ikick" { $2 = "xpll." $2; print; found = 1 } END { exit !found }' \
         "$root/benches/ring.cir" || { echo "error: benches/ring.cir has no Ikick line" >&2; exit 1; }
 }
 
@@ -294,7 +301,7 @@ band_search() {
     # First estimate of the lock point from two points 60 mV either side of Vmid
     low=$(calc "$vmid - 0.06")
     high=$(calc "$vmid + 0.06")
-    together "ring_run $band $low 8" "ring_run $band $high 8"
+    side_by_side "ring_run $band $low 8" "ring_run $band $high 8"
     local f_low f_high
     f_low=$(cat "ring_b${band}_v$low.hz")
     f_high=$(cat "ring_b${band}_v$high.hz")
@@ -413,36 +420,16 @@ restart() {
         "wrdata $name.dat ref fb outp outn vctrl vmaster vmid ivdd ivcc" ".endc"
 }
 
-# The warm-up continued with the loop open at the locked run's step cap. The
-# ring side's slow nodes settle again there, its frequency sets the locked run's
-# preset, and its last 24 ns of every node are kept for that run's restart.
-prerun_run() {
-    spice prerun \
-        "$(loop_deck_lines "$warm_vctrl" "$warm_vctrl" 1n)" \
-        ".include $root/spice/pll_core.sp" \
-        ".include snapshot_warm.ic" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "alter ven dc=0" \
-        "tran 25p ${prerun_ns}n $((prerun_ns - 24))n $locked_cap" \
-        "let vmid = xpll.vmid" \
-        "wrdata prerun.dat ref fb outp outn vctrl vmid" \
-        "linearize" "wrdata prerun_nodes.dat all" ".endc"
-}
-
+# Every transistor run restarts from the warm-up's snapshot with the same presets.
 # step_run NAME SHARE: the reference moved later by SHARE of a period
 step_run() {
-    restart "$1" "$step_cap" "$(calc "$step_ref + ($step_periods + 0.6) * $period")" \
-        "$step_vctrl" "$step_vmaster" "$step_vmid" "$(calc "$step_ref + $2 * $period")" \
+    restart "$1" "$warm_cap" "$(calc "$run_ref + ($step_periods + 0.6) * $period")" \
+        "$run_vctrl" "$run_vmaster" "$run_vmid" "$(calc "$run_ref + $2 * $period")" \
         snapshot_warm.ic
 }
-step_pair() {
-    step_run step_later "$step_ui"
-    step_run step_earlier "-$step_ui"
-}
-
 locked_run() {
-    restart locked "$locked_cap" "$(calc "$locked_ref + ($locked_periods + 0.3) * $period")" \
-        "$locked_vctrl" "$locked_vmaster" "$locked_vmid" "$locked_ref" snapshot_locked.ic
+    restart locked "$warm_cap" "$(calc "$run_ref + ($locked_periods + 0.3) * $period")" \
+        "$run_vctrl" "$run_vmaster" "$run_vmid" "$run_ref" snapshot_warm.ic
 }
 
 # ------------------------------------------------------------------------------
@@ -451,14 +438,19 @@ locked_run() {
 scheme() {
     band_search
 
-    # Fits, and beside them the warm-up at the first estimate
+    # The warm-up at the first estimate runs beside the fits and then the settling
+    # run, which needs the fitted stand-in.
     fit_step() {
         (cd "$root" && benches/fit.sh "$work/fit" band "$band" \
             "$(calc "$estimate - 0.03")" "$estimate" "$(calc "$estimate + 0.03")") > fit.log 2>&1 ||
             { echo "error: benches/fit.sh failed, see $work/fit.log" >&2; return 1; }
     }
-    together fit_step warmup_run
+    local warm_job
+    warmup_run & warm_job=$!
+    fit_step
     read_fit fit/fit.txt
+    settling_run
+    wait "$warm_job" || exit 1
 
     # Warm-up figures at its end, and the restart point. The transistor runs start
     # in the middle of the quiet stretch from the detector's answer to the fb
@@ -469,7 +461,6 @@ scheme() {
     f_warm=$(figure freq_hz warmup.txt)
     v_warm=$(figure vctrl_v warmup.txt)
     vmid_warm=$(figure vmid_v warmup.txt)
-    warm_vctrl=$v_warm
     quiet=$(calc "(0.5 - $lock_ui) * $period - $detector_lag")
     [ "$(calc "$quiet > 0.3e-9")" = 1 ] ||
         { echo "error: at a lock phase of $lock_ui of a period the quiet stretch is $quiet s" >&2; exit 1; }
@@ -477,75 +468,54 @@ scheme() {
     echo "quiet stretch: $(calc "$quiet * 1e9") ns, runs start $(calc "$quiet / 2 * 1e9") ns before a ref edge"
     snapshot warmup_nodes.dat "$(calc "$(figure fb_last_s warmup.txt) - $fb_after")" > snapshot_warm.ic
     [ "$(wc -l < snapshot_warm.ic)" -gt 1 ] || { echo "error: the warm-up gave no ring-side nodes" >&2; exit 1; }
-    local fb_step
-    fb_step=$(calc "$(figure fb_last_s warmup.txt) - $(awk 'NR == 1 { print $4 }' snapshot_warm.ic)")
+    local fb_start
+    fb_start=$(calc "$(figure fb_last_s warmup.txt) - $(awk 'NR == 1 { print $4 }' snapshot_warm.ic)")
     echo "warm-up: $f_warm Hz at $v_warm V"
 
-    # Settling run, and beside it the warm-up's continuation at the locked run's cap
-    together settling_run prerun_run
+    # Settled figures at the restart point
     "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
         --span "$settle_span" --before-ref "$(calc "$fb_after - $lock_ui * $period")" > settle.txt
     lock_ps=$(figure lock_offset_ps settle.txt)
     settled_vctrl=$(figure vctrl_lock_v settle.txt)
-    local vmid_lock
+    local vmid_lock ref_lag
     vmid_lock=$(figure vmid_lock_v settle.txt)
-
-    "$bin/loopmeas" warmup --data prerun.dat --vdd "$vdd" --from "$((prerun_ns - 22))e-9" > prerun.txt
-    local f_pre v_pre vmid_pre
-    f_pre=$(figure freq_hz prerun.txt)
-    v_pre=$(figure vctrl_v prerun.txt)
-    vmid_pre=$(figure vmid_v prerun.txt)
-    snapshot prerun_nodes.dat "$(calc "$(figure fb_last_s prerun.txt) - $fb_after")" > snapshot_locked.ic
-    [ "$(wc -l < snapshot_locked.ic)" -gt 1 ] || { echo "error: the prerun gave no ring-side nodes" >&2; exit 1; }
-    local fb_locked ref_lag
-    fb_locked=$(calc "$(figure fb_last_s prerun.txt) - $(awk 'NR == 1 { print $4 }' snapshot_locked.ic)")
 
     # The lock offset is read at the ref pin, whose mid-level crossing lags the
     # source's delay by its edge and load.
     ref_lag=$(calc "$(figure first_edge_s <("$bin/freqmeas" --data settle.dat --col1 ref)) - $(cat settle_delay.txt)")
 
-    # Presets: the transistor lock point at each run's own step cap from the local
+    # Presets: the transistor lock point at the warm-up's step cap from the local
     # slope, with the V2I's reference moved from the open loop's vmid to the
     # settled one, and the ref edge where the settled phase puts the first fb
     # edge. The phase moves with vctrl along the sampled curve, and the fb edge
     # moves with the frequency change from t = 0.
-    step_vctrl=$(calc "$v_warm + ($target - $f_warm) / $kv + $vmid_lock - $vmid_warm")
-    locked_vctrl=$(calc "$v_pre + ($target - $f_pre) / $kv + $vmid_lock - $vmid_pre")
-    local step_lock locked_lock
-    step_lock=$(calc "$lock_ps + ($step_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
-    locked_lock=$(calc "$lock_ps + ($locked_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
-    step_ref=$(calc "$fb_step * (1 - ($target - $f_warm) / $target) - $step_lock * 1e-12 - $ref_lag")
-    locked_ref=$(calc "$fb_locked * (1 - ($target - $f_pre) / $target) - $locked_lock * 1e-12 - $ref_lag")
-    for start in "$step_ref" "$locked_ref"; do
-        [ "$(calc "$start > 0.1e-9")" = 1 ] ||
-            { echo "error: a transistor run's first ref edge falls at $start s" >&2; exit 1; }
-    done
+    run_vctrl=$(calc "$v_warm + ($target - $f_warm) / $kv + $vmid_lock - $vmid_warm")
+    run_lock=$(calc "$lock_ps + ($run_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
+    run_ref=$(calc "$fb_start * (1 - ($target - $f_warm) / $target) - $run_lock * 1e-12 - $ref_lag")
+    [ "$(calc "$run_ref > 0.1e-9")" = 1 ] ||
+        { echo "error: the transistor runs' first ref edge falls at $run_ref s" >&2; exit 1; }
 
     # The master and the reset level at t = 0 as the settled run has them that long
     # before a ref edge, the master moved with the lock point
     "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
-        --span "$settle_span" --before-ref "$step_ref" > settle_step.txt
-    "$bin/loopmeas" settle --data settle.dat --fref "$fref" --vdd "$vdd" --band-ps "$settle_band_ps" \
-        --span "$settle_span" --before-ref "$locked_ref" > settle_locked.txt
-    step_vmaster=$(calc "$(figure vmaster_at_v settle_step.txt) + $step_vctrl - $settled_vctrl")
-    locked_vmaster=$(calc "$(figure vmaster_at_v settle_locked.txt) + $locked_vctrl - $settled_vctrl")
-    step_vmid=$(figure vmid_at_v settle_step.txt)
-    locked_vmid=$(figure vmid_at_v settle_locked.txt)
+        --span "$settle_span" --before-ref "$run_ref" > settle_start.txt
+    run_vmaster=$(calc "$(figure vmaster_at_v settle_start.txt) + $run_vctrl - $settled_vctrl")
+    run_vmid=$(figure vmid_at_v settle_start.txt)
 
-    together step_pair locked_run
+    side_by_side "step_run step_later $step_ui" "step_run step_earlier -$step_ui" locked_run
 
     # Model answer to the same step from the same fit
     local model_ok=1
     "$bin/loopmodel" step --fit fit/fit.txt --band "$band" --trim "$trim" --divide 7 \
-        --step-ui "$step_ui" --periods "$step_periods" --vctrl "$step_vctrl" > model_step.txt 2> model_step.log ||
+        --step-ui "$step_ui" --periods "$step_periods" --vctrl "$run_vctrl" > model_step.txt 2> model_step.log ||
         { model_ok=0; echo "error: loopmodel step failed, see $work/model_step.log" >&2; }
 
     # Figures
     "$bin/loopmeas" step --data step_later.dat --mirror step_earlier.dat --fref "$fref" \
-        --n "$divide" --vdd "$vdd" --lock-ps "$step_lock" --periods "$step_periods" \
+        --n "$divide" --vdd "$vdd" --lock-ps "$run_lock" --periods "$step_periods" \
         $([ $model_ok = 1 ] && echo "--model model_step.txt --step-ui $step_ui") > step.txt
     "$bin/loopmeas" locked --data locked.dat --fref "$fref" --n "$divide" --last "$measured" \
-        --kv "$kv" --vdd "$vdd" --vcc "$vcc" --preset "$locked_vctrl" > locked.txt
+        --kv "$kv" --vdd "$vdd" --vcc "$vcc" --preset "$run_vctrl" > locked.txt
 
     echo "band = $band"
     echo "trim = $trim"
@@ -558,10 +528,7 @@ scheme() {
     echo "settled_vmid_v = $vmid_lock"
     echo "warm_freq_hz = $f_warm"
     echo "warm_drift_ppm = $(figure drift_ppm warmup.txt)"
-    echo "step_vctrl_v = $step_vctrl"
-    echo "prerun_freq_hz = $f_pre"
-    echo "prerun_drift_ppm = $(figure drift_ppm prerun.txt)"
-    echo "locked_vctrl_v = $locked_vctrl"
+    echo "preset_vctrl_v = $run_vctrl"
     sed -e 's/^/step_/' -e 's/^step_model_error_pct/model_error_pct/' step.txt
     if [ $model_ok = 1 ]; then
         grep -E '^(err_[0-9]+_ps|cycles_[0-9]+|vctrl_offset_mv) = ' model_step.txt | sed 's/^/model_/'
@@ -574,7 +541,7 @@ scheme() {
     cpu_warmup=$(cpu_of warmup.cpu)
     cpu_settle=$(cpu_of settle.cpu)
     cpu_step=$(cpu_of step_later.cpu step_earlier.cpu)
-    cpu_locked=$(cpu_of prerun.cpu locked.cpu)
+    cpu_locked=$(cpu_of locked.cpu)
     echo "cpu_fit_s = $cpu_fit"
     echo "cpu_warmup_s = $cpu_warmup"
     echo "cpu_settle_s = $cpu_settle"

@@ -3,6 +3,12 @@
 * ------------------------------------------------------------------------------
 * The including deck defines band and vctrl_set.
 
+* The ring's operating point is found by gmin stepping: 1000 direct iterations (the
+* project's limit, which the loop decks need, failure note 20) failed in every ring
+* run read (bands bench at tt and fast, a loop bench ring run) and cost about 4
+* CPU-seconds a run before gmin stepping. 100 give the same waveform.
+.option itl1=100
+
 Vvdd   vdd 0 {vdd}
 Vvcc   vcc 0 {vcc}
 
