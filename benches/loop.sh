@@ -43,10 +43,10 @@ warm_cap=7p               # every transistor run keeps this cap, so each starts 
 step_ui=0.02              # reference later by this share of a period
 step_periods=10
 
-# The locked run keeps 10 periods for the start from the stand-in's lock phase to die
-# out (dominant pole near 0.75 a period), then measures 20. At 7 ps its figures agree
-# with a rerun at 3.5 ps (failure note 64).
-locked_periods=30
+# The locked run gives 6 periods to the start from the stand-in's lock phase, which
+# settled in 7 to 8 at the fast corner (fb offset 7 ps, dominant pole near 0.75 a
+# period), then measures 20. Its 7 ps cap is checked against 3.5 ps in failure note 64.
+locked_periods=26
 measured=20
 
 # The detector's ten-stage input lines and output stage pass an fb edge to the

@@ -655,7 +655,7 @@ no run needed it in the sign-off run of commit 1036bb4.
 63. The loop deck's start kick lands on two floating nodes
 ==========================================================
 
-Found while reading the warm-up deck of note 62, not fixed yet. The loop bench takes its start
+Found while reading the warm-up deck of note 62. The loop bench takes its start
 kick from the ring bench's line ``Ikick xvco.a1n 0 pulse(...)`` and prefixes the third field
 with ``xpll.``, which was right while that line read ``Ikick 0 xvco.a1n``. Since the ring
 bench's kick was turned round (commit 093932e), the loop deck has carried ``Ikick xvco.a1n
@@ -663,6 +663,7 @@ xpll.0``: a current source between two new top-level nodes that only rshunt ties
 and no kick on the ring. The warm-up rings all the same, as far as can be told started by the
 operating point's numerical imbalance: its frequency over the last 22 ns, without which the
 bench fails, was read at every corner in the sign-off run of commit 1036bb4, so no figure rests
-on the kick. The fix is to prefix the second field; it changes every warm-up's start and needs
-a loop run at the three corners, since kicks have stopped fast runs before (note 41). It stands
-in signoff/pending.
+on the kick. The loop bench now prefixes the second field, so the kick lands on xpll.xvco.a1n
+and the warm-up starts from it (commit 6109366). Kicks have stopped fast runs before (note
+41); the fast warm-up with the kick ran through (loop bench, fast, commit 6109366), and the
+three corners are run together in the sign-off run.

@@ -138,7 +138,7 @@ PLOT
     gnuplot <<PLOT
 set terminal pngcairo size 640,480 font ",10"
 set output "$out/lock_transient.png"
-set multiplot layout 2,1 title "Locked run at $name, loop bench (schematic, 1.8 ps cap)"
+set multiplot layout 2,1 title "Locked run at $name, loop bench (schematic, 7 ps cap)"
 set grid
 set key off
 set ylabel "fb after ref (ps)"

@@ -19,6 +19,9 @@ CROSS_FF = 28.5           # fixed cap across each stage
 CMIM_FF_PER_UM2 = 1.5     # cap_cmim area density
 SWITCH_UM_PER_FF = 0.4    # hv switch width per fF of element
 BANK_ROUTE_FF = 12        # bank bus on each ring node
+# Keeper of an off drain: about 150 kohm when on, so an off drain settles in
+# under 1 ns, and 0.6 um2 of gate, a small load on the drain.
+KEEPER = "sg13_hv_pmos w=0.3u l=2u ng=1"
 
 STAGES = (1, 2, 3)
 
@@ -160,7 +163,11 @@ def bank():
     lines = ["", "* " + "-" * 78, "* Band bank", "* " + "-" * 78,
              "* Each element puts a cap from each diode top of a stage onto an sg13_hv_nmos",
              "* switch to vss, whose gate swings to vcc. A switch that is on holds its node",
-             "* at vss, so it needs no keeper. Elements are graded for equal band steps."]
+             "* at vss. An off drain would float on its junction, and the ring swing pumped",
+             "* it by 10 mV in 10 ns at the slow corner, which moved the ring 0.7 ppm a ns",
+             "* (failure note 58). A keeper on the switch gate holds it at vcc instead, where",
+             "* the junction stays reverse biased under the swing and its capacitance is",
+             "* smallest. Elements are graded for equal band steps."]
     largest = max(ELEMENTS)
     smallest = min(ELEMENTS)
     for k, farads in enumerate(ELEMENTS, start=1):
@@ -180,6 +187,9 @@ def bank():
             switch = f"sg13_hv_nmos w={width:.1f}u l=0.45u ng=1"
             lines.append(row(f"XS{s}p{k}", [x, f"s{k}", "vss", "vss"], switch, "1 um per 2.5 fF"))
             lines.append(row(f"XS{s}n{k}", [y, f"s{k}", "vss", "vss"], switch, "1 um per 2.5 fF"))
+            for half, drain in (("p", x), ("n", y)):
+                lines.append(row(f"XK{s}{half}{k}", [drain, f"s{k}", "vcc", "vcc"], KEEPER,
+                                 "keeper, on while sk is low"))
     return lines
 
 
