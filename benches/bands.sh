@@ -83,7 +83,11 @@ all=()
 for code in $(seq 0 15); do
     all+=("$code-0" "$code-1")
 done
-simulate bands 0 "${all[@]}"
+# Two sessions side by side, each one thread
+simulate bands_a 0 "${all[@]:0:16}" & first=$!
+simulate bands_b 0 "${all[@]:16}" & second=$!
+wait "$first" || exit 1
+wait "$second" || exit 1
 
 # At every kick that was tried, ngspice stopped a few runs at the fast corner on
 # a timestep failure in an HBT during the kick, while no bias node moved by more
@@ -101,7 +105,7 @@ if [ "${#again[@]}" -gt 0 ]; then
 fi
 
 # Any other ngspice error fails the bench.
-logs=(bands.log)
+logs=(bands_a.log bands_b.log)
 [ -f bands_retry.log ] && logs+=(bands_retry.log)
 if grep -hEi '^error' "${logs[@]}" | grep -Evi 'no such vector bufp' | grep -q .; then
     echo "error: ngspice reported an error, see ${logs[*]} in $PWD" >&2
@@ -111,4 +115,4 @@ fi
 # 10 periods from 4 ns, whose halves must agree within 0.2 % (2 % of a band)
 "$bin/bandsum" --data . --from 4e-9 --periods 10 --agree-pct 0.2 --table bands.txt
 echo "retried_runs = ${#again[@]}"
-echo "cpu_s = $(cat bands.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"
+echo "cpu_s = $(cat bands_a.cpu bands_b.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"

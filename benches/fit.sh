@@ -42,6 +42,9 @@ rm -f ./*.dat ./*.log ./*.cpu points.txt fit.txt
 # ------------------------------------------------------------------------------
 # Deck runner
 # ------------------------------------------------------------------------------
+# Every run here is niced, so that the loop bench's warm-up and locked run, the
+# longest in a sign-off run, keep their cores beside the fits. The ring points run
+# in two sessions side by side.
 spice() {
     local name=$1 body=$2
     {
@@ -50,7 +53,7 @@ spice() {
         cat "$body"
         grep -qi '^\.end\s*$' "$body" || echo ".end"
     } > "$name.sp"
-    if ! /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1; then
+    if ! /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n 10 ngspice -b "$name.sp" > "$name.log" 2>&1; then
         echo "error: ngspice failed on $name, see $PWD/$name.log" >&2
         exit 1
     fi
@@ -77,7 +80,7 @@ vmid=$(figure vmid_v ctrl_ref.log)
 vhi=$(figure vhi_v ctrl_ref.log)
 
 # ------------------------------------------------------------------------------
-# Ring points and the control step, one ngspice session
+# Ring points and the control step, two ngspice sessions
 # ------------------------------------------------------------------------------
 if [ "$mode" = all ]; then
     bands=$(seq 0 15)
@@ -142,7 +145,7 @@ ring_session() {
         cat "$header" "$netlist" "$name.body"
         echo ".end"
     } > "$name.sp"
-    /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n 10 ngspice -b "$name.sp" > "$name.log" 2>&1 || true
 }
 
 # Runs whose waveform is missing or stops short of its end time
@@ -158,7 +161,11 @@ unfinished() {
 # mostly at the fast corner. Those runs are repeated once at a 5 ps cap, and a second
 # stop, or any other error, fails the fit.
 mapfile -t all < <(cut -d' ' -f1 runs.txt)
-ring_session ring "$ring_step" "${all[@]}"
+half=$(( (${#all[@]} + 1) / 2 ))
+ring_session ring_a "$ring_step" "${all[@]:0:half}" & first=$!
+ring_session ring_b "$ring_step" "${all[@]:half}" & second=$!
+wait "$first"
+wait "$second"
 mapfile -t again < <(unfinished)
 if [ "${#again[@]}" -gt 0 ]; then
     echo "fit: repeating ${again[*]} at a 5 ps step cap" >&2
@@ -169,7 +176,7 @@ if [ "${#again[@]}" -gt 0 ]; then
         exit 1
     fi
 fi
-for log in ring.log ring_retry.log; do
+for log in ring_a.log ring_b.log ring_retry.log; do
     [ -f "$log" ] || continue
     if grep -Ei '^ *error' "$log" | grep -Evi 'no such vector' | grep -q .; then
         echo "error: ngspice reported an error in $PWD/$log" >&2
