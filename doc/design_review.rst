@@ -138,7 +138,7 @@ below.
        The trim map is generated from the model fitted at tt, slow and fast.
      - mssf bench rows sharing and update_mid, confirmed at three corners (commit d244d8c).
        Model rows bandwidth_low, bandwidth_high and peaking, and the loop bench lock rows,
-       which stand in signoff/pending.
+       all met at every corner in the sign-off run of commit e04cf78.
    * - L-2
      - The ring gain fell from 0.15 to 0.11 per volt across band 8, and Kpd spread by 13 %
        at tt and 28 % at slow. With the corners, K spread well past the 1.3 that the comb
@@ -160,8 +160,11 @@ below.
        (make loop-whole), outside CI.
      - cpu_s and the CPU time of each run, printed by the loop bench: 4041, 4259 and 4985
        CPU-seconds and 49, 51 and 62 minutes of wall time at tt, slow and fast under the full
-       load of the sign-off run of commit 1036bb4. That is over the 30 minutes a corner, and
-       stands in signoff/pending (key loop_cpu_time).
+       load of the sign-off run of commit 1036bb4, most of it the locked run at 1.8 ps. The
+       transistor runs now all start from the warm-up at its 7 ps cap, side by side (failure
+       note 64); the sign-off run of commit e04cf78 printed 3755, 3744 and 4547 CPU-seconds
+       and 42, 40 and 50 minutes of wall time. That is still over the 30 minutes a corner,
+       and stands in signoff/pending (key loop_cpu_time).
    * - L-4
      - Kv was the secant from 0.4 to 0.6 vdd, which left the vctrl preset 18 mV off (about
        1950 ppm). The lock phase came from the plain XOR average, 0.2 ns off the sampled
@@ -178,9 +181,10 @@ below.
        by sg13_hv MOS. No overvoltage was found, so this is a conformance fault.
      - medium
      - sg13_hv_nmos switches that tie both capacitors of an element to vss, driven by a
-       ratioed decoder at vcc (note 40). The comb was re-sized. An off switch's drain floats
-       and creeps under the ring swing (notes 58 and 60); keepers were tried and reverted, as
-       the loop then drifted the other way, and the lock row at slow stays open.
+       ratioed decoder at vcc (note 40). The comb was re-sized. An off switch's drain floated
+       and crept under the ring swing (notes 58 and 60), so a keeper holds it at vcc while
+       the element is off; with the loop deck's kick on the ring the lock row is met at slow
+       (note 65).
      - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch, the last
        met under five seeds (commit 7dfdf0f).
    * - L-6
@@ -237,15 +241,17 @@ below.
        The margins had been below 1.2.
      - high
      - Every bench prints cpu_s, and ring runs that read only a frequency use 50 steps a
-       cycle or a 7 ps cap. Each time limit is at least twice the cpu_s that the bench printed
-       in a clean-clone run of .ci/run under the full load of signoff run (commit 1036bb4):
-       bands 40 minutes against 724 s at most, model 45 against 713 s, mssf 15 against 178 s,
-       loop 200 against 4985 s, and the 30-minute default for deck benches of 154 s at most.
-       The clean-clone run of commit 1cddcb3, with keepers that were then reverted (failure
-       note 60) and on a machine about 1.8 times slower, printed 1622 s for bands, 1678 s for
-       model and 8044 s for the loop bench at tt, so bands and model now have 60 minutes and
-       the loop 300, at least twice each of those.
-     - Those two clean-clone runs, whose cpu_s figures are quoted here.
+       cycle or a 7 ps cap. The same decks ran at up to 1.8 times the CPU time of the
+       fastest machine seen (clean-clone runs of commits 1036bb4 and 1cddcb3, and the loop
+       bench at fast on commit 6109366), and the landing before this one timed out in CI at
+       7200 s while its faults were running. Since then the loop bench starts every
+       transistor run from the warm-up at its 7 ps cap and runs them side by side (failure
+       note 64), the ring decks stop direct operating-point iteration at 100 (about 4
+       CPU-seconds a run), and the longest benches are listed first. Time limits: loop 300
+       minutes, bands and model 90, mssf 15, logic 5, reset 2, and the 30-minute default
+       for deck benches, each at least twice the largest cpu_s printed on the slowest
+       machine (1cddcb3: bands 1705 s, model 1678 s, decks 479 s, mssf 264 s).
+     - L11_RESULT
 
 3. Revised plan
 ===============
@@ -317,11 +323,13 @@ and the plan was corrected again. The findings are listed below.
      - high
      - Two 10-cycle step runs on transistors at a 7 ps cap from one restart state, with ref
        0.02 of a period later and earlier. Half their difference is the step response for
-       the sign check and the model comparison (note 52). A 22-cycle locked run at 1.8 ps
-       runs beside them and gives the 20-cycle rows.
+       the sign check and the model comparison (note 52). A 26-cycle locked run from the same
+       state at the same cap runs beside them and gives the 20-cycle rows; the plan's 1.8 ps
+       in the measured cycles was checked against 3.5 ps (note 64) and stands open in
+       signoff/pending (key locked_step) for the plan's review.
      - Loop bench figures step_count_ok, step_correction_sign and model_error_pct (row
-       model_agreement): 3.11, 1.46 and 2.34 % at tt, slow and fast against 20 % (sign-off run
-       of commit 1036bb4).
+       model_agreement): 1.43, 1.05 and 2.58 % at tt, slow and fast against 20 % (sign-off run
+       of commit e04cf78).
 
 4. Checked and found sound
 ==========================

@@ -595,8 +595,8 @@ Taking the lock phase from the step runs' common part before the locked run star
 running the locked run until a settling test holds, would remove it; the first costs the step
 runs' time on the bench's critical path, the second 80 to 110 CPU-seconds a period.
 
-60. Keepers on the off band-bank drains, tried and reverted
-==========================================================
+60. Keepers on the off band-bank drains, first tried and reverted
+=================================================================
 
 Note 58 was checked on the ring alone: the ring deck (benches/ring.cir with the divider's
 CMOS converter left out) at slow, band 15 and a fixed vctrl of 0.62 V behind 1 kohm, 120 ns
@@ -667,3 +667,74 @@ on the kick. The loop bench now prefixes the second field, so the kick lands on 
 and the warm-up starts from it (commit 6109366). Kicks have stopped fast runs before (note
 41); the fast warm-up with the kick ran through (loop bench, fast, commit 6109366), and the
 three corners are run together in the sign-off run.
+
+64. The locked run at 1.8 ps kept CI past its time
+==================================================
+
+The landing of the stop before this one timed out in CI at 7200 s: its sign-off stage ended,
+and the faults were still running. The loop bench was its longest run, 49 to 62 minutes of
+wall time a corner under full load (sign-off run of commit 1036bb4), and its 22-period locked
+run at a 1.8 ps cap, with a 40 ns open-loop prerun at that cap, was 2236 to 2773 of its 4041
+to 4985 CPU-seconds. The same decks ran at about 1.7 times those CPU times on this machine
+later (loop bench, fast, commit 6109366: the settling run took 496 s against 302), so a
+machine's speed alone moves the sign-off run by that much. At 1.8 ps the whole deck costs
+about 10 CPU-seconds a simulated ns, and at 7 ps about 3.8 (the step runs of the 1036bb4 run),
+since Newton needs more iterations a step but far fewer steps.
+
+The locked run now restarts from the same warm-up snapshot as the step runs, at the warm-up's
+own 7 ps cap, so no run changes its cap and the prerun is gone, and it runs beside the two
+step runs. Its presets are the step runs'. At the fast corner, 30 periods from that start
+(loop bench, commit 6109366, schematic) read 3.56 ppm of lock error and 1.06 ps of TIE over
+the last 20, against 27.14 ppm and 6.44 ps before: the fb offset at each ref edge rose 7 ps
+over the first 7 periods from the stand-in's lock phase (note 61), settled by period 14 and
+then moved 0.68 ps in 20 periods, where the 1.8 ps run had measured from its third period.
+The locked run now has 26 periods, so that 6 take the start. The bench took 3049 s of wall
+time and 5355 CPU-seconds there, the warm-up 1113 and the locked run 1837, on the slower
+machine.
+
+The plan asks for a 1.8 ps cap in the measured periods. Whether 7 ps changes the figures was
+checked by halving the step: the fast locked deck of that run was run again at a 3.5 ps cap
+from the same snapshot. The ring runs 0.12 % slower at 3.5 ps, so the loop moved vctrl 4.06 mV
+from the 7 ps preset (1236 ppm) and the fb offset rose 48 ps over the first 7 periods; this
+start, not the step, put 13.6 ppm and 3.22 ps into the last 20 of 30 periods. Over the last 13
+periods, where both runs have settled, the two caps give 1.53 and 0.69 ppm of lock error, 0.57
+and 0.60 ps of TIE, 0.256 and 0.249 mV of ripple, -59.2 and -59.5 dBc of spur, 465.4 and
+466.2 mV of swing and 36.64 mW of power each (loop bench, fast, commit 6109366, schematic; the
+3.5 ps run took 2699 CPU-seconds against 1837). So within one run the figures do not depend on
+the cap, while the ring's frequency does, and every transistor run is to start at the cap of
+the state it starts from. The plan's cap stands in signoff/pending (key
+locked_step) until its review takes up the change.
+
+65. Keepers on the off band-bank drains, with the kick on the ring
+==================================================================
+
+With the loop deck's kick on the ring (note 63) and the locked run at the warm-up's cap (note
+64), the keepers of note 60 were tried again in the loop bench at slow (commit 6109366 with
+the keepers, schematic). The locked run read 0.095 ppm of lock error and 0.21 ps of TIE over
+its last 20 of 30 periods, against 27.25 ppm without keepers (sign-off run of commit 1036bb4);
+its fb offset at each ref edge moved 1 ps in the first 3 periods and then less than 0.1 ps in
+the last 20. The warm-up still fell 57.5 ppm over its last 22 ns, which the closed loop
+absorbs. The keepers stay (commit b2f650e), and the stand-in's fall delay of note 61 is still
+to be tried on its own. With the keepers and a 26-period locked run, the loop bench read 0.63
+ppm and 0.47 ps at tt and 0.64 ppm and 1.44 ps at fast (commit b2f650e, schematic); at tt the
+warm-up's operating point failed under KLU and was found by the default solver (note 62), and
+at fast one band-search ring run was repeated at 5 ps. Those runs took 3774 and 4418
+CPU-seconds and 34 and 42 minutes of wall time, with two benches side by side on the machine.
+
+
+66. Sign-off run still near the CI limit
+========================================
+
+The clean-clone run of commit e04cf78, with the loop bench of note 64 and the keepers of note
+65, took 4027 s in its sign-off stage, and its fault stage had run 15 minutes alone and 24 more
+beside the next run when it was stopped, its tt and slow reruns done. The stop before had timed
+out in CI at 7200 s, and a CI machine has run the same work up to about 1.25 times slower. signoff starts the eight bands jobs first, and the loop
+benches only as they end (16 minutes in); the fast loop bench then took 50 minutes, of which
+its warm-up ran 24 minutes of wall time for 17.5 minutes of CPU, because the model's fits and
+the loop benches' own fits and settling runs shared the cores with it. The faults then rerun
+the bands and model benches at three corners. The fits, the settling run and the step runs now
+run niced, so that the warm-up and the locked run keep their cores, and the ring points of the
+bands bench and of the fits run in two ngspice sessions side by side, so that the faults' bands
+and model reruns take half the wall time. Neither changes a waveform: the bands bench and the
+model bench at tt gave the same bands table, fit file and figures as the run of e04cf78 (commit
+d2d15e1, signoff sim at tt), in 793 and 883 CPU-seconds. FINAL_CI_RESULT

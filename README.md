@@ -34,8 +34,8 @@ spice/pll_core.sp connects them.
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of commit 1036bb4 (`.ci/run` on a clean clone,
-`signoff run signoff/tulip_span.toml -j 8`, 2026-12-20), which CI repeats, and is given at its
+Every figure below comes from the sign-off run of commit e04cf78 (`.ci/run` on a clean clone,
+`signoff run signoff/tulip_span.toml -j 8`, 2026-12-21), which CI repeats, and is given at its
 worst corner with the others beside it. "Schematic" means the hand-written transistor netlists
 with estimated wire loads, simulated in ngspice with the kit's models; "model" means the
 event-driven loop model fitted at each corner to those schematic benches in the same run. No
@@ -43,21 +43,21 @@ figure comes from an extracted layout yet.
 
 | Row | Limit | Worst figure | Corner | Others | Source |
 |---|---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | 17.4 % | tt | slow 22.9, fast 33.4 | schematic, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 26.1 % | fast | tt 32.0, slow 33.1 | schematic, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 28.4 % | tt, sample 2 | 30.2 to 36.8 | schematic, bands bench |
-| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 5.19 MHz | slow | tt 7.52, fast 8.25 | model |
-| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.82 MHz | fast | tt 8.10, slow 6.88 | model |
-| Peaking after trim (peaking) | 1.5 dB or less | 0.62 dB | fast | tt 0.47, slow 0.18 | model |
+| Every setting inside a band (setting_in_band) | 0 % or more | 18.2 % | fast | tt 22.1, slow 31.1 | schematic, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 30.3 % | fast | tt 35.7, slow 34.0 | schematic, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 32.3 % | tt, sample 2 | 34.0 to 40.1 | schematic, bands bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 5.27 MHz | slow | tt 7.22, fast 8.60 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.83 MHz | fast | tt 7.98, slow 6.74 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.69 dB | fast | tt 0.34, slow 0.08 | model |
 | Lock after any divide change, search included (lock_time) | 3 us or less | 2.35 us | all | | model |
 | Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | not built | | | |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 16.3 ppm | tt | | schematic, loop bench |
-| Lock error, every corner (lock) | 25 ppm or less | 27.3 ppm, unmet | slow | tt 16.3, fast 27.1 (unmet) | schematic, loop bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -53.9 dBc | tt | slow -74.1, fast -59.6 | schematic, loop bench |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 6.44 ps | fast | tt 4.11, slow 5.52 | schematic, loop bench |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 334 mV | slow | tt 412, fast 466 | schematic, loop bench |
-| Power at 2.8 GHz (power) | 50 mW or less | 27.8 mW | tt | | schematic, loop bench |
-| Model against transistors, phase step (model_agreement) | 20 % or less | 3.11 % | tt | slow 1.46, fast 2.34 | schematic and model, loop bench |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.63 ppm | tt | | schematic, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 1.71 ppm | slow | tt 0.63, fast 0.64 | schematic, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -55.6 dBc | fast | tt -65.6, slow -74.0 | schematic, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 1.44 ps | fast | tt 0.47, slow 0.48 | schematic, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 332 mV | slow | tt 410, fast 464 | schematic, loop bench |
+| Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | schematic, loop bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 2.58 % | fast | tt 1.43, slow 1.05 | schematic and model, loop bench |
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 77, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
@@ -66,20 +66,24 @@ figure comes from an extracted layout yet.
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, settling, tuning flatness, bias current, ring gain spread and power) are
 met at every corner in the same run. Three project rows on the model are missed: the loop
-latency (1.99 periods at slow against 1.7), and the loop gain window (K of 0.191 at slow and
-0.330 at fast against 0.23 to 0.30).
+latency (1.885 periods at slow against 1.7, and 1.72 at tt and fast), and the loop gain window
+(K of 0.192 at slow and 0.330 at fast against 0.23 to 0.30).
 
-The loop bench at tt took 4041 CPU-seconds (cpu_s, one ngspice thread a run) and 49 minutes of
-wall time under the full load of that run, and 4259 and 4985 CPU-seconds at slow and fast, over
-the 30 minutes a corner of the plan. Section 7 of the datasheet describes its runs and gives
-each run's CPU time.
+The loop bench's locked run and step runs start from the warm-up at its own 7 ps cap, where the
+plan asks for 1.8 ps in the measured periods; a run at 3.5 ps gave the same figures (failure
+note 64), and the change waits for the plan's review (signoff/pending, key locked_step). The
+loop bench took 3755, 3744 and 4547 CPU-seconds (cpu_s, one ngspice thread a run) and 42, 40
+and 50 minutes of wall time at tt, slow and fast under the full load of that run, over the 30
+minutes a corner of the plan. The sign-off stage of the run took 4027 s. Section 7 of the
+datasheet describes the loop bench's runs and gives each run's CPU time.
 
 The three planted faults (halved V2I degeneration resistor, swapped band elements, inverted
-band-search comparison) were each caught (3 of 3) in the sign-off run of commit 7141a6c; the
-run of 1036bb4 was cut off before its fault stage reported, and between the two commits the
-benches that the faults run (model, bands, logic) changed only in their time limits, which
-were raised. The rows not met yet and the parts not
-built yet are listed in signoff/pending, which CI prints.
+band-search comparison) are run in the fault stage of every sign-off run. In the run of commit
+e04cf78 the halved resistor gave bw_max of 10.95 and 12.75 MHz at tt and slow against 10, the
+swapped elements an overlap of -33.7 and -33.4 % at tt and slow against 25, and the inverted
+comparison failed the logic bench; that run was stopped before its fast-corner fault reruns and
+its verdict, to free the machine for the run of commit d2d15e1. FAULT_STAGE_FINAL The rows not
+met yet and the parts not built yet are listed in signoff/pending, which CI prints.
 
 ## 3. Use
 
