@@ -557,7 +557,7 @@ the sign-off run of commit e04cf78, it holds the following.
   analog configuration, the layout fault (a dropped band-bank contact), and the crossing runs.
   The three other planted faults (halved V2I degeneration, swapped band elements, inverted
   search comparison) are built; in the sign-off run of commit e04cf78 each moved its row past
-  its limit (README, section 2). FAULT_STAGE_FINAL
+  its limit (README, section 2).
 * Design items: the comb guard at the top of band 15 at slow (section 5), the ring gain window
   that leaves band 15 at slow under K = 0.23, the loop bench's wall time of 40 to 50 minutes a
   corner under load, over 30 minutes, and the whole transistor run, not run to its end on the

@@ -251,7 +251,9 @@ below.
        minutes, bands and model 90, mssf 15, logic 5, reset 2, and the 30-minute default
        for deck benches, each at least twice the largest cpu_s printed on the slowest
        machine (1cddcb3: bands 1705 s, model 1678 s, decks 479 s, mssf 264 s).
-     - L11_RESULT
+     - The clean-clone run of commit e04cf78: sign-off stage 4027 s, largest cpu_s loop
+       4547 s, bands 1328 s, model 1173 s, decks 338 s, mssf 162 s, each under half its
+       limit.
 
 3. Revised plan
 ===============

@@ -82,7 +82,7 @@ band-search comparison) are run in the fault stage of every sign-off run. In the
 e04cf78 the halved resistor gave bw_max of 10.95 and 12.75 MHz at tt and slow against 10, the
 swapped elements an overlap of -33.7 and -33.4 % at tt and slow against 25, and the inverted
 comparison failed the logic bench; that run was stopped before its fast-corner fault reruns and
-its verdict, to free the machine for the run of commit d2d15e1. FAULT_STAGE_FINAL The rows not
+its verdict, to free the machine for the run of commit d2d15e1. The rows not
 met yet and the parts not built yet are listed in signoff/pending, which CI prints.
 
 ## 3. Use
