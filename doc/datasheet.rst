@@ -346,8 +346,8 @@ depend on each other.
    for 26 periods from the same warm-up state, preset in lock. Lock error, TIE, ripple, spur,
    swing and power are taken over its last 20 periods; the first 6 let the start from the
    stand-in's lock phase die out. The plan puts the measured periods at a 1.8 ps cap; the
-   bench keeps the warm-up's 7 ps, where a rerun at 3.5 ps gives the same figures (failure
-   note 64), and the change stands in signoff/pending until the plan's review takes it up.
+   bench keeps the warm-up's 7 ps, where a rerun at 3.5 ps gave the same figures within 0.9
+   ppm and 0.04 ps over the periods where both had settled (fast, failure note 64), and the change stands in signoff/pending until the plan's review takes it up.
 
 The transistor runs restart from a snapshot of every ring-side node of the warm-up at their own
 step cap, with vctrl taken from the local slope at the lock point and the reference placed from

@@ -70,8 +70,9 @@ latency (1.885 periods at slow against 1.7, and 1.72 at tt and fast), and the lo
 (K of 0.192 at slow and 0.330 at fast against 0.23 to 0.30).
 
 The loop bench's locked run and step runs start from the warm-up at its own 7 ps cap, where the
-plan asks for 1.8 ps in the measured periods; a run at 3.5 ps gave the same figures (failure
-note 64), and the change waits for the plan's review (signoff/pending, key locked_step). The
+plan asks for 1.8 ps in the measured periods; a rerun of the fast locked deck at 3.5 ps gave the
+same figures within 0.9 ppm and 0.04 ps over the periods where both had settled (failure note
+64), and the change waits for the plan's review (signoff/pending, key locked_step). The
 loop bench took 3755, 3744 and 4547 CPU-seconds (cpu_s, one ngspice thread a run) and 42, 40
 and 50 minutes of wall time at tt, slow and fast under the full load of that run, over the 30
 minutes a corner of the plan. The sign-off stage of the run took 4027 s. Section 7 of the
