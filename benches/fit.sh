@@ -42,9 +42,10 @@ rm -f ./*.dat ./*.log ./*.cpu points.txt fit.txt
 # ------------------------------------------------------------------------------
 # Deck runner
 # ------------------------------------------------------------------------------
-# Every run here is niced, so that the loop bench's warm-up and locked run, the
-# longest in a sign-off run, keep their cores beside the fits. The ring points run
-# in two sessions side by side.
+# Every run here is niced by FIT_NICE (0 unless the caller sets it). The model
+# bench sets 10, so that its fits leave the cores to the loop bench, the longest
+# in a sign-off run, whose own fits and settling run lie on its longest path. The
+# ring points run in two sessions side by side.
 spice() {
     local name=$1 body=$2
     {
@@ -53,7 +54,7 @@ spice() {
         cat "$body"
         grep -qi '^\.end\s*$' "$body" || echo ".end"
     } > "$name.sp"
-    if ! /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n 10 ngspice -b "$name.sp" > "$name.log" 2>&1; then
+    if ! /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n "${FIT_NICE:-0}" ngspice -b "$name.sp" > "$name.log" 2>&1; then
         echo "error: ngspice failed on $name, see $PWD/$name.log" >&2
         exit 1
     fi
@@ -145,7 +146,7 @@ ring_session() {
         cat "$header" "$netlist" "$name.body"
         echo ".end"
     } > "$name.sp"
-    /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n 10 ngspice -b "$name.sp" > "$name.log" 2>&1 || true
+    /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n "${FIT_NICE:-0}" ngspice -b "$name.sp" > "$name.log" 2>&1 || true
 }
 
 # Runs whose waveform is missing or stops short of its end time

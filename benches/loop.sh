@@ -110,9 +110,7 @@ deck_cells() {
     esac
 }
 
-# spice NAME LINE... writes NAME.sp around the given lines and runs it, niced by
-# run_nice where the caller sets it: the settling and step runs are, so that the
-# warm-up and the locked run, the bench's longest path, keep their cores. KLU gives
+# spice NAME LINE... writes NAME.sp around the given lines and runs it. KLU gives
 # the same waveforms as the default solver here in three quarters of the time, but
 # with band-bank keepers tried at tt it found no operating point for the warm-up
 # (singular matrix at an rppd node), where the default solver found it at once. A
@@ -132,8 +130,7 @@ spice() {
             echo ".end"
         } > "$name.sp"
         status=0
-        /usr/bin/time -o "$name.cpu" -f "%U %S" nice -n "${run_nice:-0}" ngspice -b "$name.sp" > "$name.log" 2>&1 ||
-            status=$?
+        /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
         if [ "$solver" = klu ] &&
            grep -Eqi 'operating point could not be simulated|transient op failed' "$name.log"; then
             mv "$name.cpu" "$name.klu.cpu"
@@ -452,7 +449,7 @@ scheme() {
     warmup_run & warm_job=$!
     fit_step
     read_fit fit/fit.txt
-    run_nice=10 settling_run
+    settling_run
     wait "$warm_job" || exit 1
 
     # Warm-up figures at its end, and the restart point. The transistor runs start
@@ -505,8 +502,7 @@ scheme() {
     run_vmaster=$(calc "$(figure vmaster_at_v settle_start.txt) + $run_vctrl - $settled_vctrl")
     run_vmid=$(figure vmid_at_v settle_start.txt)
 
-    side_by_side "run_nice=10 step_run step_later $step_ui" "run_nice=10 step_run step_earlier -$step_ui" \
-        locked_run
+    side_by_side "step_run step_later $step_ui" "step_run step_earlier -$step_ui" locked_run
 
     # Model answer to the same step from the same fit
     local model_ok=1

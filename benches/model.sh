@@ -14,7 +14,8 @@ done
 # ------------------------------------------------------------------------------
 # Fit at this corner
 # ------------------------------------------------------------------------------
-"$root/benches/fit.sh" "$work/fit" all > "$work/fit.out"
+# niced, as the loop bench needs the cores more (benches/fit.sh)
+FIT_NICE=10 "$root/benches/fit.sh" "$work/fit" all > "$work/fit.out"
 cat "$work/fit.out"
 fit_cpu=$(awk '$1 == "fit_cpu_s" { print $3 }' "$work/fit.out")
 [ -n "$fit_cpu" ] || { echo "error: the fit printed no CPU time" >&2; exit 1; }
