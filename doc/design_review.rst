@@ -247,7 +247,9 @@ below.
        7200 s while its faults were running. Since then the loop bench starts every
        transistor run from the warm-up at its 7 ps cap and runs them side by side (failure
        note 64), the ring decks stop direct operating-point iteration at 100 (about 4
-       CPU-seconds a run), and the longest benches are listed first. Time limits: loop 300
+       CPU-seconds a run), the ring points of the bands bench and the fits run in two
+       sessions side by side, the model bench's fits are niced, and the longest benches are
+       listed first (note 66). Time limits: loop 300
        minutes, bands and model 90, mssf 15, logic 5, reset 2, and the 30-minute default
        for deck benches, each at least twice the largest cpu_s printed on the slowest
        machine (1cddcb3: bands 1705 s, model 1678 s, decks 479 s, mssf 264 s).

@@ -728,16 +728,20 @@ CPU-seconds and 34 and 42 minutes of wall time, with two benches side by side on
 The clean-clone run of commit e04cf78, with the loop bench of note 64 and the keepers of note
 65, took 4027 s in its sign-off stage, and its fault stage had run 15 minutes alone and 24 more
 beside the next run when it was stopped, its tt and slow reruns done. The stop before had timed
-out in CI at 7200 s, after about 100 minutes for the same work here, so the CI machine ran it at
+out in CI at 7200 s, after about 100 minutes for its own run here, so the CI machine ran it at
 least 1.2 times slower. signoff starts the eight bands jobs first, and the loop
 benches only as they end (16 minutes in); the fast loop bench then took 50 minutes, of which
 its warm-up ran 24 minutes of wall time for 17.5 minutes of CPU, because the model's fits and
 the loop benches' own fits and settling runs shared the cores with it. The faults then rerun
-the bands and model benches at three corners. The fits, the settling run and the step runs now
-run niced, so that the warm-up and the locked run keep their cores, and the ring points of the
-bands bench and of the fits run in two ngspice sessions side by side, so that the faults' bands
-and model reruns take half the wall time. Neither changes a waveform: the bands bench and the
-model bench at tt gave the same bands table, fit file and figures as the run of e04cf78 (commit
-d2d15e1, signoff sim at tt), in 793 and 883 CPU-seconds.
-The clean-clone run of commit d2d15e1 was started to time these changes; its figures are in
-the closing note of this stop where it ended in time.
+the bands and model benches at three corners.
+
+The ring points of the bands bench and of the fits now run in two ngspice sessions side by
+side, so that the six bands and model reruns of the fault stage can use all eight cores. That
+changes no waveform: the bands bench and the model bench at tt gave the same bands table, fit file and
+figures as the run of e04cf78 (commit d2d15e1, signoff sim at tt). Commit d2d15e1 also niced
+the loop bench's fits, settling run and step runs, and that was wrong: in its clean-clone run
+the niced fits and settling run took 30 minutes at every corner while the warm-up took 15 to
+21, so the transistor runs started 9 to 15 minutes later than the warm-up allowed. The loop
+bench's runs are at normal priority again, and only the model bench's fits are niced, since
+the model bench ends long before the loop bench (commit 14a6acb, not yet timed in a sign-off
+run).
