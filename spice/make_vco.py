@@ -19,8 +19,9 @@ CROSS_FF = 28.5           # fixed cap across each stage
 CMIM_FF_PER_UM2 = 1.5     # cap_cmim area density
 SWITCH_UM_PER_FF = 0.4    # hv switch width per fF of element
 BANK_ROUTE_FF = 12        # bank bus on each ring node
-# Keeper of an off drain: about 150 kohm when on, so an off drain settles in
-# under 1 ns, and 0.6 um2 of gate, a small load on the drain.
+# Keeper of an off drain: a long, narrow device, 0.6 um2 of gate, a small load
+# on the drain; with it the ring alone held its frequency to 0.1 ppm in 10 ns
+# from 70 ns after the kick at slow (failure note 60).
 KEEPER = "sg13_hv_pmos w=0.3u l=2u ng=1"
 
 STAGES = (1, 2, 3)
