@@ -7,9 +7,9 @@ SIGNOFF := signoff
 CORES   ?= $(shell nproc)
 space   := $(subst ,, )
 
-.PHONY: all model test loop loop-behavioural signoff check pending crossings clean
+.PHONY: all model layout test loop loop-behavioural signoff check pending crossings clean
 
-all: model
+all: model layout
 
 # ------------------------------------------------------------------------------
 # Measurements and their tests
@@ -19,6 +19,16 @@ model:
 
 test: model
 	$(MAKE) -C model test
+
+# ------------------------------------------------------------------------------
+# Ring and band bank layout (GDS in build/layout, never committed)
+# ------------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.py spice/make_vco.py
+	$(PYTHON_EXE) layout/vco.py $@
 
 # ------------------------------------------------------------------------------
 # Main job: loop model fitted at one corner, e.g. make dynamics CORNER=slow
@@ -82,7 +92,7 @@ reset:
 # ------------------------------------------------------------------------------
 # Sign-off, whole, on every configuration
 # ------------------------------------------------------------------------------
-signoff: model
+signoff: model layout
 	set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config -j $(CORES); \

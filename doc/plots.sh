@@ -6,6 +6,7 @@
 #   bands=FOLDER  a bands bench folder at one corner (bands.txt, header.spice)
 #   loop=FOLDER   a loop bench folder at one corner (step.txt, model_step.txt,
 #                 locked.dat, header.spice)
+#   layout=GDS    the drawn vco cell (make layout writes build/layout/vco.gds)
 # Every PNG in doc/img is made here, from the folder named on the command line.
 set -euo pipefail
 
@@ -159,6 +160,12 @@ PLOT
 for pair in "$@"; do
     kind=${pair%%=*}
     folder=${pair#*=}
+    if [ "$kind" = layout ]; then
+        need "$folder"
+        "${PYTHON_EXE:-python3}" "$root/layout/png.py" "$folder" "$out/vco_layout.png"
+        echo "wrote $out/vco_layout.png from $folder"
+        continue
+    fi
     [ "$kind" != "$pair" ] && [ -d "$folder" ] || { echo "error: $pair is not KIND=FOLDER" >&2; exit 1; }
     case $kind in
         bands) tuning_curves "$folder" ;;

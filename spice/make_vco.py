@@ -31,6 +31,10 @@ def side_um(farads_ff):
     return math.sqrt(farads_ff / CMIM_FF_PER_UM2)
 
 
+def switch_um(farads_ff):
+    return max(0.5, round(farads_ff * SWITCH_UM_PER_FF, 1))
+
+
 def row(name, nodes, model, comment=""):
     text = f"{name:<8} {' '.join(f'{node:<6}' for node in nodes):<32} {model}"
     return f"{text:<70} $ {comment}" if comment else text
@@ -173,7 +177,7 @@ def bank():
     smallest = min(ELEMENTS)
     for k, farads in enumerate(ELEMENTS, start=1):
         side = side_um(farads)
-        width = max(0.5, round(farads * SWITCH_UM_PER_FF, 1))
+        width = switch_um(farads)
         label = f"* element {k}, {farads:.1f} fF"
         if farads == largest:
             label += ", largest"
