@@ -7,7 +7,7 @@ SIGNOFF := signoff
 CORES   ?= $(shell nproc)
 space   := $(subst ,, )
 
-.PHONY: all model layout test loop loop-behavioural signoff check pending crossings clean
+.PHONY: all model layout netlists test loop loop-behavioural signoff check pending crossings clean
 
 all: model layout
 
@@ -21,8 +21,13 @@ test: model
 	$(MAKE) -C model test
 
 # ------------------------------------------------------------------------------
-# Ring and band bank layout (GDS in build/layout, never committed)
+# Ring and band bank: generated netlists, and the layout (GDS in build/layout,
+# never committed)
 # ------------------------------------------------------------------------------
+netlists:
+	python3 spice/make_vco.py > spice/vco.sp
+	python3 spice/make_vco.py --wire-loads > spice/vco_estimated.sp
+
 PYTHON_EXE ?= python3
 
 layout: build/layout/vco.gds
