@@ -27,7 +27,8 @@ the hand-written transistor netlist with estimated wire loads, simulated in ngsp
 kit's models, either through ``signoff sim signoff/tulip_span.toml BENCH --corner C -j 1`` or in
 a sign-off run (``.ci/run`` on a clean clone, 8 cores; the latest is that of commit e04cf78),
 as each section says. "Model" is the event-driven loop model fitted at each corner to those schematic benches.
-Nothing here comes from an extracted layout.
+"Extracted" is the drawn vco cell alone, simulated on its extraction (section 4.4); no other
+figure comes from an extracted layout.
 
 2. Operating conditions
 =======================
@@ -87,7 +88,7 @@ lines come from their own benches run at tt at commit b05d6e8 (schematic through
 Block          Supply    Devices  Power (mW)  Main figure at tt
 =============  ========  =======  ==========  ===================================================
 bias           vcc       24       0.61 (3)    idiv 49.4 to 49.6 uA from -40 to 125 C
-vco            vcc       301      19.4 (1)    gain spread 7.1 % across band 15, largest Vce 1.35 V
+vco            vcc       391      19.4 (1)    gain spread 7.1 % across band 15, largest Vce 1.35 V
 v2i            vcc, vdd  26       0.69 (3)    ratio slope flat to 0.29 % from Vlo to Vhi
 ctrl_ref       vdd       30       0.281       Vlo, Vmid, Vhi at 0.395, 0.50, 0.605 vdd, settles in 9.2 ns
 xor_pd         vdd       54       0.055       812 ps delay, 0 ps between the ref and fb paths
@@ -186,6 +187,63 @@ gain spread across band 0 is 6.0 %. Halving the V2I degeneration resistor multip
 slope by 1.75 (v2i bench, tt). Moved one library at a time from tt (ring deck, band 8, Vmid),
 the ring frequency shifts by these factors at the slow and fast ends: rppd 0.93 and 1.08,
 cap_cmim 0.93 and 1.09, HBT 0.97 and 1.03, temperature 0.97 and 1.02.
+
+4.4 Ring layout
+---------------
+
+The vco cell, the ring with its band bank, decoder, tail mirrors and output followers, is the
+one drawn cell. ``make layout`` runs layout/vco.py, which places the kit's PCells and the kit's
+own npn13G2 cell at fixed coordinates and draws every wire, and writes build/layout/vco.gds.
+The bank is six rows of the 15 elements at an 8 um pitch, each element a cap_cmim over its
+sg13_hv_nmos switch and keeper, with a TopMetal1 bus over the top plates. The rows are stacked
+in mirrored pairs, one pair beside each stage, so that every ring node has the same route to
+its bus. The decoder lies under the bank, and its outputs run up the columns on Metal3. The
+three stages are one cell. Their follower outputs run from stage to stage on Metal3 tracks over
+the whole column, so that the three connections have the same length, and the output
+followers tap the buses of stages 2 and 3 beyond the bank. The cell is 214.2 um by 86.1 um
+(18,452 um2).
+
+.. image:: img/vco_layout.png
+
+In ``signoff run signoff/vco.toml`` the drawn cell passes the kit's DRC deck and LVS (404
+devices and 161 nets match), and its extraction (capacitance only) is simulated alone by the
+bench benches/vco_drawn.sh. That bench feeds the tails with the V2I's output currents at Vlo
+and Vhi of each corner and loads each output with one HBT base. Its figures are listed below
+(run of signoff/vco.toml at commit f529867, extracted).
+
+==========================================  =======  =======  =======  ============
+Figure                                      tt       slow     fast     Limit
+==========================================  =======  =======  =======  ============
+Largest Vce of a conducting HBT (V)         1.353    1.152    1.583    1.6 or less
+Band 15 at Vlo and Vhi (GHz)                2.569,   2.246,   2.973,
+                                            2.769    2.399    3.203
+Band 0 at Vhi (GHz)                         1.362    1.239    1.543
+Ring power (mW)                             18.9     14.3     25.9
+==========================================  =======  =======  =======  ============
+
+The extraction loads the ring more than the estimated wire loads of the schematic, as listed
+below (extracted netlist of commit f529867, each net's capacitance to every other net).
+
+=====================================  ==================  ==================
+Net                                    Extracted (fF)      Estimate (fF)
+=====================================  ==================  ==================
+Ring node, a1p to a3n                  27.0 to 29.8        12
+Follower output, e1p to e3n            13.5 to 14.6        2
+Collector, c1p to c3n                  2.3                 1
+Switching-pair tail, t1 to t3          6.1                 1
+Latch tail, l1 to l3                   5.2                 1
+Element drain, x1_1 to y3_15           2.1 to 3.0          none
+=====================================  ==================  ==================
+
+Of each ring node's load, 7 fF lies between the two nodes of a stage, where it adds to the
+cross capacitor. The nodes of stages 2 and 3 carry 2.2 fF more than those of stage 1, which is
+the output followers' tap. The extracted ring runs at 0.92 of the schematic at band 0 and Vlo,
+0.88 at band 8 and Vlo and 0.83 at band 15 and Vhi (ring deck at tt, bands bench setup,
+against the sign-off run of commit e04cf78). A cross capacitor of 13.5 fF instead of 28.5 fF
+brings the comb back and meets the band rows on the extracted ring at the three corners
+(failure note 67). Every other figure of this datasheet still comes from the schematic with
+the estimated wire loads (spice/vco_estimated.sp), because the benches cannot yet afford the
+extracted ring within CI's time (failure note 69).
 
 5. Frequency plan
 =================
@@ -553,11 +611,13 @@ the sign-off run of commit e04cf78, it holds the following.
   estimate, which is not built.
 * Monitor and logic rows: monitor_count, whose bench with co-simulated logic is not built, and
   the slack, derate and route rows of the OpenROAD flow script, which is not built.
-* Parts not built: the monitor bench, the flow script, the vco layout with its extraction and
-  analog configuration, the layout fault (a dropped band-bank contact), and the crossing runs.
-  The three other planted faults (halved V2I degeneration, swapped band elements, inverted
-  search comparison) are built; in the sign-off run of commit e04cf78 each moved its row past
-  its limit (README, section 2).
+* Parts not built: the monitor bench, the flow script and the crossing runs. The vco layout,
+  its analog configuration and its planted fault are built (section 4.4), but the benches of
+  the loop still simulate the ring's schematic with estimated wire loads, and the comb for the
+  extracted ring waits for them (key layout, failure notes 67 to 69). The three other planted
+  faults (halved V2I degeneration, swapped band elements, inverted search comparison) are
+  built; in the sign-off run of commit e04cf78 each moved its row past its limit (README,
+  section 2).
 * Design items: the comb guard at the top of band 15 at slow (section 5), the ring gain window
   that leaves band 15 at slow under K = 0.23, the loop bench's wall time of 40 to 50 minutes a
   corner under load, over 30 minutes, and the whole transistor run, not run to its end on the

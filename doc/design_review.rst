@@ -335,7 +335,61 @@ and the plan was corrected again. The findings are listed below.
        model_agreement): 1.43, 1.05 and 2.58 % at tt, slow and fast against 20 % (sign-off run
        of commit e04cf78).
 
-4. Checked and found sound
+4. Drawn ring
+=============
+
+The first extraction of the drawn vco cell was read against the schematic's estimated wire
+loads and the comb. Each finding below names its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - The follower outputs of a stage ran on adjacent Metal3 tracks over the whole column,
+       7.5 fF apart, so each carried 17 to 20 fF against an estimate of 2 fF. The top bands
+       narrowed to 6.4 % and the fast overlap fell to 20.1 % (failure note 68).
+     - high
+     - Tracks at a 1.6 um pitch, 0.3 um wide, with partners three tracks apart: 13.5 to 14.6
+       fF an output, 2.7 fF to its partner.
+     - Extracted netlist of signoff/vco.toml and the bands bench on it (note 67).
+   * - D-2
+     - The extracted ring runs at 0.83 to 0.92 of the schematic, so the comb sized on the
+       estimated wire loads would miss 2.8 GHz at the slow corner once the ring is returned to
+       the benches.
+     - high
+     - Cross capacitor of 13.5 fF for the extracted ring, measured in a worktree at three
+       corners (note 67). Not in the design until the benches simulate the extracted ring.
+     - Open in signoff/pending (key layout).
+   * - D-3
+     - The extracted netlist costs about 34 % more CPU per ring run, and the landing before took
+       6160 s of CI's 7200 (failure note 69).
+     - high
+     - The benches keep the schematic with estimated wire loads (spice/vco_estimated.sp)
+       until the loop bench's cost comes down; the drawn cell is signed off alone.
+     - Open in signoff/pending (keys layout and loop_cpu_time).
+   * - D-4
+     - The schematic's Vce row (vce_vco) reads band 15 only. On the drawn ring the largest Vce
+       is at band 0 and Vhi: 1.583 V at fast against 1.555 V at band 15, 17 mV under the
+       limit.
+     - medium
+     - The drawn ring's bench (benches/vco_drawn.sh) reads band 0 at Vhi as well as band 15
+       at Vlo and Vhi.
+     - Row ring_vce of signoff/vco.toml at every corner.
+   * - D-5
+     - The output followers tap the buses of stages 2 and 3 only, which puts 2.2 fF more on
+       their ring nodes than on stage 1's. The schematic has the same asymmetry in the
+       followers' base load.
+     - low
+     - None yet. A dummy tap on stage 1's buses would balance the wire.
+     - Extracted netlist of signoff/vco.toml.
+
+5. Checked and found sound
 ==========================
 
 The reviewers of the plan recomputed these and found no fault: the power of about 41 mW,

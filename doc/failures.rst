@@ -745,3 +745,59 @@ the niced fits and settling run took 30 minutes at every corner while the warm-u
 bench's runs are at normal priority again, and only the model bench's fits are niced, since
 the model bench ends long before the loop bench (commit 14a6acb, not yet timed in a sign-off
 run).
+
+
+67. Extracted ring slower than its estimate
+===========================================
+
+The first drawn vco cell (layout/vco.py) passed DRC and LVS at its first sign-off, and its
+extracted ring ran at 0.90 of the schematic at band 0 and Vlo, 0.85 at band 8 and 0.79 at band
+15 and Vhi (bands bench at tt in a worktree with the vco's layout key, against the sign-off run
+of commit e04cf78). The estimated wire loads of the schematic were 12 fF on each ring node, 2
+fF on each follower output and 1 fF on each collector and tail node. The extraction gave 27 to
+30 fF on the ring nodes, 7 fF of it between the two nodes of a stage, 17 to 20 fF on the
+follower outputs, 2.3 fF on the collectors, 6.1 fF on the switching-pair tails and 5.2 fF on
+the latch tails. A frequency loss that is the same period added at both ends of the comb is a
+fixed capacitance: the extracted ring lost 0.079 ns of period at band 15 and 0.081 ns at band
+0, which the cross capacitor of each stage can give back. With it cut from 28.5 to 10.5 fF the
+comb returned to 1.372 to 3.318 GHz at tt, but the fast overlap fell to 20.1 % against 25 %,
+because the top bands had narrowed to 6.4 % (note 68).
+
+The comb for the extracted ring is found but not in the design: a cross capacitor of 13.5 fF
+with the tracks of note 68 gave setting margins of 37.7, 22.4 and 16.0 % and overlaps of 31.0,
+31.0 and 26.0 % at tt, slow and fast, from 1.378 to 3.376 GHz at tt, with band 15 at slow
+reaching 2.890 GHz and band 0 at fast starting at 1.570 GHz (bands bench in a worktree of
+commit cfb00c2 with the layout key, extracted, mismatch samples not run). It stays out of the
+design because every bench that simulates the extracted ring costs 34 % more CPU per ring run
+(a 6 ns band 15 run at tt took 30.3 s extracted against 22.65 s on the schematic, one thread,
+same load), which would take the sign-off run past CI's time limit (note 69).
+
+
+68. Differential follower outputs on adjacent tracks
+====================================================
+
+The six follower outputs run from stage to stage on Metal3 tracks over the whole column, so
+that the three connections have equal lengths. At a 1 um pitch with the two outputs of a stage
+side by side, each output carried 17 to 20 fF, 7.5 fF of it to its partner, which swings
+against it and so counts twice. With the cross capacitor at 10.5 fF, leaving out only those
+coupling capacitors raised band 15 at tt from 3.109 to 3.508 GHz and its width from 6.7 to 8.0
+% (quick ring deck at tt on an edited copy of the extracted netlist). The tracks now have a
+1.6 um pitch and 0.3 um width, and the partners lie three tracks apart, so that each track's
+neighbours are outputs of other stages, 60 degrees off its phase. Each output now carries 13.5
+to 14.6 fF, 2.7 fF of it to its partner (most of that inside the stage cell), and band 15 at
+Vhi rose from 2.643 to 2.765 GHz at tt with the cross capacitor of the schematic.
+
+
+69. Extracted ring against the CI limit
+=======================================
+
+The extracted vco netlist holds 1,362 coupling capacitors between 161 nets, and every ring run
+on it costs about 34 % more CPU than on the schematic with its 24 wire-load capacitors. KLU took
+back about half of that (25.95 s against 30.3 s for the run of note 67). The bands bench took
+1538, 1494 and 1921 CPU-seconds at tt, slow and fast on the extracted ring, with other runs
+beside it, against 953, 1001 and 1328 in the sign-off run of commit e04cf78. The
+landing before took 6160 s of CI's 7200, and the bands, model and loop benches, with the fault
+stage's reruns of the first two, are most of it. The benches of signoff/tulip_span.toml
+therefore still simulate the schematic with its estimated wire loads (spice/vco_estimated.sp),
+and the drawn cell is signed off alone in signoff/vco.toml, until the loop bench's cost comes
+down (signoff/pending, keys layout and loop_cpu_time).

@@ -38,8 +38,10 @@ Every figure below comes from the sign-off run of commit e04cf78 (`.ci/run` on a
 `signoff run signoff/tulip_span.toml -j 8`, 2026-12-21), which CI repeats, and is given at its
 worst corner with the others beside it. "Schematic" means the hand-written transistor netlists
 with estimated wire loads, simulated in ngspice with the kit's models; "model" means the
-event-driven loop model fitted at each corner to those schematic benches in the same run. No
-figure comes from an extracted layout yet.
+event-driven loop model fitted at each corner to those schematic benches in the same run. The
+one figure from an extracted layout is that of the drawn vco cell alone (ring_vce, below),
+from `signoff run signoff/vco.toml` at commit f529867; the other benches still simulate the
+ring's schematic with estimated wire loads (datasheet, section 4.4).
 
 | Row | Limit | Worst figure | Corner | Others | Source |
 |---|---|---|---|---|---|
@@ -57,6 +59,7 @@ figure comes from an extracted layout yet.
 | TIE over the last 20 cycles (tie) | 8 ps or less | 1.44 ps | fast | tt 0.47, slow 0.48 | schematic, loop bench |
 | Output swing into 200 fF (output_swing) | 300 mV or more | 332 mV | slow | tt 410, fast 464 | schematic, loop bench |
 | Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | schematic, loop bench |
+| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.583 V | fast | tt 1.353, slow 1.152 | extracted, vco_drawn bench |
 | Model against transistors, phase step (model_agreement) | 20 % or less | 2.58 % | fast | tt 1.43, slow 1.05 | schematic and model, loop bench |
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 77, 0, 1 | | | logic bench (RTL with the model) |
@@ -78,7 +81,9 @@ and 50 minutes of wall time at tt, slow and fast under the full load of that run
 minutes a corner of the plan. The sign-off stage of the run took 4027 s. Section 7 of the
 datasheet describes the loop bench's runs and gives each run's CPU time.
 
-The three planted faults (halved V2I degeneration resistor, swapped band elements, inverted
+The drawn vco cell passes DRC and LVS in the same run of signoff/vco.toml, and its planted
+fault, the via stack under one band capacitor left out of layout/vco.py, fails LVS. The three
+other planted faults (halved V2I degeneration resistor, swapped band elements, inverted
 band-search comparison) are run in the fault stage of every sign-off run. In the run of commit
 e04cf78 the halved resistor gave bw_max of 10.95 and 12.75 MHz at tt and slow against 10, the
 swapped elements an overlap of -33.7 and -33.4 % at tt and slow against 25, and the inverted
@@ -92,7 +97,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator and Icarus
 Verilog for the logic, and Yosys with read_slang for its synthesis check. `.ci/run` installs
 the Debian packages it uses (make, g++, time, verilator, iverilog); ngspice, the kit, Yosys and
-`signoff` come with the machine image. `doc/plots.sh` needs gnuplot (gnuplot-nox).
+`signoff` come with the machine image, as does the Python with KLayout's module (`$PYTHON_EXE`)
+that `make layout` runs. `doc/plots.sh` needs gnuplot (gnuplot-nox).
 
 The main job fits the loop model at one corner to the schematic benches and prints its
 figures (bandwidth, peaking, poles, latency, K and lock time at every setting) in about ten
@@ -120,10 +126,11 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, and pll_core.sp |
+| layout/ | The KLayout script of the drawn vco cell, and the script that pictures it |
 | benches/ | Block benches, the ring and loop decks, the loop and bands commands, behavioural stand-ins |
 | model/ | C++17 measurements (edges, frequency, lock error, TIE, ripple, spur, swing, power, bands), the event-driven loop model and its fits, the logic bench around the Verilated logic, and their tests |
 | rtl/ | Control logic in SystemVerilog (tulip_ctrl) and the generated trim map |
-| signoff/ | The configuration, the locked limits and the list of open items |
+| signoff/ | The configurations (tulip_span.toml, and vco.toml for the drawn ring), the locked limits and the list of open items |
 | doc/ | Datasheet, review table, design failures, and plots.sh, which makes the PNGs in doc/img from named run folders |
 | tests/cases/ | Inputs the tests read |
 | tests/logic/ | The reset test of the logic |
