@@ -766,8 +766,9 @@ because the top bands had narrowed to 6.4 % (note 68).
 The comb for the extracted ring is found but not in the design: a cross capacitor of 13.5 fF
 with the tracks of note 68 gave setting margins of 37.7, 22.4 and 16.0 % and overlaps of 31.0,
 31.0 and 26.0 % at tt, slow and fast, from 1.378 to 3.376 GHz at tt, with band 15 at slow
-reaching 2.890 GHz and band 0 at fast starting at 1.570 GHz (bands bench in a worktree of
-commit cfb00c2 with the layout key, extracted, mismatch samples not run). It stays out of the
+reaching 2.890 GHz and band 0 at fast starting at 1.570 GHz, and overlaps of 26.9 to 34.7 %
+over five mismatch samples at tt (bands bench in a worktree of commit cfb00c2 with the layout
+key, extracted). The model bench on that ring was stopped before its fits were done. It stays out of the
 design because every bench that simulates the extracted ring costs 34 % more CPU per ring run
 (a 6 ns band 15 run at tt took 30.3 s extracted against 22.65 s on the schematic, one thread,
 same load), which would take the sign-off run past CI's time limit (note 69).
