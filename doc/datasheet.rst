@@ -209,33 +209,33 @@ In ``signoff run signoff/vco.toml`` the drawn cell passes the kit's DRC deck and
 devices and 161 nets match), and its extraction (capacitance only) is simulated alone by the
 bench benches/vco_drawn.sh. That bench feeds the tails with the V2I's output currents at Vlo
 and Vhi of each corner and loads each output with one HBT base. Its figures are listed below
-(run of signoff/vco.toml at commit f529867, extracted).
+(run of signoff/vco.toml at commit 880f1d2, extracted).
 
 ==========================================  =======  =======  =======  ============
 Figure                                      tt       slow     fast     Limit
 ==========================================  =======  =======  =======  ============
-Largest Vce of a conducting HBT (V)         1.353    1.152    1.583    1.6 or less
-Band 15 at Vlo and Vhi (GHz)                2.569,   2.246,   2.973,
-                                            2.769    2.399    3.203
-Band 0 at Vhi (GHz)                         1.362    1.239    1.543
+Largest Vce of a conducting HBT (V)         1.353    1.152    1.582    1.6 or less
+Band 15 at Vlo and Vhi (GHz)                2.565,   2.244,   2.969,
+                                            2.765    2.397    3.198
+Band 0 at Vhi (GHz)                         1.361    1.238    1.541
 Ring power (mW)                             18.9     14.3     25.9
 ==========================================  =======  =======  =======  ============
 
 The extraction loads the ring more than the estimated wire loads of the schematic, as listed
-below (extracted netlist of commit f529867, each net's capacitance to every other net).
+below (extracted netlist of commit 880f1d2, each net's capacitance to every other net).
 
 =====================================  ==================  ==================
 Net                                    Extracted (fF)      Estimate (fF)
 =====================================  ==================  ==================
-Ring node, a1p to a3n                  27.0 to 29.8        12
+Ring node, a1p to a3n                  27.3 to 29.9        12
 Follower output, e1p to e3n            13.5 to 14.6        2
 Collector, c1p to c3n                  2.3                 1
 Switching-pair tail, t1 to t3          6.1                 1
 Latch tail, l1 to l3                   5.2                 1
-Element drain, x1_1 to y3_15           2.1 to 3.0          none
+Element drain, x1_1 to y3_15           2.0 to 3.0          none
 =====================================  ==================  ==================
 
-Of each ring node's load, 7 fF lies between the two nodes of a stage, where it adds to the
+Of each ring node's load, 7.3 fF lies between the two nodes of a stage, where it adds to the
 cross capacitor. The nodes of stages 2 and 3 carry 2.2 fF more than those of stage 1, which is
 the output followers' tap. The extracted ring runs at 0.92 of the schematic at band 0 and Vlo,
 0.88 at band 8 and Vlo and 0.83 at band 15 and Vhi (ring deck at tt, bands bench setup,

@@ -375,7 +375,7 @@ loads and the comb. Each finding below names its fix and what covers it.
      - Open in signoff/pending (keys layout and loop_cpu_time).
    * - D-4
      - The schematic's Vce row (vce_vco) reads band 15 only. On the drawn ring the largest Vce
-       is at band 0 and Vhi: 1.583 V at fast against 1.555 V at band 15, 17 mV under the
+       is at band 0 and Vhi: 1.582 V at fast against 1.555 V at band 15, 18 mV under the
        limit.
      - medium
      - The drawn ring's bench (benches/vco_drawn.sh) reads band 0 at Vhi as well as band 15

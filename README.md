@@ -40,7 +40,7 @@ worst corner with the others beside it. "Schematic" means the hand-written trans
 with estimated wire loads, simulated in ngspice with the kit's models; "model" means the
 event-driven loop model fitted at each corner to those schematic benches in the same run. The
 one figure from an extracted layout is that of the drawn vco cell alone (ring_vce, below),
-from `signoff run signoff/vco.toml` at commit f529867; the other benches still simulate the
+from `signoff run signoff/vco.toml` at commit 880f1d2; the other benches still simulate the
 ring's schematic with estimated wire loads (datasheet, section 4.4).
 
 | Row | Limit | Worst figure | Corner | Others | Source |
@@ -59,7 +59,7 @@ ring's schematic with estimated wire loads (datasheet, section 4.4).
 | TIE over the last 20 cycles (tie) | 8 ps or less | 1.44 ps | fast | tt 0.47, slow 0.48 | schematic, loop bench |
 | Output swing into 200 fF (output_swing) | 300 mV or more | 332 mV | slow | tt 410, fast 464 | schematic, loop bench |
 | Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | schematic, loop bench |
-| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.583 V | fast | tt 1.353, slow 1.152 | extracted, vco_drawn bench |
+| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.582 V | fast | tt 1.353, slow 1.152 | extracted, vco_drawn bench |
 | Model against transistors, phase step (model_agreement) | 20 % or less | 2.58 % | fast | tt 1.43, slow 1.05 | schematic and model, loop bench |
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 77, 0, 1 | | | logic bench (RTL with the model) |
