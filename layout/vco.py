@@ -965,10 +965,22 @@ def draw_vco(layout):
         label(top, METAL2, out_n, 130.0, base + pair - FOLLOWER_NPN[1])
 
     # Ports and ring nodes
+    # The benches probe the collectors, tails and follower outputs too, and a
+    # net keeps its name in a faulted layout only where it is labelled here.
+    xa, xb, xc, xd = (stage_x + COL0_X + k * NPN_PITCH_X for k in range(4))
+    collector_y = ROW_B_Y + NPN_COLL_Y
+    trunk_y = (DRAIN_BAR_Y + ROW_B_Y + NPN_EMIT_LOW) / 2
     for k in range(3):
         base = k * pair
+        y0 = base + stage_dy
         label(top, TOPMETAL1, f'a{k + 1}p', 1.0, base + BUS_Y)
         label(top, TOPMETAL1, f'a{k + 1}n', 1.0, base + pair - BUS_Y)
+        label(top, METAL1, f'c{k + 1}n', (xa + xb) / 2, y0 + collector_y)
+        label(top, METAL1, f'c{k + 1}p', (xc + xd) / 2, y0 + collector_y)
+        label(top, METAL2, f't{k + 1}', xb, y0 + trunk_y)
+        label(top, METAL2, f'l{k + 1}', xa, y0 + trunk_y)
+        for side in 'pn':
+            label(top, METAL3, f'e{k + 1}{side}', track_x(f'e{k + 1}{side}'), y0 + ports['ep'][1])
     label(top, METAL1, 'vss', -3.5, 10.0)
     label(top, METAL1, 'vcc', -8.0, -10.0)
     label(top, METAL1, 'iref', mx + 0.5, my + 26.5)
