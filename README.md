@@ -111,6 +111,12 @@ takes about 45 minutes at one corner:
 
     make loop CORNER=tt
 
+The drawn vco cell is written to build/layout/vco.gds, and judged alone (DRC, LVS, extraction
+and its Vce row on the extracted ring, in about eight minutes):
+
+    make layout
+    signoff run signoff/vco.toml
+
 The tests build the measurements, the model and the logic, run their unit tests, run
 `signoff run` on every configuration in signoff/ and print the open items:
 
