@@ -100,8 +100,8 @@ reset:
 # The drawn vco's run is short, so it runs beside the main one and prints after it.
 signoff: model layout
 	mkdir -p build
-	$(SIGNOFF) run signoff/vco.toml -j 3 > build/signoff_vco.log 2>&1 & drawn=$$!; \
-	status=0; $(SIGNOFF) run $(CONFIG) -j $(CORES) || status=$$?; \
+	signoff run signoff/vco.toml -j 3 > build/signoff_vco.log 2>&1 & drawn=$$!; \
+	status=0; signoff run signoff/tulip_span.toml -j $(CORES) || status=$$?; \
 	drawn_status=0; wait $$drawn || drawn_status=$$?; \
 	cat build/signoff_vco.log; \
 	[ $$status = 0 ] && [ $$drawn_status = 0 ]

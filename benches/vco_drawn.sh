@@ -10,12 +10,13 @@ cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
 # ------------------------------------------------------------------------------
 # Tail currents at Vlo and Vhi
 # ------------------------------------------------------------------------------
-# Read off the V2I outputs in the vco bench of signoff/tulip_span.toml at each
-# corner (band 15, schematic), in uA: itune and ilatch at Vlo, then at Vhi.
+# Means over 4 to 14 ns of the V2I outputs, in uA, itune and ilatch at Vlo, then
+# at Vhi: read off by hand from the vco bench deck of signoff/tulip_span.toml at
+# commit f529867 (band 15, schematic), with zero-volt sources in both outputs.
 case ${SIGNOFF_CORNER:?} in
     tt)   currents="40.10 42.92 44.25 38.57" ;;
     slow) currents="30.25 24.19 33.53 20.77" ;;
-    fast) currents="57.19 68.21 62.37 62.83" ;;
+    fast) currents="57.19 68.21 62.31 62.82" ;;
     *)    echo "error: no tail currents for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 read -r tune_lo latch_lo tune_hi latch_hi <<< "$currents"
