@@ -209,14 +209,14 @@ In ``signoff run signoff/vco.toml`` the drawn cell passes the kit's DRC deck and
 devices and 161 nets match), and its extraction (capacitance only) is simulated alone by the
 bench benches/vco_drawn.sh. That bench feeds the tails with the V2I's output currents at Vlo
 and Vhi of each corner and loads each output with one HBT base. Its figures are listed below
-(run of signoff/vco.toml at commit 880f1d2, extracted).
+(run of signoff/vco.toml at commit 47780ed, extracted).
 
 ==========================================  =======  =======  =======  ============
 Figure                                      tt       slow     fast     Limit
 ==========================================  =======  =======  =======  ============
 Largest Vce of a conducting HBT (V)         1.353    1.152    1.582    1.6 or less
 Band 15 at Vlo and Vhi (GHz)                2.565,   2.244,   2.969,
-                                            2.765    2.397    3.198
+                                            2.765    2.397    3.197
 Band 0 at Vhi (GHz)                         1.361    1.238    1.541
 Ring power (mW)                             18.9     14.3     25.9
 ==========================================  =======  =======  =======  ============
@@ -238,8 +238,10 @@ Element drain, x1_1 to y3_15           2.0 to 3.0          none
 Of each ring node's load, 7.3 fF lies between the two nodes of a stage, where it adds to the
 cross capacitor. The nodes of stages 2 and 3 carry 2.2 fF more than those of stage 1, which is
 the output followers' tap. The extracted ring runs at 0.92 of the schematic at band 0 and Vlo,
-0.88 at band 8 and Vlo and 0.83 at band 15 and Vhi (ring deck at tt, bands bench setup,
-against the sign-off run of commit e04cf78). A cross capacitor of 13.5 fF instead of 28.5 fF
+0.88 at band 8 and Vlo and 0.83 at band 15 and Vhi, at tt. These come from a ring deck made
+by hand, outside the project's benches, from the bands bench's deck with the extracted netlist
+of commit 880f1d2 in place of the ring and 7 ps steps, against the bands bench in the sign-off
+run of commit e04cf78. A cross capacitor of 13.5 fF instead of 28.5 fF
 brings the comb back and meets the band rows on the extracted ring at the three corners
 (failure note 67). Every other figure of this datasheet still comes from the schematic with
 the estimated wire loads (spice/vco_estimated.sp), because the benches cannot yet afford the

@@ -782,11 +782,13 @@ that the three connections have equal lengths. At a 1 um pitch with the two outp
 side by side, each output carried 17 to 20 fF, 7.5 fF of it to its partner, which swings
 against it and so counts twice. With the cross capacitor at 10.5 fF, leaving out only those
 coupling capacitors raised band 15 at tt from 3.109 to 3.508 GHz and its width from 6.7 to 8.0
-% (quick ring deck at tt on an edited copy of the extracted netlist). The tracks now have a
+% (a ring deck made by hand outside the project's benches, at tt, on an edited copy of the
+extracted netlist). The tracks now have a
 1.6 um pitch and 0.3 um width, and the partners lie three tracks apart, so that each track's
 neighbours are outputs of other stages, 60 degrees off its phase. Each output now carries 13.5
 to 14.6 fF, 2.7 fF of it to its partner (most of that inside the stage cell), and band 15 at
-Vhi rose from 2.643 to 2.765 GHz at tt with the cross capacitor of the schematic.
+Vhi rose from 2.643 to 2.765 GHz at tt with the cross capacitor of the schematic (the same
+hand-made deck, layout of commit f529867).
 
 
 69. Extracted ring against the CI limit

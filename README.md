@@ -40,7 +40,7 @@ worst corner with the others beside it. "Schematic" means the hand-written trans
 with estimated wire loads, simulated in ngspice with the kit's models; "model" means the
 event-driven loop model fitted at each corner to those schematic benches in the same run. The
 one figure from an extracted layout is that of the drawn vco cell alone (ring_vce, below),
-from `signoff run signoff/vco.toml` at commit 880f1d2; the other benches still simulate the
+from `signoff run signoff/vco.toml` at commit 47780ed; the other benches still simulate the
 ring's schematic with estimated wire loads (datasheet, section 4.4).
 
 | Row | Limit | Worst figure | Corner | Others | Source |
