@@ -19,6 +19,7 @@ model:
 
 test: model
 	$(MAKE) -C model test
+	bash tests/standin_error.sh
 
 # ------------------------------------------------------------------------------
 # Ring and band bank: generated netlists, and the layout (GDS in build/layout,

@@ -1,7 +1,11 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# vco_drawn.sh  Largest Vce and frequency of the drawn ring alone
+# vco_drawn.sh  Largest Vce and frequency of the drawn ring alone, and how far
+#               the benches' stand-in ring lies from it
 # ------------------------------------------------------------------------------
+# The extracted ring (SIGNOFF_NETLIST) and the stand-in that the main
+# configuration's benches simulate (spice/vco_estimated.sp, the drawn netlist
+# with its extracted wire loads lumped) run the same three points side by side.
 set -euo pipefail
 
 root=$PWD
@@ -80,9 +84,10 @@ set supply$k = "\$&supply$k"
 RUN
 }
 
-{
+deck() {
+    local netlist=$1
     echo "* drawn ring at $SIGNOFF_CORNER"
-    cat "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "$root/benches/vco_drawn.cir"
+    cat "${SIGNOFF_HEADER:?}" "$netlist" "$root/benches/vco_drawn.cir"
     probes
     echo ".control"
     echo "set noaskquit"
@@ -101,17 +106,47 @@ rusage time
 .endc
 .end
 DECK
-} > run.sp
+}
 
-ngspice -b run.sp > run.log 2>&1 || { echo "error: ngspice failed, see $SIGNOFF_DIR/run.log" >&2; exit 1; }
-grep -q "^Error\|^error" run.log && { echo "error: ngspice reported an error, see $SIGNOFF_DIR/run.log" >&2; exit 1; }
+simulate() {
+    local name=$1
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || { echo "error: ngspice failed, see $SIGNOFF_DIR/$name.log" >&2; exit 1; }
+    if grep -q "^Error\|^error" "$name.log"; then
+        echo "error: ngspice reported an error, see $SIGNOFF_DIR/$name.log" >&2
+        exit 1
+    fi
+}
+
+deck "${SIGNOFF_NETLIST:?}" > run.sp
+deck "$root/spice/vco_estimated.sp" > standin.sp
+simulate run & drawn_job=$!
+simulate standin & standin_job=$!
+wait "$drawn_job" || exit 1
+wait "$standin_job" || exit 1
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+value() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { print value }' "$2")
+    [ -n "$value" ] || { echo "error: $2 holds no $1" >&2; exit 1; }
+    echo "$value"
+}
 for name in f_lo_ghz f_hi_ghz f_band0_ghz vce_max_v power_mw; do
-    value=$(awk -v name="$name" '$1 == name && $2 == "=" { value = $3 } END { print value }' run.log)
-    [ -n "$value" ] || { echo "error: run.log holds no $name" >&2; exit 1; }
-    echo "$name = $value"
+    drawn=$(value "$name" run.log)
+    echo "$name = $drawn"
 done
-awk '/^Total analysis time/ { gsub(/ /, "", $0); split($0, part, "="); print "cpu_s = " part[2] }' run.log
+# The stand-in's largest frequency error over the three points, in % of the
+# extracted ring's frequency, signed as the stand-in lies
+: > standin_pairs.txt
+for name in f_lo_ghz f_hi_ghz f_band0_ghz; do
+    standin=$(value "$name" standin.log)
+    echo "standin_$name = $standin"
+    drawn=$(value "$name" run.log)
+    echo "$name $drawn $standin" >> standin_pairs.txt
+done
+worst=$(awk -f "$root/benches/standin_error.awk" standin_pairs.txt)
+echo "standin_error_pct = $worst"
+awk '/^Total analysis time/ { gsub(/ /, "", $0); split($0, part, "="); total += part[2] }
+     END { print "cpu_s = " total }' run.log standin.log

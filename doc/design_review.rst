@@ -363,15 +363,17 @@ loads and the comb. Each finding below names its fix and what covers it.
        estimated wire loads would miss 2.8 GHz at the slow corner once the ring is returned to
        the benches.
      - high
-     - Cross capacitor of 13.5 fF for the extracted ring, measured in a worktree at three
-       corners (note 67). Not in the design until the benches simulate the extracted ring.
-     - Open in signoff/pending (key layout).
+     - Cross capacitor of 13.5 fF, found on the extracted ring at three corners in a worktree
+       (note 67) and in the design since commit 5b6085f.
+     - The band rows on the benches' stand-in (D-6), and row standin_agreement of
+       signoff/vco.toml.
    * - D-3
      - The extracted netlist costs about 34 % more CPU per ring run, and the landing before took
        6160 s of CI's 7200 (failure note 69).
      - high
-     - The benches keep the schematic with estimated wire loads (spice/vco_estimated.sp)
-       until the loop bench's cost comes down; the drawn cell is signed off alone.
+     - The benches simulate a stand-in: the drawn netlist with the extraction's wire loads
+       lumped (D-6), at the CPU of the old estimate, where the extracted netlist takes 20 %
+       more (failure note 70). The drawn cell itself is signed off alone.
      - Open in signoff/pending (keys layout and loop_cpu_time).
    * - D-4
      - The schematic's Vce row (vce_vco) reads band 15 only. On the drawn ring the largest Vce
@@ -388,6 +390,24 @@ loads and the comb. Each finding below names its fix and what covers it.
      - low
      - None yet. A dummy tap on stage 1's buses would balance the wire.
      - Extracted netlist of signoff/vco.toml.
+   * - D-6
+     - The estimated wire loads sat on MOS devices with the kit's pre_layout=1, which adds
+       overlap and fringe capacitance for wiring not yet drawn, so the bank's switches carried
+       their wiring twice. Without any wiring capacitance the extracted devices ran band 15 at
+       Vhi 12.5 % faster than the schematic's (failure note 70).
+     - high
+     - The benches' ring (spice/vco_estimated.sp) takes pre_layout=0 and the drawn cell's
+       extracted capacitance, lumped: 0.980 to 0.990 of the extracted ring at bands 0, 8 and
+       15 (tt, hand-made ring deck).
+     - Row standin_agreement of signoff/vco.toml at every corner.
+   * - D-7
+     - The extraction splits the tail mirrors' 12 and 4 fingers into devices with their own
+       junctions, where the drawn diffusion is shared. That raised band 15 by 1.0 % and band 0
+       by 0.4 % against the drawn multi-finger devices (tt, hand-made ring deck).
+     - low
+     - None: the stand-in keeps the drawn multi-finger devices, so up to 1 % of its distance
+       from the extracted ring is the extraction's and not the stand-in's.
+     - Row standin_agreement of signoff/vco.toml.
 
 5. Checked and found sound
 ==========================

@@ -804,3 +804,34 @@ stage's reruns of the first two, are most of it. The benches of signoff/tulip_sp
 therefore still simulate the schematic with its estimated wire loads (spice/vco_estimated.sp),
 and the drawn cell is signed off alone in signoff/vco.toml, until the loop bench's cost comes
 down (signoff/pending, keys layout and loop_cpu_time).
+
+
+70. Estimated wire loads on top of the kit's pre-layout parasitics
+==================================================================
+
+The ring of the benches (spice/vco_estimated.sp) added estimated wire loads to MOS devices that
+keep the kit's default pre_layout=1, which itself adds gate overlap and fringe capacitance for
+wiring not yet drawn. The extracted devices carry pre_layout=0, and their wiring comes from the
+extraction. With every extracted capacitor taken out, the extracted devices ran band 15 at Vhi
+at 5.498 GHz against 4.888 GHz for the schematic's (hand-made ring deck: the bands bench's deck
+at tt with the cell swapped, 7 ps cap, KLU; cross capacitor 13.5 fF). Of that 12.5 %, 1 % came
+from the tail mirrors, whose 12 and 4 fingers the extraction splits into devices of their own
+(design review D-7); the rest was the pre-layout estimate counted twice on the bank switches,
+whose drains hang on the ring nodes through the elements when they are off.
+
+The benches' ring is now a stand-in built from the drawn netlist (commit 5b6085f): its MOS
+devices take pre_layout=0, couplings of 0.3 fF or more between switching nodes (the two ring
+nodes of a stage, ring node to each bank drain, collector and follower, follower pairs and
+neighbouring follower tracks, tails) stay capacitors between them, and the rest of each node's
+extracted capacitance goes to vss, all from the extraction of the layout with the 13.5 fF cross
+capacitor. In the same hand-made deck at tt it ran at 0.990 of the extracted ring at band 0,
+0.986 at band 8 and 0.980 at band 15 (Vlo and Vhi alike), for 169 CPU-seconds over the six
+points against 176 for the old estimate with the 28.5 fF cross capacitor and 203 for the
+extracted netlist. Its frequencies lie within 1.2 % of the old estimate's at those points, so
+the comb, the fits and the loop move little. A first stand-in that sent each node's whole
+capacitance to vss, but for the couplings across the ring pair and the follower pair of a
+stage, ran 13.4 % under the extracted ring at band 15 and Vhi with pre_layout=1, and 10.3 %
+under with pre_layout=0; keeping the couplings between switching nodes with pre_layout=1 left
+it 5.9 % under. A coupling between two nodes that swing together is no load, and the
+pre-layout estimate is no wire. The stand-in's distance from the extracted ring is now a row of
+signoff/vco.toml (standin_agreement) at every corner.
