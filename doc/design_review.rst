@@ -399,7 +399,8 @@ loads and the comb. Each finding below names its fix and what covers it.
      - The benches' ring (spice/vco_estimated.sp) takes pre_layout=0 and the drawn cell's
        extracted capacitance, lumped: 0.980 to 0.990 of the extracted ring at bands 0, 8 and
        15 (tt, hand-made ring deck).
-     - Row standin_agreement of signoff/vco.toml at every corner.
+     - Row standin_agreement of signoff/vco.toml at tt (the extraction is nominal at every
+       corner, the stand-in's wires follow the kit's capacitor corner; failure note 70).
    * - D-7
      - The extraction splits the tail mirrors' 12 and 4 fingers into devices with their own
        junctions, where the drawn diffusion is shared. That raised band 15 by 1.0 % and band 0

@@ -833,5 +833,14 @@ capacitance to vss, but for the couplings across the ring pair and the follower 
 stage, ran 13.4 % under the extracted ring at band 15 and Vhi with pre_layout=1, and 10.3 %
 under with pre_layout=0; keeping the couplings between switching nodes with pre_layout=1 left
 it 5.9 % under. A coupling between two nodes that swing together is no load, and the
-pre-layout estimate is no wire. The stand-in's distance from the extracted ring is now a row of
-signoff/vco.toml (standin_agreement) at every corner.
+pre-layout estimate is no wire.
+
+The drawn ring's bench (benches/vco_drawn.sh) now runs the stand-in beside the extracted ring.
+At band 15 and Vlo, band 15 and Vhi and band 0 and Vhi the stand-in's largest error was -2.01 %
+at tt, -4.46 % at slow and +1.32 % at fast (run of signoff/vco.toml at commit 6714739). The
+first version of its row judged every corner and failed at slow: the stand-in's wire loads are
+the kit's cparasitic, which the capacitor corner scales by 1.1 at slow and 0.9 at fast, while
+the extraction's capacitors are nominal at every corner. The row standin_agreement of
+signoff/vco.toml now judges tt alone, where both are nominal, and the benches keep the kit's
+corner on the wires, which puts the slow corner's top bands 2.5 % under the drawn ring's
+nominal-wire figure.
