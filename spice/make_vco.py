@@ -25,7 +25,8 @@ SWITCH_UM_PER_FF = 0.4    # hv switch width per fF of element
 # signoff/vco.toml, layout/vco.py with the 13.5 fF cross cap). A node's whole
 # extracted capacitance is its total. Couplings of 0.3 fF or more between two
 # switching nodes stay capacitors between them; the rest of each total goes to
-# vss, where supplies, switch gates and mirror gates sit still.
+# vss, where supplies, switch gates and mirror gates sit still. They are plain
+# capacitors, nominal at every corner as the extraction's are (failure note 70).
 WIRE_RING = {1: (27.3, 26.8), 2: (29.5, 29.0), 3: (29.6, 29.0)}       # (p, n) per stage
 WIRE_FOLLOWER = {1: (14.0, 13.9), 2: (14.4, 13.9), 3: (14.6, 13.5)}   # stage 1 has no follower tap
 WIRE_COLLECTOR = 2.3      # switching-pair collectors
@@ -252,10 +253,10 @@ def wire_loads():
 
     lines = ["", "* " + "-" * 78, "* Wire loads of the drawn cell", "* " + "-" * 78]
     for count, (a, b, farads) in enumerate(couplings, start=1):
-        lines.append(f"XCC{count:<5} {a:<6} {b:<6} cparasitic c={farads:.2f}f")
+        lines.append(f"CC{count:<6} {a:<6} {b:<6} {farads:.2f}f")
     for count, (node, farads) in enumerate(grounded.items(), start=1):
         assert farads > 0, node
-        lines.append(f"XCW{count:<5} {node:<6} vss    cparasitic c={farads:.2f}f")
+        lines.append(f"CW{count:<6} {node:<6} vss    {farads:.2f}f")
     return lines
 
 
@@ -265,10 +266,11 @@ DRAWN_NOTE = """\
 ESTIMATED_NOTE = """\
 * The drawn netlist with the wire loads of its extraction, lumped: couplings
 * between switching nodes as capacitors, the rest of each node's capacitance to
-* vss (make_vco.py gives the values and their run). The MOS devices take
-* pre_layout=0, as extracted ones do, since the wire loads hold the overlap and
-* fringe capacitance that the kit's pre-layout estimate adds. The benches of
-* the main configuration simulate it until the extracted ring replaces it."""
+* vss, nominal at every corner as the extraction is (make_vco.py gives the
+* values and their run). The MOS devices take pre_layout=0, as extracted ones
+* do, since the wire loads hold the overlap and fringe capacitance that the
+* kit's pre-layout estimate adds. The benches of the main configuration
+* simulate it until the extracted ring replaces it."""
 
 
 def main():
