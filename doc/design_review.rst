@@ -399,8 +399,7 @@ loads and the comb. Each finding below names its fix and what covers it.
      - The benches' ring (spice/vco_estimated.sp) takes pre_layout=0 and the drawn cell's
        extracted capacitance, lumped: 0.980 to 0.990 of the extracted ring at bands 0, 8 and
        15 (tt, hand-made ring deck).
-     - Row standin_agreement of signoff/vco.toml at tt (the extraction is nominal at every
-       corner, the stand-in's wires follow the kit's capacitor corner; failure note 70).
+     - Row standin_agreement of signoff/vco.toml at every corner.
    * - D-7
      - The extraction splits the tail mirrors' 12 and 4 fingers into devices with their own
        junctions, where the drawn diffusion is shared. That raised band 15 by 1.0 % and band 0
@@ -409,6 +408,15 @@ loads and the comb. Each finding below names its fix and what covers it.
      - None: the stand-in keeps the drawn multi-finger devices, so up to 1 % of its distance
        from the extracted ring is the extraction's and not the stand-in's.
      - Row standin_agreement of signoff/vco.toml.
+   * - D-8
+     - The extraction, and so the stand-in, gives the wires' nominal capacitance at every
+       corner. With the kit's capacitor corner on the wires as well (1.1 at slow), band 15 at
+       the slow corner spans 2.588 to 2.756 GHz and the search fails at 2.8 GHz (failure note
+       70).
+     - high
+     - None yet: the comb would need more range at the top, which the bottom at the fast
+       corner (band 0 at 1.547 GHz against 1.6) has little of to give.
+     - Open in signoff/pending (key wire_corner).
 
 5. Checked and found sound
 ==========================

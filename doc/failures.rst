@@ -835,12 +835,16 @@ under with pre_layout=0; keeping the couplings between switching nodes with pre_
 it 5.9 % under. A coupling between two nodes that swing together is no load, and the
 pre-layout estimate is no wire.
 
-The drawn ring's bench (benches/vco_drawn.sh) now runs the stand-in beside the extracted ring.
-At band 15 and Vlo, band 15 and Vhi and band 0 and Vhi the stand-in's largest error was -2.01 %
-at tt, -4.46 % at slow and +1.32 % at fast (run of signoff/vco.toml at commit 6714739). The
-first version of its row judged every corner and failed at slow: the stand-in's wire loads are
-the kit's cparasitic, which the capacitor corner scales by 1.1 at slow and 0.9 at fast, while
-the extraction's capacitors are nominal at every corner. The row standin_agreement of
-signoff/vco.toml now judges tt alone, where both are nominal, and the benches keep the kit's
-corner on the wires, which puts the slow corner's top bands 2.5 % under the drawn ring's
-nominal-wire figure.
+The drawn ring's bench (benches/vco_drawn.sh) now runs the stand-in beside the extracted ring,
+and row standin_agreement of signoff/vco.toml judges the largest error at band 15 and Vlo, band
+15 and Vhi and band 0 and Vhi. The first stand-in put its wire loads into the kit's cparasitic,
+which the capacitor corner scales by 1.1 at slow and 0.9 at fast, while the extraction's
+capacitors are nominal at every corner. Its largest error was -2.01 % at tt, -4.46 % at slow
+and +1.32 % at fast (run of signoff/vco.toml at commit 6714739), and on it the model bench at
+slow found band 15 spanning only 414.0 to 440.9 counts (2.588 to 2.756 GHz), so the search
+failed at N = 28 (model bench in the trim-map run of commit 5b6085f). The stand-in's wire loads
+are now plain capacitors, nominal like the extraction's (commit 89234d2). In the hand-made ring
+deck at the slow corner it then ran band 15 at Vhi at 2.853 GHz against 2.857 GHz for the old
+estimate and 2.884 GHz for the extracted ring, and at the fast corner band 0 at Vlo at 1.547
+GHz against 1.554 GHz and 1.567 GHz. What the comb does when the wiring itself is 10 % over
+nominal is open (design review D-8).
