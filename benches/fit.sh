@@ -177,9 +177,14 @@ if [ "${#again[@]}" -gt 0 ]; then
         exit 1
     fi
 fi
+# A stopped run leaves ngspice's "incomplete or empty netlist" behind it in its
+# session's log (loop bench at fast, failure note 71); it counts only where no
+# run was repeated.
+aftermath='no such vector'
+[ "${#again[@]}" -gt 0 ] && aftermath='no such vector|incomplete or empty netlist'
 for log in ring_a.log ring_b.log ring_retry.log; do
     [ -f "$log" ] || continue
-    if grep -Ei '^ *error' "$log" | grep -Evi 'no such vector' | grep -q .; then
+    if grep -Ei '^ *error' "$log" | grep -Evi "$aftermath" | grep -q .; then
         echo "error: ngspice reported an error in $PWD/$log" >&2
         exit 1
     fi

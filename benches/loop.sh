@@ -453,19 +453,24 @@ scheme() {
     wait "$warm_job" || exit 1
 
     # Warm-up figures at its end, and the restart point. The transistor runs start
-    # in the middle of the quiet stretch from the detector's answer to the fb
-    # falling edge to the next ref edge, so nothing switches or is in flight at
-    # t = 0, and the first fb edge follows fb_after.
+    # in the quiet stretch from the detector's answer to the fb falling edge to the
+    # next ref edge, so nothing switches or is in flight at t = 0, and the first fb
+    # edge follows fb_after. They start in its middle, or earlier where the middle
+    # would leave the step run that moves the reference earlier less than 0.1 ns
+    # before its first ref edge (tt on the stand-in ring, failure note 71).
     "$bin/loopmeas" warmup --data warmup.dat --vdd "$vdd" --from "$((warm_ns - 22))e-9" > warmup.txt
     local f_warm v_warm vmid_warm fb_after quiet
     f_warm=$(figure freq_hz warmup.txt)
     v_warm=$(figure vctrl_v warmup.txt)
     vmid_warm=$(figure vmid_v warmup.txt)
     quiet=$(calc "(0.5 - $lock_ui) * $period - $detector_lag")
-    [ "$(calc "$quiet > 0.3e-9")" = 1 ] ||
+    local lead
+    lead=$(calc "$step_ui * $period + 0.1e-9")
+    [ "$(calc "$quiet > 0.3e-9 && $quiet > $lead")" = 1 ] ||
         { echo "error: at a lock phase of $lock_ui of a period the quiet stretch is $quiet s" >&2; exit 1; }
-    fb_after=$(calc "$lock_ui * $period + $quiet / 2")
-    echo "quiet stretch: $(calc "$quiet * 1e9") ns, runs start $(calc "$quiet / 2 * 1e9") ns before a ref edge"
+    lead=$(calc "$quiet / 2 > $lead ? $quiet / 2 : $lead")
+    fb_after=$(calc "$lock_ui * $period + $lead")
+    echo "quiet stretch: $(calc "$quiet * 1e9") ns, runs start $(calc "$lead * 1e9") ns before a ref edge"
     snapshot warmup_nodes.dat "$(calc "$(figure fb_last_s warmup.txt) - $fb_after")" > snapshot_warm.ic
     [ "$(wc -l < snapshot_warm.ic)" -gt 1 ] || { echo "error: the warm-up gave no ring-side nodes" >&2; exit 1; }
     local fb_start
@@ -492,8 +497,8 @@ scheme() {
     run_vctrl=$(calc "$v_warm + ($target - $f_warm) / $kv + $vmid_lock - $vmid_warm")
     run_lock=$(calc "$lock_ps + ($run_vctrl - $settled_vctrl) / $kpd_per_ui * $period * 1e12")
     run_ref=$(calc "$fb_start * (1 - ($target - $f_warm) / $target) - $run_lock * 1e-12 - $ref_lag")
-    [ "$(calc "$run_ref > 0.1e-9")" = 1 ] ||
-        { echo "error: the transistor runs' first ref edge falls at $run_ref s" >&2; exit 1; }
+    [ "$(calc "$run_ref - $step_ui * $period > 0.05e-9")" = 1 ] ||
+        { echo "error: the transistor runs' first ref edge falls at $run_ref s, too early for the step runs" >&2; exit 1; }
 
     # The master and the reset level at t = 0 as the settled run has them that long
     # before a ref edge, the master moved with the lock point
