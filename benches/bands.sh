@@ -60,10 +60,14 @@ simulate() {
         echo ".endc"
         echo ".end"
     } > "$name.sp"
-    /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 || {
-        echo "error: ngspice failed, see $PWD/$name.log" >&2
-        exit 1
-    }
+    # A session whose run stopped on a timestep failure may end with a non-zero
+    # status (faulted comb at fast, failure note 71); the stopped run is found
+    # missing and repeated below. Any other non-zero status fails the bench.
+    /usr/bin/time -o "$name.cpu" -f "%U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 ||
+        grep -qi 'simulation(s) aborted' "$name.log" || {
+            echo "error: ngspice failed, see $PWD/$name.log" >&2
+            exit 1
+        }
 }
 
 missing() {
@@ -104,10 +108,14 @@ if [ "${#again[@]}" -gt 0 ]; then
     fi
 fi
 
-# Any other ngspice error fails the bench.
+# Any other ngspice error fails the bench. A stopped run leaves "no such vector
+# bufp" behind it, and may leave "incomplete or empty netlist", which count only
+# where no run was repeated.
 logs=(bands_a.log bands_b.log)
 [ -f bands_retry.log ] && logs+=(bands_retry.log)
-if grep -hEi '^error' "${logs[@]}" | grep -Evi 'no such vector bufp' | grep -q .; then
+aftermath='no such vector bufp'
+[ "${#again[@]}" -gt 0 ] && aftermath='no such vector bufp|incomplete or empty netlist'
+if grep -hEi '^error' "${logs[@]}" | grep -Evi "$aftermath" | grep -q .; then
     echo "error: ngspice reported an error, see ${logs[*]} in $PWD" >&2
     exit 1
 fi

@@ -293,6 +293,23 @@ The comb meets the three rows but not its own guard. The search's two-count guar
 and 2 % at each end need the top of band 15 at the slow corner 2.45 % over 2.8 GHz, and it
 reaches 1.7 %. Band 0 at the fast corner starts 2.8 % under 1.6 GHz, as needed.
 
+On the stand-in of the drawn ring (section 4.4, cross capacitor 13.5 fF) the bands bench gives
+the figures below (bands bench in the clean-clone run of commit d4abdad, stand-in). Each band
+spans 6.4 to 8.6 % and the steps between band centres reach 5.8 % at tt and fast.
+
+==================  ==================  ===========  ===================================
+Corner              Setting margin (%)  Overlap (%)  Note
+==================  ==================  ===========  ===================================
+tt                  17.4                33.0         1.363 to 3.306 GHz
+slow                30.7                31.9         band 15 tops out at 2.854 GHz
+fast                36.3                28.6         band 0 starts 3.3 % under 1.6 GHz
+tt, 5 seeds         16.7 to 31.5        29.4 to 37.7
+==================  ==================  ===========  ===================================
+
+The top of band 15 at slow lies 1.9 % over 2.8 GHz, still short of the guard's 2.45 %
+(signoff/pending, key comb_guard). With the kit's capacitor corner on the wires as well, it
+would miss 2.8 GHz (design review D-8).
+
 6. Loop dynamics
 ================
 

@@ -848,3 +848,24 @@ deck at the slow corner it then ran band 15 at Vhi at 2.853 GHz against 2.857 GH
 estimate and 2.884 GHz for the extracted ring, and at the fast corner band 0 at Vlo at 1.547
 GHz against 1.554 GHz and 1.567 GHz. What the comb does when the wiring itself is 10 % over
 nominal is open (design review D-8).
+
+
+71. Loop bench on the stand-in ring: restart too late for the earlier step, and a retried fit
+===========================================================================================
+
+In the clean-clone run of commit d4abdad, the first on the stand-in ring, the loop bench failed
+at tt and at fast and passed at slow. At tt the lock phase came to 0.326 of a period (band 12),
+which leaves a quiet stretch of only 0.436 ns between the detector's answer to the fb edge and
+the next ref edge. The transistor runs started in its middle, 0.218 ns before a ref edge, so
+the step run that moves the reference 0.2 ns earlier had its first ref edge at t = 0 and lost
+it, and the step analysis found 10 ref edges where it needs 11. The runs now start in the
+middle of the stretch, or earlier where the middle would leave that run's first ref edge less
+than 0.1 ns after t = 0, and the bench stops with its own message where the stretch is too
+short for that (commit d01d98f). At slow (quiet stretch 0.638 ns) and fast (2.05 ns) the start
+is unchanged.
+
+At fast, a ring run of the loop bench's own fit (benches/fit.sh) stopped on a timestep failure
+in the start-up kick and was repeated at 5 ps as designed, but the stopped run had left
+ngspice's "incomplete or empty netlist" in its session's log, which the fit's error check took
+for an error. That line is now passed over where a run was repeated (commit d01d98f); any
+other error line still fails the fit.
