@@ -869,3 +869,11 @@ in the start-up kick and was repeated at 5 ps as designed, but the stopped run h
 ngspice's "incomplete or empty netlist" in its session's log, which the fit's error check took
 for an error. That line is now passed over where a run was repeated (commit d01d98f); any
 other error line still fails the fit.
+
+In the same run the planted fault band_elements_swapped read an overlap of -43.8 % at tt and
+-45.2 % at slow, but its bands bench at fast stopped: two runs of one ngspice session stopped on
+a timestep failure in the start-up kick, the session then ended with a non-zero status, and the
+bench took that for a crash before its repeat of stopped runs, so the row gave no value at fast
+and the fault did not count as caught. A session that ends non-zero now goes on to the repeat
+where its log shows a stopped run, and the repeat and the error check decide as before (commit
+f07f090).
