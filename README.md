@@ -34,33 +34,37 @@ spice/pll_core.sp connects them.
 
 ## 2. Results
 
-Every figure below comes from the sign-off run of commit e04cf78 (`.ci/run` on a clean clone,
-`signoff run signoff/tulip_span.toml -j 8`, 2026-12-21), which CI repeats, and is given at its
-worst corner with the others beside it. "Schematic" means the hand-written transistor netlists
-with estimated wire loads, simulated in ngspice with the kit's models; "model" means the
-event-driven loop model fitted at each corner to those schematic benches in the same run. The
-one figure from an extracted layout is that of the drawn vco cell alone (ring_vce, below),
-from `signoff run signoff/vco.toml` at commit 47780ed; the other benches still simulate the
-ring's schematic with estimated wire loads (datasheet, section 4.4).
+The figures below come from the clean-clone run of commit d4abdad (`.ci/run`, `signoff run
+signoff/tulip_span.toml -j 8` and `signoff run signoff/vco.toml -j 3`, 2026-12-21), the first on
+the stand-in of the drawn ring, except the loop bench at tt and fast: that run's loop bench
+failed there (failure note 71), and after its fix the loop bench was run at those two corners
+alone (`signoff sim signoff/tulip_span.toml loop`, commit d01d98f); the slow loop figures, where
+the fix changes nothing, are the clean-clone run's. CI repeats all of it. Each figure is given at
+its worst corner with the others beside it. "Schematic" means the hand-written transistor
+netlists simulated in ngspice with the kit's models, with the vco cell as its stand-in: the
+drawn netlist with the extraction's wire loads lumped (datasheet, section 4.4). "Model" means
+the event-driven loop model fitted at each corner to those schematic benches in the same run.
+"Extracted" means the drawn vco cell's extraction, simulated alone in signoff/vco.toml.
 
 | Row | Limit | Worst figure | Corner | Others | Source |
 |---|---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | 18.2 % | fast | tt 22.1, slow 31.1 | schematic, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 30.3 % | fast | tt 35.7, slow 34.0 | schematic, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 32.3 % | tt, sample 2 | 34.0 to 40.1 | schematic, bands bench |
-| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 5.27 MHz | slow | tt 7.22, fast 8.60 | model |
-| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.83 MHz | fast | tt 7.98, slow 6.74 | model |
-| Peaking after trim (peaking) | 1.5 dB or less | 0.69 dB | fast | tt 0.34, slow 0.08 | model |
-| Lock after any divide change, search included (lock_time) | 3 us or less | 2.35 us | all | | model |
+| Every setting inside a band (setting_in_band) | 0 % or more | 17.4 % | tt | slow 30.7, fast 36.3 | schematic, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 28.6 % | fast | tt 33.0, slow 31.9 | schematic, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 29.4 % | tt, sample 2 | 29.4 to 37.7 | schematic, bands bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.77 MHz | slow | tt 7.53, fast 8.03 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.54 MHz | fast | tt 7.94, slow 6.54 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.48 dB | fast | tt 0.45, slow 0.05 | model |
+| Lock after any divide change, search included (lock_time) | 3 us or less | 2.35 us | tt, fast | slow 2.21 | model |
 | Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | not built | | | |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.63 ppm | tt | | schematic, loop bench |
-| Lock error, every corner (lock) | 25 ppm or less | 1.71 ppm | slow | tt 0.63, fast 0.64 | schematic, loop bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -55.6 dBc | fast | tt -65.6, slow -74.0 | schematic, loop bench |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 1.44 ps | fast | tt 0.47, slow 0.48 | schematic, loop bench |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 332 mV | slow | tt 410, fast 464 | schematic, loop bench |
-| Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | schematic, loop bench |
-| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.582 V | fast | tt 1.353, slow 1.152 | extracted, vco_drawn bench |
-| Model against transistors, phase step (model_agreement) | 20 % or less | 2.58 % | fast | tt 1.43, slow 1.05 | schematic and model, loop bench |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.77 ppm | tt | | schematic, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 3.93 ppm | slow | tt 0.77, fast 1.47 | schematic, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -59.2 dBc | fast | tt -68.7, slow -74.8 | schematic, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 1.17 ps | fast | tt 0.45, slow 0.89 | schematic, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 335 mV | slow | tt 411, fast 464 | schematic, loop bench |
+| Power at 2.8 GHz (power) | 50 mW or less | 28.1 mW | tt | | schematic, loop bench |
+| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.581 V | fast | tt 1.352, slow 1.156 | extracted, vco_drawn bench |
+| Stand-in against the drawn ring (standin_agreement) | -3 to 3 % | -2.70 % | fast | tt -2.01, slow -1.20 | extracted and stand-in, vco_drawn bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 1.96 % | fast | tt 1.42, slow 1.21 | schematic and model, loop bench |
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 77, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
@@ -69,27 +73,26 @@ ring's schematic with estimated wire loads (datasheet, section 4.4).
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, settling, tuning flatness, bias current, ring gain spread and power) are
 met at every corner in the same run. Three project rows on the model are missed: the loop
-latency (1.885 periods at slow against 1.7, and 1.72 at tt and fast), and the loop gain window
-(K of 0.192 at slow and 0.330 at fast against 0.23 to 0.30).
+latency (1.916 periods at slow and 1.863 at tt against 1.7, 1.669 at fast) and the loop gain
+window (K of 0.1745 at slow and 0.2246 at tt against 0.23, 0.3232 at fast against 0.30).
 
 The loop bench's locked run and step runs start from the warm-up at its own 7 ps cap, where the
 plan asks for 1.8 ps in the measured periods; a rerun of the fast locked deck at 3.5 ps gave the
 same figures within 0.9 ppm and 0.04 ps over the periods where both had settled (failure note
-64), and the change waits for the plan's review (signoff/pending, key locked_step). The
-loop bench took 3755, 3744 and 4547 CPU-seconds (cpu_s, one ngspice thread a run) and 42, 40
-and 50 minutes of wall time at tt, slow and fast under the full load of that run, over the 30
-minutes a corner of the plan. The sign-off stage of the run took 4027 s. Section 7 of the
-datasheet describes the loop bench's runs and gives each run's CPU time.
+64), and the change waits for the plan's review (signoff/pending, key locked_step). The loop
+bench took 4961, 4613 and 6171 CPU-seconds (cpu_s, one ngspice thread a run) at tt, slow and fast;
+the slow figure is from the full load of the clean-clone run, the others from two loop benches
+run side by side with one bands bench. Section 7 of the datasheet describes the loop bench's
+runs.
 
 The drawn vco cell passes DRC and LVS in the same run of signoff/vco.toml, and its planted
-fault, the via stack under one band capacitor left out of layout/vco.py, fails LVS. The three
-other planted faults (halved V2I degeneration resistor, swapped band elements, inverted
-band-search comparison) are run in the fault stage of every sign-off run. In the run of commit
-e04cf78 the halved resistor gave bw_max of 10.95 and 12.75 MHz at tt and slow against 10, the
-swapped elements an overlap of -33.7 and -33.4 % at tt and slow against 25, and the inverted
-comparison failed the logic bench; that run was stopped before its fast-corner fault reruns and
-its verdict, to free the machine for the run of commit d2d15e1. The rows not
-met yet and the parts not built yet are listed in signoff/pending, which CI prints.
+fault, the via stack under one band capacitor left out of layout/vco.py, fails LVS. Of the three
+other planted faults, the halved V2I degeneration resistor and the inverted band-search
+comparison were caught in that run; the swapped band elements read an overlap of -43.8 and
+-45.2 % at tt and slow, but the bench stopped at fast and so the fault did not count (failure
+note 71). After the fix the faulted bands bench at fast read -52.7 % (`signoff sim` at commit
+f07f090). The rows not met yet and the parts not built yet are listed in signoff/pending, which
+CI prints.
 
 ## 3. Use
 
@@ -112,7 +115,7 @@ takes about 45 minutes at one corner:
     make loop CORNER=tt
 
 The drawn vco cell is written to build/layout/vco.gds, and judged alone (DRC, LVS, extraction
-and its Vce row on the extracted ring, in about eight minutes):
+and its Vce and stand-in rows on the extracted ring, in about ten minutes):
 
     make layout
     signoff run signoff/vco.toml
