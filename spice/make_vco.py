@@ -22,19 +22,20 @@ CROSS_FF = 13.5           # fixed cap across each stage
 CMIM_FF_PER_UM2 = 1.5     # cap_cmim area density
 SWITCH_UM_PER_FF = 0.4    # hv switch width per fF of element
 # Wire loads of the drawn cell, in fF, from its extraction (signoff extract on
-# signoff/vco.toml, layout/vco.py with the 13.5 fF cross cap). A node's whole
+# signoff/vco.toml, layout/vco.py of commit 5b6085f with the 13.5 fF cross cap). A node's whole
 # extracted capacitance is its total. Couplings of 0.3 fF or more between two
 # switching nodes stay capacitors between them; the rest of each total goes to
 # vss, where supplies, switch gates and mirror gates sit still. They are plain
 # capacitors, nominal at every corner as the extraction's are (failure note 70).
-WIRE_RING = {1: (27.3, 26.8), 2: (29.5, 29.0), 3: (29.6, 29.0)}       # (p, n) per stage
-WIRE_FOLLOWER = {1: (14.0, 13.9), 2: (14.4, 13.9), 3: (14.6, 13.5)}   # stage 1 has no follower tap
+WIRE_RING = {1: (27.3, 26.8), 2: (29.5, 29.0), 3: (29.6, 29.0)}       # (p, n); stage 1 has no output tap
+WIRE_FOLLOWER = {1: (14.0, 13.9), 2: (14.4, 13.9), 3: (14.6, 13.5)}   # (p, n) per stage
 WIRE_COLLECTOR = 2.3      # switching-pair collectors
 WIRE_TAIL = 6.1           # switching-pair tails, under the tail-mirror bus
 WIRE_LATCH = 5.2          # latch tails
 WIRE_DRAIN = [3.0, 2.8, 2.7, 2.7, 2.6, 2.5, 2.5, 2.4, 2.4, 2.3, 2.3, 2.2, 2.2, 2.1, 2.1]  # elements 1 to 15
 COUPLE_RING_ACROSS = {1: 7.1, 2: 7.2, 3: 7.2}   # the two ring nodes of a stage, side by side
-COUPLE_RING_DRAIN = 0.46  # ring node to each bank drain on its bus, 0.58 for element 1
+COUPLE_RING_DRAIN = 0.46  # ring node to each bank drain on its bus
+COUPLE_RING_DRAIN_FIRST = 0.58  # element 1, at the bus's end
 COUPLE_RING_COLLECTOR = 0.5
 COUPLE_RING_FOLLOWER = 0.37
 COUPLE_FOLLOWER_ACROSS = 2.7
@@ -233,7 +234,7 @@ def wire_loads():
             couplings.append((f"a{s}{half}", f"e{s}{half}", COUPLE_RING_FOLLOWER))
             couplings.append((f"e{s}{half}", f"l{s}", COUPLE_FOLLOWER_LATCH))
             for k in range(1, len(ELEMENTS) + 1):
-                farads = 0.58 if k == 1 else COUPLE_RING_DRAIN
+                farads = COUPLE_RING_DRAIN_FIRST if k == 1 else COUPLE_RING_DRAIN
                 couplings.append((f"a{s}{half}", f"{drain}{s}_{k}", farads))
     couplings += [(a, b, COUPLE_TRACKS) for a, b in zip(TRACK_ORDER, TRACK_ORDER[1:])]
     couplings += [(a, b, COUPLE_INPUT_TAIL) for a, b in INPUT_TAIL]
