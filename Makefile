@@ -37,6 +37,16 @@ build/layout/vco.gds: layout/vco.py spice/make_vco.py
 	$(PYTHON_EXE) layout/vco.py $@
 
 # ------------------------------------------------------------------------------
+# Swapped band elements on a patched copy in build/, outside CI
+# ------------------------------------------------------------------------------
+# e.g. make fault-band-elements FAULT_CORNERS=fast
+FAULT_CORNERS ?= tt slow fast
+.PHONY: fault-band-elements
+
+fault-band-elements: model
+	bash tests/band_elements_fault.sh $(FAULT_CORNERS)
+
+# ------------------------------------------------------------------------------
 # Main job: loop model fitted at one corner, e.g. make dynamics CORNER=slow
 # ------------------------------------------------------------------------------
 .PHONY: dynamics
