@@ -10,37 +10,97 @@ bin=${TULIP_BIN:-$root/build/bin}
 cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
 vdd=${SIGNOFF_VDD:?}
 
-# Comb estimate at tt and Vmid. It sizes each run's step and length, never a figure.
-comb_f0=1.42e9
-comb_step=1.0558
+# ------------------------------------------------------------------------------
+# Comb at each corner
+# ------------------------------------------------------------------------------
+# The comb f0 step^code span^limit (band 0 at Vlo, ratio from band to band, Vhi
+# over Vlo) sizes each run's step cap and length, never a figure. Each comb lies
+# at or above every run of its corner. The fast comb is fitted to the bands table
+# of commit 33bfaab at fast. The tt and slow combs are fitted to bands 0 and 15 at
+# both limits (the deck of that run at each corner) and raised by 1.2 %, because
+# the middle bands run up to 0.9 % above the line through the ends at fast.
+# Refit a comb whenever the ring changes, because steps_per_cycle_min fails the
+# bench once a run keeps fewer than 50 steps a cycle.
+#
+#        process  res  cap  hbt  temp   vdd     f0        step    span
+combs='
+tt       tt       typ  typ  typ    27   1.20    1.384e9   1.0552  1.0827
+slow     ss       wcs  wcs  wcs   125   1.14    1.272e9   1.0514  1.0742
+fast     ff       bcs  bcs  bcs   -40   1.26    1.563e9   1.0567  1.0815
+'
+
+# A named corner's cap is set 2 % under its comb. A mismatch sample moves the comb
+# by about 3.4 % (one sigma), so it takes 10 % more. Conditions that match no row
+# (a crossing) take the fastest comb for the cap and the slowest for the length,
+# with 20 % on each.
+margin_corner=1.02
+margin_sample=1.10
+margin_other=1.20
+steps_per_cycle=50
+
+# The ring's frequency from 3 ns lay within 0.05 % of that from 4 ns and its halves
+# agreed within 0.062 % (bands 0 and 15 at both limits, tt, slow and fast).
+start=3e-9
+write_from=2.9e-9
+periods=5
 
 # ------------------------------------------------------------------------------
 # Run list
 # ------------------------------------------------------------------------------
-# Each run starts from its operating point and is written from 3.9 ns. The step
-# cap gives 50 steps a cycle at 1.25 times the estimate, which covers the fast
-# corner and Vhi, or takes the cap given. The run lasts 8 ns, or 11.5 periods
-# past 4 ns at 0.85 times the estimate where that is longer, so that 10 whole
-# periods fit. Hold code 01 forces Vlo and 11 forces Vhi.
+# plan CODE LIMIT FIXED_CAP prints the run's step cap and stop time. The run lasts
+# 1.5 periods more than it measures, at the slowest frequency the margin allows,
+# because the first whole period may begin up to one period after the start. A
+# fixed cap is used only where it is the smaller.
+plan() {
+    awk -v code="$1" -v limit="$2" -v fixed="$3" -v start="$start" -v periods="$periods" \
+        -v steps="$steps_per_cycle" -v process="${SIGNOFF_PROCESS:?}" \
+        -v res="${SIGNOFF_RES:-typ}" -v cap="${SIGNOFF_CAP:-typ}" -v hbt="${SIGNOFF_HBT:-typ}" \
+        -v temp="${SIGNOFF_TEMP:?}" -v vdd="$vdd" -v seed="${SIGNOFF_SEED:-}" \
+        -v corner_margin="$margin_corner" -v sample_margin="$margin_sample" \
+        -v other_margin="$margin_other" '
+    NF == 10 {
+        comb = $8 * $9 ^ code * $10 ^ limit
+        if (highest == "" || comb > highest) highest = comb
+        if (lowest == "" || comb < lowest) lowest = comb
+        if ($2 == process && $3 == res && $4 == cap && $5 == hbt && $6 == temp + 0 &&
+            $7 == vdd + 0) matched = comb
+    }
+    END {
+        if (matched != "") {
+            top = matched
+            bottom = matched
+            margin = corner_margin * (seed != "" ? sample_margin : 1)
+        } else {
+            top = highest
+            bottom = lowest
+            margin = other_margin * (seed != "" ? sample_margin : 1)
+        }
+        run_cap = 1 / (steps * margin * top)
+        if (fixed > 0 && fixed < run_cap) run_cap = fixed
+        printf "%.4g %.4g\n", run_cap, start + (periods + 1.5) * margin / bottom
+    }' <<< "$combs"
+}
+
+# Each run starts from its operating point and is written from just before the
+# start. Hold code 01 forces Vlo and 11 forces Vhi.
 runs() {
     local fixed_cap=$1
     shift
-    local point code limit
+    local point code limit run_cap stop bit level
     for point in "$@"; do
         code=${point%-*}
         limit=${point#*-}
-        awk -v code="$code" -v limit="$limit" -v vdd="$vdd" -v f0="$comb_f0" -v step="$comb_step" \
-            -v fixed="$fixed_cap" 'BEGIN {
-            estimate = f0 * step ^ code * (0.95 + 0.1 * limit)
-            cap = fixed > 0 ? fixed : 1 / (50 * 1.25 * estimate)
-            stop = 4e-9 + 11.5 / (0.85 * estimate)
-            if (stop < 8e-9) stop = 8e-9
-            for (bit = 0; bit < 4; ++bit)
-                printf "alter vb%d dc = %g\n", bit, vdd * (int(code / 2 ^ bit) % 2)
-            printf "alter vh1 dc = %g\n", vdd * limit
-            printf "tran %.4g %.4g 3.9e-9 %.4g\n", cap, stop, cap
-            printf "wrdata band%d-%d.dat bufp bufn\n", code, limit
-        }'
+        read -r run_cap stop < <(plan "$code" "$limit" "$fixed_cap")
+        for bit in 0 1 2 3; do
+            level=0
+            if (( (code >> bit) & 1 )); then level=$vdd; fi
+            echo "alter vb$bit dc = $level"
+        done
+        level=0
+        if [ "$limit" = 1 ]; then level=$vdd; fi
+        echo "alter vh1 dc = $level"
+        echo "tran $run_cap $stop $write_from $run_cap"
+        echo "wrdata band$code-$limit.dat bufp bufn"
     done
 }
 
@@ -82,14 +142,20 @@ missing() {
 # ------------------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------------------
-rm -f band*-*.dat bands.txt bands_retry.*
-all=()
+rm -f band*-*.dat bands.txt bands_retry.* bands_caps.txt
+even=()
+odd=()
 for code in $(seq 0 15); do
-    all+=("$code-0" "$code-1")
+    if (( code % 2 == 0 )); then
+        even+=("$code-0" "$code-1")
+    else
+        odd+=("$code-0" "$code-1")
+    fi
 done
-# Two sessions side by side, each one thread
-simulate bands_a 0 "${all[@]:0:16}" & first=$!
-simulate bands_b 0 "${all[@]:16}" & second=$!
+
+# Two sessions side by side, each one thread, the upper bands shared between them
+simulate bands_a 0 "${even[@]}" & first=$!
+simulate bands_b 0 "${odd[@]}" & second=$!
 wait "$first" || exit 1
 wait "$second" || exit 1
 
@@ -97,10 +163,11 @@ wait "$second" || exit 1
 # a timestep failure in an HBT during the kick, while no bias node moved by more
 # than 0.4 mV. Those runs are repeated once at a 5 ps step cap, which ran every
 # such case, and a second stop fails the bench.
+retry_cap=5e-12
 mapfile -t again < <(missing)
 if [ "${#again[@]}" -gt 0 ]; then
     echo "bands: repeating ${again[*]} at a 5 ps step cap" >&2
-    simulate bands_retry 5e-12 "${again[@]}"
+    simulate bands_retry "$retry_cap" "${again[@]}"
     mapfile -t lost < <(missing)
     if [ "${#lost[@]}" -gt 0 ]; then
         echo "error: no waveform for ${lost[*]}, see $PWD/bands_retry.log" >&2
@@ -120,7 +187,21 @@ if grep -hEi '^error' "${logs[@]}" | grep -Evi "$aftermath" | grep -q .; then
     exit 1
 fi
 
-# 10 periods from 4 ns, whose halves must agree within 0.2 % (2 % of a band)
-"$bin/bandsum" --data . --from 4e-9 --periods 10 --agree-pct 0.2 --table bands.txt
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+# The cap that each run kept, for its steps a cycle
+for code in $(seq 0 15); do
+    for limit in 0 1; do
+        fixed=0
+        [[ " ${again[*]} " == *" $code-$limit "* ]] && fixed=$retry_cap
+        read -r run_cap stop < <(plan "$code" "$limit" "$fixed")
+        echo "$code $limit $run_cap"
+    done
+done > bands_caps.txt
+
+# 5 periods from the start, whose halves must agree within 0.2 % (2 % of a band)
+"$bin/bandsum" --data . --from "$start" --periods "$periods" --agree-pct 0.2 \
+    --table bands.txt --step-caps bands_caps.txt --min-steps "$steps_per_cycle"
 echo "retried_runs = ${#again[@]}"
 echo "cpu_s = $(cat bands_a.cpu bands_b.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"

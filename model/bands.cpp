@@ -169,6 +169,58 @@ double halves_mismatch_pct(const RingFrequency& frequency)
 }
 
 // ------------------------------------------------------------------------------
+// Step caps
+// ------------------------------------------------------------------------------
+
+std::vector<double> read_step_caps(std::istream& input, const std::string& source)
+{
+    std::vector<double> caps(2 * band_count, 0.0);
+    std::string line;
+    std::size_t number = 0;
+
+    while (std::getline(input, line)) {
+        ++number;
+        const std::string where = source + " line " + std::to_string(number);
+        const std::vector<std::string> fields = split_fields(line);
+        if (fields.empty() || fields.front().front() == '#')
+            continue;
+        if (fields.size() != 3)
+            throw MeasureError(where + ": expected 'code limit cap'");
+
+        long code = 0;
+        long limit = 0;
+        double cap = 0.0;
+        if (!parse_count(fields[0], code) || !parse_count(fields[1], limit) ||
+            !parse_number(fields[2], cap))
+            throw MeasureError(where + ": garbled step cap line");
+        if (code < 0 || code >= band_count || limit < 0 || limit > 1)
+            throw MeasureError(where + ": run " + fields[0] + "-" + fields[1] + " is out of range");
+        if (!(cap > 0.0))
+            throw MeasureError(where + ": step cap " + fields[2] + " is not positive");
+        double& slot = caps[static_cast<std::size_t>(2 * code + limit)];
+        if (slot > 0.0)
+            throw MeasureError(where + ": run " + fields[0] + "-" + fields[1] + " appears twice");
+        slot = cap;
+    }
+    if (input.bad())
+        throw MeasureError("read error in " + source);
+
+    for (std::size_t run = 0; run < caps.size(); ++run)
+        if (!(caps[run] > 0.0))
+            throw MeasureError(source + ": no step cap for run " + std::to_string(run / 2) + "-" +
+                               std::to_string(run % 2));
+    return caps;
+}
+
+std::vector<double> read_step_caps_file(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw MeasureError("cannot open " + path);
+    return read_step_caps(input, path);
+}
+
+// ------------------------------------------------------------------------------
 // bandsum --data
 // ------------------------------------------------------------------------------
 
@@ -176,8 +228,8 @@ namespace {
 
 std::map<std::string, std::string> wave_options(const std::vector<std::string>& arguments)
 {
-    const std::vector<std::string> known = {"--data", "--from", "--periods", "--agree-pct",
-                                            "--table"};
+    const std::vector<std::string> known = {"--data",  "--from",      "--periods", "--agree-pct",
+                                            "--table", "--step-caps", "--min-steps"};
     std::map<std::string, std::string> values;
     for (std::size_t i = 0; i < arguments.size(); i += 2) {
         if (std::find(known.begin(), known.end(), arguments[i]) == known.end())
@@ -211,6 +263,8 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
         const std::string folder = values.at("--data");
         const double from = positive_number(values, "--from");
         const double agree = positive_number(values, "--agree-pct");
+        const double steps_needed = positive_number(values, "--min-steps");
+        const std::vector<double> caps = read_step_caps_file(values.at("--step-caps"));
         long periods = 0;
         if (!parse_count(values.at("--periods"), periods) || periods < 2)
             throw MeasureError("option --periods needs a whole number of 2 or more");
@@ -219,6 +273,9 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
         std::vector<Band> bands;
         double worst_halves = 0.0;
         std::size_t fewest = std::numeric_limits<std::size_t>::max();
+        double fewest_steps = std::numeric_limits<double>::infinity();
+        int fewest_steps_code = 0;
+        int fewest_steps_limit = 0;
         std::ofstream table(values.at("--table"));
         if (!table)
             throw MeasureError("cannot write " + values.at("--table"));
@@ -237,6 +294,14 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
                                        format_figure(halves) + " %, more than " +
                                        format_figure(agree) + " %, so the ring has not settled");
                 worst_halves = std::max(worst_halves, halves);
+
+                const double steps =
+                    1.0 / (frequency.whole * caps[static_cast<std::size_t>(2 * code + limit)]);
+                if (steps < fewest_steps) {
+                    fewest_steps = steps;
+                    fewest_steps_code = code;
+                    fewest_steps_limit = limit;
+                }
                 fewest = std::min(fewest, frequency.periods);
                 limits[limit] = frequency.whole;
             }
@@ -246,6 +311,14 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
         }
         if (!table)
             throw MeasureError("write error on " + values.at("--table"));
+
+        // A cap from an estimate below the ring's frequency leaves too few steps a cycle.
+        if (fewest_steps < steps_needed)
+            throw MeasureError("run " + std::to_string(fewest_steps_code) + "-" +
+                               std::to_string(fewest_steps_limit) + " kept " +
+                               format_figure(fewest_steps) +
+                               " steps a cycle, fewer than " +
+                               format_figure(steps_needed));
 
         // Same checks as a table read from a file, the tuning sign among them
         std::ostringstream text;
@@ -263,11 +336,15 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
             << "lowest_ghz = " << format_figure(bands.front().low * 1e-9) << '\n'
             << "highest_ghz = " << format_figure(bands.back().high * 1e-9) << '\n'
             << "fewest_periods = " << fewest << '\n'
-            << "halves_pct = " << format_figure(worst_halves) << '\n';
+            << "halves_pct = " << format_figure(worst_halves) << '\n'
+            << "steps_per_cycle_min = " << format_figure(fewest_steps) << '\n'
+            << "steps_worst_band = " << fewest_steps_code << '\n'
+            << "steps_worst_limit = " << fewest_steps_limit << '\n';
         return 0;
     } catch (const std::exception& error) {
         err << "bandsum: " << error.what()
-            << "\nusage: bandsum --data DIR --from SECONDS --periods N --agree-pct PCT --table FILE\n";
+            << "\nusage: bandsum --data DIR --from SECONDS --periods N --agree-pct PCT --table FILE"
+               " --step-caps FILE --min-steps N\n";
         return 1;
     }
 }

@@ -48,6 +48,10 @@ RingFrequency ring_frequency(const std::vector<double>& time, const std::vector<
                              std::size_t minimum_periods);
 double halves_mismatch_pct(const RingFrequency& frequency);
 
+// Step cap of each run, indexed by 2 code + limit
+std::vector<double> read_step_caps(std::istream& input, const std::string& source);
+std::vector<double> read_step_caps_file(const std::string& path);
+
 // Band table from one waveform a band and limit (bandsum --data)
 int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
                    std::ostream& err);

@@ -222,6 +222,32 @@ void write_band_files(const std::string& folder)
     }
 }
 
+// One cap for every run, and another for the run named
+void write_caps(const std::string& path, double cap, int special_code = -1,
+                int special_limit = -1, double special_cap = 0.0)
+{
+    std::ofstream output(path);
+    for (int code = 0; code < band_count; ++code)
+        for (int limit = 0; limit < 2; ++limit)
+            output << code << ' ' << limit << ' '
+                   << (code == special_code && limit == special_limit ? special_cap : cap) << '\n';
+}
+
+std::vector<std::string> wave_arguments(const std::string& folder, const std::string& caps,
+                                        const std::string& min_steps = "50")
+{
+    return {"--data",  folder, "--from", "4e-9", "--periods", "5", "--agree-pct", "0.2",
+            "--table", folder + "/table.txt", "--step-caps", caps, "--min-steps", min_steps};
+}
+
+double figure(const std::string& text, const std::string& name)
+{
+    const std::size_t at = text.find(name + " = ");
+    if (at == std::string::npos)
+        throw CheckFailure("no " + name + " in the output");
+    return std::stod(text.substr(at + name.size() + 3));
+}
+
 }  // namespace
 
 TEST_CASE(ring_frequency_known_answer)
@@ -262,21 +288,41 @@ TEST_CASE(ring_with_too_few_periods_fails)
     CHECK_THROWS(ring_frequency(ring.time, flat, flat, 4e-9, 10));
 }
 
+TEST_CASE(ring_five_periods_from_rising_edges)
+{
+    // Rising crossings every 0.5 ns from 4.5 ns, falling ones 0.25 ns later
+    const SteppedRing whole = stepped_ring(2.0e9, 2.0e9, 1.0, 7.1e-9);
+    const RingFrequency frequency =
+        ring_frequency(whole.time, whole.positive, whole.negative, 4.2e-9, 5);
+    CHECK(frequency.periods == 5);
+    CHECK_NEAR(frequency.whole, 2.0e9, 2e5);
+    CHECK_NEAR(frequency.first_half, 2.0e9, 2e5);
+    CHECK_NEAR(frequency.second_half, 2.0e9, 2e5);
+
+    // Up to 6.9 ns the falling crossings hold five periods and the rising ones four.
+    const SteppedRing short_ring = stepped_ring(2.0e9, 2.0e9, 1.0, 6.9e-9);
+    CHECK_THROWS(ring_frequency(short_ring.time, short_ring.positive, short_ring.negative, 4.2e-9, 5));
+}
+
 TEST_CASE(band_waves_give_table_and_overlap)
 {
     const std::string folder = band_folder("band_waves");
     write_band_files(folder);
     std::ostringstream out;
     std::ostringstream err;
-    const int status = run_band_waves({"--data", folder, "--from", "4e-9", "--periods", "10",
-                                       "--agree-pct", "0.2", "--table", folder + "/table.txt"},
-                                      out, err);
+    write_caps(folder + "/caps.txt", 5e-12);
+    const int status = run_band_waves(wave_arguments(folder, folder + "/caps.txt"), out, err);
     CHECK(status == 0);
     const std::string text = out.str();
-    const std::size_t at = text.find("overlap_pct = ");
-    CHECK(at != std::string::npos);
-    CHECK_NEAR(std::stod(text.substr(at + 14)), 400.0 / 9.0, 0.2);
+    CHECK_NEAR(figure(text, "overlap_pct"), 400.0 / 9.0, 0.2);
     CHECK(text.find("worst_pair = 3") != std::string::npos);
+    CHECK(figure(text, "fewest_periods") >= 5.0);
+
+    // Band 15 at Vhi runs at 3.430 GHz, so 5 ps keep 58.30 steps a cycle.
+    CHECK_NEAR(figure(text, "steps_per_cycle_min"), 1.0 / (1.1 * 1.5e9 * std::pow(1.05, 15) * 5e-12),
+               0.05);
+    CHECK(figure(text, "steps_worst_band") == 15.0);
+    CHECK(figure(text, "steps_worst_limit") == 1.0);
     const std::vector<Band> bands = read_bands_file(folder + "/table.txt");
     CHECK_NEAR(bands[15].high, 1.1 * 1.5e9 * std::pow(1.05, 15), 2e6);
     CHECK_NEAR(bands[0].low, 1.5e9, 2e6);
@@ -287,11 +333,10 @@ TEST_CASE(band_waves_unsettled_run_fails)
     const std::string folder = band_folder("band_waves_unsettled");
     write_band_files(folder);
     write_ring(folder + "/band9-1.dat", stepped_ring(2.4e9, 2.45e9, 7e-9, 12e-9));
+    write_caps(folder + "/caps.txt", 5e-12);
     std::ostringstream out;
     std::ostringstream err;
-    const int status = run_band_waves({"--data", folder, "--from", "4e-9", "--periods", "10",
-                                       "--agree-pct", "0.2", "--table", folder + "/table.txt"},
-                                      out, err);
+    const int status = run_band_waves(wave_arguments(folder, folder + "/caps.txt"), out, err);
     CHECK(status != 0);
     CHECK(err.str().find("band9-1.dat") != std::string::npos);
     CHECK(out.str().empty());
@@ -302,11 +347,10 @@ TEST_CASE(band_waves_missing_or_garbled_file_fails)
     const std::string folder = band_folder("band_waves_broken");
     write_band_files(folder);
     std::remove((folder + "/band4-0.dat").c_str());
+    write_caps(folder + "/caps.txt", 5e-12);
     std::ostringstream out;
     std::ostringstream err;
-    const std::vector<std::string> arguments = {"--data", folder, "--from", "4e-9", "--periods",
-                                                "10", "--agree-pct", "0.2", "--table",
-                                                folder + "/table.txt"};
+    const std::vector<std::string> arguments = wave_arguments(folder, folder + "/caps.txt");
     CHECK(run_band_waves(arguments, out, err) != 0);
     CHECK(err.str().find("band4-0.dat") != std::string::npos);
 
@@ -317,5 +361,78 @@ TEST_CASE(band_waves_missing_or_garbled_file_fails)
 
     write_band_files(folder);
     CHECK(run_band_waves({"--data", folder, "--from", "4e-9"}, out, err) != 0);
+    CHECK(out.str().empty());
+}
+
+// ------------------------------------------------------------------------------
+// Steps a cycle from each run's cap
+// ------------------------------------------------------------------------------
+
+TEST_CASE(band_waves_fewest_steps_in_both_orders)
+{
+    const std::string folder = band_folder("band_waves_steps");
+    write_band_files(folder);
+    std::ostringstream first_out;
+    std::ostringstream err;
+
+    // Band 0 at Vlo, first in the sweep, runs at 1.5 GHz with a 15 ps cap.
+    write_caps(folder + "/caps.txt", 4e-12, 0, 0, 15e-12);
+    CHECK(run_band_waves(wave_arguments(folder, folder + "/caps.txt", "40"), first_out, err) == 0);
+    CHECK_NEAR(figure(first_out.str(), "steps_per_cycle_min"), 1.0 / (1.5e9 * 15e-12), 0.05);
+    CHECK(figure(first_out.str(), "steps_worst_band") == 0.0);
+    CHECK(figure(first_out.str(), "steps_worst_limit") == 0.0);
+
+    // Band 15 at Vhi, last in the sweep, with a 7 ps cap
+    std::ostringstream last_out;
+    write_caps(folder + "/caps.txt", 4e-12, 15, 1, 7e-12);
+    CHECK(run_band_waves(wave_arguments(folder, folder + "/caps.txt", "40"), last_out, err) == 0);
+    CHECK_NEAR(figure(last_out.str(), "steps_per_cycle_min"),
+               1.0 / (1.1 * 1.5e9 * std::pow(1.05, 15) * 7e-12), 0.05);
+    CHECK(figure(last_out.str(), "steps_worst_band") == 15.0);
+    CHECK(figure(last_out.str(), "steps_worst_limit") == 1.0);
+}
+
+TEST_CASE(band_waves_too_few_steps_fail)
+{
+    const std::string folder = band_folder("band_waves_coarse");
+    write_band_files(folder);
+    std::ostringstream out;
+    std::ostringstream err;
+
+    // 6 ps keep 48.6 steps a cycle at band 15 and Vhi, and 51.0 at band 14.
+    write_caps(folder + "/caps.txt", 6e-12);
+    CHECK(run_band_waves(wave_arguments(folder, folder + "/caps.txt"), out, err) != 0);
+    CHECK(err.str().find("run 15-1") != std::string::npos);
+    CHECK(out.str().empty());
+
+    // Band 0 alone too coarse
+    std::ostringstream low_err;
+    write_caps(folder + "/caps.txt", 4e-12, 0, 0, 14e-12);
+    CHECK(run_band_waves(wave_arguments(folder, folder + "/caps.txt"), out, low_err) != 0);
+    CHECK(low_err.str().find("run 0-0") != std::string::npos);
+    CHECK(out.str().empty());
+}
+
+TEST_CASE(broken_step_caps_fail)
+{
+    CHECK_THROWS(read_step_caps_file(cases_folder() + "/bands_caps_missing.txt"));
+    CHECK_THROWS(read_step_caps_file(cases_folder() + "/bands_caps_garbled.txt"));
+    CHECK_THROWS(read_step_caps_file(cases_folder() + "/no_such_caps.txt"));
+    std::istringstream duplicate("0 0 5e-12\n0 0 6e-12\n");
+    CHECK_THROWS(read_step_caps(duplicate, "text"));
+    std::istringstream out_of_range("0 2 5e-12\n");
+    CHECK_THROWS(read_step_caps(out_of_range, "text"));
+    std::istringstream zero("0 0 0\n");
+    CHECK_THROWS(read_step_caps(zero, "text"));
+
+    const std::string folder = band_folder("band_waves_caps");
+    write_band_files(folder);
+    std::ostringstream out;
+    std::ostringstream err;
+    CHECK(run_band_waves(wave_arguments(folder, cases_folder() + "/bands_caps_missing.txt"), out,
+                         err) != 0);
+    CHECK(err.str().find("run 7-1") != std::string::npos);
+    write_caps(folder + "/caps.txt", 5e-12);
+    CHECK(run_band_waves(wave_arguments(folder, folder + "/caps.txt", "none"), out, err) != 0);
     CHECK(out.str().empty());
 }
