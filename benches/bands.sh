@@ -6,7 +6,9 @@ set -euo pipefail
 
 root=$PWD
 bin=${TULIP_BIN:-$root/build/bin}
-[ -x "$bin/bandsum" ] || { echo "error: $bin/bandsum is missing, run make first" >&2; exit 1; }
+for program in bandsum freqmeas; do
+    [ -x "$bin/$program" ] || { echo "error: $bin/$program is missing, run make first" >&2; exit 1; }
+done
 cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
 vdd=${SIGNOFF_VDD:?}
 
@@ -17,10 +19,10 @@ vdd=${SIGNOFF_VDD:?}
 # over Vlo) sizes each run's step cap and length, never a figure. Each comb lies
 # at or above every run of its corner. The fast comb is fitted to the bands table
 # of commit 33bfaab at fast. The tt and slow combs are fitted to bands 0 and 15 at
-# both limits (the deck of that run at each corner) and raised by 1.2 %, because
+# both limits, run from the same deck at each corner, and raised by 1.2 %, because
 # the middle bands run up to 0.9 % above the line through the ends at fast.
-# Refit a comb whenever the ring changes, because steps_per_cycle_min fails the
-# bench once a run keeps fewer than 50 steps a cycle.
+# Refit the combs whenever the ring changes. A run faster than its comb is
+# repeated at a finer cap (refined_runs), so it costs its time twice.
 #
 #        process  res  cap  hbt  temp   vdd     f0        step    span
 combs='
@@ -29,10 +31,10 @@ slow     ss       wcs  wcs  wcs   125   1.14    1.272e9   1.0514  1.0742
 fast     ff       bcs  bcs  bcs   -40   1.26    1.563e9   1.0567  1.0815
 '
 
-# A named corner's cap is set 2 % under its comb. A mismatch sample moves the comb
-# by about 3.4 % (one sigma), so it takes 10 % more. Conditions that match no row
-# (a crossing) take the fastest comb for the cap and the slowest for the length,
-# with 20 % on each.
+# A corner in the list sets its cap for 2 % over its comb. A mismatch sample moves
+# the comb by about 3.4 % (one sigma), so it takes 10 % more. Conditions that match
+# no row (a crossing) take the fastest comb for the cap and the slowest for the
+# length, with 20 % on each.
 margin_corner=1.02
 margin_sample=1.10
 margin_other=1.20
@@ -49,8 +51,10 @@ periods=5
 # ------------------------------------------------------------------------------
 # plan CODE LIMIT FIXED_CAP prints the run's step cap and stop time. The run lasts
 # 1.5 periods more than it measures, at the slowest frequency the margin allows,
-# because the first whole period may begin up to one period after the start. A
-# fixed cap is used only where it is the smaller.
+# because the first whole period may begin up to one period after the start.
+declare -A fixed_caps=()
+declare -A fixed_stops=()
+
 plan() {
     awk -v code="$1" -v limit="$2" -v fixed="$3" -v start="$start" -v periods="$periods" \
         -v steps="$steps_per_cycle" -v process="${SIGNOFF_PROCESS:?}" \
@@ -82,15 +86,16 @@ plan() {
 }
 
 # Each run starts from its operating point and is written from just before the
-# start. Hold code 01 forces Vlo and 11 forces Vhi.
+# start. A run listed in fixed_caps takes that cap where it is the smaller, and
+# one listed in fixed_stops that stop time. Hold code 01 forces Vlo and 11 forces
+# Vhi.
 runs() {
-    local fixed_cap=$1
-    shift
     local point code limit run_cap stop bit level
     for point in "$@"; do
         code=${point%-*}
         limit=${point#*-}
-        read -r run_cap stop < <(plan "$code" "$limit" "$fixed_cap")
+        read -r run_cap stop < <(plan "$code" "$limit" "${fixed_caps[$point]:-0}")
+        stop=${fixed_stops[$point]:-$stop}
         for bit in 0 1 2 3; do
             level=0
             if (( (code >> bit) & 1 )); then level=$vdd; fi
@@ -139,10 +144,38 @@ missing() {
     done
 }
 
+# At every kick that was tried, ngspice stopped a few runs at the fast corner on
+# a timestep failure in an HBT during the kick, while no bias node moved by more
+# than 0.4 mV. Those runs are repeated once at a 5 ps step cap, or their own cap
+# where that is finer, which ran every such case, and a second stop fails the
+# bench.
+retry_cap=5e-12
+again=()
+
+repeat_stopped() {
+    local name=$1
+    local point
+    local -a stopped lost
+    mapfile -t stopped < <(missing)
+    [ "${#stopped[@]}" -gt 0 ] || return 0
+    echo "bands: repeating ${stopped[*]} at a 5 ps step cap" >&2
+    for point in "${stopped[@]}"; do
+        fixed_caps[$point]=$(awk -v own="${fixed_caps[$point]:-1}" -v most="$retry_cap" \
+            'BEGIN { print (own < most ? own : most) }')
+    done
+    again+=("${stopped[@]}")
+    simulate "$name" "${stopped[@]}"
+    mapfile -t lost < <(missing)
+    if [ "${#lost[@]}" -gt 0 ]; then
+        echo "error: no waveform for ${lost[*]}, see $PWD/$name.log" >&2
+        exit 1
+    fi
+}
+
 # ------------------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------------------
-rm -f band*-*.dat bands.txt bands_retry.* bands_caps.txt
+rm -f band*-*.dat bands.txt bands_retry.* bands_refine.* bands_refine_retry.* bands_caps.txt
 even=()
 odd=()
 for code in $(seq 0 15); do
@@ -154,32 +187,56 @@ for code in $(seq 0 15); do
 done
 
 # Two sessions side by side, each one thread, the upper bands shared between them
-simulate bands_a 0 "${even[@]}" & first=$!
-simulate bands_b 0 "${odd[@]}" & second=$!
+simulate bands_a "${even[@]}" & first=$!
+simulate bands_b "${odd[@]}" & second=$!
 wait "$first" || exit 1
 wait "$second" || exit 1
+repeat_stopped bands_retry
 
-# At every kick that was tried, ngspice stopped a few runs at the fast corner on
-# a timestep failure in an HBT during the kick, while no bias node moved by more
-# than 0.4 mV. Those runs are repeated once at a 5 ps step cap, which ran every
-# such case, and a second stop fails the bench.
-retry_cap=5e-12
-mapfile -t again < <(missing)
-if [ "${#again[@]}" -gt 0 ]; then
-    echo "bands: repeating ${again[*]} at a 5 ps step cap" >&2
-    simulate bands_retry "$retry_cap" "${again[@]}"
-    mapfile -t lost < <(missing)
-    if [ "${#lost[@]}" -gt 0 ]; then
-        echo "error: no waveform for ${lost[*]}, see $PWD/bands_retry.log" >&2
-        exit 1
-    fi
+# ------------------------------------------------------------------------------
+# Runs too coarse or too short for their frequency
+# ------------------------------------------------------------------------------
+# A run faster than its comb allows, or much slower (a planted fault, a crossing),
+# is repeated at a cap and length from its own frequency, so that the bench still
+# gives its figures. Its first waveform is discarded.
+refine=()
+for code in $(seq 0 15); do
+    for limit in 0 1; do
+        point=$code-$limit
+        read -r run_cap stop < <(plan "$code" "$limit" "${fixed_caps[$point]:-0}")
+        read -r frequency counted < <("$bin/freqmeas" --data "band$point.dat" --col1 bufp \
+            --col2 bufn --from "$start" |
+            awk '$1 == "freq_hz" { f = $3 } $1 == "periods" { n = $3 } END { print f, n }')
+        [ -n "$counted" ] || { echo "error: no frequency for run $point" >&2; exit 1; }
+        read -r finer longer < <(awk -v frequency="$frequency" -v counted="$counted" \
+            -v run_cap="$run_cap" -v steps="$steps_per_cycle" -v periods="$periods" \
+            -v start="$start" -v margin="$margin_corner" 'BEGIN {
+            finer = 1 / (frequency * run_cap) < steps ? 1 / (steps * margin * frequency) : 0
+            longer = counted < periods ? start + (periods + 1.5) * margin / frequency : 0
+            printf "%.4g %.4g\n", finer, longer
+        }')
+        [ "$finer" = 0 ] && [ "$longer" = 0 ] && continue
+        [ "$finer" = 0 ] || fixed_caps[$point]=$finer
+        [ "$longer" = 0 ] || fixed_stops[$point]=$longer
+        refine+=("$point")
+    done
+done
+if [ "${#refine[@]}" -gt 0 ]; then
+    echo "bands: repeating ${refine[*]} at a finer step cap or for longer" >&2
+    for point in "${refine[@]}"; do
+        rm -f "band$point.dat"
+    done
+    simulate bands_refine "${refine[@]}"
+    repeat_stopped bands_refine_retry
 fi
 
 # Any other ngspice error fails the bench. A stopped run leaves "no such vector
 # bufp" behind it, and may leave "incomplete or empty netlist", which count only
-# where no run was repeated.
-logs=(bands_a.log bands_b.log)
-[ -f bands_retry.log ] && logs+=(bands_retry.log)
+# where a run was repeated.
+logs=()
+for name in bands_a bands_b bands_retry bands_refine bands_refine_retry; do
+    [ -f "$name.log" ] && logs+=("$name.log")
+done
 aftermath='no such vector bufp'
 [ "${#again[@]}" -gt 0 ] && aftermath='no such vector bufp|incomplete or empty netlist'
 if grep -hEi '^error' "${logs[@]}" | grep -Evi "$aftermath" | grep -q .; then
@@ -190,12 +247,10 @@ fi
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-# The cap that each run kept, for its steps a cycle
+# The cap of each waveform kept, for its steps a cycle
 for code in $(seq 0 15); do
     for limit in 0 1; do
-        fixed=0
-        [[ " ${again[*]} " == *" $code-$limit "* ]] && fixed=$retry_cap
-        read -r run_cap stop < <(plan "$code" "$limit" "$fixed")
+        read -r run_cap stop < <(plan "$code" "$limit" "${fixed_caps[$code-$limit]:-0}")
         echo "$code $limit $run_cap"
     done
 done > bands_caps.txt
@@ -204,4 +259,5 @@ done > bands_caps.txt
 "$bin/bandsum" --data . --from "$start" --periods "$periods" --agree-pct 0.2 \
     --table bands.txt --step-caps bands_caps.txt --min-steps "$steps_per_cycle"
 echo "retried_runs = ${#again[@]}"
-echo "cpu_s = $(cat bands_a.cpu bands_b.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"
+echo "refined_runs = ${#refine[@]}"
+echo "cpu_s = $(cat bands_*.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"

@@ -285,9 +285,14 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
                 const std::string path =
                     folder + "/band" + std::to_string(code) + "-" + std::to_string(limit) + ".dat";
                 const Waveform wave = Waveform::read_file(path);
-                const RingFrequency frequency =
-                    ring_frequency(wave.time(), wave.column("bufp"), wave.column("bufn"), from,
-                                   static_cast<std::size_t>(periods));
+                RingFrequency frequency{};
+                try {
+                    frequency = ring_frequency(wave.time(), wave.column("bufp"),
+                                               wave.column("bufn"), from,
+                                               static_cast<std::size_t>(periods));
+                } catch (const MeasureError& error) {
+                    throw MeasureError(path + ": " + error.what());
+                }
                 const double halves = halves_mismatch_pct(frequency);
                 if (halves > agree)
                     throw MeasureError(path + ": the halves of the window differ by " +

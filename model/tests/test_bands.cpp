@@ -354,6 +354,11 @@ TEST_CASE(band_waves_missing_or_garbled_file_fails)
     CHECK(run_band_waves(arguments, out, err) != 0);
     CHECK(err.str().find("band4-0.dat") != std::string::npos);
 
+    // Rising crossings every 0.625 ns from 4.375 ns, four periods by 7 ns
+    write_ring(folder + "/band4-0.dat", stepped_ring(1.6e9, 1.6e9, 1.0, 7e-9));
+    CHECK(run_band_waves(arguments, out, err) != 0);
+    CHECK(err.str().find("band4-0.dat: only 4 periods") != std::string::npos);
+
     std::ofstream garbled(folder + "/band4-0.dat");
     garbled << "time bufp bufn\n1e-9 1.4 oops\n2e-9 1.5 1.3\n";
     garbled.close();
