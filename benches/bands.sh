@@ -16,19 +16,17 @@ vdd=${SIGNOFF_VDD:?}
 # Comb at each corner
 # ------------------------------------------------------------------------------
 # The comb f0 step^code span^limit (band 0 at Vlo, ratio from band to band, Vhi
-# over Vlo) sizes each run's step cap and length, never a figure. Each comb lies
-# at or above every run of its corner. The fast comb is fitted to the bands table
-# of commit 33bfaab at fast. The tt and slow combs are fitted to bands 0 and 15 at
-# both limits, run from the same deck at each corner, and raised by 1.2 %, because
-# the middle bands run up to 0.9 % above the line through the ends at fast.
-# Refit the combs whenever the ring changes. A run faster than its comb is
-# repeated at a finer cap (refined_runs), so it costs its time twice.
+# over Vlo) sizes each run's step cap and length, never a figure. Each comb is
+# fitted to the bands table of its corner (commit 95f746d, the bench from 3 ns)
+# and raised until it lies at or above every run. Refit the combs whenever the
+# ring changes. A run faster than its comb is repeated at a finer cap
+# (refined_runs), so it costs its time twice.
 #
 #        process  res  cap  hbt  temp   vdd     f0        step    span
 combs='
-tt       tt       typ  typ  typ    27   1.20    1.384e9   1.0552  1.0827
-slow     ss       wcs  wcs  wcs   125   1.14    1.272e9   1.0514  1.0742
-fast     ff       bcs  bcs  bcs   -40   1.26    1.563e9   1.0567  1.0815
+tt       tt       typ  typ  typ    27   1.20    1.383e9   1.0555  1.0843
+slow     ss       wcs  wcs  wcs   125   1.14    1.280e9   1.0518  1.0761
+fast     ff       bcs  bcs  bcs   -40   1.26    1.564e9   1.0567  1.0814
 '
 
 # A corner in the list sets its cap for 2 % over its comb. A mismatch sample moves
