@@ -6,41 +6,104 @@ set -euo pipefail
 
 root=$PWD
 bin=${TULIP_BIN:-$root/build/bin}
-[ -x "$bin/bandsum" ] || { echo "error: $bin/bandsum is missing, run make first" >&2; exit 1; }
+for program in bandsum freqmeas; do
+    [ -x "$bin/$program" ] || { echo "error: $bin/$program is missing, run make first" >&2; exit 1; }
+done
 cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
 vdd=${SIGNOFF_VDD:?}
 
-# Comb estimate at tt and Vmid. It sizes each run's step and length, never a figure.
-comb_f0=1.42e9
-comb_step=1.0558
+# ------------------------------------------------------------------------------
+# Comb at each corner
+# ------------------------------------------------------------------------------
+# The comb f0 step^code span^limit (band 0 at Vlo, ratio from band to band, Vhi
+# over Vlo) sizes each run's step cap and length, never a figure. Each comb is
+# fitted to the bands table of its corner (commit 95f746d, the bench from 3 ns)
+# and raised until it lies at or above every run. Refit the combs whenever the
+# ring changes. A run faster than its comb is repeated at a finer cap
+# (refined_runs), so it costs its time twice.
+#
+#        process  res  cap  hbt  temp   vdd     f0        step    span
+combs='
+tt       tt       typ  typ  typ    27   1.20    1.383e9   1.0555  1.0843
+slow     ss       wcs  wcs  wcs   125   1.14    1.280e9   1.0518  1.0761
+fast     ff       bcs  bcs  bcs   -40   1.26    1.564e9   1.0567  1.0814
+'
+
+# A corner in the list sets its cap for 2 % over its comb. A mismatch sample moves
+# the comb by about 3.4 % (one sigma), so it takes 10 % more. Conditions that match
+# no row (a crossing) take the fastest comb for the cap and the slowest for the
+# length, with 20 % on each.
+margin_corner=1.02
+margin_sample=1.10
+margin_other=1.20
+steps_per_cycle=50
+
+# The ring's frequency from 3 ns lay within 0.05 % of that from 4 ns and its halves
+# agreed within 0.062 % (bands 0 and 15 at both limits, tt, slow and fast).
+start=3e-9
+write_from=2.9e-9
+periods=5
 
 # ------------------------------------------------------------------------------
 # Run list
 # ------------------------------------------------------------------------------
-# Each run starts from its operating point and is written from 3.9 ns. The step
-# cap gives 50 steps a cycle at 1.25 times the estimate, which covers the fast
-# corner and Vhi, or takes the cap given. The run lasts 8 ns, or 11.5 periods
-# past 4 ns at 0.85 times the estimate where that is longer, so that 10 whole
-# periods fit. Hold code 01 forces Vlo and 11 forces Vhi.
+# plan CODE LIMIT FIXED_CAP prints the run's step cap and stop time. The run lasts
+# 1.5 periods more than it measures, at the slowest frequency the margin allows,
+# because the first whole period may begin up to one period after the start.
+declare -A fixed_caps=()
+declare -A fixed_stops=()
+
+plan() {
+    awk -v code="$1" -v limit="$2" -v fixed="$3" -v start="$start" -v periods="$periods" \
+        -v steps="$steps_per_cycle" -v process="${SIGNOFF_PROCESS:?}" \
+        -v res="${SIGNOFF_RES:-typ}" -v cap="${SIGNOFF_CAP:-typ}" -v hbt="${SIGNOFF_HBT:-typ}" \
+        -v temp="${SIGNOFF_TEMP:?}" -v vdd="$vdd" -v seed="${SIGNOFF_SEED:-}" \
+        -v corner_margin="$margin_corner" -v sample_margin="$margin_sample" \
+        -v other_margin="$margin_other" '
+    NF == 10 {
+        comb = $8 * $9 ^ code * $10 ^ limit
+        if (highest == "" || comb > highest) highest = comb
+        if (lowest == "" || comb < lowest) lowest = comb
+        if ($2 == process && $3 == res && $4 == cap && $5 == hbt && $6 == temp + 0 &&
+            $7 == vdd + 0) matched = comb
+    }
+    END {
+        if (matched != "") {
+            top = matched
+            bottom = matched
+            margin = corner_margin * (seed != "" ? sample_margin : 1)
+        } else {
+            top = highest
+            bottom = lowest
+            margin = other_margin * (seed != "" ? sample_margin : 1)
+        }
+        run_cap = 1 / (steps * margin * top)
+        if (fixed > 0 && fixed < run_cap) run_cap = fixed
+        printf "%.4g %.4g\n", run_cap, start + (periods + 1.5) * margin / bottom
+    }' <<< "$combs"
+}
+
+# Each run starts from its operating point and is written from just before the
+# start. A run listed in fixed_caps takes that cap where it is the smaller, and
+# one listed in fixed_stops that stop time. Hold code 01 forces Vlo and 11 forces
+# Vhi.
 runs() {
-    local fixed_cap=$1
-    shift
-    local point code limit
+    local point code limit run_cap stop bit level
     for point in "$@"; do
         code=${point%-*}
         limit=${point#*-}
-        awk -v code="$code" -v limit="$limit" -v vdd="$vdd" -v f0="$comb_f0" -v step="$comb_step" \
-            -v fixed="$fixed_cap" 'BEGIN {
-            estimate = f0 * step ^ code * (0.95 + 0.1 * limit)
-            cap = fixed > 0 ? fixed : 1 / (50 * 1.25 * estimate)
-            stop = 4e-9 + 11.5 / (0.85 * estimate)
-            if (stop < 8e-9) stop = 8e-9
-            for (bit = 0; bit < 4; ++bit)
-                printf "alter vb%d dc = %g\n", bit, vdd * (int(code / 2 ^ bit) % 2)
-            printf "alter vh1 dc = %g\n", vdd * limit
-            printf "tran %.4g %.4g 3.9e-9 %.4g\n", cap, stop, cap
-            printf "wrdata band%d-%d.dat bufp bufn\n", code, limit
-        }'
+        read -r run_cap stop < <(plan "$code" "$limit" "${fixed_caps[$point]:-0}")
+        stop=${fixed_stops[$point]:-$stop}
+        for bit in 0 1 2 3; do
+            level=0
+            if (( (code >> bit) & 1 )); then level=$vdd; fi
+            echo "alter vb$bit dc = $level"
+        done
+        level=0
+        if [ "$limit" = 1 ]; then level=$vdd; fi
+        echo "alter vh1 dc = $level"
+        echo "tran $run_cap $stop $write_from $run_cap"
+        echo "wrdata band$code-$limit.dat bufp bufn"
     done
 }
 
@@ -79,40 +142,99 @@ missing() {
     done
 }
 
+# At every kick that was tried, ngspice stopped a few runs at the fast corner on
+# a timestep failure in an HBT during the kick, while no bias node moved by more
+# than 0.4 mV. Those runs are repeated once at a 5 ps step cap, or their own cap
+# where that is finer, which ran every such case, and a second stop fails the
+# bench.
+retry_cap=5e-12
+again=()
+
+repeat_stopped() {
+    local name=$1
+    local point
+    local -a stopped lost
+    mapfile -t stopped < <(missing)
+    [ "${#stopped[@]}" -gt 0 ] || return 0
+    echo "bands: repeating ${stopped[*]} at a 5 ps step cap" >&2
+    for point in "${stopped[@]}"; do
+        fixed_caps[$point]=$(awk -v own="${fixed_caps[$point]:-1}" -v most="$retry_cap" \
+            'BEGIN { print (own < most ? own : most) }')
+    done
+    again+=("${stopped[@]}")
+    simulate "$name" "${stopped[@]}"
+    mapfile -t lost < <(missing)
+    if [ "${#lost[@]}" -gt 0 ]; then
+        echo "error: no waveform for ${lost[*]}, see $PWD/$name.log" >&2
+        exit 1
+    fi
+}
+
 # ------------------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------------------
-rm -f band*-*.dat bands.txt bands_retry.*
-all=()
+rm -f band*-*.dat bands.txt bands_retry.* bands_refine.* bands_refine_retry.* bands_caps.txt
+even=()
+odd=()
 for code in $(seq 0 15); do
-    all+=("$code-0" "$code-1")
+    if (( code % 2 == 0 )); then
+        even+=("$code-0" "$code-1")
+    else
+        odd+=("$code-0" "$code-1")
+    fi
 done
-# Two sessions side by side, each one thread
-simulate bands_a 0 "${all[@]:0:16}" & first=$!
-simulate bands_b 0 "${all[@]:16}" & second=$!
+
+# Two sessions side by side, each one thread, the upper bands shared between them
+simulate bands_a "${even[@]}" & first=$!
+simulate bands_b "${odd[@]}" & second=$!
 wait "$first" || exit 1
 wait "$second" || exit 1
+repeat_stopped bands_retry
 
-# At every kick that was tried, ngspice stopped a few runs at the fast corner on
-# a timestep failure in an HBT during the kick, while no bias node moved by more
-# than 0.4 mV. Those runs are repeated once at a 5 ps step cap, which ran every
-# such case, and a second stop fails the bench.
-mapfile -t again < <(missing)
-if [ "${#again[@]}" -gt 0 ]; then
-    echo "bands: repeating ${again[*]} at a 5 ps step cap" >&2
-    simulate bands_retry 5e-12 "${again[@]}"
-    mapfile -t lost < <(missing)
-    if [ "${#lost[@]}" -gt 0 ]; then
-        echo "error: no waveform for ${lost[*]}, see $PWD/bands_retry.log" >&2
-        exit 1
-    fi
+# ------------------------------------------------------------------------------
+# Runs too coarse or too short for their frequency
+# ------------------------------------------------------------------------------
+# A run faster than its comb allows, or much slower (a planted fault, a crossing),
+# is repeated at a cap and length from its own frequency, so that the bench still
+# gives its figures. Its first waveform is discarded.
+refine=()
+for code in $(seq 0 15); do
+    for limit in 0 1; do
+        point=$code-$limit
+        read -r run_cap stop < <(plan "$code" "$limit" "${fixed_caps[$point]:-0}")
+        read -r frequency counted < <("$bin/freqmeas" --data "band$point.dat" --col1 bufp \
+            --col2 bufn --from "$start" |
+            awk '$1 == "freq_hz" { f = $3 } $1 == "periods" { n = $3 } END { print f, n }')
+        [ -n "$counted" ] || { echo "error: no frequency for run $point" >&2; exit 1; }
+        read -r finer longer < <(awk -v frequency="$frequency" -v counted="$counted" \
+            -v run_cap="$run_cap" -v steps="$steps_per_cycle" -v periods="$periods" \
+            -v start="$start" -v margin="$margin_corner" 'BEGIN {
+            finer = 1 / (frequency * run_cap) < steps ? 1 / (steps * margin * frequency) : 0
+            longer = counted < periods ? start + (periods + 1.5) * margin / frequency : 0
+            printf "%.4g %.4g\n", finer, longer
+        }')
+        [ "$finer" = 0 ] && [ "$longer" = 0 ] && continue
+        [ "$finer" = 0 ] || fixed_caps[$point]=$finer
+        [ "$longer" = 0 ] || fixed_stops[$point]=$longer
+        refine+=("$point")
+    done
+done
+if [ "${#refine[@]}" -gt 0 ]; then
+    echo "bands: repeating ${refine[*]} at a finer step cap or for longer" >&2
+    for point in "${refine[@]}"; do
+        rm -f "band$point.dat"
+    done
+    simulate bands_refine "${refine[@]}"
+    repeat_stopped bands_refine_retry
 fi
 
 # Any other ngspice error fails the bench. A stopped run leaves "no such vector
 # bufp" behind it, and may leave "incomplete or empty netlist", which count only
-# where no run was repeated.
-logs=(bands_a.log bands_b.log)
-[ -f bands_retry.log ] && logs+=(bands_retry.log)
+# where a run was repeated.
+logs=()
+for name in bands_a bands_b bands_retry bands_refine bands_refine_retry; do
+    [ -f "$name.log" ] && logs+=("$name.log")
+done
 aftermath='no such vector bufp'
 [ "${#again[@]}" -gt 0 ] && aftermath='no such vector bufp|incomplete or empty netlist'
 if grep -hEi '^error' "${logs[@]}" | grep -Evi "$aftermath" | grep -q .; then
@@ -120,7 +242,20 @@ if grep -hEi '^error' "${logs[@]}" | grep -Evi "$aftermath" | grep -q .; then
     exit 1
 fi
 
-# 10 periods from 4 ns, whose halves must agree within 0.2 % (2 % of a band)
-"$bin/bandsum" --data . --from 4e-9 --periods 10 --agree-pct 0.2 --table bands.txt
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+# The cap of each waveform kept, for its steps a cycle
+for code in $(seq 0 15); do
+    for limit in 0 1; do
+        read -r run_cap stop < <(plan "$code" "$limit" "${fixed_caps[$code-$limit]:-0}")
+        echo "$code $limit $run_cap"
+    done
+done > bands_caps.txt
+
+# 5 periods from the start, whose halves must agree within 0.2 % (2 % of a band)
+"$bin/bandsum" --data . --from "$start" --periods "$periods" --agree-pct 0.2 \
+    --table bands.txt --step-caps bands_caps.txt --min-steps "$steps_per_cycle"
 echo "retried_runs = ${#again[@]}"
-echo "cpu_s = $(cat bands_a.cpu bands_b.cpu bands_retry.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"
+echo "refined_runs = ${#refine[@]}"
+echo "cpu_s = $(cat bands_*.cpu 2>/dev/null | awk '{ total += $1 + $2 } END { print total }')"
