@@ -115,9 +115,9 @@ logic-clean:
 # Loop model, its program and tests
 # ------------------------------------------------------------------------------
 
-MODEL          := fit fitting loop_model loop_analysis zdomain
+MODEL          := fit fitting loop_model loop_analysis zdomain sweep
 MODEL_OBJECTS  := $(MODEL:%=$(OBJ)/%.o)
-MODEL_TESTS    := tests/test_fit tests/test_zdomain tests/test_loop_model
+MODEL_TESTS    := tests/test_fit tests/test_zdomain tests/test_loop_model tests/test_sweep
 MODEL_CASES    := $(abspath ../tests/cases/model)
 MODEL_SCRATCH  := $(abspath $(BUILD)/tmp/model_tests)
 

@@ -1,31 +1,43 @@
 // ------------------------------------------------------------------------------
-// locktime.cpp  Lock time of the Verilated logic around the loop model
+// locktime.cpp  Lock time of the logic over a ring-scale sweep
 // ------------------------------------------------------------------------------
 #include "fit.hpp"
 #include "logic.hpp"
+#include "loop_analysis.hpp"
 #include "loop_model.hpp"
+#include "sweep.hpp"
 #include "text.hpp"
 
 #include <algorithm>
 #include <cstdio>
+#include <ctime>
 #include <iostream>
+#include <map>
 #include <string>
 
 using namespace tulip;
 
 namespace {
 
-constexpr long startup_limit = 8000;   // periods from reset, self-test included
-constexpr long change_limit  = 2000;   // periods from a divide write
+// ------------------------------------------------------------------------------
+// Limits and case timing, in reference periods
+// ------------------------------------------------------------------------------
+
+constexpr long startup_limit  = 8000;   // from reset, self-test included
+constexpr long change_limit   = 2000;   // from a divide write
+constexpr long bias_write     = 50;     // after reset, inside the bias wait
+constexpr long selftest_write = 100;    // after the self-test first forces a limit
 
 class Loop {
 public:
-    explicit Loop(const LoopFit& fit) : model_(fit), period_(1.0 / fit.fref) {}
+    Loop(const LoopFit& fit, double scale) : model_(fit)
+    {
+        model_.set_ring_scale(scale);
+    }
 
     void step()
     {
         run_period(logic_, model_, edges_);
-        ++periods_;
     }
 
     // Periods until the condition holds, or -1 after limit periods
@@ -40,92 +52,171 @@ public:
         return condition() ? limit : -1;
     }
 
+    // Periods from a divide write to locked or search_fail, counted from the write
+    long change(int div_sel, long limit)
+    {
+        logic_.write(registers::divide, div_sel);
+        step();
+        const long busy = run_until([&] { return logic_.status().busy; }, 4);
+        if (busy < 0)
+            return -1;
+        const long taken = run_until([&] { return settled(); }, limit);
+        return taken < 0 ? -1 : taken + busy + 1;
+    }
+
+    bool settled()
+    {
+        const Status status = logic_.status();
+        return status.locked || status.search_fail;
+    }
+
     Logic&     logic() { return logic_; }
     LoopModel& model() { return model_; }
-    double     period() const { return period_; }
 
 private:
     Logic                    logic_;
     LoopModel                model_;
     std::vector<MonitorEdge> edges_;
-    double                   period_;
-    long                     periods_ = 0;
 };
 
-bool settled(Logic& logic)
+bool self_testing(const Logic& logic)
 {
-    const Status status = logic.status();
-    return status.locked || status.search_fail;
+    const int hold = logic.controls().hold_sel;
+    return hold == 1 || hold == 3;
 }
 
-void report(const std::string& name, long periods, double period, const Status& status)
+SweepCase finish(Loop& loop, SweepCase sweep, long periods, long limit)
 {
-    char line[200];
-    if (periods < 0)
-        std::snprintf(line, sizeof line, "# %-22s no lock within the wait\n", name.c_str());
-    else
-        std::snprintf(line, sizeof line, "# %-22s %s after %.3f us\n", name.c_str(),
-                      status.locked ? "locked" : "search_fail", periods * period * 1e6);
-    std::cout << line;
+    const Status status = loop.logic().status();
+    sweep.periods = periods;
+    sweep.limit   = limit;
+    sweep.band    = loop.logic().controls().band;
+    sweep.outcome = periods < 0       ? Outcome::timeout
+                    : status.locked   ? Outcome::locked
+                                      : Outcome::search_fail;
+    return sweep;
+}
+
+// ------------------------------------------------------------------------------
+// One ring scale
+// ------------------------------------------------------------------------------
+
+void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
+{
+    const BandTable table = band_table(fit, scale);
+
+    // From reset with no write, then every ordered pair of settings once
+    {
+        Loop loop(fit, scale);
+        loop.logic().reset();
+        bool tested = false;
+        const long search = loop.run_until(
+            [&] {
+                tested = tested || self_testing(loop.logic());
+                return tested && loop.logic().controls().hold_sel == 2;
+            },
+            startup_limit);
+        const long first = search < 0 ? -1 : loop.run_until([&] { return loop.settled(); }, change_limit);
+
+        SweepCase reset{scale, "reset", 3, CaseKind::reset};
+        reset.holdable = holds_target(table, 3);
+        reset = finish(loop, reset, first, change_limit);
+        reset.from_reset = first < 0 ? -1 : search + first;
+        cases.push_back(reset);
+
+        const int order[] = {3, 0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3};
+        for (int i = 1; i < 13; ++i) {
+            SweepCase change{scale, "N " + std::to_string(divide_ratio(order[i - 1])) + " to " +
+                                        std::to_string(divide_ratio(order[i])),
+                             order[i], CaseKind::change};
+            change.holdable = holds_target(table, order[i]);
+            const long periods = loop.change(order[i], change_limit);
+            change = finish(loop, change, periods, change_limit);
+            change.model_band = search_band(fit, table, order[i], scale).band;
+            cases.push_back(change);
+        }
+    }
+
+    // A write in the bias wait and one early in the self-test, to every setting
+    for (int div_sel = 0; div_sel < divide_settings; ++div_sel) {
+        {
+            Loop loop(fit, scale);
+            loop.logic().reset();
+            loop.run_until([] { return false; }, bias_write);
+            SweepCase write{scale, "write in bias wait", div_sel, CaseKind::startup};
+            write.holdable = holds_target(table, div_sel);
+            cases.push_back(finish(loop, write, loop.change(div_sel, startup_limit), startup_limit));
+        }
+        {
+            Loop loop(fit, scale);
+            loop.logic().reset();
+            const long start = loop.run_until([&] { return self_testing(loop.logic()); }, startup_limit);
+            if (start >= 0)
+                loop.run_until([] { return false; }, selftest_write);
+            SweepCase write{scale, "write in self-test", div_sel, CaseKind::startup};
+            write.holdable = holds_target(table, div_sel);
+            const long periods = start < 0 ? -1 : loop.change(div_sel, startup_limit);
+            cases.push_back(finish(loop, write, periods, startup_limit));
+        }
+    }
+}
+
+void usage()
+{
+    std::cerr << "usage: locktime --fit FIT [--steps COUNT] [--low SCALE] [--high SCALE]\n"
+                 "Runs the logic around the model fitted in FIT with the ring scaled from LOW to\n"
+                 "HIGH (0.90 to 1.10) in COUNT fixed steps (201).\n";
 }
 
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    if (argc != 3 || std::string(argv[1]) != "--fit") {
-        std::cerr << "usage: locktime --fit FIT\n";
+    std::string path;
+    long   steps = 201;
+    double low   = 0.90;
+    double high  = 1.10;
+    for (int i = 1; i < argc; i += 2) {
+        const std::string name = argv[i];
+        if (i + 1 >= argc) {
+            usage();
+            return 2;
+        }
+        const std::string value = argv[i + 1];
+        bool good = true;
+        if (name == "--fit")
+            path = value;
+        else if (name == "--steps")
+            good = parse_count(value, steps) && steps >= 1;
+        else if (name == "--low")
+            good = parse_number(value, low) && low > 0.0;
+        else if (name == "--high")
+            good = parse_number(value, high) && high >= low;
+        else
+            good = false;
+        if (!good) {
+            usage();
+            return 2;
+        }
+    }
+    if (path.empty() || (steps == 1 && low != high)) {
+        usage();
         return 2;
     }
+
     try {
-        const LoopFit fit = read_fit_file(argv[2]);
-        Loop loop(fit);
-        Logic& logic = loop.logic();
-        double worst = 0.0;
-        std::string worst_case;
-
-        // From reset: the self-test forces Vlo and Vhi, then the first search forces Vmid.
-        logic.reset();
-        bool tested = false;
-        const long search = loop.run_until(
-            [&] {
-                const int hold = logic.controls().hold_sel;
-                tested = tested || hold == 1 || hold == 3;
-                return tested && hold == 2;
-            },
-            startup_limit);
-        const long first  = search < 0 ? -1 : loop.run_until([&] { return settled(logic); }, change_limit);
-        report("reset, from the search", first, loop.period(), logic.status());
-        if (first >= 0)
-            std::cout << "# reset to the first search " << format_figure(search * loop.period() * 1e6, 4)
-                      << " us, self-test included\n";
-        // A case that never locks counts as the whole wait, which fails the lock time row.
-        const double wait = change_limit * loop.period();
-        auto account = [&](const std::string& name, long periods) {
-            const double time = periods >= 0 && logic.status().locked ? periods * loop.period() : wait;
-            if (time > worst) {
-                worst = time;
-                worst_case = name;
-            }
-        };
-        account("reset", first);
-
-        // Every ordered pair of settings once: 3 0 1 2 3 1 0 2 1 3 2 0 3
-        const int order[] = {3, 0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3};
-        for (int i = 1; i < 13; ++i) {
-            logic.write(registers::divide, order[i]);
-            loop.step();
-            const long busy  = loop.run_until([&] { return logic.status().busy; }, 4);
-            const long taken = busy < 0 ? -1 : loop.run_until([&] { return settled(logic); }, change_limit);
-            const long total = taken < 0 ? -1 : taken + busy + 1;
-            const std::string name = "N " + std::to_string(16 + 4 * order[i - 1]) + " to " +
-                                     std::to_string(16 + 4 * order[i]);
-            report(name, total, loop.period(), logic.status());
-            account(name, total);
+        const LoopFit fit = read_fit_file(path);
+        const std::clock_t started = std::clock();
+        std::vector<SweepCase> cases;
+        for (long k = 0; k < steps; ++k) {
+            const double scale = steps == 1 ? low : low + (high - low) * k / (steps - 1);
+            run_scale(fit, scale, cases);
         }
+        const double cpu = static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC;
 
-        std::cout << "# worst lock time: " << worst_case << '\n';
-        std::cout << "lock_us = " << format_figure(worst * 1e6, 4) << '\n';
+        const SweepSummary summary = summarize(cases, 1.0 / fit.fref);
+        print_sweep(std::cout, fit.corner, cases, summary, 1.0 / fit.fref);
+        std::cout << "sweep_cpu_s = " << format_figure(cpu, 4) << '\n';
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "error: " << error.what() << '\n';

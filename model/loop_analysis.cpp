@@ -135,6 +135,7 @@ Closed measure_closed_loop(const LoopModel& locked, const Controls& controls)
     const double step = 1e-3 * locked.period();
     auto run = [&](double shift) {
         LoopModel model = locked;
+        model.set_bank(controls.trim);
         model.shift_reference(shift);
         return fb_edges(model, controls, closed_loop_periods);
     };
@@ -200,27 +201,98 @@ LockRange lock_range(const LoopFit& fit, const RingTable& ring, int band)
     return range;
 }
 
-Search search_band(const LoopFit& fit, int div_sel)
+long window_counts(double frequency, double fref, int cycles)
+{
+    return std::lround(window_count(frequency, fref, cycles));
+}
+
+BandTable band_table(const LoopFit& fit, double scale)
 {
     const RingTable ring(fit.ring);
-    const int divide = divide_ratio(div_sel);
-    const FilterFit& filter = fit.filter;
-
-    // Four steps at Vmid, rounding to the nearest band: a step keeps its bit unless
-    // the count exceeds the target by half a band step (N / 2 in a 32-cycle count).
-    Search search;
-    for (int bit = 8; bit >= 1; bit /= 2) {
-        const int trial  = search.band | bit;
-        const int cycles = bit == 1 ? 32 : 16;
-        const double target = divide * cycles / 2.0;
-        const double count  = window_count(ring.frequency(trial, filter.vmid), fit.fref, cycles);
-        if (count <= target + divide * cycles / 64.0)
-            search.band = trial;
+    BandTable table;
+    for (int band = 0; band < 16; ++band) {
+        if (!ring.has(band))
+            throw ModelError("the ring table has no band " + std::to_string(band));
+        table.low.push_back(window_counts(scale * ring.frequency(band, fit.filter.vlo), fit.fref, 32));
+        table.high.push_back(window_counts(scale * ring.frequency(band, fit.filter.vhi), fit.fref, 32));
     }
-    search.low    = window_count(ring.frequency(search.band, filter.vlo), fit.fref, 32);
-    search.high   = window_count(ring.frequency(search.band, filter.vhi), fit.fref, 32);
-    search.target = 16.0 * divide;
-    search.in_range = search.low + 2.0 <= search.target && search.target + 2.0 <= search.high;
+    return table;
+}
+
+BandCheck check_band(const BandTable& table, int band, int measured, long live, long target,
+                     int guard)
+{
+    const long long sum = table.low.at(measured) + table.high.at(measured);
+    BandCheck check;
+    check.low    = 2LL * table.low.at(band) * live;
+    check.high   = 2LL * table.high.at(band) * live;
+    check.target = sum * target;
+    const bool valid = sum != 0 && live != 0 && table.high.at(band) > table.low.at(band);
+    check.in_range = valid && check.low + sum * guard <= check.target &&
+                     check.target + sum * guard <= check.high;
+    check.inside = valid && check.low <= check.target && check.target <= check.high;
+    check.margin = std::min(check.target - check.low, check.high - check.target);
+    return check;
+}
+
+Search search_band(const LoopFit& fit, int div_sel, double scale)
+{
+    return search_band(fit, band_table(fit, scale), div_sel, scale);
+}
+
+Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale)
+{
+    const RingTable ring(fit.ring);
+    const int  divide = divide_ratio(div_sel);
+    const long target = 16L * divide;
+    auto count = [&](int band, int cycles) {
+        return window_counts(scale * ring.frequency(band, fit.filter.vmid), fit.fref, cycles);
+    };
+
+    // Three 16-cycle steps and a 32-cycle step at Vmid. A step clears its bit when the
+    // count exceeds the target by half a band step, 8N + N/4 or 16N + N/2.
+    Search search;
+    search.target = target;
+    int band = 8;
+    for (int bit = 8; bit >= 1; bit /= 2) {
+        const bool last  = bit == 1;
+        const long limit = last ? target + divide / 2 : target / 2 + divide / 4;
+        const long live  = count(band, last ? 32 : 16);
+        const bool fast  = live > limit;
+        if (last) {
+            search.measured = band;
+            search.live     = live;
+        }
+        if (fast)
+            band &= ~bit;
+        if (!last)
+            band |= bit / 2;
+    }
+
+    // The chosen band, then its neighbour on the target's side. Where both miss their
+    // guards, the one whose scaled range holds the target with more room is taken.
+    BandCheck chosen = check_band(table, band, search.measured, search.live, target);
+    if (!chosen.in_range) {
+        const bool above = 2 * chosen.target > chosen.low + chosen.high;
+        const int  next  = above ? band + 1 : band - 1;
+        if (next >= 0 && next < 16) {
+            const BandCheck neighbour = check_band(table, next, search.measured, search.live, target);
+            const bool take = neighbour.in_range ||
+                              (!chosen.inside && neighbour.inside) ||
+                              (chosen.inside && neighbour.inside && neighbour.margin > chosen.margin);
+            if (take) {
+                band   = next;
+                chosen = neighbour;
+                search.neighbour = true;
+            }
+        }
+    }
+    search.band     = band;
+    search.in_range = chosen.in_range || chosen.inside;
+    search.low      = table.low[band];
+    search.high     = table.high[band];
+    search.point_numerator   = chosen.target - chosen.low;
+    search.point_denominator = chosen.high - chosen.low;
     return search;
 }
 
@@ -239,6 +311,25 @@ int trim_code(const TrimMap& map, double low, double high, double target)
     std::size_t point_bin = 0;
     for (int bound : map.point_bounds)
         if (16.0 * (target - low) >= bound * span)
+            ++point_bin;
+    if (point_bin >= map.codes.size() || gain_bin >= map.codes[point_bin].size())
+        throw ModelError("the trim map has no code for its own bin");
+    return map.codes[point_bin][gain_bin];
+}
+
+// The logic's form: span and sum of the chosen band's entries, the lock point as the
+// scaled numerator over the scaled denominator
+int trim_code(const TrimMap& map, const Search& search)
+{
+    const long long span = search.high - search.low;
+    const long long sum  = search.high + search.low;
+    std::size_t gain_bin = 0;
+    for (int bound : map.gain_bounds)
+        if (2048LL * span >= bound * sum)
+            ++gain_bin;
+    std::size_t point_bin = 0;
+    for (int bound : map.point_bounds)
+        if (16LL * search.point_numerator >= bound * search.point_denominator)
             ++point_bin;
     if (point_bin >= map.codes.size() || gain_bin >= map.codes[point_bin].size())
         throw ModelError("the trim map has no code for its own bin");

@@ -52,14 +52,44 @@ struct LockRange {
 };
 LockRange lock_range(const LoopFit& fit, const RingTable& ring, int band);
 
-struct Search {
-    int    band      = 0;
-    bool   in_range  = false;
-    double low       = 0.0;            // 32-cycle counts at Vlo and Vhi
-    double high      = 0.0;
-    double target    = 0.0;
+// Whole counts of a window, the nearest being the likeliest at a random gate phase
+long window_counts(double frequency, double fref, int cycles);
+
+// Table entries at Vlo and Vhi, each the rounded mean of two 32-cycle windows
+struct BandTable {
+    std::vector<long> low;
+    std::vector<long> high;
 };
-Search search_band(const LoopFit& fit, int div_sel);
+BandTable band_table(const LoopFit& fit, double scale = 1.0);
+
+// Range check of one band against the target, with the band's table entries scaled
+// by live over the mean of the measured band's entries. Every term is multiplied by
+// the sum of the measured band's entries, as the logic keeps it.
+struct BandCheck {
+    bool      in_range = false;
+    bool      inside   = false;        // inside the scaled range, guards left out
+    long long low      = 0;            // 2 low live
+    long long high     = 0;            // 2 high live
+    long long target   = 0;            // sum target
+    long long margin   = 0;            // smaller distance from the target to a limit
+};
+BandCheck check_band(const BandTable& table, int band, int measured, long live, long target,
+                     int guard = 2);
+
+struct Search {
+    int  band      = 0;                // chosen band
+    int  measured  = 0;                // band of the last count
+    bool in_range  = false;
+    bool neighbour = false;            // the neighbour's check or margin chose the band
+    long live      = 0;                // last 32-cycle count at Vmid
+    long low       = 0;                // table entries of the chosen band
+    long high      = 0;
+    long target    = 0;
+    long long point_numerator   = 0;   // lock point over span, as the trim reads it
+    long long point_denominator = 0;
+};
+Search search_band(const LoopFit& fit, int div_sel, double scale = 1.0);
+Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale);
 
 // ------------------------------------------------------------------------------
 // Trim map
@@ -73,6 +103,7 @@ struct TrimMap {
 };
 
 int trim_code(const TrimMap& map, double low, double high, double target);
+int trim_code(const TrimMap& map, const Search& search);
 TrimMap read_trim_map(const std::string& path);
 void write_trim_map(std::ostream& output, const TrimMap& map, const std::string& origin);
 

@@ -238,6 +238,30 @@ double lock_phase(const MasterParameters& p, double vctrl)
 }
 
 // ------------------------------------------------------------------------------
+// Slave charge at a trim change
+// ------------------------------------------------------------------------------
+// The slave bank is a fixed capacitor and seven thermometer elements. An active
+// element has its lower plate at vss, and an idle one has it tied to vctrl, so it
+// holds no charge. An element switched on shares the slave's charge, while one
+// switched off gives its charge back through its own plates and leaves vctrl.
+// The slave capacitance at each code, over the master's, is 1 / update - 1 from
+// the sharing fitted at this corner.
+
+double trim_charge_step(const FilterFit& filter, int from, int to, double vctrl)
+{
+    auto slave = [&](int code) {
+        const double update = filter.update.at(code);
+        if (!(update > 0.0 && update < 1.0))
+            throw ModelError("the update of trim code " + std::to_string(code) +
+                             " lies outside 0 .. 1");
+        return 1.0 / update - 1.0;
+    };
+    if (to <= from)
+        return vctrl;
+    return vctrl * slave(from) / slave(to);
+}
+
+// ------------------------------------------------------------------------------
 // Event-driven loop
 // ------------------------------------------------------------------------------
 
@@ -276,14 +300,22 @@ void LoopModel::apply_controls(const Controls& controls)
     if (controls.hold_sel < 0 || controls.hold_sel > 3)
         throw ModelError("hold_sel " + std::to_string(controls.hold_sel) + " is outside 0 .. 3");
 
+    // A forced hold pulls the step back with its own settling at the next force events.
+    if (controls.trim != controls_.trim)
+        slave_ = trim_charge_step(fit_->filter, controls_.trim, controls.trim, slave_);
+
     // The counter keeps its count across a change of P, modulo the new length.
     divide_  = 4 * (4 + controls.div_sel);
     counter_ = counter_ % divide_;
     if (!controls.loop_en || controls.hold_sel != 0)
         phi1_ = false;
     gate_request_ = controls.mon_gate;
+    const bool stepped = controls.trim != controls_.trim;
     controls_ = controls;
-    retarget();
+    if (stepped)
+        update_target(true);
+    else
+        retarget();
 }
 
 // A new band acts on the ring at once, a new vctrl through the tuning path's dead time.
@@ -319,6 +351,13 @@ void LoopModel::step_slave(double delta)
 {
     stepping_ = true;
     step_     = delta;
+}
+
+void LoopModel::set_bank(int trim)
+{
+    if (trim < 0 || trim >= trim_codes)
+        throw ModelError("trim code " + std::to_string(trim) + " is outside 0 .. 7");
+    controls_.trim = trim;
 }
 
 void LoopModel::set_slave(double vctrl)

@@ -64,6 +64,9 @@ double sampled_master(const MasterParameters& parameters, double phase);   // se
 double sampled_slope(const MasterParameters& parameters, double phase);     // V/rad
 double lock_phase(const MasterParameters& parameters, double vctrl);        // rad
 
+// Slave voltage after the bank moves from one code to another with the slave floating
+double trim_charge_step(const FilterFit& filter, int from, int to, double vctrl);
+
 // ------------------------------------------------------------------------------
 // Event-driven loop
 // ------------------------------------------------------------------------------
@@ -94,6 +97,7 @@ public:
     void shift_reference(double seconds);
     void step_slave(double delta);             // at the next phi2, then the slave is frozen
     void set_slave(double vctrl);
+    void set_bank(int trim);                   // as if the bank had always held this code
     const PeriodRecord& record() const { return record_; }
     double vctrl() const { return slave_; }
     double vmaster() const { return master_; }

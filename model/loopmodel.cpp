@@ -289,7 +289,7 @@ int command_analyze(const Options& options)
     const FilterFit& filter = fit.filter;
 
     std::cout << "# corner " << fit.corner << ", trim map " << options.text("--trim-map") << '\n';
-    std::cout << "# setting  band  trim  update  vctrl_V  phase_pi  K       K_formula  latency  "
+    std::cout << "# corner  N   band  trim  update  vctrl_V  phase_pi  K       K_formula  latency  "
                  "poles (|z| angle_deg)            bw_MHz  bw_taps  peak_dB\n";
 
     double bandwidth_low = 1e300, bandwidth_high = 0.0, peaking = -1e300, latency = 0.0;
@@ -298,16 +298,15 @@ int command_analyze(const Options& options)
         const int divide = divide_ratio(div_sel);
         const Search search = search_band(fit, div_sel);
         if (!search.in_range) {
-            std::cout << "# N " << divide << ": band " << search.band << " spans "
-                      << fixed(search.low, 1) << " .. " << fixed(search.high, 1)
-                      << " counts and does not hold " << fixed(search.target, 0)
-                      << " inside its guards, so the search fails\n";
+            std::cout << "# " << fit.corner << "  " << divide << ": search ends on band " << search.band
+                      << " (table " << search.low << " .. " << search.high << ", live " << search.live
+                      << "), which does not hold " << search.target << ", so the search fails\n";
             failed = true;
             continue;
         }
         Controls controls;
         controls.band    = search.band;
-        controls.trim    = trim_code(map, search.low, search.high, search.target);
+        controls.trim    = trim_code(map, search);
         controls.div_sel = div_sel;
         controls.loop_en = true;
         const double update = filter.update[controls.trim];
@@ -325,8 +324,8 @@ int command_analyze(const Options& options)
                       << (i + 1 < std::min<std::size_t>(poles.size(), 3) ? ", " : "");
         char row[320];
         std::snprintf(row, sizeof row,
-                      "# N %-4d %4d  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
-                      divide, controls.band, controls.trim, update, lock.vctrl, lock.phase / M_PI,
+                      "# %-6s  %-2d  %4d  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
+                      fit.corner.c_str(), divide, controls.band, controls.trim, update, lock.vctrl, lock.phase / M_PI,
                       open.gain, formula_gain(model, controls.band, lock.vctrl), open.latency,
                       pole_text.str().c_str(), closed.bandwidth / 1e6, taps.bandwidth / 1e6,
                       closed.peaking_db);

@@ -256,6 +256,41 @@ TEST_CASE(forced_control_settles_to_its_level)
     CHECK_NEAR(model.output_frequency(), 1.5e9 * std::pow(1.06, 4) * std::exp(-1.5), 1e3);
 }
 
+TEST_CASE(trim_change_shares_the_slave_charge)
+{
+    // Slave over master is 1 / update - 1: 1/3 at code 0 and 0.9157 at code 4
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    const double expected = 0.6 * (1.0 / 0.75 - 1.0) / (1.0 / 0.522 - 1.0);
+    CHECK_NEAR(trim_charge_step(fit.filter, 0, 4, 0.6), expected, 1e-9);
+    CHECK_NEAR(trim_charge_step(fit.filter, 4, 0, 0.6), 0.6, 1e-12);
+    CHECK_NEAR(trim_charge_step(fit.filter, 2, 4, 0.6),
+               0.6 * (1.0 / 0.636 - 1.0) / (1.0 / 0.522 - 1.0), 1e-9);
+
+    // Floating slave, no loop: the step stays
+    LoopModel model(fit);
+    Controls controls;
+    controls.band = 4;
+    controls.hold_sel = 2;
+    model.run(controls, 3);
+    controls.hold_sel = 0;
+    model.run(controls, 1);
+    controls.trim = 4;
+    model.run(controls, 1);
+    CHECK_NEAR(model.vctrl(), expected, 1e-9);
+
+    // Under the hold the forced level wins
+    controls.trim = 0;
+    controls.hold_sel = 2;
+    model.run(controls, 3);
+    controls.trim = 4;
+    model.run(controls, 3);
+    CHECK_NEAR(model.vctrl(), 0.6, 1e-6);
+
+    LoopFit broken = fit;
+    broken.filter.update[5] = 1.0;
+    CHECK_MODEL_ERROR(trim_charge_step(broken.filter, 0, 5, 0.6), "update of trim code 5");
+}
+
 TEST_CASE(model_refuses_controls_outside_the_fit)
 {
     LoopFit fit = linear_fit();
@@ -280,6 +315,49 @@ TEST_CASE(band_search_rounds_to_the_nearest_band)
     const double high = 1.5e9 * std::pow(1.06, 11);
     CHECK(search.band == (2.8e9 / low < high / 2.8e9 ? 10 : 11));
     CHECK_NEAR(search.target, 448.0, 1e-12);
+}
+
+// The ring scale puts band 8's 16-cycle count at Vmid on the step's limit, 8N + N/4 = 198
+// at N = 24, and one count above it. A count that rounds to the limit keeps the bit.
+TEST_CASE(band_search_compares_whole_counts_like_the_logic)
+{
+    const LoopFit fit = linear_fit(0.5, 20e-9);
+    const double band8 = 1.5e9 * std::pow(1.06, 8) * 16.0 / (2.0 * fit.fref);
+    CHECK(window_counts(197.6 * 2.0 * fit.fref / 16.0, fit.fref, 16) == 198);
+    CHECK(window_counts(197.4 * 2.0 * fit.fref / 16.0, fit.fref, 16) == 197);
+    CHECK(search_band(fit, 2, 198.4 / band8).band == 8);
+    CHECK(search_band(fit, 2, 198.6 / band8).band == 7);
+    CHECK(search_band(fit, 2, 197.4 / band8).band == 8);
+
+    // Last step, 32 cycles against 16N + N/2 = 264 at N = 16, on band 1 after 8, 4 and 2 clear
+    const double band1 = 1.5e9 * std::pow(1.06, 1) * 32.0 / (2.0 * fit.fref);
+    CHECK(search_band(fit, 0, 264.4 / band1).measured == 1);
+    CHECK(search_band(fit, 0, 264.4 / band1).live == 264);
+    CHECK(search_band(fit, 0, 264.4 / band1).band == 1);
+    CHECK(search_band(fit, 0, 264.6 / band1).band == 0);
+}
+
+// Table 445 .. 478 on the chosen band 14, 422 .. 455 on band 13, the last count 463 on
+// band 14: the scaled low of 446.45 leaves 448 short of its guard, and band 13 holds it.
+TEST_CASE(band_check_takes_the_neighbour_on_the_targets_side)
+{
+    BandTable table;
+    table.low.assign(16, 0);
+    table.high.assign(16, 0);
+    table.low[13] = 422;
+    table.high[13] = 455;
+    table.low[14] = 445;
+    table.high[14] = 478;
+    const BandCheck chosen = check_band(table, 14, 14, 463, 448);
+    CHECK(!chosen.in_range);
+    CHECK(chosen.inside);
+    CHECK(chosen.low == 2LL * 445 * 463);
+    CHECK(chosen.target == 923LL * 448);
+    const BandCheck neighbour = check_band(table, 13, 14, 463, 448);
+    CHECK(neighbour.in_range);
+    CHECK(neighbour.margin > chosen.margin);
+    CHECK(!check_band(table, 14, 14, 0, 448).in_range);
+    CHECK(!check_band(table, 12, 14, 463, 448).inside);
 }
 
 TEST_CASE(trim_map_round_trips_and_bins_like_the_logic)
