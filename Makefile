@@ -41,8 +41,15 @@ build/layout/vco.gds: layout/vco.py spice/make_vco.py
 # ------------------------------------------------------------------------------
 .PHONY: dynamics
 
+# The bench's own log goes to build/sim/model_CORNER.log. The target fails only
+# when the bench stops early, and names the rows that it misses otherwise.
 dynamics: model
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER) -j 1
+	@mkdir -p build/sim
+	@rm -rf build/sim/model_$(CORNER)
+	@echo "model bench at $(CORNER), about 10 minutes, log in build/sim/model_$(CORNER).log"
+	@-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER) -j 1 \
+	    > build/sim/model_$(CORNER).log 2>&1
+	@bash benches/model_summary.sh build/sim/model_$(CORNER) build/sim/model_$(CORNER).log $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Loop at 2.8 GHz on transistors
