@@ -54,6 +54,10 @@ xmrptat rptat rptat vccr vccr sg13_hv_pmos w=20u l=2u ng=4
 .meas tran ibuf_a    find i(vmbuf)  at=2.9u
 .meas tran ivcc_a    avg  i(vcc)    from=2u to=3u
 .meas tran startup_a find i(vmrdiv) at=2.9u
+
+* The ramped copy ends its ramp up to 1.2 % high and falls back, so its settling is
+* taken at the last fall through 0.1 % above the steady copy.
+.meas tran ready_s   when par('i(vmrdiv)/i(vmdiv)')=1.001 fall=last
 .meas tran vc2_v     find v(x1.c2)  at=2.9u
 .meas tran ve2_v     find v(x1.e2)  at=2.9u
 .meas tran vce3_v    find v(x1.q3)  at=2.9u
@@ -66,6 +70,7 @@ xmrptat rptat rptat vccr vccr sg13_hv_pmos w=20u l=2u ng=4
 .meas tran ibuf_ua    param='ibuf_a*1e6'
 .meas tran power_mw   param='-ivcc_a*vcc*1e3'
 .meas tran startup_ua param='startup_a*1e6'
+.meas tran ready_ns   param='(ready_s-1u)*1e9'
 .meas tran vce_max_v  param='max(vc2_v-ve2_v,max(vce3_v,vce5_v))'
 
 .end

@@ -59,6 +59,7 @@ enum class SequencerState {
     acquire  = 5,
     track    = 6,
     failed   = 7,
+    trim     = 8,
 };
 
 struct Status {

@@ -238,6 +238,7 @@ int main(int argc, char** argv)
     const std::vector<void (*)(Checks&)> cases = {
         start_from_reset, divide_changes, band_boundary, out_of_band, warm_ring,
         loss_of_lock,     lock_timeout,   register_port, overrides,   trim_mechanism,
+        neighbour_check,  trim_order,     startup_writes,
     };
     for (const auto run_case : cases) {
         try {
@@ -251,6 +252,9 @@ int main(int argc, char** argv)
         std::cout << "miss: " << miss << '\n';
     std::cout << "checks = " << checks.count() << '\n';
     std::cout << "failures = " << checks.failures() << '\n';
-    std::cout << "out_of_band_reported = " << checks.out_of_band_reported << std::endl;
+    std::cout << "out_of_band_reported = " << checks.out_of_band_reported << '\n';
+    if (checks.write_lock_us >= 0.0)
+        std::cout << "startup_write_lock_us = " << format("%.3f", checks.write_lock_us) << '\n';
+    std::cout << std::flush;
     return 0;
 }

@@ -28,7 +28,8 @@ public:
     int                             failures() const { return static_cast<int>(misses_.size()); }
     const std::vector<std::string>& misses() const { return misses_; }
 
-    int out_of_band_reported = 0;
+    int    out_of_band_reported = 0;
+    double write_lock_us        = -1.0;   // worst lock from a write during start-up
 
 private:
     int                      count_ = 0;
@@ -155,5 +156,8 @@ void lock_timeout(Checks& checks);
 void register_port(Checks& checks);
 void overrides(Checks& checks);
 void trim_mechanism(Checks& checks);
+void neighbour_check(Checks& checks);
+void trim_order(Checks& checks);
+void startup_writes(Checks& checks);
 
 }  // namespace tulip::bench

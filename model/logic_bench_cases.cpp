@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------------------
 #include "logic_bench.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <map>
 
 namespace tulip::bench {
 
@@ -374,9 +376,10 @@ void register_port(Checks& checks)
     Loop loop;
     loop.run(3);
 
+    // read inside the bias wait
+    const int status  = loop.read(registers::status);
     const int control = loop.read(registers::control);
     const int divide  = loop.read(registers::divide);
-    const int status  = loop.read(registers::status);
     checks.record("register_reset_values",
                   control == registers::auto_relock && divide == 3 &&
                       (status & registers::busy) &&
@@ -386,9 +389,11 @@ void register_port(Checks& checks)
     const int unmapped = loop.read(0x05) | loop.read(0x10) | loop.read(0x1f);
     checks.record("register_unmapped_read_zero", unmapped == 0, format("0x%04x", unmapped));
 
-    // written during the bias wait, before the self-test takes the table
+    startup(loop);
+    const int saved = loop.read(registers::table + 5);
     loop.write(registers::table + 5, 0x123);
     const int entry = loop.read(registers::table + 5);
+    loop.write(registers::table + 5, saved);
     checks.record("register_table_write_read", entry == 0x123, format("0x%03x", entry));
 
     const int fields = registers::auto_relock | registers::band_override_enable |
@@ -405,16 +410,7 @@ void register_port(Checks& checks)
     checks.record("register_divide_write_read", divide_back == 1 && loop.controls().div_sel == 1,
                   format("read %d", divide_back));
 
-    // dropped while the self-test owns the table
-    loop.run_until([&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 2; },
-                   startup_limit);
-    const int stored = loop.read(registers::table);
-    loop.write(registers::table, 0xabc);
-    const int kept = loop.read(registers::table);
-    checks.record("register_table_write_dropped_in_selftest", kept == stored && kept != 0xabc,
-                  format("self-test value %d, read %d", stored, kept));
-
-    startup(loop);
+    loop.run_until([&] { return settled(loop); }, search_limit);
     loop.run(window_span);
     const int codes = loop.read(registers::codes);
     loop.write(registers::codes, 0xffff);
@@ -434,18 +430,29 @@ void register_port(Checks& checks)
     // self-test started from the register while locked
     loop.write(registers::control, registers::auto_relock | registers::selftest_start);
     const int control_after = loop.read(registers::control);
-    bool      table_run     = false;
-    const long taken        = loop.run_until(
+
+    // dropped while the self-test owns the table
+    loop.run_until([&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 2; },
+                   startup_limit);
+    const int stored = loop.read(registers::table);
+    loop.write(registers::table, 0xabc);
+    const int kept = loop.read(registers::table);
+    checks.record("register_table_write_dropped_in_selftest", kept == stored && kept != 0xabc,
+                  format("self-test value %d, read %d", stored, kept));
+
+    bool       table_run = false;
+    const long taken     = loop.run_until(
         [&] {
             table_run = table_run || loop.controls().hold_sel == 1;
             return table_run && settled(loop);
         },
         startup_limit);
+    const int after = loop.read(registers::status);
     checks.record("register_selftest_restart",
-                  control_after == registers::auto_relock && table_run && taken >= 0 &&
-                      loop.status().locked,
-                  format("control 0x%04x, table %s, locked: %s", control_after,
-                         table_run ? "run" : "not run", when(taken).c_str()));
+                  control_after == registers::auto_relock && taken >= 0 &&
+                      loop.status().locked && (after & registers::coverage_ok),
+                  format("control 0x%04x, locked: %s, status 0x%04x", control_after,
+                         when(taken).c_str(), after));
 }
 
 // ------------------------------------------------------------------------------
@@ -485,6 +492,279 @@ void overrides(Checks& checks)
     checks.record("override_cleared_relocks",
                   taken >= 0 && loop.status().locked && loop.controls().band == natural,
                   format("band %d against %d", loop.controls().band, natural));
+}
+
+}  // namespace tulip::bench
+
+namespace tulip::bench {
+
+namespace {
+
+constexpr long   lock_limit = 300;   // periods, 3 us from a divide write
+constexpr int    guard      = 2;
+constexpr double step_clear = 3.0;   // counts above the last step's limit
+
+int sequencer_state(Loop& loop)
+{
+    return status_state(loop.read(registers::status));
+}
+
+// ------------------------------------------------------------------------------
+// Planted band limits
+// ------------------------------------------------------------------------------
+
+enum class Choice { chosen, neighbour, fail };
+
+struct PlantedCase {
+    const char* name;
+    int         div_sel;
+    int         chosen;           // even, so the last step clears the band above
+    bool        above;            // target near the top of the chosen band
+    int         chosen_low;       // stored limits against 16N
+    int         chosen_high;
+    int         neighbour_low;
+    int         neighbour_high;
+    Choice      expected;
+};
+
+// The guard cases put the chosen band's limit on the target's side one to three counts inside
+// and outside the guard. The narrow overlap at N = 16 is four counts less a count of rounding
+// at each stored limit, so both bands fail their guard with unequal margins in either order.
+const PlantedCase planted_cases[] = {
+    {"guard_top_in1",      2, 6,  true,  -14,   3,  -8, 12, Choice::chosen},
+    {"guard_top_in2",      2, 6,  true,  -14,   4,  -8, 12, Choice::chosen},
+    {"guard_top_in3",      2, 6,  true,  -14,   5,  -8, 12, Choice::chosen},
+    {"guard_top_out1",     2, 6,  true,  -14,   1,  -8, 12, Choice::neighbour},
+    {"guard_top_out2",     2, 6,  true,  -14,   0,  -8, 12, Choice::neighbour},
+    {"guard_top_out3",     2, 6,  true,  -14,  -1,  -8, 12, Choice::neighbour},
+    {"guard_bottom_in1",   2, 6,  false,  -3,  14, -12,  8, Choice::chosen},
+    {"guard_bottom_in2",   2, 6,  false,  -4,  14, -12,  8, Choice::chosen},
+    {"guard_bottom_in3",   2, 6,  false,  -5,  14, -12,  8, Choice::chosen},
+    {"guard_bottom_out1",  2, 6,  false,  -1,  14, -12,  8, Choice::neighbour},
+    {"guard_bottom_out2",  2, 6,  false,   0,  14, -12,  8, Choice::neighbour},
+    {"guard_bottom_out3",  2, 6,  false,   1,  14, -12,  8, Choice::neighbour},
+    {"overlap_n16_chosen", 0, 0,  true,  -14,   1,   0, 15, Choice::chosen},
+    {"overlap_n16_above",  0, 0,  true,  -15,   0,  -1, 14, Choice::neighbour},
+    {"gap_n16_fails",      0, 0,  true,  -16,  -1,   1, 16, Choice::fail},
+};
+
+struct PlantedRun {
+    int  band        = -1;
+    int  measured    = -1;
+    int  live        = 0;
+    bool closed      = false;
+    bool search_fail = false;
+    bool locked      = false;
+};
+
+// From a lock at P = 7, the listed entries are written and a divide write starts the search.
+// Entries left at -1 are written back as read, so both runs take the same periods.
+PlantedRun planted_run(double speed, int div_sel, const std::vector<std::pair<int, int>>& entries)
+{
+    PlantedRun run;
+    Loop       loop(speed);
+    startup(loop);
+    for (const auto& [entry, value] : entries) {
+        const int stored = loop.read(registers::table + entry);
+        loop.write(registers::table + entry, value < 0 ? stored : value);
+    }
+
+    loop.write(registers::divide, div_sel);
+    const long found = loop.run_until(
+        [&] {
+            const int state = sequencer_state(loop);
+            return state == static_cast<int>(SequencerState::check) ||
+                   state == static_cast<int>(SequencerState::trim) ||
+                   state == static_cast<int>(SequencerState::failed);
+        },
+        search_limit);
+    if (found < 0)
+        return run;
+    run.live = loop.read(registers::count);
+
+    loop.run_until([&] { return loop.controls().loop_en || loop.status().search_fail; },
+                   search_limit);
+    run.band        = loop.controls().band;
+    run.closed      = loop.controls().loop_en;
+    run.search_fail = loop.status().search_fail;
+    run.locked      = loop.run_until([&] { return settled(loop); }, lock_limit) >= 0 &&
+                 loop.status().locked;
+    return run;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Neighbour check on planted band limits
+// ------------------------------------------------------------------------------
+
+// The comb is moved so that the search ends on the chosen band with the last step clearing
+// the band above. The measured band's limits are planted about the live count, so the check
+// scales by exactly one and the planted counts meet the target as written.
+void neighbour_check(Checks& checks)
+{
+    for (const PlantedCase& test : planted_cases) {
+        const int    target   = target_count(test.div_sel);
+        const int    ratio    = divide_ratio(test.div_sel);
+        const int    measured = test.chosen + 1;
+        const double speed =
+            (target + ratio / 2.0 + step_clear) / make_plant()->window_count(measured, 2);
+        const int    other     = test.above ? test.chosen + 1 : test.chosen - 1;
+        const std::string name = std::string("neighbour_") + test.name;
+
+        std::unique_ptr<BenchPlant> ring = make_plant();
+        ring->set_speed(speed);
+        const std::set<int> bands = expected_bands(*ring, test.div_sel);
+        if (bands != std::set<int>{test.chosen} || other < 0 || other > 15) {
+            checks.record(name, false, format("search ends on %s, expected %d",
+                                              describe(bands).c_str(), test.chosen));
+            continue;
+        }
+
+        std::vector<std::pair<int, int>> entries = {
+            {2 * measured, -1}, {2 * measured + 1, -1}, {2 * test.chosen, -1},
+            {2 * test.chosen + 1, -1}, {2 * other, -1}, {2 * other + 1, -1}};
+        const PlantedRun first = planted_run(speed, test.div_sel, entries);
+        if (first.live <= target + ratio / 2) {
+            checks.record(name, false, format("live count %d does not clear band %d", first.live,
+                                              measured));
+            continue;
+        }
+
+        // The measured band's limits sum to twice the live count. Where the neighbour is the
+        // measured band, its far limit takes up the difference.
+        std::map<int, int> values;
+        values[2 * measured]      = first.live - 12;
+        values[2 * measured + 1]  = first.live + 12;
+        values[2 * test.chosen]     = target + test.chosen_low;
+        values[2 * test.chosen + 1] = target + test.chosen_high;
+        values[2 * other]           = target + test.neighbour_low;
+        values[2 * other + 1]       = other == measured
+                                          ? 2 * first.live - target - test.neighbour_low
+                                          : target + test.neighbour_high;
+        for (auto& [entry, value] : entries)
+            value = values.at(entry);
+        const PlantedRun run = planted_run(speed, test.div_sel, entries);
+
+        const int  expected_band = test.expected == Choice::neighbour ? other : test.chosen;
+        const bool fails         = test.expected == Choice::fail;
+        const bool band_ok       = run.band == expected_band && run.live == first.live;
+        const bool outcome_ok    = fails ? run.search_fail && !run.closed
+                                         : run.closed && !run.search_fail;
+        const bool lock_ok       = test.expected != Choice::chosen || run.locked;
+        checks.record(name, band_ok && outcome_ok && lock_ok,
+                      format("band %d, expected %d%s, live %d, loop %s, search_fail %d%s",
+                             run.band, expected_band, fails ? " with search_fail" : "", run.live,
+                             run.closed ? "closed" : "open", run.search_fail,
+                             test.expected == Choice::chosen
+                                 ? (run.locked ? ", locked" : ", no lock")
+                                 : ""));
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Trim switched under the hold
+// ------------------------------------------------------------------------------
+
+void trim_order(Checks& checks)
+{
+    Loop     loop;
+    Controls before        = loop.controls();
+    long     last_change   = -1;
+    long     shortest      = -1;
+    int      changes       = 0;
+    int      unheld        = 0;
+    int      releases      = 0;
+
+    const auto watch = [&] {
+        const Controls now = loop.controls();
+        if (now.trim != before.trim) {
+            ++changes;
+            last_change = loop.periods();
+            if (now.hold_sel == 0 || now.loop_en)
+                ++unheld;
+        }
+        if (now.loop_en && !before.loop_en) {
+            ++releases;
+            const long gap = last_change < 0 ? -1 : loop.periods() - last_change;
+            if (last_change >= 0 && (shortest < 0 || gap < shortest))
+                shortest = gap;
+        }
+        before = now;
+        return settled(loop);
+    };
+
+    loop.run_until(watch, startup_limit);
+    for (const int to : {0, 2, 1, 3}) {
+        loop.write(registers::divide, to);
+        watch();
+        loop.run_until([&] { return loop.status().busy; }, 4);
+        loop.run_until(watch, search_limit);
+    }
+
+    checks.record("trim_changes_under_hold", changes > 0 && unheld == 0,
+                  format("%d trim changes, %d of them with the hold off or the loop closed",
+                         changes, unheld));
+    checks.record("trim_release_two_periods_later", releases > 0 && shortest >= 2,
+                  format("%d loop releases, the soonest %ld periods after a trim change", releases,
+                         shortest));
+}
+
+// ------------------------------------------------------------------------------
+// Divide writes during the bias wait and the self-test
+// ------------------------------------------------------------------------------
+
+void startup_writes(Checks& checks)
+{
+    double worst = 0.0;
+
+    for (const bool in_bias : {true, false}) {
+        Loop loop;
+        const int div_sel = in_bias ? 1 : 0;
+        if (in_bias) {
+            loop.run(2);
+        } else {
+            loop.run_until([&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 5; },
+                           startup_limit);
+        }
+        const int before = sequencer_state(loop);
+        const int state  = static_cast<int>(in_bias ? SequencerState::bias : SequencerState::selftest);
+
+        const long          start    = loop.periods();
+        loop.write(registers::divide, div_sel);
+        const long          taken    = search_after_write(loop, start);
+        const int           band     = loop.controls().band;
+        const std::set<int> expected = expected_bands(loop.ring(), div_sel);
+        const bool          locked   = loop.status().locked;
+        const std::string   name     = in_bias ? "write_in_bias_wait" : "write_in_selftest";
+        worst = taken >= 0 && locked && worst >= 0.0 ? std::max(worst, microseconds(taken)) : -1.0;
+
+        checks.record(name + "_band", before == state && expected.count(band) == 1,
+                      format("state %d at the write, band %d, expected %s", before, band,
+                             describe(expected).c_str()));
+        const std::string detail = lock_detail(loop, taken, "the write");
+        checks.record(name + "_lock",
+                      locked && taken <= lock_limit && locked_and_near(loop, taken), detail);
+
+        const int status = loop.read(registers::status);
+        checks.record(name + "_coverage_waits", !(status & registers::coverage_ok),
+                      format("status 0x%04x", status));
+
+        loop.write(registers::control, registers::auto_relock | registers::selftest_start);
+        bool       table_run = false;
+        const long relocked  = loop.run_until(
+            [&] {
+                table_run = table_run || loop.controls().hold_sel == 1;
+                return table_run && settled(loop);
+            },
+            startup_limit);
+        const int after = loop.read(registers::status);
+        checks.record(name + "_coverage_after_selftest",
+                      relocked >= 0 && loop.status().locked && (after & registers::coverage_ok),
+                      format("self-test %s, locked again: %s, status 0x%04x",
+                             table_run ? "run" : "not run", when(relocked).c_str(), after));
+    }
+    checks.write_lock_us = worst;
 }
 
 }  // namespace tulip::bench

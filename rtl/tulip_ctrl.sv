@@ -2,9 +2,12 @@
 // tulip_ctrl.sv  Tulip-Span control logic
 // ------------------------------------------------------------------------------
 module tulip_ctrl #(
-    parameter int BIAS_WAIT    = 100,
+    // The bias bench settles within 33 ns of its supply ramp at every corner, so the wait of
+    // 10 reference periods from reset release keeps a margin of three.
+    parameter int BIAS_WAIT    = 10,
     parameter int HOLD_SETTLE  = 3,
     parameter int BAND_SETTLE  = 2,
+    parameter int TRIM_SETTLE  = 2,
     parameter int PARK_CYCLES  = 2,
     parameter int LOCK_TIMEOUT = 4,
     parameter int LOCK_WINDOWS = 2,
@@ -61,14 +64,25 @@ module tulip_ctrl #(
     logic [3:0]  table_band_b;
     logic [11:0] low_a;
     logic [11:0] high_a;
+    logic        held_a;
     logic [11:0] low_b;
     logic [11:0] high_b;
+    logic        held_b;
 
     logic        check_start;
+    logic        check_abort;
+    logic        check_neighbour;
     logic [8:0]  target;
     logic [11:0] live;
+    logic [3:0]  measured_band;
+    logic [3:0]  check_band;
+    logic        measure_request;
+    logic        measure_high;
+    logic        measure_done;
+    logic [12:0] measure_count;
     logic        check_done;
     logic        check_in_range;
+    logic [3:0]  check_chosen;
     logic [2:0]  check_trim;
 
     logic        coverage_ok;
@@ -156,9 +170,11 @@ module tulip_ctrl #(
         .band_a         (table_band_a),
         .low_a          (low_a),
         .high_a         (high_a),
+        .held_a         (held_a),
         .band_b         (table_band_b),
         .low_b          (low_b),
-        .high_b         (high_b)
+        .high_b         (high_b),
+        .held_b         (held_b)
     );
 
     // ------------------------------------------------------------------------------
@@ -169,6 +185,7 @@ module tulip_ctrl #(
         .BIAS_WAIT    (BIAS_WAIT),
         .HOLD_SETTLE  (HOLD_SETTLE),
         .BAND_SETTLE  (BAND_SETTLE),
+        .TRIM_SETTLE  (TRIM_SETTLE),
         .LOCK_TIMEOUT (LOCK_TIMEOUT),
         .LOCK_WINDOWS (LOCK_WINDOWS)
     ) sequencer (
@@ -196,10 +213,19 @@ module tulip_ctrl #(
         .low_a                (low_a),
         .high_a               (high_a),
         .check_start          (check_start),
+        .check_abort          (check_abort),
+        .check_neighbour      (check_neighbour),
         .target               (target),
         .live                 (live),
+        .measured_band        (measured_band),
+        .check_band           (check_band),
+        .measure_request      (measure_request),
+        .measure_high         (measure_high),
+        .measure_done         (measure_done),
+        .measure_count        (measure_count),
         .check_done           (check_done),
         .check_in_range       (check_in_range),
+        .check_chosen         (check_chosen),
         .check_trim           (check_trim),
         .band                 (band),
         .trim                 (trim),
@@ -216,18 +242,30 @@ module tulip_ctrl #(
     tulip_band_check #(
         .GUARD (GUARD)
     ) band_check (
-        .clk           (clk),
-        .rst_n         (rst_sync_n),
-        .start         (check_start),
-        .target        (target),
-        .live          (live),
-        .low_chosen    (low_a),
-        .high_chosen   (high_a),
-        .low_measured  (low_b),
-        .high_measured (high_b),
-        .done          (check_done),
-        .in_range      (check_in_range),
-        .trim_code     (check_trim)
+        .clk              (clk),
+        .rst_n            (rst_sync_n),
+        .start            (check_start),
+        .abort            (check_abort),
+        .neighbour_enable (check_neighbour),
+        .target           (target),
+        .live             (live),
+        .first_band       (band),
+        .measured_band    (measured_band),
+        .check_band       (check_band),
+        .low_check        (low_a),
+        .high_check       (high_a),
+        .held_check       (held_a),
+        .low_measured     (low_b),
+        .high_measured    (high_b),
+        .held_measured    (held_b),
+        .measure_request  (measure_request),
+        .measure_high     (measure_high),
+        .measure_done     (measure_done),
+        .measure_count    (measure_count),
+        .done             (check_done),
+        .in_range         (check_in_range),
+        .chosen_band      (check_chosen),
+        .trim_code        (check_trim)
     );
 
 endmodule

@@ -2,9 +2,10 @@
 // tulip_sequencer.sv  Start-up, self-test, band search, trim and lock
 // ------------------------------------------------------------------------------
 module tulip_sequencer #(
-    parameter int BIAS_WAIT    = 100,
+    parameter int BIAS_WAIT    = 10,
     parameter int HOLD_SETTLE  = 3,
     parameter int BAND_SETTLE  = 2,
+    parameter int TRIM_SETTLE  = 2,
     parameter int LOCK_TIMEOUT = 4,
     parameter int LOCK_WINDOWS = 2
 ) (
@@ -40,10 +41,19 @@ module tulip_sequencer #(
 
     // band check
     output logic        check_start,
+    output logic        check_abort,
+    output logic        check_neighbour,
     output logic [8:0]  target,
     output logic [11:0] live,
+    output logic [3:0]  measured_band,
+    input  logic [3:0]  check_band,
+    input  logic        measure_request,
+    input  logic        measure_high,
+    output logic        measure_done,
+    output logic [12:0] measure_count,
     input  logic        check_done,
     input  logic        check_in_range,
+    input  logic [3:0]  check_chosen,
     input  logic [2:0]  check_trim,
 
     // analog controls and status
@@ -71,6 +81,7 @@ module tulip_sequencer #(
     localparam logic [3:0] ST_ACQUIRE  = 4'd5;
     localparam logic [3:0] ST_TRACK    = 4'd6;
     localparam logic [3:0] ST_FAILED   = 4'd7;
+    localparam logic [3:0] ST_TRIM     = 4'd8;
 
     localparam logic [1:0] HOLD_NONE = 2'd0;
     localparam logic [1:0] HOLD_LOW  = 2'd1;
@@ -80,6 +91,7 @@ module tulip_sequencer #(
     localparam logic [9:0] BIAS_COUNT   = BIAS_WAIT[9:0];
     localparam logic [9:0] HOLD_COUNT   = HOLD_SETTLE[9:0];
     localparam logic [9:0] BAND_COUNT   = BAND_SETTLE[9:0];
+    localparam logic [9:0] TRIM_COUNT   = TRIM_SETTLE[9:0] - 10'd1;
     localparam logic [2:0] TIMEOUT_LAST = LOCK_TIMEOUT[2:0] - 3'd1;
     localparam logic [1:0] GOOD_LAST    = LOCK_WINDOWS[1:0] - 2'd1;
 
@@ -129,7 +141,6 @@ module tulip_sequencer #(
     logic [3:0]  bit_mask;
     logic [3:0]  band_cleared;
     logic        forced_band;
-    logic [3:0]  measured_band;
     logic        too_fast;
     logic [2:0]  windows;
     logic [1:0]  good_run;
@@ -137,18 +148,28 @@ module tulip_sequencer #(
     logic        window_bad;
     logic        enter_selftest;
     logic        enter_search;
+    logic        bias_done;
+    logic        divide_pending;
     logic        loss;
     logic [11:0] entry_mean;
     logic        unused_round;
     logic [4:0]  next_entry;
 
     assign busy = state == ST_BIAS || state == ST_SELFTEST || state == ST_COVERAGE ||
-                  state == ST_SEARCH || state == ST_CHECK || state == ST_ACQUIRE;
+                  state == ST_SEARCH || state == ST_CHECK || state == ST_TRIM ||
+                  state == ST_ACQUIRE;
 
     assign window_start = launch && wait_count == 10'd0;
 
-    assign table_band_a = state == ST_COVERAGE ? cover_band : band;
+    assign table_band_a = state == ST_COVERAGE ? cover_band :
+                          state == ST_CHECK    ? check_band : band;
     assign table_band_b = measured_band;
+
+    // live limit counts for the band check, 16 cycles doubled
+    assign measure_done    = state == ST_CHECK && window_done;
+    assign measure_count   = {1'b0, window_count[11:0]} << 1;
+    assign check_abort     = window_abort;
+    assign check_neighbour = !forced_band;
 
     // self-test entry, the mean of two windows rounded
     assign {entry_mean, unused_round} = {1'b0, first_count} + {1'b0, window_count} + 13'd1;
@@ -174,10 +195,13 @@ module tulip_sequencer #(
     assign window_bad  = window_count < loss_low || window_count > loss_high;
     assign loss        = state == ST_TRACK && window_done && window_bad;
 
+    // A divide write gives the self-test way to the search, and one during the bias wait
+    // starts the search when the wait ends. The coverage scan ends in the search anyway.
+    assign bias_done      = state == ST_BIAS && wait_count == 10'd0;
     assign enter_selftest = (selftest_start && state != ST_BIAS) ||
-                            (state == ST_BIAS && wait_count == 10'd0);
-    assign enter_search   = (divide_write && state != ST_BIAS && state != ST_SELFTEST &&
-                             state != ST_COVERAGE) ||
+                            (bias_done && !divide_pending && !divide_write);
+    assign enter_search   = (divide_write && state != ST_BIAS && state != ST_COVERAGE) ||
+                            (bias_done && (divide_pending || divide_write)) ||
                             (state == ST_COVERAGE && cover_band == 4'd15) ||
                             (loss && auto_relock);
 
@@ -189,39 +213,44 @@ module tulip_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= ST_BIAS;
-            wait_count    <= BIAS_COUNT;
-            launch        <= 1'b0;
-            window_long   <= 1'b0;
-            entry         <= 5'd0;
-            second_window <= 1'b0;
-            first_count   <= 12'd0;
-            cover_band    <= 4'd0;
-            covered       <= 4'd0;
-            bit_index     <= 2'd0;
-            forced_band   <= 1'b0;
-            measured_band <= 4'd0;
-            live          <= 12'd0;
-            windows       <= 3'd0;
-            good_run      <= 2'd0;
-            table_write   <= 1'b0;
-            table_entry   <= 5'd0;
-            table_value   <= 12'd0;
-            check_start   <= 1'b0;
-            band          <= 4'd0;
-            trim          <= 3'd0;
-            loop_en       <= 1'b0;
-            hold_sel      <= HOLD_MID;
-            locked        <= 1'b0;
-            lost_lock     <= 1'b0;
-            search_fail   <= 1'b0;
-            coverage_ok   <= 1'b0;
+            state          <= ST_BIAS;
+            wait_count     <= BIAS_COUNT;
+            launch         <= 1'b0;
+            divide_pending <= 1'b0;
+            window_long    <= 1'b0;
+            entry          <= 5'd0;
+            second_window  <= 1'b0;
+            first_count    <= 12'd0;
+            cover_band     <= 4'd0;
+            covered        <= 4'd0;
+            bit_index      <= 2'd0;
+            forced_band    <= 1'b0;
+            measured_band  <= 4'd0;
+            live           <= 12'd0;
+            windows        <= 3'd0;
+            good_run       <= 2'd0;
+            table_write    <= 1'b0;
+            table_entry    <= 5'd0;
+            table_value    <= 12'd0;
+            check_start    <= 1'b0;
+            band           <= 4'd0;
+            trim           <= 3'd0;
+            loop_en        <= 1'b0;
+            hold_sel       <= HOLD_MID;
+            locked         <= 1'b0;
+            lost_lock      <= 1'b0;
+            search_fail    <= 1'b0;
+            coverage_ok    <= 1'b0;
         end else begin
             table_write <= 1'b0;
             check_start <= 1'b0;
 
             if (launch && wait_count != 10'd0)
                 wait_count <= wait_count - 10'd1;
+            if (state == ST_BIAS && divide_write)
+                divide_pending <= 1'b1;
+            else if (state != ST_BIAS)
+                divide_pending <= 1'b0;
             if (window_start)
                 launch <= 1'b0;
 
@@ -323,23 +352,42 @@ module tulip_sequencer #(
                             end
                         end
 
-                    // close the loop only on a band that holds the target
-                    ST_CHECK:
+                    // a limit counted live where the table does not hold the band
+                    ST_CHECK: begin
+                        if (measure_request) begin
+                            band        <= check_band;
+                            hold_sel    <= measure_high ? HOLD_HIGH : HOLD_LOW;
+                            window_long <= 1'b0;
+                            launch      <= 1'b1;
+                            wait_count  <= HOLD_COUNT;
+                        end
                         if (check_done) begin
+                            band     <= check_chosen;
+                            hold_sel <= HOLD_MID;
                             if (check_in_range) begin
-                                trim        <= trim_override_enable ? trim_override : check_trim;
-                                loop_en     <= 1'b1;
-                                hold_sel    <= HOLD_NONE;
-                                state       <= ST_ACQUIRE;
-                                windows     <= 3'd0;
-                                good_run    <= 2'd0;
-                                window_long <= 1'b1;
-                                launch      <= 1'b1;
-                                wait_count  <= 10'd0;
+                                trim       <= trim_override_enable ? trim_override : check_trim;
+                                state      <= ST_TRIM;
+                                wait_count <= hold_sel == HOLD_MID ? TRIM_COUNT : HOLD_COUNT;
                             end else begin
                                 search_fail <= 1'b1;
                                 state       <= ST_FAILED;
                             end
+                        end
+                    end
+
+                    // An idle slave element holds no charge, so the trim is switched while the
+                    // hold still drives the slave and the loop is released TRIM_SETTLE later.
+                    ST_TRIM:
+                        if (wait_count != 10'd0) begin
+                            wait_count <= wait_count - 10'd1;
+                        end else begin
+                            loop_en     <= 1'b1;
+                            hold_sel    <= HOLD_NONE;
+                            state       <= ST_ACQUIRE;
+                            windows     <= 3'd0;
+                            good_run    <= 2'd0;
+                            window_long <= 1'b1;
+                            launch      <= 1'b1;
                         end
 
                     // windows back to back from loop closure
