@@ -238,7 +238,7 @@ int main(int argc, char** argv)
     const std::vector<void (*)(Checks&)> cases = {
         start_from_reset, divide_changes, band_boundary, out_of_band, warm_ring,
         loss_of_lock,     lock_timeout,   register_port, overrides,   trim_mechanism,
-        neighbour_check,  trim_order,     startup_writes,
+        neighbour_check,  trim_order,     startup_writes, scale_sweep,
     };
     for (const auto run_case : cases) {
         try {

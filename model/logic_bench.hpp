@@ -159,5 +159,6 @@ void trim_mechanism(Checks& checks);
 void neighbour_check(Checks& checks);
 void trim_order(Checks& checks);
 void startup_writes(Checks& checks);
+void scale_sweep(Checks& checks);
 
 }  // namespace tulip::bench
