@@ -25,7 +25,7 @@ namespace {
 
 constexpr long startup_limit  = 8000;   // from reset, self-test included
 constexpr long change_limit   = 2000;   // from a divide write
-constexpr long bias_write     = 50;     // after reset, inside the bias wait
+constexpr long bias_write     = 3;      // after reset, inside the bias wait
 constexpr long selftest_write = 100;    // after the self-test first forces a limit
 
 class Loop {
@@ -78,6 +78,21 @@ private:
     LoopModel                model_;
     std::vector<MonitorEdge> edges_;
 };
+
+SequencerState sequencer_state(Loop& loop)
+{
+    loop.logic().select(registers::status);
+    loop.step();
+    return static_cast<SequencerState>((loop.logic().read_data() >> registers::state_shift) & 0xf);
+}
+
+// A write meant for the bias wait or the self-test that lands elsewhere would test
+// nothing, so the sweep stops on it.
+void require_state(Loop& loop, SequencerState state, const std::string& name)
+{
+    if (sequencer_state(loop) != state)
+        throw ModelError("the " + name + " had ended before its write");
+}
 
 bool self_testing(const Logic& logic)
 {
@@ -143,6 +158,7 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
             Loop loop(fit, scale);
             loop.logic().reset();
             loop.run_until([] { return false; }, bias_write);
+            require_state(loop, SequencerState::bias, "bias wait");
             SweepCase write{scale, "write in bias wait", div_sel, CaseKind::startup};
             write.holdable = holds_target(table, div_sel);
             cases.push_back(finish(loop, write, loop.change(div_sel, startup_limit), startup_limit));
@@ -151,8 +167,10 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
             Loop loop(fit, scale);
             loop.logic().reset();
             const long start = loop.run_until([&] { return self_testing(loop.logic()); }, startup_limit);
-            if (start >= 0)
+            if (start >= 0) {
                 loop.run_until([] { return false; }, selftest_write);
+                require_state(loop, SequencerState::selftest, "self-test");
+            }
             SweepCase write{scale, "write in self-test", div_sel, CaseKind::startup};
             write.holdable = holds_target(table, div_sel);
             const long periods = start < 0 ? -1 : loop.change(div_sel, startup_limit);
