@@ -79,6 +79,16 @@ private:
     std::vector<MonitorEdge> edges_;
 };
 
+// The logic's band where the model's search can end there, else the nearest counts' band
+int model_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale, int band)
+{
+    const std::vector<Search> ends = search_ends(fit, table, div_sel, scale);
+    for (const Search& end : ends)
+        if (end.band == band)
+            return band;
+    return ends.front().band;
+}
+
 SequencerState sequencer_state(Loop& loop)
 {
     loop.logic().select(registers::status);
@@ -147,7 +157,7 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
             change.holdable = holds_target(table, order[i]);
             const long periods = loop.change(order[i], change_limit);
             change = finish(loop, change, periods, change_limit);
-            change.model_band = search_band(fit, table, order[i], scale).band;
+            change.model_band = model_band(fit, table, order[i], scale, change.band);
             cases.push_back(change);
         }
     }

@@ -240,43 +240,20 @@ Search search_band(const LoopFit& fit, int div_sel, double scale)
     return search_band(fit, band_table(fit, scale), div_sel, scale);
 }
 
-Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale)
+namespace {
+
+enum class Rounding { nearest, down, up };
+
+Search finish_search(const BandTable& table, Search search, int band)
 {
-    const RingTable ring(fit.ring);
-    const int  divide = divide_ratio(div_sel);
-    const long target = 16L * divide;
-    auto count = [&](int band, int cycles) {
-        return window_counts(scale * ring.frequency(band, fit.filter.vmid), fit.fref, cycles);
-    };
-
-    // Three 16-cycle steps and a 32-cycle step at Vmid. A step clears its bit when the
-    // count exceeds the target by half a band step, 8N + N/4 or 16N + N/2.
-    Search search;
-    search.target = target;
-    int band = 8;
-    for (int bit = 8; bit >= 1; bit /= 2) {
-        const bool last  = bit == 1;
-        const long limit = last ? target + divide / 2 : target / 2 + divide / 4;
-        const long live  = count(band, last ? 32 : 16);
-        const bool fast  = live > limit;
-        if (last) {
-            search.measured = band;
-            search.live     = live;
-        }
-        if (fast)
-            band &= ~bit;
-        if (!last)
-            band |= bit / 2;
-    }
-
     // The chosen band, then its neighbour on the target's side. Where both miss their
     // guards, the one whose scaled range holds the target with more room is taken.
-    BandCheck chosen = check_band(table, band, search.measured, search.live, target);
+    BandCheck chosen = check_band(table, band, search.measured, search.live, search.target);
     if (!chosen.in_range) {
         const bool above = 2 * chosen.target > chosen.low + chosen.high;
         const int  next  = above ? band + 1 : band - 1;
         if (next >= 0 && next < 16) {
-            const BandCheck neighbour = check_band(table, next, search.measured, search.live, target);
+            const BandCheck neighbour = check_band(table, next, search.measured, search.live, search.target);
             const bool take = neighbour.in_range ||
                               (!chosen.inside && neighbour.inside) ||
                               (chosen.inside && neighbour.inside && neighbour.margin > chosen.margin);
@@ -295,6 +272,71 @@ Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, doub
     search.point_denominator = chosen.high - chosen.low;
     return search;
 }
+
+// The search with each step's count rounded as rounding[step] says
+Search search_counted(const LoopFit& fit, const RingTable& ring, const BandTable& table,
+                      int div_sel, double scale, const Rounding rounding[4])
+{
+    const int  divide = divide_ratio(div_sel);
+    const long target = 16L * divide;
+
+    // Three 16-cycle steps and a 32-cycle step at Vmid. A step clears its bit when the
+    // count exceeds the target by half a band step, 8N + N/4 or 16N + N/2.
+    Search search;
+    search.target = target;
+    int band = 8;
+    int step = 0;
+    for (int bit = 8; bit >= 1; bit /= 2, ++step) {
+        const bool   last  = bit == 1;
+        const long   limit = last ? target + divide / 2 : target / 2 + divide / 4;
+        const double exact = window_count(scale * ring.frequency(band, fit.filter.vmid), fit.fref,
+                                          last ? 32 : 16);
+        const long live = rounding[step] == Rounding::nearest ? std::lround(exact)
+                          : rounding[step] == Rounding::down  ? static_cast<long>(std::floor(exact))
+                                                              : static_cast<long>(std::ceil(exact));
+        if (last) {
+            search.measured = band;
+            search.live     = live;
+        }
+        if (live > limit)
+            band &= ~bit;
+        if (!last)
+            band |= bit / 2;
+    }
+    return finish_search(table, search, band);
+}
+
+}  // namespace
+
+Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale)
+{
+    const Rounding nearest[4] = {Rounding::nearest, Rounding::nearest, Rounding::nearest,
+                                 Rounding::nearest};
+    return search_counted(fit, RingTable(fit.ring), table, div_sel, scale, nearest);
+}
+
+std::vector<Search> search_ends(const LoopFit& fit, const BandTable& table, int div_sel,
+                                double scale)
+{
+    const RingTable ring(fit.ring);
+    const Rounding nearest[4] = {Rounding::nearest, Rounding::nearest, Rounding::nearest,
+                                 Rounding::nearest};
+    std::vector<Search> ends = {search_counted(fit, ring, table, div_sel, scale, nearest)};
+    for (int mask = 0; mask < 16; ++mask) {
+        Rounding rounding[4];
+        for (int step = 0; step < 4; ++step)
+            rounding[step] = (mask >> step) & 1 ? Rounding::up : Rounding::down;
+        const Search search = search_counted(fit, ring, table, div_sel, scale, rounding);
+        const bool seen = std::any_of(ends.begin(), ends.end(), [&](const Search& other) {
+            return other.band == search.band && other.measured == search.measured &&
+                   other.live == search.live;
+        });
+        if (!seen)
+            ends.push_back(search);
+    }
+    return ends;
+}
+
 
 // ------------------------------------------------------------------------------
 // Trim map

@@ -91,6 +91,12 @@ struct Search {
 Search search_band(const LoopFit& fit, int div_sel, double scale = 1.0);
 Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale);
 
+// Every distinct end of the search when each count may come out one below or one above
+// its exact value, as the gate's phase against the ring decides. The nearest counts'
+// search comes first.
+std::vector<Search> search_ends(const LoopFit& fit, const BandTable& table, int div_sel,
+                                double scale);
+
 // ------------------------------------------------------------------------------
 // Trim map
 // ------------------------------------------------------------------------------

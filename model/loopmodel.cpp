@@ -289,53 +289,64 @@ int command_analyze(const Options& options)
     const FilterFit& filter = fit.filter;
 
     std::cout << "# corner " << fit.corner << ", trim map " << options.text("--trim-map") << '\n';
-    std::cout << "# corner  N   band  trim  update  vctrl_V  phase_pi  K       K_formula  latency  "
+    std::cout << "# corner  N   band   trim  update  vctrl_V  phase_pi  K       K_formula  latency  "
                  "poles (|z| angle_deg)            bw_MHz  bw_taps  peak_dB\n";
 
     double bandwidth_low = 1e300, bandwidth_high = 0.0, peaking = -1e300, latency = 0.0;
     bool failed = false;
+    const BandTable table = band_table(fit);
     for (int div_sel = 0; div_sel < divide_settings; ++div_sel) {
         const int divide = divide_ratio(div_sel);
-        const Search search = search_band(fit, div_sel);
-        if (!search.in_range) {
-            std::cout << "# " << fit.corner << "  " << divide << ": search ends on band " << search.band
-                      << " (table " << search.low << " .. " << search.high << ", live " << search.live
-                      << "), which does not hold " << search.target << ", so the search fails\n";
-            failed = true;
-            continue;
+        const std::vector<Search> ends = search_ends(fit, table, div_sel, 1.0);
+        std::vector<std::pair<int, int>> analysed;
+        for (std::size_t end = 0; end < ends.size(); ++end) {
+            const Search& search = ends[end];
+            if (!search.in_range) {
+                std::cout << "# " << fit.corner << "  " << divide << ": search ends on band " << search.band
+                          << " (table " << search.low << " .. " << search.high << ", live " << search.live
+                          << "), which does not hold " << search.target << ", so the search fails\n";
+                failed = true;
+                continue;
+            }
+            Controls controls;
+            controls.band    = search.band;
+            controls.trim    = trim_code(map, search);
+            controls.div_sel = div_sel;
+            controls.loop_en = true;
+            const std::pair<int, int> codes(controls.band, controls.trim);
+            if (std::find(analysed.begin(), analysed.end(), codes) != analysed.end())
+                continue;
+            analysed.push_back(codes);
+            const double update = filter.update[controls.trim];
+
+            const Lock      lock   = lock_point(fit, controls);
+            const LoopModel model  = locked_model(fit, controls, lock);
+            const OpenLoop  open   = measure_open_loop(model, controls);
+            const Closed    closed = measure_closed_loop(model, controls);
+            const Closed    taps   = closed_from_taps(open, update, fit.fref);
+            const std::vector<Complex> poles = loop_poles(open, update);
+
+            std::ostringstream pole_text;
+            for (std::size_t i = 0; i < poles.size() && i < 3; ++i)
+                pole_text << fixed(std::abs(poles[i]), 3) << " " << fixed(std::arg(poles[i]) * 180 / M_PI, 1)
+                          << (i + 1 < std::min<std::size_t>(poles.size(), 3) ? ", " : "");
+            char row[320];
+            std::snprintf(row, sizeof row,
+                          "# %-6s  %-2d  %4d%c  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
+                          fit.corner.c_str(), divide, controls.band, end == 0 ? ' ' : '*', controls.trim,
+                          update, lock.vctrl, lock.phase / M_PI, open.gain,
+                          formula_gain(model, controls.band, lock.vctrl), open.latency,
+                          pole_text.str().c_str(), closed.bandwidth / 1e6, taps.bandwidth / 1e6,
+                          closed.peaking_db);
+            std::cout << row;
+
+            bandwidth_low  = std::min(bandwidth_low, closed.bandwidth);
+            bandwidth_high = std::max(bandwidth_high, closed.bandwidth);
+            peaking        = std::max(peaking, closed.peaking_db);
+            latency        = std::max(latency, open.latency);
         }
-        Controls controls;
-        controls.band    = search.band;
-        controls.trim    = trim_code(map, search);
-        controls.div_sel = div_sel;
-        controls.loop_en = true;
-        const double update = filter.update[controls.trim];
-
-        const Lock      lock   = lock_point(fit, controls);
-        const LoopModel model  = locked_model(fit, controls, lock);
-        const OpenLoop  open   = measure_open_loop(model, controls);
-        const Closed    closed = measure_closed_loop(model, controls);
-        const Closed    taps   = closed_from_taps(open, update, fit.fref);
-        const std::vector<Complex> poles = loop_poles(open, update);
-
-        std::ostringstream pole_text;
-        for (std::size_t i = 0; i < poles.size() && i < 3; ++i)
-            pole_text << fixed(std::abs(poles[i]), 3) << " " << fixed(std::arg(poles[i]) * 180 / M_PI, 1)
-                      << (i + 1 < std::min<std::size_t>(poles.size(), 3) ? ", " : "");
-        char row[320];
-        std::snprintf(row, sizeof row,
-                      "# %-6s  %-2d  %4d  %4d  %6.3f  %7.4f  %8.3f  %6.4f  %9.4f  %7.3f  %-32s %6.2f  %7.2f  %7.2f\n",
-                      fit.corner.c_str(), divide, controls.band, controls.trim, update, lock.vctrl, lock.phase / M_PI,
-                      open.gain, formula_gain(model, controls.band, lock.vctrl), open.latency,
-                      pole_text.str().c_str(), closed.bandwidth / 1e6, taps.bandwidth / 1e6,
-                      closed.peaking_db);
-        std::cout << row;
-
-        bandwidth_low  = std::min(bandwidth_low, closed.bandwidth);
-        bandwidth_high = std::max(bandwidth_high, closed.bandwidth);
-        peaking        = std::max(peaking, closed.peaking_db);
-        latency        = std::max(latency, open.latency);
     }
+    std::cout << "# * a band that the search reaches where a count comes out one off its nearest value\n";
 
     // K at every band over its control range
     double gain_low = 1e300, gain_high = 0.0;

@@ -329,6 +329,14 @@ TEST_CASE(band_search_compares_whole_counts_like_the_logic)
     CHECK(search_band(fit, 2, 198.6 / band8).band == 7);
     CHECK(search_band(fit, 2, 197.4 / band8).band == 8);
 
+    // 198.4 comes out as 199 at some gate phases, which clears the bit
+    const double scale = 198.4 / band8;
+    const std::vector<Search> ends = search_ends(fit, band_table(fit, scale), 2, scale);
+    CHECK(ends.size() >= 2);
+    CHECK(ends.front().band == 8);
+    CHECK(std::any_of(ends.begin(), ends.end(), [](const Search& end) { return end.band == 7; }));
+    CHECK(std::none_of(ends.begin(), ends.end(), [](const Search& end) { return end.band > 8 || end.band < 7; }));
+
     // Last step, 32 cycles against 16N + N/2 = 264 at N = 16, on band 1 after 8, 4 and 2 clear
     const double band1 = 1.5e9 * std::pow(1.06, 1) * 32.0 / (2.0 * fit.fref);
     CHECK(search_band(fit, 0, 264.4 / band1).measured == 1);
