@@ -8,11 +8,8 @@
 #include "sweep.hpp"
 #include "text.hpp"
 
-#include <algorithm>
-#include <cstdio>
 #include <ctime>
 #include <iostream>
-#include <map>
 #include <string>
 
 using namespace tulip;
@@ -70,8 +67,7 @@ public:
         return status.locked || status.search_fail;
     }
 
-    Logic&     logic() { return logic_; }
-    LoopModel& model() { return model_; }
+    Logic& logic() { return logic_; }
 
 private:
     Logic                    logic_;
@@ -116,9 +112,10 @@ SweepCase finish(Loop& loop, SweepCase sweep, long periods, long limit)
     sweep.periods = periods;
     sweep.limit   = limit;
     sweep.band    = loop.logic().controls().band;
-    sweep.outcome = periods < 0       ? Outcome::timeout
-                    : status.locked   ? Outcome::locked
-                                      : Outcome::search_fail;
+    if (periods < 0)
+        sweep.outcome = Outcome::timeout;
+    else
+        sweep.outcome = status.locked ? Outcome::locked : Outcome::search_fail;
     return sweep;
 }
 

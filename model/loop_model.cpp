@@ -240,12 +240,13 @@ double lock_phase(const MasterParameters& p, double vctrl)
 // ------------------------------------------------------------------------------
 // Slave charge at a trim change
 // ------------------------------------------------------------------------------
-// The slave bank is a fixed capacitor and seven thermometer elements. An active
-// element has its lower plate at vss, and an idle one has it tied to vctrl, so it
-// holds no charge. An element switched on shares the slave's charge, while one
-// switched off gives its charge back through its own plates and leaves vctrl.
-// The slave capacitance at each code, over the master's, is 1 / update - 1 from
-// the sharing fitted at this corner.
+// An idle element has its lower plate tied to vctrl and holds no charge, so an
+// element switched on with the slave floating takes its share of the slave's
+// charge and pulls vctrl down. One switched off cancels its own charge through
+// its plates and leaves vctrl where it was. The slave over the master is
+// 1 / update - 1 at each code, from the sharing fitted at this corner, which
+// carries the switch junctions and the V2I gate that the netlist's capacitors
+// alone leave out.
 
 double trim_charge_step(const FilterFit& filter, int from, int to, double vctrl)
 {
