@@ -20,10 +20,11 @@ namespace {
 // Limits and case timing, in reference periods
 // ------------------------------------------------------------------------------
 
-constexpr long startup_limit  = 8000;   // from reset, self-test included
-constexpr long change_limit   = 2000;   // from a divide write
-constexpr long bias_write     = 3;      // after reset, inside the bias wait
-constexpr long selftest_write = 100;    // after the self-test first forces a limit
+constexpr long startup_limit   = 8000;  // from reset, self-test included
+constexpr long change_limit    = 2000;  // from a divide write
+constexpr long bias_write      = 3;     // after reset, inside the bias wait
+constexpr long selftest_early  = 100;   // after the self-test first forces a limit
+constexpr long selftest_midway = 1200;
 
 class Loop {
 public:
@@ -159,7 +160,8 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
         }
     }
 
-    // A write in the bias wait and one early in the self-test, to every setting
+    // A write in the bias wait, one early in the self-test with the table empty and one
+    // with about half of it filled, to every setting
     for (int div_sel = 0; div_sel < divide_settings; ++div_sel) {
         {
             Loop loop(fit, scale);
@@ -170,15 +172,16 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
             write.holdable = holds_target(table, div_sel);
             cases.push_back(finish(loop, write, loop.change(div_sel, startup_limit), startup_limit));
         }
-        {
+        for (const auto& [name, delay] : {std::make_pair("write early in self-test", selftest_early),
+                                          std::make_pair("write midway in self-test", selftest_midway)}) {
             Loop loop(fit, scale);
             loop.logic().reset();
             const long start = loop.run_until([&] { return self_testing(loop.logic()); }, startup_limit);
             if (start >= 0) {
-                loop.run_until([] { return false; }, selftest_write);
+                loop.run_until([] { return false; }, delay);
                 require_state(loop, SequencerState::selftest, "self-test");
             }
-            SweepCase write{scale, "write in self-test", div_sel, CaseKind::startup};
+            SweepCase write{scale, name, div_sel, CaseKind::startup};
             write.holdable = holds_target(table, div_sel);
             const long periods = start < 0 ? -1 : loop.change(div_sel, startup_limit);
             cases.push_back(finish(loop, write, periods, startup_limit));

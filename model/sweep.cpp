@@ -124,14 +124,14 @@ void print_sweep(std::ostream& output, const std::string& corner,
             entry.scale = sweep.scale;
         }
     }
-    output << "# case                             scales  worst_us  at_scale\n";
+    output << "# case                               scales  worst_us  at_scale\n";
     for (const std::string& label : order) {
         const Worst& entry = worst[label];
         if (entry.time < 0.0)
-            std::snprintf(line, sizeof line, "# %-32s %6ld  %8s  %8s\n", label.c_str(), entry.count,
+            std::snprintf(line, sizeof line, "# %-34s %6ld  %8s  %8s\n", label.c_str(), entry.count,
                           "none", "-");
         else
-            std::snprintf(line, sizeof line, "# %-32s %6ld  %8.3f  %8.4f\n", label.c_str(), entry.count,
+            std::snprintf(line, sizeof line, "# %-34s %6ld  %8.3f  %8.4f\n", label.c_str(), entry.count,
                           entry.time * 1e6, entry.scale);
         output << line;
     }
