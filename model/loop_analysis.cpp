@@ -213,8 +213,10 @@ BandTable band_table(const LoopFit& fit, double scale)
     for (int band = 0; band < 16; ++band) {
         if (!ring.has(band))
             throw ModelError("the ring table has no band " + std::to_string(band));
-        table.low.push_back(window_counts(scale * ring.frequency(band, fit.filter.vlo), fit.fref, 32));
-        table.high.push_back(window_counts(scale * ring.frequency(band, fit.filter.vhi), fit.fref, 32));
+        table.exact_low.push_back(window_count(scale * ring.frequency(band, fit.filter.vlo), fit.fref, 32));
+        table.exact_high.push_back(window_count(scale * ring.frequency(band, fit.filter.vhi), fit.fref, 32));
+        table.low.push_back(std::lround(table.exact_low.back()));
+        table.high.push_back(std::lround(table.exact_high.back()));
     }
     return table;
 }
@@ -244,8 +246,9 @@ namespace {
 
 enum class Rounding { nearest, down, up };
 
-Search finish_search(const BandTable& table, Search search, int band)
+Search finish_search(const BandTable& table, Search search)
 {
+    int band = search.band;
     // The chosen band, then its neighbour on the target's side. Where both miss their
     // guards, the one whose scaled range holds the target with more room is taken.
     BandCheck chosen = check_band(table, band, search.measured, search.live, search.target);
@@ -273,9 +276,10 @@ Search finish_search(const BandTable& table, Search search, int band)
     return search;
 }
 
-// The search with each step's count rounded as rounding[step] says
-Search search_counted(const LoopFit& fit, const RingTable& ring, const BandTable& table,
-                      int div_sel, double scale, const Rounding rounding[4])
+// The search steps with each count rounded as rounding[step] says, up to the band that
+// goes to the range check
+Search search_counted(const LoopFit& fit, const RingTable& ring, int div_sel, double scale,
+                      const Rounding rounding[4])
 {
     const int  divide = divide_ratio(div_sel);
     const long target = 16L * divide;
@@ -303,7 +307,8 @@ Search search_counted(const LoopFit& fit, const RingTable& ring, const BandTable
         if (!last)
             band |= bit / 2;
     }
-    return finish_search(table, search, band);
+    search.band = band;
+    return search;
 }
 
 }  // namespace
@@ -312,31 +317,63 @@ Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, doub
 {
     const Rounding nearest[4] = {Rounding::nearest, Rounding::nearest, Rounding::nearest,
                                  Rounding::nearest};
-    return search_counted(fit, RingTable(fit.ring), table, div_sel, scale, nearest);
+    return finish_search(table, search_counted(fit, RingTable(fit.ring), div_sel, scale, nearest));
 }
 
 std::vector<Search> search_ends(const LoopFit& fit, const BandTable& table, int div_sel,
                                 double scale)
 {
     const RingTable ring(fit.ring);
-    const Rounding nearest[4] = {Rounding::nearest, Rounding::nearest, Rounding::nearest,
-                                 Rounding::nearest};
-    std::vector<Search> ends = {search_counted(fit, ring, table, div_sel, scale, nearest)};
-    for (int mask = 0; mask < 16; ++mask) {
+    std::vector<Search> paths;
+    for (int mask = -1; mask < 16; ++mask) {
         Rounding rounding[4];
         for (int step = 0; step < 4; ++step)
-            rounding[step] = (mask >> step) & 1 ? Rounding::up : Rounding::down;
-        const Search search = search_counted(fit, ring, table, div_sel, scale, rounding);
+            rounding[step] = mask < 0 ? Rounding::nearest
+                             : (mask >> step) & 1 ? Rounding::up : Rounding::down;
+        paths.push_back(search_counted(fit, ring, div_sel, scale, rounding));
+    }
+
+    std::vector<Search> ends;
+    auto add = [&](const Search& search) {
         const bool seen = std::any_of(ends.begin(), ends.end(), [&](const Search& other) {
-            return other.band == search.band && other.measured == search.measured &&
-                   other.live == search.live;
+            return other.band == search.band && other.in_range == search.in_range &&
+                   other.measured == search.measured && other.live == search.live &&
+                   other.low == search.low && other.high == search.high;
         });
         if (!seen)
             ends.push_back(search);
+    };
+    for (const Search& path : paths) {
+        add(finish_search(table, path));
+
+        // Entries that the check reads and whose exact count lies between two whole counts
+        std::vector<std::pair<std::vector<long>*, std::size_t>> loose;
+        BandTable varied = table;
+        const bool exact = table.exact_low.size() == table.low.size() &&
+                           table.exact_high.size() == table.high.size();
+        for (int band : {path.band - 1, path.band, path.band + 1, path.measured}) {
+            if (!exact || band < 0 || band >= static_cast<int>(table.low.size()))
+                continue;
+            const std::size_t at = static_cast<std::size_t>(band);
+            for (auto [entries, counts] : {std::make_pair(&varied.low, &table.exact_low),
+                                           std::make_pair(&varied.high, &table.exact_high)}) {
+                const auto item = std::make_pair(entries, at);
+                if (std::floor((*counts)[at]) != std::ceil((*counts)[at]) &&
+                    std::find(loose.begin(), loose.end(), item) == loose.end())
+                    loose.push_back(item);
+            }
+        }
+        for (unsigned mask = 0; mask < (1u << loose.size()); ++mask) {
+            for (std::size_t i = 0; i < loose.size(); ++i) {
+                const auto& [entries, at] = loose[i];
+                const double count = (entries == &varied.low ? table.exact_low : table.exact_high)[at];
+                (*entries)[at] = static_cast<long>((mask >> i) & 1 ? std::ceil(count) : std::floor(count));
+            }
+            add(finish_search(varied, path));
+        }
     }
     return ends;
 }
-
 
 // ------------------------------------------------------------------------------
 // Trim map

@@ -55,10 +55,13 @@ LockRange lock_range(const LoopFit& fit, const RingTable& ring, int band);
 // Whole counts of a window, the nearest being the likeliest at a random gate phase
 long window_counts(double frequency, double fref, int cycles);
 
-// Table entries at Vlo and Vhi, each the rounded mean of two 32-cycle windows
+// Table entries at Vlo and Vhi, each the rounded mean of two 32-cycle windows, and the
+// exact counts that they round
 struct BandTable {
-    std::vector<long> low;
-    std::vector<long> high;
+    std::vector<long>   low;
+    std::vector<long>   high;
+    std::vector<double> exact_low;
+    std::vector<double> exact_high;
 };
 BandTable band_table(const LoopFit& fit, double scale = 1.0);
 
@@ -91,9 +94,9 @@ struct Search {
 Search search_band(const LoopFit& fit, int div_sel, double scale = 1.0);
 Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale);
 
-// Every distinct end of the search when each count may come out one below or one above
-// its exact value, as the gate's phase against the ring decides. The nearest counts'
-// search comes first.
+// Every distinct end of the search when each count and each table entry that it reads
+// may come out one below or one above its exact value, as the gate's phase against the
+// ring decides. The search on the nearest counts and the table as given comes first.
 std::vector<Search> search_ends(const LoopFit& fit, const BandTable& table, int div_sel,
                                 double scale);
 

@@ -346,7 +346,7 @@ int command_analyze(const Options& options)
             latency        = std::max(latency, open.latency);
         }
     }
-    std::cout << "# * a band that the search reaches where a count comes out one off its nearest value\n";
+    std::cout << "# * a band that the search reaches where a count or a table entry comes out one off its nearest value\n";
 
     // K at every band over its control range
     double gain_low = 1e300, gain_high = 0.0;
