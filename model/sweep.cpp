@@ -74,6 +74,8 @@ SweepSummary summarize(const std::vector<SweepCase>& cases, double period)
         summary.mismatches      += sweep.outcome == Outcome::locked && sweep.model_band >= 0 &&
                                    sweep.model_band != sweep.band;
 
+        if (sweep.outcome == Outcome::locked)
+            summary.lock_locked = std::max(summary.lock_locked, sweep.periods * period);
         const double counted = counted_periods(sweep);
         if (counted > worst) {
             worst = counted;
@@ -157,7 +159,8 @@ void print_sweep(std::ostream& output, const std::string& corner,
                   "%ld locks on another band than the model's search\n",
                   summary.misses, summary.timeouts, summary.unreachable, summary.mismatches);
     output << line;
-    output << "# worst lock time: " << summary.worst << '\n';
+    output << "# worst lock time: " << summary.worst << ", " << format_figure(summary.lock_locked * 1e6, 4)
+           << " us over the cases that locked\n";
 
     output << "sweep_cases = " << summary.cases << '\n';
     output << "search_failures = " << summary.search_failures << '\n';

@@ -37,6 +37,7 @@ struct SweepSummary {
     long        misses          = 0;
     double      lock            = 0.0; // s, worst over the cases that count
     double      lock_reset      = 0.0; // s, reset to locked with no write
+    double      lock_locked     = 0.0; // s, worst over the cases that locked
     std::string worst;
 };
 

@@ -73,6 +73,7 @@ TEST_CASE(search_fail_beside_a_band_that_holds_the_target_is_a_listed_miss)
     CHECK(summary.unreachable == 1);
     CHECK(summary.misses == 1);
     CHECK_NEAR(summary.lock, 20e-6, 1e-12);
+    CHECK_NEAR(summary.lock_locked, 1.5e-6, 1e-12);
     const std::string text = printed(cases);
     CHECK(text.find("# miss: scale 0.9510, N 28 to 16, N 16, search_fail") != std::string::npos);
     CHECK(text.find("scale 0.9000") == std::string::npos);
