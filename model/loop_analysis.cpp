@@ -248,9 +248,9 @@ enum class Rounding { nearest, down, up };
 
 Search finish_search(const BandTable& table, Search search)
 {
-    int band = search.band;
     // The chosen band, then its neighbour on the target's side. Where both miss their
     // guards, the one whose scaled range holds the target with more room is taken.
+    int band = search.band;
     BandCheck chosen = check_band(table, band, search.measured, search.live, search.target);
     if (!chosen.in_range) {
         const bool above = 2 * chosen.target > chosen.low + chosen.high;
