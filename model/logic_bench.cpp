@@ -71,6 +71,8 @@ namespace {
 
 PlantKind plant_kind = PlantKind::model;
 
+constexpr double narrow_tuning = 0.236;   // per volt, bands of 7.3 % span in the test plant
+
 }  // namespace
 
 void select_plant(PlantKind kind)
@@ -78,18 +80,22 @@ void select_plant(PlantKind kind)
     plant_kind = kind;
 }
 
-std::unique_ptr<BenchPlant> make_plant()
+std::unique_ptr<BenchPlant> make_plant(Comb comb)
 {
-    if (plant_kind == PlantKind::test)
-        return std::make_unique<TestBenchPlant>();
-    return make_model_plant();
+    if (plant_kind == PlantKind::test) {
+        TestPlantSettings settings;
+        if (comb == Comb::narrow)
+            settings.tuning = narrow_tuning;
+        return std::make_unique<TestBenchPlant>(settings);
+    }
+    return make_model_plant(comb);
 }
 
 // ------------------------------------------------------------------------------
 // Loop
 // ------------------------------------------------------------------------------
 
-Loop::Loop(double speed) : ring_(make_plant()), disturbance_(ring_->plant())
+Loop::Loop(double speed, Comb comb) : ring_(make_plant(comb)), disturbance_(ring_->plant())
 {
     ring_->set_speed(speed);
     logic_.reset();

@@ -81,6 +81,8 @@ public:
 
 class TestBenchPlant : public BenchPlant {
 public:
+    explicit TestBenchPlant(const TestPlantSettings& settings = {}) : ring_(settings) {}
+
     Plant& plant() override { return ring_; }
     double window_count(int band, int hold_sel) const override;
     void   set_speed(double speed) override { ring_.set_speed(speed); }
@@ -89,12 +91,15 @@ private:
     TestPlant ring_;
 };
 
-// The loop model is the plant, and the small test plant stands in for it on request.
+// The loop model is the plant, and the small test plant stands in for it on request. The
+// narrow comb has the band span of the ring fitted at tt, about 7 % against the bench's 9 %,
+// at a lower loop gain.
 enum class PlantKind { model, test };
+enum class Comb { wide, narrow };
 
 void                        select_plant(PlantKind kind);
-std::unique_ptr<BenchPlant> make_plant();
-std::unique_ptr<BenchPlant> make_model_plant();
+std::unique_ptr<BenchPlant> make_plant(Comb comb = Comb::wide);
+std::unique_ptr<BenchPlant> make_model_plant(Comb comb);
 
 // ------------------------------------------------------------------------------
 // Logic around the plant
@@ -102,7 +107,7 @@ std::unique_ptr<BenchPlant> make_model_plant();
 
 class Loop {
 public:
-    explicit Loop(double speed = 1.0);
+    explicit Loop(double speed = 1.0, Comb comb = Comb::wide);
 
     void step();
     void run(long periods);

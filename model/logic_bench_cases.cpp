@@ -772,58 +772,61 @@ void startup_writes(Checks& checks)
 // ------------------------------------------------------------------------------
 
 // From reset and after each of the 12 ordered divide changes, at ring scales 0.90 to 1.10 in
-// steps of 0.005, the loop must lock within 3 us of the search or the write.
+// steps of 0.005, the loop must lock within 3 us of the search or the write. The narrow comb
+// leaves about 4 counts of overlap at N = 16, where both guards can fail.
 void scale_sweep(Checks& checks)
 {
-    int         failures   = 0;
-    int         cases      = 0;
-    double      worst      = 0.0;
-    std::string worst_case = "none";
-    std::string first_miss;
+    for (const Comb comb : {Comb::wide, Comb::narrow}) {
+        int         failures   = 0;
+        int         cases      = 0;
+        double      worst      = 0.0;
+        std::string worst_case = "none";
+        std::string first_miss;
 
-    for (int step = 0; step <= 40; ++step) {
-        const double scale = 0.90 + 0.005 * step;
-        Loop         loop(scale);
-        std::vector<std::pair<std::string, long>> results;
-        const auto result = [&](const std::string& name, long taken) {
-            results.push_back({name, taken >= 0 && loop.status().locked ? taken : -1});
-        };
+        for (int step = 0; step <= 40; ++step) {
+            const double scale = 0.90 + 0.005 * step;
+            Loop         loop(scale, comb);
+            std::vector<std::pair<std::string, long>> results;
+            const auto result = [&](const std::string& name, long taken) {
+                results.push_back({name, taken >= 0 && loop.status().locked ? taken : -1});
+            };
 
-        const long search = loop.run_until(
-            [&] { return sequencer_state(loop) == static_cast<int>(SequencerState::search); },
-            startup_limit);
-        const long from_search = search < 0 ? -1 : loop.run_until([&] { return settled(loop); },
-                                                                  search_limit);
-        result("reset to P = 7", from_search);
+            const long search = loop.run_until(
+                [&] { return sequencer_state(loop) == static_cast<int>(SequencerState::search); },
+                startup_limit);
+            const long from_search =
+                search < 0 ? -1 : loop.run_until([&] { return settled(loop); }, search_limit);
+            result("reset to P = 7", from_search);
 
-        int from = 3;
-        for (const int to : {0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3}) {
-            const long start = loop.periods();
-            loop.write(registers::divide, to);
-            const long taken = search_after_write(loop, start);
-            result(format("P = %d to %d", pick(from), pick(to)), taken);
-            from = to;
-        }
+            int from = 3;
+            for (const int to : {0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3}) {
+                const long start = loop.periods();
+                loop.write(registers::divide, to);
+                const long taken = search_after_write(loop, start);
+                result(format("P = %d to %d", pick(from), pick(to)), taken);
+                from = to;
+            }
 
-        for (const auto& [name, taken] : results) {
-            ++cases;
-            const bool ok = taken >= 0 && taken <= lock_limit;
-            if (!ok) {
-                ++failures;
-                if (first_miss.empty())
-                    first_miss = format("scale %.3f, %s: %s", scale, name.c_str(),
-                                        when(taken).c_str());
-            } else if (microseconds(taken) > worst) {
-                worst      = microseconds(taken);
-                worst_case = format("scale %.3f, %s", scale, name.c_str());
+            for (const auto& [name, taken] : results) {
+                ++cases;
+                if (taken < 0 || taken > lock_limit) {
+                    ++failures;
+                    if (first_miss.empty())
+                        first_miss = format(", first at scale %.3f, %s: %s", scale, name.c_str(),
+                                            when(taken).c_str());
+                } else if (microseconds(taken) > worst) {
+                    worst      = microseconds(taken);
+                    worst_case = format("scale %.3f, %s", scale, name.c_str());
+                }
             }
         }
-    }
 
-    checks.record("scale_sweep_locks", failures == 0 && cases == 41 * 13,
-                  format("%d of %d cases fail%s, slowest lock %.2f us at %s", failures, cases,
-                         first_miss.empty() ? "" : (", first " + first_miss).c_str(), worst,
-                         worst_case.c_str()));
+        const std::string name = comb == Comb::narrow ? "scale_sweep_narrow_comb_locks"
+                                                      : "scale_sweep_locks";
+        checks.record(name, failures == 0 && cases == 41 * 13,
+                      format("%d of %d cases fail%s, slowest lock %.2f us at %s", failures, cases,
+                             first_miss.c_str(), worst, worst_case.c_str()));
+    }
 }
 
 }  // namespace tulip::bench

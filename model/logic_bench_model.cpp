@@ -19,13 +19,14 @@ namespace {
 constexpr double band0_hz     = 1.45e9;   // band 0 at Vmid
 constexpr double band_ratio   = 1.055;    // between band centres
 constexpr double loop_gain    = 0.27;     // K = 2 pi s Kpd at Vmid
+constexpr double narrow_gain  = 0.21;     // bands of 7.1 % span, as the ring fitted at tt
 constexpr double ring_lowest  = 0.2;      // V, ends of the ring curves
 constexpr double ring_highest = 1.0;
 
 // The comb and the gain are the plan's, and the filter and divider figures are typical of the
 // block benches at tt. Vlo, Vhi and the sampled curve come from the model's own master, so the
 // forced limits agree with the phases 0.15 pi and 0.85 pi in the loop.
-LoopFit bench_fit()
+LoopFit bench_fit(double gain)
 {
     LoopFit fit;
     fit.corner   = "logic";
@@ -62,7 +63,7 @@ LoopFit bench_fit()
     filter.vlo = sampled_master(master, 0.15 * M_PI);
     filter.vhi = sampled_master(master, 0.85 * M_PI);
 
-    const double tuning = loop_gain / (2.0 * M_PI * sampled_slope(master, 0.5 * M_PI));
+    const double tuning = gain / (2.0 * M_PI * sampled_slope(master, 0.5 * M_PI));
     for (int band = 0; band < 16; ++band) {
         for (int point = 0; point < 5; ++point) {
             const double vctrl = ring_lowest + (ring_highest - ring_lowest) * point / 4.0;
@@ -80,7 +81,7 @@ LoopFit bench_fit()
 
 class ModelBenchPlant : public BenchPlant {
 public:
-    ModelBenchPlant() : fit_(bench_fit()), model_(fit_), ring_(fit_.ring) {}
+    explicit ModelBenchPlant(double gain) : fit_(bench_fit(gain)), model_(fit_), ring_(fit_.ring) {}
 
     Plant& plant() override { return model_; }
 
@@ -107,9 +108,9 @@ private:
 
 }  // namespace
 
-std::unique_ptr<BenchPlant> make_model_plant()
+std::unique_ptr<BenchPlant> make_model_plant(Comb comb)
 {
-    return std::make_unique<ModelBenchPlant>();
+    return std::make_unique<ModelBenchPlant>(comb == Comb::narrow ? narrow_gain : loop_gain);
 }
 
 }  // namespace tulip::bench
