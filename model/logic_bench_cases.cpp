@@ -771,9 +771,10 @@ void startup_writes(Checks& checks)
 // Ring scale sweep
 // ------------------------------------------------------------------------------
 
-// From reset and after each of the 12 ordered divide changes, at ring scales 0.90 to 1.10 in
-// steps of 0.005, the loop must lock within 3 us of the search or the write. The narrow comb
-// leaves about 4 counts of overlap at N = 16, where both guards can fail.
+// From reset, after each of the 12 ordered divide changes, and after a write during the bias
+// wait and one during the self-test, at ring scales 0.90 to 1.10 in steps of 0.005, the loop
+// must lock within 3 us of the search or the write. The narrow comb leaves about 4 counts of
+// overlap at N = 16, where both guards can fail.
 void scale_sweep(Checks& checks)
 {
     for (const Comb comb : {Comb::wide, Comb::narrow}) {
@@ -807,6 +808,22 @@ void scale_sweep(Checks& checks)
                 from = to;
             }
 
+            // the live check, on an empty table and on one that holds bands 0 to 5
+            for (const bool in_bias : {true, false}) {
+                const int div_sel = (step + (in_bias ? 0 : 2)) % 4;
+                Loop      early(scale, comb);
+                if (in_bias)
+                    early.run(2);
+                else
+                    early.run_until([&] { return early.controls().band >= 6; }, startup_limit);
+                const long start = early.periods();
+                early.write(registers::divide, div_sel);
+                const long taken = search_after_write(early, start);
+                results.push_back({format("P = %d written in the %s", pick(div_sel),
+                                          in_bias ? "bias wait" : "self-test"),
+                                   taken >= 0 && early.status().locked ? taken : -1});
+            }
+
             for (const auto& [name, taken] : results) {
                 ++cases;
                 if (taken < 0 || taken > lock_limit) {
@@ -823,7 +840,7 @@ void scale_sweep(Checks& checks)
 
         const std::string name = comb == Comb::narrow ? "scale_sweep_narrow_comb_locks"
                                                       : "scale_sweep_locks";
-        checks.record(name, failures == 0 && cases == 41 * 13,
+        checks.record(name, failures == 0 && cases == 41 * 15,
                       format("%d of %d cases fail%s, slowest lock %.2f us at %s", failures, cases,
                              first_miss.c_str(), worst, worst_case.c_str()));
     }
