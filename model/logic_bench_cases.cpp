@@ -719,18 +719,18 @@ void startup_writes(Checks& checks)
     double worst = 0.0;
 
     for (const bool in_bias : {true, false}) {
-        Loop loop;
+        Loop      loop;
         const int div_sel = in_bias ? 1 : 0;
-        if (in_bias) {
+        const SequencerState state = in_bias ? SequencerState::bias : SequencerState::selftest;
+        if (in_bias)
             loop.run(2);
-        } else {
-            loop.run_until([&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 5; },
-                           startup_limit);
-        }
+        else
+            loop.run_until(
+                [&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 5; },
+                startup_limit);
         const int before = sequencer_state(loop);
-        const int state  = static_cast<int>(in_bias ? SequencerState::bias : SequencerState::selftest);
 
-        const long          start    = loop.periods();
+        const long start = loop.periods();
         loop.write(registers::divide, div_sel);
         const long          taken    = search_after_write(loop, start);
         const int           band     = loop.controls().band;
@@ -739,7 +739,8 @@ void startup_writes(Checks& checks)
         const std::string   name     = in_bias ? "write_in_bias_wait" : "write_in_selftest";
         worst = taken >= 0 && locked && worst >= 0.0 ? std::max(worst, microseconds(taken)) : -1.0;
 
-        checks.record(name + "_band", before == state && expected.count(band) == 1,
+        checks.record(name + "_band",
+                      before == static_cast<int>(state) && expected.count(band) == 1,
                       format("state %d at the write, band %d, expected %s", before, band,
                              describe(expected).c_str()));
         const std::string detail = lock_detail(loop, taken, "the write");

@@ -45,6 +45,7 @@ module tulip_band_check #(
     // stored limits for the measured band, S = 2 live and the stored limits go unscaled. A live
     // limit L is current already and enters as L S. The neighbour is checked with the same S.
 
+    // steps
     localparam logic [2:0] IDLE    = 3'd0;
     localparam logic [2:0] TARGET  = 3'd1;
     localparam logic [2:0] BRANCH  = 3'd2;
@@ -59,6 +60,7 @@ module tulip_band_check #(
     logic [2:0]  step;
     logic [12:0] scale;
     logic [12:0] live_double;
+    logic [12:0] sum_measured;
     logic [12:0] limit_count;
     logic [12:0] mid_estimate;
     logic        neighbour;
@@ -76,6 +78,7 @@ module tulip_band_check #(
     logic        known_high;
 
     assign live_double  = {live, 1'b0};
+    assign sum_measured = {1'b0, low_measured} + {1'b0, high_measured};
     assign guard_scaled = {15'd0, scale} * GUARD_COUNTS;
 
     // shared multiplier
@@ -115,8 +118,8 @@ module tulip_band_check #(
             margin = margin_high;
     end
 
-    assign pass   = (!known_low || margin_low >= $signed({1'b0, guard_scaled})) &&
-                    (!known_high || margin_high >= $signed({1'b0, guard_scaled}));
+    assign pass  = (!known_low || margin_low >= $signed({1'b0, guard_scaled})) &&
+                   (!known_high || margin_high >= $signed({1'b0, guard_scaled}));
     assign holds = margin >= 0;
 
     // the target's side, from the stored limits or from the one measured live
@@ -171,7 +174,7 @@ module tulip_band_check #(
     // Mid count estimates
     // ------------------------------------------------------------------------------
 
-    // one nominal band step of 5.5 % up or down
+    // a nominal band step, up by 5.5 % and down by 5.1 %, in shifts
     logic [12:0] mid_up;
     logic [12:0] mid_down;
     logic [12:0] live_down;
@@ -206,7 +209,7 @@ module tulip_band_check #(
             check_band      <= 4'd0;
             measure_request <= 1'b0;
             measure_high    <= 1'b0;
-            first_holds    <= 1'b0;
+            first_holds     <= 1'b0;
             first_margin    <= 29'sd0;
             first_code      <= 3'd0;
             done            <= 1'b0;
@@ -223,8 +226,7 @@ module tulip_band_check #(
                 case (step)
                     IDLE:
                         if (start) begin
-                            scale        <= held_measured ? {1'b0, low_measured} + {1'b0, high_measured}
-                                                          : live_double;
+                            scale        <= held_measured ? sum_measured : live_double;
                             check_band   <= first_band;
                             mid_estimate <= first_band == measured_band ? {1'b0, live} : live_down;
                             neighbour    <= 1'b0;
@@ -297,7 +299,7 @@ module tulip_band_check #(
                                 trim_code   <= holds ? map_code : first_code;
                             end
                         end else begin
-                            first_holds <= holds;
+                            first_holds  <= holds;
                             first_margin <= margin;
                             first_code   <= map_code;
                             check_band   <= neighbour_band;

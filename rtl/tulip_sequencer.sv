@@ -167,7 +167,7 @@ module tulip_sequencer #(
 
     // live limit counts for the band check, 16 cycles doubled
     assign measure_done    = state == ST_CHECK && window_done;
-    assign measure_count   = {1'b0, window_count[11:0]} << 1;
+    assign measure_count   = {window_count, 1'b0};
     assign check_abort     = window_abort;
     assign check_neighbour = !forced_band;
 
