@@ -720,7 +720,7 @@ void startup_writes(Checks& checks)
 
     for (const bool in_bias : {true, false}) {
         Loop      loop;
-        const int div_sel = in_bias ? 1 : 0;
+        const int div_sel = in_bias ? 1 : 2;
         const SequencerState state = in_bias ? SequencerState::bias : SequencerState::selftest;
         if (in_bias)
             loop.run(2);
@@ -730,8 +730,20 @@ void startup_writes(Checks& checks)
                 startup_limit);
         const int before = sequencer_state(loop);
 
-        const long start = loop.periods();
+        // limits counted live between the search and loop closure
+        const long start       = loop.periods();
+        int        live_limits = 0;
+        bool       searching   = false;
         loop.write(registers::divide, div_sel);
+        loop.run_until(
+            [&] {
+                const Controls controls = loop.controls();
+                searching = searching || controls.hold_sel == 2;
+                if (searching && (controls.hold_sel == 1 || controls.hold_sel == 3))
+                    ++live_limits;
+                return controls.loop_en || loop.status().search_fail;
+            },
+            search_limit);
         const long          taken    = search_after_write(loop, start);
         const int           band     = loop.controls().band;
         const std::set<int> expected = expected_bands(loop.ring(), div_sel);
@@ -743,6 +755,9 @@ void startup_writes(Checks& checks)
                       before == static_cast<int>(state) && expected.count(band) == 1,
                       format("state %d at the write, band %d, expected %s", before, band,
                              describe(expected).c_str()));
+        checks.record(name + "_limit_counted_live", live_limits > 0,
+                      format("%d periods with a limit forced after the search began",
+                             live_limits));
         const std::string detail = lock_detail(loop, taken, "the write");
         checks.record(name + "_lock",
                       locked && taken <= lock_limit && locked_and_near(loop, taken), detail);
