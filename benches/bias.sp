@@ -55,9 +55,9 @@ xmrptat rptat rptat vccr vccr sg13_hv_pmos w=20u l=2u ng=4
 .meas tran ivcc_a    avg  i(vcc)    from=2u to=3u
 .meas tran startup_a find i(vmrdiv) at=2.9u
 
-* The ramped copy ends its ramp up to 1.2 % high and falls back, so its settling is
-* taken at the last fall through 0.1 % above the steady copy.
-.meas tran ready_s   when par('i(vmrdiv)/i(vmdiv)')=1.001 fall=last
+* Settling of the ramped copy, the last time it comes within 0.1 % of the steady copy.
+* It ends the ramp about 1 % high at every corner, but the distance is taken either way.
+.meas tran ready_s   when par('abs(i(vmrdiv)/i(vmdiv)-1)')=1m fall=last
 .meas tran vc2_v     find v(x1.c2)  at=2.9u
 .meas tran ve2_v     find v(x1.e2)  at=2.9u
 .meas tran vce3_v    find v(x1.q3)  at=2.9u
