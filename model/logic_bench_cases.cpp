@@ -501,7 +501,6 @@ namespace tulip::bench {
 namespace {
 
 constexpr long   lock_limit = 300;   // periods, 3 us from a divide write
-constexpr int    guard      = 2;
 constexpr double step_clear = 3.0;   // counts above the last step's limit
 
 int sequencer_state(Loop& loop)
@@ -528,8 +527,8 @@ struct PlantedCase {
 };
 
 // The guard cases put the chosen band's limit on the target's side one to three counts inside
-// and outside the guard. The narrow overlap at N = 16 is four counts less a count of rounding
-// at each stored limit, so both bands fail their guard with unequal margins in either order.
+// and outside the guard. At N = 16 the bands span 15 counts and their stored limits overlap by
+// one count, so both fail the guard with margins of one and zero counts, in either order.
 const PlantedCase planted_cases[] = {
     {"guard_top_in1",      2, 6,  true,  -14,   3,  -8, 12, Choice::chosen},
     {"guard_top_in2",      2, 6,  true,  -14,   4,  -8, 12, Choice::chosen},
@@ -550,7 +549,6 @@ const PlantedCase planted_cases[] = {
 
 struct PlantedRun {
     int  band        = -1;
-    int  measured    = -1;
     int  live        = 0;
     bool closed      = false;
     bool search_fail = false;
@@ -609,7 +607,7 @@ void neighbour_check(Checks& checks)
         const int    measured = test.chosen + 1;
         const double speed =
             (target + ratio / 2.0 + step_clear) / make_plant()->window_count(measured, 2);
-        const int    other     = test.above ? test.chosen + 1 : test.chosen - 1;
+        const int    other    = test.above ? test.chosen + 1 : test.chosen - 1;
         const std::string name = std::string("neighbour_") + test.name;
 
         std::unique_ptr<BenchPlant> ring = make_plant();
@@ -634,8 +632,8 @@ void neighbour_check(Checks& checks)
         // The measured band's limits sum to twice the live count. Where the neighbour is the
         // measured band, its far limit takes up the difference.
         std::map<int, int> values;
-        values[2 * measured]      = first.live - 12;
-        values[2 * measured + 1]  = first.live + 12;
+        values[2 * measured]        = first.live - 12;
+        values[2 * measured + 1]    = first.live + 12;
         values[2 * test.chosen]     = target + test.chosen_low;
         values[2 * test.chosen + 1] = target + test.chosen_high;
         values[2 * other]           = target + test.neighbour_low;
@@ -669,12 +667,12 @@ void neighbour_check(Checks& checks)
 void trim_order(Checks& checks)
 {
     Loop     loop;
-    Controls before        = loop.controls();
-    long     last_change   = -1;
-    long     shortest      = -1;
-    int      changes       = 0;
-    int      unheld        = 0;
-    int      releases      = 0;
+    Controls before      = loop.controls();
+    long     last_change = -1;
+    long     shortest    = -1;
+    int      changes     = 0;
+    int      unheld      = 0;
+    int      releases    = 0;
 
     const auto watch = [&] {
         const Controls now = loop.controls();
@@ -694,11 +692,24 @@ void trim_order(Checks& checks)
         return settled(loop);
     };
 
+    // searches on the map's codes, then on trim overrides that change the code every time
+    const int override_codes[] = {-1, -1, -1, -1, 6, 1, 7, 0};
+    const int settings[]       = {0, 2, 1, 3, 3, 0, 2, 1};
     loop.run_until(watch, startup_limit);
-    for (const int to : {0, 2, 1, 3}) {
-        loop.write(registers::divide, to);
+    for (int index = 0; index < 8; ++index) {
+        const int code = override_codes[index];
+        const int control = registers::auto_relock | registers::trim_override_enable |
+                            (code << registers::trim_override_shift);
+        if (code >= 0)
+            loop.write(registers::control, control);
         watch();
-        loop.run_until([&] { return loop.status().busy; }, 4);
+        loop.write(registers::divide, settings[index]);
+        loop.run_until(
+            [&] {
+                watch();
+                return loop.status().busy;
+            },
+            4);
         loop.run_until(watch, search_limit);
     }
 
