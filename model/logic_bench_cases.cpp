@@ -501,7 +501,6 @@ namespace tulip::bench {
 namespace {
 
 constexpr long   lock_limit = 300;   // periods, 3 us from a divide write
-constexpr int    guard      = 2;
 constexpr double step_clear = 3.0;   // counts above the last step's limit
 
 int sequencer_state(Loop& loop)
@@ -528,8 +527,8 @@ struct PlantedCase {
 };
 
 // The guard cases put the chosen band's limit on the target's side one to three counts inside
-// and outside the guard. The narrow overlap at N = 16 is four counts less a count of rounding
-// at each stored limit, so both bands fail their guard with unequal margins in either order.
+// and outside the guard. At N = 16 the bands span 15 counts and their stored limits overlap by
+// one count, so both fail the guard with margins of one and zero counts, in either order.
 const PlantedCase planted_cases[] = {
     {"guard_top_in1",      2, 6,  true,  -14,   3,  -8, 12, Choice::chosen},
     {"guard_top_in2",      2, 6,  true,  -14,   4,  -8, 12, Choice::chosen},
@@ -550,7 +549,6 @@ const PlantedCase planted_cases[] = {
 
 struct PlantedRun {
     int  band        = -1;
-    int  measured    = -1;
     int  live        = 0;
     bool closed      = false;
     bool search_fail = false;
@@ -609,7 +607,7 @@ void neighbour_check(Checks& checks)
         const int    measured = test.chosen + 1;
         const double speed =
             (target + ratio / 2.0 + step_clear) / make_plant()->window_count(measured, 2);
-        const int    other     = test.above ? test.chosen + 1 : test.chosen - 1;
+        const int    other    = test.above ? test.chosen + 1 : test.chosen - 1;
         const std::string name = std::string("neighbour_") + test.name;
 
         std::unique_ptr<BenchPlant> ring = make_plant();
@@ -634,8 +632,8 @@ void neighbour_check(Checks& checks)
         // The measured band's limits sum to twice the live count. Where the neighbour is the
         // measured band, its far limit takes up the difference.
         std::map<int, int> values;
-        values[2 * measured]      = first.live - 12;
-        values[2 * measured + 1]  = first.live + 12;
+        values[2 * measured]        = first.live - 12;
+        values[2 * measured + 1]    = first.live + 12;
         values[2 * test.chosen]     = target + test.chosen_low;
         values[2 * test.chosen + 1] = target + test.chosen_high;
         values[2 * other]           = target + test.neighbour_low;
@@ -669,12 +667,12 @@ void neighbour_check(Checks& checks)
 void trim_order(Checks& checks)
 {
     Loop     loop;
-    Controls before        = loop.controls();
-    long     last_change   = -1;
-    long     shortest      = -1;
-    int      changes       = 0;
-    int      unheld        = 0;
-    int      releases      = 0;
+    Controls before      = loop.controls();
+    long     last_change = -1;
+    long     shortest    = -1;
+    int      changes     = 0;
+    int      unheld      = 0;
+    int      releases    = 0;
 
     const auto watch = [&] {
         const Controls now = loop.controls();
@@ -694,11 +692,24 @@ void trim_order(Checks& checks)
         return settled(loop);
     };
 
+    // searches on the map's codes, then on trim overrides that change the code every time
+    const int override_codes[] = {-1, -1, -1, -1, 6, 1, 7, 0};
+    const int settings[]       = {0, 2, 1, 3, 3, 0, 2, 1};
     loop.run_until(watch, startup_limit);
-    for (const int to : {0, 2, 1, 3}) {
-        loop.write(registers::divide, to);
+    for (int index = 0; index < 8; ++index) {
+        const int code = override_codes[index];
+        const int control = registers::auto_relock | registers::trim_override_enable |
+                            (code << registers::trim_override_shift);
+        if (code >= 0)
+            loop.write(registers::control, control);
         watch();
-        loop.run_until([&] { return loop.status().busy; }, 4);
+        loop.write(registers::divide, settings[index]);
+        loop.run_until(
+            [&] {
+                watch();
+                return loop.status().busy;
+            },
+            4);
         loop.run_until(watch, search_limit);
     }
 
@@ -719,19 +730,31 @@ void startup_writes(Checks& checks)
     double worst = 0.0;
 
     for (const bool in_bias : {true, false}) {
-        Loop loop;
-        const int div_sel = in_bias ? 1 : 0;
-        if (in_bias) {
+        Loop      loop;
+        const int div_sel = in_bias ? 1 : 2;
+        const SequencerState state = in_bias ? SequencerState::bias : SequencerState::selftest;
+        if (in_bias)
             loop.run(2);
-        } else {
-            loop.run_until([&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 5; },
-                           startup_limit);
-        }
+        else
+            loop.run_until(
+                [&] { return loop.controls().hold_sel == 3 && loop.controls().band >= 5; },
+                startup_limit);
         const int before = sequencer_state(loop);
-        const int state  = static_cast<int>(in_bias ? SequencerState::bias : SequencerState::selftest);
 
-        const long          start    = loop.periods();
+        // limits counted live between the search and loop closure
+        const long start       = loop.periods();
+        int        live_limits = 0;
+        bool       searching   = false;
         loop.write(registers::divide, div_sel);
+        loop.run_until(
+            [&] {
+                const Controls controls = loop.controls();
+                searching = searching || controls.hold_sel == 2;
+                if (searching && (controls.hold_sel == 1 || controls.hold_sel == 3))
+                    ++live_limits;
+                return controls.loop_en || loop.status().search_fail;
+            },
+            search_limit);
         const long          taken    = search_after_write(loop, start);
         const int           band     = loop.controls().band;
         const std::set<int> expected = expected_bands(loop.ring(), div_sel);
@@ -739,9 +762,13 @@ void startup_writes(Checks& checks)
         const std::string   name     = in_bias ? "write_in_bias_wait" : "write_in_selftest";
         worst = taken >= 0 && locked && worst >= 0.0 ? std::max(worst, microseconds(taken)) : -1.0;
 
-        checks.record(name + "_band", before == state && expected.count(band) == 1,
+        checks.record(name + "_band",
+                      before == static_cast<int>(state) && expected.count(band) == 1,
                       format("state %d at the write, band %d, expected %s", before, band,
                              describe(expected).c_str()));
+        checks.record(name + "_limit_counted_live", live_limits > 0,
+                      format("%d periods with a limit forced after the search began",
+                             live_limits));
         const std::string detail = lock_detail(loop, taken, "the write");
         checks.record(name + "_lock",
                       locked && taken <= lock_limit && locked_and_near(loop, taken), detail);
@@ -771,59 +798,79 @@ void startup_writes(Checks& checks)
 // Ring scale sweep
 // ------------------------------------------------------------------------------
 
-// From reset and after each of the 12 ordered divide changes, at ring scales 0.90 to 1.10 in
-// steps of 0.005, the loop must lock within 3 us of the search or the write.
+// From reset, after each of the 12 ordered divide changes, and after a write during the bias
+// wait and one during the self-test, at ring scales 0.90 to 1.10 in steps of 0.005, the loop
+// must lock within 3 us of the search or the write. The narrow comb leaves about 4 counts of
+// overlap at N = 16, where both guards can fail.
 void scale_sweep(Checks& checks)
 {
-    int         failures   = 0;
-    int         cases      = 0;
-    double      worst      = 0.0;
-    std::string worst_case = "none";
-    std::string first_miss;
+    for (const Comb comb : {Comb::wide, Comb::narrow}) {
+        int         failures   = 0;
+        int         cases      = 0;
+        double      worst      = 0.0;
+        std::string worst_case = "none";
+        std::string first_miss;
 
-    for (int step = 0; step <= 40; ++step) {
-        const double scale = 0.90 + 0.005 * step;
-        Loop         loop(scale);
-        std::vector<std::pair<std::string, long>> results;
-        const auto result = [&](const std::string& name, long taken) {
-            results.push_back({name, taken >= 0 && loop.status().locked ? taken : -1});
-        };
+        for (int step = 0; step <= 40; ++step) {
+            const double scale = 0.90 + 0.005 * step;
+            Loop         loop(scale, comb);
+            std::vector<std::pair<std::string, long>> results;
+            const auto result = [&](const std::string& name, long taken) {
+                results.push_back({name, taken >= 0 && loop.status().locked ? taken : -1});
+            };
 
-        const long search = loop.run_until(
-            [&] { return sequencer_state(loop) == static_cast<int>(SequencerState::search); },
-            startup_limit);
-        const long from_search = search < 0 ? -1 : loop.run_until([&] { return settled(loop); },
-                                                                  search_limit);
-        result("reset to P = 7", from_search);
+            const long search = loop.run_until(
+                [&] { return sequencer_state(loop) == static_cast<int>(SequencerState::search); },
+                startup_limit);
+            const long from_search =
+                search < 0 ? -1 : loop.run_until([&] { return settled(loop); }, search_limit);
+            result("reset to P = 7", from_search);
 
-        int from = 3;
-        for (const int to : {0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3}) {
-            const long start = loop.periods();
-            loop.write(registers::divide, to);
-            const long taken = search_after_write(loop, start);
-            result(format("P = %d to %d", pick(from), pick(to)), taken);
-            from = to;
-        }
+            int from = 3;
+            for (const int to : {0, 1, 2, 3, 1, 0, 2, 1, 3, 2, 0, 3}) {
+                const long start = loop.periods();
+                loop.write(registers::divide, to);
+                const long taken = search_after_write(loop, start);
+                result(format("P = %d to %d", pick(from), pick(to)), taken);
+                from = to;
+            }
 
-        for (const auto& [name, taken] : results) {
-            ++cases;
-            const bool ok = taken >= 0 && taken <= lock_limit;
-            if (!ok) {
-                ++failures;
-                if (first_miss.empty())
-                    first_miss = format("scale %.3f, %s: %s", scale, name.c_str(),
-                                        when(taken).c_str());
-            } else if (microseconds(taken) > worst) {
-                worst      = microseconds(taken);
-                worst_case = format("scale %.3f, %s", scale, name.c_str());
+            // the live check, on an empty table and on one that holds bands 0 to 5
+            for (const bool in_bias : {true, false}) {
+                const int div_sel = (step + (in_bias ? 0 : 2)) % 4;
+                Loop      early(scale, comb);
+                if (in_bias)
+                    early.run(2);
+                else
+                    early.run_until([&] { return early.controls().band >= 6; }, startup_limit);
+                const long start = early.periods();
+                early.write(registers::divide, div_sel);
+                const long taken = search_after_write(early, start);
+                results.push_back({format("P = %d written in the %s", pick(div_sel),
+                                          in_bias ? "bias wait" : "self-test"),
+                                   taken >= 0 && early.status().locked ? taken : -1});
+            }
+
+            for (const auto& [name, taken] : results) {
+                ++cases;
+                if (taken < 0 || taken > lock_limit) {
+                    ++failures;
+                    if (first_miss.empty())
+                        first_miss = format(", first at scale %.3f, %s: %s", scale, name.c_str(),
+                                            when(taken).c_str());
+                } else if (microseconds(taken) > worst) {
+                    worst      = microseconds(taken);
+                    worst_case = format("scale %.3f, %s", scale, name.c_str());
+                }
             }
         }
-    }
 
-    checks.record("scale_sweep_locks", failures == 0 && cases == 41 * 13,
-                  format("%d of %d cases fail%s, slowest lock %.2f us at %s", failures, cases,
-                         first_miss.empty() ? "" : (", first " + first_miss).c_str(), worst,
-                         worst_case.c_str()));
+        const std::string name = comb == Comb::narrow ? "scale_sweep_narrow_comb_locks"
+                                                      : "scale_sweep_locks";
+        checks.record(name, failures == 0 && cases == 41 * 15,
+                      format("%d of %d cases fail%s, slowest lock %.2f us at %s", failures, cases,
+                             first_miss.c_str(), worst, worst_case.c_str()));
+    }
 }
 
 }  // namespace tulip::bench
