@@ -345,6 +345,38 @@ TEST_CASE(band_search_compares_whole_counts_like_the_logic)
     CHECK(search_band(fit, 0, 264.6 / band1).band == 0);
 }
 
+// The chosen band's Vlo entry is put half a count above the last value that passes the
+// guard, so the table as the logic may round it either passes or fails that band.
+TEST_CASE(search_ends_branch_on_a_table_entry_at_the_guard)
+{
+    const LoopFit fit = linear_fit(0.5, 20e-9);
+    BandTable table = band_table(fit);
+    const Search nominal = search_band(fit, table, 3, 1.0);
+    CHECK(nominal.in_range);
+    CHECK(!nominal.neighbour);
+
+    const int  chosen = nominal.band;
+    long passing = table.low[chosen];
+    while (check_band(table, chosen, nominal.measured, nominal.live, 448).in_range) {
+        ++passing;
+        table.low[chosen] = passing;
+    }
+    table.low[chosen]       = passing - 1;
+    table.exact_low[chosen] = passing - 0.5;
+    CHECK(search_band(fit, table, 3, 1.0).band == chosen);
+
+    const std::vector<Search> ends = search_ends(fit, table, 3, 1.0);
+    CHECK(ends.front().band == chosen && ends.front().in_range);
+    CHECK(std::any_of(ends.begin(), ends.end(), [&](const Search& end) {
+        return end.band == chosen && end.low == passing;
+    }));
+    CHECK(std::none_of(ends.begin(), ends.end(), [&](const Search& end) {
+        return end.band == chosen && (end.low > passing || end.low < passing - 1);
+    }));
+    table.low[chosen] = passing;
+    CHECK(!check_band(table, chosen, nominal.measured, nominal.live, 448).in_range);
+}
+
 // Table 445 .. 478 on the chosen band 14, 422 .. 455 on band 13, the last count 463 on
 // band 14: the scaled low of 446.45 leaves 448 short of its guard, and band 13 holds it.
 TEST_CASE(band_check_takes_the_neighbour_on_the_targets_side)
