@@ -528,7 +528,9 @@ struct PlantedCase {
 
 // The guard cases put the chosen band's limit on the target's side one to three counts inside
 // and outside the guard. At N = 16 the bands span 15 counts and their stored limits overlap by
-// one count, so both fail the guard with margins of one and zero counts, in either order.
+// one count, so both fail the guard with margins of one and zero counts, in either order. A
+// stored limit can be a count off, so a gap of one count between stored ranges still closes
+// the loop on the chosen band, and only a wider gap fails the search at once.
 const PlantedCase planted_cases[] = {
     {"guard_top_in1",      2, 6,  true,  -14,   3,  -8, 12, Choice::chosen},
     {"guard_top_in2",      2, 6,  true,  -14,   4,  -8, 12, Choice::chosen},
@@ -544,7 +546,8 @@ const PlantedCase planted_cases[] = {
     {"guard_bottom_out3",  2, 6,  false,   1,  14, -12,  8, Choice::neighbour},
     {"overlap_n16_chosen", 0, 0,  true,  -14,   1,   0, 15, Choice::chosen},
     {"overlap_n16_above",  0, 0,  true,  -15,   0,  -1, 14, Choice::neighbour},
-    {"gap_n16_fails",      0, 0,  true,  -16,  -1,   1, 16, Choice::fail},
+    {"gap1_n16_closes",    0, 0,  true,  -16,  -1,   1, 16, Choice::chosen},
+    {"gap3_n16_fails",     0, 0,  true,  -17,  -2,   2, 17, Choice::fail},
 };
 
 struct PlantedRun {

@@ -232,7 +232,8 @@ BandCheck check_band(const BandTable& table, int band, int measured, long live, 
     const bool valid = sum != 0 && live != 0 && table.high.at(band) > table.low.at(band);
     check.in_range = valid && check.low + sum * guard <= check.target &&
                      check.target + sum * guard <= check.high;
-    check.inside = valid && check.low <= check.target && check.target <= check.high;
+    // as the logic judges a band whose guards both miss: its stored range, one count wider
+    check.inside = valid && table.low.at(band) - 1 <= target && target <= table.high.at(band) + 1;
     check.margin = std::min(check.target - check.low, check.high - check.target);
     return check;
 }

@@ -120,7 +120,14 @@ module tulip_band_check #(
 
     assign pass  = (!known_low || margin_low >= $signed({1'b0, guard_scaled})) &&
                    (!known_high || margin_high >= $signed({1'b0, guard_scaled}));
-    assign holds = margin >= 0;
+    // A band held in the table holds the target when its stored range, widened by the one
+    // count that a stored limit can be off, does. The scaled range moved a limit that equals
+    // 16N across it on a live count one off, and a stored limit one count above its exact
+    // value left the end bands in search_fail beside a ring that reached the target. A band
+    // that holds it only within that count and does not lock is caught by the lock timeout.
+    assign holds = table_path ? {3'd0, target} + 12'd1 >= low_check &&
+                                {3'd0, target} <= high_check + 12'd1
+                              : margin >= 0;
 
     // the target's side, from the stored limits or from the one measured live
     assign side_high        = table_path ? margin_high < margin_low : known_high;
