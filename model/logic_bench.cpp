@@ -71,6 +71,8 @@ namespace {
 
 PlantKind plant_kind = PlantKind::model;
 
+constexpr double narrow_tuning = 0.236;   // per volt, bands of 7.3 % span in the test plant
+
 }  // namespace
 
 void select_plant(PlantKind kind)
@@ -78,18 +80,22 @@ void select_plant(PlantKind kind)
     plant_kind = kind;
 }
 
-std::unique_ptr<BenchPlant> make_plant()
+std::unique_ptr<BenchPlant> make_plant(Comb comb)
 {
-    if (plant_kind == PlantKind::test)
-        return std::make_unique<TestBenchPlant>();
-    return make_model_plant();
+    if (plant_kind == PlantKind::test) {
+        TestPlantSettings settings;
+        if (comb == Comb::narrow)
+            settings.tuning = narrow_tuning;
+        return std::make_unique<TestBenchPlant>(settings);
+    }
+    return make_model_plant(comb);
 }
 
 // ------------------------------------------------------------------------------
 // Loop
 // ------------------------------------------------------------------------------
 
-Loop::Loop(double speed) : ring_(make_plant()), disturbance_(ring_->plant())
+Loop::Loop(double speed, Comb comb) : ring_(make_plant(comb)), disturbance_(ring_->plant())
 {
     ring_->set_speed(speed);
     logic_.reset();
@@ -238,6 +244,7 @@ int main(int argc, char** argv)
     const std::vector<void (*)(Checks&)> cases = {
         start_from_reset, divide_changes, band_boundary, out_of_band, warm_ring,
         loss_of_lock,     lock_timeout,   register_port, overrides,   trim_mechanism,
+        neighbour_check,  trim_order,     startup_writes, scale_sweep,
     };
     for (const auto run_case : cases) {
         try {
@@ -251,6 +258,9 @@ int main(int argc, char** argv)
         std::cout << "miss: " << miss << '\n';
     std::cout << "checks = " << checks.count() << '\n';
     std::cout << "failures = " << checks.failures() << '\n';
-    std::cout << "out_of_band_reported = " << checks.out_of_band_reported << std::endl;
+    std::cout << "out_of_band_reported = " << checks.out_of_band_reported << '\n';
+    if (checks.write_lock_us >= 0.0)
+        std::cout << "startup_write_lock_us = " << format("%.3f", checks.write_lock_us) << '\n';
+    std::cout << std::flush;
     return 0;
 }

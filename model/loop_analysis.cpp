@@ -135,6 +135,7 @@ Closed measure_closed_loop(const LoopModel& locked, const Controls& controls)
     const double step = 1e-3 * locked.period();
     auto run = [&](double shift) {
         LoopModel model = locked;
+        model.set_bank(controls.trim);
         model.shift_reference(shift);
         return fb_edges(model, controls, closed_loop_periods);
     };
@@ -200,28 +201,179 @@ LockRange lock_range(const LoopFit& fit, const RingTable& ring, int band)
     return range;
 }
 
-Search search_band(const LoopFit& fit, int div_sel)
+long window_counts(double frequency, double fref, int cycles)
+{
+    return std::lround(window_count(frequency, fref, cycles));
+}
+
+BandTable band_table(const LoopFit& fit, double scale)
 {
     const RingTable ring(fit.ring);
-    const int divide = divide_ratio(div_sel);
-    const FilterFit& filter = fit.filter;
-
-    // Four steps at Vmid, rounding to the nearest band: a step keeps its bit unless
-    // the count exceeds the target by half a band step (N / 2 in a 32-cycle count).
-    Search search;
-    for (int bit = 8; bit >= 1; bit /= 2) {
-        const int trial  = search.band | bit;
-        const int cycles = bit == 1 ? 32 : 16;
-        const double target = divide * cycles / 2.0;
-        const double count  = window_count(ring.frequency(trial, filter.vmid), fit.fref, cycles);
-        if (count <= target + divide * cycles / 64.0)
-            search.band = trial;
+    BandTable table;
+    for (int band = 0; band < 16; ++band) {
+        if (!ring.has(band))
+            throw ModelError("the ring table has no band " + std::to_string(band));
+        table.exact_low.push_back(window_count(scale * ring.frequency(band, fit.filter.vlo), fit.fref, 32));
+        table.exact_high.push_back(window_count(scale * ring.frequency(band, fit.filter.vhi), fit.fref, 32));
+        table.low.push_back(std::lround(table.exact_low.back()));
+        table.high.push_back(std::lround(table.exact_high.back()));
     }
-    search.low    = window_count(ring.frequency(search.band, filter.vlo), fit.fref, 32);
-    search.high   = window_count(ring.frequency(search.band, filter.vhi), fit.fref, 32);
-    search.target = 16.0 * divide;
-    search.in_range = search.low + 2.0 <= search.target && search.target + 2.0 <= search.high;
+    return table;
+}
+
+BandCheck check_band(const BandTable& table, int band, int measured, long live, long target,
+                     int guard)
+{
+    const long long sum = table.low.at(measured) + table.high.at(measured);
+    BandCheck check;
+    check.low    = 2LL * table.low.at(band) * live;
+    check.high   = 2LL * table.high.at(band) * live;
+    check.target = sum * target;
+    const bool valid = sum != 0 && live != 0 && table.high.at(band) > table.low.at(band);
+    check.in_range = valid && check.low + sum * guard <= check.target &&
+                     check.target + sum * guard <= check.high;
+    // as the logic judges a band whose guards both miss: its stored range, one count wider
+    check.inside = valid && table.low.at(band) - 1 <= target && target <= table.high.at(band) + 1;
+    check.margin = std::min(check.target - check.low, check.high - check.target);
+    return check;
+}
+
+Search search_band(const LoopFit& fit, int div_sel, double scale)
+{
+    return search_band(fit, band_table(fit, scale), div_sel, scale);
+}
+
+namespace {
+
+enum class Rounding { nearest, down, up };
+
+Search finish_search(const BandTable& table, Search search)
+{
+    // The chosen band, then its neighbour on the target's side. Where both miss their
+    // guards, the one whose scaled range holds the target with more room is taken.
+    int band = search.band;
+    BandCheck chosen = check_band(table, band, search.measured, search.live, search.target);
+    if (!chosen.in_range) {
+        const bool above = 2 * chosen.target > chosen.low + chosen.high;
+        const int  next  = above ? band + 1 : band - 1;
+        if (next >= 0 && next < 16) {
+            const BandCheck neighbour = check_band(table, next, search.measured, search.live, search.target);
+            const bool take = neighbour.in_range ||
+                              (!chosen.inside && neighbour.inside) ||
+                              (chosen.inside && neighbour.inside && neighbour.margin > chosen.margin);
+            if (take) {
+                band   = next;
+                chosen = neighbour;
+                search.neighbour = true;
+            }
+        }
+    }
+    search.band     = band;
+    search.in_range = chosen.in_range || chosen.inside;
+    search.low      = table.low[band];
+    search.high     = table.high[band];
+    search.point_numerator   = chosen.target - chosen.low;
+    search.point_denominator = chosen.high - chosen.low;
     return search;
+}
+
+// The search steps with each count rounded as rounding[step] says, up to the band that
+// goes to the range check
+Search search_counted(const LoopFit& fit, const RingTable& ring, int div_sel, double scale,
+                      const Rounding rounding[4])
+{
+    const int  divide = divide_ratio(div_sel);
+    const long target = 16L * divide;
+
+    // Three 16-cycle steps and a 32-cycle step at Vmid. A step clears its bit when the
+    // count exceeds the target by half a band step, 8N + N/4 or 16N + N/2.
+    Search search;
+    search.target = target;
+    int band = 8;
+    int step = 0;
+    for (int bit = 8; bit >= 1; bit /= 2, ++step) {
+        const bool   last  = bit == 1;
+        const long   limit = last ? target + divide / 2 : target / 2 + divide / 4;
+        const double exact = window_count(scale * ring.frequency(band, fit.filter.vmid), fit.fref,
+                                          last ? 32 : 16);
+        const long live = rounding[step] == Rounding::nearest ? std::lround(exact)
+                          : rounding[step] == Rounding::down  ? static_cast<long>(std::floor(exact))
+                                                              : static_cast<long>(std::ceil(exact));
+        if (last) {
+            search.measured = band;
+            search.live     = live;
+        }
+        if (live > limit)
+            band &= ~bit;
+        if (!last)
+            band |= bit / 2;
+    }
+    search.band = band;
+    return search;
+}
+
+}  // namespace
+
+Search search_band(const LoopFit& fit, const BandTable& table, int div_sel, double scale)
+{
+    const Rounding nearest[4] = {Rounding::nearest, Rounding::nearest, Rounding::nearest,
+                                 Rounding::nearest};
+    return finish_search(table, search_counted(fit, RingTable(fit.ring), div_sel, scale, nearest));
+}
+
+std::vector<Search> search_ends(const LoopFit& fit, const BandTable& table, int div_sel,
+                                double scale)
+{
+    const RingTable ring(fit.ring);
+    std::vector<Search> paths;
+    for (int mask = -1; mask < 16; ++mask) {
+        Rounding rounding[4];
+        for (int step = 0; step < 4; ++step)
+            rounding[step] = mask < 0 ? Rounding::nearest
+                             : (mask >> step) & 1 ? Rounding::up : Rounding::down;
+        paths.push_back(search_counted(fit, ring, div_sel, scale, rounding));
+    }
+
+    std::vector<Search> ends;
+    auto add = [&](const Search& search) {
+        const bool seen = std::any_of(ends.begin(), ends.end(), [&](const Search& other) {
+            return other.band == search.band && other.in_range == search.in_range &&
+                   other.measured == search.measured && other.live == search.live &&
+                   other.low == search.low && other.high == search.high;
+        });
+        if (!seen)
+            ends.push_back(search);
+    };
+    for (const Search& path : paths) {
+        add(finish_search(table, path));
+
+        // Entries that the check reads and whose exact count lies between two whole counts
+        std::vector<std::pair<std::vector<long>*, std::size_t>> loose;
+        BandTable varied = table;
+        const bool exact = table.exact_low.size() == table.low.size() &&
+                           table.exact_high.size() == table.high.size();
+        for (int band : {path.band - 1, path.band, path.band + 1, path.measured}) {
+            if (!exact || band < 0 || band >= static_cast<int>(table.low.size()))
+                continue;
+            const std::size_t at = static_cast<std::size_t>(band);
+            for (auto [entries, counts] : {std::make_pair(&varied.low, &table.exact_low),
+                                           std::make_pair(&varied.high, &table.exact_high)}) {
+                const auto item = std::make_pair(entries, at);
+                if (std::floor((*counts)[at]) != std::ceil((*counts)[at]) &&
+                    std::find(loose.begin(), loose.end(), item) == loose.end())
+                    loose.push_back(item);
+            }
+        }
+        for (unsigned mask = 0; mask < (1u << loose.size()); ++mask) {
+            for (std::size_t i = 0; i < loose.size(); ++i) {
+                const auto& [entries, at] = loose[i];
+                const double count = (entries == &varied.low ? table.exact_low : table.exact_high)[at];
+                (*entries)[at] = static_cast<long>((mask >> i) & 1 ? std::ceil(count) : std::floor(count));
+            }
+            add(finish_search(varied, path));
+        }
+    }
+    return ends;
 }
 
 // ------------------------------------------------------------------------------
@@ -239,6 +391,25 @@ int trim_code(const TrimMap& map, double low, double high, double target)
     std::size_t point_bin = 0;
     for (int bound : map.point_bounds)
         if (16.0 * (target - low) >= bound * span)
+            ++point_bin;
+    if (point_bin >= map.codes.size() || gain_bin >= map.codes[point_bin].size())
+        throw ModelError("the trim map has no code for its own bin");
+    return map.codes[point_bin][gain_bin];
+}
+
+// The logic's form: span and sum of the chosen band's entries, the lock point as the
+// scaled numerator over the scaled denominator
+int trim_code(const TrimMap& map, const Search& search)
+{
+    const long long span = search.high - search.low;
+    const long long sum  = search.high + search.low;
+    std::size_t gain_bin = 0;
+    for (int bound : map.gain_bounds)
+        if (2048LL * span >= bound * sum)
+            ++gain_bin;
+    std::size_t point_bin = 0;
+    for (int bound : map.point_bounds)
+        if (16LL * search.point_numerator >= bound * search.point_denominator)
             ++point_bin;
     if (point_bin >= map.codes.size() || gain_bin >= map.codes[point_bin].size())
         throw ModelError("the trim map has no code for its own bin");
