@@ -31,7 +31,8 @@ const char* usage =
     "\n"
     "LIST lines are 'band vctrl run.dat'. step prints err_<k>_ps, the k-th fb rising edge\n"
     "after the k-th stepped ref edge less the locked offset (negative after a later ref),\n"
-    "and cycles_<k>, the ring cycles between stepped ref edges k and k + 1.\n";
+    "and cycles_<k>, the ring cycles between stepped ref edges k and k + 1. It also prints\n"
+    "the loop gain k, latency_periods and the slave update at the fitted lock point.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -395,6 +396,11 @@ int command_step(const Options& options)
         figure("vctrl_offset_mv", 1e3 * (lock.vctrl - options.number("--vctrl")), 4);
     figure("lock_phase_ui", lock.phase / (2.0 * M_PI), 5);
     figure("step_ui", step_ui, 5);
+
+    const OpenLoop open = measure_open_loop(model, controls);
+    figure("k", open.gain, 5);
+    figure("latency_periods", open.latency, 4);
+    figure("update", fit.filter.update[controls.trim], 5);
 
     const std::vector<StepSample> samples = reference_step(model, controls, step_ui, periods);
     for (std::size_t k = 0; k < samples.size(); ++k) {

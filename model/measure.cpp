@@ -353,4 +353,99 @@ double supply_power(const std::vector<double>& time, const std::vector<Supply>& 
     return power;
 }
 
+// ------------------------------------------------------------------------------
+// Loop gain and latency from a phase step
+// ------------------------------------------------------------------------------
+
+std::vector<double> loop_step_response(double gain, double update, double latency,
+                                       std::size_t periods)
+{
+    if (!(latency >= 1.0))
+        throw MeasureError("a step response needs a loop latency of one period or more");
+    if (!(update > 0.0 && update <= 1.0))
+        throw MeasureError("the slave update must lie in (0, 1], not " + number_text(update));
+
+    // A latency between whole periods splits the slave's tap between its two neighbours,
+    // so that the taps' centre is the latency, as the model measures it.
+    const long whole = static_cast<long>(std::floor(latency));
+    const double share = latency - static_cast<double>(whole);
+    std::vector<double> fb(periods + 1, 0.0), slave(periods, 0.0), error(periods, 0.0);
+    auto slave_at = [&](long k) { return k >= 0 ? slave[static_cast<std::size_t>(k)] : 0.0; };
+    for (std::size_t k = 0; k < periods; ++k) {
+        error[k] = fb[k] - 1.0;
+        const double previous = k > 0 ? slave[k - 1] : 0.0;
+        slave[k] = previous + update * (-error[k] - previous);
+        const long newest = static_cast<long>(k) + 1 - whole;
+        fb[k + 1] = fb[k] + gain * ((1.0 - share) * slave_at(newest) + share * slave_at(newest - 1));
+    }
+    return error;
+}
+
+LoopStepFit fit_loop_step(const std::vector<double>& errors, double step, double update)
+{
+    constexpr std::size_t fewest = 6;
+    if (errors.size() < fewest)
+        throw MeasureError("a loop fit needs " + std::to_string(fewest) + " periods of the step, found " +
+                           std::to_string(errors.size()));
+    if (!std::isfinite(step) || step == 0.0)
+        throw MeasureError("a loop fit needs a step of nonzero size");
+    std::vector<double> target;
+    for (double error : errors) {
+        if (!std::isfinite(error))
+            throw MeasureError("the step response holds a value that is not a number");
+        target.push_back(error / step);
+    }
+
+    auto cost = [&](double gain, double latency) {
+        const std::vector<double> response = loop_step_response(gain, update, latency, target.size());
+        double sum = 0.0;
+        for (std::size_t k = 0; k < target.size(); ++k)
+            sum += (response[k] - target[k]) * (response[k] - target[k]);
+        return sum;
+    };
+
+    // Coarse grid
+    const double gain_low = 0.01, gain_high = 1.5, latency_low = 1.0, latency_high = 4.0;
+    double gain_step = 0.005, latency_step = 0.02;
+    double best_gain = gain_low, best_latency = latency_low;
+    double best = cost(best_gain, best_latency);
+    for (double gain = gain_low; gain <= gain_high + 1e-9; gain += gain_step)
+        for (double latency = latency_low; latency <= latency_high + 1e-9; latency += latency_step) {
+            const double value = cost(gain, latency);
+            if (value < best) {
+                best = value;
+                best_gain = gain;
+                best_latency = latency;
+            }
+        }
+    if (best_gain < gain_low + 0.5 * gain_step || best_gain > gain_high - 0.5 * gain_step ||
+        best_latency < latency_low + 0.5 * latency_step ||
+        best_latency > latency_high - 0.5 * latency_step)
+        throw MeasureError("the step response fits no loop with K of " + number_text(gain_low) +
+                           " to " + number_text(gain_high) + " and a latency of " +
+                           number_text(latency_low) + " to " + number_text(latency_high) +
+                           " periods");
+
+    // Finer grids about the best point
+    for (int round = 0; round < 3; ++round) {
+        const double centre_gain = best_gain, centre_latency = best_latency;
+        for (int i = -10; i <= 10; ++i)
+            for (int j = -10; j <= 10; ++j) {
+                const double gain = centre_gain + 0.2 * i * gain_step;
+                const double latency = centre_latency + 0.2 * j * latency_step;
+                if (gain <= 0.0 || latency < latency_low)
+                    continue;
+                const double value = cost(gain, latency);
+                if (value < best) {
+                    best = value;
+                    best_gain = gain;
+                    best_latency = latency;
+                }
+            }
+        gain_step *= 0.2;
+        latency_step *= 0.2;
+    }
+    return {best_gain, best_latency, std::sqrt(best / static_cast<double>(target.size()))};
+}
+
 }  // namespace tulip

@@ -71,4 +71,14 @@ double single_ended_swing(const std::vector<double>& time, const std::vector<dou
 double supply_power(const std::vector<double>& time, const std::vector<Supply>& supplies,
                     Window window);
 
+// Sampled loop K a z^-L / ((1 - z^-1)(1 - (1 - a) z^-1)) against a reference step
+struct LoopStepFit {
+    double gain;                       // K
+    double latency;                    // periods
+    double rms;                        // residual, share of the step
+};
+std::vector<double> loop_step_response(double gain, double update, double latency,
+                                       std::size_t periods);
+LoopStepFit fit_loop_step(const std::vector<double>& errors, double step, double update);
+
 }  // namespace tulip

@@ -136,7 +136,8 @@ const char* const loopmeas_usage =
     "       loopmeas settle --data FILE --fref HZ --vdd V --band-ps PS --span PERIODS\n"
     "                --before-ref S\n"
     "       loopmeas step --data FILE [--mirror FILE] --fref HZ --n N --vdd V --lock-ps PS\n"
-    "                --periods M [--model FILE --step-ui X]\n"
+    "                --periods M [--model FILE] [--step-ui X] [--update A\n"
+    "                [--model-k K --model-latency L]]\n"
     "       loopmeas warmup --data FILE --vdd V --from S [--to S]";
 
 // Reference edges at mid-supply, and their rate checked against the nominal one
@@ -379,6 +380,21 @@ void step(const Options& options, std::ostream& out)
             largest = std::max(largest, std::fabs(errors[k] - model[k]));
         figures.push_back({"model_error_pct", format_figure(100.0 * largest / step_size)});
     }
+
+    // K and latency of the sampled loop that answers the step alike
+    if (options.has("--update")) {
+        const double step_size = options.number("--step-ui") * forward.period;
+        const LoopStepFit fit = fit_loop_step(errors, step_size, options.positive("--update"));
+        figures.push_back({"k", format_figure(fit.gain)});
+        figures.push_back({"latency", format_figure(fit.latency)});
+        figures.push_back({"fit_rms_pct", format_figure(100.0 * fit.rms)});
+        if (options.has("--model-k") || options.has("--model-latency")) {
+            const double model_gain = options.positive("--model-k");
+            figures.push_back({"k_error_pct", format_figure(100.0 * (fit.gain / model_gain - 1.0))});
+            figures.push_back({"latency_error_periods",
+                               format_figure(fit.latency - options.number("--model-latency"))});
+        }
+    }
     print(out, figures);
 }
 
@@ -439,7 +455,8 @@ int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, s
                    figures);
         else if (command == "step")
             step(Options(rest, {"--data", "--mirror", "--fref", "--n", "--vdd", "--lock-ps",
-                                "--periods", "--model", "--step-ui"}),
+                                "--periods", "--model", "--step-ui", "--update", "--model-k",
+                                "--model-latency"}),
                  figures);
         else if (command == "warmup")
             warmup(Options(rest, {"--data", "--vdd", "--from", "--to"}), figures);

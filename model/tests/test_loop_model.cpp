@@ -4,6 +4,7 @@
 #include "loop_analysis.hpp"
 #include "fitting.hpp"
 #include "loop_model.hpp"
+#include "measure.hpp"
 #include "model_cases.hpp"
 #include "runner.hpp"
 
@@ -211,6 +212,25 @@ TEST_CASE(reference_step_is_corrected_with_the_right_sign)
         for (int k = 0; k < 60; ++k)
             cycles += samples[k].cycles;
         CHECK(std::abs(cycles - 60 * 28) <= 1);
+    }
+}
+
+TEST_CASE(step_fit_of_the_model_gives_its_open_loop)
+{
+    // The loop bench fits the transistors' step response and compares the fit with the
+    // open loop of the model, so the fit must return the model's own K and latency.
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    for (int trim : {0, 4}) {
+        const Controls controls = loop_controls(9, 3, trim);
+        const LoopModel model = locked_at_quarter(fit, controls);
+        const OpenLoop open = measure_open_loop(model, controls);
+        const double step = 0.02 * model.period();
+        std::vector<double> errors;
+        for (const StepSample& sample : reference_step(model, controls, 0.02, 10))
+            errors.push_back(sample.error);
+        const LoopStepFit step_fit = fit_loop_step(errors, step, fit.filter.update[trim]);
+        CHECK_NEAR(step_fit.gain, open.gain, 0.03 * open.gain);
+        CHECK_NEAR(step_fit.latency, open.latency, 0.05);
     }
 }
 

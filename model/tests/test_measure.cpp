@@ -432,3 +432,91 @@ TEST_CASE(power_with_one_supply_absorbing)
     CHECK_NEAR(supply_power(time, {{1.2, vdd_current}, {2.5, vcc_current}}, {5e-9, 25e-9}),
                2e-3, 1e-9);
 }
+
+// ------------------------------------------------------------------------------
+// Loop gain and latency from a phase step
+// ------------------------------------------------------------------------------
+
+namespace {
+
+// fb phase of y(k+1) = y(k) + K v(k+1-L), v(k) = v(k-1) + a (1 - y(k) - v(k-1)), less the
+// step, written out for whole latencies
+std::vector<double> whole_latency_step(double gain, double update, int latency, int periods)
+{
+    std::vector<double> fb(periods + 1, 0.0), slave(periods, 0.0), error(periods, 0.0);
+    for (int k = 0; k < periods; ++k) {
+        error[k] = fb[k] - 1.0;
+        const double previous = k > 0 ? slave[k - 1] : 0.0;
+        slave[k] = previous + update * (1.0 - fb[k] - previous);
+        const int source = k + 1 - latency;
+        fb[k + 1] = fb[k] + gain * (source >= 0 ? slave[source] : 0.0);
+    }
+    return error;
+}
+
+std::vector<double> scaled(const std::vector<double>& values, double factor)
+{
+    std::vector<double> result;
+    for (double value : values)
+        result.push_back(value * factor);
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE(loop_step_response_matches_the_written_out_loop)
+{
+    const std::vector<double> expected = whole_latency_step(0.28, 0.515, 2, 10);
+    const std::vector<double> response = loop_step_response(0.28, 0.515, 2.0, 10);
+    CHECK(response.size() == 10);
+    for (std::size_t k = 0; k < 10; ++k)
+        CHECK_NEAR(response[k], expected[k], 1e-12);
+    CHECK_NEAR(response[0], -1.0, 1e-12);
+}
+
+TEST_CASE(loop_fit_recovers_gain_and_latency)
+{
+    // A later reference of 0.02 of a 10 ns period gives errors from -200 ps.
+    const double step = 0.2e-9;
+    const LoopStepFit fit = fit_loop_step(scaled(loop_step_response(0.28, 0.515, 1.8, 10), step),
+                                          step, 0.515);
+    CHECK_NEAR(fit.gain, 0.28, 0.002);
+    CHECK_NEAR(fit.latency, 1.8, 0.01);
+    CHECK(fit.rms < 1e-4);
+
+    // The mirror step, earlier by as much, gives the same loop.
+    const LoopStepFit mirror = fit_loop_step(
+        scaled(loop_step_response(0.28, 0.515, 1.8, 10), -step), -step, 0.515);
+    CHECK_NEAR(mirror.gain, 0.28, 0.002);
+    CHECK_NEAR(mirror.latency, 1.8, 0.01);
+}
+
+TEST_CASE(loop_fit_tells_twice_the_gain_and_a_period_more_latency)
+{
+    const double step = 0.2e-9;
+    const LoopStepFit doubled = fit_loop_step(
+        scaled(loop_step_response(0.56, 0.515, 1.8, 10), step), step, 0.515);
+    CHECK_NEAR(doubled.gain, 0.56, 0.004);
+    CHECK_NEAR(doubled.latency, 1.8, 0.01);
+
+    const LoopStepFit later = fit_loop_step(
+        scaled(loop_step_response(0.28, 0.515, 2.8, 10), step), step, 0.515);
+    CHECK_NEAR(later.gain, 0.28, 0.002);
+    CHECK_NEAR(later.latency, 2.8, 0.01);
+}
+
+TEST_CASE(loop_fit_refuses_a_short_garbled_or_flat_response)
+{
+    const double step = 0.2e-9;
+    const std::vector<double> good = scaled(loop_step_response(0.28, 0.515, 1.8, 10), step);
+    CHECK_THROWS(fit_loop_step({}, step, 0.515));
+    CHECK_THROWS(fit_loop_step(std::vector<double>(good.begin(), good.begin() + 4), step, 0.515));
+    std::vector<double> garbled = good;
+    garbled[5] = std::nan("");
+    CHECK_THROWS(fit_loop_step(garbled, step, 0.515));
+    CHECK_THROWS(fit_loop_step(good, 0.0, 0.515));
+    CHECK_THROWS(fit_loop_step(good, step, 0.0));
+
+    // A loop that never corrects fits no gain inside the grid.
+    CHECK_THROWS(fit_loop_step(std::vector<double>(10, -step), step, 0.515));
+}

@@ -469,6 +469,32 @@ TEST_CASE(step_bad_model_fails)
     check_refused(run(run_loopmeas, arguments), "too few ref edges in the window (12, need 13)");
 }
 
+TEST_CASE(step_fit_against_the_model_gain_and_latency)
+{
+    // Sampled loop with K = 0.28, update 0.515 and 1.8 periods, stepped by 0.02 of 10 ns
+    std::vector<double> errors;
+    for (double value : loop_step_response(0.28, 0.515, 1.8, 12))
+        errors.push_back(200e-12 * value);
+    std::vector<std::string> arguments = step_arguments(write_step_run("step_fit.dat", errors));
+    arguments.insert(arguments.end(), {"--step-ui", "0.02", "--update", "0.515", "--model-k", "0.35",
+                                       "--model-latency", "2.8"});
+    const Run result = run(run_loopmeas, arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("k"), 0.28, 0.003);
+    CHECK_NEAR(result.figures.at("latency"), 1.8, 0.01);
+    CHECK_NEAR(result.figures.at("k_error_pct"), -20.0, 1.0);
+    CHECK_NEAR(result.figures.at("latency_error_periods"), -1.0, 0.01);
+    CHECK(result.figures.at("fit_rms_pct") < 0.5);
+
+    // A model short of its latency, or an update that is no number, is refused.
+    arguments.pop_back();
+    arguments.pop_back();
+    check_refused(run(run_loopmeas, arguments), "--model-latency is required");
+    arguments = step_arguments(write_step_run("step_fit.dat", errors));
+    arguments.insert(arguments.end(), {"--step-ui", "0.02", "--update", "half"});
+    check_refused(run(run_loopmeas, arguments), "needs a number");
+}
+
 namespace {
 
 // Output chirping by 100 ppm between the halves of 5 to 25 ns, fb every 10 ns from 3 ns
