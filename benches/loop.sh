@@ -31,9 +31,12 @@ target=$(awk "BEGIN { print $divide * $fref }")
 period=$(awk "BEGIN { print 1 / $fref }")
 trim=4                    # middle slave code until the trim map is read here
 
+# The settling test needs the settled time and its span after it. The latest
+# settled time seen was 274 ns (fast, e04cf78), so the run stops 26 ns after
+# that test could first hold, and a run that has not settled by then fails.
 start_error=0.05          # settling run, of a reference period, fb late
 settle_cap=7p
-settle_ns=400
+settle_ns=380
 settle_band_ps=0.5        # fb phase spread that counts as settled
 settle_span=8             # over this many reference periods
 
@@ -310,8 +313,49 @@ band_search() {
 }
 
 # ------------------------------------------------------------------------------
+# Forced control levels
+# ------------------------------------------------------------------------------
+# The control reference deck as the fit runs it, for the band's points at Vlo,
+# Vmid and Vhi
+control_levels() {
+    spice ctrl_ref "$(tail -n +2 "$root/benches/ctrl_ref.sp" | grep -vix '\.end')"
+}
+read_levels() {
+    read -r level_low level_mid level_high <<< "$(awk '
+        $2 == "=" { value[$1] = $3 }
+        END {
+            if (!("vlo_v" in value && "vmid_v" in value && "vhi_v" in value)) exit 1
+            print value["vlo_v"], value["vmid_v"], value["vhi_v"]
+        }' ctrl_ref.log)" || { echo "error: ctrl_ref.log gives no vlo_v, vmid_v and vhi_v" >&2; exit 1; }
+}
+
+# ------------------------------------------------------------------------------
 # Fits at this corner, and the fitted lock point
 # ------------------------------------------------------------------------------
+# split_fit FIT VOLTAGES keeps the ring points at the given control voltages and
+# every other line of the fit.
+split_fit() {
+    awk -v wanted="$2" '
+        BEGIN { count = split(wanted, voltage, " ") }
+        $1 ~ /^ring_b[0-9]+_p[0-9]+_(v|hz)$/ {
+            key = $1; sub(/_(v|hz)$/, "", key)
+            if ($1 ~ /_v$/) at[key] = $3
+            ring[NR] = key; line[NR] = $0; next
+        }
+        { line[NR] = $0 }
+        END {
+            for (n = 1; n <= NR; ++n) {
+                if (n in ring) {
+                    keep = 0
+                    for (i = 1; i <= count; ++i)
+                        if ((at[ring[n]] - voltage[i])^2 < 1e-12) keep = 1
+                    if (!keep) continue
+                }
+                print line[n]
+            }
+        }' "$1"
+}
+
 # The chosen band's three points give a quadratic. Its root at the target is the
 # lock point, and its slope there is the band gain of the spur.
 read_fit() {
@@ -436,19 +480,29 @@ locked_run() {
 # Two-run scheme
 # ------------------------------------------------------------------------------
 scheme() {
+    local levels_job
+    control_levels & levels_job=$!
     band_search
+    wait "$levels_job" || exit 1
+    read_levels
 
-    # The warm-up at the first estimate runs beside the fits and then the settling
-    # run, which needs the fitted stand-in.
+    # The band is fitted about the first estimate for the stand-in and the model's
+    # step answer, and at Vlo, Vmid and Vhi as the model bench fits it for the
+    # model's K and latency. The warm-up at the first estimate runs beside the fits
+    # and then the settling run, which needs the fitted stand-in.
+    local local_points
+    local_points="$(calc "$estimate - 0.03") $estimate $(calc "$estimate + 0.03")"
     fit_step() {
         (cd "$root" && benches/fit.sh "$work/fit" band "$band" \
-            "$(calc "$estimate - 0.03")" "$estimate" "$(calc "$estimate + 0.03")") > fit.log 2>&1 ||
+            "$level_low" "$level_mid" "$level_high" $local_points) > fit.log 2>&1 ||
             { echo "error: benches/fit.sh failed, see $work/fit.log" >&2; return 1; }
     }
     local warm_job
     warmup_run & warm_job=$!
     fit_step
-    read_fit fit/fit.txt
+    split_fit fit/fit.txt "$local_points" > fit_local.txt
+    split_fit fit/fit.txt "$level_low $level_mid $level_high" > fit_wide.txt
+    read_fit fit_local.txt
     settling_run
     wait "$warm_job" || exit 1
 
@@ -509,16 +563,31 @@ scheme() {
 
     side_by_side "step_run step_later $step_ui" "step_run step_earlier -$step_ui" locked_run
 
-    # Model answer to the same step from the same fit
-    local model_ok=1
-    "$bin/loopmodel" step --fit fit/fit.txt --band "$band" --trim "$trim" --divide 7 \
+    # Model answer to the same step from the same fit, and the model's K and latency
+    # at the lock point from the fit at Vlo, Vmid and Vhi
+    local model_ok=1 wide_ok=1 gain_ok=1
+    "$bin/loopmodel" step --fit fit_local.txt --band "$band" --trim "$trim" --divide 7 \
         --step-ui "$step_ui" --periods "$step_periods" --vctrl "$run_vctrl" > model_step.txt 2> model_step.log ||
         { model_ok=0; echo "error: loopmodel step failed, see $work/model_step.log" >&2; }
+    "$bin/loopmodel" step --fit fit_wide.txt --band "$band" --trim "$trim" --divide 7 \
+        --step-ui "$step_ui" --periods "$step_periods" --vctrl "$run_vctrl" > model_wide.txt 2> model_wide.log ||
+        { wide_ok=0; echo "error: loopmodel step on the fit at Vlo, Vmid and Vhi failed, see $work/model_wide.log" >&2; }
 
     # Figures
-    "$bin/loopmeas" step --data step_later.dat --mirror step_earlier.dat --fref "$fref" \
-        --n "$divide" --vdd "$vdd" --lock-ps "$run_lock" --periods "$step_periods" \
-        $([ $model_ok = 1 ] && echo "--model model_step.txt --step-ui $step_ui") > step.txt
+    local -a step_options=(--data step_later.dat --mirror step_earlier.dat --fref "$fref"
+                           --n "$divide" --vdd "$vdd" --lock-ps "$run_lock" --periods "$step_periods"
+                           --step-ui "$step_ui")
+    if [ $model_ok = 1 ]; then
+        "$bin/loopmeas" step "${step_options[@]}" --model model_step.txt > step.txt
+    else
+        "$bin/loopmeas" step "${step_options[@]}" > step.txt
+    fi
+    if [ $wide_ok = 1 ]; then
+        "$bin/loopmeas" step "${step_options[@]}" --update "$(figure update model_wide.txt)" \
+            --model-k "$(figure k model_wide.txt)" --model-latency "$(figure latency_periods model_wide.txt)" \
+            > step_gain.txt 2> step_gain.log ||
+            { gain_ok=0; echo "error: no K and latency fitted to the step runs, see $work/step_gain.log" >&2; }
+    fi
     "$bin/loopmeas" locked --data locked.dat --fref "$fref" --n "$divide" --last "$measured" \
         --kv "$kv" --vdd "$vdd" --vcc "$vcc" --preset "$run_vctrl" > locked.txt
 
@@ -528,6 +597,7 @@ scheme() {
     echo "vctrl_fitted_v = $vlock"
     echo "start_error_ui = $(figure start_error_ui settle.txt)"
     echo "settled_ns = $(figure settled_ns settle.txt)"
+    echo "settle_margin_ns = $(calc "$settle_ns - $(figure settled_ns settle.txt) - $settle_span * $period * 1e9")"
     echo "settled_spread_ps = $(figure lock_spread_ps settle.txt)"
     echo "settled_vctrl_v = $settled_vctrl"
     echo "settled_vmid_v = $vmid_lock"
@@ -538,11 +608,18 @@ scheme() {
     if [ $model_ok = 1 ]; then
         grep -E '^(err_[0-9]+_ps|cycles_[0-9]+|vctrl_offset_mv) = ' model_step.txt | sed 's/^/model_/'
     fi
+    if [ $wide_ok = 1 ]; then
+        grep -E '^(vctrl_model_v|k|latency_periods|update) = ' model_wide.txt | sed 's/^/model_wide_/'
+    fi
+    if [ $wide_ok = 1 ] && [ $gain_ok = 1 ]; then
+        grep -E '^(k|latency|fit_rms_pct) = ' step_gain.txt | sed 's/^/step_/'
+        grep -E '^(k_error_pct|latency_error_periods) = ' step_gain.txt
+    fi
     cat locked.txt
 
     # The fit script counts its own runs, the MSSF bench's among them.
     local cpu_fit cpu_warmup cpu_settle cpu_step cpu_locked
-    cpu_fit=$(calc "$(cpu_of ring_*.cpu) + $(figure fit_cpu_s fit.log)")
+    cpu_fit=$(calc "$(cpu_of ring_*.cpu ctrl_ref.cpu) + $(figure fit_cpu_s fit.log)")
     cpu_warmup=$(cpu_of warmup.cpu)
     cpu_settle=$(cpu_of settle.cpu)
     cpu_step=$(cpu_of step_later.cpu step_earlier.cpu)
