@@ -650,20 +650,25 @@ whole() {
         lock_ui=$(calc "$vlock / $vdd / 2")
     fi
 
-    # Open loop to find the fb edges, then the reference placed for the start error
+    # The first ref edge is placed before an fb edge that the loop run really has.
+    # The open run is the loop run with the reference held low past its end, so
+    # both follow the same path up to that ref edge. An fb edge taken later and
+    # moved back by whole periods missed the ring's and the dividers' start-up and
+    # put the start about 0.55 of a period off at the fast corner.
     local params="" kick="* stand-in ring"
     if [ "$mode" != whole ]; then
         params=".param v2i_rdeg=10k vco_f0=1.34e9 vco_step=1.0688 vco_s=0.122"
     fi
     if [ "$mode" = whole ] || [[ $swapped == *" vco "* ]]; then kick=$(kick_line); fi
-    spice open "$(loop_deck_lines "$vlock" "$vlock" 1n)" "$params" \
+    spice open "$(loop_deck_lines "$vlock" "$vlock" 1)" "$params" \
         ".include $root/spice/pll_core.sp" "$kick" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "alter ven dc=0" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran 10p 36n 0 $whole_cap" "wrdata open.dat fb" ".endc"
-    local first_fb delay
-    first_fb=$(figure first_edge_s <("$bin/freqmeas" --data open.dat --col1 fb --from 12e-9))
-    delay=$(calc "$first_fb - ($lock_ui + $start_error) * $period")
-    while [ "$(calc "$delay > $period + 1e-9")" = 1 ]; do delay=$(calc "$delay - $period"); done
+    local lead first_fb delay
+    lead=$(calc "($lock_ui + $start_error) * $period")
+    first_fb=$(figure first_edge_s <("$bin/freqmeas" --data open.dat --col1 fb --from "$(calc "$lead + 1e-9")"))
+    delay=$(calc "$first_fb - $lead")
+    echo "first fb edge of the open run at $(calc "$first_fb * 1e9") ns, first ref edge at $(calc "$delay * 1e9") ns"
 
     spice loop "$(loop_deck_lines "$vlock" "$vlock" "$delay")" "$params" \
         ".include $root/spice/pll_core.sp" "$kick" \
