@@ -40,7 +40,11 @@ settle_ns=380
 settle_band_ps=0.5        # fb phase spread that counts as settled
 settle_span=8             # over this many reference periods
 
-warm_ns=160               # open-loop transistor run that the transistor runs start from
+# The warm-up's own drift is vctrl sagging in hold, which the restarts preset
+# away. At fixed vctrl the fast ring showed no trend beyond 40 ppm of window
+# noise from 10 ns after the kick, and the slow ring deck with keepers settled
+# from 70 ns, so 100 ns leaves 30 ns over the slower of the two.
+warm_ns=100               # open-loop transistor run that the transistor runs start from
 warm_cap=7p               # every transistor run keeps this cap, so each starts at its steady state
 
 step_ui=0.02              # reference later by this share of a period
@@ -512,7 +516,8 @@ scheme() {
     # edge follows fb_after. They start in its middle, or earlier where the middle
     # would leave the step run that moves the reference earlier less than 0.1 ns
     # before its first ref edge (tt on the stand-in ring, failure note 71).
-    "$bin/loopmeas" warmup --data warmup.dat --vdd "$vdd" --from "$((warm_ns - 22))e-9" > warmup.txt
+    "$bin/loopmeas" warmup --data warmup.dat --vdd "$vdd" --from "$((warm_ns - 22))e-9" \
+        --gain "$(calc "$kv / $target")" > warmup.txt
     local f_warm v_warm vmid_warm fb_after quiet
     f_warm=$(figure freq_hz warmup.txt)
     v_warm=$(figure vctrl_v warmup.txt)
@@ -603,6 +608,7 @@ scheme() {
     echo "settled_vmid_v = $vmid_lock"
     echo "warm_freq_hz = $f_warm"
     echo "warm_drift_ppm = $(figure drift_ppm warmup.txt)"
+    echo "warm_ring_drift_ppm = $(figure ring_drift_ppm warmup.txt)"
     echo "preset_vctrl_v = $run_vctrl"
     sed -e 's/^/step_/' -e 's/^step_model_error_pct/model_error_pct/' step.txt
     if [ $model_ok = 1 ]; then

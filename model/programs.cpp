@@ -138,7 +138,7 @@ const char* const loopmeas_usage =
     "       loopmeas step --data FILE [--mirror FILE] --fref HZ --n N --vdd V --lock-ps PS\n"
     "                --periods M [--model FILE] [--step-ui X] [--update A\n"
     "                [--model-k K --model-latency L]]\n"
-    "       loopmeas warmup --data FILE --vdd V --from S [--to S]";
+    "       loopmeas warmup --data FILE --vdd V --from S [--to S] [--gain PER_V]";
 
 // Reference edges at mid-supply, and their rate checked against the nominal one
 std::vector<double> reference_edges(const Waveform& wave, double vdd, double nominal,
@@ -430,6 +430,15 @@ void warmup(const Options& options, std::ostream& out)
                                       10)}};
     if (wave.has("vmid"))
         figures.push_back({"vmid_v", format_figure(time_average(time, wave.column("vmid"), window), 8)});
+
+    // The same drift at the first half's vctrl, which leaves the ring's own slow nodes
+    if (options.has("--gain")) {
+        const double gain = options.positive("--gain");
+        const double moved = time_average(time, wave.column("vctrl"), second_half) -
+                             time_average(time, wave.column("vctrl"), first_half);
+        figures.push_back({"ring_drift_ppm",
+                           format_figure((late / early * std::exp(-gain * moved) - 1.0) * 1e6)});
+    }
     print(out, figures);
 }
 
@@ -459,7 +468,7 @@ int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, s
                                 "--model-latency"}),
                  figures);
         else if (command == "warmup")
-            warmup(Options(rest, {"--data", "--vdd", "--from", "--to"}), figures);
+            warmup(Options(rest, {"--data", "--vdd", "--from", "--to", "--gain"}), figures);
         else
             throw UsageError("unknown measurement '" + command + "'");
         out << figures.str();

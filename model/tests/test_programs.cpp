@@ -498,7 +498,7 @@ TEST_CASE(step_fit_against_the_model_gain_and_latency)
 namespace {
 
 // Output chirping by 100 ppm between the halves of 5 to 25 ns, fb every 10 ns from 3 ns
-std::string write_warmup_run()
+std::string write_warmup_run(double vctrl_slope = 0.0)
 {
     const double start = 2.79e9;
     const double slope = 100e-6 * start / 10e-9;
@@ -511,7 +511,9 @@ std::string write_warmup_run()
                  sample(time, [](double t) { return edge_train(t, {3e-9, 13e-9, 23e-9}, 5e-9, 40e-12, 1.2); }),
                  sample(time, [&](double t) { return 1.5 + 0.15 * std::sin(phase(t)); }),
                  sample(time, [&](double t) { return 1.5 - 0.15 * std::sin(phase(t)); }),
-                 sample(time, [](double t) { return 0.55 + 0.002 * std::sin(2.0 * pi * 1e8 * t); }),
+                 sample(time, [&](double t) {
+                     return 0.55 + vctrl_slope * (t - 15e-9) + 0.002 * std::sin(2.0 * pi * 1e8 * t);
+                 }),
                  sample(time, [](double t) { return 0.6 - 1e-3 * t / 30e-9; })});
     return path;
 }
@@ -529,6 +531,25 @@ TEST_CASE(warmup_frequency_and_drift)
     CHECK_NEAR(result.figures.at("vmid_v"), 0.6 - 0.5e-3, 1e-7);
     CHECK_NEAR(result.figures.at("fb_last_s"), 23e-9, 1e-13);
     CHECK_NEAR(result.figures.at("fb_period_s"), 10e-9, 1e-13);
+}
+
+TEST_CASE(warmup_drift_at_fixed_vctrl)
+{
+    // 100 ppm in 10 ns, all of it from vctrl rising 1 mV in 10 ns at 0.1 per volt
+    const Run following = run(run_loopmeas, {"warmup", "--data", write_warmup_run(1e-3 / 10e-9),
+                                            "--vdd", "1.2", "--from", "5e-9", "--to", "25e-9",
+                                            "--gain", "0.1"});
+    CHECK(following.status == 0);
+    CHECK_NEAR(following.figures.at("drift_ppm"), 100.0, 10.0);
+    CHECK_NEAR(following.figures.at("ring_drift_ppm"), 0.0, 2.0);
+
+    // With vctrl still, the ring itself drifts.
+    std::vector<std::string> arguments = {"warmup", "--data", write_warmup_run(), "--vdd", "1.2",
+                                          "--from", "5e-9", "--to", "25e-9", "--gain", "0.1"};
+    const Run still = run(run_loopmeas, arguments);
+    CHECK_NEAR(still.figures.at("ring_drift_ppm"), 100.0, 10.0);
+    arguments.back() = "0.1x";
+    check_refused(run(run_loopmeas, arguments), "needs a number");
 }
 
 TEST_CASE(warmup_bad_window_fails)
