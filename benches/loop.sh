@@ -32,8 +32,9 @@ period=$(awk "BEGIN { print 1 / $fref }")
 trim=4                    # middle slave code until the trim map is read here
 
 # The settling test needs the settled time and its span after it. The latest
-# settled time seen was 274 ns (fast, e04cf78), so the run stops 26 ns after
-# that test could first hold, and a run that has not settled by then fails.
+# settled time seen was 274 ns (loop bench at fast, schematic, commit e04cf78),
+# so the run stops 26 ns after that test could first hold there, and a run that
+# has not settled by then fails.
 start_error=0.05          # settling run, of a reference period, fb late
 settle_cap=7p
 settle_ns=380
@@ -41,9 +42,10 @@ settle_band_ps=0.5        # fb phase spread that counts as settled
 settle_span=8             # over this many reference periods
 
 # The warm-up's own drift is vctrl sagging in hold, which the restarts preset
-# away. At fixed vctrl the fast ring showed no trend beyond 40 ppm of window
-# noise from 10 ns after the kick, and the slow ring deck with keepers settled
-# from 70 ns, so 100 ns leaves 30 ns over the slower of the two.
+# away. At fixed vctrl, a 160 ns warm-up deck run alone at fast (schematic,
+# commit 33bfaab) showed no trend beyond 40 ppm of window noise from 10 ns after
+# the kick, and the slow ring deck with keepers settled from 70 ns (failure note
+# 60), so 100 ns leaves 30 ns over the slower of the two.
 warm_ns=100               # open-loop transistor run that the transistor runs start from
 warm_cap=7p               # every transistor run keeps this cap, so each starts at its steady state
 
