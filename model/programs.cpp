@@ -456,9 +456,10 @@ int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, s
 int run_freqmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     const std::string usage =
-        "freqmeas --data FILE --col1 A [--col2 B] [--from SECONDS] [--to SECONDS]";
+        "freqmeas --data FILE --col1 A [--col2 B] [--from SECONDS] [--to SECONDS]\n"
+        "         [--cap SECONDS]";
     return guarded("freqmeas", usage, err, [&] {
-        const Options options(arguments, {"--data", "--col1", "--col2", "--from", "--to"});
+        const Options options(arguments, {"--data", "--col1", "--col2", "--from", "--to", "--cap"});
         const std::string path = options.text("--data");
         const std::string first = options.text("--col1");
 
@@ -485,9 +486,19 @@ int run_freqmeas(const std::vector<std::string>& arguments, std::ostream& out, s
             edges = crossings(time, a, midpoint(time, a, window), Edge::rising);
         edges = require_edges(edges_in(edges, window), 2, "rising");
 
-        print(out, {{"freq_hz", format_figure(mean_frequency(edges), 10)},
-                    {"periods", std::to_string(edges.size() - 1)},
-                    {"first_edge_s", format_figure(edges.front(), 10)}});
+        Figures figures{{"freq_hz", format_figure(mean_frequency(edges), 10)},
+                        {"periods", std::to_string(edges.size() - 1)},
+                        {"first_edge_s", format_figure(edges.front(), 10)}};
+
+        // Steps kept in the shortest cycle, where every step is the cap or less
+        if (options.has("--cap")) {
+            const double cap = options.positive("--cap");
+            double shortest = edges[1] - edges[0];
+            for (std::size_t i = 2; i < edges.size(); ++i)
+                shortest = std::min(shortest, edges[i] - edges[i - 1]);
+            figures.push_back({"steps_min", format_figure(shortest / cap, 6)});
+        }
+        print(out, figures);
     });
 }
 

@@ -569,6 +569,54 @@ TEST_CASE(freqmeas_pair_before_and_after_change)
     CHECK_NEAR(whole.figures.at("freq_hz"), 31.0 / (100e-9 + 23.0 / 120e6), 1.0);
 }
 
+TEST_CASE(freqmeas_fewest_steps_slow_then_fast)
+{
+    // 8.33 ns at 120 MHz over a 0.1 ns cap, and 12.5 ns at 80 MHz before the change
+    const std::string path = write_two_rate_clock();
+    const Run whole = run(run_freqmeas, {"--data", path, "--col1", "clk", "--col2", "clkb",
+                                         "--cap", "0.1e-9"});
+    CHECK(whole.status == 0);
+    CHECK((whole.names ==
+           std::vector<std::string>{"freq_hz", "periods", "first_edge_s", "steps_min"}));
+    CHECK_NEAR(whole.figures.at("steps_min"), 83.3333, 1e-3);
+
+    const Run early = run(run_freqmeas, {"--data", path, "--col1", "clk", "--to", "100e-9",
+                                         "--cap", "0.1e-9"});
+    CHECK(early.status == 0);
+    CHECK_NEAR(early.figures.at("steps_min"), 125.0, 1e-3);
+}
+
+TEST_CASE(freqmeas_fewest_steps_fast_then_slow)
+{
+    std::vector<double> rising;
+    for (int k = 0; k < 10; ++k)
+        rising.push_back(1e-9 + k / 120e6);
+    for (int k = 1; k <= 10; ++k)
+        rising.push_back(rising[9] + k / 80e6);
+    const std::vector<double> time = irregular_grid(220e-9, 10e-12, 41);
+    const std::string path = scratch_folder() + "/fast_then_slow.dat";
+    write_table(path, {"time", "clk", "clkb"},
+                {time, sample(time, [&](double t) { return edge_train(t, rising, 3e-9, 40e-12, 1.2); }),
+                 sample(time, [&](double t) { return 1.2 - edge_train(t, rising, 3e-9, 40e-12, 1.2); })});
+
+    const Run result = run(run_freqmeas, {"--data", path, "--col1", "clk", "--col2", "clkb",
+                                          "--cap", "0.1e-9"});
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("periods") == 19);
+    CHECK_NEAR(result.figures.at("steps_min"), 83.3333, 1e-3);
+}
+
+TEST_CASE(freqmeas_bad_cap_fails)
+{
+    const std::string path = write_two_rate_clock();
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--cap", "0"}),
+                  "--cap must be positive");
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--cap", "-7e-12"}),
+                  "--cap must be positive");
+    check_refused(run(run_freqmeas, {"--data", path, "--col1", "clk", "--cap", "7ps"}),
+                  "--cap needs a number");
+}
+
 TEST_CASE(freqmeas_bad_input_fails)
 {
     const std::string path = write_two_rate_clock();
