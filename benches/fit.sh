@@ -5,8 +5,8 @@
 # usage: benches/fit.sh OUT all
 #        benches/fit.sh OUT band B V1 V2 V3 [V ...]
 # Runs at the corner that signoff gives and writes OUT/fit.txt. "all" fits every
-# band at Vlo, Vmid and Vhi; "band" fits band B and its neighbours at the given
-# control voltages. Prints the fit figures and fit_cpu_s.
+# band at Vlo, Vmid and Vhi; "band" fits band B alone at the given control
+# voltages. Prints the fit figures, ring_steps_min and fit_cpu_s.
 set -euo pipefail
 
 usage() { echo "usage: benches/fit.sh OUT all | OUT band B V1 V2 V3 [V ...]" >&2; exit 2; }
@@ -22,18 +22,64 @@ netlist=${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}
 corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
 vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
 fref=100e6
-ring_step=7p
+ring_from=1.0e-9
 ring_run=4.5e-9
 ring_run_low=5.5e-9
 step_at=6e-9
 step_run=12e-9
 
-[ -x "$bin/loopmodel" ] || { echo "error: $bin/loopmodel is missing, run make first" >&2; exit 1; }
+for tool in loopmodel freqmeas; do
+    [ -x "$bin/$tool" ] || { echo "error: $bin/$tool is missing, run make first" >&2; exit 1; }
+done
 case $mode in
 all)  [ $# -eq 0 ] || usage ;;
-band) [ $# -ge 4 ] || usage ;;
+band) [ $# -ge 4 ] && [[ $1 =~ ^[0-9]+$ ]] && [ "$1" -le 15 ] || usage ;;
 *)    usage ;;
 esac
+if [ -n "${FIT_RING_CAP:-}" ] && ! awk -v cap="$FIT_RING_CAP" 'BEGIN {
+        exit !(cap ~ /^[0-9.]+[eE]-[0-9]+$/ && cap >= 1e-12 && cap <= 50e-12) }'; then
+    echo "error: FIT_RING_CAP=$FIT_RING_CAP is not a cap in seconds from 1e-12 to 50e-12" >&2
+    exit 2
+fi
+
+# ------------------------------------------------------------------------------
+# Ring frequency estimate
+# ------------------------------------------------------------------------------
+# Fastest cycle after 1 ns of band 0 at Vlo and band 15 at Vhi on the stand-in
+# ring (Hz). The fast row comes from this fit's own runs at 7 ps (model bench at
+# commit 33bfaab, schematic). The tt and slow rows are the bands bench's settled
+# figures on the stand-in, raised by the 0.8 % start-up drift seen at fast. A
+# run's estimate lies on a geometric comb between the two ends, and each band
+# spans 8 % from Vlo to Vhi. A corner without a row fails the fit.
+band_span=0.08
+case $corner in
+tt)   comb_low=1.374e9  comb_high=3.332e9 ;;
+slow) comb_low=1.262e9  comb_high=2.877e9 ;;
+fast) comb_low=1.560e9  comb_high=3.852e9 ;;
+*)    echo "error: no ring frequency estimate for corner $corner" >&2; exit 1 ;;
+esac
+
+# Every ring run keeps 50 steps in a cycle at 1.05 times its estimate. Against
+# the 48 ring runs and the step run at fast, the estimate fell at most 1.3 % short.
+# A caller can set FIT_RING_CAP (in seconds, such as 7e-12) to run every ring
+# point at the cap of its own transistor runs, because the settled frequency
+# moves by about 0.1 % between caps of 5 and 11 ps. The 50-step guard below holds
+# either way.
+ring_cap() {
+    if [ -n "${FIT_RING_CAP:-}" ]; then
+        echo "$FIT_RING_CAP"
+        return
+    fi
+    awk -v band="$1" -v voltage="$2" -v low="$vlo" -v high="$vhi" -v f0="$comb_low" \
+        -v f15="$comb_high" -v span="$band_span" 'BEGIN {
+        step = (f15 / (f0 * (1 + span))) ^ (1 / 15)
+        place = (voltage - low) / (high - low)
+        if (place < 0) place = 0
+        estimate = f0 * step ^ band * (1 + span * place)
+        printf "%.4g\n", 1 / (50 * 1.05 * estimate)
+    }'
+}
+
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"
@@ -87,39 +133,56 @@ if [ "$mode" = all ]; then
     bands=$(seq 0 15)
     voltages="$vlo $vmid $vhi"
 else
-    centre=$1
+    bands=$1
     shift
-    bands=""
-    for band in $((centre - 1)) "$centre" $((centre + 1)); do
-        [ "$band" -ge 0 ] && [ "$band" -le 15 ] && bands="$bands $band"
-    done
-    voltages="$*"
+    # A voltage within 10 mV of one given before it is not run. Two points that
+    # close would give the ring table a slope made of fit noise.
+    voltages=$(printf '%s\n' "$@" | awk '
+        $1 !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ {
+            print "error: control voltage " $1 " is not a number" > "/dev/stderr"
+            bad = 1
+            exit 1
+        }
+        {
+            for (k = 1; k <= n; ++k)
+                if (($1 - kept[k])^2 < 1e-4) {
+                    print "fit: " $1 " V lies within 10 mV of " kept[k] " V and is not run" > "/dev/stderr"
+                    next
+                }
+            kept[++n] = $1 + 0
+            print $1
+        }
+        END {
+            if (bad) exit 1
+            if (n < 3) { print "error: band mode needs three different control voltages" > "/dev/stderr"; exit 1 }
+        }')
 fi
 
 bit() { awk -v code="$1" -v weight="$2" -v vdd="$vdd" 'BEGIN { print (int(code / weight) % 2) * vdd }'; }
 
-# Run table: name, band, vctrl, stop time, step current. The six lowest bands run
-# 1 ns longer, so that the slow corner still gives five cycles after 1 ns.
+# Run table: name, band, vctrl, stop time, step current, step cap. The six lowest
+# bands run 1 ns longer, so that the slow corner still gives five cycles after 1 ns.
 : > runs.txt
 index=0
 for band in $bands; do
     stop=$ring_run
     [ "$band" -lt 6 ] && stop=$ring_run_low
     for voltage in $voltages; do
-        echo "ring_$index $band $voltage $stop 0" >> runs.txt
+        echo "ring_$index $band $voltage $stop 0 $(ring_cap "$band" "$voltage")" >> runs.txt
         echo "$band $voltage ring_$index.dat" >> points.txt
         index=$((index + 1))
     done
 done
 
-# Vlo to Vhi at the middle band (or the chosen one)
-step_band=${centre:-8}
+# Vlo to Vhi at the middle band (or the chosen one), capped for Vhi
+step_band=8
+[ "$mode" = band ] && step_band=$bands
 current=$(awk -v low="$vlo" -v high="$vhi" 'BEGIN { print (high - low) / 1000 }')
-echo "step $step_band $vlo $step_run $current" >> runs.txt
+echo "step $step_band $vlo $step_run $current $(ring_cap "$step_band" "$vhi")" >> runs.txt
 
 ring_session() {
-    local name=$1 cap=$2 run band voltage stop step
-    shift 2
+    local name=$1 run band voltage stop step cap
+    shift
     {
         echo ".param band=0 vctrl_set=$vlo"
         echo ".include $root/benches/ring.cir"
@@ -127,7 +190,7 @@ ring_session() {
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        while read -r run band voltage stop step; do
+        while read -r run band voltage stop step cap; do
             printf '%s\n' "$@" | grep -qx "$run" || continue
             echo "alter vb0 dc = $(bit "$band" 1)"
             echo "alter vb1 dc = $(bit "$band" 2)"
@@ -151,37 +214,80 @@ ring_session() {
 
 # Runs whose waveform is missing or stops short of its end time
 unfinished() {
-    local run band voltage stop step
-    while read -r run band voltage stop step; do
+    local run band voltage stop step cap
+    while read -r run band voltage stop step cap; do
         [ -s "$run.dat" ] && awk -v stop="$stop" 'NR > 1 { last = $1 } END { exit !(last >= 0.999 * stop) }' \
             "$run.dat" 2> /dev/null || echo "$run"
     done < runs.txt
 }
 
-# ngspice stops a few runs on a timestep failure in an HBT during the start-up kick,
-# mostly at the fast corner. Those runs are repeated once at a 5 ps cap, and a second
-# stop, or any other error, fails the fit.
+# Fewest steps that a cycle of the run kept after 1 ns, from its shortest period
+# and its cap
+steps_of() {
+    local run=$1 cap steps
+    cap=$(awk -v run="$run" '$1 == run { print $6 }' runs.txt)
+    steps=$("$bin/freqmeas" --data "$run.dat" --col1 bufp --col2 bufn --from "$ring_from" --cap "$cap" |
+        awk '$1 == "steps_min" { print $3 }')
+    [ -n "$steps" ] || { echo "error: no steps a cycle for $run, see $PWD/$run.dat" >&2; return 1; }
+    echo "$steps"
+}
+
+fewer_than() {
+    awk -v value="$1" -v limit="$2" 'BEGIN { exit !(value < limit) }'
+}
+
+# New cap for a repeated run
+recap() {
+    awk -v run="$1" -v cap="$2" '$1 == run { $6 = cap } { print }' runs.txt > runs.new
+    mv runs.new runs.txt
+}
+
+# The two sessions take alternate runs, so that the costly high bands are shared.
 mapfile -t all < <(cut -d' ' -f1 runs.txt)
-half=$(( (${#all[@]} + 1) / 2 ))
-ring_session ring_a "$ring_step" "${all[@]:0:half}" & first=$!
-ring_session ring_b "$ring_step" "${all[@]:half}" & second=$!
+session_a=() session_b=()
+for i in "${!all[@]}"; do
+    if [ $((i % 2)) -eq 0 ]; then session_a+=("${all[i]}"); else session_b+=("${all[i]}"); fi
+done
+ring_session ring_a "${session_a[@]}" & first=$!
+ring_session ring_b "${session_b[@]}" & second=$!
 wait "$first"
 wait "$second"
-mapfile -t again < <(unfinished)
+
+# ngspice stops a few runs on a timestep failure in an HBT during the start-up kick,
+# mostly at the fast corner. Those runs are repeated once at 5 ps or 5/7 of their
+# cap, whichever is less (5 ps ran every stopped 7 ps run). A run that ran faster
+# than its estimate and kept fewer than 50 steps in a cycle is repeated once at a
+# cap that gives 52 in its shortest cycle. A second failure, or any other error,
+# fails the fit.
+mapfile -t stopped < <(unfinished)
+short=()
+for run in "${all[@]}"; do
+    [[ " ${stopped[*]} " == *" $run "* ]] && continue
+    steps=$(steps_of "$run")
+    if fewer_than "$steps" 50; then
+        short+=("$run")
+        recap "$run" "$(awk -v run="$run" -v steps="$steps" '$1 == run { printf "%.4g", $6 * steps / 52 }' runs.txt)"
+    fi
+done
+for run in "${stopped[@]}"; do
+    recap "$run" "$(awk -v run="$run" '$1 == run { cap = $6 * 5 / 7; printf "%.4g", cap < 5e-12 ? cap : 5e-12 }' runs.txt)"
+done
+again=("${stopped[@]}" "${short[@]}")
 if [ "${#again[@]}" -gt 0 ]; then
-    echo "fit: repeating ${again[*]} at a 5 ps step cap" >&2
-    ring_session ring_retry 5p "${again[@]}"
+    echo "fit: repeating ${again[*]} at a finer step cap" >&2
+    ring_session ring_retry "${again[@]}"
     mapfile -t lost < <(unfinished)
     if [ "${#lost[@]}" -gt 0 ]; then
         echo "error: no whole waveform for ${lost[*]}, see $PWD/ring_retry.log" >&2
         exit 1
     fi
 fi
+
 # A stopped run leaves ngspice's "incomplete or empty netlist" behind it in its
 # session's log (loop bench at fast, failure note 71); it counts only where no
 # run was repeated.
 aftermath='no such vector'
-[ "${#again[@]}" -gt 0 ] && aftermath='no such vector|incomplete or empty netlist'
+[ "${#stopped[@]}" -gt 0 ] && aftermath='no such vector|incomplete or empty netlist'
 for log in ring_a.log ring_b.log ring_retry.log; do
     [ -f "$log" ] || continue
     if grep -Ei '^ *error' "$log" | grep -Evi "$aftermath" | grep -q .; then
@@ -189,6 +295,20 @@ for log in ring_a.log ring_b.log ring_retry.log; do
         exit 1
     fi
 done
+
+# Fewest steps a cycle over every run kept
+steps_min=
+for run in "${all[@]}"; do
+    steps=$(steps_of "$run")
+    if [ -z "$steps_min" ] || fewer_than "$steps" "$steps_min"; then
+        steps_min=$steps
+    fi
+done
+echo "ring_steps_min = $steps_min"
+if fewer_than "$steps_min" 50; then
+    echo "error: a ring run kept $steps_min steps in a cycle, fewer than 50 (caps in $PWD/runs.txt)" >&2
+    exit 1
+fi
 
 # The step must have reached vctrl through the 1 kohm source resistor.
 awk -v at="$step_at" -v low="$vlo" -v high="$vhi" '
