@@ -242,12 +242,13 @@ recap() {
     mv runs.new runs.txt
 }
 
-# The two sessions take alternate runs, so that the costly high bands are shared.
+# Sessions of equal length in steps, each run in turn from the longest going to
+# the session with fewer
 mapfile -t all < <(cut -d' ' -f1 runs.txt)
-session_a=() session_b=()
-for i in "${!all[@]}"; do
-    if [ $((i % 2)) -eq 0 ]; then session_a+=("${all[i]}"); else session_b+=("${all[i]}"); fi
-done
+mapfile -t session_a < <(awk '{ print $4 / $6, $1 }' runs.txt | sort -gr |
+    awk '{ if (a <= b) { a += $1; print $2 } else b += $1 }')
+mapfile -t session_b < <(awk '{ print $4 / $6, $1 }' runs.txt | sort -gr |
+    awk '{ if (a <= b) a += $1; else { b += $1; print $2 } }')
 ring_session ring_a "${session_a[@]}" & first=$!
 ring_session ring_b "${session_b[@]}" & second=$!
 wait "$first"
