@@ -42,6 +42,33 @@ if [ -n "${FIT_RING_CAP:-}" ] && ! awk -v cap="$FIT_RING_CAP" 'BEGIN {
     exit 2
 fi
 
+# Band mode's control voltages
+if [ "$mode" = band ]; then
+    band_chosen=$1
+    shift
+    # A voltage within 10 mV of one given before it is not run. Two points that
+    # close would give the ring table a slope made of fit noise.
+    band_voltages=$(printf '%s\n' "$@" | awk '
+        $1 !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ {
+            print "error: control voltage " $1 " is not a number" > "/dev/stderr"
+            bad = 1
+            exit 1
+        }
+        {
+            for (k = 1; k <= n; ++k)
+                if (($1 - kept[k])^2 < 1e-4) {
+                    print "fit: " $1 " V lies within 10 mV of " kept[k] " V and is not run" > "/dev/stderr"
+                    next
+                }
+            kept[++n] = $1 + 0
+            print $1
+        }
+        END {
+            if (bad) exit 1
+            if (n < 3) { print "error: band mode needs three control voltages 10 mV or more apart" > "/dev/stderr"; exit 1 }
+        }')
+fi
+
 # ------------------------------------------------------------------------------
 # Ring frequency estimate
 # ------------------------------------------------------------------------------
@@ -133,29 +160,8 @@ if [ "$mode" = all ]; then
     bands=$(seq 0 15)
     voltages="$vlo $vmid $vhi"
 else
-    bands=$1
-    shift
-    # A voltage within 10 mV of one given before it is not run. Two points that
-    # close would give the ring table a slope made of fit noise.
-    voltages=$(printf '%s\n' "$@" | awk '
-        $1 !~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ {
-            print "error: control voltage " $1 " is not a number" > "/dev/stderr"
-            bad = 1
-            exit 1
-        }
-        {
-            for (k = 1; k <= n; ++k)
-                if (($1 - kept[k])^2 < 1e-4) {
-                    print "fit: " $1 " V lies within 10 mV of " kept[k] " V and is not run" > "/dev/stderr"
-                    next
-                }
-            kept[++n] = $1 + 0
-            print $1
-        }
-        END {
-            if (bad) exit 1
-            if (n < 3) { print "error: band mode needs three different control voltages" > "/dev/stderr"; exit 1 }
-        }')
+    bands=$band_chosen
+    voltages=$band_voltages
 fi
 
 bit() { awk -v code="$1" -v weight="$2" -v vdd="$vdd" 'BEGIN { print (int(code / weight) % 2) * vdd }'; }
