@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# mssf.sh  Detector curve, sharing, update, memory and ripple
+# mssf.sh  Detector curve, sharing, update, memory, ripple and trim step
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
@@ -18,9 +18,13 @@ cd "$work"
 expected="r1c1_ns tau_rise_ns tau_fall_ns phi1_ns phi1_end_ns phi2_ns memory_pct
           share_min_pct ripple_mv ripple_pp_mv lock_offset_mv
           kpd_lo kpd_mid kpd_hi kpd_spread_pct kpd_vdd_pi
-          vlo_v vhi_v vmid_v vlo_frac vhi_frac"
+          vlo_v vhi_v vmid_v vlo_frac vhi_frac
+          trim_step_mv trim_hold_mv trim_same_edge_mv"
 for code in 0 1 2 3 4 5 6 7; do
     expected="$expected share_c$code update_c$code"
+done
+for code in 1 2 3 4 5 6 7; do
+    expected="$expected trim_up_c$code trim_down_c$code"
 done
 for phase in 05 15 19 25 35 45 55 65 75 81 85 95; do
     expected="$expected vs_p$phase"
@@ -34,7 +38,7 @@ done
 
 cpu=0
 : > figures.txt
-for part in curve share update ripple; do
+for part in curve share update ripple trim; do
     {
         echo "* mssf $part at $corner"
         cat "$header" "$netlist" "$root/benches/mssf_$part.cir"
