@@ -57,8 +57,8 @@ xgate  vc 0 cap_cmim w=5.4u l=5.4u                         $ 44 fF, the V2I inpu
 
 * The self-test's Vlo and Vhi entries leave the lower branch nodes of
 * ctrl_ref at Vlo, and they float there through the search until the
-* release joins them to master and slave. They start at Vlo, which is also
-* the furthest from Vmid that a later closure can find them.
+* release joins them to master and slave. They start at Vlo, which is as
+* far from Vmid as a later closure can find them.
 .ic v(xcr.sl)={0.395*vdd} v(xcr.ml)={0.395*vdd}
 
 * ------------------------------------------------------------------------------
