@@ -62,8 +62,8 @@ Mp2  vctrl phi2b vmaster vdd sg13_lv_pmos w=42u  l=0.13u ng=6  $ its charge canc
 * ------------------------------------------------------------------------------
 * Seven graded elements switched in as a thermometer code, so the update
 * falls in even steps from code 0 (smallest slave) to code 7. An idle
-* element keeps its plate at vctrl through a weak PMOS, so the plate never
-* drifts and the idle element loads vctrl only with its switch junction.
+* element keeps its plate at vctrl through a PMOS tie, so the plate never
+* drifts and the idle element loads vctrl only with its switch junctions.
 
 XC2  vctrl vss   cap_cmim w=4.19u l=4.19u                   $ 27 fF, 0.14 pF with the switches, plus the V2I gate
 XCe1 vctrl s1    cap_cmim w=5.36u  l=5.36u                  $ 44 fF
@@ -83,14 +83,17 @@ Ms5  s5    e5    vss vss sg13_lv_nmos w=4.4u l=0.13u ng=2
 Ms6  s6    e6    vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2
 Ms7  s7    e7    vss vss sg13_lv_nmos w=7.7u l=0.13u ng=2
 
-* idle ties, carry only leakage
-Mk1  s1    e1    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Mk2  s2    e2    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Mk3  s3    e3    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Mk4  s4    e4    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Mk5  s5    e5    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Mk6  s6    e6    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Mk7  s7    e7    vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* idle ties
+* A freed plate must reach vctrl before the loop is released two periods
+* later, or the rest of its swing reaches the floating slave through the
+* plate's junctions. 2 um brings the largest plate there at tt and fast.
+Mk1  s1    e1    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mk2  s2    e2    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mk3  s3    e3    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mk4  s4    e4    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mk5  s5    e5    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mk6  s6    e6    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+Mk7  s7    e7    vctrl vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Thermometer decode
