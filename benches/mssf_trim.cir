@@ -56,9 +56,9 @@ xgate  vc 0 cap_cmim w=5.4u l=5.4u                         $ 44 fF, the V2I inpu
 .ic v(vm)={0.5*vdd} v(vc)={0.5*vdd}
 
 * The self-test's Vlo and Vhi entries leave the lower branch nodes of
-* ctrl_ref at Vlo, and they float there through the search until the
-* release joins them to master and slave. They start at Vlo, which is as
-* far from Vmid as a later closure can find them.
+* ctrl_ref at Vlo, and they float there through the search. They start at
+* Vlo, which is as far from Vmid as a later closure can find them, so a
+* release that joined them to master or slave would show in the step.
 .ic v(xcr.sl)={0.395*vdd} v(xcr.ml)={0.395*vdd}
 
 * ------------------------------------------------------------------------------
