@@ -418,7 +418,288 @@ loads and the comb. Each finding below names its fix and what covers it.
        corner (band 0 at 1.547 GHz against 1.6) has little of to give.
      - Open in signoff/pending (key wire_corner).
 
-5. Checked and found sound
+5. Loop at every corner, logic and drawn ring
+=============================================
+
+The landings that met the lock rows at every corner and drew the ring were read as a design,
+from the netlists, benches, RTL, model, layout script and GDS, and from a clean-clone sign-off
+run of the landed main. A filter deck with two slices, a ring deck at band 0 at fast, a sweep of
+ring scale through the Verilated logic and the model fitted at tt, and the bands bench at four
+crossings of the specification's ranges backed the findings. The plan was corrected in its
+frequency plan, logic, bench and layout sections. Rows still open carry their key of
+signoff/pending. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - Model fitted at tt, ring 5 % slow, start from reset at N = 28. The search ends on
+       band 14, whose scaled Vlo of 446.4 fails the two-count guard at 448, while band 13
+       holds 448 by 7 counts. 69, 372 and 795 of 2001 ring scales failed a covered setting
+       at tt, slow and fast. The model's search used exact counts and did not show it.
+     - high
+     - When the chosen band fails its range check, the neighbour on the target's side is
+       checked once with the same scaling. If both fail, the band that holds the target
+       with the larger margin is taken, and a band holds the target when its stored range
+       widened by one count does (commits 47197b4 and 190c506). The model's search counts
+       as the logic does (commit a7f843b).
+     - Logic bench ring-scale sweep, 0.90 to 1.10 in steps of 0.005, on the bench comb and on
+       a narrow comb of 7.1 % bands: 28 of 533 narrow-comb cases without lock on the old
+       logic, none on the new. Model sweep of 201 scales at each corner, row
+       sweep_search_failures: 0 at tt, slow and fast (model, RTL at commit 190c506).
+   * - R-2
+     - At tt and the first closure after reset, trim 0 to 4 switched 229 fF of idle slave
+       to vss on the edge that released the hold, and pulled vctrl from 0.600 to 0.2225 V in
+       a two-slice filter deck. The model had no charge step at a trim change.
+     - high
+     - The trim is applied under the forced hold and the loop is released two reference
+       periods later (sequencer state 8, trim, commit 47197b4). The model carries the
+       slave's charge step at a trim change (commit a7f843b).
+     - Logic bench trim-order case over five trim changes, and the model's lock time. The
+       transistor row on the MSSF bench (trim_step) is in work.
+   * - R-3
+     - The drawn ring draws 7.4 mA from vcc at tt and 9.9 mA at fast. All of it passes one
+       Via1 (18 to 25 times the kit's rating), each stage reaches the Metal2 spine through
+       one Via1, and each stage's 0.705 um vss strap carries 3 to 4 mA.
+     - high
+     - None yet. Via arrays, straps and spines are to be sized for half the rating at the
+       fast corner's currents.
+     - Open, issue not yet taken.
+   * - R-4
+     - At fast, band 0 at Vlo runs at 1.547 GHz on the stand-in and 1.567 GHz on the
+       extracted ring, 2.06 % under 1.6 GHz where the guard needs 2.78 %. standin_agreement
+       does not read that point.
+     - high
+     - None yet. Every bench is to simulate the extracted ring, with the comb re-sized on
+       it.
+     - Open in signoff/pending (key layout).
+   * - R-5
+     - With the kit's capacitor corner on 27 to 30 fF of wire a ring node (1.1 at slow),
+       band 15 at slow tops out at 2.756 GHz, so 2.8 GHz lies in no band.
+     - high
+     - None yet. Less wire on the ring nodes, a smaller cross capacitor, a smaller corner
+       shift or a wider band are the levers.
+     - Open in signoff/pending (key wire_corner).
+   * - R-6
+     - At fast and band 0 the half-band secants give a gain spread of 5.5 %, while the local
+       slopes at Vlo and Vhi (0.325 and 0.291 per V) spread 11.1 %. The band 15 figures of
+       the datasheet are about twice too low, and the V2I flatness row uses the same secants.
+     - medium
+     - None yet. Local slopes from the three-point quadratic, at band 0 and band 15.
+     - Open, issue not yet taken.
+   * - R-7
+     - A divide write 50 reference periods after reset was held until the self-test ended and
+       locked 26.9 us after the write. The lock time came from 13 cases on the nominal fit,
+       while a ring-scale sweep at tt reached 2.57 us.
+     - medium
+     - A divide write during the bias wait or the self-test is a divide change, and the
+       self-test gives way to the search (commit 47197b4). The lock time is the worst over a
+       ring-scale sweep with writes in the bias wait and the self-test (commits a7f843b and
+       3b8852e).
+     - Row lock_time and rows sweep_cases and sweep_search_failures: 5025 cases a corner,
+       lock_us 2.92, 2.92 and 2.60 at tt, slow and fast (model, RTL at commit 190c506).
+       Logic bench writes in the bias wait (2.21 us) and the self-test (2.49 us).
+   * - R-8
+     - A sampled loop compared with itself at 0.75 and 1.25 times its K, or at 2.3 periods of
+       latency, stayed inside the 20 % of model_agreement.
+     - medium
+     - K and latency are fitted to the transistor step response (fit_loop_step) and compared
+       with the model's at the lock point, from the loop's own band fitted at Vlo, Vmid and
+       Vhi (commits 07ce453 and 35cc6d2).
+     - Rows loop_gain_agreement (within 10 %) and loop_latency_agreement (within 0.15 of a
+       period) of the loop bench, with unit tests of the fit. Loop bench at fast, commit
+       e906830: K error 0.52 %, latency error -0.120 of a period (schematic).
+   * - R-9
+     - CI took 6160 to 6701 s of its 7200 s before the extracted ring, the jitter estimate,
+       the monitor bench and the flow were added. The model fit ran band 15 at Vhi at fast
+       with about 36 steps a cycle.
+     - high
+     - Partly. The bands bench measures five periods from 3 ns at a step cap from each
+       corner's comb, the model fit caps each ring run at 50 steps a cycle or more, the loop
+       bench fits only its band, the warm-up and settling runs are cut to 100 and 380 ns,
+       and the second circuit fault runs on the bias bench. The extracted ring is not in the
+       benches.
+     - Bands bench at fast 656.3 to 287.2 CPU-seconds (commits 33bfaab and b21d24c), model fit
+       at fast 610 to 496 (commit 9ddd1df), loop bench at fast 2351 CPU-seconds (commit
+       e906830), all schematic. Open in signoff/pending (keys loop_cpu_time and layout).
+   * - R-10
+     - The plan's 1.8 ps cap for the 20 measured periods would make the fast locked run alone
+       about 41 minutes. A rerun at 3.5 ps gave the 7 ps figures within 0.9 ppm, 0.04 ps and
+       0.3 dB.
+     - not rated
+     - None yet. CI is to keep the 7 ps cap, with a recorded rerun of the last 20 periods at
+       1.8 ps at each corner.
+     - Open in signoff/pending (key locked_step).
+   * - R-11
+     - At four crossings of the specification's ranges the comb misses 2.8 GHz at slow and
+       cold and 1.6 GHz at fast and hot, and with slow devices on fast passives. The CI
+       corners pair ss with heat and ff with cold, which cancels the ring's temperature
+       coefficient.
+     - high
+     - None yet. The plan was corrected again over the crossings (section 7).
+     - Open in signoff/pending (key crossing_runs).
+
+The minor findings of the same reading are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The counter ratio row checks P = 7 alone, though the bench prints P = 4 to 6.
+     - None yet.
+     - Open, issue not yet taken.
+   * - The ring's Vce row of the main configuration reads band 15 only, while band 0 at fast
+       reaches 1.585 V.
+     - None yet.
+     - Open, issue not yet taken.
+   * - The V2I bench drives 0.37 and 0.63 vdd as its control limits, against ctrl_ref's taps
+       at 0.395 and 0.605 vdd.
+     - None yet.
+     - Open, issue not yet taken.
+   * - vmid carries the master's reset charge, about 7.7 mV at Vlo and Vhi, which lowers the
+       ring gain by about 6 % and is in neither the model nor the band table.
+     - None yet.
+     - Open, issue not yet taken.
+   * - The layout fault drops a whole via stack, where the usual slip is a stack that stops
+       one metal short. layout/vco.py derives the decoder twice and keeps three sets of
+       drawing helpers and layer tables.
+     - None yet.
+     - Open, issue not yet taken.
+   * - The follower outputs of one pair differ by 1.1 fF of wire.
+     - None yet.
+     - Open, issue not yet taken.
+   * - The README's first command ended in a make error while pending rows were open, and
+       printed the per-setting table only to a log.
+     - make dynamics prints the per-setting table, the sweep's lock times and the missed
+       rows, and exits 0 once the model bench has run to its end (commit 4e4b715).
+     - make dynamics.
+   * - The whole transistor run placed the first fb edge about 0.55 of a period off at fast,
+       so the loop pulled in over 300 ns and did not settle.
+     - The first ref edge is placed before a real fb edge of an open run that follows the
+       loop run up to it (commit d48de6d).
+     - Not run on transistors (key whole_runs).
+
+6. Plan after R-1 to R-10
+=========================
+
+The corrected plan was read once more against the specification and the findings above, and
+its sequences, comb and budgets were worked by hand. The plan was corrected again in its
+frequency plan, dynamics, logic and bench sections. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q-1
+     - A divide write early in the self-test with the target one band off, and both limits
+       of the chosen band and its neighbour counted live, comes to 3.55 us against 3 us.
+     - high
+     - Only the limit on the target's side is counted live, in a 16-cycle window, for the
+       chosen band and then the neighbour's facing limit (commits 47197b4 and 27a54e1).
+     - Logic bench start-up write cases, and row lock_time over the model sweep with writes
+       early and midway in the self-test (model, RTL at commit 190c506).
+   * - Q-2
+     - With a fast-over-slow shift of 1.376 and the wire corner, the comb at its best spans
+       2.551 against the 2.579 that the guards need.
+     - high
+     - None yet. The shift target of 1.33 was itself dropped after S-1.
+     - Open in signoff/pending (key wire_corner).
+   * - Q-3
+     - At N = 16 at the bottom of the comb, the legal overlap less a count of rounding on
+       each limit and two guards leaves a gap of about 1.1 counts where both bands fail
+       though 256 lies inside both.
+     - high
+     - The band with the larger margin is taken when both fail, and a band holds the target
+       within its stored range widened by one count (commits 47197b4 and 190c506).
+     - Logic bench cases at the narrowest legal overlap at N = 16 and gaps of one count
+       (closes and locks) and three counts (fails at once), and the ring-scale sweeps.
+   * - Q-4
+     - The loop bench cannot finish within 25 minutes of wall time at fast once the step and
+       locked runs cost 4.2 to 4.6 CPU-seconds a nanosecond.
+     - low
+     - Partly. The warm-up and settling runs were cut (R-9). The loop bench at fast took
+       1253 s of wall time at commit e906830, not under the load of a sign-off run.
+     - Open in signoff/pending (key loop_cpu_time).
+   * - Q-5
+     - A divide write during the 1 us bias wait was left out of the lock time.
+     - low
+     - The write counts from itself, and the bias wait is cut from 100 to 10 reference
+       periods (commit 47197b4). Row bias_ready bounds the bias cell's settling at 50 ns,
+       half the wait (commit 5db9b00).
+     - Logic bench write in the bias wait, row bias_ready on the bias bench: ready_ns 22.9 to
+       33.2 ns over the three corners at -40, 27 and 125 C (schematic).
+   * - Q-6
+     - The comb's guard depends on the setting: 2.78 % at 1.6 GHz, 2.45 % at 2.8 GHz.
+     - low
+     - None yet.
+     - Open in signoff/pending (key comb_guard).
+
+7. Comb over the crossings
+==========================
+
+The plan as changed for R-11 was read against the specification, the ring, bias, V2I and
+control-reference netlists and the crossing table, and the comb was worked by calculation. The
+plan was corrected in its loop and frequency plan sections. No part of the design carries these
+fixes yet. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - Slow devices on fast passives at 125 C against slow and cold give a shift of 1.58.
+       The passives alone move band 0 by about 1.35, so a ring flat over temperature still
+       shifts about 1.5 with the wire corner and supply.
+     - high
+     - None yet. The comb is to absorb a shift of about 1.5, judged by the bands bench at
+       the crossings.
+     - Open in signoff/pending (key crossing_runs).
+   * - S-2
+     - The V2I's PTAT and Vbe/R steering moves the tune-to-latch ratio at Vmid from 0.385
+       cold to 0.208 hot, 1.7 times its control span, and makes the ring 13 to 14 % faster
+       hot. Rs in rsil spreads s by 1.65.
+     - high
+     - None yet. No PTAT or Vbe/R steering, and Rs in rppd.
+     - Open, issue not yet taken.
+   * - S-3
+     - A usable range of 0.9 pi brings fb edges within 0.25 ns of the ref edge, beside phi2
+       and the reset.
+     - high
+     - None yet. 0.1 pi to 0.9 pi with W = 0.40 K, and kpd_flatness over the same range.
+     - Open, issue not yet taken.
+   * - S-4
+     - ff devices on wcs passives at -40 C read 21.9 % overlap, because cap_cmim scales the
+       bank and not the HBT junctions.
+     - high
+     - None yet. Steps sized at tt for 25 % overlap at that crossing.
+     - Open in signoff/pending (key crossing_runs).
+   * - S-5
+     - With an I R swing, the 1.585 V at band 0 and fast becomes about 1.72 V with rppd 10 %
+       high, and the swing falls under 0.4 V at fast and hot with low supply.
+     - medium
+     - None yet. Swing set as vdd times an rppd ratio, about 0.50 V.
+     - Open, issue not yet taken.
+
+8. Checked and found sound
 ==========================
 
 The reviewers of the plan recomputed these and found no fault: the power of about 41 mW,
