@@ -270,6 +270,9 @@ the converter and bias HBTs at 0.06 to 0.1 ns, at the end of the 100 ps start-up
 ring run of the fit now uses a 7 ps cap, which ran all 48 points and the control step without
 a stop, at 0.72 CPU-seconds a simulated nanosecond at tt.
 
+This changed with commit b39237e. Each ring run of the fit now takes its own cap from the
+corner's comb, at 50 steps a cycle or more, and a run stopped in the kick is repeated (note 80).
+
 35. Slow tuning path of the first ring
 ======================================
 
@@ -877,3 +880,118 @@ bench took that for a crash before its repeat of stopped runs, so the row gave n
 and the fault did not count as caught. A session that ends non-zero now goes on to the repeat
 where its log shows a stopped run, and the repeat and the error check decide as before (commit
 f07f090).
+
+
+72. Model search disagreed with the logic
+=========================================
+
+The model's band search compared exact counts with exact band limits, while the logic counts
+whole cycles, rounds its table entries and checks a scaled range with a two-count guard. Over
+the divide changes of the ring-scale sweep at tt, the two ended on different bands or on
+different outcomes in 39 of 2412 cases, so the model's lock time did not describe the logic.
+The model's search now counts whole cycles, takes the logic's step limits (8N + N/4 for a
+16-cycle count, 16N + N/2 for a 32-cycle count), and applies its scaled check and its
+neighbour rules. The analysis covers every band that the search can reach with a count one off
+its nearest value (commits a7f843b, 4bfdfe1 and 7197b62).
+
+73. Search failed beside a band that held the target at the ends of the comb
+============================================================================
+
+With the neighbour check of design review R-1 in place, the model sweep still ended in
+search_fail in 1 case at slow and 7 at fast (model bench fits, RTL before commit 190c506).
+Each had 16N equal to a stored end of a band: the top of band 15 at slow (448) and the bottom
+of band 0 at fast (256). A live count one off moved the scaled range across 16N. Checked on the
+stored range alone, fast still failed 4 cases, because a table entry lay one count above its
+exact value. A band held in the table now holds the target when its stored range widened by one
+count does, since a stored limit can be a count off (commit 190c506). After it the sweep reads
+no search failure at any corner.
+
+The logic bench's planted case gap_n16_fails put the stored ranges one count apart on either
+side of 16N and expected search_fail. Under the one-count rule that target closes and locks, so
+the case was renamed gap1_n16_closes and now expects lock, and a gap of three counts was added
+that must fail at once.
+
+74. Divide writes during start-up held until the self-test ended
+================================================================
+
+A divide write during the bias wait or the self-test was held until the self-test had ended,
+so it locked 25 to 26.9 us after the write, against 3 us for any divide change (model fitted
+at tt, RTL before commit 47197b4). A write during the self-test now starts the search at once, and one during
+the bias wait starts it when the wait ends. Where the table does not yet hold a band, only the
+limit on the target's side is counted live. The coverage flag then waits for a self-test
+started from the register (commit 47197b4).
+
+75. Register-port case after the shorter bias wait
+==================================================
+
+When the bias wait was cut from 100 to 10 reference periods, the logic bench's register-port
+case failed. Its divide write had been timed for the longer wait and now landed in the
+self-test, where a write starts the search. The case now reads its reset values inside the
+shorter wait and writes after start-up has ended (commit 47197b4).
+
+76. Bench comb too wide to show R-1
+===================================
+
+The logic bench's built-in comb has bands about 4.5 % wide either way of the target, so a ring
+5 % slow or fast never put the target in the narrow zone where the chosen band fails its guard
+and its neighbour holds the target. The old logic passed the ring-scale sweep on it. A second
+comb of 7.1 % bands at K = 0.21, as the ring fitted at tt, was added, and the sweep runs on
+both. On the narrow comb the old logic left 28 of 533 cases without lock, and the present logic
+none (commit 9754621).
+
+77. First form of the bias ready measure
+========================================
+
+The first measure of ready_ns took a rising crossing of the ramped copy of the bias against its
+steady copy. The ramped copy ends its supply ramp about 1 % high and falls back, so that
+crossing came before the bias had settled. The measure now takes the last time that the ramped
+copy comes within 0.1 % of the steady copy, from either side (commits 47197b4 and ec7b18f).
+
+78. Warm-up drift taken for unsettled slow nodes
+================================================
+
+The loop bench's warm-up drift (-48 to -75 ppm over its last 22 ns in the sign-off run of
+commit e04cf78) was read as slow nodes still settling. A 160 ns warm-up deck run alone at fast
+at fixed vctrl (commit 33bfaab, 622 CPU-seconds, schematic) showed no trend beyond about 40 ppm of window noise from 10 ns after the kick. The drift in the
+bench is the MSSF hold sag of vctrl, about 25 uV/ns, which the restarts preset away. The
+warm-up was cut from 160 to 100 ns, and the bench prints the ring's drift at fixed vctrl as
+warm_ring_drift_ppm (commits e906830 and 89d7703).
+
+79. Ring frequency depends on the step cap by about 0.1 %
+=========================================================
+
+With a step cap per ring run, the fit's ring points at fast moved by up to +0.11 % at the low
+bands, whose caps became coarser, and by up to -0.14 % at band 15, whose cap became finer
+(model bench at fast, commits 33bfaab and 9ddd1df, schematic). In the bands bench, a run
+repeated at a 5 ps cap after a stop in the kick reads 0.1 to 0.15 % lower than at about 51
+steps a cycle, which is up to 1.5 % of a band (band 8 at Vlo at fast, commit 33bfaab). The
+fitted frequency therefore carries an error of about 0.1 % from the cap. It is not corrected.
+Every run keeps 50 steps a cycle or more, and its figures name the run. Cutting the fit's runs
+from 4.5 and 5.5 ns to 4.0 and 5.0 ns moved ring points by up to 99 ppm, so the lengths were
+kept.
+
+80. Kick stops move with the step cap
+=====================================
+
+The runs that ngspice stops on a timestep failure in the start-up kick (note 41) depend on the
+cap. With the caps set per corner from the comb, runs at tt stopped as well (band 0 at Vlo,
+band 5 at Vhi). The bands bench now repeats a stopped run at each of its stages, and the fit
+repeats one at 5 ps or at 5/7 of its cap (commits 95f746d and b39237e).
+
+81. Bench script edited while it ran
+====================================
+
+A bands bench run broke when its script was edited in the same worktree while the run was in
+progress. bash reads a script as it executes it, so the rest of the run came from the edited
+file at the old byte offset. A bench script must not be changed while a run of it is going.
+
+82. Trim step deck: floating control-reference nodes and the step cap
+=====================================================================
+
+The trim step deck (benches/mssf_trim.cir) closes one filter slice under the Vmid hold. The
+self-test's Vlo and Vhi entries leave the lower branch nodes of ctrl_ref at Vlo, and they float
+there until the release joins them to master and slave, which moves vctrl by -14.2 mV with the
+slave's branch at Vlo and -7.5 mV with it near vctrl. The deck starts those nodes at Vlo, the
+furthest from Vmid that a closure can find them. At the default reltol a 50 ps step cap moved
+the step of code 7 back to 0 by 2.4 mV. The deck sets reltol to 1e-4, which keeps the reads
+within 0.3 mV of a 5 ps run at about half the CPU of a 10 ps cap (commit ac27399).
