@@ -270,24 +270,26 @@ e04cf78, schematic).
 .. image:: img/tuning_curves.png
 
 The bands bench runs the ring with the bias cell, the V2I, ctrl_ref, the output buffer and the
-CML divider as loads, at every code and at both control limits, and measures 10 periods from
-4 ns, whose two halves must agree. Its figures are listed below (bands bench in the sign-off
-run of commit e04cf78, schematic).
+CML divider as loads, at every code and at both control limits. In the runs of commits e04cf78
+and d4abdad below it measured 10 periods from 4 ns at a 7 ps cap, and since commit b21d24c it
+measures five periods from 3 ns (section 5.1). The two halves of the measured periods must
+agree within 0.2 %. Its figures are listed below (bands bench in the sign-off run of commit
+e04cf78, schematic).
 
-==================  ==================  ===========  ===================================
-Corner              Setting margin (%)  Overlap (%)  Note
-==================  ==================  ===========  ===================================
-tt                  22.1                35.7         1.358 to 3.345 GHz
-slow                31.1                34.0         band 15 tops out at 2.859 GHz
-fast                18.2                30.3         band 0 starts 2.8 % under 1.6 GHz
+==================  ==================  ============  ===================================
+Corner              Setting margin (%)  Overlap (%)   Note
+==================  ==================  ============  ===================================
+tt                  22.1                35.7          1.358 to 3.345 GHz
+slow                31.1                34.0          band 15 tops out at 2.859 GHz
+fast                18.2                30.3          band 0 starts 2.8 % under 1.6 GHz
 tt, 5 seeds         17.5 to 33.0        32.3 to 40.1
-==================  ==================  ===========  ===================================
+==================  ==================  ============  ===================================
 
 The setting margin is the distance of a setting from the nearer end of the band that holds it
 best, as a share of that band, at the worst setting. The overlap is that of adjacent bands as a
 share of the narrower. The limits are 0 % and 25 %, under mismatch too. Under mismatch the comb
-moves by about 3.4 % (one sigma), and the halves of every run agree to 0.04 to 0.06 %. With the smallest and largest band elements
-swapped on a copy, the bands bench at tt reads an overlap of -35.4 %.
+moves by about 3.4 % (one sigma), and the halves of every run agree to 0.04 to 0.06 %. The
+planted fault with the smallest and largest band elements swapped is described in section 9.
 
 The comb meets the three rows but not its own guard. The search's two-count guard
 and 2 % at each end need the top of band 15 at the slow corner 2.45 % over 2.8 GHz, and it
@@ -297,18 +299,50 @@ On the stand-in of the drawn ring (section 4.4, cross capacitor 13.5 fF) the ban
 the figures below (bands bench in the clean-clone run of commit d4abdad, stand-in). Each band
 spans 6.4 to 8.6 % and the steps between band centres reach 5.8 % at tt and fast.
 
-==================  ==================  ===========  ===================================
-Corner              Setting margin (%)  Overlap (%)  Note
-==================  ==================  ===========  ===================================
-tt                  17.4                33.0         1.363 to 3.306 GHz
-slow                30.7                31.9         band 15 tops out at 2.854 GHz
-fast                36.3                28.6         band 0 starts 3.3 % under 1.6 GHz
+==================  ==================  ============  ===================================
+Corner              Setting margin (%)  Overlap (%)   Note
+==================  ==================  ============  ===================================
+tt                  17.4                33.0          1.363 to 3.306 GHz
+slow                30.7                31.9          band 15 tops out at 2.854 GHz
+fast                36.3                28.6          band 0 starts 3.3 % under 1.6 GHz
 tt, 5 seeds         16.7 to 31.5        29.4 to 37.7
-==================  ==================  ===========  ===================================
+==================  ==================  ============  ===================================
 
 The top of band 15 at slow lies 1.9 % over 2.8 GHz, still short of the guard's 2.45 %
 (signoff/pending, key comb_guard). With the kit's capacitor corner on the wires as well, it
 would miss 2.8 GHz (design review D-8).
+
+5.1 Bands bench runs
+--------------------
+
+Each ring run of the bands bench measures five periods from 3 ns. Its step cap and its length
+come from its corner's comb, a fit of band frequency against code and control limit made from
+that corner's bands table and raised to lie at or above every run, so that every run keeps at
+least 50 steps a cycle of its top frequency. A mismatch sample takes 10 % more. Conditions
+without a comb (the crossings) take the fastest comb's cap and the slowest comb's length, with
+20 % of margin. A run that proves too coarse or too short for its own measured frequency is
+repeated from that frequency (figure refined_runs), and a run that ngspice stops in the start-up
+kick is repeated at a 5 ps cap (failure notes 41 and 80). bandsum prints steps_per_cycle_min,
+the fewest steps that any cycle kept, and fails below 50. The start time was taken from bands 0
+and 15 at both limits at tt, slow and fast, each written from 1 ns: five periods from 3 ns read
+within 0.049 % of the window from 4 ns, and their halves within 0.062 %.
+
+The figures before and after the change are listed below (bands bench, ``signoff sim`` one
+corner at a time, schematic on the stand-in ring; before at commit 33bfaab, after at commit
+b21d24c). The machine was shared with other runs, so the CPU times carry some noise.
+
+==================  ==================  ===========  ==========
+Run                 Setting margin (%)  Overlap (%)  CPU (s)
+==================  ==================  ===========  ==========
+fast, before        36.32               28.64        656.3
+fast, after         35.93               28.41        287.2
+tt, after           17.57               32.65        205.9
+slow, after         30.64               31.62        211.4
+==================  ==================  ===========  ==========
+
+After the change the fast run kept at least 51.03 steps a cycle. At fast the band frequencies
+of the two runs agree within 0.034 % in the median (0.43 % of a band). The largest difference, 1.5 % of a band at band 8 and Vlo, comes from a run that the
+earlier bench repeated at 5 ps, which reads 0.1 to 0.15 % low (failure note 79).
 
 6. Loop dynamics
 ================
@@ -322,7 +356,33 @@ the master's RC response are exact. The Verilated logic is stepped on ref edges.
 the model bench fits it to the schematic benches: ring frequency against band and vctrl, the
 tuning path from a control step, divider delays, and the sampled master from the MSSF curve,
 with the time constants that the MSSF bench measures. The master fit lands within 0.07, 0.28
-and 0.18 mV rms of the curve at tt, slow and fast.
+and 0.18 mV rms of the curve at tt, slow and fast. Each ring run of the fits takes its own step
+cap from the corner's comb estimate, at 50 steps a cycle or more, and the fit prints
+ring_steps_min and fails below 50 (commit b39237e). The fitted frequency depends on the cap by
+about 0.1 % (failure note 79). The model bench's figures before and after the change are listed
+below (model bench, ``signoff sim`` one corner at a time, before at commit 33bfaab, after at
+commit 9ddd1df, model fitted to the schematic). Before it, band 15 at Vhi at fast kept only 37.1
+steps a cycle at the 7 ps cap.
+
+=====================  ===========  ==========  ===========  ==========
+Figure                 Fast before  Fast after  Slow before  Slow after
+=====================  ===========  ==========  ===========  ==========
+Fit CPU (s)            610.29       496.07      445.24       366.54
+ring_steps_min                      51.87                    51.27
+bw_min (MHz)           8.034        8.013       4.773        4.793
+bw_max (MHz)           8.535        8.514
+peaking (dB)           0.477        0.472
+k_max                  0.3232       0.3222
+k_min                                           0.1745       0.1751
+latency (periods)      1.669        1.671       1.916        1.915
+=====================  ===========  ==========  ===========  ==========
+
+The model's band search counts whole cycles as the logic does, with the logic's step limits
+(8N + N/4 and 16N + N/2), its scaled range check and its neighbour rules (section 8.1). A trim
+change puts a charge step on the slave. The slave's capacitance over the master's is taken as
+1/update - 1 from the fitted updates, which gives a step ratio of 0.352, against 0.371 in the
+filter deck of design review R-2. A trim change under a forced hold settles back to the forced
+level.
 
 The loop gain per reference period is K = 2 pi s Kpd, with s the ring gain d ln f / d vctrl at
 the lock point and Kpd the local slope of the sampled curve. Because vctrl changes once a
@@ -406,10 +466,36 @@ model reads bw_max of 13.5 to 14.6 MHz, over the 10 MHz limit.
 -------------
 
 Lock time runs from the divide write to the locked bit and includes the search. The model bench
-at commit 0aa6ada gives 1.85 or 2.21 us for each of the 12 divide changes at every corner. The
-worst case is the start from reset, 2.35 us from the first search, which follows 25.0 us of
-bias wait and self-test. In the logic bench (section 8.3) the search takes about 1.1 us, and
-lock comes at the second or third 35-cycle window after closure.
+takes it over a sweep of ring scale from 0.90 to 1.10 in 201 steps at its corner. At every scale
+it runs the start from reset, the 12 divide changes, and a write to each of the four settings
+in the bias wait, early in the self-test and midway through it, 5025 cases in all. It prints
+sweep_cases, search_failures (cases that end in search_fail while a band's table range holds
+16N),
+lock_us (the worst over the sweep, a miss counting as the whole wait), lock_reset_us and the
+missed cases. The rows on the sweep are listed below.
+
+=====================  ==============
+Row                    Limit
+=====================  ==============
+lock_time              3 us or less
+sweep_cases            2613 or more
+sweep_search_failures  0
+=====================  ==============
+
+The sweep's figures are listed below (model, fits of the model bench at each corner, RTL at
+commit 190c506). The sweep takes 7 to 9 CPU-seconds a corner.
+
+=================  =====  =====  =====
+Figure             tt     slow   fast
+=================  =====  =====  =====
+search_failures    0      0      0
+lock_us            2.92   2.92   2.60
+lock_reset_us      26.51  26.87  26.51
+=================  =====  =====  =====
+
+At slow 561 cases and at fast 372 end in search_fail with no band that holds the target: below a
+scale of about 0.98 at slow 2.8 GHz lies in no band, and above about 1.037 at fast 1.6 GHz
+lies in none. No case locks on a band other than the one the model's search chooses.
 
 7. Closed loop at 2.8 GHz
 =========================
@@ -421,20 +507,25 @@ The loop bench (benches/loop.sh, bench ``loop``) runs the two-run scheme of the 
 at each corner. Each ngspice run has one thread, and runs go side by side where they do not
 depend on each other.
 
-1. Band search on the ring deck at Vmid, rounding as the logic does, then the fits of
-   benches/fit.sh: the ring at three control voltages about the lock point of the chosen band,
-   the divider delays and the MSSF curves. Beside them, a 160 ns open-loop warm-up of the whole
-   deck at a 7 ps cap from the operating point at the first lock estimate, started by a kick on
-   one ring node (failure note 63).
+1. Band search on the ring deck at Vmid, rounding as the logic does, with the ctrl_ref deck
+   beside it for the control limits. Then the fits of benches/fit.sh, which fit the chosen
+   band alone at Vlo, Vmid and Vhi and at three control voltages about its lock point,
+   together with the divider delays and the MSSF curves. The three local points make the fit
+   for the stand-ins and the model comparison (fit_local.txt), and Vlo, Vmid and Vhi the fit
+   that gives the model's K and latency at the lock point (fit_wide.txt). Beside them runs a
+   100 ns open-loop warm-up of the whole deck at a 7 ps cap from the operating point at the
+   first lock estimate, started by a kick on one ring node (failure note 63).
 2. The settling run, beside the rest of the warm-up once the fits are in: the fitted
-   phase-domain ring and divider, every other block on transistors, for 400 ns from a phase
+   phase-domain ring and divider, every other block on transistors, for 380 ns from a phase
    error of 0.05 of a period, in which the settling test (fb phase spread under 0.5 ps over 8
    periods) must hold. It gives the lock phase, vctrl, the master at each point of the period
-   and the reset level Vmid.
+   and the reset level Vmid, and prints settle_margin_ns, the time left after the test first
+   holds.
 3. The step runs: every block on transistors at a 7 ps cap for 10 periods from the warm-up
    state, with the reference moved 0.02 of a period later and, in a mirror run, earlier. Half
-   their difference is the step response, compared with the model's answer from the same fit
-   (loop.model_error_pct).
+   their difference is the step response. It is compared with the model's answer from the
+   local fit (loop.model_error_pct), and K and latency fitted to it are compared with the
+   model's at the lock point (loop.k_error_pct and loop.latency_error_periods).
 4. The locked run, beside the two step runs: every block on transistors at the same 7 ps cap
    for 26 periods from the same warm-up state, preset in lock. Lock error, TIE, ripple, spur,
    swing and power are taken over its last 20 periods; the first 6 let the start from the
@@ -449,6 +540,36 @@ to the next ref edge, where no edge is in flight in the detector's delay lines o
 generator (failure note 57). A ring run that ngspice stops in its start kick is repeated once at
 a 5 ps cap, and a run whose operating point fails under KLU once with the default solver
 (failure note 62); the CPU time of both attempts counts.
+
+The run lengths come from measured need. The settling run ends 26 ns after the settling test
+could first hold at the latest settled time seen, 274 ns (loop bench at fast, sign-off run of
+commit e04cf78). The warm-up's drift in the bench is the sag of the held vctrl, about 25 uV/ns,
+which the restarts preset away. At fixed vctrl a 160 ns warm-up deck at fast showed no trend
+beyond 40 ppm of window noise from 10 ns after the kick (commit 33bfaab, schematic), and the slow
+ring deck settled from 70 ns (failure note 60), so 100 ns leaves 30 ns over the slower. The
+bench prints the ring's own drift at fixed vctrl as warm_ring_drift_ppm (failure note 78).
+
+K and latency are fitted to the step response by least squares against a sampled type-I loop
+with the model's slave update at the lock point held (fit_loop_step). A latency between whole
+periods splits the slave's tap between its two neighbours. K is searched from 0.01 to 1.5 and
+the latency from 1 to 4 periods on a grid refined three times about the best point, and a best
+point on the edge of the grid fails the fit. The residual is printed as fit_rms_pct. Applied to
+the model's own step the fit reads K within 2 % and the latency 0.035 to 0.04 of a period under
+the model's open-loop figure. The project rows on the comparison are listed below.
+
+======================  ==============================  ====================
+Row                     Figure                          Limit
+======================  ==============================  ====================
+loop_gain_agreement     loop.k_error_pct                -10 to 10 %
+loop_latency_agreement  loop.latency_error_periods      -0.15 to 0.15 period
+======================  ==============================  ====================
+
+The loop bench at fast on commit e906830 (``signoff sim`` one corner alone, schematic) read a
+fitted K of 0.2977 against the model's 0.2962 (0.52 %) and a latency of 1.543 against 1.663
+periods (-0.120). It settled after 233.3 ns (margin 66.7 ns), with a warm-up drift of -59.1 ppm
+and a ring drift of +22.6 ppm. The bench took 2351 CPU-seconds and 1253 s of wall time: fits
+381, warm-up 362, settling run 176, step runs 651 and locked run 780. The same commit with the
+earlier 160 ns warm-up and 400 ns settling run took 2490 CPU-seconds and 1400 s.
 
 7.2 Figures
 -----------
@@ -494,8 +615,8 @@ with the start kick now on the ring (failure notes 63 and 65), stop the drift of
 that the loop had tracked.
 
 The bench takes 40 to 50 minutes of wall time a corner under the full load of a sign-off run,
-over the plan's 30 minutes (signoff/pending, key loop_cpu_time). At fast its longest path is
-the 160 ns warm-up, which ran 24 minutes beside the model fits, and the locked run.
+over the plan's 30 minutes (signoff/pending, key loop_cpu_time). At fast its longest path in
+that run was the 160 ns warm-up, which ran 24 minutes beside the model fits, and the locked run.
 
 The step response and the lock transient at slow are plotted below (the same run, folder
 spec/loop/slow). The model follows the transistors within 1.5 % of the step at every
@@ -509,9 +630,16 @@ period, with a latency of about two periods and a dominant pole near 0.75.
 ------------------------
 
 The whole transistor run (bench loop_whole, ``make loop-whole``, 500 ns at the 1.8 ps cap from
-the preset) is kept as a make target outside CI. It has not been run to its end on the blocks
-as they now are, so no figure of it is given here. On the first landing's blocks it took 2758
-to 3170 CPU-seconds a corner (sign-off run at commit 9a0af48).
+the preset) is kept as a make target outside CI. On the first landing's blocks it took 2758 to
+3170 CPU-seconds a corner (sign-off run at commit 9a0af48). It was run once at each corner on
+commit a6f6259 for the design review, where at fast the open run placed the first fb edge about
+0.55 of a period off, so the loop had not settled by 500 ns (design review, section 5).
+
+The first ref edge is now placed (lock_ui + 0.05) of a period before an fb edge that the loop
+run really has. The open run that finds that edge is the loop deck itself with ref held low past
+its end, so both runs follow the same path up to the first ref edge (commit d48de6d). The new
+placement has not been run on transistors, so no figure of it is given here (signoff/pending,
+key whole_runs).
 
 8. Control logic
 ================
@@ -520,7 +648,7 @@ to 3170 CPU-seconds a corner (sign-off run at commit 9a0af48).
 -------------
 
 The logic (rtl/) runs on ref. Its reset is asserted at once and released on ref. After reset it
-holds the loop open with Vmid forced and waits 100 reference cycles for the bias. It then runs
+holds the loop open with Vmid forced and waits 10 reference cycles for the bias. It then runs
 the self-test: every band at Vlo and at Vhi, each entry the rounded mean of two 32-cycle
 counts, into the 32-entry band table. The coverage flag is set when every setting lies inside
 some band less two counts at each end.
@@ -531,15 +659,28 @@ counts for the first three steps and a 32-cycle count for the last. A step clear
 test when the count exceeds the target plus half a band step (16N + N/2 for a 32-cycle count),
 so the search ends on the nearest band. The chosen band's stored limits are then scaled by the
 Vmid count of the last step over the mean of the stored limits of the band counted in that
-step, so that a die that has warmed since the self-test does not fail a good band. The band must hold the target inside its
-scaled range less two counts, or search_fail is set and the loop stays open.
+step, so that a die that has warmed since the self-test does not fail a good band. The band
+passes when the target lies inside its scaled range less two counts. If it fails, the
+neighbouring band on the target's side is checked once with the same scaling. If both fail, the
+band that holds the target with the larger margin is taken, where a band holds the target when
+its stored range widened by one count does, because a stored limit can be a count off. Only
+when neither band holds the target is search_fail set, and the loop stays open.
 
-On a good band the trim code is looked up from the band's span and lock point in the trim map,
-the hold is released and the loop closes. Counting windows then run back to back from closure.
+On a good band the trim code is looked up from the band's span and lock point in the trim map
+and applied while the hold still forces Vmid (state 8, trim). The hold is released and the loop
+closes two reference periods later, so that the slave's charge step at the trim change is
+taken up by the forcing switches. Counting windows then run back to back from closure.
 The locked bit is asserted after two windows in a row within one count of 16N. If lock has not come by
 the fourth window (1.4 us after closure), search_fail is set and the loop is opened at Vmid. In
 lock, a window more than two counts from 16N clears locked and sets the sticky lost_lock flag,
 and with automatic relock enabled it restarts the search.
+
+A write to the divide register during start-up is a divide change. During the self-test it
+starts the search at once, and during the bias wait it starts the search when the wait ends.
+The band table then holds only the bands that the self-test reached, and each entry carries a
+written bit. For a band whose entries are not both written, only the limit on the target's side
+is counted live in a 16-cycle window, first for the chosen band and then for the neighbour's
+facing limit. The coverage flag then waits for a self-test started from the register.
 
 The monitor counts divide-by-2 cycles over the window. Its prescaler is parked with every TSPC
 output statically driven before its state is read, so the crossing carries a static word.
@@ -567,44 +708,61 @@ Address     Name     Access      Fields
 ==========  =======  ==========  ============================================================
 
 The state field reads 0 bias wait, 1 self-test, 2 coverage, 3 search, 4 check, 5 acquire,
-6 track and 7 failed. Overrides take effect at the next search, and a band override replaces
+6 track, 7 failed and 8 trim. Overrides take effect at the next search, and a band override replaces
 the four search steps with one final count. Table writes are dropped while the self-test runs.
+An entry written by the self-test or by the register port counts as held.
 
 8.3 Verification
 ----------------
 
 The logic bench closes the logic's loops around the event-driven loop model, with a fixed fit
 built into the bench (a comb of 5.5 % steps from 1.45 GHz, K of 0.27, and filter and divider
-figures typical of the block benches at tt). It covers the start from reset, the 12 divide changes, targets two counts
-either side of a search limit, a target outside every band, a table written cold and searched
-on a ring 5 % slower, loss of lock with and without relock, the lock timeout and the register
-port. The reset test runs the logic in Icarus and fails on any unknown output. Their figures
-are listed below (logic and reset benches at commits 5fcfd0a to d42815a, no corners).
+figures typical of the block benches at tt), and on a second, narrow comb of 7.1 % bands at
+K = 0.21, as the ring fitted at tt, on which a failing band check shows (failure note 76). It
+covers the start from reset, the 12 divide changes, targets two counts either side of a search
+limit, a target outside every band, a table written cold and searched on a ring 5 % slower,
+loss of lock with and without relock, the lock timeout and the register port. Further cases
+plant table entries one to three counts inside and outside the guard on both sides of a band
+boundary, the narrowest legal overlap at N = 16, and gaps at N = 16 of one count (which closes
+and locks) and three counts (which fails at once). A ring-scale sweep from 0.90 to 1.10 in steps
+of 0.005 runs on both combs with a divide write in the bias wait and one in the self-test at
+every scale. The trim-order case checks the hold, trim and release order at five trim changes.
+The reset test runs the logic in Icarus and fails on any unknown output. Their figures are
+listed below (logic bench after commit 190c506, reset bench at commits 5fcfd0a to d42815a, no
+corners).
 
 =============================  ================  ===========================
 Figure                         Value             Limit
 =============================  ================  ===========================
-logic.checks                   77                20 or more
+logic.checks                   107               20 or more
 logic.failures                 0                 0
 logic.out_of_band_reported     1                 1 or more
 reset.unknown_outputs          0                 0
 reset.checked_bits             33                16 or more
-Generic cells (Yosys synth)    6242
-Lock after a divide write      1.84 to 2.20 us
-Start from reset to lock       27.4 us
+Generic cells (Yosys synth)    8847
+Write in bias wait to lock     2.21 us
+Write in self-test to lock     2.49 us
 =============================  ================  ===========================
 
 Lint is clean with Verilator 5.046 and 5.032, and the reset test passes in Icarus 13 and 12.
-With the search comparison inverted on a copy, the logic bench reports 51 failures.
+With the search comparison inverted on a copy, the logic bench reports 76 failures. Each of the
+new rules was also broken on a copy, and each break fails the bench: without the neighbour check
+7 checks fail, with the margin rule inverted 2, with the release one period after the trim 1,
+and with the trim applied at the release 2. On the narrow comb the logic before the neighbour
+check left 28 of 533 sweep cases without lock, and the present logic none.
 
 9. Integration
 ==============
 
 vdd is 1.2 V and vcc 2.5 V, each within 5 %. The bias cell starts on a vcc ramp from zero and
-gives 49.6 uA on idiv (bias bench, tt, commit b05d6e8). The logic waits 100 reference cycles after reset before its self-test, so ref must run from the
-release of reset. A start from reset reaches lock in about 27.4 us (logic bench), of which
-25.0 us are the bias wait and the self-test. The band table and the coverage flag can be read
-once busy has cleared.
+gives 49.6 uA on idiv (bias bench, tt, commit b05d6e8). The logic waits 10 reference cycles
+(100 ns) after reset before its self-test, so ref must run from the release of reset, and reset
+must be released with vcc already up. The bias bench measures ready_ns, the time after its 1 us
+supply ramp at which the bias comes within 0.1 % of its steady value, and the project row
+bias_ready holds it at 50 ns or less, half the wait. It reads 22.9 to 33.2 ns over tt, slow and
+fast at -40, 27 and 125 C (bias bench, commits 47197b4 and ec7b18f, schematic). A start from reset reaches
+lock in 26.51 to 26.87 us, the worst over the ring-scale sweep (section 6.4, model), most of it
+the self-test. The band table and the coverage flag can be read once busy has cleared.
 
 A count is the number of divide-by-2 cycles in 32 reference cycles, so it is the ring frequency
 times 160 ns, and the targets are 256, 320, 384 and 448 counts. The band limits of the tt bands
@@ -632,6 +790,39 @@ Band   Vlo (GHz)    Vhi (GHz)    Count at Vlo  Count at Vhi
 15     3.076        3.323        492           532
 =====  ===========  ===========  ============  ============
 
+Each planted fault is a patch applied to a copy, and it must move the row that it names past
+its limit. The faults of the sign-off run are listed below.
+
+========================  ==============================================  ================
+Fault                     Change on the copy                              Row
+========================  ==============================================  ================
+search_compare_inverted   search comparison inverted in the logic         logic_failures
+v2i_degeneration_halved   V2I degeneration resistor halved                bandwidth_high
+bias_mirror_finger_width  divider bias mirror M7 given one finger's       bias_current
+                          width (w = 10u with ng = 2, where the kit's w
+                          is the total)
+========================  ==============================================  ================
+
+The bias fault replaces the swapped band elements in CI, because it runs on the bias bench in
+about 17 CPU-seconds for the three corners, against about 600 CPU-seconds a corner for the
+bands bench before its CPU cut. With it applied, idiv reads the values below at -40, 27 and
+125 C against a limit of 40 to 60 uA (bias bench, commit 64ad5e9, schematic).
+
+========  ======================  ======================
+Corner    Patched (uA)            Unpatched (uA)
+========  ======================  ======================
+tt        25.07, 25.13, 25.03     49.50, 49.74, 49.67
+slow      22.82, 22.88, 22.77     45.09, 45.31, 45.20
+fast      27.84, 27.92, 27.86     54.96, 55.25, 55.26
+========  ======================  ======================
+
+The swapped band elements (smallest and largest exchanged) are run by ``make
+fault-band-elements``, which applies the patch to a copy in build/, runs the bands bench at the
+corners in FAULT_CORNERS (tt, slow and fast by default) and reads overlap_pct against the 25 %
+of band_overlap. It read -52.694 % at fast (commit f48473e, before the bands bench's cut, 604
+CPU-seconds) and -45.65 % at slow on the cut bench (commit 95f746d, on a scratch copy, 215
+CPU-seconds), so the fault is caught at both.
+
 10. Open items
 ==============
 
@@ -648,12 +839,13 @@ the sign-off run of commit e04cf78, it holds the following.
   the slack, derate and route rows of the OpenROAD flow script, which is not built.
 * Parts not built: the monitor bench, the flow script and the crossing runs. The vco layout,
   its analog configuration and its planted fault are built (section 4.4), but the benches of
-  the loop still simulate the ring's schematic with estimated wire loads, and the comb for the
-  extracted ring waits for them (key layout, failure notes 67 to 69). The three other planted
-  faults (halved V2I degeneration, swapped band elements, inverted search comparison) are
-  built; in the sign-off run of commit e04cf78 each moved its row past its limit (README,
-  section 2).
+  the loop still simulate a stand-in of the drawn ring, and every bench on the extracted ring
+  waits for CI time (key layout, failure notes 67 to 70). The three planted faults of the main
+  configuration are those of section 9. The halved V2I degeneration and the inverted search
+  comparison moved their rows past their limits in the sign-off run of commit e04cf78; the
+  bias mirror fault has not yet run in a sign-off run, and the swapped band elements run
+  outside CI (section 9).
 * Design items: the comb guard at the top of band 15 at slow (section 5), the ring gain window
   that leaves band 15 at slow under K = 0.23, the loop bench's wall time of 40 to 50 minutes a
-  corner under load, over 30 minutes, and the whole transistor run, not run to its end on the
-  present blocks.
+  corner under load, over 30 minutes, and the whole transistor run, whose new start placement
+  has not been run (section 7.3, key whole_runs).

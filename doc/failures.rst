@@ -854,7 +854,7 @@ nominal is open (design review D-8).
 
 
 71. Loop bench on the stand-in ring: restart too late for the earlier step, and a retried fit
-===========================================================================================
+=============================================================================================
 
 In the clean-clone run of commit d4abdad, the first on the stand-in ring, the loop bench failed
 at tt and at fast and passed at slow. At tt the lock phase came to 0.326 of a period (band 12),
