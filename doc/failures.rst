@@ -916,10 +916,10 @@ that must fail at once.
 
 A divide write during the bias wait or the self-test was held until the self-test had ended,
 so it locked 25 to 26.9 us after the write, against 3 us for any divide change (model fitted
-at tt, RTL before commit 47197b4). A write during the self-test now starts the search at once, and one during
-the bias wait starts it when the wait ends. Where the table does not yet hold a band, only the
-limit on the target's side is counted live. The coverage flag then waits for a self-test
-started from the register (commit 47197b4).
+at tt, RTL before commit 47197b4). A write during the self-test now starts the search at once,
+and one during the bias wait starts it when the wait ends. Where the table does not yet hold a
+band, only the limit on the target's side is counted live. The coverage flag then waits for a
+self-test started from the register (commit 47197b4).
 
 75. Register-port case after the shorter bias wait
 ==================================================
@@ -932,12 +932,13 @@ shorter wait and writes after start-up has ended (commit 47197b4).
 76. Bench comb too wide to show R-1
 ===================================
 
-The logic bench's built-in comb has bands about 4.5 % wide either way of the target, so a ring
-5 % slow or fast never put the target in the narrow zone where the chosen band fails its guard
-and its neighbour holds the target. The old logic passed the ring-scale sweep on it. A second
-comb of 7.1 % bands at K = 0.21, as the ring fitted at tt, was added, and the sweep runs on
-both. On the narrow comb the old logic left 28 of 533 cases without lock, and the present logic
-none (commit 9754621).
+The logic bench's built-in comb has bands that reach about 4.5 % either side of their centres,
+with 5.5 % between centres, so neighbouring bands overlap widely. No ring scale put the target
+where the chosen band fails its guard while its neighbour holds it, and the logic before the
+neighbour check passed the ring-scale sweep on that comb. A second comb of 7.1 % bands at
+K = 0.21, as the ring fitted at tt, was added, and the sweep runs on both. On the narrow comb
+the logic before the neighbour check left 28 of 533 cases without lock, and the present logic
+none (commits 9754621 and 96a12b9).
 
 77. First form of the bias ready measure
 ========================================
@@ -952,10 +953,11 @@ copy comes within 0.1 % of the steady copy, from either side (commits 47197b4 an
 
 The loop bench's warm-up drift (-48 to -75 ppm over its last 22 ns in the sign-off run of
 commit e04cf78) was read as slow nodes still settling. A 160 ns warm-up deck run alone at fast
-at fixed vctrl (commit 33bfaab, 622 CPU-seconds, schematic) showed no trend beyond about 40 ppm of window noise from 10 ns after the kick. The drift in the
-bench is the MSSF hold sag of vctrl, about 25 uV/ns, which the restarts preset away. The
-warm-up was cut from 160 to 100 ns, and the bench prints the ring's drift at fixed vctrl as
-warm_ring_drift_ppm (commits e906830 and 89d7703).
+at fixed vctrl (commit 33bfaab, 622 CPU-seconds, schematic) showed no trend beyond about 40
+ppm of window noise from 10 ns after the kick. The drift in the bench is the MSSF hold sag of
+vctrl, about 25 uV/ns, which the restarts preset away. The warm-up was cut from 160 to 100 ns,
+and the bench prints the ring's drift at fixed vctrl as warm_ring_drift_ppm (commits e906830
+and 89d7703).
 
 79. Ring frequency depends on the step cap by about 0.1 %
 =========================================================
@@ -965,10 +967,9 @@ bands, whose caps became coarser, and by up to -0.14 % at band 15, whose cap bec
 (model bench at fast, commits 33bfaab and 9ddd1df, schematic). In the bands bench, a run
 repeated at a 5 ps cap after a stop in the kick reads 0.1 to 0.15 % lower than at about 51
 steps a cycle, which is up to 1.5 % of a band (band 8 at Vlo at fast, commit 33bfaab). The
-fitted frequency therefore carries an error of about 0.1 % from the cap. It is not corrected.
-Every run keeps 50 steps a cycle or more, and its figures name the run. Cutting the fit's runs
-from 4.5 and 5.5 ns to 4.0 and 5.0 ns moved ring points by up to 99 ppm, so the lengths were
-kept.
+measured frequency therefore depends on the cap by about 0.1 %, and this is not corrected.
+Every run keeps 50 steps a cycle or more. Cutting the fit's runs from 4.5 and 5.5 ns to 4.0
+and 5.0 ns moved ring points by up to 99 ppm, so the lengths were kept.
 
 80. Kick stops move with the step cap
 =====================================
@@ -983,7 +984,7 @@ repeats one at 5 ps or at 5/7 of its cap (commits 95f746d and b39237e).
 
 A bands bench run broke when its script was edited in the same worktree while the run was in
 progress. bash reads a script as it executes it, so the rest of the run came from the edited
-file at the old byte offset. A bench script must not be changed while a run of it is going.
+file at the old byte offset. A bench script must not be changed while it runs.
 
 82. Trim step deck: floating control-reference nodes and the step cap
 =====================================================================
