@@ -470,9 +470,9 @@ takes it over a sweep of ring scale from 0.90 to 1.10 in 201 steps at its corner
 it runs the start from reset, the 12 divide changes, and a write to each of the four settings
 in the bias wait, early in the self-test and midway through it, 5025 cases in all. It prints
 sweep_cases, search_failures (cases that end in search_fail while a band's table range holds
-16N),
-lock_us (the worst over the sweep, a miss counting as the whole wait), lock_reset_us and the
-missed cases. The rows on the sweep are listed below.
+16N), lock_us (the worst over the sweep, a miss counting as the whole wait), lock_reset_us and
+the missed cases. ``make dynamics`` prints the per-setting table, the sweep's lock times and
+the missed cases. The rows on the sweep are listed below.
 
 =====================  ==============
 Row                    Limit
@@ -564,10 +564,11 @@ loop_gain_agreement     loop.k_error_pct                -10 to 10 %
 loop_latency_agreement  loop.latency_error_periods      -0.15 to 0.15 period
 ======================  ==============================  ====================
 
-The loop bench at fast on commit e906830 (``signoff sim`` one corner alone, schematic) read a
-fitted K of 0.2977 against the model's 0.2962 (0.52 %) and a latency of 1.543 against 1.663
-periods (-0.120). It settled after 233.3 ns (margin 66.7 ns), with a warm-up drift of -59.1 ppm
-and a ring drift of +22.6 ppm. The bench took 2351 CPU-seconds and 1253 s of wall time: fits
+The loop bench at fast on commit e906830 (one bench at a time on a shared machine, schematic)
+read a fitted K of 0.2977 against the model's 0.2962 (0.52 %) and a latency of 1.543 against
+1.663 periods (-0.120). It settled after 233.3 ns (margin 66.7 ns), with a warm-up drift of
+-59.1 ppm and a ring drift of +22.6 ppm. It read 1.011 ppm of lock error, 1.069 ps of TIE,
+-59.22 dBc of spur, 464.5 mV of swing, 36.63 mW and a model error of 1.965 %. The bench took 2351 CPU-seconds and 1253 s of wall time: fits
 381, warm-up 362, settling run 176, step runs 651 and locked run 780. The same commit with the
 earlier 160 ns warm-up and 400 ns settling run took 2490 CPU-seconds and 1400 s.
 
@@ -669,16 +670,16 @@ when neither band holds the target is search_fail set, and the loop stays open.
 On a good band the trim code is looked up from the band's span and lock point in the trim map
 and applied while the hold still forces Vmid (state 8, trim). The hold is released and the loop
 closes two reference periods later, so that the slave's charge step at the trim change is
-taken up by the forcing switches. Counting windows then run back to back from closure.
-The locked bit is asserted after two windows in a row within one count of 16N. If lock has not come by
-the fourth window (1.4 us after closure), search_fail is set and the loop is opened at Vmid. In
+taken up by the forcing switches. Counting windows then run back to back from closure. The
+locked bit is asserted after two windows in a row within one count of 16N. If lock has not come
+by the fourth window (1.4 us after closure), search_fail is set and the loop is opened at Vmid. In
 lock, a window more than two counts from 16N clears locked and sets the sticky lost_lock flag,
 and with automatic relock enabled it restarts the search.
 
 A write to the divide register during start-up is a divide change. During the self-test it
 starts the search at once, and during the bias wait it starts the search when the wait ends.
-The band table then holds only the bands that the self-test reached, and each entry carries a
-written bit. For a band whose entries are not both written, only the limit on the target's side
+The band table then holds only the bands that the self-test has reached, if any, and each
+entry carries a written bit. For a band whose entries are not both written, only the limit on the target's side
 is counted live in a 16-cycle window, first for the chosen band and then for the neighbour's
 facing limit. The coverage flag then waits for a self-test started from the register.
 
@@ -760,9 +761,9 @@ gives 49.6 uA on idiv (bias bench, tt, commit b05d6e8). The logic waits 10 refer
 must be released with vcc already up. The bias bench measures ready_ns, the time after its 1 us
 supply ramp at which the bias comes within 0.1 % of its steady value, and the project row
 bias_ready holds it at 50 ns or less, half the wait. It reads 22.9 to 33.2 ns over tt, slow and
-fast at -40, 27 and 125 C (bias bench, commits 47197b4 and ec7b18f, schematic). A start from reset reaches
-lock in 26.51 to 26.87 us, the worst over the ring-scale sweep (section 6.4, model), most of it
-the self-test. The band table and the coverage flag can be read once busy has cleared.
+fast at -40, 27 and 125 C (bias bench, commits 47197b4 and ec7b18f, schematic). A start from
+reset reaches lock in 26.51 to 26.87 us, the worst over the ring-scale sweep (section 6.4,
+model), most of it the self-test. The band table and the coverage flag can be read once busy has cleared.
 
 A count is the number of divide-by-2 cycles in 32 reference cycles, so it is the ring frequency
 times 160 ns, and the targets are 256, 320, 384 and 448 counts. The band limits of the tt bands
