@@ -271,9 +271,9 @@ e04cf78, schematic).
 
 The bands bench runs the ring with the bias cell, the V2I, ctrl_ref, the output buffer and the
 CML divider as loads, at every code and at both control limits. In the runs of commits e04cf78
-and d4abdad below it measured 10 periods from 4 ns at a 7 ps cap, and since commit b21d24c it
-measures five periods from 3 ns (section 5.1). The two halves of the measured periods must
-agree within 0.2 %. Its figures are listed below (bands bench in the sign-off run of commit
+and d4abdad below it measured 10 periods from 4 ns, and since commit b21d24c it measures five
+periods from 3 ns (section 5.1). The two halves of the measured periods must agree within
+0.2 %. Its figures are listed below (bands bench in the sign-off run of commit
 e04cf78, schematic).
 
 ==================  ==================  ============  ===================================
@@ -633,8 +633,10 @@ period, with a latency of about two periods and a dominant pole near 0.75.
 The whole transistor run (bench loop_whole, ``make loop-whole``, 500 ns at the 1.8 ps cap from
 the preset) is kept as a make target outside CI. On the first landing's blocks it took 2758 to
 3170 CPU-seconds a corner (sign-off run at commit 9a0af48). It was run once at each corner on
-commit a6f6259 for the design review, where at fast the open run placed the first fb edge about
-0.55 of a period off, so the loop had not settled by 500 ns (design review, section 5).
+commit a6f6259 for the design review (schematic). At tt and slow it settled at 269 and 260 ns,
+with 0.23 and 0.22 ppm of lock error, 0.32 and 0.25 ps of TIE and 4828 and 4218 CPU-seconds.
+At fast the open run placed the first fb edge about 0.55 of a period off, so the loop had not
+settled by 500 ns (design review, section 5).
 
 The first ref edge is now placed (lock_ui + 0.05) of a period before an fb edge that the loop
 run really has. The open run that finds that edge is the loop deck itself with ref held low past
