@@ -462,7 +462,9 @@ signoff/pending. The findings are listed below.
        periods later (sequencer state 8, trim, commit 47197b4). The model carries the
        slave's charge step at a trim change (commit a7f843b).
      - Logic bench trim-order case over five trim changes, and the model's lock time. The
-       transistor row on the MSSF bench (trim_step) is in work.
+       MSSF bench's trim_step row (vctrl step over trim changes under the hold and the
+       release, at most 12 mV): 6.18, 7.26 and 8.15 mV at tt, slow and fast after the hold
+       switches and idle ties of commit bbd3e5b (schematic, failure note 83).
    * - R-3
      - The drawn ring draws 7.4 mA from vcc at tt and 9.9 mA at fast. All of it passes one
        Via1 (18 to 25 times the kit's rating), each stage reaches the Metal2 spine through

@@ -996,3 +996,27 @@ slave's branch at Vlo and -7.5 mV with it near vctrl. The deck starts those node
 furthest from Vmid that a closure can find them. At the default reltol a 50 ps step cap moved
 the step of code 7 back to 0 by 2.4 mV. The deck sets reltol to 1e-4, which keeps the reads
 within 0.3 mV of a 5 ps run at about half the CPU of a 10 ps cap (commit ac27399).
+
+
+83. Trim step over its limit after the hold-first sequence
+=========================================================
+
+With the trim applied under the Vmid hold and the loop released two periods later, the trim
+step deck still read 20.6, 17.0 and 18.3 mV at tt, slow and fast against 12 mV (commit
+f5ea4ba), each at code 7 back to 0. Three causes were found. The 0.5 um idle ties pulled the
+freed element plates up too slowly, so the largest plate was still at 0.23 V of 0.60 V at the
+release and drew charge from the floating slave. The release itself kicked vctrl, because the
+last hold switches were unbalanced NMOS against PMOS and the lower branch of ctrl_ref, left at
+Vlo by the self-test, joined the slave. A trim up draws its charge from the decoupled vmid
+node, which is still 6 to 7 mV low two periods later.
+
+The first attempt, 2 um idle ties, gave 13.0 mV at tt, every step back down flattening to
+about -8.9 mV. The second added NMOS as wide as the PMOS on the last hold switches and joined
+the lower branch only under code 01, which gave 9.25 mV at tt and 8.78 mV at slow but 12.58 mV
+at fast, where hold1b from a minimum inverter rose about 110 ps after hold1 fell and the PMOS
+opened while the slave was still recovering from the NMOS kick. The third drove hold1 from a
+4/2.4 um inverter, timed the NMOS gates through an always-on pass gate to match hold1b, and
+added a 1 um dummy on vslave driven by hold1b. The bench then read 6.18, 7.26 and 8.15 mV,
+with sharing, update, Kpd spread and the control settling still met (commit bbd3e5b,
+schematic). The vmid droop on a trim up is left, and sets the slow corner's figure.
+
