@@ -32,12 +32,12 @@ period=$(awk "BEGIN { print 1 / $fref }")
 trim=4                    # middle slave code until the trim map is read here
 
 # The settling test needs the settled time and its span after it. The latest
-# settled time seen was 274 ns (loop bench at fast, schematic, commit e04cf78),
-# so the run stops 26 ns after that test could first hold there, and a run that
-# has not settled by then fails.
+# settled time seen was 292 ns (loop bench at slow, schematic, commit 731f4cf),
+# so the run stops about four periods after that test could first hold there,
+# and a run that has not settled by then fails.
 start_error=0.05          # settling run, of a reference period, fb late
 settle_cap=7p
-settle_ns=380
+settle_ns=410
 settle_band_ps=0.5        # fb phase spread that counts as settled
 settle_span=8             # over this many reference periods
 

@@ -103,16 +103,22 @@ the Debian packages it uses (make, g++, time, verilator, iverilog); ngspice, the
 `signoff` come with the machine image, as does the Python with KLayout's module (`$PYTHON_EXE`)
 that `make layout` runs. `doc/plots.sh` needs gnuplot (gnuplot-nox).
 
-The main job fits the loop model at one corner to the schematic benches and prints its
-figures (bandwidth, peaking, poles, latency, K and lock time at every setting) in about ten
-minutes:
+The main job fits the loop model at one corner to the schematic benches, sweeps the ring's
+scale through the logic, and prints the per-setting table (band, lock phase, K, latency,
+poles, bandwidth and peaking after search and trim), the lock times and the rows that it
+misses, in about ten minutes. It exits 0 whenever the bench ran to its end:
 
     make dynamics CORNER=tt
 
 The transistor loop at 2.8 GHz (the two-run scheme of the loop bench) has its own target and
-takes about 45 minutes at one corner:
+takes about 25 minutes at one corner on an idle machine:
 
     make loop CORNER=tt
+
+The swapped band elements, a planted fault kept outside CI because it reruns the bands bench
+at every corner, run on a patched copy in build/ with:
+
+    make fault-band-elements
 
 The drawn vco cell is written to build/layout/vco.gds, and judged alone (DRC, LVS, extraction
 and its Vce and stand-in rows on the extracted ring, in about ten minutes):
@@ -143,4 +149,4 @@ The folders hold the following.
 | doc/ | Datasheet, review table, design failures, and plots.sh, which makes the PNGs in doc/img from named run folders |
 | tests/cases/ | Inputs the tests read |
 | tests/logic/ | The reset test of the logic |
-| tests/faults/ | Planted faults, each a patch that signoff applies to a copy |
+| tests/faults/ | Planted faults, each a patch applied to a copy: by signoff, or by `make fault-band-elements` for the swapped band elements |
