@@ -516,7 +516,7 @@ depend on each other.
    100 ns open-loop warm-up of the whole deck at a 7 ps cap from the operating point at the
    first lock estimate, started by a kick on one ring node (failure note 63).
 2. The settling run, beside the rest of the warm-up once the fits are in: the fitted
-   phase-domain ring and divider, every other block on transistors, for 380 ns from a phase
+   phase-domain ring and divider, every other block on transistors, for 410 ns from a phase
    error of 0.05 of a period, in which the settling test (fb phase spread under 0.5 ps over 8
    periods) must hold. It gives the lock phase, vctrl, the master at each point of the period
    and the reset level Vmid, and prints settle_margin_ns, the time left after the test first

@@ -524,7 +524,7 @@ signoff/pending. The findings are listed below.
      - high
      - Partly. The bands bench measures five periods from 3 ns at a step cap from each
        corner's comb, the model fit caps each ring run at 50 steps a cycle or more, the loop
-       bench fits only its band, the warm-up and settling runs are cut to 100 and 380 ns,
+       bench fits only its band, the warm-up and settling runs are cut to 100 ns and set to 410 ns,
        and the second circuit fault runs on the bias bench. The extracted ring is not in the
        benches.
      - Bands bench at fast 656.3 to 287.2 CPU-seconds (commits 33bfaab and b21d24c), model fit
