@@ -117,7 +117,9 @@ logic-clean:
 
 MODEL          := fit fitting loop_model loop_analysis zdomain sweep
 MODEL_OBJECTS  := $(MODEL:%=$(OBJ)/%.o)
-MODEL_TESTS    := tests/test_fit tests/test_zdomain tests/test_loop_model tests/test_sweep
+MODEL_TESTS    := tests/test_fit tests/test_zdomain tests/test_loop_model tests/test_sweep \
+                  tests/test_acquisition
+ACQUISITION    := $(OBJ)/acquisition.o $(LOGIC_LIBRARY)
 MODEL_CASES    := $(abspath ../tests/cases/model)
 MODEL_SCRATCH  := $(abspath $(BUILD)/tmp/model_tests)
 
@@ -132,15 +134,15 @@ loop-model: $(BIN)/loopmodel $(BIN)/model_tests $(BIN)/locktime
 $(BIN)/loopmodel: $(OBJ)/loopmodel.o $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BIN)/model_tests: $(OBJ)/tests/runner.o $(MODEL_TESTS:%=$(OBJ)/%.o) $(MODEL_OBJECTS) \
-                    $(LIBRARY_OBJECTS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $^
-
-# lock time needs the Verilated logic of the section above
-$(BIN)/locktime: $(OBJ)/locktime.o $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) $(LOGIC_LIBRARY) | $(BIN)
+$(BIN)/model_tests: $(OBJ)/tests/runner.o $(MODEL_TESTS:%=$(OBJ)/%.o) $(ACQUISITION) \
+                    $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LDLIBS)
 
-$(OBJ)/locktime.o: $(VERILATED)/libVtulip_ctrl.a
+# lock time needs the Verilated logic of the section above
+$(BIN)/locktime: $(OBJ)/locktime.o $(ACQUISITION) $(MODEL_OBJECTS) $(LIBRARY_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LDLIBS)
+
+$(OBJ)/locktime.o $(OBJ)/acquisition.o: $(VERILATED)/libVtulip_ctrl.a
 
 loop-model-test: loop-model
 	$(BIN)/model_tests --cases $(MODEL_CASES) --scratch $(MODEL_SCRATCH)
@@ -148,8 +150,9 @@ loop-model-test: loop-model
 loop-model-clean:
 	rm -rf $(MODEL_OBJECTS) $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.o $(OBJ)/loopmodel.d \
 	    $(OBJ)/locktime.o $(OBJ)/locktime.d $(BIN)/locktime \
+	    $(OBJ)/acquisition.o $(OBJ)/acquisition.d \
 	    $(MODEL_TESTS:%=$(OBJ)/%.o) $(MODEL_TESTS:%=$(OBJ)/%.d) $(BIN)/loopmodel \
 	    $(BIN)/model_tests $(MODEL_SCRATCH)
 
--include $(wildcard $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.d $(OBJ)/locktime.d \
+-include $(wildcard $(MODEL_OBJECTS:.o=.d) $(OBJ)/loopmodel.d $(OBJ)/locktime.d $(OBJ)/acquisition.d \
                    $(MODEL_TESTS:%=$(OBJ)/%.d))

@@ -1,6 +1,7 @@
 // ------------------------------------------------------------------------------
 // locktime.cpp  Lock time of the logic over a ring-scale sweep
 // ------------------------------------------------------------------------------
+#include "acquisition.hpp"
 #include "fit.hpp"
 #include "logic.hpp"
 #include "loop_analysis.hpp"
@@ -192,6 +193,7 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
 void usage()
 {
     std::cerr << "usage: locktime --fit FIT [--steps COUNT] [--low SCALE] [--high SCALE]\n"
+                 "       locktime --fit FIT --trace FILE --divide-change FROM TO [--scale S]\n"
                  "Runs the logic around the model fitted in FIT with the ring scaled from LOW to\n"
                  "HIGH (0.90 to 1.10) in COUNT fixed steps (201).\n";
 }
@@ -200,6 +202,11 @@ void usage()
 
 int main(int argc, char** argv)
 {
+    const std::vector<std::string> arguments(argv + 1, argv + argc);
+    for (const std::string& argument : arguments)
+        if (argument == "--trace")
+            return trace_program(arguments, std::cerr);
+
     std::string path;
     long   steps = 201;
     double low   = 0.90;
