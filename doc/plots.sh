@@ -3,16 +3,19 @@
 # plots.sh  Datasheet figures from named run folders
 # ------------------------------------------------------------------------------
 # Usage: doc/plots.sh KIND=FOLDER ...
-#   bands=FOLDER  a bands bench folder at one corner (bands.txt, header.spice)
-#   loop=FOLDER   a loop bench folder at one corner (step.txt, model_step.txt,
-#                 locked.dat, header.spice)
-#   layout=GDS    the drawn vco cell (make layout writes build/layout/vco.gds)
+#   bands=FOLDER   a bands bench folder at one corner (bands.txt, header.spice)
+#   loop=FOLDER    a loop bench folder at one corner (step.txt, model_step.txt,
+#                  header.spice)
+#   fit=FOLDER     a model bench fit folder (fit.txt), once a corner
+#   settle=FOLDER  a loop bench folder (settle.dat, settle.txt, header.spice),
+#                  once a corner
+#   layout=GDS     the drawn vco cell (make layout writes build/layout/vco.gds)
 # Every PNG in doc/img is made here, from the folder named on the command line.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/doc/img
-[ "$#" -gt 0 ] || { echo "usage: doc/plots.sh bands=FOLDER loop=FOLDER" >&2; exit 1; }
+[ "$#" -gt 0 ] || { echo "usage: doc/plots.sh bands=FOLDER loop=FOLDER fit=FOLDER settle=FOLDER" >&2; exit 1; }
 command -v gnuplot > /dev/null || { echo "error: gnuplot is missing (apt-get install gnuplot-nox)" >&2; exit 1; }
 mkdir -p "$out"
 scratch=$(mktemp -d)
@@ -82,18 +85,15 @@ PLOT
 }
 
 # ------------------------------------------------------------------------------
-# Phase step and lock transient of the loop bench
+# Phase step of the loop bench
 # ------------------------------------------------------------------------------
-# The step figure sets the transistor response (half the difference of the
-# mirrored step runs) beside the model's answer to the same step from the same
-# fit. The lock figure gives the fb offset at each ref edge of the locked run and
-# vctrl over it.
+# The transistor response (half the difference of the mirrored step runs) is set
+# beside the model's answer to the same step from the same fit.
 
 loop_figures() {
-    local folder=$1 name vdd periods
-    for file in step.txt model_step.txt locked.dat header.spice; do need "$folder/$file"; done
+    local folder=$1 name
+    for file in step.txt model_step.txt header.spice; do need "$folder/$file"; done
     name=$(corner "$folder/header.spice")
-    vdd=$(param "$folder/header.spice" vdd)
 
     awk -F' = ' '$1 ~ /^err_[0-9]+_ps$/ { k = substr($1, 5) + 0; print k, $2 }' "$folder/step.txt" |
         sort -n > "$scratch/step.dat"
@@ -114,43 +114,135 @@ plot "$scratch/step.dat" using 1:2 with linespoints lw 1.5 pt 7 lc rgb "navy" ti
      "$scratch/model.dat" using 1:2 with linespoints lw 1.5 pt 6 dt 2 lc rgb "dark-red" title "model, same fit"
 PLOT
     echo "wrote $out/phase_step.png from $folder"
+}
 
-    # every whole reference period of the run: the longest count that loopmeas accepts
-    for periods in $(seq 40 -1 20); do
-        "$root/build/bin/loopmeas" step --data "$folder/locked.dat" --fref 100e6 --n 28 --vdd "$vdd" \
-            --lock-ps 0 --periods "$periods" > "$scratch/offset.txt" 2> /dev/null && break
-        rm -f "$scratch/offset.txt"
+# ------------------------------------------------------------------------------
+# Acquisition and settling
+# ------------------------------------------------------------------------------
+# The model side runs the longest move, N 16 to 28, through the Verilated logic
+# around each fit at ring scale 1. The bench side gives the fb phase at each ref
+# edge of the settling run, less the lock offset that loopmeas settle read from
+# the same run.
+
+fits=()
+settles=()
+
+colour() {
+    case $1 in
+        tt)   echo navy ;;
+        slow) echo dark-red ;;
+        fast) echo dark-green ;;
+        *)    echo gray30 ;;
+    esac
+}
+
+figure() {
+    local value
+    value=$(awk -F' = ' -v name="$1" '$1 == name { print $2; exit }' "$2")
+    [ -n "$value" ] || { echo "error: no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+
+acquisition_figure() {
+    local index folder name lock vdd settled offset trace edges
+    local model="" marks="" bench="" settle_marks="" corners="" models=""
+    [ "${#fits[@]}" -gt 0 ] && [ "${#settles[@]}" -gt 0 ] ||
+        { echo "error: the lock figure needs fit=FOLDER and settle=FOLDER" >&2; exit 1; }
+
+    for index in "${!fits[@]}"; do
+        folder=${fits[$index]}
+        trace=$scratch/acquisition_$index.txt
+        need "$folder/fit.txt"
+        "$root/build/bin/locktime" --fit "$folder/fit.txt" --trace "$trace" --divide-change 16 28 ||
+            { echo "error: no lock from N 16 to 28 on $folder/fit.txt" >&2; exit 1; }
+        name=$(awk -F' = ' '$1 == "corner" { print $2; exit }' "$folder/fit.txt")
+        lock=$(awk '$2 == "lock_us" { print $4; exit }' "$trace")
+        [ -n "$name" ] && [ -n "$lock" ] || { echo "error: $trace names no corner or lock time" >&2; exit 1; }
+        model+="\"$trace\" using 1:COLUMN with steps lw 1.5 lc rgb \"$(colour "$name")\" title \"$name, locked at $lock us\", "
+        marks+="set arrow from first $lock, graph 0 to first $lock, graph 1 nohead dt 2 lc rgb \"$(colour "$name")\""$'\n'
+        models+=" $name"
     done
-    [ -s "$scratch/offset.txt" ] || { echo "error: $folder/locked.dat holds fewer than 20 reference periods" >&2; exit 1; }
-    awk -F' = ' '$1 ~ /^err_[0-9]+_ps$/ { k = substr($1, 5) + 0; print k, $2 }' "$scratch/offset.txt" |
-        sort -n > "$scratch/offset.dat"
-    # vctrl as the slave holds it, 0.3 ns before each ref edge
-    awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
-        NR == 1 { for (i = 1; i <= NF; ++i) { if ($i == "vctrl") c = i; if ($i == "ref") r = i }
-                  if (!c || !r) exit 1; next }
-        { t[NR] = $1; v[NR] = $c
-          if (NR > 2 && last < half && $r >= half) {
-              for (k = NR; k > 2 && t[k] > $1 - 0.3e-9; --k) ;
-              printf "%g %g\n", $1 * 1e9, v[k] * 1e3 }
-          last = $r }' "$folder/locked.dat" > "$scratch/vctrl.dat" ||
-        { echo "error: $folder/locked.dat has no vctrl or ref column" >&2; exit 1; }
-    [ -s "$scratch/offset.dat" ] || { echo "error: no fb offsets in $folder/locked.dat" >&2; exit 1; }
+    models=$(echo $models | sed 's/ /, /g; s/\(.*\), /\1 and /')
+
+    for index in "${!settles[@]}"; do
+        folder=${settles[$index]}
+        edges=$scratch/settle_$index.dat
+        for file in settle.dat settle.txt header.spice; do need "$folder/$file"; done
+        name=$(corner "$folder/header.spice")
+        vdd=$(param "$folder/header.spice" vdd)
+        settled=$(figure settled_ns "$folder/settle.txt")
+        offset=$(figure lock_offset_ps "$folder/settle.txt")
+
+        # fb against the ref edge of its own period, both at mid-supply
+        awk -v half="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" -v lock="$offset" '
+            NR == 1 { for (i = 1; i <= NF; ++i) { if ($i == "ref") r = i; if ($i == "fb") f = i }
+                      if (!r || !f) exit 1; next }
+            NF < 3 { exit 1 }
+            NR > 2 && last_ref < half && $r >= half { ref[++refs] = t + (half - last_ref) * ($1 - t) / ($r - last_ref) }
+            NR > 2 && last_fb < half && $f >= half { fb[++fbs] = t + (half - last_fb) * ($1 - t) / ($f - last_fb) }
+            { t = $1; last_ref = $r; last_fb = $f }
+            END {
+                if (refs < 10) exit 1
+                j = 1
+                for (k = 1; k < refs; ++k) {
+                    while (j <= fbs && fb[j] < ref[k]) ++j
+                    if (j > fbs || fb[j] >= ref[k + 1]) exit 1
+                    printf "%.4f %.4f\n", ref[k] * 1e9, (fb[j] - ref[k]) * 1e12 - lock
+                }
+            }' "$folder/settle.dat" > "$edges" ||
+            { echo "error: $folder/settle.dat has no ref and fb columns with an fb edge every period" >&2; exit 1; }
+
+        # The edges must be the ones that loopmeas counted and settle where it read the lock.
+        [ "$(wc -l < "$edges")" = "$(figure periods "$folder/settle.txt")" ] &&
+            tail -n 8 "$edges" | awk '{ sum += $2 } END { exit !(sum / NR < 0.5 && sum / NR > -0.5) }' ||
+            { echo "error: the fb edges of $folder/settle.dat disagree with $folder/settle.txt" >&2; exit 1; }
+        settled=$(printf "%.0f" "$settled")
+        bench+="\"$edges\" using 1:2 with linespoints lw 1.5 pt 7 ps 0.5 lc rgb \"$(colour "$name")\" title \"$name, settled at $settled ns\", "
+        settle_marks+="set arrow from first $settled, graph 0 to first $settled, graph 1 nohead dt 2 lc rgb \"$(colour "$name")\""$'\n'
+        corners+="${corners:+ and }$name"
+    done
 
     gnuplot <<PLOT
-set terminal pngcairo size 640,480 font ",10"
+set terminal pngcairo size 960,540 font ",9"
 set output "$out/lock_transient.png"
-set multiplot layout 2,1 title "Locked run at $name, loop bench (schematic, 7 ps cap)"
+set multiplot title "Acquisition of N 16 to 28 and settling, dashed at lock and at settling"
 set grid
+set lmargin 9
+set rmargin 2
+set offsets 0, 0, graph 0.05, graph 0.05
+$marks
+set size 0.56,0.47
+set origin 0,0.46
 set key off
-set ylabel "fb after ref (ps)"
-set xlabel "reference period"
-plot "$scratch/offset.dat" using 1:2 with linespoints lw 1.5 pt 7 ps 0.6 lc rgb "navy"
-set ylabel "held vctrl (mV)"
+set title "loop model with the Verilated logic, fits at $models"
+set xlabel ""
+set format x ""
+set ylabel "band code"
+set yrange [0:16]
+set ytics 0,2,16
+plot ${model//COLUMN/2}
+set size 0.56,0.47
+set origin 0,0
+set key bottom right
+set title ""
+set format x "%g"
+set xlabel "time after the divide write (us)"
+set ylabel "ring frequency error (MHz)"
+set autoscale y
+set ytics autofreq
+plot ${model//COLUMN/3}
+unset arrow
+$settle_marks
+set size 0.44,0.93
+set origin 0.56,0
+set key top right
+set title "settling runs of the loop bench (schematic) at $corners"
 set xlabel "time of the ref edge (ns)"
-plot "$scratch/vctrl.dat" using 1:2 with linespoints lw 1.5 pt 7 ps 0.6 lc rgb "dark-green"
+set ylabel "fb phase error (ps)"
+plot ${bench}
 unset multiplot
 PLOT
-    echo "wrote $out/lock_transient.png from $folder"
+    echo "wrote $out/lock_transient.png from ${fits[*]} ${settles[*]}"
 }
 
 # ------------------------------------------------------------------------------
@@ -168,8 +260,14 @@ for pair in "$@"; do
     fi
     [ "$kind" != "$pair" ] && [ -d "$folder" ] || { echo "error: $pair is not KIND=FOLDER" >&2; exit 1; }
     case $kind in
-        bands) tuning_curves "$folder" ;;
-        loop)  loop_figures "$folder" ;;
-        *)     echo "error: no figure is made from a $kind folder" >&2; exit 1 ;;
+        bands)  tuning_curves "$folder" ;;
+        loop)   loop_figures "$folder" ;;
+        fit)    fits+=("$folder") ;;
+        settle) settles+=("$folder") ;;
+        *)      echo "error: no figure is made from a $kind folder" >&2; exit 1 ;;
     esac
 done
+
+if [ "${#fits[@]}" -gt 0 ] || [ "${#settles[@]}" -gt 0 ]; then
+    acquisition_figure
+fi
