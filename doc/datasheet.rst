@@ -619,8 +619,11 @@ The bench takes 40 to 50 minutes of wall time a corner under the full load of a 
 over the plan's 30 minutes (signoff/pending, key loop_cpu_time). At fast its longest path in
 that run was the 160 ns warm-up, which ran 24 minutes beside the model fits, and the locked run.
 
-The step response and the lock transient at slow are plotted below (the same run, folder
-spec/loop/slow). The model follows the transistors within 1.5 % of the step at every
+The step response at slow is plotted below (the same run, folder spec/loop/slow), followed by
+the band search and lock from N 16 to 28 in the loop model with the Verilated logic at tt, slow
+and fast beside the fb phase error of the loop bench's settling runs at tt and slow, all from
+the model fits and loop bench runs on main at commit 0309c07 (schematic), which has no settling
+run at fast. The model follows the transistors within 1.5 % of the step at every
 period, with a latency of about two periods and a dominant pole near 0.75.
 
 .. image:: img/phase_step.png
