@@ -43,6 +43,22 @@ corner() {
     echo "$name"
 }
 
+colour() {
+    case $1 in
+        tt)   echo navy ;;
+        slow) echo dark-red ;;
+        fast) echo dark-green ;;
+        *)    echo gray30 ;;
+    esac
+}
+
+figure() {
+    local value
+    value=$(awk -F' = ' -v name="$1" '$1 == name { print $2; exit }' "$2")
+    [ -n "$value" ] || { echo "error: no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+
 # ------------------------------------------------------------------------------
 # Tuning curves
 # ------------------------------------------------------------------------------
@@ -127,27 +143,12 @@ PLOT
 fits=()
 settles=()
 
-colour() {
-    case $1 in
-        tt)   echo navy ;;
-        slow) echo dark-red ;;
-        fast) echo dark-green ;;
-        *)    echo gray30 ;;
-    esac
-}
-
-figure() {
-    local value
-    value=$(awk -F' = ' -v name="$1" '$1 == name { print $2; exit }' "$2")
-    [ -n "$value" ] || { echo "error: no $1 in $2" >&2; exit 1; }
-    echo "$value"
-}
-
 acquisition_figure() {
     local index folder name lock vdd settled offset trace edges
     local model="" marks="" bench="" settle_marks="" corners="" models=""
     [ "${#fits[@]}" -gt 0 ] && [ "${#settles[@]}" -gt 0 ] ||
         { echo "error: the lock figure needs fit=FOLDER and settle=FOLDER" >&2; exit 1; }
+    [ -x "$root/build/bin/locktime" ] || { echo "error: build/bin/locktime is missing (make model)" >&2; exit 1; }
 
     for index in "${!fits[@]}"; do
         folder=${fits[$index]}
