@@ -154,6 +154,15 @@ taps are taken from the slow curve so that the locked fb edge stays out of the p
 so the control range is 0.21 vdd. vctrl carries a 40 to 50 mV spike during phi2, while its
 content at fref is the 0.44 mV above.
 
+A trim change is made while ctrl_ref forces Vmid, and the loop is released two periods later.
+The idle slave elements are tied to vss through 2 um PMOS ties, so that a freed plate settles
+well inside those two periods, and the last hold switches are balanced NMOS against PMOS with a
+dummy on vslave, so that the release itself moves vctrl little. The largest vctrl step over
+trim changes from code 0 to each code and back, read at the release and one period after it,
+is 6.18, 7.26 and 8.15 mV at tt, slow and fast, against 12 mV, which is 5 % of the control
+range (mssf bench, commit bbd3e5b, schematic, failure note 83). The same deck with the trim
+changed on the release edge, the sequence of design review R-2, reads 162 to 165 mV.
+
 4.3 Ring and V2I
 ----------------
 
@@ -825,9 +834,9 @@ fast      27.84, 27.92, 27.86     54.96, 55.25, 55.26
 The swapped band elements (smallest and largest exchanged) are run by ``make
 fault-band-elements``, which applies the patch to a copy in build/, runs the bands bench at the
 corners in FAULT_CORNERS (tt, slow and fast by default) and reads overlap_pct against the 25 %
-of band_overlap. It read -52.694 % at fast (commit f48473e, before the bands bench's cut, 604
-CPU-seconds) and -45.65 % at slow on the cut bench (commit 95f746d, on a scratch copy, 215
-CPU-seconds), so the fault is caught at both.
+of band_overlap. On the cut bands bench it read -44.174, -45.643 and -52.951 % at tt, slow and
+fast, so the fault is caught at every corner (``make fault-band-elements`` on main at commit
+5db9b00, schematic, 215.6, 244.2 and 325.3 CPU-seconds).
 
 10. Open items
 ==============
