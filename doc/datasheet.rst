@@ -155,8 +155,8 @@ so the control range is 0.21 vdd. vctrl carries a 40 to 50 mV spike during phi2,
 content at fref is the 0.44 mV above.
 
 A trim change is made while ctrl_ref forces Vmid, and the loop is released two periods later.
-The idle slave elements are tied to vss through 2 um PMOS ties, so that a freed plate settles
-well inside those two periods, and the last hold switches are balanced NMOS against PMOS with a
+An idle slave element keeps its plate at vctrl through a 2 um PMOS tie, so that a freed plate
+settles well inside those two periods, and the last hold switches are balanced NMOS against PMOS with a
 dummy on vslave, so that the release itself moves vctrl little. The largest vctrl step over
 trim changes from code 0 to each code and back, read at the release and one period after it,
 is 6.18, 7.26 and 8.15 mV at tt, slow and fast, against 12 mV, which is 5 % of the control
