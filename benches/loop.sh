@@ -350,13 +350,18 @@ split_fit() {
         }
         { line[NR] = $0 }
         END {
-            for (n = 1; n <= NR; ++n) {
-                if (n in ring) {
-                    keep = 0
-                    for (i = 1; i <= count; ++i)
-                        if ((at[ring[n]] - voltage[i])^2 < 1e-12) keep = 1
-                    if (!keep) continue
+            # the point nearest each wanted voltage, within the 10 mV under which the
+            # fit runs only the first of two voltages
+            for (i = 1; i <= count; ++i) {
+                best = ""
+                for (key in at) {
+                    gap = (at[key] - voltage[i])^2
+                    if (gap <= 1e-4 && (best == "" || gap < nearest)) { best = key; nearest = gap }
                 }
+                if (best != "") chosen[best] = 1
+            }
+            for (n = 1; n <= NR; ++n) {
+                if ((n in ring) && !(ring[n] in chosen)) continue
                 print line[n]
             }
         }' "$1"
