@@ -1020,3 +1020,16 @@ added a 1 um dummy on vslave driven by hold1b. The bench then read 6.18, 7.26 an
 with sharing, update, Kpd spread and the control settling still met (commit bbd3e5b,
 schematic). The vmid droop on a trim up is left, and sets the slow corner's figure.
 
+
+84. Loop bench at fast with two local fit points
+================================================
+
+In the clean-clone run of commit c7286a6 the loop bench stopped at fast before its settling
+run with fewer than three ring points of band 10. The loop's own fit asks for band 10 at Vlo,
+Vmid and Vhi and at three points about the lock estimate, and the fit runs only the first of
+two voltages within 10 mV of each other. The estimate plus 30 mV (0.6326 V) lay 2.6 mV from
+Vmid (0.6299 V), so the local split of the fit, which kept points at exactly the wanted
+voltages, held two. Each split now keeps the ring point nearest each wanted voltage within
+10 mV, so the local fit takes Vmid in place of the point not run (commit 7a2ebea). At tt and
+slow no two voltages fell that close in the same run.
+
