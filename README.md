@@ -34,65 +34,73 @@ spice/pll_core.sp connects them.
 
 ## 2. Results
 
-The figures below come from the clean-clone run of commit d4abdad (`.ci/run`, `signoff run
-signoff/tulip_span.toml -j 8` and `signoff run signoff/vco.toml -j 3`, 2026-12-21), the first on
-the stand-in of the drawn ring, except the loop bench at tt and fast: that run's loop bench
-failed there (failure note 71), and after its fix the loop bench was run at those two corners
-alone (`signoff sim signoff/tulip_span.toml loop`, commit d01d98f); the slow loop figures, where
-the fix changes nothing, are the clean-clone run's. CI repeats all of it. Each figure is given at
-its worst corner with the others beside it. "Schematic" means the hand-written transistor
-netlists simulated in ngspice with the kit's models, with the vco cell as its stand-in: the
-drawn netlist with the extraction's wire loads lumped (datasheet, section 4.4). "Model" means
-the event-driven loop model fitted at each corner to those schematic benches in the same run.
-"Extracted" means the drawn vco cell's extraction, simulated alone in signoff/vco.toml.
+The figures below come from the clean-clone run of commit 7a2ebea (`.ci/run` with an empty
+HOME, which runs `signoff run signoff/tulip_span.toml -j 8` and `signoff run signoff/vco.toml
+-j 3` side by side, 2026-12-22, 8 cores). That run took 2752 s, with three whole transistor
+runs at the lowest priority beside it; the sign-off's spec stage took 2002 s and its fault
+stage 642 s. Each figure is given at its worst corner with the
+others beside it. "Schematic" means the hand-written transistor netlists simulated in ngspice
+with the kit's models, with the vco cell as its stand-in: the drawn netlist with the
+extraction's wire loads lumped (datasheet, section 4.4). "Model" means the event-driven loop
+model fitted at each corner to those schematic benches in the same run, with the Verilated
+logic around it. "Extracted" means the drawn vco cell's extraction, simulated alone in
+signoff/vco.toml.
 
 | Row | Limit | Worst figure | Corner | Others | Source |
 |---|---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | 17.4 % | tt | slow 30.7, fast 36.3 | schematic, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 28.6 % | fast | tt 33.0, slow 31.9 | schematic, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 29.4 % | tt, sample 2 | 29.4 to 37.7 | schematic, bands bench |
-| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.77 MHz | slow | tt 7.53, fast 8.03 | model |
-| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.54 MHz | fast | tt 7.94, slow 6.54 | model |
-| Peaking after trim (peaking) | 1.5 dB or less | 0.48 dB | fast | tt 0.45, slow 0.05 | model |
-| Lock after any divide change, search included (lock_time) | 3 us or less | 2.35 us | tt, fast | slow 2.21 | model |
+| Every setting inside a band (setting_in_band) | 0 % or more | 17.6 % | tt | slow 30.6, fast 35.9 | schematic, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 28.6 % | fast | tt 32.7, slow 31.6 | schematic, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 31.4 % | tt, sample 3 | 31.4 to 36.8 | schematic, bands bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.78 MHz | slow | tt 7.59, fast 8.09 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.59 MHz | fast | tt 8.02, slow 6.58 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.50 dB | fast | tt 0.48, slow 0.06 | model |
+| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.85 | model with the logic |
 | Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | not built | | | |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.77 ppm | tt | | schematic, loop bench |
-| Lock error, every corner (lock) | 25 ppm or less | 3.93 ppm | slow | tt 0.77, fast 1.47 | schematic, loop bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -59.2 dBc | fast | tt -68.7, slow -74.8 | schematic, loop bench |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 1.17 ps | fast | tt 0.45, slow 0.89 | schematic, loop bench |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 335 mV | slow | tt 411, fast 464 | schematic, loop bench |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.04 ppm | tt | | schematic, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 3.26 ppm | slow | tt 0.04, fast 0.94 | schematic, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -59.4 dBc | fast | tt -68.9, slow -75.3 | schematic, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 0.97 ps | fast | tt 0.38, slow 0.76 | schematic, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 335 mV | slow | tt 411, fast 465 | schematic, loop bench |
 | Power at 2.8 GHz (power) | 50 mW or less | 28.1 mW | tt | | schematic, loop bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 1.93 % | fast | tt 1.54, slow 1.19 | schematic and model, loop bench |
 | Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.581 V | fast | tt 1.352, slow 1.156 | extracted, vco_drawn bench |
 | Stand-in against the drawn ring (standin_agreement) | -3 to 3 % | -2.70 % | fast | tt -2.01, slow -1.20 | extracted and stand-in, vco_drawn bench |
-| Model against transistors, phase step (model_agreement) | 20 % or less | 1.96 % | fast | tt 1.42, slow 1.21 | schematic and model, loop bench |
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
-| Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 77, 0, 1 | | | logic bench (RTL with the model) |
+| Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 107, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
 | Setup and hold slack, derate, route violations | see specification | not built | | | OpenROAD flow not built |
 
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
-sharing, slave update, settling, tuning flatness, bias current, ring gain spread and power) are
-met at every corner in the same run. Three project rows on the model are missed: the loop
-latency (1.916 periods at slow and 1.863 at tt against 1.7, 1.669 at fast) and the loop gain
-window (K of 0.1745 at slow and 0.2246 at tt against 0.23, 0.3232 at fast against 0.30).
+sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
+gain spread and power) are met at every corner in the same run. The vctrl step at a trim
+change under the hold is 6.18, 7.26 and 8.15 mV at tt, slow and fast against 12 mV. The model
+bench sweeps the ring's scale from 0.90 to 1.10 in 201 steps through the logic at each corner
+(5025 cases: reset, the 12 divide changes, and divide writes in the bias wait and the
+self-test), and no case ends in search_fail while a band's table range holds the target. The
+loop bench fits K and latency to the transistors' step response: K agrees with the model's at
+the lock point within 3.7 % (tt), 1.9 % (slow) and 1.0 % (fast).
 
-The loop bench's locked run and step runs start from the warm-up at its own 7 ps cap, where the
-plan asks for 1.8 ps in the measured periods; a rerun of the fast locked deck at 3.5 ps gave the
-same figures within 0.9 ppm and 0.04 ps over the periods where both had settled (failure note
-64), and the change waits for the plan's review (signoff/pending, key locked_step). The loop
-bench took 4961, 4613 and 6171 CPU-seconds (cpu_s, one ngspice thread a run) at tt, slow and fast;
-the slow figure is from the full load of the clean-clone run, the others from two loop benches
-run side by side with one bands bench. Section 7 of the datasheet describes the loop bench's
-runs.
+These project rows are missed and listed in signoff/pending: the loop latency (1.901 periods
+at slow and 1.852 at tt against 1.7, 1.665 at fast), the loop gain window (K of 0.1772 at
+slow and 0.2274 at tt against 0.23, 0.333 at fast and 0.3002 at tt against 0.30), and the
+latency agreement (the transistors' step is 0.154, 0.209 and 0.118 period shorter than the
+model's at tt, slow and fast, against 0.15).
 
-The drawn vco cell passes DRC and LVS in the same run of signoff/vco.toml, and its planted
-fault, the via stack under one band capacitor left out of layout/vco.py, fails LVS. Of the three
-other planted faults, the halved V2I degeneration resistor and the inverted band-search
-comparison were caught in that run; the swapped band elements read an overlap of -43.8 and
--45.2 % at tt and slow, but the bench stopped at fast and so the fault did not count (failure
-note 71). After the fix the faulted bands bench at fast read -52.7 % (`signoff sim` at commit
-f07f090). The rows not met yet and the parts not built yet are listed in signoff/pending, which
-CI prints.
+The loop bench took 2182, 2351 and 2755 CPU-seconds (cpu_s, one ngspice thread a run) and
+1754, 1822 and 2002 s of wall time at tt, slow and fast, under the full load of that run. The
+bands bench took 295 to 485 CPU-seconds a run and the model bench 463 to 592. Section 7 of the
+datasheet describes the loop bench's runs.
+
+### 2.1 Drawn ring and planted faults
+
+The drawn vco cell passes DRC, LVS and extraction in the same run of signoff/vco.toml, and its
+planted fault, the via stack under one band capacitor left out of layout/vco.py, fails LVS.
+The three planted faults of signoff/tulip_span.toml (the inverted band-search comparison, the
+halved V2I degeneration resistor and the divider bias mirror drawn with one finger's width)
+are caught in that run. The swapped band elements are kept outside CI (`make
+fault-band-elements`) and read an overlap of -44.2, -45.6 and -53.0 % at tt, slow and fast
+(datasheet, section 9). The rows not met yet and the parts not built yet are listed in
+signoff/pending, which CI prints.
 
 ## 3. Use
 
