@@ -515,8 +515,10 @@ signoff/pending. The findings are listed below.
        with the model's at the lock point, from the loop's own band fitted at Vlo, Vmid and
        Vhi (commits 07ce453 and 35cc6d2).
      - Rows loop_gain_agreement (within 10 %) and loop_latency_agreement (within 0.15 of a
-       period) of the loop bench, with unit tests of the fit. Loop bench at fast, commit
-       e906830: K error 0.52 %, latency error -0.120 of a period (schematic).
+       period) of the loop bench, with unit tests of the fit. In the clean-clone run of
+       commit 7a2ebea the K error is 3.70, 1.89 and 0.99 % and the latency error -0.154,
+       -0.209 and -0.118 of a period at tt, slow and fast (schematic), so the latency row is
+       open in signoff/pending (key loop_latency_agreement).
    * - R-9
      - CI took 6160 to 6701 s of its 7200 s before the extracted ring, the jitter estimate,
        the monitor bench and the flow were added. The model fit ran band 15 at Vhi at fast
@@ -529,7 +531,9 @@ signoff/pending. The findings are listed below.
        benches.
      - Bands bench at fast 656.3 to 287.2 CPU-seconds (commits 33bfaab and b21d24c), model fit
        at fast 610 to 496 (commit 9ddd1df), loop bench at fast 2351 CPU-seconds (commit
-       e906830), all schematic. Open in signoff/pending (keys loop_cpu_time and layout).
+       e906830), all schematic. The clean-clone CI run of commit 7a2ebea took 2752 s against
+       6160 to 6701 s for the landings before. Open in signoff/pending (keys loop_cpu_time and
+       layout).
    * - R-10
      - The plan's 1.8 ps cap for the 20 measured periods would make the fast locked run alone
        about 41 minutes. A rerun at 3.5 ps gave the 7 ps figures within 0.9 ppm, 0.04 ps and
