@@ -25,8 +25,9 @@ search, the trim and the lock detection.
 Every figure below names the run that made it and says where it comes from. "Schematic" is
 the hand-written transistor netlist with estimated wire loads, simulated in ngspice with the
 kit's models, either through ``signoff sim signoff/tulip_span.toml BENCH --corner C -j 1`` or in
-a sign-off run (``.ci/run`` on a clean clone, 8 cores; the latest is that of commit e04cf78),
-as each section says. "Model" is the event-driven loop model fitted at each corner to those schematic benches.
+a sign-off run (``.ci/run`` on a clean clone, 8 cores, the latest being the clean-clone run of
+commit 7a2ebea), as each section says. "Model" is the event-driven loop model fitted at each
+corner to those schematic benches.
 "Extracted" is the drawn vco cell alone, simulated on its extraction (section 4.4); no other
 figure comes from an extracted layout.
 
@@ -78,32 +79,31 @@ mon_clk        out  vdd      prescaler carry, one per 16 divide-by-2 cycles
 -----------
 
 The blocks, their devices and their main figures at tt are listed below. Devices are kit
-devices and exclude wire-load elements. Power counts the block's own supply pins. The ring,
-V2I and bias lines come from the vco, v2i and bias benches at commit 093932e, and the filter
-lines from the mssf, nonoverlap, ctrl_ref and xor_pd benches at commit d244d8c. The divider,
-converter, counter, buffer and monitor netlists are unchanged since the first landing, and their
-lines come from their own benches run at tt at commit b05d6e8 (schematic throughout).
+devices and exclude wire-load elements. Power counts the block's own supply pins. The figures
+come from the block benches at tt in the clean-clone run of commit 7a2ebea (schematic), except
+the xor_pd line, which comes from the xor_pd bench at commit d244d8c because that run does not
+simulate it.
 
 =============  ========  =======  ==========  ===================================================
 Block          Supply    Devices  Power (mW)  Main figure at tt
 =============  ========  =======  ==========  ===================================================
-bias           vcc       24       0.61 (3)    idiv 49.4 to 49.6 uA from -40 to 125 C
-vco            vcc       391      19.4 (1)    gain spread 7.1 % across band 15, largest Vce 1.35 V
-v2i            vcc, vdd  26       0.69 (3)    ratio slope flat to 0.29 % from Vlo to Vhi
-ctrl_ref       vdd       30       0.281       Vlo, Vmid, Vhi at 0.395, 0.50, 0.605 vdd, settles in 9.2 ns
+bias           vcc       24       0.61 (3)    idiv 49.5 to 49.7 uA from -40 to 125 C
+vco            vcc       391      19.4 (1)    gain spread 7.5 % across band 15, largest Vce 1.35 V
+v2i            vcc, vdd  26       0.69        ratio slope flat to 0.29 % from Vlo to Vhi
+ctrl_ref       vdd       30       0.281       Vlo, Vmid, Vhi at 0.396, 0.500, 0.604 vdd, settles in 9.1 ns
 xor_pd         vdd       54       0.055       812 ps delay, 0 ps between the ref and fb paths
-mssf           vdd       89       (2)         Kpd 0.347 vdd/pi, spread 0.86 % over 0.15 pi to 0.85 pi
+mssf           vdd       89       (2)         Kpd 0.351 vdd/pi, spread 0.64 % over 0.15 pi to 0.85 pi
 nonoverlap     vdd       96       0.197       gaps of 151, 148 and 148 ps, phi2 0.230 ns
 cml_div2       vcc       29       2.60        divides 4.4 GHz, largest Vce 1.02 V
-cml2cmos       vcc, vdd  20       0.32        duty 50.1 % at 1.4 and 2.2 GHz
-prog_counter   vdd       52       0.086       P = 4 to 7 exact at 1.8 GHz
+cml2cmos       vcc, vdd  20       0.32        duty 50.1 % at 2.2 GHz
+prog_counter   vdd       52       0.086       ratio 7.0001 at P = 7 and 1.8 GHz
 tspc_div2      vdd       11       0.005       fb duty 49.9 %
 out_buffer     vcc       17       4.79        410 mV single-ended into 200 fF at 2.8 GHz
-monitor_fe     vdd       78       0.13        count error 0 at 1.4 and 1.8 GHz
+monitor_fe     vdd       78       0.13        count error 0 over a known window
 =============  ========  =======  ==========  ===================================================
 
-(1) Ring and V2I at band 15. (2) Not measured apart from the detector and the clocks.
-(3) Bias and v2i benches at tt at commit b05d6e8. The V2I is also inside the vco figure.
+(1) Ring and V2I at band 15, so the V2I is counted in the v2i line too. (2) Not measured apart
+from the detector and the clocks. (3) At 27 C.
 
 4.2 Filter
 ----------
@@ -117,42 +117,43 @@ thermometer code of the three trim bits. Every edge of phi1, phi2 and rst is a t
 22-stage inverter line, so their order is fixed by construction. ctrl_ref sets Vlo, Vmid and
 Vhi from one rppd string and carries about 40 pF of MOS decoupling on Vmid.
 
-The figures of the filter at the three corners are listed below (mssf, nonoverlap, ctrl_ref
-and xor_pd benches at commit d244d8c, schematic).
+The figures of the filter at the three corners are listed below (mssf, nonoverlap and ctrl_ref
+benches in the clean-clone run of commit 7a2ebea, schematic).
 
 ================================================  =============  =============  =============  ==============
 Figure                                            tt             slow           fast           Limit
 ================================================  =============  =============  =============  ==============
-Kpd at Vmid (vdd/pi)                              0.347          0.303          0.396
-Kpd spread over 0.15 pi to 0.85 pi (%)            0.86           6.0            1.15           10 or less
-Sampled master at 0.15 pi and 0.85 pi (vdd)       0.382, 0.626   0.401, 0.613   0.361, 0.639
-R1 C1 (ns)                                        19.5           23.0           16.3
-Master memory (%)                                 3.9            4.3            2.6
-Sharing completed in phi2, code 7 (%)             97.8           97.5           98.9           95 or more
-Update at code 4                                  0.515          0.513          0.519          0.465 to 0.565
-Lock offset from switch charge (mV)               -9.6           -6.7           -11.5
-vctrl ripple at fref, 0.5 pi, code 0 (mV)         0.44           0.28           0.47
+Kpd at Vmid (vdd/pi)                              0.351          0.306          0.400
+Kpd spread over 0.15 pi to 0.85 pi (%)            0.64           5.84           0.98           10 or less
+Sampled master at 0.15 pi and 0.85 pi (vdd)       0.381, 0.627   0.400, 0.614   0.359, 0.641
+R1 C1 (ns)                                        19.1           22.6           16.0
+Master memory (%)                                 3.6            4.0            2.4
+Sharing completed in phi2, worst code (%)         98.1           97.8           98.9           95 or more
+Update at code 4                                  0.515          0.512          0.518          0.465 to 0.565
+Lock offset from switch charge (mV)               -8.9           -6.3           -10.7
+vctrl ripple at fref, 0.5 pi, code 0 (mV)         0.41           0.25           0.44
 phi2 width (ns)                                   0.230          0.344          0.162
 Gaps lead, trail, reset (ps)                      151, 148, 148  204, 193, 206  112, 110, 109  100 or more
 phi1 closed about the XOR ref edge (ps)           -459, +464     -664, +645     -333, +333
 XOR delay (ps)                                    812            1164           590
-Forced settling, Vmid to Vhi (ns)                 9.2            15.3           5.3            20 or less
+Forced settling, Vmid to Vhi (ns)                 9.1            15.1           5.2            20 or less
 ================================================  =============  =============  =============  ==============
 
-R1 C1 comes from the charge and discharge time constants, 14.2 and 24.7 ns at tt. The update is
+R1 C1 comes from the charge and discharge time constants, 14.1 and 24.2 ns at tt. The update is
 the share of an open-loop step of the sampled master that vctrl takes in one period, measured
-at every trim code. The updates at tt are listed below (mssf bench, commit d244d8c, schematic).
+at every trim code. The updates at tt are listed below (mssf bench at tt in the clean-clone run
+of commit 7a2ebea, schematic).
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====
 Code       0      1      2      3      4      5      6      7
 =========  =====  =====  =====  =====  =====  =====  =====  =====
-Update     0.751  0.686  0.627  0.570  0.515  0.459  0.404  0.350
+Update     0.741  0.680  0.624  0.569  0.515  0.460  0.405  0.350
 =========  =====  =====  =====  =====  =====  =====  =====  =====
 
-Kpd moves by a factor of 1.3 over the corners, because R1 C1 moves by +23 % and -20 %. The
+Kpd moves by a factor of 1.3 over the corners, because R1 C1 moves by +18 % and -16 %. The
 taps are taken from the slow curve so that the locked fb edge stays out of the phi1 gap there,
-so the control range is 0.21 vdd. vctrl carries a 40 to 50 mV spike during phi2, while its
-content at fref is the 0.44 mV above.
+so the control range is 0.21 vdd. vctrl carries a 37 to 49 mV spike during phi2, while its
+content at fref is the 0.25 to 0.44 mV above.
 
 A trim change is made while ctrl_ref forces Vmid, and the loop is released two periods later.
 An idle slave element keeps its plate at vctrl through a 2 um PMOS tie, so that a freed plate
@@ -160,8 +161,9 @@ settles well inside those two periods, and the last hold switches are balanced N
 dummy on vslave, so that the release itself moves vctrl little. The largest vctrl step over
 trim changes from code 0 to each code and back, read at the release and one period after it,
 is 6.18, 7.26 and 8.15 mV at tt, slow and fast, against 12 mV, which is 5 % of the control
-range (mssf bench, commit bbd3e5b, schematic, failure note 83). The same deck with the trim
-changed on the release edge, the sequence of design review R-2, reads 162 to 165 mV.
+range (mssf bench in the clean-clone run of commit 7a2ebea, schematic, failure note 83). The
+same deck with the trim changed on the release edge, the sequence of design review R-2, reads
+158 to 165 mV, against the 100 mV or more that row trim_step_control requires of it.
 
 4.3 Ring and V2I
 ----------------
@@ -177,16 +179,17 @@ driven by the vdd level bits. The bank is generated by spice/make_vco.py, with e
 down to 10.2 fF (element 15).
 
 The figures of the ring at the three corners are listed below (schematic). The gain spread, Vce
-and V2I flatness come from the vco and v2i benches in the sign-off run of commit e04cf78, with
-the keepers; the ring gain s and the band 8 centre from the vco and bands benches at commit
-093932e, before the keepers, which moved the bands about 0.27 % up (failure note 60).
+and V2I flatness come from the vco and v2i benches in the clean-clone run of commit 7a2ebea, on
+the stand-in ring of section 4.4. The ring gain s and the band 8 centre come from the vco and
+bands benches at commit 093932e, before the keepers, which moved the bands about 0.27 % up
+(failure note 60).
 
 ============================================  ==============  ===================  ==============  ===========
 Figure                                        tt              slow                 fast            Limit
 ============================================  ==============  ===================  ==============  ===========
 Ring gain s, band 0 to band 15 (per V)        0.348 to 0.308  about 0.33 to 0.286  0.315 to 0.29
-Gain spread across band 15 (%)                7.1             7.5                  6.2             10 or less
-Largest Vce of a conducting HBT, band 15 (V)  1.34            1.15                 1.549           1.6 or less
+Gain spread across band 15 (%)                7.5             8.0                  6.8             10 or less
+Largest Vce of a conducting HBT, band 15 (V)  1.349           1.159                1.563           1.6 or less
 V2I ratio slope flatness, Vlo to Vhi (%)      0.29            2.49                 0.26            5 or less
 Band 8 centre against tt                      1               0.89                 1.15
 ============================================  ==============  ===================  ==============  ===========
@@ -219,7 +222,8 @@ devices and 161 nets match), and its extraction (capacitance only) is simulated 
 bench benches/vco_drawn.sh. That bench feeds the tails with the V2I's output currents at Vlo
 and Vhi of each corner and loads each output with one HBT base, and runs the same three points
 on the stand-in that the main configuration's benches simulate (below). Its figures are listed
-below (run of signoff/vco.toml at commit 89234d2, extracted, and stand-in where marked).
+below (signoff/vco.toml in the clean-clone run of commit 7a2ebea, extracted, and stand-in where
+marked). The figures are those of its run at commit 89234d2, unchanged.
 
 ==========================================  =======  =======  =======  ============
 Figure                                      tt       slow     fast     Limit
@@ -271,55 +275,41 @@ from this stand-in.
 
 Band code 0 switches in all 15 graded elements of each ring node and code 15 none. The elements
 are graded so that the band steps are nearly equal fractions of the frequency. Vlo and Vhi are
-the ctrl_ref taps at 0.395 and 0.605 of vdd, so each band spans 7.6 to 8.8 % and the steps
-between band centres are 5.5 % at tt and up to 5.9 % at fast. The tuning curves at tt are
-shown below, each band measured at Vlo and Vhi (bands bench, tt, sign-off run of commit
-e04cf78, schematic).
+the ctrl_ref taps at 0.395 and 0.605 of vdd. On the stand-in ring the Vhi frequency of each
+band lies 6.6 to 9.0 % over its Vlo frequency, and the steps between band centres are 5.1 to
+5.8 % at tt, 4.5 to 5.6 % at slow and 5.4 to 5.9 % at fast (bands bench in the clean-clone run
+of commit 7a2ebea, schematic). The tuning curves at tt are shown below, each band measured at
+Vlo and Vhi (bands bench, tt, sign-off run of commit e04cf78, schematic on the first estimate).
 
 .. image:: img/tuning_curves.png
 
 The bands bench runs the ring with the bias cell, the V2I, ctrl_ref, the output buffer and the
-CML divider as loads, at every code and at both control limits. In the runs of commits e04cf78
-and d4abdad below it measured 10 periods from 4 ns, and since commit b21d24c it measures five
-periods from 3 ns (section 5.1). The two halves of the measured periods must agree within
-0.2 %. Its figures are listed below (bands bench in the sign-off run of commit
-e04cf78, schematic).
+CML divider as loads, at every code and at both control limits. It measures five periods from
+3 ns (section 5.1), and the two halves of the measured periods must agree within 0.2 %. Its
+figures are listed below (bands bench in the clean-clone run of commit 7a2ebea, schematic on the
+stand-in ring).
 
 ==================  ==================  ============  ===================================
 Corner              Setting margin (%)  Overlap (%)   Note
 ==================  ==================  ============  ===================================
-tt                  22.1                35.7          1.358 to 3.345 GHz
-slow                31.1                34.0          band 15 tops out at 2.859 GHz
-fast                18.2                30.3          band 0 starts 2.8 % under 1.6 GHz
-tt, 5 seeds         17.5 to 33.0        32.3 to 40.1
+tt                  17.6                32.7          1.364 to 3.307 GHz
+slow                30.6                31.6          band 15 tops out at 2.854 GHz
+fast                35.9                28.6          band 0 starts 3.2 % under 1.6 GHz
+tt, 5 samples       17.2 to 32.3        31.4 to 36.8
 ==================  ==================  ============  ===================================
 
 The setting margin is the distance of a setting from the nearer end of the band that holds it
 best, as a share of that band, at the worst setting. The overlap is that of adjacent bands as a
-share of the narrower. The limits are 0 % and 25 %, under mismatch too. Under mismatch the comb
-moves by about 3.4 % (one sigma), and the halves of every run agree to 0.04 to 0.06 %. The
-planted fault with the smallest and largest band elements swapped is described in section 9.
+share of the narrower. The limits are 0 % and 25 %, under mismatch too. The five mismatch
+samples move band 0 at Vlo by -5.0 to +1.3 % against tt, and the halves of every run agree to
+0.055 to 0.069 %. Every run kept at least 51.0 steps a cycle. The planted fault with the
+smallest and largest band elements swapped is described in section 9.
 
-The comb meets the three rows but not its own guard. The search's two-count guard
-and 2 % at each end need the top of band 15 at the slow corner 2.45 % over 2.8 GHz, and it
-reaches 1.7 %. Band 0 at the fast corner starts 2.8 % under 1.6 GHz, as needed.
-
-On the stand-in of the drawn ring (section 4.4, cross capacitor 13.5 fF) the bands bench gives
-the figures below (bands bench in the clean-clone run of commit d4abdad, stand-in). Each band
-spans 6.4 to 8.6 % and the steps between band centres reach 5.8 % at tt and fast.
-
-==================  ==================  ============  ===================================
-Corner              Setting margin (%)  Overlap (%)   Note
-==================  ==================  ============  ===================================
-tt                  17.4                33.0          1.363 to 3.306 GHz
-slow                30.7                31.9          band 15 tops out at 2.854 GHz
-fast                36.3                28.6          band 0 starts 3.3 % under 1.6 GHz
-tt, 5 seeds         16.7 to 31.5        29.4 to 37.7
-==================  ==================  ============  ===================================
-
-The top of band 15 at slow lies 1.9 % over 2.8 GHz, still short of the guard's 2.45 %
-(signoff/pending, key comb_guard). With the kit's capacitor corner on the wires as well, it
-would miss 2.8 GHz (design review D-8).
+The comb meets the three rows but not its own guard. The search's two-count guard and 2 % at
+each end need the top of band 15 at the slow corner 2.45 % over 2.8 GHz, and it reaches 1.9 %
+(signoff/pending, key comb_guard). Band 0 at the fast corner starts 3.2 % under 1.6 GHz, as
+needed. With the kit's capacitor corner on the wires as well, band 15 at slow would miss
+2.8 GHz (design review D-8).
 
 5.1 Bands bench runs
 --------------------
@@ -364,8 +354,9 @@ and phi2 edges and the logic clock, and between events vctrl is constant, so the
 the master's RC response are exact. The Verilated logic is stepped on ref edges. At each corner
 the model bench fits it to the schematic benches: ring frequency against band and vctrl, the
 tuning path from a control step, divider delays, and the sampled master from the MSSF curve,
-with the time constants that the MSSF bench measures. The master fit lands within 0.07, 0.28
-and 0.18 mV rms of the curve at tt, slow and fast. Each ring run of the fits takes its own step
+with the time constants that the MSSF bench measures. The master fit lands within 0.07, 0.29
+and 0.17 mV rms of the curve at tt, slow and fast (model bench in the clean-clone run of commit
+7a2ebea). Each ring run of the fits takes its own step
 cap from the corner's comb estimate, at 50 steps a cycle or more, and the fit prints
 ring_steps_min and fails below 50 (commit b39237e). The fitted frequency depends on the cap by
 about 0.1 % (failure note 79). The model bench's figures before and after the change are listed
@@ -404,52 +395,52 @@ period.
 6.2 Bandwidth and peaking
 -------------------------
 
-Each setting after search and trim is listed below with its band, lock phase, gain, latency,
-dominant pole pair, bandwidth and peaking (model bench at commit 0aa6ada, fitted to the
-schematic benches at each corner). Every setting is trimmed to code 4.
+Each setting after search and trim is listed below with its band, trim code, lock phase, gain,
+latency, dominant pole pair, bandwidth and peaking (model bench in the clean-clone run of commit
+7a2ebea, model fitted to the schematic benches on the stand-in ring at each corner).
 
-======  ===  ====  ==========  =====  =======  =================  ==========  ===========
-Corner  N    Band  Phase (pi)  K      Latency  Poles (abs, deg)   Band (MHz)  Peak (dB)
-======  ===  ====  ==========  =====  =======  =================  ==========  ===========
-tt      16   2     0.566       0.286  1.697    0.766, 20.0        7.88        0.29
-tt      20   6     0.609       0.275  1.678    0.762, 19.2        7.51        0.17
-tt      24   10    0.366       0.285  1.803    0.776, 20.3        8.11        0.47
-tt      28   13    0.299       0.278  1.841    0.779, 20.0        7.97        0.46
-slow    16   4     0.531       0.235  1.838    0.767, 16.9        6.62        0.04
-slow    20   9     0.252       0.237  1.986    0.781, 17.5        6.87        0.18
-slow    24   12    0.543       0.215  1.843    0.761, 15.2        5.94        0.00
-slow    28   15    0.668       0.196  1.789    0.752, 13.1        5.17        0.00
-fast    16   0     0.418       0.321  1.677    0.771, 22.2        8.82        0.62
-fast    20   4     0.445       0.316  1.664    0.768, 21.8        8.65        0.53
-fast    24   7     0.545       0.306  1.613    0.761, 21.0        8.25        0.33
-fast    28   10    0.452       0.307  1.662    0.766, 21.3        8.40        0.43
-======  ===  ====  ==========  =====  =======  =================  ==========  ===========
+======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
+Corner  N    Band  Trim  Phase (pi)  K       Latency  Poles (abs, deg)   Band (MHz)  Peak (dB)
+======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
+tt      16   2     4     0.516       0.2833  1.713    0.768, 19.9        7.85        0.29
+tt      20   6     4     0.530       0.2748  1.708    0.765, 19.3        7.59        0.21
+tt      24   10    4     0.288       0.2807  1.834    0.779, 20.1        8.02        0.48
+tt      28   13    4     0.261       0.2698  1.852    0.778, 19.5        7.72        0.37
+slow    16   4     4     0.402       0.2315  1.894    0.771, 16.8        6.58        0.06
+slow    20   8     4     0.535       0.2166  1.832    0.762, 15.3        6.00        0.00
+slow    24   12    4     0.413       0.2070  1.901    0.764, 14.7        5.76        0.00
+slow    28   15    5     0.613       0.1832  1.811    0.782, 12.3        4.84        0.00
+fast    16   0     4     0.444       0.3143  1.656    0.767, 21.7        8.59        0.50
+fast    20   4     4     0.428       0.3110  1.665    0.767, 21.5        8.52        0.48
+fast    24   7     4     0.523       0.2997  1.617    0.760, 20.7        8.09        0.28
+fast    28   10    4     0.448       0.2981  1.657    0.764, 20.7        8.15        0.33
+======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
 
-Each setting has a second pole pair near 0.44 to 0.46 at about 9 degrees. The rows of the
-specification and of the project on the model are summarised below (model bench in the sign-off
-run of commit e04cf78, with the band-bank keepers; the table above is from before them).
+Each setting has a second pole pair near 0.43 to 0.46 at about 9 degrees. At slow and N = 28
+the trim map gives code 5. The bench also reports that setting at code 4, as the search reaches
+it when a count comes out one off its nearest value, and there it reads 4.78 MHz and 0 dB. The
+rows of the specification and of the project on the model are summarised below (the same run).
 
 =====================  ===========  ===========  ===========  ============  ======
 Row                    tt           slow         fast         Limit         Met
 =====================  ===========  ===========  ===========  ============  ======
-bandwidth_low (MHz)    7.22         5.27         8.60         4 or more     yes
-bandwidth_high (MHz)   7.98         6.74         8.83         10 or less    yes
-peaking (dB)           0.34         0.08         0.69         1.5 or less   yes
-lock_time (us)         2.35         2.35         2.35         3 or less     yes
-loop_latency (T)       1.72         1.885        1.723        1.7 or less   no
-loop_gain_low (K)      0.244        0.192        0.275        0.23 or more  no
-loop_gain_high (K)     0.306        0.253        0.330        0.30 or less  no
+bandwidth_low (MHz)    7.59         4.78         8.09         4 or more     yes
+bandwidth_high (MHz)   8.02         6.58         8.59         10 or less    yes
+peaking (dB)           0.48         0.06         0.50         1.5 or less   yes
+lock_time (us)         2.85         2.92         2.85         3 or less     yes
+loop_latency (T)       1.852        1.901        1.665        1.7 or less   no
+loop_gain_low (K)      0.2274       0.1772       0.2514       0.23 or more  no
+loop_gain_high (K)     0.3002       0.245        0.333        0.30 or less  no
 =====================  ===========  ===========  ===========  ============  ======
 
-The last three are project rows that bound the loop's sizing. Before the keepers (sign-off
-run of commit 1036bb4) the latency was 1.84 periods at tt and 1.99 at slow, because N = 24 and
-28 at tt and N = 20 at slow lock at low phases (0.25 to 0.37 pi); the keepers moved the bands
-and lock points, and it now reads 1.72, 1.885 and 1.723. K spans 0.19 to 0.33 over bands, corners and lock points,
-a ratio of 1.72 against the 1.3 that the gain window allows. The ring gain falls about 12 % from
-band 0 to band 15 and Kpd moves 1.3 times over the corners, so band 15 at slow reads 0.192 and
-band 0 at fast 0.330. Bandwidth and peaking still hold at every setting and corner, so these
-rows stand in signoff/pending rather than being fixed. A shorter divider path or an earlier phi2
-would lower the latency everywhere.
+The last three are project rows that bound the loop's sizing. The latency is highest where the
+lock phase is low, at N = 24 and 28 at tt (0.29 and 0.26 pi) and at N = 16 and 24 at slow (0.40
+and 0.41 pi). K spans 0.18 to 0.33 over bands, corners and lock points, a ratio of 1.88 against
+the 1.3 that the gain window allows. The ring gain falls about 12 % from band 0 to band 15 and
+Kpd moves 1.3 times over the corners, so band 15 at slow reads 0.177 and band 0 at fast 0.333.
+Bandwidth and peaking still hold at every setting and corner, so these rows stand in
+signoff/pending rather than being fixed. A shorter divider path or an earlier phi2 would lower
+the latency everywhere.
 
 6.3 Trim map
 ------------
@@ -491,20 +482,22 @@ sweep_cases            2613 or more
 sweep_search_failures  0
 =====================  ==============
 
-The sweep's figures are listed below (model, fits of the model bench at each corner, RTL at
-commit 190c506). The sweep takes 7 to 9 CPU-seconds a corner.
+The sweep's figures are listed below (model bench in the clean-clone run of commit 7a2ebea,
+model fitted to the schematic benches at each corner).
 
 =================  =====  =====  =====
 Figure             tt     slow   fast
 =================  =====  =====  =====
+sweep_cases        5025   5025   5025
 search_failures    0      0      0
-lock_us            2.92   2.92   2.60
-lock_reset_us      26.51  26.87  26.51
+lock_us            2.85   2.92   2.85
+lock_reset_us      26.55  26.87  26.51
+sweep_cpu_s        9.3    7.1    8.7
 =================  =====  =====  =====
 
-At slow 561 cases and at fast 372 end in search_fail with no band that holds the target: below a
-scale of about 0.98 at slow 2.8 GHz lies in no band, and above about 1.037 at fast 1.6 GHz
-lies in none. No case locks on a band other than the one the model's search chooses.
+At slow 559 cases and at fast 377 end in search_fail with no band that holds the target, at
+scales where 2.8 GHz (slow) or 1.6 GHz (fast) lies in no band. No case misses or times out, and
+none locks on a band other than the one the model's search chooses.
 
 7. Closed loop at 2.8 GHz
 =========================
@@ -584,56 +577,66 @@ earlier 160 ns warm-up and 400 ns settling run took 2490 CPU-seconds and 1400 s.
 7.2 Figures
 -----------
 
-The loop bench's figures at each corner are listed below (sign-off run of commit e04cf78,
-``.ci/run`` on a clean clone, 8 cores, schematic). The lock phase is in periods; the start error
-is that of the settling run, and the model error is the largest gap between the step responses
-of the transistors and the model as a share of the step.
+The loop bench's figures at each corner are listed below (clean-clone run of commit 7a2ebea,
+``.ci/run`` on 8 cores, schematic on the stand-in ring), under the names that the bench prints.
+The lock phase is in periods, the start error is that of the settling run, and the model error
+is the largest gap between the step responses of the transistors and the model as a share of the
+step. The CPU and wall times are in seconds.
 
-======================  ==========  ==========  ==========  ===========
-Figure                  tt          slow        fast        Limit
-======================  ==========  ==========  ==========  ===========
-Band                    12          15          10
-Band gain (MHz/V)       885.5       793.4       883.0
-Lock point vctrl (V)    0.6494      0.6191      0.5448
-Lock phase (period)     0.304       0.309       0.165
-Start error (period)    0.0495      0.0510      0.0434
-Settled after (ns)      252.5       262.4       273.9
-Warm-up drift (ppm)     -75.3       -57.5       -48.0
-model_error_pct (%)     1.43        1.05        2.58        20 or less
-lock_error_ppm          0.63        1.71        0.64        25 or less
-tie_pp_ps               0.47        0.48        1.44        8 or less
-spur_dbc                -65.6       -74.0       -55.6       -33 or less
-swing_mv                410.2       332.3       463.8       300 or more
-power_mw                28.02       21.67       36.50       50 or less (tt)
-CPU, fits (s)           484         467         601
-CPU, warm-up (s)        1009        830         1050
-CPU, settling run (s)   460         484         408
-CPU, step runs (s)      782         907         1057
-CPU, locked run (s)     1019        1057        1432
-CPU, bench (s)          3755        3744        4547
-Wall, bench (s)         2533        2417        3009
-======================  ==========  ==========  ==========  ===========
+==========================  ==========  ==========  ==========  ====================
+Figure                      tt          slow        fast        Limit
+==========================  ==========  ==========  ==========  ====================
+band                        12          15          10
+trim                        4           4           4
+kv_mhz_per_v                830.3       730.9       825.7
+vctrl_fitted_v              0.6685      0.6166      0.6030
+Lock phase (period)         0.326       0.305       0.224
+start_error_ui              0.0509      0.0507      0.0460
+settled_ns                  262.3       282.5       243.3
+settle_margin_ns            67.7        47.5        86.7
+warm_drift_ppm              -92.3       -65.7       -54.8
+warm_ring_drift_ppm         -10.9       -13.8       20.9
+model_error_pct             1.54        1.19        1.93        20 or less
+step_k                      0.2595      0.1862      0.3011
+model_wide_k                0.2503      0.1828      0.2981
+k_error_pct                 3.70        1.89        0.99        -10 to 10
+step_latency                1.494       1.596       1.539
+model_wide_latency_periods  1.648       1.805       1.657
+latency_error_periods       -0.154      -0.209      -0.118      -0.15 to 0.15
+step_fit_rms_pct            0.34        0.12        0.24
+lock_error_ppm              0.040       3.26        0.94        25 or less
+tie_pp_ps                   0.38        0.76        0.97        8 or less
+ripple_mv                   0.086       0.047       0.260
+spur_dbc                    -68.9       -75.3       -59.4       -33 or less
+swing_mv                    411.4       334.6       464.6       300 or more
+power_mw                    28.07       21.68       36.63       50 or less (tt)
+cpu_fit_s                   312.6       341.9       350.4
+cpu_warmup_s                323.2       324.8       464.4
+cpu_settle_s                259.2       258.6       262.2
+cpu_step_s                  605.6       704.6       785.4
+cpu_locked_s                681.7       721.1       892.7
+cpu_s                       2182.3      2351.0      2755.1
+wall_s                      1754        1822        2002
+==========================  ==========  ==========  ==========  ====================
 
-Every row of the loop bench is met at every corner. The warm-up drift is the change of the
-open-loop ring over the warm-up's last 22 ns; the closed loop takes it up, and the fb offset at
-each ref edge of the locked runs moves by less than 1.5 ps over the measured periods. Two
-changes since the sign-off run of commit 1036bb4 (27.25 ppm at slow and 27.14 at fast) brought
-the lock row in. At fast, the stand-in's lock phase puts the transistors' start about 7 ps
-off, which settles in 7 to 8 periods; the locked run now gives 6 periods to it and measures
-the 20 after (failure note 64). At slow, the keepers on the off band-bank drains, together
-with the start kick now on the ring (failure notes 63 and 65), stop the drift of the ring
-that the loop had tracked.
+Every row of the loop bench is met at every corner except loop_latency_agreement. The latency
+fitted to the transistors' step is 0.154 and 0.209 of a period shorter than the model's at the
+lock point at tt and slow, against 0.15, while K agrees within 3.7 % (signoff/pending). The
+warm-up drift is the change of the open-loop ring over the warm-up's last 22 ns, and the closed
+loop takes it up.
 
-The bench takes 40 to 50 minutes of wall time a corner under the full load of a sign-off run,
-over the plan's 30 minutes (signoff/pending, key loop_cpu_time). At fast its longest path in
-that run was the 160 ns warm-up, which ran 24 minutes beside the model fits, and the locked run.
+The bench took 1754, 1822 and 2002 s of wall time at tt, slow and fast under the full load of
+that run, with three whole transistor runs at the lowest priority beside it. That is within the
+plan's 30 minutes at tt and 22 and 202 s over it at slow and fast (signoff/pending, key
+loop_cpu_time). The CPU of every bench in the run is given in section 10.1.
 
-The step response at slow is plotted below (the same run, folder spec/loop/slow), followed by
-the band search and lock from N 16 to 28 in the loop model with the Verilated logic at tt, slow
-and fast beside the fb phase error of the loop bench's settling runs at tt and slow, all from
-the model fits and loop bench runs on main at commit 0309c07 (schematic), which has no settling
-run at fast. The model follows the transistors within 1.5 % of the step at every
-period, with a latency of about two periods and a dominant pole near 0.75.
+The step response at slow is plotted below (loop bench at slow in the sign-off run of commit
+e04cf78, schematic on the first estimate), followed by the band search and lock from N 16 to 28
+in the loop model with the Verilated logic at tt, slow and fast beside the fb phase error of the
+loop bench's settling runs at tt and slow, all from the model fits and loop bench runs on main at
+commit 0309c07 (schematic on the first estimate), which has no settling run at fast. In those
+runs the model followed the transistors within 1.5 % of the step at every period, with a latency
+of about two periods and a dominant pole near 0.75.
 
 .. image:: img/phase_step.png
 
@@ -743,8 +746,8 @@ and locks) and three counts (which fails at once). A ring-scale sweep from 0.90 
 of 0.005 runs on both combs with a divide write in the bias wait and one in the self-test at
 every scale. The trim-order case checks the hold, trim and release order at five trim changes.
 The reset test runs the logic in Icarus and fails on any unknown output. Their figures are
-listed below (logic bench after commit 190c506, reset bench at commits 5fcfd0a to d42815a, no
-corners).
+listed below (logic and reset benches in the clean-clone run of commit 7a2ebea, no corners).
+The logic bench took 7.8 CPU-seconds, with its lint and synthesis.
 
 =============================  ================  ===========================
 Figure                         Value             Limit
@@ -760,68 +763,74 @@ Write in self-test to lock     2.49 us
 =============================  ================  ===========================
 
 Lint is clean with Verilator 5.046 and 5.032, and the reset test passes in Icarus 13 and 12.
-With the search comparison inverted on a copy, the logic bench reports 76 failures. Each of the
-new rules was also broken on a copy, and each break fails the bench: without the neighbour check
-7 checks fail, with the margin rule inverted 2, with the release one period after the trim 1,
-and with the trim applied at the release 2. On the narrow comb the logic before the neighbour
-check left 28 of 533 sweep cases without lock, and the present logic none.
+With the search comparison inverted on a copy, the logic bench reports 78 failures (fault
+stage of the same run). Each of the new rules was also broken on a copy, and each break fails
+the bench: without the neighbour check 7 checks fail, with the margin rule inverted 2, with the
+release one period after the trim 1, and with the trim applied at the release 2. On the narrow
+comb the logic before the neighbour check left 28 of 533 sweep cases without lock, and the
+present logic none.
 
 9. Integration
 ==============
 
 vdd is 1.2 V and vcc 2.5 V, each within 5 %. The bias cell starts on a vcc ramp from zero and
-gives 49.6 uA on idiv (bias bench, tt, commit b05d6e8). The logic waits 10 reference cycles
-(100 ns) after reset before its self-test, so ref must run from the release of reset, and reset
-must be released with vcc already up. The bias bench measures ready_ns, the time after its 1 us
-supply ramp at which the bias comes within 0.1 % of its steady value, and the project row
-bias_ready holds it at 50 ns or less, half the wait. It reads 22.9 to 33.2 ns over tt, slow and
-fast at -40, 27 and 125 C (bias bench, commits 47197b4 and ec7b18f, schematic). A start from
-reset reaches lock in 26.51 to 26.87 us, the worst over the ring-scale sweep (section 6.4,
-model), most of it the self-test. The band table and the coverage flag can be read once busy has cleared.
+gives 49.74 uA on idiv at 27 C (bias bench at tt in the clean-clone run of commit 7a2ebea,
+schematic). The logic waits 10 reference cycles (100 ns) after reset before its self-test, so
+ref must run from the release of reset, and reset must be released with vcc already up. The
+bias bench measures ready_ns, the time after its 1 us supply ramp at which the bias comes within
+0.1 % of its steady value, and the project row bias_ready holds it at 50 ns or less, half the
+wait. It reads 22.9 to 33.2 ns over tt, slow and fast at -40, 27 and 125 C (the same run). A
+start from reset reaches lock in 26.51 to 26.87 us, the worst over the ring-scale sweep at the
+three corners (section 6.4, model), most of it the self-test. The band table and the coverage
+flag can be read once busy has cleared.
 
 A count is the number of divide-by-2 cycles in 32 reference cycles, so it is the ring frequency
-times 160 ns, and the targets are 256, 320, 384 and 448 counts. The band limits of the tt bands
-run (commit b05d6e8, schematic) and the counts that they give are listed below, as a guide to
-the table that the self-test writes at tt.
+times 160 ns, and the targets are 256, 320, 384 and 448 counts. The band limits at tt and the
+counts that they give, rounded to the nearest whole count, are listed below as a guide to the
+table that the self-test writes at tt (bands bench at tt in the clean-clone run of commit
+7a2ebea, schematic on the stand-in ring).
 
 =====  ===========  ===========  ============  ============
 Band   Vlo (GHz)    Vhi (GHz)    Count at Vlo  Count at Vhi
 =====  ===========  ===========  ============  ============
-0      1.357        1.482        217           237
-1      1.432        1.564        229           250
-2      1.512        1.650        242           264
-3      1.597        1.742        255           279
-4      1.685        1.838        270           294
-5      1.780        1.941        285           311
-6      1.880        2.049        301           328
-7      1.986        2.163        318           346
-8      2.097        2.283        336           365
-9      2.215        2.410        354           386
-10     2.341        2.544        374           407
-11     2.473        2.686        396           430
-12     2.612        2.834        418           454
-13     2.759        2.990        441           478
-14     2.913        3.153        466           504
-15     3.076        3.323        492           532
+0      1.364        1.486        218           238
+1      1.443        1.572        231           251
+2      1.526        1.661        244           266
+3      1.614        1.756        258           281
+4      1.705        1.855        273           297
+5      1.802        1.960        288           314
+6      1.905        2.070        305           331
+7      2.013        2.185        322           350
+8      2.126        2.307        340           369
+9      2.245        2.433        359           389
+10     2.370        2.566        379           411
+11     2.500        2.704        400           433
+12     2.636        2.849        422           456
+13     2.777        2.996        444           479
+14     2.923        3.149        468           504
+15     3.076        3.307        492           529
 =====  ===========  ===========  ============  ============
 
 Each planted fault is a patch applied to a copy, and it must move the row that it names past
-its limit. The faults of the sign-off run are listed below.
+its limit. The faults of the sign-off run are listed below, with the figure that each gave in
+the fault stage of the clean-clone run of commit 7a2ebea (schematic and model).
 
-========================  ==============================================  ================
-Fault                     Change on the copy                              Row
-========================  ==============================================  ================
-search_compare_inverted   search comparison inverted in the logic         logic_failures
-v2i_degeneration_halved   V2I degeneration resistor halved                bandwidth_high
-bias_mirror_finger_width  divider bias mirror M7 given one finger's       bias_current
+========================  ==============================================  ================  ========================
+Fault                     Change on the copy                              Row               Figure with the fault
+========================  ==============================================  ================  ========================
+search_compare_inverted   search comparison inverted in the logic         logic_failures    78
+v2i_degeneration_halved   V2I degeneration resistor halved                bandwidth_high    12.45, 10.70, 13.39 MHz
+bias_mirror_finger_width  divider bias mirror M7 given one finger's       bias_current      22.77 to 27.92 uA
                           width (w = 10u with ng = 2, where the kit's w
                           is the total)
-========================  ==============================================  ================
+========================  ==============================================  ================  ========================
 
-The bias fault replaces the swapped band elements in CI, because it runs on the bias bench in
-about 17 CPU-seconds for the three corners, against about 600 CPU-seconds a corner for the
-bands bench before its CPU cut. With it applied, idiv reads the values below at -40, 27 and
-125 C against a limit of 40 to 60 uA (bias bench, commit 64ad5e9, schematic).
+The V2I fault reads bw_max at tt, slow and fast, and every one of the nine bias figures lies
+outside its limit. The bias fault replaces the swapped band elements in CI, because it runs on
+the bias bench in 12.2 CPU-seconds for the three corners, against 295 to 485 CPU-seconds a run
+for the bands bench. With it applied, idiv reads the values below at -40, 27 and 125 C against a
+limit of 40 to 60 uA (bias bench in the spec and fault stages of the clean-clone run of commit
+7a2ebea, schematic).
 
 ========  ======================  ======================
 Corner    Patched (uA)            Unpatched (uA)
@@ -838,29 +847,74 @@ of band_overlap. On the cut bands bench it read -44.174, -45.643 and -52.951 % a
 fast, so the fault is caught at every corner (``make fault-band-elements`` on main at commit
 5db9b00, schematic, 215.6, 244.2 and 325.3 CPU-seconds).
 
-10. Open items
-==============
+10. Sign-off
+============
+
+10.1 CPU budget
+---------------
+
+The clean-clone run of commit 7a2ebea took 2752 s on 8 cores, with three whole transistor runs
+at the lowest priority beside it. Its spec stage took 2002 s and its fault stage 642 s, and the
+spec stage of signoff/vco.toml took 386 s. The CPU-seconds of each bench in that run are listed
+below, next to the plan's budget a corner. The loop, bands and model figures are the cpu_s that
+each bench prints, and those of the deck benches are the ngspice analysis time that post.log
+prints (the bias figure sums the three temperatures).
+
+====================  ========  ========  ========  ==============
+Bench                 tt        slow      fast      Plan, a corner
+====================  ========  ========  ========  ==============
+loop                  2182.3    2351.0    2755.1    2700
+bands                 362.6     365.1     484.6     450
+bands, tt sample 1    367.1
+bands, tt sample 2    385.8
+bands, tt sample 3    322.0
+bands, tt sample 4    320.3
+bands, tt sample 5    295.4
+model                 463.4     493.7     591.6     600
+mssf                  251.4     233.5     234.5
+vco                   87.3      106.3     160.2
+monitor_fe            124.1     96.6      91.7
+prog_counter          109.6     103.3     97.5
+nonoverlap            35.3      26.0      23.8
+cml2cmos              17.3      20.1      21.9
+cml_div2              10.6      16.0      13.4
+tspc_div2             11.3      11.1      12.5
+ctrl_ref              9.8       8.0       8.3
+bias                  4.1       4.6       4.6
+out_buffer            1.2       1.9       1.2
+v2i                   0.9       0.8       0.7
+logic                 7.8
+reset                 0.02
+====================  ========  ========  ========  ==============
+
+The spec stage's benches add up to about 13,700 CPU-seconds. The loop bench at fast is 55
+CPU-seconds over its budget and the bands bench at fast 35 over its own. The fault stage spent
+1440 CPU-seconds on the model bench with the halved V2I degeneration (456, 446 and 538 at tt,
+slow and fast), 12.2 on the bias fault and 7.1 on the logic fault. The drawn ring's bench in
+signoff/vco.toml took 528.6, 528.4 and 668.9 CPU-seconds at tt, slow and fast.
+
+10.2 Open items
+---------------
 
 signoff/pending holds the list of open items, and CI prints it on every run. In summary, after
-the sign-off run of commit e04cf78, it holds the following.
+the clean-clone run of commit 7a2ebea, it holds the following.
 
-* Every row of the transistor loop is met at every corner: lock_typical, lock, tie,
-  reference_spur, output_swing, power and model_agreement (section 7.2). The locked run's
-  measured periods run at 7 ps, not the plan's 1.8 ps, until the plan's review takes the
-  change up (key locked_step, failure note 64).
-* Model rows: loop_latency, loop_gain_low and loop_gain_high (section 6.2), and the jitter
-  estimate, which is not built.
+* Model rows: loop_latency (1.852 and 1.901 periods at tt and slow against 1.7),
+  loop_gain_low (0.1772 at slow and 0.2274 at tt against 0.23) and loop_gain_high (0.333 at
+  fast and 0.3002 at tt against 0.30), all in section 6.2. The jitter estimate is not built.
+* Loop bench row: loop_latency_agreement, where the transistors' step gives a latency 0.154
+  (tt) and 0.209 (slow) of a period shorter than the model's against 0.15 (section 7.2). Every
+  other row of the transistor loop is met at every corner. The locked run's measured periods
+  run at 7 ps, not the plan's 1.8 ps, until the plan's review takes the change up (key
+  locked_step, failure note 64).
 * Monitor and logic rows: monitor_count, whose bench with co-simulated logic is not built, and
   the slack, derate and route rows of the OpenROAD flow script, which is not built.
-* Parts not built: the monitor bench, the flow script and the crossing runs. The vco layout,
-  its analog configuration and its planted fault are built (section 4.4), but the benches of
-  the loop still simulate a stand-in of the drawn ring, and every bench on the extracted ring
-  waits for CI time (key layout, failure notes 67 to 70). The three planted faults of the main
-  configuration are those of section 9. The halved V2I degeneration and the inverted search
-  comparison moved their rows past their limits in the sign-off run of commit e04cf78; the
-  bias mirror fault has not yet run in a sign-off run, and the swapped band elements run
-  outside CI (section 9).
-* Design items: the comb guard at the top of band 15 at slow (section 5), the ring gain window
-  that leaves band 15 at slow under K = 0.23, the loop bench's wall time of 40 to 50 minutes a
-  corner under load, over 30 minutes, and the whole transistor run, whose new start placement
-  has not been run (section 7.3, key whole_runs).
+* Parts not built: the monitor bench, the flow script and the crossing runs. The vco layout is
+  signed off alone (section 4.4), but the benches of the loop simulate the stand-in of the drawn
+  ring, not its extraction (key layout, failure notes 67 to 70). With the kit's capacitor
+  corner on the wires, the band search fails at 2.8 GHz at slow (key wire_corner).
+* Design items: the comb guard at the top of band 15 at slow (section 5, key comb_guard), the
+  ring gain window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast
+  and tt over 0.30 (key ring_gain_window), the loop bench's wall time at slow and fast over the
+  plan's 30 minutes (section 7.2, key loop_cpu_time), and the whole transistor run, whose new
+  start placement has not been run (section 7.3, key whole_runs).
