@@ -302,8 +302,10 @@ The setting margin is the distance of a setting from the nearer end of the band 
 best, as a share of that band, at the worst setting. The overlap is that of adjacent bands as a
 share of the narrower. The limits are 0 % and 25 %, under mismatch too. The five mismatch
 samples move band 0 at Vlo by -5.0 to +1.3 % against tt, and the halves of every run agree to
-0.055 to 0.069 %. Every run kept at least 51.0 steps a cycle. The planted fault with the
-smallest and largest band elements swapped is described in section 9.
+0.054 to 0.069 %. Every run kept at least 51.0 steps a cycle. At tt and fast two ring runs
+each were stopped in the start-up kick and repeated at the 5 ps cap (retried_runs), and no run
+was refined. The planted fault with the smallest and largest band elements swapped is described
+in section 9.
 
 The comb meets the three rows but not its own guard. The search's two-count guard and 2 % at
 each end need the top of band 15 at the slow corner 2.45 % over 2.8 GHz, and it reaches 1.9 %
