@@ -592,7 +592,9 @@ The minor findings of the same reading are listed below.
        so the loop pulled in over 300 ns and did not settle.
      - The first ref edge is placed before a real fb edge of an open run that follows the
        loop run up to it (commit d48de6d).
-     - Not run on transistors (key whole_runs).
+     - Whole run at tt, slow and fast on a copy of main at commit 0309c07: start errors of
+       0.046, 0.052 and 0.039 of a period, settled at 269, 260 and 240 ns, lock error 0.16,
+       0.31 and 0.65 ppm (schematic, datasheet section 7.3).
 
 6. Plan after R-1 to R-10
 =========================
