@@ -9,12 +9,12 @@ vdd   vdd  0  {vdd}
 vddm  vddm 0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Control and reference levels
+* Control and reference levels (the ctrl_ref taps)
 * ------------------------------------------------------------------------------
 vmid  vmid 0  {0.50*vdd}
-vlo   clo  0  {0.37*vdd}
+vlo   clo  0  {0.395*vdd}
 vmd   cmd  0  {0.50*vdd}
-vhi   chi  0  {0.63*vdd}
+vhi   chi  0  {0.605*vdd}
 
 * ------------------------------------------------------------------------------
 * One bias cell and one v2i per control level
@@ -64,7 +64,8 @@ XMl3  dl3 dl3 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
 * Figures
 * ------------------------------------------------------------------------------
 * The ring follows the ratio of the two currents, so the slope is taken on its
-* logarithm.
+* logarithm. Local slopes come from the parabola through the three points,
+* because half-band secants show only half of the slope change across a band.
 .tran 0.1n 5n 0 0.1n
 .meas tran itune_lo_ua   avg par('i(vmt1)*1e6') from=4n to=5n
 .meas tran ilatch_lo_ua  avg par('i(vml1)*1e6') from=4n to=5n
@@ -72,11 +73,21 @@ XMl3  dl3 dl3 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
 .meas tran ilatch_mid_ua avg par('i(vml2)*1e6') from=4n to=5n
 .meas tran itune_hi_ua   avg par('i(vmt3)*1e6') from=4n to=5n
 .meas tran ilatch_hi_ua  avg par('i(vml3)*1e6') from=4n to=5n
-.meas tran span_v        avg par('v(chi)-v(clo)') from=4n to=5n
-.meas tran slope_low     param='2*log(itune_mid_ua*ilatch_lo_ua/(ilatch_mid_ua*itune_lo_ua))/span_v'
-.meas tran slope_high    param='2*log(itune_hi_ua*ilatch_mid_ua/(ilatch_hi_ua*itune_mid_ua))/span_v'
-.meas tran ratio_gain_per_v param='log(itune_hi_ua*ilatch_lo_ua/(ilatch_hi_ua*itune_lo_ua))/span_v'
-.meas tran flatness_pct  param='100*abs(slope_high-slope_low)/ratio_gain_per_v'
+.meas tran vlo_v         avg v(clo) from=4n to=5n
+.meas tran vmid_v        avg v(cmd) from=4n to=5n
+.meas tran vhi_v         avg v(chi) from=4n to=5n
+.meas tran ratio_log_lo  param='log(itune_lo_ua/ilatch_lo_ua)'
+.meas tran ratio_log_mid param='log(itune_mid_ua/ilatch_mid_ua)'
+.meas tran ratio_log_hi  param='log(itune_hi_ua/ilatch_hi_ua)'
+.meas tran secant_low    param='(ratio_log_mid-ratio_log_lo)/(vmid_v-vlo_v)'
+.meas tran secant_high   param='(ratio_log_hi-ratio_log_mid)/(vhi_v-vmid_v)'
+.meas tran curvature     param='(secant_high-secant_low)/(vhi_v-vlo_v)'
+.meas tran slope_lo      param='secant_low-curvature*(vmid_v-vlo_v)'
+.meas tran slope_mid     param='secant_low+curvature*(vmid_v-vlo_v)'
+.meas tran slope_hi      param='secant_high+curvature*(vhi_v-vmid_v)'
+.meas tran slope_max     param='max(max(slope_lo,slope_mid),slope_hi)'
+.meas tran slope_min     param='min(min(slope_lo,slope_mid),slope_hi)'
+.meas tran flatness_pct  param='100*(slope_max-slope_min)/abs(slope_mid)'
 .meas tran ratio_mid     param='itune_mid_ua/ilatch_mid_ua'
 .meas tran sum_mid_ua    param='itune_mid_ua+ilatch_mid_ua'
 .meas tran vdd_copy_mv   avg par('(v(x2.n)-v(vddm))*1e3') from=4n to=5n

@@ -1,11 +1,7 @@
-vco bench: ring gain at Vlo, Vmid and Vhi of band 15, Vce and power
+vco bench: ring gain at Vlo, Vmid and Vhi of bands 0 and 15, Vce and power
 * ------------------------------------------------------------------------------
 * vco.sp  Ring gain spread across a band, largest Vce, ring power
 * ------------------------------------------------------------------------------
-* Band 15, with the whole bank off, has the largest share of fixed delay. Its
-* gain spread was the larger of bands 0 and 15 at tt, so it stands for the comb.
-
-.param band_code=15
 
 vdd    vdd    0  {vdd}
 vcc    vcc    0  {vcc}
@@ -15,10 +11,10 @@ vccr   vccr   0  {vcc}
 * ------------------------------------------------------------------------------
 * Band code and hold select
 * ------------------------------------------------------------------------------
-vb0    b0s    0  {vdd*(floor(band_code/1)-2*floor(band_code/2))}
-vb1    b1s    0  {vdd*(floor(band_code/2)-2*floor(band_code/4))}
-vb2    b2s    0  {vdd*(floor(band_code/4)-2*floor(band_code/8))}
-vb3    b3s    0  {vdd*(floor(band_code/8)-2*floor(band_code/16))}
+vb0    b0s    0  {vdd}
+vb1    b1s    0  {vdd}
+vb2    b2s    0  {vdd}
+vb3    b3s    0  {vdd}
 rb0    b0s    b0 1k
 rb1    b1s    b1 1k
 rb2    b2s    b2 1k
@@ -102,60 +98,98 @@ Bmaxo  vce_o      0 v = max(max(v(vce_qbp),v(vce_qbn)),
 Ball   vce_all    0 v = max(max(max(v(vce_1),v(vce_2)),v(vce_3)),v(vce_o))
 
 * ------------------------------------------------------------------------------
-* Runs at Vlo, Vmid and Vhi
+* Runs at Vlo, Vmid and Vhi of bands 0 and 15
 * ------------------------------------------------------------------------------
 * Hold codes 01, 10 and 11 force Vlo, Vmid and Vhi through the ctrl_ref paths.
 * Each run measures 10 periods from 4 ns at 5 ps steps. A failed measure leaves
 * its time at zero, so the figures that use it come out wrong, never stale.
+* The power figure stays at band 15, the last band run. Frequencies are read
+* from each run's own plot, because "$&" keeps five digits, which moves the
+* spread by tenths of a percent.
 .control
 set noaskquit
 option numdgt=10
 op
 let vs = v(vdd)
 set vsup = "$&vs"
-foreach run 0 1 2
-  if $run = 1
-    alter vh0 dc = 0
+foreach band 0 15
+  if $band = 0
+    set bit = 0
   else
-    alter vh0 dc = $vsup
+    set bit = $vsup
   end
-  if $run = 0
-    alter vh1 dc = 0
-  else
-    alter vh1 dc = $vsup
+  alter vb0 dc = $bit
+  alter vb1 dc = $bit
+  alter vb2 dc = $bit
+  alter vb3 dc = $bit
+  foreach run 0 1 2
+    if $run = 1
+      alter vh0 dc = 0
+    else
+      alter vh0 dc = $vsup
+    end
+    if $run = 0
+      alter vh1 dc = 0
+    else
+      alter vh1 dc = $vsup
+    end
+    tran 5p 14n 0 5p
+    let ta = 0
+    let tb = 0
+    meas tran ta when v(bufp)=v(bufn) rise=1 td=4n
+    meas tran tb when v(bufp)=v(bufn) rise=11 td=4n
+    let fring = 10/(tb-ta)
+    meas tran vlimit avg v(vctrl) from=4n to=14n
+    set plot$run = $curplot
+    meas tran vcepeak max v(vce_all) from=4n to=14n
+    set vce$run = "$&vcepeak"
+    let pring = -i(vccr)*v(vccr)-i(vddr)*v(vddr)
+    meas tran pavg avg pring from=4n to=14n
+    set p$run = "$&pavg"
   end
-  tran 5p 14n 0 5p
-  let ta = 0
-  let tb = 0
-  meas tran ta when v(bufp)=v(bufn) rise=1 td=4n
-  meas tran tb when v(bufp)=v(bufn) rise=11 td=4n
-  let fring = 10/(tb-ta)
-  set f$run = "$&fring"
-  meas tran vlimit avg v(vctrl) from=4n to=14n
-  set v$run = "$&vlimit"
-  meas tran vcepeak max v(vce_all) from=4n to=14n
-  set vce$run = "$&vcepeak"
-  let pring = -i(vccr)*v(vccr)-i(vddr)*v(vddr)
-  meas tran pavg avg pring from=4n to=14n
-  set p$run = "$&pavg"
+
+  * local slopes
+  let f0 = {$plot0}.fring
+  let f1 = {$plot1}.fring
+  let f2 = {$plot2}.fring
+  let y0 = ln(f0)
+  let y1 = ln(f1)
+  let y2 = ln(f2)
+  let v0 = {$plot0}.vlimit
+  let v1 = {$plot1}.vlimit
+  let v2 = {$plot2}.vlimit
+  let secant_low = (y1-y0)/(v1-v0)
+  let secant_high = (y2-y1)/(v2-v1)
+  let curvature = (secant_high-secant_low)/(v2-v0)
+  let slope_lo = secant_low-curvature*(v1-v0)
+  let slope_mid = secant_low+curvature*(v1-v0)
+  let slope_hi = secant_high+curvature*(v2-v1)
+  let slope_max = max(max(slope_lo, slope_mid), slope_hi)
+  let slope_min = min(min(slope_lo, slope_mid), slope_hi)
+  let spread = 100*(slope_max-slope_min)/abs(slope_mid)
+  set spread$band = "$&spread"
+
+  let vcepeak = max(max({$vce0}, {$vce1}), {$vce2})
+  set vceband$band = "$&vcepeak"
+  echo "band $band: slopes at Vlo, Vmid, Vhi $&slope_lo $&slope_mid $&slope_hi per V"
+  echo "band $band: f at Vlo, Vmid, Vhi $&f0 $&f1 $&f2 Hz"
+  echo "band $band: vctrl $&v0 $&v1 $&v2 V"
 end
 
-* Gain is d ln f / d vctrl over each half of the band.
-let gain_low = ln({$f1}/{$f0})/({$v1}-{$v0})
-let gain_high = ln({$f2}/{$f1})/({$v2}-{$v1})
-let gain_per_v = ln({$f2}/{$f0})/({$v2}-{$v0})
-let gain_spread_pct = 100*abs(gain_high-gain_low)/gain_per_v
-let vlo_v = $v0
-let vmid_v = $v1
-let vhi_v = $v2
-let f_lo_ghz = $f0*1e-9
-let f_mid_ghz = $f1*1e-9
-let f_hi_ghz = $f2*1e-9
-let vce_max_v = max(max({$vce0}, {$vce1}), {$vce2})
+* band figures
+let gain_spread_b0_pct = $spread0
+let gain_spread_b15_pct = $spread15
+let gain_spread_pct = max(gain_spread_b0_pct, gain_spread_b15_pct)
+let vce_b0_v = $vceband0
+let vce_b15_v = $vceband15
+let vce_max_v = max(vce_b0_v, vce_b15_v)
+let vlo_v = v0
+let vmid_v = v1
+let vhi_v = v2
 let power_mw = max(max({$p0}, {$p1}), {$p2})*1e3
-print gain_per_v gain_low gain_high gain_spread_pct
-print vlo_v vmid_v vhi_v f_lo_ghz f_mid_ghz f_hi_ghz
-print vce_max_v power_mw
+print gain_spread_b0_pct gain_spread_b15_pct gain_spread_pct
+print vce_b0_v vce_b15_v vce_max_v
+print vlo_v vmid_v vhi_v power_mw
 rusage time
 .endc
 .end
