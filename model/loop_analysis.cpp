@@ -181,6 +181,19 @@ std::vector<StepSample> reference_step(const LoopModel& locked, const Controls& 
     return samples;
 }
 
+LoopStepFit fitted_step(const LoopModel& locked, const Controls& controls, double step_ui,
+                        int periods)
+{
+    // Half the difference of the mirrored steps, as the bench takes it from the transistors
+    const std::vector<StepSample> later   = reference_step(locked, controls, step_ui, periods);
+    const std::vector<StepSample> earlier = reference_step(locked, controls, -step_ui, periods);
+    std::vector<double> errors;
+    for (std::size_t k = 0; k < later.size() && k < earlier.size(); ++k)
+        errors.push_back(0.5 * (later[k].error - earlier[k].error));
+    return fit_loop_step(errors, step_ui * locked.period(),
+                         locked.fit().filter.update[controls.trim]);
+}
+
 // ------------------------------------------------------------------------------
 // Band search and band table
 // ------------------------------------------------------------------------------

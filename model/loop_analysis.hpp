@@ -4,6 +4,7 @@
 #pragma once
 
 #include "loop_model.hpp"
+#include "measure.hpp"
 #include "zdomain.hpp"
 
 #include <ostream>
@@ -37,6 +38,10 @@ struct StepSample {
 };
 std::vector<StepSample> reference_step(const LoopModel& locked, const Controls& controls,
                                        double step_ui, int periods);
+
+// K and latency that the loop bench's fit reads from the model's own mirrored step
+LoopStepFit fitted_step(const LoopModel& locked, const Controls& controls, double step_ui,
+                        int periods);
 
 // ------------------------------------------------------------------------------
 // Band search and band table, as the logic does them

@@ -32,7 +32,9 @@ const char* usage =
     "LIST lines are 'band vctrl run.dat'. step prints err_<k>_ps, the k-th fb rising edge\n"
     "after the k-th stepped ref edge less the locked offset (negative after a later ref),\n"
     "and cycles_<k>, the ring cycles between stepped ref edges k and k + 1. It also prints\n"
-    "the loop gain k, latency_periods and the slave update at the fitted lock point.\n";
+    "the loop gain k, latency_periods and the slave update at the fitted lock point, and\n"
+    "k_fitted and latency_fitted_periods, the step fit of the bench read from the model's\n"
+    "own mirrored step.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -411,6 +413,10 @@ int command_step(const Options& options)
     figure("k", open.gain, 5);
     figure("latency_periods", open.latency, 4);
     figure("update", fit.filter.update[controls.trim], 5);
+
+    const LoopStepFit fitted = fitted_step(model, controls, step_ui, periods);
+    figure("k_fitted", fitted.gain, 5);
+    figure("latency_fitted_periods", fitted.latency, 4);
 
     const std::vector<StepSample> samples = reference_step(model, controls, step_ui, periods);
     for (std::size_t k = 0; k < samples.size(); ++k) {

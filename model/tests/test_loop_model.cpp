@@ -234,6 +234,28 @@ TEST_CASE(step_fit_of_the_model_gives_its_open_loop)
     }
 }
 
+TEST_CASE(fitted_step_of_the_model_is_the_same_for_either_step_sign)
+{
+    const LoopFit fit = linear_fit(10.0, 1e-6);
+    const Controls controls = loop_controls(9);
+    const LoopModel model = locked_at_quarter(fit, controls);
+    const OpenLoop open = measure_open_loop(model, controls);
+    const LoopStepFit later   = fitted_step(model, controls, 0.02, 10);
+    const LoopStepFit earlier = fitted_step(model, controls, -0.02, 10);
+    CHECK_NEAR(later.gain, open.gain, 0.03 * open.gain);
+    CHECK_NEAR(later.latency, open.latency, 0.05);
+    CHECK_NEAR(earlier.gain, later.gain, 1e-3 * later.gain);
+    CHECK_NEAR(earlier.latency, later.latency, 1e-3);
+
+    // A slower tuning lag must read as a longer latency
+    LoopFit lagged = fit;
+    lagged.tune_tau = 2e-9;
+    const LoopStepFit slower = fitted_step(locked_at_quarter(lagged, controls), controls, 0.02, 10);
+    CHECK(slower.latency > later.latency + 0.1);
+    CHECK_THROWS(fitted_step(model, controls, 0.02, 4));
+    CHECK_THROWS(fitted_step(model, controls, 0.0, 10));
+}
+
 TEST_CASE(monitor_counts_sixteen_n_in_a_window)
 {
     const LoopFit fit = linear_fit(10.0, 1e-6);
