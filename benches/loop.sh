@@ -594,9 +594,14 @@ scheme() {
     else
         "$bin/loopmeas" step "${step_options[@]}" > step.txt
     fi
+    # The latency is compared with what the same fit reads from the model's own
+    # mirrored step, not with the centre of the model's open-loop taps. The master
+    # samples just after the ref edge from the previous period's fb edges, which the
+    # fitted loop cannot express, so the fit reads 0.05 to 0.13 period short of the
+    # taps' centre on the model alone (fit_wide.txt of the clean-clone run of 7a2ebea).
     if [ $wide_ok = 1 ]; then
         "$bin/loopmeas" step "${step_options[@]}" --update "$(figure update model_wide.txt)" \
-            --model-k "$(figure k model_wide.txt)" --model-latency "$(figure latency_periods model_wide.txt)" \
+            --model-k "$(figure k model_wide.txt)" --model-latency "$(figure latency_fitted_periods model_wide.txt)" \
             > step_gain.txt 2> step_gain.log ||
             { gain_ok=0; echo "error: no K and latency fitted to the step runs, see $work/step_gain.log" >&2; }
     fi
@@ -622,7 +627,7 @@ scheme() {
         grep -E '^(err_[0-9]+_ps|cycles_[0-9]+|vctrl_offset_mv) = ' model_step.txt | sed 's/^/model_/'
     fi
     if [ $wide_ok = 1 ]; then
-        grep -E '^(vctrl_model_v|k|latency_periods|update) = ' model_wide.txt | sed 's/^/model_wide_/'
+        grep -E '^(vctrl_model_v|k|latency_periods|k_fitted|latency_fitted_periods|update) = ' model_wide.txt | sed 's/^/model_wide_/'
     fi
     if [ $wide_ok = 1 ] && [ $gain_ok = 1 ]; then
         grep -E '^(k|latency|fit_rms_pct) = ' step_gain.txt | sed 's/^/step_/'
