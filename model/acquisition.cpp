@@ -43,38 +43,6 @@ int divide_setting(int ratio)
     return -1;
 }
 
-class Loop {
-public:
-    Loop(const LoopFit& fit, double scale) : model_(fit) { model_.set_ring_scale(scale); }
-
-    void step() { run_period(logic_, model_, edges_); }
-
-    template <typename Condition>
-    long run_until(Condition condition, long limit)
-    {
-        for (long k = 0; k < limit; ++k) {
-            if (condition())
-                return k;
-            step();
-        }
-        return condition() ? limit : -1;
-    }
-
-    bool settled() const
-    {
-        const Status status = logic_.status();
-        return status.locked || status.search_fail;
-    }
-
-    Logic&     logic() { return logic_; }
-    LoopModel& model() { return model_; }
-
-private:
-    Logic                    logic_;
-    LoopModel                model_;
-    std::vector<MonitorEdge> edges_;
-};
-
 SequencerState read_state(const Logic& logic)
 {
     const int state = (logic.read_data() >> registers::state_shift) & 0xf;
@@ -83,7 +51,7 @@ SequencerState read_state(const Logic& logic)
     return static_cast<SequencerState>(state);
 }
 
-AcquisitionRow row(Loop& loop, double start, double target, SequencerState state)
+AcquisitionRow row(LogicLoop& loop, double start, double target, SequencerState state)
 {
     AcquisitionRow sample;
     sample.time   = loop.model().time() - start;
@@ -116,7 +84,7 @@ Acquisition trace_divide_change(const LoopFit& fit, int from, int to, double sca
     acquisition.period = 1.0 / fit.fref;
 
     // Start-up at N 28, then lock at FROM
-    Loop loop(fit, scale);
+    LogicLoop loop(fit, scale);
     loop.logic().reset();
     if (loop.run_until([&] { return loop.settled(); }, startup_limit + change_limit) < 0)
         throw ModelError("the start-up did not end within " +

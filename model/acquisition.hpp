@@ -5,12 +5,47 @@
 
 #include "fit.hpp"
 #include "logic.hpp"
+#include "loop_model.hpp"
 
 #include <ostream>
 #include <string>
 #include <vector>
 
 namespace tulip {
+
+// Logic and loop model stepped together a reference period at a time
+class LogicLoop {
+public:
+    LogicLoop(const LoopFit& fit, double scale) : model_(fit) { model_.set_ring_scale(scale); }
+
+    void step() { run_period(logic_, model_, edges_); }
+
+    // Periods until the condition holds, or -1 after limit periods
+    template <typename Condition>
+    long run_until(Condition condition, long limit)
+    {
+        for (long k = 0; k < limit; ++k) {
+            if (condition())
+                return k;
+            step();
+        }
+        return condition() ? limit : -1;
+    }
+
+    bool settled() const
+    {
+        const Status status = logic_.status();
+        return status.locked || status.search_fail;
+    }
+
+    Logic&     logic() { return logic_; }
+    LoopModel& model() { return model_; }
+
+protected:
+    Logic                    logic_;
+    LoopModel                model_;
+    std::vector<MonitorEdge> edges_;
+};
 
 struct AcquisitionRow {
     double         time   = 0.0;       // s from the ref edge before the write

@@ -27,29 +27,9 @@ constexpr long bias_write      = 3;     // after reset, inside the bias wait
 constexpr long selftest_early  = 100;   // after the self-test first forces a limit
 constexpr long selftest_midway = 1200;
 
-class Loop {
+class Loop : public LogicLoop {
 public:
-    Loop(const LoopFit& fit, double scale) : model_(fit)
-    {
-        model_.set_ring_scale(scale);
-    }
-
-    void step()
-    {
-        run_period(logic_, model_, edges_);
-    }
-
-    // Periods until the condition holds, or -1 after limit periods
-    template <typename Condition>
-    long run_until(Condition condition, long limit)
-    {
-        for (long k = 0; k < limit; ++k) {
-            if (condition())
-                return k;
-            step();
-        }
-        return condition() ? limit : -1;
-    }
+    using LogicLoop::LogicLoop;
 
     // Periods from a divide write to locked or search_fail, counted from the write
     long change(int div_sel, long limit)
@@ -62,19 +42,6 @@ public:
         const long taken = run_until([&] { return settled(); }, limit);
         return taken < 0 ? -1 : taken + busy + 1;
     }
-
-    bool settled()
-    {
-        const Status status = logic_.status();
-        return status.locked || status.search_fail;
-    }
-
-    Logic& logic() { return logic_; }
-
-private:
-    Logic                    logic_;
-    LoopModel                model_;
-    std::vector<MonitorEdge> edges_;
 };
 
 // The logic's band where the model's search can end there, else the nearest counts' band
