@@ -7,7 +7,7 @@ SIGNOFF := signoff
 CORES   ?= $(shell nproc)
 space   := $(subst ,, )
 
-.PHONY: all model layout netlists test loop loop-behavioural signoff check pending crossings clean
+.PHONY: all model layout netlists test loop loop-behavioural locked-step signoff check pending crossings clean
 
 all: model layout
 
@@ -85,6 +85,14 @@ loop-behavioural: model
 loop-swap: model
 	LOOP_SWAPPED="$(CELLS)" $(SIGNOFF) sim $(CONFIG) loop_swap --corner tt \
 	    --out build/sim/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
+
+# The loop bench's locked run again at a 1.8 ps cap, from finished loop bench
+# folders, e.g. make locked-step LOCKED_RUNS=/work/ci/main/build/signoff/tulip_span/spec/loop
+CORNERS     ?= tt slow fast
+LOCKED_RUNS ?= build/signoff/tulip_span/spec/loop
+
+locked-step: model
+	bash benches/locked_step.sh $(LOCKED_RUNS) $(CORNERS)
 
 # ------------------------------------------------------------------------------
 # Trim map from the loop model fitted at every corner
