@@ -3,7 +3,9 @@
 # locked_step.sh  Loop bench's locked run again at 1.8 ps
 # ------------------------------------------------------------------------------
 # Usage: benches/locked_step.sh RUNS CORNER...
-# RUNS holds one finished loop bench folder per corner. Each is copied to
+# RUNS holds one finished loop bench folder per corner, and the .spiceinit that
+# signoff wrote for them (which loads the kit's OSDI models) is read from
+# RUNS/../../spice unless SPICEINIT names it. Each folder is copied to
 # build/locked_step/CORNER, which is the only place written.
 set -euo pipefail
 
@@ -18,6 +20,8 @@ shift
 [ -x "$bin/loopmeas" ] || { echo "error: $bin/loopmeas is missing, run make first" >&2; exit 1; }
 [ -d "$runs" ] || { echo "error: no run folder $runs" >&2; exit 1; }
 runs=$(cd "$runs" && pwd)
+spiceinit=${SPICEINIT:-$runs/../../spice/.spiceinit}
+[ -s "$spiceinit" ] || { echo "error: no .spiceinit at $spiceinit" >&2; exit 1; }
 
 # The measured share is the loop bench's own setting
 measured=$(awk -F'[= ]' '$1 == "measured" { print $2 }' "$root/benches/loop.sh")
@@ -54,6 +58,7 @@ rerun() {
     rm -rf "$work"
     mkdir -p "$work"
     cp -r "$source/." "$work/"
+    cp "$spiceinit" "$work/.spiceinit"
     cd "$work"
 
     # The bench's own measurement again on its own data, which must give its
