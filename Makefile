@@ -20,6 +20,7 @@ model:
 test: model
 	$(MAKE) -C model test
 	bash tests/standin_error.sh
+	bash tests/locked_step.sh
 
 # ------------------------------------------------------------------------------
 # Ring and band bank: generated netlists, and the layout (GDS in build/layout,

@@ -6,12 +6,12 @@
 # RUNS holds one finished loop bench folder per corner, and the .spiceinit that
 # signoff wrote for them (which loads the kit's OSDI models) is read from
 # RUNS/../../spice unless SPICEINIT names it. Each folder is copied to
-# build/locked_step/CORNER, which is the only place written.
+# build/locked_step/CORNER (or LOCKED_STEP_WORK/CORNER), the only place written.
 set -euo pipefail
 
 root=$PWD
 bin=$root/build/bin
-out=$root/build/locked_step
+out=${LOCKED_STEP_WORK:-$root/build/locked_step}
 cap=1.8p
 
 [ $# -ge 2 ] || { echo "usage: $0 RUNS CORNER..." >&2; exit 2; }
@@ -42,7 +42,8 @@ parameter() {
     echo "$value"
 }
 cpu_of() {
-    awk '{ sum += $1 + $2; ++n } END { if (!n) exit 1; printf "%.1f\n", sum }' "$1" ||
+    awk 'NF != 2 || $1 !~ /^[0-9.]+$/ || $2 !~ /^[0-9.]+$/ { bad = 1 } { sum += $1 + $2 }
+         END { if (bad || !NR) exit 1; printf "%.1f\n", sum }' "$1" ||
         { echo "error: no CPU time in $1" >&2; exit 1; }
 }
 
