@@ -3,10 +3,9 @@
 # locked_step.sh  Loop bench's locked run again at 1.8 ps
 # ------------------------------------------------------------------------------
 # Usage: benches/locked_step.sh RUNS CORNER...
-# RUNS holds one finished loop bench folder per corner, and the .spiceinit that
-# signoff wrote for them (which loads the kit's OSDI models) is read from
-# RUNS/../../spice unless SPICEINIT names it. Each folder is copied to
-# build/locked_step/CORNER (or LOCKED_STEP_WORK/CORNER), the only place written.
+# The decks need the .spiceinit that signoff writes to load the kit's OSDI
+# models. It is taken from RUNS/../../spice, where signoff leaves it, unless
+# SPICEINIT names another.
 set -euo pipefail
 
 root=$PWD
@@ -92,6 +91,9 @@ rerun() {
         echo "error: ngspice reported an error in $work/locked_fine.log" >&2
         exit 1
     fi
+    # A run cut short would move the measured window without a word
+    [ "$(awk 'END { print $1 }' locked_fine.dat)" = "$(awk 'END { print $1 }' locked.dat)" ] ||
+        { echo "error: $corner: locked_fine.dat does not end where locked.dat ends" >&2; exit 1; }
     "$bin/loopmeas" locked --data locked_fine.dat "${options[@]}" > locked_fine.txt
 }
 
@@ -127,7 +129,7 @@ for corner in "$@"; do
         END {
             printf "%-20s %14s %14s\n", "figure", coarse " cap", fine " cap"
             for (i = 1; i <= count; ++i) {
-                if (!(name[i] in after) || before[name[i]] == "") { missing = 1; continue }
+                if (before[name[i]] == "" || after[name[i]] == "") { missing = 1; continue }
                 printf "%-20s %14s %14s\n", name[i], before[name[i]], after[name[i]]
             }
             printf "%-20s %14s %14s\n", "cpu_s", coarse_cpu, fine_cpu

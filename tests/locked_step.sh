@@ -33,12 +33,13 @@ waveform() {
 waveform 0.001 > "$scratch/coarse.dat"
 waveform 0.002 > "$scratch/fine.dat"
 
-# Writes fine.dat under the name in the deck's wrdata line, after checking the cap
+# Writes fine.dat, or its first ROWS lines, under the name in the deck's wrdata
+# line, after checking the cap
 cat > "$scratch/bin/ngspice" << EOF
 #!/usr/bin/env bash
 deck=\$2
 grep -qx 'tran 10p 2.2e-07 0 1.8p' "\$deck" || { echo "wrong tran line"; exit 1; }
-cp "$scratch/fine.dat" "\$(awk '\$1 == "wrdata" { print \$2 }' "\$deck")"
+head -n "\${ROWS:-999999}" "$scratch/fine.dat" > "\$(awk '\$1 == "wrdata" { print \$2 }' "\$deck")"
 EOF
 chmod +x "$scratch/bin/ngspice"
 
@@ -110,6 +111,10 @@ refuse missing_vcc test_no_vcc
 case_folder test_garbled_cpu
 echo "none" > "$scratch/runs/test_garbled_cpu/locked.cpu"
 refuse garbled_cpu test_garbled_cpu
+
+# A rerun that stops early still holds 20 periods, so only its end shows it
+case_folder test_short_run
+ROWS=8000 refuse short_run test_short_run
 
 # One bad corner fails the run beside a good one
 refuse one_bad_corner test_good test_no_command
