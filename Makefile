@@ -20,7 +20,6 @@ model:
 test: model
 	$(MAKE) -C model test
 	bash tests/standin_error.sh
-	bash tests/standin_error.sh
 	bash tests/gain_spread.sh
 	bash tests/locked_step.sh
 
