@@ -1033,3 +1033,42 @@ voltages, held two. Each split now keeps the ring point nearest each wanted volt
 10 mV, so the local fit takes Vmid in place of the point not run (commit 7a2ebea). At tt and
 slow no two voltages fell that close in the same run.
 
+
+
+85. Step-fit latency read short of the model's own
+==================================================
+
+The loop bench compared the latency fitted to the transistors' mirrored step with the model's
+open-loop tap centre and read 0.118 to 0.209 period short (clean-clone run of commit 7a2ebea).
+Period by period the model's master samples matched the transistors' within 0.1 to 0.4 mV and
+its phi2 transfer within 0.03 ns at tt. The fit itself reads the model's own mirrored step
+0.096, 0.129 and 0.049 period short of its tap centre at tt, slow and fast, because the master
+samples 0.35 ns after ref on the previous period's fb edges and sample 0 already sees the ref
+step, a time shift that the fitted loop cannot express. The model now prints the same fit of
+its own mirrored step, and the row compares fit with fit: -0.058, -0.080 and -0.069 period on
+the saved transistor runs of that CI run (commit af7e2f4). The rest, 0.06 to 0.08 period, is a
+slave update 0.01 to 0.02 higher in the loop than in the filter bench and about 0.3 ns more
+from vctrl to the counted ring edge, neither yet traced to a device.
+
+
+86. Gain spread read from half-band secants
+===========================================
+
+The ring and V2I spread rows took two half-band secants, each equal to the slope at a quarter
+point, so they read half the slope change across a band (design review R-6). They now take
+local slopes from the parabola through Vlo, Vmid and Vhi. The ring's row went from 6.84 to 8.02 %
+to 13.68 to 16.06 % and now fails (commit 8a8313c, vco bench, schematic). The deck also lost
+digits when a frequency passed through a control-block string (five significant digits), so it
+reads each run's vectors from that run's plot.
+
+
+87. Locked run at 1.8 ps from a 7 ps snapshot
+=============================================
+
+`make locked-step` reran the loop bench's locked deck of the clean-clone run of commit 7a2ebea
+with a 1.8 ps cap. Spur, ripple, swing and power moved by less than 0.8 dB or a few percent, but
+the lock error rose from 3.26 to 37.1 ppm at slow and from 0.94 to 24.8 ppm at fast, and the
+preset error reached -829 and +1611 ppm. The snapshot and presets are the steady state at the
+warm-up's 7 ps cap, so the finer cap starts the ring off its lock point and the measured window
+still holds the pull-in. A 1.8 ps figure of the settled loop needs a warm-up and presets at that
+cap, or a longer lead-in; pending key locked_step stays.
