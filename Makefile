@@ -19,7 +19,6 @@ model:
 
 test: model
 	$(MAKE) -C model test
-	bash tests/standin_error.sh
 	bash tests/gain_spread.sh
 	bash tests/locked_step.sh
 
@@ -29,7 +28,6 @@ test: model
 # ------------------------------------------------------------------------------
 netlists:
 	python3 spice/make_vco.py > spice/vco.sp
-	python3 spice/make_vco.py --wire-loads > spice/vco_estimated.sp
 
 PYTHON_EXE ?= python3
 
@@ -45,7 +43,7 @@ build/layout/vco.gds: layout/vco.py spice/make_vco.py
 FAULT_CORNERS ?= tt slow fast
 .PHONY: fault-band-elements
 
-fault-band-elements: model
+fault-band-elements: model layout
 	bash tests/band_elements_fault.sh $(FAULT_CORNERS)
 
 # ------------------------------------------------------------------------------
@@ -55,7 +53,7 @@ fault-band-elements: model
 
 # The bench's own log goes to build/sim/model_CORNER.log. The target fails only
 # when the bench stops early, and names the rows that it misses otherwise.
-dynamics: model
+dynamics: model layout
 	@mkdir -p build/sim
 	@rm -rf build/sim/model_$(CORNER)
 	@echo "model bench at $(CORNER), about 10 minutes, log in build/sim/model_$(CORNER).log"
@@ -71,20 +69,20 @@ CORNER       ?= tt
 LOOP_CORNERS ?= tt slow fast
 .PHONY: loop-whole loop-swap
 
-loop: model
+loop: model layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/sim/loop_$(CORNER) -j 1
 
 # Every block on transistors for 0.5 us, once a corner outside CI
-loop-whole: model
+loop-whole: model layout
 	set -e; for corner in $(LOOP_CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) loop_whole --corner $$corner --out build/sim/loop_whole_$$corner -j 1; \
 	done
 
-loop-behavioural: model
+loop-behavioural: model layout
 	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out build/sim/loop_behavioural -j 1
 
 # Stand-ins for every cell not named, e.g. make loop-swap CELLS="xor_pd mssf"
-loop-swap: model
+loop-swap: model layout
 	LOOP_SWAPPED="$(CELLS)" $(SIGNOFF) sim $(CONFIG) loop_swap --corner tt \
 	    --out build/sim/loop_swap_$(subst $(space),_,$(strip $(CELLS))) -j 1
 
@@ -104,7 +102,7 @@ locked-step: model
 TRIM_RUNS := build/trim_map/spec/model
 .PHONY: trim-map
 
-trim-map: model
+trim-map: model layout
 	rm -rf build/trim_map
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --out build/trim_map -j 3
 	build/bin/loopmodel trim-map --fit $(TRIM_RUNS)/tt/fit/fit.txt \

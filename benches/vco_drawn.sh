@@ -1,11 +1,7 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# vco_drawn.sh  Largest Vce and frequency of the drawn ring alone, and how far
-#               the benches' stand-in ring lies from it
+# vco_drawn.sh  Largest Vce and frequency of the drawn ring alone
 # ------------------------------------------------------------------------------
-# The extracted ring (SIGNOFF_NETLIST) and the stand-in that the main
-# configuration's benches simulate (spice/vco_estimated.sp, the drawn netlist
-# with its extracted wire loads lumped) run the same three points side by side.
 set -euo pipefail
 
 root=$PWD
@@ -118,11 +114,7 @@ simulate() {
 }
 
 deck "${SIGNOFF_NETLIST:?}" > run.sp
-deck "$root/spice/vco_estimated.sp" > standin.sp
-simulate run & drawn_job=$!
-simulate standin & standin_job=$!
-wait "$drawn_job" || exit 1
-wait "$standin_job" || exit 1
+simulate run
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -134,19 +126,7 @@ value() {
     echo "$value"
 }
 for name in f_lo_ghz f_hi_ghz f_band0_ghz vce_max_v power_mw; do
-    drawn=$(value "$name" run.log)
-    echo "$name = $drawn"
+    echo "$name = $(value "$name" run.log)"
 done
-# The stand-in's largest frequency error over the three points, in % of the
-# extracted ring's frequency, signed as the stand-in lies
-: > standin_pairs.txt
-for name in f_lo_ghz f_hi_ghz f_band0_ghz; do
-    standin=$(value "$name" standin.log)
-    echo "standin_$name = $standin"
-    drawn=$(value "$name" run.log)
-    echo "$name $drawn $standin" >> standin_pairs.txt
-done
-worst=$(awk -f "$root/benches/standin_error.awk" standin_pairs.txt)
-echo "standin_error_pct = $worst"
 awk '/^Total analysis time/ { gsub(/ /, "", $0); split($0, part, "="); total += part[2] }
-     END { print "cpu_s = " total }' run.log standin.log
+     END { print "cpu_s = " total }' run.log

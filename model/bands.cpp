@@ -96,6 +96,18 @@ double setting_margin_pct(const Band& band, double frequency)
     return 100.0 * std::min(frequency - band.low, band.high - frequency) / (band.high - band.low);
 }
 
+double search_guard_pct(double frequency)
+{
+    constexpr double reference_hz = 100e6;
+    constexpr double window_counts = 16.0;
+    constexpr double guard_counts = 2.0;
+    constexpr double guard_extra_pct = 2.0;
+    if (!(frequency > 0))
+        throw MeasureError("search guard needs a positive setting");
+    const double counts = window_counts * frequency / reference_hz;
+    return 100.0 * guard_counts / counts + guard_extra_pct;
+}
+
 BandSummary summarize_bands(const std::vector<Band>& bands, const std::vector<double>& settings)
 {
     if (bands.size() != static_cast<std::size_t>(band_count))
@@ -129,6 +141,13 @@ BandSummary summarize_bands(const std::vector<Band>& bands, const std::vector<do
             summary.worst_setting_hz = setting;
         }
     }
+
+    // Comb ends beyond the lowest and highest settings by more than the search's guard
+    const auto [lowest, highest] = std::minmax_element(settings.begin(), settings.end());
+    const double below = 100.0 * (*lowest - bands.front().low) / *lowest - search_guard_pct(*lowest);
+    const double above = 100.0 * (bands.back().high - *highest) / *highest - search_guard_pct(*highest);
+    summary.guard_excess_pct = std::min(below, above);
+    summary.guard_worst_band = below <= above ? bands.front().code : bands.back().code;
     return summary;
 }
 
@@ -336,6 +355,8 @@ int run_band_waves(const std::vector<std::string>& arguments, std::ostream& out,
 
         out << "setting_margin_pct = " << format_figure(summary.setting_margin_pct) << '\n'
             << "overlap_pct = " << format_figure(summary.overlap_pct) << '\n'
+            << "guard_excess_pct = " << format_figure(summary.guard_excess_pct) << '\n'
+            << "guard_worst_band = " << summary.guard_worst_band << '\n'
             << "worst_pair = " << summary.worst_pair << '\n'
             << "worst_setting_ghz = " << format_figure(summary.worst_setting_hz * 1e-9) << '\n'
             << "lowest_ghz = " << format_figure(bands.front().low * 1e-9) << '\n'

@@ -24,6 +24,8 @@ struct BandSummary {
     int    worst_pair;
     double setting_margin_pct;
     double worst_setting_hz;
+    double guard_excess_pct;
+    int    guard_worst_band;
 };
 
 const std::vector<double>& output_settings();
@@ -33,6 +35,9 @@ std::vector<Band> read_bands_file(const std::string& path);
 
 double pair_overlap_pct(const Band& lower, const Band& upper);
 double setting_margin_pct(const Band& band, double frequency);
+
+// Search guard at a setting: two counts of its 16N window and 2 %, in %
+double search_guard_pct(double frequency);
 BandSummary summarize_bands(const std::vector<Band>& bands, const std::vector<double>& settings);
 
 // Ring frequency over a window, and over each half of its periods

@@ -543,7 +543,9 @@ int run_bandsum(const std::vector<std::string>& arguments, std::ostream& out, st
         print(out, {{"setting_margin_pct", format_figure(summary.setting_margin_pct)},
                     {"overlap_pct", format_figure(summary.overlap_pct)},
                     {"worst_pair", std::to_string(summary.worst_pair)},
-                    {"worst_setting_ghz", format_figure(summary.worst_setting_hz * 1e-9)}});
+                    {"worst_setting_ghz", format_figure(summary.worst_setting_hz * 1e-9)},
+                    {"guard_excess_pct", format_figure(summary.guard_excess_pct)},
+                    {"guard_worst_band", std::to_string(summary.guard_worst_band)}});
     });
 }
 

@@ -3,10 +3,8 @@
 # make_vco.py  Writes the ring and band bank netlists
 # ------------------------------------------------------------------------------
 # Usage: python3 spice/make_vco.py > spice/vco.sp
-#        python3 spice/make_vco.py --wire-loads > spice/vco_estimated.sp
 
 import math
-import re
 import sys
 
 # ------------------------------------------------------------------------------
@@ -15,36 +13,12 @@ import sys
 # Element k is on while the band code is below k. Element 1 sets the lowest step
 # and is the largest, element 15 the smallest. Values in fF per side of a stage.
 ELEMENTS = [
-    20.9, 19.9, 18.9, 17.9, 17.0, 16.2, 15.4, 14.6,
-    13.9, 13.2, 12.5, 11.9, 11.3, 10.7, 10.2,
+    21.7, 20.4, 19.4, 18.4, 17.5, 16.7, 15.9, 15.0,
+    14.2, 13.5, 12.8, 12.1, 11.4, 10.8, 10.1,
 ]
-CROSS_FF = 13.5           # fixed cap across each stage
+CROSS_FF = 13.0           # fixed cap across each stage
 CMIM_FF_PER_UM2 = 1.5     # cap_cmim area density
 SWITCH_UM_PER_FF = 0.4    # hv switch width per fF of element
-# Wire loads of the drawn cell, in fF, from its extraction (signoff extract on
-# signoff/vco.toml, layout/vco.py of commit 5b6085f with the 13.5 fF cross cap). A node's whole
-# extracted capacitance is its total. Couplings of 0.3 fF or more between two
-# switching nodes stay capacitors between them; the rest of each total goes to
-# vss, where supplies, switch gates and mirror gates sit still. They are plain
-# capacitors, nominal at every corner as the extraction's are (failure note 70).
-WIRE_RING = {1: (27.3, 26.8), 2: (29.5, 29.0), 3: (29.6, 29.0)}       # (p, n); stage 1 has no output tap
-WIRE_FOLLOWER = {1: (14.0, 13.9), 2: (14.4, 13.9), 3: (14.6, 13.5)}   # (p, n) per stage
-WIRE_COLLECTOR = 2.3      # switching-pair collectors
-WIRE_TAIL = 6.1           # switching-pair tails, under the tail-mirror bus
-WIRE_LATCH = 5.2          # latch tails
-WIRE_DRAIN = [3.0, 2.8, 2.7, 2.7, 2.6, 2.5, 2.5, 2.4, 2.4, 2.3, 2.3, 2.2, 2.2, 2.1, 2.1]  # elements 1 to 15
-COUPLE_RING_ACROSS = {1: 7.1, 2: 7.2, 3: 7.2}   # the two ring nodes of a stage, side by side
-COUPLE_RING_DRAIN = 0.46  # ring node to each bank drain on its bus
-COUPLE_RING_DRAIN_FIRST = 0.58  # element 1, at the bus's end
-COUPLE_RING_COLLECTOR = 0.5
-COUPLE_RING_FOLLOWER = 0.37
-COUPLE_FOLLOWER_ACROSS = 2.7
-COUPLE_TRACKS = 2.0       # neighbouring follower-output tracks
-TRACK_ORDER = ["e1p", "e2p", "e3p", "e1n", "e2n", "e3n"]
-COUPLE_FOLLOWER_LATCH = 0.3
-COUPLE_INPUT_TAIL = 0.33  # one input of a stage to its tail
-INPUT_TAIL = [("e3p", "t1"), ("e1n", "t2"), ("e2n", "t3")]
-COUPLE_LATCH_TAIL = 0.57
 # Keeper of an off drain: a long, narrow device, 0.6 um2 of gate, a small load
 # on the drain; with it the ring alone held its frequency to 0.1 ppm in 10 ns
 # from 70 ns after the kick at slow (failure note 60).
@@ -223,68 +197,15 @@ def bank():
     return lines
 
 
-def wire_loads():
-    couplings = []
-    for s in STAGES:
-        couplings.append((f"a{s}p", f"a{s}n", COUPLE_RING_ACROSS[s]))
-        couplings.append((f"e{s}p", f"e{s}n", COUPLE_FOLLOWER_ACROSS))
-        couplings.append((f"l{s}", f"t{s}", COUPLE_LATCH_TAIL))
-        for half, drain in (("p", "x"), ("n", "y")):
-            couplings.append((f"a{s}{half}", f"c{s}{half}", COUPLE_RING_COLLECTOR))
-            couplings.append((f"a{s}{half}", f"e{s}{half}", COUPLE_RING_FOLLOWER))
-            couplings.append((f"e{s}{half}", f"l{s}", COUPLE_FOLLOWER_LATCH))
-            for k in range(1, len(ELEMENTS) + 1):
-                farads = COUPLE_RING_DRAIN_FIRST if k == 1 else COUPLE_RING_DRAIN
-                couplings.append((f"a{s}{half}", f"{drain}{s}_{k}", farads))
-    couplings += [(a, b, COUPLE_TRACKS) for a, b in zip(TRACK_ORDER, TRACK_ORDER[1:])]
-    couplings += [(a, b, COUPLE_INPUT_TAIL) for a, b in INPUT_TAIL]
-
-    totals = {}
-    for s in STAGES:
-        totals.update({f"a{s}p": WIRE_RING[s][0], f"a{s}n": WIRE_RING[s][1],
-                       f"e{s}p": WIRE_FOLLOWER[s][0], f"e{s}n": WIRE_FOLLOWER[s][1],
-                       f"c{s}p": WIRE_COLLECTOR, f"c{s}n": WIRE_COLLECTOR,
-                       f"t{s}": WIRE_TAIL, f"l{s}": WIRE_LATCH})
-        for k, farads in enumerate(WIRE_DRAIN, start=1):
-            totals[f"x{s}_{k}"] = totals[f"y{s}_{k}"] = farads
-    grounded = dict(totals)
-    for a, b, farads in couplings:
-        grounded[a] -= farads
-        grounded[b] -= farads
-
-    lines = ["", "* " + "-" * 78, "* Wire loads of the drawn cell", "* " + "-" * 78]
-    for count, (a, b, farads) in enumerate(couplings, start=1):
-        lines.append(f"CC{count:<6} {a:<6} {b:<6} {farads:.2f}f")
-    for count, (node, farads) in enumerate(grounded.items(), start=1):
-        assert farads > 0, node
-        lines.append(f"CW{count:<6} {node:<6} vss    {farads:.2f}f")
-    return lines
-
-
 DRAWN_NOTE = """\
 * This is the netlist that layout/vco.py draws and LVS compares."""
 
-ESTIMATED_NOTE = """\
-* The drawn netlist with the wire loads of its extraction, lumped: couplings
-* between switching nodes as capacitors, the rest of each node's capacitance to
-* vss, nominal at every corner as the extraction is (make_vco.py gives the
-* values and their run). The MOS devices take pre_layout=0, as extracted ones
-* do, since the wire loads hold the overlap and fringe capacitance that the
-* kit's pre-layout estimate adds. The benches of the main configuration
-* simulate it until the extracted ring replaces it."""
-
-
 def main():
-    estimated = sys.argv[1:] == ["--wire-loads"]
-    if sys.argv[1:] and not estimated:
-        sys.exit("usage: make_vco.py [--wire-loads]")
+    if sys.argv[1:]:
+        sys.exit("usage: make_vco.py")
     cross = side_um(CROSS_FF)
-    if estimated:
-        header = HEADER.format(name="vco_estimated.sp", title="Ring and band bank with the drawn cell's wire loads, lumped",
-                               note=ESTIMATED_NOTE)
-    else:
-        header = HEADER.format(name="vco.sp", title="Three-stage HBT ring with a 15-element band bank",
-                               note=DRAWN_NOTE)
+    header = HEADER.format(name="vco.sp", title="Three-stage HBT ring with a 15-element band bank",
+                           note=DRAWN_NOTE)
     parts = [header]
     for s in STAGES:
         # stage 1 takes stage 3 crossed, which closes the ring with an inversion
@@ -292,11 +213,9 @@ def main():
         pa, pb = ("n", "p") if s == 1 else ("p", "n")
         parts.append(STAGE.format(s=s, i=previous, pa=pa, pb=pb, cross=cross, cross_ff=CROSS_FF))
     parts.append(OUTPUTS)
-    parts.append("\n".join(decoder() + bank() + (wire_loads() if estimated else [])))
+    parts.append("\n".join(decoder() + bank()))
     parts.append(".ends vco\n")
     text = "".join(parts[:-2]) + "\n".join(parts[-2:-1]) + "\n" + parts[-1]
-    if estimated:
-        text = re.sub(r"(sg13_[hl]v_[np]mos .*?ng=\d+)", r"\1 pre_layout=0", text)
     print(text, end="")
 
 

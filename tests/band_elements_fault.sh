@@ -32,7 +32,7 @@ cd "$work/tree"
 patch -p1 -F0 --batch --dry-run < "$patch_file" > /dev/null &&
     patch -p1 -F0 --batch --quiet < "$patch_file" ||
     { echo "error: $patch_file does not apply to the tree" >&2; exit 1; }
-make --quiet netlists || { echo "error: make netlists failed in $work/tree" >&2; exit 1; }
+make --quiet netlists layout || { echo "error: make netlists layout failed in $work/tree" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Bands bench at each corner

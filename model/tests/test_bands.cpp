@@ -111,6 +111,53 @@ TEST_CASE(setting_outside_every_band_is_negative)
 }
 
 // ------------------------------------------------------------------------------
+// Search guard at the comb's ends
+// ------------------------------------------------------------------------------
+
+TEST_CASE(search_guard_at_the_end_settings)
+{
+    // Two counts of 256 and of 448, each with 2 % more
+    CHECK_NEAR(search_guard_pct(1.6e9), 2.78125, 1e-12);
+    CHECK_NEAR(search_guard_pct(2.8e9), 2.0 + 200.0 / 448.0, 1e-12);
+    CHECK_THROWS(search_guard_pct(0.0));
+}
+
+TEST_CASE(guard_excess_of_even_bands)
+{
+    // Band 0 starts 6.25 % under 1.6 GHz, band 15 ends 14.29 % over 2.8 GHz.
+    const BandSummary summary = summarize_bands(linear_bands(), output_settings());
+    CHECK_NEAR(summary.guard_excess_pct, 6.25 - 2.78125, 1e-9);
+    CHECK(summary.guard_worst_band == 0);
+}
+
+TEST_CASE(guard_excess_worst_end_in_both_orders)
+{
+    // Bottom short by 0.03125 %, top by 0.05357 %, then the top alone
+    std::vector<Band> bands = linear_bands();
+    bands[0].low = 1.555e9;
+    bands[15] = {15, 2.7e9, 2.87e9};
+    BandSummary summary = summarize_bands(bands, output_settings());
+    CHECK_NEAR(summary.guard_excess_pct, 2.8125 - 2.78125, 1e-9);
+    CHECK(summary.guard_worst_band == 0);
+
+    bands[0].low = 1.5e9;
+    summary = summarize_bands(bands, output_settings());
+    CHECK_NEAR(summary.guard_excess_pct, 2.5 - 2.0 - 200.0 / 448.0, 1e-9);
+    CHECK(summary.guard_worst_band == 15);
+}
+
+TEST_CASE(guard_excess_is_negative_inside_the_guard)
+{
+    // Band 15 ends at 2.85 GHz, 1.79 % over, short of 2.45 %
+    std::vector<Band> bands = linear_bands();
+    bands[15] = {15, 2.7e9, 2.85e9};
+    const BandSummary summary = summarize_bands(bands, output_settings());
+    CHECK_NEAR(summary.guard_excess_pct, 100.0 * 0.05 / 2.8 - 2.0 - 200.0 / 448.0, 1e-9);
+    CHECK(summary.guard_excess_pct < 0);
+    CHECK(summary.guard_worst_band == 15);
+}
+
+// ------------------------------------------------------------------------------
 // Band table files
 // ------------------------------------------------------------------------------
 

@@ -693,11 +693,14 @@ TEST_CASE(bandsum_uneven_table)
     const Run result = run(run_bandsum, {cases_folder() + "/bands_uneven.txt"});
     CHECK(result.status == 0);
     CHECK((result.names == std::vector<std::string>{"setting_margin_pct", "overlap_pct",
-                                                     "worst_pair", "worst_setting_ghz"}));
+                                                     "worst_pair", "worst_setting_ghz",
+                                                     "guard_excess_pct", "guard_worst_band"}));
     CHECK_NEAR(result.figures.at("setting_margin_pct"), 33.3333, 1e-3);
     CHECK_NEAR(result.figures.at("overlap_pct"), 16.6667, 1e-3);
     CHECK(result.figures.at("worst_pair") == 14);
     CHECK(result.figures.at("worst_setting_ghz") == 2.4);
+    CHECK_NEAR(result.figures.at("guard_excess_pct"), 6.25 - 2.78125, 1e-4);
+    CHECK(result.figures.at("guard_worst_band") == 0);
 }
 
 TEST_CASE(bandsum_even_table)
