@@ -16,17 +16,17 @@ vdd=${SIGNOFF_VDD:?}
 # Comb at each corner
 # ------------------------------------------------------------------------------
 # The comb f0 step^code span^limit (band 0 at Vlo, ratio from band to band, Vhi
-# over Vlo) sizes each run's step cap and length, never a figure. Each comb is
-# fitted to the bands table of its corner (commit 95f746d, the bench from 3 ns)
-# and raised until it lies at or above every run. Refit the combs whenever the
-# ring changes. A run faster than its comb is repeated at a finer cap
-# (refined_runs), so it costs its time twice.
+# over Vlo) sizes each run's step cap and length, never a figure. Each comb is a
+# log fit to the 32 Vlo and Vhi ring runs of the model bench's fit at its corner
+# (extracted ring, make trim-map on the re-sized comb), raised until it lies at or
+# above every run. Refit the combs whenever the ring changes. A run faster than
+# its comb is repeated at a finer cap (refined_runs), so it costs its time twice.
 #
 #        process  res  cap  hbt  temp   vdd     f0        step    span
 combs='
-tt       tt       typ  typ  typ    27   1.20    1.383e9   1.0555  1.0843
-slow     ss       wcs  wcs  wcs   125   1.14    1.280e9   1.0518  1.0761
-fast     ff       bcs  bcs  bcs   -40   1.26    1.564e9   1.0567  1.0814
+tt       tt       typ  typ  typ    27   1.20    1.375e9   1.0573  1.0832
+slow     ss       wcs  wcs  wcs   125   1.14    1.266e9   1.0531  1.0770
+fast     ff       bcs  bcs  bcs   -40   1.26    1.559e9   1.0589  1.0804
 '
 
 # A corner in the list sets its cap for 2 % over its comb. A mismatch sample moves

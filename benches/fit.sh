@@ -72,17 +72,16 @@ fi
 # ------------------------------------------------------------------------------
 # Ring frequency estimate
 # ------------------------------------------------------------------------------
-# Fastest cycle after 1 ns of band 0 at Vlo and band 15 at Vhi on the stand-in
-# ring (Hz). The fast row comes from this fit's own runs at 7 ps (model bench at
-# commit 33bfaab, schematic). The tt and slow rows are the bands bench's settled
-# figures on the stand-in, raised by the 0.8 % start-up drift seen at fast. A
-# run's estimate lies on a geometric comb between the two ends, and each band
-# spans 8 % from Vlo to Vhi. A corner without a row fails the fit.
+# Band 0 at Vlo and band 15 at Vhi (Hz): the settled frequencies of this fit's
+# own runs on the extracted ring (make trim-map on the re-sized comb), raised by
+# the 0.8 % start-up drift seen at fast. A run's estimate lies on a geometric
+# comb between the two ends, and each band spans 8 % from Vlo to Vhi. A corner
+# without a row fails the fit.
 band_span=0.08
 case $corner in
-tt)   comb_low=1.374e9  comb_high=3.332e9 ;;
-slow) comb_low=1.262e9  comb_high=2.877e9 ;;
-fast) comb_low=1.560e9  comb_high=3.852e9 ;;
+tt)   comb_low=1.368e9  comb_high=3.393e9 ;;
+slow) comb_low=1.247e9  comb_high=2.897e9 ;;
+fast) comb_low=1.557e9  comb_high=3.947e9 ;;
 *)    echo "error: no ring frequency estimate for corner $corner" >&2; exit 1 ;;
 esac
 

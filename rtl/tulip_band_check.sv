@@ -125,9 +125,11 @@ module tulip_band_check #(
     // 16N across it on a live count one off, and a stored limit one count above its exact
     // value left the end bands in search_fail beside a ring that reached the target. A band
     // that holds it only within that count and does not lock is caught by the lock timeout.
+    // A live limit is widened by its own count, two units of the doubled 8-cycle window, for
+    // the same reason: band 0 counted one over 16N live at fast and the search failed there.
     assign holds = table_path ? {3'd0, target} + 12'd1 >= low_check &&
                                 {3'd0, target} <= high_check + 12'd1
-                              : margin >= 0;
+                              : margin + $signed({15'd0, scale, 1'b0}) >= 0;
 
     // the target's side, from the stored limits or from the one measured live
     assign side_high        = table_path ? margin_high < margin_low : known_high;
