@@ -1072,3 +1072,32 @@ preset error reached -829 and +1611 ppm. The snapshot and presets are the steady
 warm-up's 7 ps cap, so the finer cap starts the ring off its lock point and the measured window
 still holds the pull-in. A 1.8 ps figure of the settled loop needs a warm-up and presets at that
 cap, or a longer lead-in; pending key locked_step stays.
+
+
+88. Comb sized on the stand-in ring
+===================================
+
+The benches simulated a stand-in for the drawn ring, its netlist with the extraction's wire
+loads lumped, which ran 1 to 2 % slower than the extracted ring and was compared with it only at
+band 15 and at band 0's Vhi. At fast, band 0 at Vlo on the extracted ring starts 2.06 % under
+1.6 GHz, short of the 2.78 % that the band search's guard needs (design review R-4). Every bench
+now simulates the extracted ring, and the comb was re-sized on it: the band elements rose from
+20.9 to 10.2 fF to 21.7 to 10.1 fF and the cross capacitor fell from 13.5 to 13.0 fF, which
+widens the comb at both ends. In the model fit of `make trim-map` at commit 6aa3702 (extracted),
+band 0 at Vlo at fast runs at 1.5451 GHz, 3.43 % under 1.6 GHz, and band 15 at Vhi at slow at
+2.8736 GHz, 2.63 % over 2.8 GHz, against guards of 2.78 and 2.45 %. The project row comb_guard
+now holds both ends to the guard on the bands bench.
+
+
+89. Band search failed at the edge of band 0 on a live count
+============================================================
+
+After the comb was re-sized, the model bench's sweep at fast ended two cases in search_fail
+while band 0's table range held the target: a divide write in the bias wait and one early in
+the self-test, both to N 16 at ring scales 1.036 and 1.037 (`make trim-map` at commit 6aa3702,
+extracted ring). With the table empty the search counts one limit live, and band 0's lowest
+count landed one over 16N. A stored limit was already widened by the one count that it can be
+off, but a live one was not. The live limit is now widened by its own count, two units of the
+doubled 8-cycle window, and the sweep ends with no such case at tt, slow and fast on the same
+fits. A band that holds the target only within that count and does not lock is still caught by
+the lock timeout.
