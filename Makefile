@@ -132,6 +132,24 @@ signoff: model layout
 	cat build/signoff_vco.log; \
 	[ $$status = 0 ] && [ $$drawn_status = 0 ]
 
+# ------------------------------------------------------------------------------
+# Bands at the kit's wire corners, outside CI
+# ------------------------------------------------------------------------------
+# The extraction is nominal at every corner; the kit scales wire capacitance by
+# 1.1 at slow and 0.9 at fast. Results in build/wire_corner/summary.txt.
+.PHONY: wire-corner
+
+wire-corner: model layout
+	rm -rf build/wire_corner
+	mkdir -p build/wire_corner
+	-WIRE_SCALE=1.1 $(SIGNOFF) sim $(CONFIG) bands_wire --corner slow --samples 0 \
+	    --out build/wire_corner/slow -j 1 > build/wire_corner/slow.log 2>&1
+	-WIRE_SCALE=0.9 $(SIGNOFF) sim $(CONFIG) bands_wire --corner fast --samples 0 \
+	    --out build/wire_corner/fast -j 1 > build/wire_corner/fast.log 2>&1
+	grep -h '^bands_wire' build/wire_corner/slow.log build/wire_corner/fast.log \
+	    | tee build/wire_corner/summary.txt
+	test $$(wc -l < build/wire_corner/summary.txt) = 2
+
 crossings:
 	@echo "error: the crossing benches (slow-cold, fast-hot at low supply, passives against transistors) are not built yet" >&2
 	@exit 1

@@ -13,6 +13,27 @@ cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
 vdd=${SIGNOFF_VDD:?}
 
 # ------------------------------------------------------------------------------
+# Wire capacitance at its own corner
+# ------------------------------------------------------------------------------
+# The extraction is nominal at every corner. An argument scales every extracted
+# capacitor of the vco (Cw lines) by that factor, for the kit's wire corners of
+# 1.1 at slow and 0.9 at fast (make wire-corner); a netlist with none fails.
+netlist=${SIGNOFF_NETLIST:?}
+wire_scale=${1:-}
+if [ -n "$wire_scale" ]; then
+    [[ $wire_scale =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "error: bad wire scale '$wire_scale'" >&2; exit 1; }
+    awk -v scale="$wire_scale" '
+        /^\.subckt vco / { inside = 1 }
+        /^\.ends/ { inside = 0 }
+        inside && /^Cw/ && NF == 4 { $4 = sprintf("%.6g", $4 * scale); scaled++ }
+        { print }
+        END { if (!scaled) exit 1 }' "$netlist" > cells_wire.spice ||
+        { echo "error: no extracted vco capacitor to scale in $netlist" >&2; exit 1; }
+    netlist=$PWD/cells_wire.spice
+    echo "wire_scale = $wire_scale"
+fi
+
+# ------------------------------------------------------------------------------
 # Comb at each corner
 # ------------------------------------------------------------------------------
 # The comb f0 step^code span^limit (band 0 at Vlo, ratio from band to band, Vhi
@@ -112,7 +133,7 @@ simulate() {
     shift
     {
         echo "* bands at $SIGNOFF_CORNER"
-        cat "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "$root/benches/bands.cir"
+        cat "${SIGNOFF_HEADER:?}" "$netlist" "$root/benches/bands.cir"
         echo ".control"
         echo "set noaskquit"
         echo "set wr_singlescale"
