@@ -125,11 +125,12 @@ deck_cells() {
 # (singular matrix at an rppd node), where the default solver found it at once. A
 # run whose operating point fails under KLU is therefore repeated once with the
 # default solver, and both attempts count in its CPU time (failure note 62).
+# A caller may name the solvers to try in "solvers".
 spice() {
     local name=$1 solver status
     shift
     rm -f "$name.klu.cpu"
-    for solver in klu default; do
+    for solver in ${solvers:-klu default}; do
         {
             echo "* $name at $corner"
             cat "$header"
@@ -488,6 +489,106 @@ locked_run() {
 }
 
 # ------------------------------------------------------------------------------
+# Noise runs for the jitter estimate
+# ------------------------------------------------------------------------------
+# The ring deck at the band and first lock estimate takes short charge kicks at
+# the node that the ring bench kicks, then a current step into itune and one
+# into ilatch. A kick's phase shift is read from the crossings around it, so the
+# kicks need only be spread over the cycle, not placed on it.
+isf_kicks=24              # spread over one cycle
+isf_checks=4              # repeated at twice the charge
+isf_charge=2e-15
+isf_settle_ns=6
+isf_window=6              # ring cycles from one kick to the next
+isf_cap=1.8p
+pin_step=1e-6             # into itune, then into ilatch
+pin_window_ns=8
+
+isf_node() {
+    awk '$1 == "Ikick" { print $2; found = 1 } END { exit !found }' "$root/benches/ring.cir" ||
+        { echo "error: benches/ring.cir has no Ikick line" >&2; exit 1; }
+}
+
+# Kick and step times as "kick TIME CHARGE" and "step PIN TIME CURRENT" lines
+isf_schedule() {
+    awk -v kicks="$isf_kicks" -v checks="$isf_checks" -v charge="$isf_charge" \
+        -v settle="$isf_settle_ns" -v window="$isf_window" -v cycle="$(calc "1 / $target")" \
+        -v step="$pin_step" -v pin_window="$pin_window_ns" 'BEGIN {
+            at = settle * 1e-9
+            for (k = 0; k < kicks + checks; ++k) {
+                share = k < kicks ? k / kicks : (k - kicks) / checks
+                printf "kick %.6e %.4e\n", at + share * cycle, (k < kicks ? 1 : 2) * charge
+                at += window * cycle
+            }
+            at += 0.5 * pin_window * 1e-9
+            printf "step itune %.6e %.4e\n", at, step
+            printf "step ilatch %.6e %.4e\n", at + pin_window * 1e-9, step
+            printf "end %.6e\n", at + 2 * pin_window * 1e-9
+        }'
+}
+
+# Each kick is a 4 ps triangle carrying its charge
+isf_sources() {
+    awk -v node="$1" '
+        $1 == "kick" { t = $2; peak = $3 / 2e-12
+                       kick = kick sprintf(" %.6e 0 %.6e %.6e %.6e 0", t - 2e-12, t, peak, t + 2e-12) }
+        $1 == "step" { line[$2] = sprintf("I%s 0 %s pwl(0 0 %.6e 0 %.6e %.4e)", $2, $2, $3, $3 + 50e-12, $4) }
+        END {
+            printf "Iisf 0 %s pwl(0 0%s)\n", node, kick
+            print line["itune"]; print line["ilatch"]
+        }' "$2"
+}
+
+isf_run() {
+    local node
+    node=$(isf_node) || return 1
+    isf_schedule > isf_schedule.txt || return 1
+    spice isf \
+        ".param band=$band vctrl_set=$estimate" \
+        ".include $root/benches/ring.cir" \
+        "$(isf_sources "$node" isf_schedule.txt)" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save bufp bufn" \
+        "tran $isf_cap $(awk '$1 == "end" { print $2 }' isf_schedule.txt) 0 $isf_cap" \
+        "wrdata isf.dat bufp bufn" ".endc"
+}
+
+# .noise of the same deck at its operating point, where every pair of the ring is
+# balanced as at its crossings: at the kicked node into the kick's source, at the
+# tuning pins into the steps' sources, and across the two pins for each device's
+# cross term. KLU breaks .noise, so these decks keep the default solver.
+noise_ring_run() {
+    local node
+    node=$(isf_node) || return 1
+    solvers=default spice noise_ring \
+        ".param band=$band vctrl_set=$estimate" \
+        ".include $root/benches/ring.cir" \
+        "Iisf 0 $node dc 0 ac 1" "Iitune 0 itune dc 0 ac 1" "Iilatch 0 ilatch dc 0 ac 1" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "noise v($node) Iisf dec 10 1e3 1e10 1" "setplot noise1" "wrdata noise_node.dat all" \
+        "noise v(itune) Iitune dec 10 1e3 1e9 1" "setplot noise3" "wrdata noise_tune.dat all" \
+        "noise v(ilatch) Iilatch dec 10 1e3 1e9 1" "setplot noise5" "wrdata noise_latch.dat all" \
+        "noise v(itune,ilatch) Iitune dec 10 1e3 1e9 1" "setplot noise7" "wrdata noise_pins.dat all" ".endc"
+}
+
+# The filter with every switch closed and the master reset to Vmid, near the
+# lock point: its noise at vctrl integrates to the kT/C that each update samples.
+noise_filter_run() {
+    solvers=default spice noise_filter \
+        "Vvdd vdd 0 {vdd}" "Vxo xo 0 0" "Vmid vmid 0 dc {vdd/2} ac 1" \
+        "Vphi1 phi1 0 {vdd}" "Vphi1b phi1b 0 0" "Vphi2 phi2 0 {vdd}" "Vphi2b phi2b 0 0" \
+        "Vrst rst 0 {vdd}" "Vrstb rstb 0 0" \
+        ".param trim=$trim" "Vt0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}" \
+        "Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}" "Vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}" \
+        "Xmssf vdd 0 xo phi1 phi1b phi2 phi2b rst rstb vmid t0 t1 t2 vmaster vctrl mssf" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "noise v(vctrl) Vmid dec 10 1e3 1e12 1" "setplot noise1" "wrdata noise_filter.dat all" ".endc"
+}
+
+noise_runs() {
+    isf_run && noise_ring_run && noise_filter_run
+}
+
+# ------------------------------------------------------------------------------
 # Two-run scheme
 # ------------------------------------------------------------------------------
 scheme() {
@@ -508,14 +609,20 @@ scheme() {
             "$level_low" "$level_mid" "$level_high" $local_points) > fit.log 2>&1 ||
             { echo "error: benches/fit.sh failed, see $work/fit.log" >&2; return 1; }
     }
-    local warm_job
-    warmup_run & warm_job=$!
+    # The noise runs follow the warm-up in its slot, beside the settling run, and
+    # are waited for only when their figures are printed.
+    local noise_job
+    rm -f warmup.done
+    { warmup_run && touch warmup.done && noise_runs; } & noise_job=$!
     fit_step
     split_fit fit/fit.txt "$local_points" > fit_local.txt
     split_fit fit/fit.txt "$level_low $level_mid $level_high" > fit_wide.txt
     read_fit fit_local.txt
     settling_run
-    wait "$warm_job" || exit 1
+    until [ -e warmup.done ]; do
+        kill -0 "$noise_job" 2> /dev/null || { [ -e warmup.done ] || exit 1; }
+        sleep 1
+    done
 
     # Warm-up figures at its end, and the restart point. The transistor runs start
     # in the quiet stretch from the detector's answer to the fb falling edge to the
@@ -608,6 +715,26 @@ scheme() {
     "$bin/loopmeas" locked --data locked.dat --fref "$fref" --n "$divide" --last "$measured" \
         --kv "$kv" --vdd "$vdd" --vcc "$vcc" --preset "$run_vctrl" > locked.txt
 
+    # Jitter estimate through the model's loop at the lock point
+    local noise_ok=1
+    wait "$noise_job" || { noise_ok=0; echo "error: the noise runs failed, see $work/isf.log and $work/noise_*.log" >&2; }
+    if [ $noise_ok = 1 ] && [ $wide_ok = 1 ]; then
+        "$bin/loopmodel" jitter --isf isf.dat --schedule isf_schedule.txt \
+            --node-noise noise_node.dat --tune-noise noise_tune.dat --latch-noise noise_latch.dat \
+            --pins-noise noise_pins.dat --filter-noise noise_filter.dat \
+            --ring-source "ring=xvco:other" --ring-source "dividers=xbuf,xdiv,xconv:all" \
+            --pin-source "mirrors=xvco:mos" --pin-source "v2i=xv2i:all" --pin-source "bias=xbias:all" \
+            --filter-source "filter=xmssf:all" \
+            --k "$(figure k model_wide.txt)" --update "$(figure update model_wide.txt)" \
+            --latency "$(figure latency_periods model_wide.txt)" --fref "$fref" --n "$divide" \
+            --kpd-per-ui "$kpd_per_ui" --from 1e4 --to 50e6 \
+            --pin-before 3e-9 --pin-settle 4e-9 --pin-after "$(calc "$pin_window_ns - 4")e-9" \
+            --out jitter_spectrum.txt > jitter.txt 2> jitter.log ||
+            { noise_ok=0; echo "error: loopmodel jitter failed, see $work/jitter.log" >&2; }
+    else
+        noise_ok=0
+    fi
+
     echo "band = $band"
     echo "trim = $trim"
     echo "kv_mhz_per_v = $(calc "$kv / 1e6")"
@@ -634,20 +761,25 @@ scheme() {
         grep -E '^(k_error_pct|latency_error_periods) = ' step_gain.txt
     fi
     cat locked.txt
+    if [ $noise_ok = 1 ]; then
+        cat jitter.txt
+    fi
 
     # The fit script counts its own runs, the MSSF bench's among them.
-    local cpu_fit cpu_warmup cpu_settle cpu_step cpu_locked
+    local cpu_fit cpu_warmup cpu_settle cpu_step cpu_locked cpu_noise
     cpu_fit=$(calc "$(cpu_of ring_*.cpu ctrl_ref.cpu) + $(figure fit_cpu_s fit.log)")
     cpu_warmup=$(cpu_of warmup.cpu)
     cpu_settle=$(cpu_of settle.cpu)
     cpu_step=$(cpu_of step_later.cpu step_earlier.cpu)
     cpu_locked=$(cpu_of locked.cpu)
+    cpu_noise=$(cpu_of $(ls isf.cpu noise_ring.cpu noise_filter.cpu 2> /dev/null))
     echo "cpu_fit_s = $cpu_fit"
     echo "cpu_warmup_s = $cpu_warmup"
     echo "cpu_settle_s = $cpu_settle"
     echo "cpu_step_s = $cpu_step"
     echo "cpu_locked_s = $cpu_locked"
-    echo "cpu_s = $(calc "$cpu_fit + $cpu_warmup + $cpu_settle + $cpu_step + $cpu_locked")"
+    echo "cpu_noise_s = $cpu_noise"
+    echo "cpu_s = $(calc "$cpu_fit + $cpu_warmup + $cpu_settle + $cpu_step + $cpu_locked + $cpu_noise")"
 }
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,8 @@
 #   fit=FOLDER     a model bench fit folder (fit.txt), once a corner
 #   settle=FOLDER  a loop bench folder (settle.dat, settle.txt, header.spice),
 #                  once a corner
+#   noise=FOLDER   a loop bench folder (jitter_spectrum.txt, jitter.txt,
+#                  header.spice)
 #   layout=GDS     the drawn vco cell (make layout writes build/layout/vco.gds)
 # Every PNG in doc/img is made here, from the folder named on the command line.
 set -euo pipefail
@@ -130,6 +132,35 @@ plot "$scratch/step.dat" using 1:2 with linespoints lw 1.5 pt 7 lc rgb "navy" ti
      "$scratch/model.dat" using 1:2 with linespoints lw 1.5 pt 6 dt 2 lc rgb "dark-red" title "model, same fit"
 PLOT
     echo "wrote $out/phase_step.png from $folder"
+}
+
+# ------------------------------------------------------------------------------
+# Phase noise by source
+# ------------------------------------------------------------------------------
+# Closed-loop single-sideband phase noise at 2.8 GHz, one column a source, as
+# loopmodel jitter wrote it in the loop bench
+
+noise_figure() {
+    local folder=$1 name jitter columns
+    for file in jitter_spectrum.txt jitter.txt header.spice; do need "$folder/$file"; done
+    name=$(corner "$folder/header.spice")
+    jitter=$(figure jitter_ps "$folder/jitter.txt")
+    columns=$(awk 'NR == 1 { print NF; exit }' "$folder/jitter_spectrum.txt")
+
+    gnuplot <<PLOT
+set terminal pngcairo size 640,420 font ",10"
+set output "$out/phase_noise.png"
+set logscale x
+set format x "10^{%T}"
+set xlabel "offset from 2.8 GHz (Hz)"
+set ylabel "L (dBc/Hz)"
+set grid
+set key top right font ",8"
+set title "Phase noise by source at $name, estimate (loop bench, schematic), $jitter ps rms"
+plot for [column = 2:$columns] "$folder/jitter_spectrum.txt" using 1:column with lines \
+     lw (column == $columns ? 2.5 : 1.2) title columnheader(column)
+PLOT
+    echo "wrote $out/phase_noise.png from $folder"
 }
 
 # ------------------------------------------------------------------------------
@@ -263,6 +294,7 @@ for pair in "$@"; do
     case $kind in
         bands)  tuning_curves "$folder" ;;
         loop)   loop_figures "$folder" ;;
+        noise)  noise_figure "$folder" ;;
         fit)    fits+=("$folder") ;;
         settle) settles+=("$folder") ;;
         *)      echo "error: no figure is made from a $kind folder" >&2; exit 1 ;;

@@ -115,10 +115,10 @@ logic-clean:
 # Loop model, its program and tests
 # ------------------------------------------------------------------------------
 
-MODEL          := fit fitting loop_model loop_analysis zdomain sweep
+MODEL          := fit fitting loop_model loop_analysis zdomain sweep jitter
 MODEL_OBJECTS  := $(MODEL:%=$(OBJ)/%.o)
 MODEL_TESTS    := tests/test_fit tests/test_zdomain tests/test_loop_model tests/test_sweep \
-                  tests/test_acquisition
+                  tests/test_acquisition tests/test_jitter
 ACQUISITION    := $(OBJ)/acquisition.o $(LOGIC_LIBRARY)
 MODEL_CASES    := $(abspath ../tests/cases/model)
 MODEL_SCRATCH  := $(abspath $(BUILD)/tmp/model_tests)

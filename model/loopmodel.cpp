@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #include "fit.hpp"
 #include "fitting.hpp"
+#include "jitter.hpp"
 #include "loop_analysis.hpp"
 #include "loop_model.hpp"
 #include "measure.hpp"
@@ -28,13 +29,22 @@ const char* usage =
     "       loopmodel step --fit FIT --band B --trim T --divide P --step-ui X --periods M\n"
     "                      [--vctrl V]\n"
     "       loopmodel trim-map --fit FIT [--fit FIT ...] --out SVH\n"
+    "       loopmodel jitter --isf DAT --schedule TXT --node-noise DAT --tune-noise DAT\n"
+    "                        --latch-noise DAT --pins-noise DAT --filter-noise DAT --ring-source RULE...\n"
+    "                        --pin-source RULE... --filter-source RULE... --k K --update A\n"
+    "                        --latency L --fref HZ --n N --kpd-per-ui V --from HZ --to HZ\n"
+    "                        --pin-before S --pin-settle S --pin-after S --out TXT\n"
     "\n"
     "LIST lines are 'band vctrl run.dat'. step prints err_<k>_ps, the k-th fb rising edge\n"
     "after the k-th stepped ref edge less the locked offset (negative after a later ref),\n"
     "and cycles_<k>, the ring cycles between stepped ref edges k and k + 1. It also prints\n"
     "the loop gain k, latency_periods and the slave update at the fitted lock point, and\n"
     "k_fitted and latency_fitted_periods, the step fit of the bench read from the model's\n"
-    "own mirrored step.\n";
+    "own mirrored step.\n"
+    "jitter prints jitter_ps over --from to --to at N fref and each source's share. A RULE\n"
+    "is 'name=instance,...:kind' with kind all, mos or other; ring sources reach phase\n"
+    "through the ISF at the kicked node, pin sources through the measured gains of the\n"
+    "tuning pins, and filter sources as one sample a period through the detector.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -493,6 +503,173 @@ int command_trim_map(const Options& options)
     return 0;
 }
 
+
+// ------------------------------------------------------------------------------
+// jitter
+// ------------------------------------------------------------------------------
+
+std::vector<SourceRule> source_rules(const Options& options, const std::string& name)
+{
+    std::vector<SourceRule> rules;
+    for (const std::string& text : options.all(name))
+        rules.push_back(parse_source_rule(text));
+    if (rules.empty())
+        throw UsageError("option " + name + " is required");
+    return rules;
+}
+
+int command_jitter(const Options& options)
+{
+    // Kicks, ISF and the pins' gains
+    const Schedule schedule = read_schedule(options.text("--schedule"));
+    const Waveform isf_run  = Waveform::read_file(options.text("--isf"));
+    std::vector<double> difference(isf_run.rows());
+    for (std::size_t k = 0; k < difference.size(); ++k)
+        difference[k] = isf_run.column("bufp")[k] - isf_run.column("bufn")[k];
+    const std::vector<double> crossings = rising_crossings(isf_run.time(), difference);
+
+    const std::vector<KickResponse> responses = kick_responses(crossings, schedule.kicks);
+    const Isf isf = isf_from_responses(responses);
+    const double nonlinearity = isf_nonlinearity(isf, responses);
+    const double ring_hz = 1.0 / ((crossings.back() - crossings.front()) / (crossings.size() - 1));
+    figure("isf_ring_hz", ring_hz, 6);
+    figure("isf_kicks", static_cast<double>(isf.phase.size()), 3);
+    figure("isf_rms_rad_per_fc", 1e-15 * isf.rms, 4);
+    figure("isf_dc_rad_per_fc", 1e-15 * isf.dc, 4);
+    figure("isf_peak_rad_per_fc", 1e-15 * isf.peak, 4);
+    figure("isf_nonlinearity_pct", 100.0 * nonlinearity, 3);
+    if (nonlinearity > 0.1)
+        throw ModelError("a kick of twice the charge departs from the ISF by more than 10 % of its peak");
+
+    const double before = options.number("--pin-before");
+    const double settle = options.number("--pin-settle");
+    const double after  = options.number("--pin-after");
+    double tune_gain = 0.0, latch_gain = 0.0;
+    bool tune_found = false, latch_found = false;
+    for (const PinStep& step : schedule.steps) {
+        if (step.pin == "itune") {
+            tune_gain  = pin_gain(crossings, step, before, settle, after);
+            tune_found = true;
+        } else if (step.pin == "ilatch") {
+            latch_gain  = pin_gain(crossings, step, before, settle, after);
+            latch_found = true;
+        }
+    }
+    if (!tune_found || !latch_found)
+        throw ModelError(options.text("--schedule") + ": needs a step into itune and one into ilatch");
+    figure("tune_gain_mhz_per_ua", tune_gain * 1e-12, 4);
+    figure("latch_gain_mhz_per_ua", latch_gain * 1e-12, 4);
+
+    // Loop at this corner
+    LoopTransfer loop;
+    loop.gain    = options.number("--k");
+    loop.update  = options.number("--update");
+    loop.latency = options.number("--latency");
+    loop.fref    = options.number("--fref");
+    const double divide = options.number("--n");
+    const double kpd    = options.number("--kpd-per-ui");
+    const double from   = options.number("--from");
+    const double to     = options.number("--to");
+    if (!(divide > 0.0) || !(kpd > 0.0) || !(from > 0.0) || !(to > from) || to > loop.fref / 2.0)
+        throw UsageError("--n and --kpd-per-ui must be positive and --from to --to within half of --fref");
+    const double output_hz = divide * loop.fref;
+
+    std::vector<double> offsets;
+    for (double decade = std::log10(from); decade < std::log10(to); decade += 1.0 / 40.0)
+        offsets.push_back(std::pow(10.0, decade));
+    offsets.push_back(to);
+
+    struct Source {
+        std::string         name;
+        std::vector<double> phase;     // closed loop, rad^2/Hz at the output
+    };
+    std::vector<Source> sources;
+
+    // Ring side, through the ISF at the kicked node
+    const NoiseTable node = read_noise_table(options.text("--node-noise"));
+    const std::vector<SourceRule> ring_rules = source_rules(options, "--ring-source");
+    for (const SourceRule& rule : ring_rules) {
+        const Spectrum current{node.frequency, source_density(node, rule, true)};
+        const double high = density_at(current, ring_hz);
+        Source source{rule.name, {}};
+        for (double offset : offsets)
+            source.phase.push_back(isf_phase_density(isf, density_at(current, offset), high, offset) *
+                                   ring_transfer(loop, offset));
+        sources.push_back(source);
+    }
+
+    // Ring side, through the tuning pins' gains
+    const NoiseTable tune  = read_noise_table(options.text("--tune-noise"));
+    const NoiseTable latch = read_noise_table(options.text("--latch-noise"));
+    const NoiseTable pins  = read_noise_table(options.text("--pins-noise"));
+    const std::vector<SourceRule> pin_rules = source_rules(options, "--pin-source");
+    for (const SourceRule& rule : pin_rules) {
+        const Spectrum frequency{tune.frequency, pin_frequency_density(tune, latch, pins, rule, tune_gain, latch_gain)};
+        Source source{rule.name, {}};
+        for (double offset : offsets)
+            source.phase.push_back(fm_phase_density(1.0, density_at(frequency, offset), offset) *
+                                   ring_transfer(loop, offset));
+        sources.push_back(source);
+    }
+
+    // Detector side: the filter's sampled noise as an error of the detector
+    const NoiseTable filter = read_noise_table(options.text("--filter-noise"));
+    const std::vector<SourceRule> filter_rules = source_rules(options, "--filter-source");
+    for (const SourceRule& rule : filter_rules) {
+        const Spectrum voltage{filter.frequency, source_density(filter, rule, false)};
+        const double sample = std::sqrt(integrate(voltage, filter.frequency.front(), filter.frequency.back()));
+        figure("sample_" + rule.name + "_uv", 1e6 * sample, 4);
+        const double error = sample / (loop.update * kpd);
+        Source source{rule.name, {}};
+        for (double offset : offsets)
+            source.phase.push_back(std::pow(2.0 * M_PI * divide, 2) * 2.0 * error * error / loop.fref *
+                                   detector_transfer(loop, offset));
+        sources.push_back(source);
+    }
+
+    figure("unmatched_pins_pct",
+           100.0 * std::max(unmatched_share(tune, pin_rules), unmatched_share(latch, pin_rules)), 3);
+    figure("unmatched_filter_pct", 100.0 * unmatched_share(filter, filter_rules), 3);
+
+    // Integrated jitter by source and in all
+    std::vector<SourceShare> shares;
+    double total = 0.0;
+    for (const Source& source : sources) {
+        shares.push_back({source.name, integrate(Spectrum{offsets, source.phase}, from, to)});
+        total += shares.back().power;
+    }
+    for (std::size_t k = 0; k < sources.size(); ++k) {
+        const Spectrum phase{offsets, sources[k].phase};
+        figure("pn_1mhz_" + sources[k].name + "_dbc", 10.0 * std::log10(density_at(phase, 1e6) / 2.0), 4);
+        figure("jitter_" + sources[k].name + "_ps", 1e12 * jitter_from_phase(shares[k].power, output_hz), 4);
+        figure("share_" + sources[k].name + "_pct", 100.0 * shares[k].power / total, 3);
+    }
+    std::cout << "largest source: " << largest_source(shares).name << '\n';
+
+    // Closed-loop single-sideband phase noise by source, for the plots
+    std::ofstream output(options.text("--out"));
+    if (!output)
+        throw ModelError(options.text("--out") + ": cannot write");
+    output << "offset_hz";
+    for (const Source& source : sources)
+        output << ' ' << source.name;
+    output << " total\n";
+    for (std::size_t i = 0; i < offsets.size(); ++i) {
+        double sum = 0.0;
+        output << format_figure(offsets[i], 6);
+        for (const Source& source : sources) {
+            output << ' ' << fixed(10.0 * std::log10(source.phase[i] / 2.0), 2);
+            sum += source.phase[i];
+        }
+        output << ' ' << fixed(10.0 * std::log10(sum / 2.0), 2) << '\n';
+    }
+    if (!output)
+        throw ModelError(options.text("--out") + ": write failed");
+
+    figure("jitter_ps", 1e12 * jitter_from_phase(total, output_hz), 4);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -513,6 +690,12 @@ int main(int argc, char** argv)
             return command_step(Options(argc, argv, 2,
                                         {"--fit", "--band", "--trim", "--divide", "--step-ui",
                                          "--periods", "--vctrl"}));
+        if (command == "jitter")
+            return command_jitter(Options(argc, argv, 2,
+                {"--isf", "--schedule", "--node-noise", "--tune-noise", "--latch-noise", "--pins-noise", "--filter-noise",
+                 "--ring-source", "--pin-source", "--filter-source", "--k", "--update", "--latency", "--fref",
+                 "--n", "--kpd-per-ui", "--from", "--to", "--pin-before", "--pin-settle", "--pin-after",
+                 "--out"}));
         if (command == "trim-map")
             return command_trim_map(Options(argc, argv, 2, {"--fit", "--out"}));
         std::cerr << "error: unknown command '" << command << "'\n" << usage;

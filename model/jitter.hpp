@@ -1,0 +1,146 @@
+// ------------------------------------------------------------------------------
+// jitter.hpp  Ring ISF, noise sources and integrated jitter
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace tulip {
+
+// ------------------------------------------------------------------------------
+// Kicks and pin steps of the ISF run
+// ------------------------------------------------------------------------------
+
+struct Kick {
+    double time   = 0.0;               // s
+    double charge = 0.0;               // C into the node
+};
+
+struct PinStep {
+    std::string pin;
+    double time    = 0.0;              // s
+    double current = 0.0;              // A into the pin
+};
+
+struct Schedule {
+    std::vector<Kick>    kicks;
+    std::vector<PinStep> steps;
+};
+
+Schedule read_schedule(const std::string& path);
+
+// Rising zero crossings of a signal, linearly interpolated
+std::vector<double> rising_crossings(const std::vector<double>& time, const std::vector<double>& signal);
+
+struct KickResponse {
+    double phase       = 0.0;          // share of a cycle after the last rising crossing
+    double sensitivity = 0.0;          // phase advance per charge, rad/C
+    double charge      = 0.0;
+};
+
+// Lines fitted to fitted crossings before a kick and after skip cycles, compared
+// at the kick
+std::vector<KickResponse> kick_responses(const std::vector<double>& crossings, const std::vector<Kick>& kicks,
+                                         int fitted = 4, double skip = 2.0);
+
+struct Isf {
+    std::vector<double> phase;         // sorted, shares of a cycle
+    std::vector<double> sensitivity;   // rad/C
+    double rms  = 0.0;
+    double dc   = 0.0;
+    double peak = 0.0;
+};
+
+// From the kicks of the smallest charge, integrated over the cycle with wrap-around
+Isf isf_from_responses(const std::vector<KickResponse>& responses);
+double isf_at(const Isf& isf, double phase);
+
+// Largest departure of a larger kick from the ISF at its phase, as a share of the peak
+double isf_nonlinearity(const Isf& isf, const std::vector<KickResponse>& responses);
+
+// Frequency change per current of a pin step, Hz/A, from lines fitted to the
+// crossings in [step - before, step] and [step + settle, step + settle + after]
+double pin_gain(const std::vector<double>& crossings, const PinStep& step, double before, double settle,
+                double after);
+
+// ------------------------------------------------------------------------------
+// .noise tables and sources
+// ------------------------------------------------------------------------------
+
+struct NoiseTable {
+    std::vector<double> frequency;
+    std::vector<double> output;                            // V^2/Hz
+    std::vector<double> input;                             // input-referred, unit^2/Hz
+    std::map<std::string, std::vector<double>> devices;    // output V^2/Hz, device totals only
+};
+
+// ngspice wrdata of a noise1 plot with wr_vecnames. Component names may hold
+// spaces, and only each device's total is kept.
+NoiseTable read_noise_table(const std::string& path);
+
+// A source is the devices whose names start with one of the prefixes after the
+// kind letter and its dot, all devices or only the MOS or only the others.
+struct SourceRule {
+    std::string              name;
+    std::vector<std::string> prefixes;
+    enum class Kind { all, mos, other } kind = Kind::all;
+};
+
+SourceRule parse_source_rule(const std::string& text);   // "name=prefix,prefix:kind"
+bool rule_matches(const SourceRule& rule, const std::string& device);
+
+// Power density of the matched devices at each frequency, at the output or
+// referred to the input
+std::vector<double> source_density(const NoiseTable& table, const SourceRule& rule, bool referred);
+
+// Frequency density, Hz^2/Hz, of the matched devices through both tuning pins.
+// The run at the difference of the two pins gives each device's cross term, so
+// a source that moves both pins the same way counts as the gains' difference.
+std::vector<double> pin_frequency_density(const NoiseTable& tune, const NoiseTable& latch,
+                                          const NoiseTable& difference, const SourceRule& rule,
+                                          double tune_gain, double latch_gain);
+double unmatched_share(const NoiseTable& table, const std::vector<SourceRule>& rules);
+
+// ------------------------------------------------------------------------------
+// Spectra, loop transfer and jitter
+// ------------------------------------------------------------------------------
+
+struct Spectrum {
+    std::vector<double> frequency;     // increasing, Hz
+    std::vector<double> density;       // one-sided
+};
+
+// Power-law interpolation between points, which is exact for power laws
+double density_at(const Spectrum& spectrum, double frequency);
+double integrate(const Spectrum& spectrum, double from, double to);
+
+// Phase density, rad^2/Hz one-sided (twice the single-sideband L):
+// white and flicker current at the ISF's node, and current reaching frequency
+// through a measured gain
+double isf_phase_density(const Isf& isf, double node_density, double node_density_high, double offset);
+double fm_phase_density(double gain, double current_density, double offset);
+
+struct LoopTransfer {
+    double gain    = 0.0;              // K
+    double update  = 0.0;              // a
+    double latency = 0.0;              // periods
+    double fref    = 0.0;
+};
+
+// |1 / (1 + G)|^2, the ring side, and |G / (1 + G)|^2, the detector side
+double ring_transfer(const LoopTransfer& loop, double frequency);
+double detector_transfer(const LoopTransfer& loop, double frequency);
+
+// rms time from a phase density at the output frequency
+double jitter_from_phase(double phase_power, double output_frequency);
+
+struct SourceShare {
+    std::string name;
+    double      power = 0.0;           // integrated phase, rad^2
+};
+
+const SourceShare& largest_source(const std::vector<SourceShare>& sources);
+
+}  // namespace tulip
