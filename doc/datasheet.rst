@@ -680,6 +680,77 @@ The whole run agrees with the two-run scheme of CI within 3.0 ppm of lock error,
 and 0.4 dB of spur at every corner (section 7.2). At 4592 to 5282 CPU-seconds a corner it stays
 outside CI.
 
+7.4 Jitter estimate
+-------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+integrated jitter (figure loop.jitter_ps) is an estimate from simulated sensitivities and device
+noise. The TIE of section 7.2 comes from noiseless runs and is no measure of random jitter. The
+loop bench makes the estimate from three runs that follow the warm-up in its slot, beside the
+settling run, and from the model's loop at the lock point.
+
+1. The ISF run is the ring deck (ring, bias, V2I and their loads) at the bench's band and first
+   lock estimate, for 96 ns at the 1.8 ps cap. It takes 24 kicks of 2 fC spread over the cycle
+   at the ring node that the ring bench kicks, seven cycles apart, and four more at 4 fC. Each
+   kick's phase shift comes from lines fitted to four rising output crossings before it and four
+   from two cycles after it. The same run then steps 1 uA into itune and then into ilatch, and
+   the frequency change gives each pin's current-to-frequency gain.
+2. The ring deck's .noise runs at its operating point, where every pair of the ring is balanced
+   as at its crossings. They give the device noise referred as a current to the kicked node and
+   to each tuning pin, and across the two pins, which gives each device's cross term.
+3. The filter's .noise runs with every switch closed and the master reset to Vmid. The filter
+   (R1, the master, the sampling switch and the slave bank) counts as one source, whose noise at
+   vctrl integrates to the kT/C of the sampled node, about 209 uV at tt.
+
+The ring devices (every device of the vco cell but its MOS) reach phase through the ISF, their
+white noise through the ISF's rms and their low-frequency noise through its mean. The mirrors
+(the vco cell's MOS), the V2I and the bias reach frequency through the two pins' gains. A source
+that moves both pins the same way counts by the difference of the gains, since itune speeds the
+ring up and ilatch slows it down. These ring-side sources are shaped by 1/(1 + G) of the model's
+loop, with the K, update and latency that the bench's model prints at the lock point. The filter
+gives a fresh sample each update, taken as a detector error of that voltage over the update
+times Kpd, and is shaped by G/(1 + G). Each spectrum is integrated from 10 kHz to 50 MHz.
+
+Several parts are lumped or left out. All ring devices are referred to the one kicked node with
+the ring linearized at its balanced point, and the output devices of the tail mirrors appear
+only through their input devices. At the pins, the devices outside the listed sources (the vco
+cell's own resistors and HBTs, the bench's loads and its 1 kohm control sources) are not
+counted. They hold up to 13 % of the pins' noise up to 50 MHz and 29.5 % near 800 MHz (figure
+unmatched_pins_pct). The filter's sample counts as a master error divided by the update, the
+larger of the two readings.
+
+The estimate at tt is listed below (``signoff sim signoff/tulip_span.toml loop --corner tt`` on
+commit 7d3cd72, whose last step ran the loop model of commit d58bb2e, schematic on the stand-in
+ring). The ISF's rms is 0.00883 rad/fC with a mean of 0.00013 rad/fC and a peak of 0.0185
+rad/fC. The 4 fC kicks lay within 7.3 % of the ISF's peak, which is about the interpolation
+error between kicks. The gains are 23.2 MHz/uA at itune and -25.3 MHz/uA at ilatch, and the loop
+has K = 0.2503, an update of 0.515 and 1.648 periods of latency.
+
+=======================  ======================  =========  ========
+Source                   Closed-loop L at 1 MHz  ps rms     Share
+                         (dBc/Hz)
+=======================  ======================  =========  ========
+V2I                      -91.8                   5.10       48.5 %
+Bias                     -91.9                   3.64       24.7 %
+Tail and tuning mirrors  -96.7                   3.11       18.0 %
+Filter                   -101.5                  1.89       6.7 %
+Ring devices             -107.3                  1.09       2.2 %
+Buffer and dividers      -176.2                  0.0004     0.0 %
+All                      -87.9                   7.33       100 %
+=======================  ======================  =========  ========
+
+The estimate meets the limit of 10 ps at tt and misses the stretch goal of 7 ps. Most of it is
+the noise of the tuning path, which the ring turns into frequency with a gain of about 23
+MHz/uA. The V2I leads, mostly with the white noise of one resistor, and the mirrors' share is
+mostly flicker noise. Below the loop bandwidth this noise is shaped only by the loop's gain, so
+a lower K raises it, and the slow corner, with K down to 0.18 (section 6.2), has not been run.
+The three noise runs took 282 CPU-seconds, 276 of them in the ISF run, and ended about 8 minutes
+before the locked run, so the bench's longest path did not grow. That bench took 2140 CPU-
+seconds and 1045 s of wall time, with no other bench beside it. The loop bench at fast was
+already 55 CPU-seconds over its budget of 2700 (section 10.1), and the noise runs add to it.
+
+.. image:: img/phase_noise.png
+
 8. Control logic
 ================
 
@@ -922,7 +993,8 @@ the clean-clone run of commit 7a2ebea, it holds the following.
 
 * Model rows: loop_latency (1.852 and 1.901 periods at tt and slow against 1.7),
   loop_gain_low (0.1772 at slow and 0.2274 at tt against 0.23) and loop_gain_high (0.333 at
-  fast and 0.3002 at tt against 0.30), all in section 6.2. The jitter estimate is not built.
+  fast and 0.3002 at tt against 0.30), all in section 6.2. The jitter estimate gives 7.33 ps
+  at tt against 10 (section 7.4), and slow and fast have not been run with it.
 * Loop bench row: loop_latency_agreement, where the transistors' step gives a latency 0.154
   (tt) and 0.209 (slow) of a period shorter than the model's against 0.15 (section 7.2). Every
   other row of the transistor loop is met at every corner. The locked run's measured periods
