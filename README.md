@@ -55,7 +55,7 @@ signoff/vco.toml.
 | Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.59 MHz | fast | tt 8.02, slow 6.58 | model |
 | Peaking after trim (peaking) | 1.5 dB or less | 0.50 dB | fast | tt 0.48, slow 0.06 | model |
 | Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.85 | model with the logic |
-| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | not built | | | |
+| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 7.33 ps | tt | slow and fast not run | estimate from .noise and the ring ISF through the model's loop, loop bench of commit 7d3cd72 (datasheet 7.4) |
 | Lock error, typical corner (lock_typical) | 25 ppm or less | 0.04 ppm | tt | | schematic, loop bench |
 | Lock error, every corner (lock) | 25 ppm or less | 3.26 ppm | slow | tt 0.04, fast 0.94 | schematic, loop bench |
 | Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -59.4 dBc | fast | tt -68.9, slow -75.3 | schematic, loop bench |
