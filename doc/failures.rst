@@ -1072,3 +1072,23 @@ preset error reached -829 and +1611 ppm. The snapshot and presets are the steady
 warm-up's 7 ps cap, so the finer cap starts the ring off its lock point and the measured window
 still holds the pull-in. A 1.8 ps figure of the settled loop needs a warm-up and presets at that
 cap, or a longer lead-in; pending key locked_step stays.
+
+
+88. Filter noise from the whole loop deck's operating point
+===========================================================
+
+A first .noise of the filter side used the whole loop deck at its operating point (tt,
+schematic, band 12). With ref low and phi1 closed there, vmaster settled at 0.1 mV and vctrl at
+12 mV, far from the lock point, and ngspice stopped in the noise analysis. The bench now runs the
+filter cell alone with every switch closed and the master reset to Vmid, which puts the switches
+at their mid-rail bias.
+
+
+89. ISF kicks six cycles apart
+==============================
+
+With the kicks six target cycles apart, the last single kick (23/24 of a cycle late) was
+followed by the first check kick (no offset) only about six ring cycles later. The four
+crossings fitted from two cycles after that kick then reached past the check kick, and the
+loop model refused the run (ISF run at tt, schematic). The kicks are now seven cycles apart, and
+the model still refuses any kick whose fit overlaps the next one.
