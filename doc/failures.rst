@@ -1079,9 +1079,9 @@ cap, or a longer lead-in; pending key locked_step stays.
 
 A first .noise of the filter side used the whole loop deck at its operating point (tt,
 schematic, band 12). With ref low and phi1 closed there, vmaster settled at 0.1 mV and vctrl at
-12 mV, far from the lock point, and ngspice stopped in the noise analysis. The bench now runs the
-filter cell alone with every switch closed and the master reset to Vmid, which puts the switches
-at their mid-rail bias.
+12 mV, far from the lock point, and the noise analysis stopped on too many iterations without
+convergence. The bench now runs the filter cell alone with every switch closed and the master
+reset to Vmid, which puts the switches at their mid-rail bias.
 
 
 89. ISF kicks six cycles apart
