@@ -1101,3 +1101,23 @@ off, but a live one was not. The live limit is now widened by its own count, two
 doubled 8-cycle window, and the sweep ends with no such case at tt, slow and fast on the same
 fits. A band that holds the target only within that count and does not lock is still caught by
 the lock timeout.
+
+
+90. Filter noise from the whole loop deck's operating point
+===========================================================
+
+A first .noise of the filter side used the whole loop deck at its operating point (tt,
+schematic, band 12). With ref low and phi1 closed there, vmaster settled at 0.1 mV and vctrl at
+12 mV, far from the lock point, and the noise analysis stopped on too many iterations without
+convergence. The bench now runs the filter cell alone with every switch closed and the master
+reset to Vmid, which puts the switches at their mid-rail bias.
+
+
+91. ISF kicks six cycles apart
+==============================
+
+With the kicks six target cycles apart, the last single kick (23/24 of a cycle late) was
+followed by the first check kick (no offset) only about six ring cycles later. The four
+crossings fitted from two cycles after that kick then reached past the check kick, and the
+loop model refused the run (ISF run at tt, schematic). The kicks are now seven cycles apart, and
+the model still refuses any kick whose fit overlaps the next one.
