@@ -156,7 +156,7 @@ set xlabel "offset from 2.8 GHz (Hz)"
 set ylabel "L (dBc/Hz)"
 set grid
 set key top right font ",8"
-set title "Phase noise by source at $name, estimate (loop bench, schematic), $jitter ps rms"
+set title "Phase noise by source at $name, estimate (loop bench, extracted ring), $jitter ps rms"
 plot for [column = 2:$columns] "$folder/jitter_spectrum.txt" using 1:column with lines \
      lw (column == $columns ? 2.5 : 1.2) title columnheader(column)
 PLOT

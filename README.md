@@ -34,37 +34,35 @@ spice/pll_core.sp connects them.
 
 ## 2. Results
 
-The figures below come from the clean-clone run of commit 7a2ebea (`.ci/run` with an empty
+The figures below come from the clean-clone run of commit 080d9fe (`.ci/run` with an empty
 HOME, which runs `signoff run signoff/tulip_span.toml -j 8` and `signoff run signoff/vco.toml
--j 3` side by side, 2026-12-22, 8 cores). That run took 2752 s, with three whole transistor
-runs at the lowest priority beside it; the sign-off's spec stage took 2002 s and its fault
-stage 642 s. Each figure is given at its worst corner with the
-others beside it. "Schematic" means the hand-written transistor netlists simulated in ngspice
-with the kit's models, with the vco cell as its stand-in: the drawn netlist with the
-extraction's wire loads lumped (datasheet, section 4.4). "Model" means the event-driven loop
-model fitted at each corner to those schematic benches in the same run, with the Verilated
-logic around it. "Extracted" means the drawn vco cell's extraction, simulated alone in
-signoff/vco.toml.
+-j 3` side by side, 2026-12-22, 8 cores). That run took 3226 s; the sign-off's spec stage took 2186
+s and its fault stage 969 s. Each figure is given at its worst corner
+with the others beside it. "Extracted" means that the bench simulates the drawn vco cell's
+extraction (capacitance only) with every other block as its hand-written transistor netlist, in
+ngspice with the kit's models; every bench that holds the ring does so. "Schematic" means the
+hand-written transistor netlists alone. "Model" means the event-driven loop model fitted at each
+corner to those benches in the same run, with the Verilated logic around it.
 
 | Row | Limit | Worst figure | Corner | Others | Source |
 |---|---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | 17.6 % | tt | slow 30.6, fast 35.9 | schematic, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 28.6 % | fast | tt 32.7, slow 31.6 | schematic, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 31.4 % | tt, sample 3 | 31.4 to 36.8 | schematic, bands bench |
-| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.78 MHz | slow | tt 7.59, fast 8.09 | model |
-| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.59 MHz | fast | tt 8.02, slow 6.58 | model |
-| Peaking after trim (peaking) | 1.5 dB or less | 0.50 dB | fast | tt 0.48, slow 0.06 | model |
-| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.85 | model with the logic |
-| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 7.33 ps | tt | slow and fast not run | estimate from .noise and the ring ISF through the model's loop, loop bench of commit 7d3cd72 (datasheet 7.4) |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.04 ppm | tt | | schematic, loop bench |
-| Lock error, every corner (lock) | 25 ppm or less | 3.26 ppm | slow | tt 0.04, fast 0.94 | schematic, loop bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -59.4 dBc | fast | tt -68.9, slow -75.3 | schematic, loop bench |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 0.97 ps | fast | tt 0.38, slow 0.76 | schematic, loop bench |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 335 mV | slow | tt 411, fast 465 | schematic, loop bench |
-| Power at 2.8 GHz (power) | 50 mW or less | 28.1 mW | tt | | schematic, loop bench |
-| Model against transistors, phase step (model_agreement) | 20 % or less | 1.93 % | fast | tt 1.54, slow 1.19 | schematic and model, loop bench |
+| Every setting inside a band (setting_in_band) | 0 % or more | 16.1 % | fast | tt 33.0, slow 23.6 | extracted, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 26.4 % | fast | tt 30.4, slow 28.8 | extracted, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 26.6 % | tt, sample 2 | 26.6 to 32.8 | extracted, bands bench |
+| Comb ends beyond the search's guard (comb_guard, project row) | 0 % or more | 0.60 % | fast | tt 12.4, slow 0.68 | extracted, bands bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 5.11 MHz | slow | tt 7.09, fast 8.36 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.76 MHz | fast | tt 7.84, slow 6.65 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.57 dB | fast | tt 0.29, slow 0.07 | model |
+| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.83 | model with the logic |
+| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 8.86 ps | slow | tt 7.41, fast 5.99 | estimate from .noise and the ring ISF through the model's loop, loop bench (datasheet 7.4) |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.82 ppm | tt | | extracted, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 0.84 ppm | slow | tt 0.82, fast 0.39 | extracted, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -55.8 dBc | fast | tt -61.5, slow -65.2 | extracted, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 1.37 ps | fast | tt 0.62, slow 0.30 | extracted, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 335 mV | slow | tt 411, fast 464 | extracted, loop bench |
+| Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | extracted, loop bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 1.95 % | fast | tt 1.27, slow 1.54 | extracted and model, loop bench |
 | Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.581 V | fast | tt 1.352, slow 1.156 | extracted, vco_drawn bench |
-| Stand-in against the drawn ring (standin_agreement) | -3 to 3 % | -2.70 % | fast | tt -2.01, slow -1.20 | extracted and stand-in, vco_drawn bench |
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 107, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
@@ -72,24 +70,23 @@ signoff/vco.toml.
 
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
-gain spread and power) are met at every corner in the same run. The vctrl step at a trim
-change under the hold is 6.18, 7.26 and 8.15 mV at tt, slow and fast against 12 mV. The model
-bench sweeps the ring's scale from 0.90 to 1.10 in 201 steps through the logic at each corner
-(5025 cases: reset, the 12 divide changes, and divide writes in the bias wait and the
-self-test), and no case ends in search_fail while a band's table range holds the target. The
-loop bench fits K and latency to the transistors' step response: K agrees with the model's at
-the lock point within 3.7 % (tt), 1.9 % (slow) and 1.0 % (fast).
+power) are met at every corner in the same run. The vctrl step at a trim change under the hold
+is 6.18, 7.26 and 8.15 mV at tt, slow and fast against 12 mV. The model bench sweeps the ring's
+scale from 0.90 to 1.10 in 201 steps through the logic at each corner (5025 cases: reset, the
+12 divide changes, and divide writes in the bias wait and the self-test), and no case ends in
+search_fail while a band's table range holds the target. The loop bench fits K and latency to
+the transistors' step response. K agrees with the model's at the lock point within 2.1 % (tt),
+0.27 % (slow) and 0.08 % (fast), and the latency within -0.064, -0.042 and -0.060 of a period.
 
-These project rows are missed and listed in signoff/pending: the loop latency (1.901 periods
-at slow and 1.852 at tt against 1.7, 1.665 at fast), the loop gain window (K of 0.1772 at
-slow and 0.2274 at tt against 0.23, 0.333 at fast and 0.3002 at tt against 0.30), and the
-latency agreement (the transistors' step is 0.154, 0.209 and 0.118 period shorter than the
-model's at tt, slow and fast, against 0.15).
+These project rows are missed and listed in signoff/pending: the loop latency (1.943 periods
+at slow, 1.735 at tt and 1.723 at fast against 1.7), the loop gain window (K of 0.1794 at slow
+and 0.2231 at tt against 0.23, 0.3405 at fast and 0.3021 at tt against 0.30) and the ring's
+local gain spread (15.9, 16.9 and 13.1 % at tt, slow and fast against 10 %).
 
-The loop bench took 2182, 2351 and 2755 CPU-seconds (cpu_s, one ngspice thread a run) and
-1754, 1822 and 2002 s of wall time at tt, slow and fast, under the full load of that run. The
-bands bench took 295 to 485 CPU-seconds a run and the model bench 463 to 592. Section 7 of the
-datasheet describes the loop bench's runs.
+The loop bench took 2612, 2790 and 3394 CPU-seconds (cpu_s, one ngspice thread a run) and
+1883, 1911 and 2184 s of wall time at tt, slow and fast, under the full load of that run. The
+bands bench took 330 to 455 CPU-seconds a run and the model bench 607 to 784. Section 10.1 of
+the datasheet lists every bench's CPU time.
 
 ### 2.1 Drawn ring and planted faults
 
@@ -111,10 +108,11 @@ the Debian packages it uses (make, g++, time, verilator, iverilog); ngspice, the
 `signoff` come with the machine image, as does the Python with KLayout's module (`$PYTHON_EXE`)
 that `make layout` runs. `doc/plots.sh` needs gnuplot (gnuplot-nox).
 
-The main job fits the loop model at one corner to the schematic benches, sweeps the ring's
-scale through the logic, and prints the per-setting table (band, lock phase, K, latency,
-poles, bandwidth and peaking after search and trim), the lock times and the rows that it
-misses, in about ten minutes. It exits 0 whenever the bench ran to its end:
+Every bench that holds the ring simulates the drawn cell's extraction, so each target below
+draws the layout first. The main job fits the loop model at one corner to the benches,
+sweeps the ring's scale through the logic, and prints the per-setting table (band, lock phase,
+K, latency, poles, bandwidth and peaking after search and trim), the lock times and the rows
+that it misses, in about ten minutes. It exits 0 whenever the bench ran to its end:
 
     make dynamics CORNER=tt
 
@@ -128,8 +126,14 @@ at every corner, run on a patched copy in build/ with:
 
     make fault-band-elements
 
+The bands bench at the kit's wire corners (the vco's extracted capacitance scaled by 1.1 at
+slow and 0.9 at fast) runs outside CI, and its result stands in signoff/pending (key
+wire_corner):
+
+    make wire-corner
+
 The drawn vco cell is written to build/layout/vco.gds, and judged alone (DRC, LVS, extraction
-and its Vce and stand-in rows on the extracted ring, in about ten minutes):
+and its Vce row on the extracted ring, in about ten minutes):
 
     make layout
     signoff run signoff/vco.toml
