@@ -365,16 +365,16 @@ loads and the comb. Each finding below names its fix and what covers it.
      - high
      - Cross capacitor of 13.5 fF, found on the extracted ring at three corners in a worktree
        (note 67) and in the design since commit 5b6085f.
-     - The band rows on the benches' stand-in (D-6), and row standin_agreement of
-       signoff/vco.toml.
+     - The band rows on the extracted ring, since commit 6aa3702 with the comb re-sized on
+       it (elements 21.7 to 10.1 fF, cross capacitor 13.0 fF, failure note 88).
    * - D-3
      - The extracted netlist costs about 34 % more CPU per ring run, and the landing before took
        6160 s of CI's 7200 (failure note 69).
      - high
-     - The benches simulate a stand-in: the drawn netlist with the extraction's wire loads
-       lumped (D-6), at the CPU of the old estimate, where the extracted netlist takes 20 %
-       more (failure note 70). The drawn cell itself is signed off alone.
-     - Open in signoff/pending (keys layout and loop_cpu_time).
+     - Since commit 6aa3702 every bench simulates the extracted ring, and the clean-clone run
+       of commit 080d9fe took 3226 s. The stand-in of D-6 is gone.
+     - Section 10.1 of the datasheet; the loop bench's wall time stays open in
+       signoff/pending (key loop_cpu_time).
    * - D-4
      - The schematic's Vce row (vce_vco) reads band 15 only. On the drawn ring the largest Vce
        is at band 0 and Vhi: 1.582 V at fast against 1.555 V at band 15, 18 mV under the
@@ -399,7 +399,7 @@ loads and the comb. Each finding below names its fix and what covers it.
      - The benches' ring (spice/vco_estimated.sp) takes pre_layout=0 and the drawn cell's
        extracted capacitance, lumped: 0.980 to 0.990 of the extracted ring at bands 0, 8 and
        15 (tt, hand-made ring deck).
-     - Row standin_agreement of signoff/vco.toml at every corner.
+     - Closed with the stand-in: the benches simulate the extraction itself (commit 6aa3702).
    * - D-7
      - The extraction splits the tail mirrors' 12 and 4 fingers into devices with their own
        junctions, where the drawn diffusion is shared. That raised band 15 by 1.0 % and band 0
@@ -407,7 +407,7 @@ loads and the comb. Each finding below names its fix and what covers it.
      - low
      - None: the stand-in keeps the drawn multi-finger devices, so up to 1 % of its distance
        from the extracted ring is the extraction's and not the stand-in's.
-     - Row standin_agreement of signoff/vco.toml.
+     - Closed with the stand-in (commit 6aa3702).
    * - D-8
      - The extraction, and so the stand-in, gives the wires' nominal capacitance at every
        corner. With the kit's capacitor corner on the wires as well (1.1 at slow), band 15 at
@@ -478,23 +478,29 @@ signoff/pending. The findings are listed below.
        extracted ring, 2.06 % under 1.6 GHz where the guard needs 2.78 %. standin_agreement
        does not read that point.
      - high
-     - None yet. Every bench is to simulate the extracted ring, with the comb re-sized on
-       it.
-     - Open in signoff/pending (key layout).
+     - Every bench simulates the extracted ring, and the comb was re-sized on it (failure
+       note 88). Band 0 at fast now starts 3.39 % under 1.6 GHz and band 15 at slow ends
+       3.13 % over 2.8 GHz (bands bench in the clean-clone run of commit 080d9fe).
+     - Project row comb_guard on the bands bench at every corner, 0.60 % over the guard at
+       fast and 0.68 % at slow.
    * - R-5
      - With the kit's capacitor corner on 27 to 30 fF of wire a ring node (1.1 at slow),
        band 15 at slow tops out at 2.756 GHz, so 2.8 GHz lies in no band.
      - high
      - None yet. Less wire on the ring nodes, a smaller cross capacitor, a smaller corner
-       shift or a wider band are the levers.
+       shift or a wider band are the levers. ``make wire-corner`` measures the case on the
+       extracted ring: 2.8 GHz lies in no band at slow, and at fast an overlap of 23.6 %
+       falls under 25 % (datasheet, section 5).
      - Open in signoff/pending (key wire_corner).
    * - R-6
      - At fast and band 0 the half-band secants give a gain spread of 5.5 %, while the local
        slopes at Vlo and Vhi (0.325 and 0.291 per V) spread 11.1 %. The band 15 figures of
        the datasheet are about twice too low, and the V2I flatness row uses the same secants.
      - medium
-     - None yet. Local slopes from the three-point quadratic, at band 0 and band 15.
-     - Open, issue not yet taken.
+     - Local slopes from the three-point quadratic, at band 0 and band 15, in the vco and v2i
+       benches (commit 8a8313c, failure note 86).
+     - Row tuning_flatness, met, and row vco_gain_spread, which reads 13.1 to 16.9 % on the
+       extracted ring and stands in signoff/pending.
    * - R-7
      - A divide write 50 reference periods after reset was held until the self-test ended and
        locked 26.9 us after the write. The lock time came from 13 cases on the nominal fit,
