@@ -934,9 +934,10 @@ fast      27.84, 27.92, 27.86     54.96, 55.25, 55.26
 The swapped band elements (smallest and largest exchanged) are run by ``make
 fault-band-elements``, which applies the patch to a copy in build/, runs the bands bench at the
 corners in FAULT_CORNERS (tt, slow and fast by default) and reads overlap_pct against the 25 %
-of band_overlap. On the cut bands bench it read -44.174, -45.643 and -52.951 % at tt, slow and
-fast, so the fault is caught at every corner (``make fault-band-elements`` on main at commit
-5db9b00, schematic, 215.6, 244.2 and 325.3 CPU-seconds).
+of band_overlap. With the patch the layout is drawn again, so the bench simulates the
+extraction of the faulted ring. It read -49.264, -49.838 and -59.344 % at tt, slow and fast, so
+the fault is caught at every corner (``make fault-band-elements`` on main at commit 9d926b3,
+extracted, 396.5, 314.5 and 431.7 CPU-seconds).
 
 10. Sign-off
 ============

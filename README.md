@@ -95,8 +95,8 @@ planted fault, the via stack under one band capacitor left out of layout/vco.py,
 The three planted faults of signoff/tulip_span.toml (the inverted band-search comparison, the
 halved V2I degeneration resistor and the divider bias mirror drawn with one finger's width)
 are caught in that run. The swapped band elements are kept outside CI (`make
-fault-band-elements`) and read an overlap of -44.2, -45.6 and -53.0 % at tt, slow and fast
-(datasheet, section 9). The rows not met yet and the parts not built yet are listed in
+fault-band-elements`) and read an overlap of -49.3, -49.8 and -59.3 % at tt, slow and fast
+on the extracted ring (datasheet, section 9). The rows not met yet and the parts not built yet are listed in
 signoff/pending, which CI prints.
 
 ## 3. Use
