@@ -23,13 +23,13 @@ divide-by-2 clock feeds the control logic, which runs the start-up, the self-tes
 search, the trim and the lock detection.
 
 Every figure below names the run that made it and says where it comes from. "Schematic" is
-the hand-written transistor netlist with estimated wire loads, simulated in ngspice with the
-kit's models, either through ``signoff sim signoff/tulip_span.toml BENCH --corner C -j 1`` or in
-a sign-off run (``.ci/run`` on a clean clone, 8 cores, the latest being the clean-clone run of
-commit 7a2ebea), as each section says. "Model" is the event-driven loop model fitted at each
-corner to those schematic benches.
-"Extracted" is the drawn vco cell alone, simulated on its extraction (section 4.4); no other
-figure comes from an extracted layout.
+the hand-written transistor netlist, simulated in ngspice with the kit's models, either through
+``signoff sim signoff/tulip_span.toml BENCH --corner C -j 1`` or in a sign-off run (``.ci/run``
+on a clean clone, 8 cores, the latest being the clean-clone run of commit 080d9fe), as each
+section says. "Extracted" is a bench that simulates the drawn vco cell's extraction with every
+other block as its schematic. Since commit 6aa3702 every bench that holds the ring does so
+(section 4.4); before it, those benches simulated a stand-in of the drawn ring. "Model" is the
+event-driven loop model fitted at each corner to those benches.
 
 2. Operating conditions
 =======================
@@ -88,7 +88,7 @@ simulate it.
 Block          Supply    Devices  Power (mW)  Main figure at tt
 =============  ========  =======  ==========  ===================================================
 bias           vcc       24       0.61 (3)    idiv 49.5 to 49.7 uA from -40 to 125 C
-vco            vcc       391      19.4 (1)    gain spread 7.5 % across band 15, largest Vce 1.35 V
+vco            vcc       391      19.4 (1)    local gain spread 15.9 %, largest Vce 1.35 V (4)
 v2i            vcc, vdd  26       0.69        ratio slope flat to 0.29 % from Vlo to Vhi
 ctrl_ref       vdd       30       0.281       Vlo, Vmid, Vhi at 0.396, 0.500, 0.604 vdd, settles in 9.1 ns
 xor_pd         vdd       54       0.055       812 ps delay, 0 ps between the ref and fb paths
@@ -103,7 +103,8 @@ monitor_fe     vdd       78       0.13        count error 0 over a known window
 =============  ========  =======  ==========  ===================================================
 
 (1) Ring and V2I at band 15, so the V2I is counted in the v2i line too. (2) Not measured apart
-from the detector and the clocks. (3) At 27 C.
+from the detector and the clocks. (3) At 27 C. (4) Extracted ring, vco bench in the clean-clone
+run of commit 080d9fe.
 
 4.2 Filter
 ----------
