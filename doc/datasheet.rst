@@ -711,9 +711,9 @@ Several parts are lumped or left out. All ring devices are referred to the one k
 the ring linearized at its balanced point, and the output devices of the tail mirrors appear
 only through their input devices. At the pins, the devices outside the listed sources (the vco
 cell's own resistors and HBTs, the bench's loads and its 1 kohm control sources) are not
-counted. They hold up to 13 % of the pins' noise up to 50 MHz and 29.5 % near 800 MHz (figure
-unmatched_pins_pct). The filter's sample counts as a master error divided by the update, the
-larger of the two readings.
+counted (figure unmatched_pins_pct, below). The filter's .noise takes Vmid from an ideal
+source, so the noise of ctrl_ref's reset level is not counted either. The filter's sample
+counts as a master error divided by the update, the larger of the two readings.
 
 The estimate at each corner is listed below by source (loop bench in the clean-clone run of
 commit 080d9fe, extracted ring), with each source's closed-loop phase noise at 1 MHz offset and
