@@ -67,10 +67,15 @@ dynamics: model layout
 # The two-run scheme of CI at one corner, e.g. make loop CORNER=slow
 CORNER       ?= tt
 LOOP_CORNERS ?= tt slow fast
-.PHONY: loop-whole loop-swap
+.PHONY: loop-whole loop-swap jitter
 
 loop: model layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/sim/loop_$(CORNER) -j 1
+
+# The loop bench's jitter estimate alone: band, fit and noise runs, e.g.
+# make jitter CORNER=slow
+jitter: model layout
+	$(SIGNOFF) sim $(CONFIG) loop_noise --corner $(CORNER) --out build/sim/jitter_$(CORNER) -j 1
 
 # Every block on transistors for 0.5 us, once a corner outside CI
 loop-whole: model layout

@@ -491,17 +491,18 @@ locked_run() {
 # ------------------------------------------------------------------------------
 # Noise runs for the jitter estimate
 # ------------------------------------------------------------------------------
-# The ring deck at the band and first lock estimate takes short charge kicks at
-# the node that the ring bench kicks, then a current step into itune and one
-# into ilatch. A kick's phase shift is read from the crossings around it, so the
-# kicks need only be spread over the cycle, not placed on it.
+# The ring deck at the band and first lock estimate takes short charge kicks at a
+# load node, then a current step into itune, ilatch and one tail of each kind. A
+# second run kicks a follower's emitter. A kick's phase shift is read from the
+# crossings around it, so the kicks need only be spread over the cycle.
 isf_kicks=24              # spread over one cycle
 isf_checks=4              # repeated at twice the charge
 isf_charge=2e-15
 isf_settle_ns=6
 isf_window=7              # ring cycles from one kick to the next
 isf_cap=1.8p
-pin_step=1e-6             # into itune, then into ilatch
+pin_step=1e-6             # into itune and ilatch
+tail_step=10e-6           # into t1 and l1, which move the ring about 70 times less than a pin
 pin_window_ns=8
 
 isf_node() {
@@ -509,83 +510,145 @@ isf_node() {
         { echo "error: benches/ring.cir has no Ikick line" >&2; exit 1; }
 }
 
-# Kick and step times as "kick TIME CHARGE" and "step PIN TIME CURRENT" lines
+# Kick and step times as "kick TIME CHARGE" and "step PIN TIME CURRENT" lines.
+# isf_schedule STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
 isf_schedule() {
     awk -v kicks="$isf_kicks" -v checks="$isf_checks" -v charge="$isf_charge" \
         -v settle="$isf_settle_ns" -v window="$isf_window" -v cycle="$(calc "1 / $target")" \
-        -v step="$pin_step" -v pin_window="$pin_window_ns" 'BEGIN {
+        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$1" 'BEGIN {
             at = settle * 1e-9
             for (k = 0; k < kicks + checks; ++k) {
                 share = k < kicks ? k / kicks : (k - kicks) / checks
                 printf "kick %.6e %.4e\n", at + share * cycle, (k < kicks ? 1 : 2) * charge
                 at += window * cycle
             }
-            at += 0.5 * pin_window * 1e-9
-            printf "step itune %.6e %.4e\n", at, step
-            printf "step ilatch %.6e %.4e\n", at + pin_window * 1e-9, step
-            printf "end %.6e\n", at + 2 * pin_window * 1e-9
+            if (steps == "steps") {
+                at += 0.5 * pin_window * 1e-9
+                printf "step itune %.6e %.4e\n", at, step
+                printf "step ilatch %.6e %.4e\n", at + pin_window * 1e-9, step
+                printf "step t1 %.6e %.4e\n", at + 2 * pin_window * 1e-9, tail
+                printf "step l1 %.6e %.4e\n", at + 3 * pin_window * 1e-9, tail
+                at += 4 * pin_window * 1e-9
+            } else {
+                at += 2 * window * cycle
+            }
+            printf "end %.6e\n", at
         }'
 }
 
-# Each kick is a 4 ps triangle carrying its charge
+# Each kick is a 4 ps triangle carrying its charge. Tails sit inside the vco.
 isf_sources() {
     awk -v node="$1" '
         $1 == "kick" { t = $2; peak = $3 / 2e-12
                        kick = kick sprintf(" %.6e 0 %.6e %.6e %.6e 0", t - 2e-12, t, peak, t + 2e-12) }
-        $1 == "step" { line[$2] = sprintf("I%s 0 %s pwl(0 0 %.6e 0 %.6e %.4e)", $2, $2, $3, $3 + 50e-12, $4) }
-        END {
-            printf "Iisf 0 %s pwl(0 0%s)\n", node, kick
-            print line["itune"]; print line["ilatch"]
-        }' "$2"
+        $1 == "step" { at = $2 == "itune" || $2 == "ilatch" ? $2 : "xvco." $2
+                       printf "I%s 0 %s pwl(0 0 %.6e 0 %.6e %.4e)\n", $2, at, $3, $3 + 50e-12, $4 }
+        END { printf "Iisf 0 %s pwl(0 0%s)\n", node, kick }' "$2"
 }
 
+# isf_run NAME NODE STEPS
 isf_run() {
-    local node
-    node=$(isf_node) || return 1
-    isf_schedule > isf_schedule.txt || return 1
-    spice isf \
+    isf_schedule "$3" > "$1_schedule.txt" || return 1
+    spice "$1" \
         ".param band=$band vctrl_set=$estimate" \
         ".include $root/benches/ring.cir" \
-        "$(isf_sources "$node" isf_schedule.txt)" \
+        "$(isf_sources "$2" "$1_schedule.txt")" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save bufp bufn" \
-        "tran $isf_cap $(awk '$1 == "end" { print $2 }' isf_schedule.txt) 0 $isf_cap" \
-        "wrdata isf.dat bufp bufn" ".endc"
+        "tran $isf_cap $(awk '$1 == "end" { print $2 }' "$1_schedule.txt") 0 $isf_cap" \
+        "wrdata $1.dat bufp bufn" ".endc"
 }
 
-# .noise of the same deck at its operating point, where every pair of the ring is
-# balanced as at its crossings: at the kicked node into the kick's source, at the
-# tuning pins into the steps' sources, and across the two pins for each device's
-# cross term. KLU breaks .noise, so these decks keep the default solver.
+# The ring deck for .noise takes Vmid from the control reference, as the loop
+# does, so the reference's own noise reaches the V2I. vctrl keeps the bench's
+# source, whose noise the estimate prints apart.
+noise_ring_deck() {
+    awk '$1 == "Vmid" || $1 == "Rmid" { next }
+         { print }
+         END { print "Xcref vdd 0 0 0 vmid cref_master vctrl ctrl_ref" }' "$root/benches/ring.cir" > ring_noise.cir
+}
+
+# .noise at the operating point, where every pair of the ring is balanced as at
+# its crossings: at each load and follower node and each tail into a test source
+# there, and at the mirror gates from the tuning pins' sources, one gate and the
+# two against each other. KLU breaks .noise, so these decks keep the default
+# solver.
+ring_nodes="a1p a1n a2p a2n a3p a3n e1p e1n e2p e2n e3p e3n"
+tail_nodes="t1 t2 t3 l1 l2 l3"
 noise_ring_run() {
-    local node
-    node=$(isf_node) || return 1
+    local node lines=() analyses=() plot=1
+    noise_ring_deck
+    mkdir -p noise
+    lines+=("Iitune 0 itune dc 0 ac 1" "Iilatch 0 ilatch dc 0 ac 1")
+    for node in $ring_nodes $tail_nodes; do
+        lines+=("Inoise_$node 0 xvco.$node dc 0 ac 1")
+        if [[ $node == [ae]* ]]; then
+            analyses+=("noise v(xvco.$node) Inoise_$node dec 10 1e3 1e10 1" "setplot noise$plot" "wrdata noise/noise_$node.dat all")
+        else
+            analyses+=("noise v(xvco.$node) Inoise_$node dec 10 1e3 1e9 1" "setplot noise$plot" "wrdata noise/noise_$node.dat all")
+        fi
+        plot=$((plot + 2))
+    done
+    analyses+=("noise v(xvco.mb) Iitune dec 10 1e3 1e9 1" "setplot noise$plot" "wrdata noise/noise_gate_tune.dat all")
+    plot=$((plot + 2))
+    analyses+=("noise v(xvco.ma) Iilatch dec 10 1e3 1e9 1" "setplot noise$plot" "wrdata noise/noise_gate_latch.dat all")
+    plot=$((plot + 2))
+    analyses+=("noise v(xvco.mb,xvco.ma) Iitune dec 10 1e3 1e9 1" "setplot noise$plot" "wrdata noise/noise_gate_both.dat all")
     solvers=default spice noise_ring \
         ".param band=$band vctrl_set=$estimate" \
-        ".include $root/benches/ring.cir" \
-        "Iisf 0 $node dc 0 ac 1" "Iitune 0 itune dc 0 ac 1" "Iilatch 0 ilatch dc 0 ac 1" \
+        ".include ring_noise.cir" \
+        "${lines[@]}" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "noise v($node) Iisf dec 10 1e3 1e10 1" "setplot noise1" "wrdata noise_node.dat all" \
-        "noise v(itune) Iitune dec 10 1e3 1e9 1" "setplot noise3" "wrdata noise_tune.dat all" \
-        "noise v(ilatch) Iilatch dec 10 1e3 1e9 1" "setplot noise5" "wrdata noise_latch.dat all" \
-        "noise v(itune,ilatch) Iitune dec 10 1e3 1e9 1" "setplot noise7" "wrdata noise_pins.dat all" ".endc"
+        "${analyses[@]}" ".endc"
 }
 
-# The filter with every switch closed and the master reset to Vmid, near the
-# lock point: its noise at vctrl integrates to the kT/C that each update samples.
+# The filter with the detector at a static level, at the loop's trim code. With
+# phi1 closed the master holds kT/C1 when phi1 opens, whatever the reset left, and
+# with phi2 closed master and slave hold kT/(C1 + C2) when phi2 opens.
 noise_filter_run() {
-    solvers=default spice noise_filter \
-        "Vvdd vdd 0 {vdd}" "Vxo xo 0 0" "Vmid vmid 0 dc {vdd/2} ac 1" \
-        "Vphi1 phi1 0 {vdd}" "Vphi1b phi1b 0 0" "Vphi2 phi2 0 {vdd}" "Vphi2b phi2b 0 0" \
-        "Vrst rst 0 {vdd}" "Vrstb rstb 0 0" \
-        ".param trim=$trim" "Vt0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}" \
-        "Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}" "Vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}" \
-        "Xmssf vdd 0 xo phi1 phi1b phi2 phi2b rst rstb vmid t0 t1 t2 vmaster vctrl mssf" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "noise v(vctrl) Vmid dec 10 1e3 1e12 1" "setplot noise1" "wrdata noise_filter.dat all" ".endc"
+    local state phi1 phi2
+    for state in phi1 phi2; do
+        phi1=0; phi2=0
+        [ "$state" = phi1 ] && phi1='{vdd}'
+        [ "$state" = phi2 ] && phi2='{vdd}'
+        solvers=default spice "noise_$state" \
+            "Vvdd vdd 0 {vdd}" "Vref ref 0 dc 0 ac 1" "Vfb fb 0 0" "Vmid vmid 0 {vdd/2}" \
+            "Xpd vdd 0 ref fb xo xor_pd" \
+            "Vphi1 phi1 0 $phi1" "Vphi1b phi1b 0 {vdd-$phi1}" "Vphi2 phi2 0 $phi2" "Vphi2b phi2b 0 {vdd-$phi2}" \
+            "Vrst rst 0 0" "Vrstb rstb 0 {vdd}" \
+            ".param trim=$trim" "Vt0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}" \
+            "Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}" "Vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}" \
+            "Xmssf vdd 0 xo phi1 phi1b phi2 phi2b rst rstb vmid t0 t1 t2 vmaster vctrl mssf" \
+            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "noise v($([ "$state" = phi1 ] && echo vmaster || echo vctrl)) Vref dec 10 1e3 1e13 1" \
+            "setplot noise1" "wrdata noise/noise_$state.dat all" ".endc" || return 1
+    done
 }
 
 noise_runs() {
-    isf_run && noise_ring_run && noise_filter_run
+    isf_run isf_a "$(isf_node)" steps && isf_run isf_e xvco.e1n kicks && noise_ring_run && noise_filter_run
+}
+
+# Jitter estimate through the model's loop at the lock point (figures of
+# model_wide.txt), every device of the IP in one source
+jitter_estimate() {
+    "$bin/loopmodel" jitter --isf-a isf_a.dat --schedule-a isf_a_schedule.txt \
+        --isf-e isf_e.dat --schedule-e isf_e_schedule.txt --runs noise \
+        --vco-netlist "$netlist" --vco-instance xvco \
+        --ip xvco --ip xv2i --ip xbias --ip xcref --ip xbuf --ip xdiv --ip xconv \
+        --gate-source "v2i_filters=xv2i.xrpf,xv2i.xrcf,xv2i.xrdf,xv2i.xcpf,xv2i.xccf,xv2i.xcdf:all" \
+        --gate-source "v2i_reference=xv2i.xmrb,xv2i.xmb,xv2i.xrs,xv2i.xmd,xv2i.xmpd,xv2i.xmcd:all" \
+        --gate-source "v2i_steering=xv2i.xmp1,xv2i.xmp2,xv2i.xmpn,xv2i.xmp3,xv2i.xmc1,xv2i.xmc2,xv2i.xmcn,xv2i.xmc3:all" \
+        --gate-source "v2i_tails=xv2i.xm1,xv2i.xm2:all" \
+        --gate-source "v2i_pair=xv2i.xma,xv2i.xrdeg:all" \
+        --gate-source "bias=xbias:all" --gate-source "vmid=xcref:all" \
+        --load-source "buffer=xbuf:all@a3p" --load-source "dividers=xdiv,xconv:all@a2p" \
+        --bench-source "bench=rctl,rb0,rb1,rb2,rb3:all" \
+        --filter-phi1 noise/noise_phi1.dat --filter-phi2 noise/noise_phi2.dat \
+        --k "$(figure k model_wide.txt)" --update "$(figure update model_wide.txt)" \
+        --latency "$(figure latency_periods model_wide.txt)" --fref "$fref" --n "$divide" \
+        --kpd-per-ui "$kpd_per_ui" --from 1e4 --to 50e6 \
+        --pin-before 3e-9 --pin-settle 4e-9 --pin-after "$(calc "$pin_window_ns - 4")e-9" \
+        --out jitter_spectrum.txt > jitter.txt 2> jitter.log
 }
 
 # ------------------------------------------------------------------------------
@@ -717,19 +780,9 @@ scheme() {
 
     # Jitter estimate through the model's loop at the lock point
     local noise_ok=1
-    wait "$noise_job" || { noise_ok=0; echo "error: the noise runs failed, see $work/isf.log and $work/noise_*.log" >&2; }
+    wait "$noise_job" || { noise_ok=0; echo "error: the noise runs failed, see $work/isf_*.log and $work/noise_*.log" >&2; }
     if [ $noise_ok = 1 ] && [ $wide_ok = 1 ]; then
-        "$bin/loopmodel" jitter --isf isf.dat --schedule isf_schedule.txt \
-            --node-noise noise_node.dat --tune-noise noise_tune.dat --latch-noise noise_latch.dat \
-            --pins-noise noise_pins.dat --filter-noise noise_filter.dat \
-            --ring-source "ring=xvco:other" --ring-source "dividers=xbuf,xdiv,xconv:all" \
-            --pin-source "mirrors=xvco:mos" --pin-source "v2i=xv2i:all" --pin-source "bias=xbias:all" \
-            --filter-source "filter=xmssf:all" \
-            --k "$(figure k model_wide.txt)" --update "$(figure update model_wide.txt)" \
-            --latency "$(figure latency_periods model_wide.txt)" --fref "$fref" --n "$divide" \
-            --kpd-per-ui "$kpd_per_ui" --from 1e4 --to 50e6 \
-            --pin-before 3e-9 --pin-settle 4e-9 --pin-after "$(calc "$pin_window_ns - 4")e-9" \
-            --out jitter_spectrum.txt > jitter.txt 2> jitter.log ||
+        jitter_estimate ||
             { noise_ok=0; echo "error: loopmodel jitter failed, see $work/jitter.log" >&2; }
     else
         noise_ok=0
@@ -772,7 +825,7 @@ scheme() {
     cpu_settle=$(cpu_of settle.cpu)
     cpu_step=$(cpu_of step_later.cpu step_earlier.cpu)
     cpu_locked=$(cpu_of locked.cpu)
-    cpu_noise=$(cpu_of $(ls isf.cpu noise_ring.cpu noise_filter.cpu 2> /dev/null))
+    cpu_noise=$(cpu_of $(ls isf_a.cpu isf_e.cpu noise_ring.cpu noise_phi1.cpu noise_phi2.cpu 2> /dev/null))
     echo "cpu_fit_s = $cpu_fit"
     echo "cpu_warmup_s = $cpu_warmup"
     echo "cpu_settle_s = $cpu_settle"
@@ -848,8 +901,33 @@ whole() {
     echo "cpu_s = $cpu"
 }
 
+# ------------------------------------------------------------------------------
+# Jitter estimate alone: band, fit at Vlo, Vmid and Vhi, noise runs
+# ------------------------------------------------------------------------------
+noise_only() {
+    local levels_job
+    control_levels & levels_job=$!
+    band_search
+    wait "$levels_job" || exit 1
+    read_levels
+    (cd "$root" && benches/fit.sh "$work/fit" band "$band" "$level_low" "$level_mid" "$level_high") \
+        > fit.log 2>&1 || { echo "error: benches/fit.sh failed, see $work/fit.log" >&2; exit 1; }
+    read_fit fit/fit.txt
+    "$bin/loopmodel" step --fit fit/fit.txt --band "$band" --trim "$trim" --divide 7 \
+        --step-ui "$step_ui" --periods "$step_periods" --vctrl "$vlock" > model_wide.txt 2> model_wide.log ||
+        { echo "error: loopmodel step failed, see $work/model_wide.log" >&2; exit 1; }
+    noise_runs || { echo "error: the noise runs failed, see $work/isf_*.log and $work/noise_*.log" >&2; exit 1; }
+    jitter_estimate || { cat jitter.log >&2; echo "error: loopmodel jitter failed, see $work/jitter.log" >&2; exit 1; }
+    echo "band = $band"
+    grep -E '^(k|latency_periods|update) = ' model_wide.txt | sed 's/^/model_wide_/'
+    cat jitter.txt
+    echo "cpu_noise_s = $(cpu_of isf_a.cpu isf_e.cpu noise_ring.cpu noise_phi1.cpu noise_phi2.cpu)"
+    echo "cpu_s = $(calc "$(cpu_of ./*.cpu) + $(figure fit_cpu_s fit.log)")"
+}
+
 case $mode in
 scheme)                  scheme ;;
+noise)                   noise_only ;;
 whole|behavioural|mixed) whole ;;
 *) echo "error: unknown mode '$mode'" >&2; exit 2 ;;
 esac

@@ -330,7 +330,7 @@ bool rule_matches(const SourceRule& rule, const std::string& device)
     const std::string path = device_path(device);
     bool inside = false;
     for (const std::string& prefix : rule.prefixes)
-        inside = inside || path.rfind(prefix + ".", 0) == 0;
+        inside = inside || path == prefix || path.rfind(prefix + ".", 0) == 0;
     if (!inside)
         return false;
     switch (rule.kind) {
@@ -399,23 +399,255 @@ std::vector<double> pin_frequency_density(const NoiseTable& tune, const NoiseTab
     return density;
 }
 
-double unmatched_share(const NoiseTable& table, const std::vector<SourceRule>& rules)
+// ------------------------------------------------------------------------------
+// Where each device acts
+// ------------------------------------------------------------------------------
+
+namespace {
+
+struct Instance {
+    std::string              name;
+    std::vector<std::string> nodes;
+    std::string              model;
+};
+
+std::string lower(std::string text)
 {
-    double worst = 0.0;
-    for (std::size_t k = 0; k < table.frequency.size(); ++k) {
-        double left = 0.0, total = 0.0;
-        for (const auto& [device, power] : table.devices) {
-            bool matched = false;
-            for (const SourceRule& rule : rules)
-                matched = matched || rule_matches(rule, device);
-            total += power[k];
-            if (!matched)
-                left += power[k];
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::vector<Instance> read_subcircuit(const std::string& path, const std::string& cell)
+{
+    std::ifstream input = open_input(path);
+    std::vector<std::string> lines;
+    std::string line;
+    bool inside = false, found = false;
+    while (std::getline(input, line)) {
+        const std::vector<std::string> field = split_fields(lower(line));
+        if (field.empty() || field[0][0] == '*')
+            continue;
+        if (field[0] == ".subckt" && field.size() > 1 && field[1] == lower(cell)) {
+            inside = found = true;
+            continue;
         }
-        if (total > 0.0)
-            worst = std::max(worst, left / total);
+        if (!inside)
+            continue;
+        if (field[0] == ".ends")
+            break;
+        if (field[0] == "+" || field[0][0] == '+') {
+            if (lines.empty())
+                throw ModelError(path + ": continuation before any device of " + cell);
+            lines.back() += " " + lower(line).substr(lower(line).find('+') + 1);
+        } else {
+            lines.push_back(lower(line));
+        }
     }
-    return worst;
+    if (!found)
+        throw ModelError(path + ": no subcircuit " + cell);
+
+    std::vector<Instance> instances;
+    for (const std::string& text : lines) {
+        std::vector<std::string> field = split_fields(text);
+        if (field.empty() || field[0][0] == '.')
+            continue;
+        while (!field.empty() && field.back().find('=') != std::string::npos)
+            field.pop_back();
+        if (field.size() < 3)
+            throw ModelError(path + ": device line '" + text + "' has no nodes and model");
+        Instance instance;
+        instance.name  = field.front();
+        instance.model = field.back();
+        instance.nodes.assign(field.begin() + 1, field.end() - 1);
+        instances.push_back(instance);
+    }
+    return instances;
+}
+
+bool is_ring_node(const std::string& node, char kind)
+{
+    return node.size() == 3 && node[0] == kind && node[1] >= '1' && node[1] <= '3' && (node[2] == 'p' || node[2] == 'n');
+}
+
+bool is_tail(const std::string& node)
+{
+    return node.size() == 2 && (node[0] == 't' || node[0] == 'l') && node[1] >= '1' && node[1] <= '3';
+}
+
+}  // namespace
+
+std::vector<PlacedDevice> place_vco_devices(const std::string& netlist_path, const std::string& cell,
+                                            const std::string& instance)
+{
+    const std::vector<Instance> devices = read_subcircuit(netlist_path, cell);
+    auto kind_of = [](const Instance& device) {
+        if (device.model.find("nmos") != std::string::npos || device.model.find("pmos") != std::string::npos)
+            return 'm';
+        if (device.model.find("npn") != std::string::npos)
+            return 'q';
+        if (device.model.rfind("cap", 0) == 0 || device.model == "cparasitic")
+            return 'c';
+        if (device.model == "rppd" || device.model == "rsil" || device.model == "rhigh")
+            return 'r';
+        return '?';
+    };
+
+    // Load node of each node: a collector node is its own stage's load node
+    // through the level-shift diode, a bank node is the load node that its
+    // capacitor hangs from, and an output follower's emitter follows its base.
+    std::map<std::string, std::string> load;
+    for (const char stage : {'1', '2', '3'})
+        for (const char side : {'p', 'n'}) {
+            const std::string a = std::string("a") + stage + side;
+            load[a] = a;
+            load[std::string("c") + stage + side] = a;
+        }
+    for (const Instance& device : devices) {
+        if (kind_of(device) == 'c' && device.nodes.size() >= 2)
+            for (int k = 0; k < 2; ++k)
+                if (is_ring_node(device.nodes[k], 'a') && !load.count(device.nodes[1 - k]))
+                    load[device.nodes[1 - k]] = device.nodes[k];
+        if (kind_of(device) == 'q' && device.nodes.size() >= 3 && load.count(device.nodes[1]) &&
+            !is_ring_node(device.nodes[2], 'e') && !is_tail(device.nodes[2]) && device.nodes[0] != device.nodes[1])
+            load.emplace(device.nodes[2], load[device.nodes[1]]);
+    }
+
+    // Mirror gates: diode-connected MOS whose gate drives a tail
+    std::set<std::string> gates;
+    for (const Instance& device : devices)
+        if (kind_of(device) == 'm' && device.nodes.size() >= 3 && device.nodes[1] != device.nodes[0] &&
+            is_tail(device.nodes[0]))
+            gates.insert(device.nodes[1]);
+
+    std::vector<PlacedDevice> placed;
+    for (const Instance& device : devices) {
+        PlacedDevice place{instance + "." + device.name, "", ""};
+        const std::vector<std::string>& node = device.nodes;
+        auto at_load = [&](std::size_t k) { return k < node.size() && load.count(node[k]); };
+        switch (kind_of(device)) {
+        case 'm':
+            if (node.size() < 3)
+                throw ModelError(netlist_path + ": " + device.name + " has fewer than three nodes");
+            if (gates.count(node[1]) && node[0] == node[1])
+                place = {place.instance, "mirror_inputs", "gate"};
+            else if (gates.count(node[1]) && is_tail(node[0]))
+                place = {place.instance, "mirror_outputs", node[0]};
+            else if (at_load(0) || at_load(2))
+                place = {place.instance, "bank", load[at_load(0) ? node[0] : node[2]]};
+            else
+                // The decoder reaches the ring only through the switches' gates. Its
+                // share is read at the first stage's load node.
+                place = {place.instance, "bank", "a1n"};
+            break;
+        case 'q':
+            if (node.size() < 3)
+                throw ModelError(netlist_path + ": " + device.name + " has fewer than three nodes");
+            if (is_ring_node(node[2], 'e'))
+                place = {place.instance, "ring", node[2]};
+            else if (at_load(0))
+                place = {place.instance, "ring", load[node[0]]};
+            else if (at_load(1))
+                place = {place.instance, "ring", load[node[1]]};
+            break;
+        case 'r':
+        case 'c': {
+            if (node.size() < 2)
+                throw ModelError(netlist_path + ": " + device.name + " has fewer than two nodes");
+            const bool gate_side = gates.count(node[0]) || gates.count(node[1]);
+            const bool bank_side = (load.count(node[0]) && !is_ring_node(node[0], 'a') && !is_ring_node(node[0], 'c')) ||
+                                   (load.count(node[1]) && !is_ring_node(node[1], 'a') && !is_ring_node(node[1], 'c'));
+            if (gate_side && kind_of(device) == 'r')
+                place = {place.instance, "pin_resistors", "gate"};
+            else if (is_ring_node(node[0], 'e') || is_ring_node(node[1], 'e'))
+                place = {place.instance, "ring", is_ring_node(node[0], 'e') ? node[0] : node[1]};
+            else if (bank_side && kind_of(device) == 'c')
+                place = {place.instance, "bank", load[load.count(node[0]) ? node[0] : node[1]]};
+            else if (at_load(0) || at_load(1))
+                place = {place.instance, "ring", load[at_load(0) ? node[0] : node[1]]};
+            break;
+        }
+        default:
+            break;
+        }
+        if (place.group.empty())
+            throw ModelError(netlist_path + ": device " + device.name + " (" + device.model + ") of " + cell +
+                             " has no place where its noise acts");
+        placed.push_back(place);
+    }
+    return placed;
+}
+
+bool device_in(const std::string& device, const std::string& instance)
+{
+    const std::string path = device_path(device);
+    return path == instance || path.rfind(instance + ".", 0) == 0;
+}
+
+std::vector<double> own_node_density(const std::map<std::string, NoiseTable>& runs,
+                                     const std::vector<PlacedDevice>& devices)
+{
+    if (runs.empty())
+        throw ModelError("no node runs");
+    const std::vector<double>& frequency = runs.begin()->second.frequency;
+    std::vector<double> density(frequency.size(), 0.0);
+    for (const PlacedDevice& device : devices) {
+        const auto run = runs.find(device.node);
+        if (run == runs.end())
+            throw ModelError("no run at node " + device.node + " for " + device.instance);
+        const NoiseTable& table = run->second;
+        if (table.frequency != frequency)
+            throw ModelError("the run at node " + device.node + " differs in frequency");
+        for (const auto& [name, power] : table.devices) {
+            if (!device_in(name, device.instance))
+                continue;
+            for (std::size_t k = 0; k < density.size(); ++k) {
+                if (!(table.output[k] > 0.0))
+                    throw ModelError("no output noise at node " + device.node);
+                density[k] += power[k] * table.input[k] / table.output[k];
+            }
+        }
+    }
+    return density;
+}
+
+std::vector<std::string> unassigned_devices(const NoiseTable& table, const std::vector<std::string>& instances,
+                                            const std::vector<PlacedDevice>& placed,
+                                            const std::vector<SourceRule>& rules)
+{
+    std::vector<std::string> wrong;
+    for (const auto& entry : table.devices) {
+        const std::string& device = entry.first;
+        bool ip = false;
+        for (const std::string& instance : instances)
+            ip = ip || device_in(device, instance);
+        if (!ip)
+            continue;
+        int holders = 0;
+        for (const PlacedDevice& place : placed)
+            holders += device_in(device, place.instance) ? 1 : 0;
+        for (const SourceRule& rule : rules)
+            holders += rule_matches(rule, device) ? 1 : 0;
+        if (holders != 1)
+            wrong.push_back(device + (holders == 0 ? " (in no source)" : " (in two sources)"));
+    }
+    return wrong;
+}
+
+// ------------------------------------------------------------------------------
+// Sampled filter noise
+// ------------------------------------------------------------------------------
+
+double held_variance(const NoiseTable& table)
+{
+    return integrate(Spectrum{table.frequency, table.output}, table.frequency.front(), table.frequency.back());
+}
+
+double master_error_variance(double master, double slave, double update)
+{
+    if (!(master >= 0.0) || !(slave >= 0.0) || !(update > 0.0) || update > 1.0)
+        throw ModelError("a held sample needs variances of zero or more and an update in (0, 1]");
+    return master + slave / (update * update);
 }
 
 // ------------------------------------------------------------------------------
@@ -508,6 +740,21 @@ double jitter_from_phase(double phase_power, double output_frequency)
     if (!(phase_power >= 0.0) || !(output_frequency > 0.0))
         throw ModelError("jitter needs a phase power and an output frequency");
     return std::sqrt(phase_power) / (2.0 * M_PI * output_frequency);
+}
+
+std::vector<double> integrated_shares(const std::vector<Spectrum>& spectra, double from, double to)
+{
+    std::vector<double> shares;
+    double total = 0.0;
+    for (const Spectrum& spectrum : spectra) {
+        shares.push_back(integrate(spectrum, from, to));
+        total += shares.back();
+    }
+    if (!(total > 0.0))
+        throw ModelError("the spectra integrate to nothing");
+    for (double& share : shares)
+        share /= total;
+    return shares;
 }
 
 const SourceShare& largest_source(const std::vector<SourceShare>& sources)

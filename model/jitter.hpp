@@ -101,7 +101,51 @@ std::vector<double> source_density(const NoiseTable& table, const SourceRule& ru
 std::vector<double> pin_frequency_density(const NoiseTable& tune, const NoiseTable& latch,
                                           const NoiseTable& difference, const SourceRule& rule,
                                           double tune_gain, double latch_gain);
-double unmatched_share(const NoiseTable& table, const std::vector<SourceRule>& rules);
+
+// ------------------------------------------------------------------------------
+// Where each device acts
+// ------------------------------------------------------------------------------
+
+// A device of the vco cell and the place where its noise enters: a ring node
+// (a1p to a3n, e1p to e3n) read through that kind of node's ISF, a mirror gate
+// (mb or ma) read through the pin's gain, or a tail (t1 to l3) read through the
+// tail's gain. group names its row in the jitter table.
+struct PlacedDevice {
+    std::string instance;              // path as the noise tables give it, e.g. xvco.x27
+    std::string group;
+    std::string node;
+};
+
+// Devices of one subcircuit sorted by their connections: mirror inputs and pin
+// resistors at the gates, mirror outputs at the tails, the rest at the ring node
+// of their own stage and side. Capacitors carry no noise and are left out.
+std::vector<PlacedDevice> place_vco_devices(const std::string& netlist_path, const std::string& cell,
+                                            const std::string& instance);
+
+// Density of the devices' equivalent current, each read at its own node from
+// that node's run with the test source there, A^2/Hz
+std::vector<double> own_node_density(const std::map<std::string, NoiseTable>& runs,
+                                     const std::vector<PlacedDevice>& devices);
+
+bool device_in(const std::string& device, const std::string& instance);
+
+// Devices of the IP (paths under one of the instances) that no placed device or
+// rule holds, and those that two hold
+std::vector<std::string> unassigned_devices(const NoiseTable& table, const std::vector<std::string>& instances,
+                                            const std::vector<PlacedDevice>& placed,
+                                            const std::vector<SourceRule>& rules);
+
+// ------------------------------------------------------------------------------
+// Sampled filter noise
+// ------------------------------------------------------------------------------
+
+// Voltage held at a switch opening: the whole output noise of the run with that
+// switch closed, V^2
+double held_variance(const NoiseTable& table);
+
+// Master-referred variance of one update: the master's own sample at the end of
+// phi1 and the slave's sample at the end of phi2 over the update
+double master_error_variance(double master, double slave, double update);
 
 // ------------------------------------------------------------------------------
 // Spectra, loop transfer and jitter
@@ -115,6 +159,9 @@ struct Spectrum {
 // Power-law interpolation between points, which is exact for power laws
 double density_at(const Spectrum& spectrum, double frequency);
 double integrate(const Spectrum& spectrum, double from, double to);
+
+// Share of each spectrum in the sum of their integrals from from to to
+std::vector<double> integrated_shares(const std::vector<Spectrum>& spectra, double from, double to);
 
 // Phase density, rad^2/Hz one-sided (twice the single-sideband L):
 // white and flicker current at the ISF's node, and current reaching frequency

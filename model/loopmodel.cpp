@@ -16,6 +16,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 
 using namespace tulip;
@@ -29,11 +30,12 @@ const char* usage =
     "       loopmodel step --fit FIT --band B --trim T --divide P --step-ui X --periods M\n"
     "                      [--vctrl V]\n"
     "       loopmodel trim-map --fit FIT [--fit FIT ...] --out SVH\n"
-    "       loopmodel jitter --isf DAT --schedule TXT --node-noise DAT --tune-noise DAT\n"
-    "                        --latch-noise DAT --pins-noise DAT --filter-noise DAT --ring-source RULE...\n"
-    "                        --pin-source RULE... --filter-source RULE... --k K --update A\n"
-    "                        --latency L --fref HZ --n N --kpd-per-ui V --from HZ --to HZ\n"
-    "                        --pin-before S --pin-settle S --pin-after S --out TXT\n"
+    "       loopmodel jitter --isf-a DAT --schedule-a TXT --isf-e DAT --schedule-e TXT\n"
+    "                        --runs DIR --vco-netlist SP --vco-instance X --ip X... --gate-source RULE...\n"
+    "                        --load-source RULE@NODE... --bench-source RULE --filter-phi1 DAT\n"
+    "                        --filter-phi2 DAT --k K --update A --latency L --fref HZ --n N\n"
+    "                        --kpd-per-ui V --from HZ --to HZ --pin-before S --pin-settle S\n"
+    "                        --pin-after S --out TXT\n"
     "\n"
     "LIST lines are 'band vctrl run.dat'. step prints err_<k>_ps, the k-th fb rising edge\n"
     "after the k-th stepped ref edge less the locked offset (negative after a later ref),\n"
@@ -42,9 +44,13 @@ const char* usage =
     "k_fitted and latency_fitted_periods, the step fit of the bench read from the model's\n"
     "own mirrored step.\n"
     "jitter prints jitter_ps over --from to --to at N fref and each source's share. A RULE\n"
-    "is 'name=instance,...:kind' with kind all, mos or other; ring sources reach phase\n"
-    "through the ISF at the kicked node, pin sources through the measured gains of the\n"
-    "tuning pins, and filter sources as one sample a period through the detector.\n";
+    "is 'name=instance,...:kind' with kind all, mos or other. The vco's devices are placed\n"
+    "from its netlist: ring and bank devices at their own load or follower node through\n"
+    "that kind of node's ISF, mirror inputs and pin resistors at the mirror gates through\n"
+    "the pins' gains, mirror outputs at their tails through the tails' gains. Gate sources\n"
+    "are read at the mirror gates, load sources at their node, and the filter as the held\n"
+    "samples of phi1 and phi2, one master error a period. DIR holds noise_NODE.dat for\n"
+    "a1p..a3n, e1p..e3n, t1..t3, l1..l3, gate_tune, gate_latch and gate_both.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -508,60 +514,68 @@ int command_trim_map(const Options& options)
 // jitter
 // ------------------------------------------------------------------------------
 
-std::vector<SourceRule> source_rules(const Options& options, const std::string& name)
-{
-    std::vector<SourceRule> rules;
-    for (const std::string& text : options.all(name))
-        rules.push_back(parse_source_rule(text));
-    if (rules.empty())
-        throw UsageError("option " + name + " is required");
-    return rules;
-}
+// ISF and the frequency at a kicked node, from one run
+struct KickedRun {
+    Isf                 isf;
+    std::vector<double> crossings;
+    double              ring_hz = 0.0;
+};
 
-int command_jitter(const Options& options)
+KickedRun kicked_run(const std::string& data, const Schedule& schedule, const std::string& name)
 {
-    // Kicks, ISF and the pins' gains
-    const Schedule schedule = read_schedule(options.text("--schedule"));
-    const Waveform isf_run  = Waveform::read_file(options.text("--isf"));
-    std::vector<double> difference(isf_run.rows());
+    const Waveform run = Waveform::read_file(data);
+    std::vector<double> difference(run.rows());
     for (std::size_t k = 0; k < difference.size(); ++k)
-        difference[k] = isf_run.column("bufp")[k] - isf_run.column("bufn")[k];
-    const std::vector<double> crossings = rising_crossings(isf_run.time(), difference);
-
-    const std::vector<KickResponse> responses = kick_responses(crossings, schedule.kicks);
-    const Isf isf = isf_from_responses(responses);
-    const double nonlinearity = isf_nonlinearity(isf, responses);
-    const double ring_hz = 1.0 / ((crossings.back() - crossings.front()) / (crossings.size() - 1));
-    figure("isf_ring_hz", ring_hz, 6);
-    figure("isf_kicks", static_cast<double>(isf.phase.size()), 3);
-    figure("isf_rms_rad_per_fc", 1e-15 * isf.rms, 4);
-    figure("isf_dc_rad_per_fc", 1e-15 * isf.dc, 4);
-    figure("isf_peak_rad_per_fc", 1e-15 * isf.peak, 4);
-    figure("isf_nonlinearity_pct", 100.0 * nonlinearity, 3);
+        difference[k] = run.column("bufp")[k] - run.column("bufn")[k];
+    KickedRun kicked;
+    kicked.crossings = rising_crossings(run.time(), difference);
+    if (kicked.crossings.size() < 3)
+        throw ModelError(data + ": fewer than three ring cycles");
+    const std::vector<KickResponse> responses = kick_responses(kicked.crossings, schedule.kicks);
+    kicked.isf = isf_from_responses(responses);
+    const double nonlinearity = isf_nonlinearity(kicked.isf, responses);
+    kicked.ring_hz = 1.0 / ((kicked.crossings.back() - kicked.crossings.front()) / (kicked.crossings.size() - 1));
+    figure("isf_" + name + "_ring_hz", kicked.ring_hz, 6);
+    figure("isf_" + name + "_kicks", static_cast<double>(kicked.isf.phase.size()), 3);
+    figure("isf_" + name + "_rms_rad_per_fc", 1e-15 * kicked.isf.rms, 4);
+    figure("isf_" + name + "_dc_rad_per_fc", 1e-15 * kicked.isf.dc, 4);
+    figure("isf_" + name + "_peak_rad_per_fc", 1e-15 * kicked.isf.peak, 4);
+    figure("isf_" + name + "_nonlinearity_pct", 100.0 * nonlinearity, 3);
     // The check kicks are read against the ISF interpolated between kicks 1/24 of a
     // cycle apart, which alone gave 7.3 % of the peak beside the ISF's steepest
     // part (loop bench at tt, schematic), so the limit sits above that.
     if (nonlinearity > 0.2)
-        throw ModelError("a kick of twice the charge departs from the ISF by more than 20 % of its peak");
+        throw ModelError(data + ": a kick of twice the charge departs from the ISF by more than 20 % of its peak");
+    return kicked;
+}
+
+NoiseTable noise_run(const std::string& folder, const std::string& node)
+{
+    return read_noise_table(folder + "/noise_" + node + ".dat");
+}
+
+int command_jitter(const Options& options)
+{
+    // Kicks at a load node and at a follower's emitter, and the steps into the
+    // tuning pins and into one tail of each kind
+    const Schedule load_schedule     = read_schedule(options.text("--schedule-a"));
+    const Schedule follower_schedule = read_schedule(options.text("--schedule-e"));
+    const KickedRun load_run     = kicked_run(options.text("--isf-a"), load_schedule, "a");
+    const KickedRun follower_run = kicked_run(options.text("--isf-e"), follower_schedule, "e");
 
     const double before = options.number("--pin-before");
     const double settle = options.number("--pin-settle");
     const double after  = options.number("--pin-after");
-    double tune_gain = 0.0, latch_gain = 0.0;
-    bool tune_found = false, latch_found = false;
-    for (const PinStep& step : schedule.steps) {
-        if (step.pin == "itune") {
-            tune_gain  = pin_gain(crossings, step, before, settle, after);
-            tune_found = true;
-        } else if (step.pin == "ilatch") {
-            latch_gain  = pin_gain(crossings, step, before, settle, after);
-            latch_found = true;
-        }
-    }
-    if (!tune_found || !latch_found)
-        throw ModelError(options.text("--schedule") + ": needs a step into itune and one into ilatch");
-    figure("tune_gain_mhz_per_ua", tune_gain * 1e-12, 4);
-    figure("latch_gain_mhz_per_ua", latch_gain * 1e-12, 4);
+    std::map<std::string, double> gain;
+    for (const PinStep& step : load_schedule.steps)
+        gain[step.pin] = pin_gain(load_run.crossings, step, before, settle, after);
+    for (const char* pin : {"itune", "ilatch", "t1", "l1"})
+        if (!gain.count(pin))
+            throw ModelError(options.text("--schedule-a") + ": needs a step into " + pin);
+    figure("tune_gain_mhz_per_ua", gain["itune"] * 1e-12, 4);
+    figure("latch_gain_mhz_per_ua", gain["ilatch"] * 1e-12, 4);
+    figure("tail_gain_mhz_per_ua", gain["t1"] * 1e-12, 4);
+    figure("latch_tail_gain_mhz_per_ua", gain["l1"] * 1e-12, 4);
 
     // Loop at this corner
     LoopTransfer loop;
@@ -582,72 +596,185 @@ int command_jitter(const Options& options)
         offsets.push_back(std::pow(10.0, decade));
     offsets.push_back(to);
 
+    // Runs at every node where a device acts
+    const std::string folder = options.text("--runs");
+    std::map<std::string, NoiseTable> nodes;
+    for (const char kind : {'a', 'e'})
+        for (const char stage : {'1', '2', '3'})
+            for (const char side : {'p', 'n'}) {
+                const std::string node = std::string(1, kind) + stage + side;
+                nodes.emplace(node, noise_run(folder, node));
+            }
+    std::map<std::string, NoiseTable> tails;
+    for (const char* node : {"t1", "t2", "t3", "l1", "l2", "l3"})
+        tails.emplace(node, noise_run(folder, node));
+    const NoiseTable tune  = noise_run(folder, "gate_tune");
+    const NoiseTable latch = noise_run(folder, "gate_latch");
+    const NoiseTable both  = noise_run(folder, "gate_both");
+
+    // Every device of the IP in exactly one source
+    const std::string vco = options.text("--vco-instance");
+    const std::vector<PlacedDevice> placed = place_vco_devices(options.text("--vco-netlist"), "vco", vco);
+    std::vector<SourceRule> gate_rules, load_rules;
+    std::vector<std::string> load_nodes;
+    for (const std::string& text : options.all("--gate-source"))
+        gate_rules.push_back(parse_source_rule(text));
+    for (const std::string& text : options.all("--load-source")) {
+        const std::size_t at = text.rfind('@');
+        if (at == std::string::npos)
+            throw UsageError("load source '" + text + "' names no node after @");
+        load_rules.push_back(parse_source_rule(text.substr(0, at)));
+        load_nodes.push_back(text.substr(at + 1));
+    }
+    const SourceRule bench = parse_source_rule(options.text("--bench-source"));
+    std::vector<SourceRule> rules = gate_rules;
+    rules.insert(rules.end(), load_rules.begin(), load_rules.end());
+    const std::vector<std::string> wrong = unassigned_devices(tune, options.all("--ip"), placed, rules);
+    figure("unassigned_devices", static_cast<double>(wrong.size()), 3);
+    for (const std::string& device : wrong)
+        std::cout << "unassigned: " << device << '\n';
+    if (!wrong.empty())
+        throw ModelError("devices of the IP are in no source or in two");
+
     struct Source {
         std::string         name;
-        std::vector<double> phase;     // closed loop, rad^2/Hz at the output
+        std::vector<double> phase;         // closed loop, rad^2/Hz at the output
+        std::vector<double> frequency;     // open loop, Hz^2/Hz, empty on the detector side
     };
     std::vector<Source> sources;
 
-    // Ring side, through the ISF at the kicked node
-    const NoiseTable node = read_noise_table(options.text("--node-noise"));
-    const std::vector<SourceRule> ring_rules = source_rules(options, "--ring-source");
-    for (const SourceRule& rule : ring_rules) {
-        const Spectrum current{node.frequency, source_density(node, rule, true)};
-        const double high = density_at(current, ring_hz);
-        Source source{rule.name, {}};
-        for (double offset : offsets)
-            source.phase.push_back(isf_phase_density(isf, density_at(current, offset), high, offset) *
-                                   ring_transfer(loop, offset));
+    // Ring side at each device's own node, through that kind of node's ISF
+    auto ring_source = [&](const std::string& name, const std::vector<PlacedDevice>& devices) {
+        Source source{name, std::vector<double>(offsets.size(), 0.0), std::vector<double>(offsets.size(), 0.0)};
+        for (const char kind : {'a', 'e'}) {
+            std::vector<PlacedDevice> own;
+            for (const PlacedDevice& device : devices)
+                if (device.node[0] == kind)
+                    own.push_back(device);
+            if (own.empty())
+                continue;
+            const KickedRun& kicked = kind == 'a' ? load_run : follower_run;
+            const Spectrum current{nodes.begin()->second.frequency, own_node_density(nodes, own)};
+            const double high = density_at(current, kicked.ring_hz);
+            for (std::size_t i = 0; i < offsets.size(); ++i) {
+                const double open = isf_phase_density(kicked.isf, density_at(current, offsets[i]), high, offsets[i]);
+                source.frequency[i] += open * offsets[i] * offsets[i];
+                source.phase[i] += open * ring_transfer(loop, offsets[i]);
+            }
+        }
         sources.push_back(source);
+    };
+    auto group = [&](const std::string& name) {
+        std::vector<PlacedDevice> devices;
+        for (const PlacedDevice& device : placed)
+            if (device.group == name)
+                devices.push_back(device);
+        if (devices.empty())
+            throw ModelError("the vco holds no " + name);
+        return devices;
+    };
+    ring_source("ring", group("ring"));
+    ring_source("bank", group("bank"));
+    for (std::size_t k = 0; k < load_rules.size(); ++k) {
+        std::vector<PlacedDevice> devices;
+        std::set<std::string> seen;
+        for (const auto& entry : nodes.at(load_nodes[k]).devices)
+            if (rule_matches(load_rules[k], entry.first)) {
+                const std::string path = entry.first.substr(entry.first.find('.') + 1);
+                const std::string instance = path.substr(0, path.rfind('.'));
+                if (seen.insert(instance).second)
+                    devices.push_back({instance, load_rules[k].name, load_nodes[k]});
+            }
+        if (devices.empty())
+            throw ModelError("load source '" + load_rules[k].name + "' matches no device");
+        ring_source(load_rules[k].name, devices);
     }
 
-    // Ring side, through the tuning pins' gains
-    const NoiseTable tune  = read_noise_table(options.text("--tune-noise"));
-    const NoiseTable latch = read_noise_table(options.text("--latch-noise"));
-    const NoiseTable pins  = read_noise_table(options.text("--pins-noise"));
-    const std::vector<SourceRule> pin_rules = source_rules(options, "--pin-source");
-    for (const SourceRule& rule : pin_rules) {
-        const Spectrum frequency{tune.frequency, pin_frequency_density(tune, latch, pins, rule, tune_gain, latch_gain)};
-        Source source{rule.name, {}};
-        for (double offset : offsets)
-            source.phase.push_back(fm_phase_density(1.0, density_at(frequency, offset), offset) *
+    // Tuning path at the mirror gates, through the transimpedance from each pin
+    // to its gate and the pin's gain
+    auto fm_source = [&](const std::string& name, const std::vector<double>& density, const std::vector<double>& frequency) {
+        const Spectrum spectrum{frequency, density};
+        Source source{name, {}, {}};
+        for (double offset : offsets) {
+            source.frequency.push_back(density_at(spectrum, offset));
+            source.phase.push_back(fm_phase_density(1.0, density_at(spectrum, offset), offset) *
                                    ring_transfer(loop, offset));
-        sources.push_back(source);
+        }
+        return source;
+    };
+    auto gate_source = [&](const SourceRule& rule) {
+        return fm_source(rule.name, pin_frequency_density(tune, latch, both, rule, gain["itune"], gain["ilatch"]),
+                         tune.frequency);
+    };
+    for (const char* name : {"mirror_inputs", "pin_resistors"}) {
+        SourceRule rule;
+        rule.name = name;
+        for (const PlacedDevice& device : group(name))
+            rule.prefixes.push_back(device.instance);
+        sources.push_back(gate_source(rule));
+    }
+    for (const SourceRule& rule : gate_rules)
+        sources.push_back(gate_source(rule));
+
+    // Mirror outputs at their own tails, through one tail's gain. The three
+    // stages are drawn alike, so the first stage's tail gain serves all three.
+    {
+        std::vector<double> density(tails.at("t1").frequency.size(), 0.0);
+        for (const PlacedDevice& device : group("mirror_outputs")) {
+            const std::vector<double> current = own_node_density(tails, {device});
+            const double tail_gain = device.node[0] == 't' ? gain["t1"] : gain["l1"];
+            for (std::size_t k = 0; k < density.size(); ++k)
+                density[k] += tail_gain * tail_gain * current[k];
+        }
+        sources.push_back(fm_source("mirror_outputs", density, tails.at("t1").frequency));
     }
 
-    // Detector side: the filter's sampled noise as an error of the detector
-    const NoiseTable filter = read_noise_table(options.text("--filter-noise"));
-    const std::vector<SourceRule> filter_rules = source_rules(options, "--filter-source");
-    for (const SourceRule& rule : filter_rules) {
-        const Spectrum voltage{filter.frequency, source_density(filter, rule, false)};
-        const double sample = std::sqrt(integrate(voltage, filter.frequency.front(), filter.frequency.back()));
-        figure("sample_" + rule.name + "_uv", 1e6 * sample, 4);
-        const double error = sample / (loop.update * kpd);
-        Source source{rule.name, {}};
+    // Detector side: the master's sample at the end of phi1 and the slave's at
+    // the end of phi2, as one master error a period
+    const double master = held_variance(read_noise_table(options.text("--filter-phi1")));
+    const double slave  = held_variance(read_noise_table(options.text("--filter-phi2")));
+    const double held   = master_error_variance(master, slave, loop.update);
+    figure("sample_master_uv", 1e6 * std::sqrt(master), 4);
+    figure("sample_slave_uv", 1e6 * std::sqrt(slave), 4);
+    figure("sample_referred_uv", 1e6 * std::sqrt(held), 4);
+    {
+        const double error = std::sqrt(held) / kpd;
+        Source source{"filter", {}, {}};
         for (double offset : offsets)
             source.phase.push_back(std::pow(2.0 * M_PI * divide, 2) * 2.0 * error * error / loop.fref *
                                    detector_transfer(loop, offset));
         sources.push_back(source);
     }
 
-    figure("unmatched_pins_pct",
-           100.0 * std::max(unmatched_share(tune, pin_rules), unmatched_share(latch, pin_rules)), 3);
-    figure("unmatched_filter_pct", 100.0 * unmatched_share(filter, filter_rules), 3);
-
-    // Integrated jitter by source and in all
+    // Integrated jitter by source and in all. The bench's own control and band
+    // sources are printed apart and left out of the sum.
     std::vector<SourceShare> shares;
     double total = 0.0;
     for (const Source& source : sources) {
         shares.push_back({source.name, integrate(Spectrum{offsets, source.phase}, from, to)});
         total += shares.back().power;
     }
+    std::vector<Spectrum> frequency_spectra;
+    std::vector<std::string> frequency_names;
+    for (const Source& source : sources)
+        if (!source.frequency.empty()) {
+            frequency_spectra.push_back({offsets, source.frequency});
+            frequency_names.push_back(source.name);
+        }
+    const std::vector<double> frequency_shares = integrated_shares(frequency_spectra, from, to);
     for (std::size_t k = 0; k < sources.size(); ++k) {
         const Spectrum phase{offsets, sources[k].phase};
         figure("pn_1mhz_" + sources[k].name + "_dbc", 10.0 * std::log10(density_at(phase, 1e6) / 2.0), 4);
         figure("jitter_" + sources[k].name + "_ps", 1e12 * jitter_from_phase(shares[k].power, output_hz), 4);
         figure("share_" + sources[k].name + "_pct", 100.0 * shares[k].power / total, 3);
     }
+    for (std::size_t k = 0; k < frequency_names.size(); ++k)
+        figure("frequency_share_" + frequency_names[k] + "_pct", 100.0 * frequency_shares[k], 3);
     std::cout << "largest source: " << largest_source(shares).name << '\n';
+
+    const Source bench_source = gate_source(bench);
+    figure("jitter_bench_ps",
+           1e12 * jitter_from_phase(integrate(Spectrum{offsets, bench_source.phase}, from, to), output_hz), 4);
 
     // Closed-loop single-sideband phase noise by source, for the plots
     std::ofstream output(options.text("--out"));
@@ -695,10 +822,10 @@ int main(int argc, char** argv)
                                          "--periods", "--vctrl"}));
         if (command == "jitter")
             return command_jitter(Options(argc, argv, 2,
-                {"--isf", "--schedule", "--node-noise", "--tune-noise", "--latch-noise", "--pins-noise", "--filter-noise",
-                 "--ring-source", "--pin-source", "--filter-source", "--k", "--update", "--latency", "--fref",
-                 "--n", "--kpd-per-ui", "--from", "--to", "--pin-before", "--pin-settle", "--pin-after",
-                 "--out"}));
+                {"--isf-a", "--schedule-a", "--isf-e", "--schedule-e", "--runs", "--vco-netlist", "--vco-instance",
+                 "--gate-source", "--load-source", "--bench-source", "--ip", "--filter-phi1", "--filter-phi2",
+                 "--k", "--update", "--latency", "--fref", "--n", "--kpd-per-ui", "--from", "--to",
+                 "--pin-before", "--pin-settle", "--pin-after", "--out"}));
         if (command == "trim-map")
             return command_trim_map(Options(argc, argv, 2, {"--fit", "--out"}));
         std::cerr << "error: unknown command '" << command << "'\n" << usage;

@@ -8,6 +8,8 @@
 
 #include <cmath>
 #include <fstream>
+#include <map>
+#include <sstream>
 
 using namespace tulip;
 using namespace tulip::testing;
@@ -147,7 +149,6 @@ TEST_CASE(noise_table_reading)
     // 4 nV of 5 nV at the output, referred through 2 pA for 5 nV
     CHECK_NEAR(source_density(table, mos, true)[0], 16e-18 * 4e-24 / 25e-18, 1e-30);
     CHECK_NEAR(source_density(table, rest, false)[1], 9e-18, 1e-24);
-    CHECK_NEAR(unmatched_share(table, {mos}), 9.0 / 25.0, 1e-9);
     CHECK_MODEL_ERROR(source_density(table, parse_source_rule("v2i=xv2i:all"), true), "matches no device");
 
     CHECK_MODEL_ERROR(read_noise_table(write_scratch("noise_short.dat", header + "1e3 1e3 2e-12 3e-9\n")),
@@ -177,6 +178,175 @@ TEST_CASE(pin_sources_with_their_cross_term)
     CHECK_NEAR(pin_frequency_density(tune, latch, against, rule, 2e16, -3e16)[1], opposed, 1e-6 * opposed);
     CHECK_MODEL_ERROR(pin_frequency_density(tune, latch, same, parse_source_rule("bias=xbias:all"), 2e16, -3e16),
                       "matches no device");
+}
+
+// A pin fed from a high impedance through R into a diode of transconductance gm.
+// A test current I at the pin gives I / gm at the gate and I (R + 1 / gm) at the
+// pin. The diode's own drain noise i moves both by i / gm, so read at the pin it
+// comes out (1 + gm R) too small, and read at the gate it is i again.
+TEST_CASE(diode_read_at_its_gate)
+{
+    const double gm = 1e-3, resistance = 5.9e3, drain = 2e-12, gain = 24e12;
+    const double at_gate = 1.0 / gm, at_pin = resistance + 1.0 / gm;
+    auto table = [&](const std::string& name, double impedance) {
+        std::ostringstream text;
+        text << " frequency inoise_spectrum onoise_n.xvco.xmb.nsg13_lv_nmos onoise_spectrum\n";
+        for (double f : {1e3, 1e6})
+            text << f << ' ' << drain * (1.0 / gm) / impedance << ' ' << drain / gm << ' ' << drain / gm << '\n';
+        return read_noise_table(write_scratch(name, text.str()));
+    };
+    const NoiseTable gate = table("diode_gate.dat", at_gate);
+    const NoiseTable pin  = table("diode_pin.dat", at_pin);
+    const NoiseTable none = read_noise_table(write_scratch("diode_latch.dat",
+        " frequency inoise_spectrum onoise_n.xvco.xma.nsg13_lv_nmos onoise_spectrum\n1e3 1e-12 1e-12 1e-12\n1e6 1e-12 1e-12 1e-12\n"));
+    const SourceRule diode = parse_source_rule("mirror_inputs=xvco.xmb:all");
+
+    CHECK_NEAR(pin_frequency_density(gate, none, gate, diode, gain, 0.0)[0], gain * gain * drain * drain,
+               1e-6 * gain * gain * drain * drain);
+    const double low = gain * gain * drain * drain / std::pow(1.0 + gm * resistance, 2);
+    CHECK_NEAR(pin_frequency_density(pin, none, pin, diode, gain, 0.0)[1], low, 1e-6 * low);
+}
+
+// Three alike stages with 1 pA/rtHz of their own at their own node and 0.2 pA of
+// it at each other node. Each read at its own node gives three times one node.
+TEST_CASE(three_stages_each_at_its_own_node)
+{
+    std::map<std::string, NoiseTable> runs;
+    std::vector<PlacedDevice> devices;
+    for (int stage = 1; stage <= 3; ++stage) {
+        std::ostringstream text;
+        text << " frequency inoise_spectrum onoise_n.xvco.xr1.nr1 onoise_n.xvco.xr2.nr1 onoise_n.xvco.xr3.nr1 onoise_spectrum\n";
+        for (double f : {1e3, 1e6}) {
+            text << f << " 1e-12";
+            for (int device = 1; device <= 3; ++device)
+                text << ' ' << (device == stage ? 1e-9 : 0.2e-9);
+            text << " 1e-9\n";
+        }
+        const std::string node = "a" + std::to_string(stage) + "n";
+        runs.emplace(node, read_noise_table(write_scratch("stage" + std::to_string(stage) + ".dat", text.str())));
+        devices.push_back({"xvco.xr" + std::to_string(stage), "ring", node});
+    }
+    const double one = own_node_density(runs, {devices[0]})[0];
+    CHECK_NEAR(one, 1e-24, 1e-30);
+    CHECK_NEAR(own_node_density(runs, devices)[1], 3.0 * one, 1e-30);
+    // all three read at the first stage's node, as one kicked node did
+    CHECK_NEAR(source_density(runs.at("a1n"), parse_source_rule("ring=xvco:all"), true)[0], 1.08e-24, 1e-30);
+
+    devices[2].node = "e3n";
+    CHECK_MODEL_ERROR(own_node_density(runs, devices), "no run at node e3n");
+}
+
+// C1 = 0.44 pF shares into C2 = 0.42 pF: kT/C1 on the master at the end of phi1,
+// kT/(C1 + C2) on both at the end of phi2, and a = C1 / (C1 + C2).
+TEST_CASE(charge_sharing_samples)
+{
+    const double kt = 1.380649e-23 * 300.15, c1 = 0.44e-12, c2 = 0.42e-12, resistance = 20e3;
+    auto held = [&](const std::string& name, double capacitance) {
+        std::ostringstream text;
+        text << " frequency inoise_spectrum onoise_n.xmssf.xr1.nr1 onoise_spectrum\n";
+        for (double f = 1e3; f <= 1.001e13; f *= 1.2589254) {
+            const double x = 2.0 * M_PI * f * resistance * capacitance;
+            const double density = 4.0 * kt * resistance / (1.0 + x * x);
+            text << f << ' ' << 1e-9 << ' ' << std::sqrt(density) << ' ' << std::sqrt(density) << '\n';
+        }
+        return held_variance(read_noise_table(write_scratch(name, text.str())));
+    };
+    const double master = held("phi1.dat", c1), slave = held("phi2.dat", c1 + c2);
+    CHECK_NEAR(std::sqrt(master), std::sqrt(kt / c1), 0.01 * std::sqrt(kt / c1));
+    CHECK_NEAR(std::sqrt(slave), std::sqrt(kt / (c1 + c2)), 0.01 * std::sqrt(kt / c1));
+    const double update = c1 / (c1 + c2);
+    const double referred = kt / c1 + kt / (c1 + c2) / (update * update);
+    CHECK_NEAR(master_error_variance(master, slave, update), referred, 0.02 * referred);
+    CHECK_NEAR(1e6 * std::sqrt(kt / c1), 97.0, 0.5);
+    CHECK_MODEL_ERROR(master_error_variance(master, slave, 0.0), "update");
+    CHECK_MODEL_ERROR(master_error_variance(-1.0, slave, 0.5), "variances");
+}
+
+// A pin resistor whose noise fills the pin's voltage at 1 GHz, where the ring
+// takes no frequency from it, against a mirror whose flicker fills 10 kHz to 1 MHz.
+TEST_CASE(share_of_frequency_not_of_pin_voltage)
+{
+    const Spectrum resistor{{1e3, 1e8, 1e9}, {1e-6, 1e-6, 1e3}};
+    const Spectrum mirror{{1e3, 1e8, 1e9}, {1e2, 1e-3, 1e-4}};
+    const std::vector<double> forward = integrated_shares({resistor, mirror}, 1e4, 50e6);
+    const std::vector<double> backward = integrated_shares({mirror, resistor}, 1e4, 50e6);
+    CHECK(forward[1] > 0.9 && forward[0] < 0.1);
+    CHECK_NEAR(forward[1], backward[0], 1e-12);
+    // at 1 GHz the resistor holds nearly all of the pin's noise
+    CHECK(density_at(resistor, 1e9) / (density_at(resistor, 1e9) + density_at(mirror, 1e9)) > 0.99);
+    CHECK_MODEL_ERROR(integrated_shares({Spectrum{{1e3, 1e9}, {0.0, 0.0}}}, 1e4, 50e6), "nothing");
+}
+
+// A small vco: one pin into a diode mirrored into a tail, one stage's pair,
+// load, level shift, follower and emitter resistor, one bank element and its
+// decoder gate
+TEST_CASE(vco_devices_placed_where_they_act)
+{
+    const std::string netlist =
+        "* vco\n"
+        ".subckt vco vcc vdd vss iref itune b0\n"
+        "X2 itune mb vss rppd l=22.55u w=1u\n"
+        "X3 mb mb vss vss sg13_lv_nmos w=1.5u l=0.3u\n"
+        "X4 t1 mb vss vss sg13_lv_nmos w=3u\n"
+        "+ l=0.3u\n"
+        "X5 c1n e3n t1 vss npn13G2 Nx=1\n"
+        "X6 vcc a1n vss rppd l=1.265u w=1u\n"
+        "X7 a1n a1n c1n vss npn13G2\n"
+        "X8 vcc a1n e1n vss npn13G2\n"
+        "X9 e1n vss vss rppd w=1u l=17u\n"
+        "X10 a1n y1_3 cap_cmim l=3.6u w=3.6u\n"
+        "X11 y1_3 s3 vss vss sg13_hv_nmos w=7.8u l=0.45u\n"
+        "X12 s3 b0 vss vss sg13_hv_nmos w=0.5u l=0.45u\n"
+        "X13 a1p a1n cap_cmim l=2.94u w=2.94u\n"
+        "X14 vcc a3p bufp vss npn13G2\n"
+        "X15 bufp vss vss rppd w=1u l=20u\n"
+        ".ends vco\n";
+    const std::vector<PlacedDevice> placed = place_vco_devices(write_scratch("vco_small.sp", netlist), "vco", "xvco");
+    std::map<std::string, std::pair<std::string, std::string>> where;
+    for (const PlacedDevice& device : placed)
+        where[device.instance] = {device.group, device.node};
+    CHECK(where.size() == 14);
+    CHECK(where["xvco.x2"] == std::make_pair(std::string("pin_resistors"), std::string("gate")));
+    CHECK(where["xvco.x3"] == std::make_pair(std::string("mirror_inputs"), std::string("gate")));
+    CHECK(where["xvco.x4"] == std::make_pair(std::string("mirror_outputs"), std::string("t1")));
+    CHECK(where["xvco.x5"] == std::make_pair(std::string("ring"), std::string("a1n")));
+    CHECK(where["xvco.x6"] == std::make_pair(std::string("ring"), std::string("a1n")));
+    CHECK(where["xvco.x7"] == std::make_pair(std::string("ring"), std::string("a1n")));
+    CHECK(where["xvco.x8"] == std::make_pair(std::string("ring"), std::string("e1n")));
+    CHECK(where["xvco.x9"] == std::make_pair(std::string("ring"), std::string("e1n")));
+    CHECK(where["xvco.x10"] == std::make_pair(std::string("bank"), std::string("a1n")));
+    CHECK(where["xvco.x11"] == std::make_pair(std::string("bank"), std::string("a1n")));
+    CHECK(where["xvco.x12"].first == "bank");
+    CHECK(where["xvco.x13"].first == "ring");
+    CHECK(where["xvco.x14"] == std::make_pair(std::string("ring"), std::string("a3p")));
+    CHECK(where["xvco.x15"] == std::make_pair(std::string("ring"), std::string("a3p")));
+
+    CHECK_MODEL_ERROR(place_vco_devices(write_scratch("vco_odd.sp",
+        ".subckt vco vcc vss\nX1 vcc vss nokit_diode\n.ends\n"), "vco", "xvco"), "no place");
+    CHECK_MODEL_ERROR(place_vco_devices(write_scratch("vco_none.sp", ".subckt bias vcc vss\n.ends\n"), "vco", "xvco"),
+                      "no subcircuit vco");
+    CHECK_MODEL_ERROR(place_vco_devices(scratch_folder() + "/no_vco.sp", "vco", "xvco"), "cannot read");
+}
+
+// Every device of the IP in one source; bench devices stand apart
+TEST_CASE(devices_in_one_source_each)
+{
+    const NoiseTable table = read_noise_table(write_scratch("assign.dat",
+        " frequency inoise_spectrum onoise_n.xvco.x3.nsg13_lv_nmos onoise_n.xv2i.xrs.nr1 "
+        "onoise_n.xv2i.xmd.nsg13_hv_pmos onoise_rctl onoise_spectrum\n"
+        "1e3 1e-12 1e-9 1e-9 1e-9 1e-9 2e-9\n1e4 1e-12 1e-9 1e-9 1e-9 1e-9 2e-9\n"));
+    const std::vector<PlacedDevice> placed{{"xvco.x3", "mirror_inputs", "gate"}};
+    const std::vector<std::string> ip{"xvco", "xv2i"};
+    const SourceRule reference = parse_source_rule("reference=xv2i.xrs,xv2i.xmd:all");
+    CHECK(unassigned_devices(table, ip, placed, {reference}).empty());
+
+    const std::vector<std::string> missing = unassigned_devices(table, ip, placed, {parse_source_rule("reference=xv2i.xrs:all")});
+    CHECK(missing.size() == 1 && missing[0].find("xv2i.xmd") != std::string::npos &&
+          missing[0].find("in no source") != std::string::npos);
+    const std::vector<std::string> twice = unassigned_devices(table, ip, placed,
+        {reference, parse_source_rule("v2i=xv2i:all")});
+    CHECK(twice.size() == 2 && twice[0].find("in two sources") != std::string::npos);
+    CHECK(device_in("rctl", "rctl") && !device_in("n.xv2i.xrsx.nr1", "xv2i.xrs"));
 }
 
 // ------------------------------------------------------------------------------
