@@ -495,7 +495,8 @@ locked_run() {
 # load node, then a current step into itune, ilatch and one tail of each kind. A
 # second run kicks a follower's emitter. A kick's phase shift is read from the
 # crossings around it, so the kicks need only be spread over the cycle.
-isf_kicks=24              # spread over one cycle
+isf_kicks=24              # spread over one cycle at a load node
+follower_kicks=40         # a follower's ISF has peaks a tenth of a cycle wide
 isf_checks=4              # repeated at twice the charge
 isf_charge=2e-15
 isf_settle_ns=6
@@ -511,11 +512,11 @@ isf_node() {
 }
 
 # Kick and step times as "kick TIME CHARGE" and "step PIN TIME CURRENT" lines.
-# isf_schedule STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
+# isf_schedule KICKS STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
 isf_schedule() {
-    awk -v kicks="$isf_kicks" -v checks="$isf_checks" -v charge="$isf_charge" \
+    awk -v kicks="$1" -v checks="$isf_checks" -v charge="$isf_charge" \
         -v settle="$isf_settle_ns" -v window="$isf_window" -v cycle="$(calc "1 / $target")" \
-        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$1" 'BEGIN {
+        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$2" 'BEGIN {
             at = settle * 1e-9
             for (k = 0; k < kicks + checks; ++k) {
                 share = k < kicks ? k / kicks : (k - kicks) / checks
@@ -546,9 +547,9 @@ isf_sources() {
         END { printf "Iisf 0 %s pwl(0 0%s)\n", node, kick }' "$2"
 }
 
-# isf_run NAME NODE STEPS
+# isf_run NAME NODE KICKS STEPS
 isf_run() {
-    isf_schedule "$3" > "$1_schedule.txt" || return 1
+    isf_schedule "$3" "$4" > "$1_schedule.txt" || return 1
     spice "$1" \
         ".param band=$band vctrl_set=$estimate" \
         ".include $root/benches/ring.cir" \
@@ -624,8 +625,15 @@ noise_filter_run() {
     done
 }
 
+# The two kicked runs go side by side, one thread each.
 noise_runs() {
-    isf_run isf_a "$(isf_node)" steps && isf_run isf_e xvco.e1n kicks && noise_ring_run && noise_filter_run
+    local node load_job follower_job status=0
+    node=$(isf_node) || return 1
+    isf_run isf_a "$node" "$isf_kicks" steps & load_job=$!
+    isf_run isf_e xvco.e1n "$follower_kicks" kicks & follower_job=$!
+    wait "$load_job" || status=1
+    wait "$follower_job" || status=1
+    [ "$status" = 0 ] && noise_ring_run && noise_filter_run
 }
 
 # Jitter estimate through the model's loop at the lock point (figures of

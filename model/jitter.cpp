@@ -447,10 +447,11 @@ std::vector<Instance> read_subcircuit(const std::string& path, const std::string
     if (!found)
         throw ModelError(path + ": no subcircuit " + cell);
 
+    // Plain capacitors, as the extraction writes its wire loads, carry no noise.
     std::vector<Instance> instances;
     for (const std::string& text : lines) {
         std::vector<std::string> field = split_fields(text);
-        if (field.empty() || field[0][0] == '.')
+        if (field.empty() || field[0][0] == '.' || field[0][0] == 'c')
             continue;
         while (!field.empty() && field.back().find('=') != std::string::npos)
             field.pop_back();
@@ -488,7 +489,7 @@ std::vector<PlacedDevice> place_vco_devices(const std::string& netlist_path, con
             return 'q';
         if (device.model.rfind("cap", 0) == 0 || device.model == "cparasitic")
             return 'c';
-        if (device.model == "rppd" || device.model == "rsil" || device.model == "rhigh")
+        if (device.model == "rppd" || device.model == "rsil" || device.model == "rhigh" || device.name[0] == 'r')
             return 'r';
         return '?';
     };

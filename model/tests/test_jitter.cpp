@@ -300,6 +300,7 @@ TEST_CASE(vco_devices_placed_where_they_act)
         "X13 a1p a1n cap_cmim l=2.94u w=2.94u\n"
         "X14 vcc a3p bufp vss npn13G2\n"
         "X15 bufp vss vss rppd w=1u l=20u\n"
+        "Cw0 a1n vss 7.16e-15\n"
         ".ends vco\n";
     const std::vector<PlacedDevice> placed = place_vco_devices(write_scratch("vco_small.sp", netlist), "vco", "xvco");
     std::map<std::string, std::pair<std::string, std::string>> where;
