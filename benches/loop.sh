@@ -602,26 +602,29 @@ noise_ring_run() {
         "${analyses[@]}" ".endc"
 }
 
-# The filter with the detector at a static level, at the loop's trim code. With
-# phi1 closed the master holds kT/C1 when phi1 opens, whatever the reset left, and
-# with phi2 closed master and slave hold kT/(C1 + C2) when phi2 opens.
-noise_filter_run() {
-    local state phi1 phi2
+# The capacitance that each switch opening holds, from the filter with the
+# detector at a static level and the loop's trim code: the master alone with phi1
+# closed, master and slave with phi2 closed. Im(Y) / w at 1 MHz is that
+# capacitance whatever resistance charges it.
+filter_hold_run() {
+    local state node phi1 phi2
     for state in phi1 phi2; do
-        phi1=0; phi2=0
-        [ "$state" = phi1 ] && phi1='{vdd}'
+        phi1=0; phi2=0; node=vctrl
+        [ "$state" = phi1 ] && { phi1='{vdd}'; node=vmaster; }
         [ "$state" = phi2 ] && phi2='{vdd}'
-        solvers=default spice "noise_$state" \
-            "Vvdd vdd 0 {vdd}" "Vref ref 0 dc 0 ac 1" "Vfb fb 0 0" "Vmid vmid 0 {vdd/2}" \
+        solvers=default spice "hold_$state" \
+            "Vvdd vdd 0 {vdd}" "Vref ref 0 0" "Vfb fb 0 0" "Vmid vmid 0 {vdd/2}" \
             "Xpd vdd 0 ref fb xo xor_pd" \
             "Vphi1 phi1 0 $phi1" "Vphi1b phi1b 0 {vdd-$phi1}" "Vphi2 phi2 0 $phi2" "Vphi2b phi2b 0 {vdd-$phi2}" \
             "Vrst rst 0 0" "Vrstb rstb 0 {vdd}" \
             ".param trim=$trim" "Vt0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}" \
             "Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}" "Vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}" \
             "Xmssf vdd 0 xo phi1 phi1b phi2 phi2b rst rstb vmid t0 t1 t2 vmaster vctrl mssf" \
-            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "noise v($([ "$state" = phi1 ] && echo vmaster || echo vctrl)) Vref dec 10 1e3 1e13 1" \
-            "setplot noise1" "wrdata noise/noise_$state.dat all" ".endc" || return 1
+            "Itest 0 $node dc 0 ac 1" \
+            ".control" "set num_threads=1" "ac lin 1 1e6 1e6" \
+            "let held = imag(1 / v($node)) / (2 * pi * 1e6)" "print held" ".endc" || return 1
+        awk '$1 == "held" && $2 == "=" { print $3; found = 1 } END { exit !found }' "hold_$state.log" \
+            > "hold_$state.txt" || { echo "error: hold_$state.log gives no held capacitance" >&2; return 1; }
     done
 }
 
@@ -633,7 +636,7 @@ noise_runs() {
     isf_run isf_e xvco.e1n "$follower_kicks" kicks & follower_job=$!
     wait "$load_job" || status=1
     wait "$follower_job" || status=1
-    [ "$status" = 0 ] && noise_ring_run && noise_filter_run
+    [ "$status" = 0 ] && noise_ring_run && filter_hold_run
 }
 
 # Jitter estimate through the model's loop at the lock point (figures of
@@ -651,7 +654,8 @@ jitter_estimate() {
         --gate-source "bias=xbias:all" --gate-source "vmid=xcref:all" \
         --load-source "buffer=xbuf:all@a3p" --load-source "dividers=xdiv,xconv:all@a2p" \
         --bench-source "bench=rctl,rb0,rb1,rb2,rb3:all" \
-        --filter-phi1 noise/noise_phi1.dat --filter-phi2 noise/noise_phi2.dat \
+        --held-master "$(cat hold_phi1.txt)" --held-slave "$(cat hold_phi2.txt)" \
+        --temperature "$(awk 'tolower($1) == ".temp" { print $2 }' "$header")" \
         --k "$(figure k model_wide.txt)" --update "$(figure update model_wide.txt)" \
         --latency "$(figure latency_periods model_wide.txt)" --fref "$fref" --n "$divide" \
         --kpd-per-ui "$kpd_per_ui" --from 1e4 --to 50e6 \
@@ -833,7 +837,7 @@ scheme() {
     cpu_settle=$(cpu_of settle.cpu)
     cpu_step=$(cpu_of step_later.cpu step_earlier.cpu)
     cpu_locked=$(cpu_of locked.cpu)
-    cpu_noise=$(cpu_of $(ls isf_a.cpu isf_e.cpu noise_ring.cpu noise_phi1.cpu noise_phi2.cpu 2> /dev/null))
+    cpu_noise=$(cpu_of $(ls isf_a.cpu isf_e.cpu noise_ring.cpu hold_phi1.cpu hold_phi2.cpu 2> /dev/null))
     echo "cpu_fit_s = $cpu_fit"
     echo "cpu_warmup_s = $cpu_warmup"
     echo "cpu_settle_s = $cpu_settle"
@@ -929,7 +933,7 @@ noise_only() {
     echo "band = $band"
     grep -E '^(k|latency_periods|update) = ' model_wide.txt | sed 's/^/model_wide_/'
     cat jitter.txt
-    echo "cpu_noise_s = $(cpu_of isf_a.cpu isf_e.cpu noise_ring.cpu noise_phi1.cpu noise_phi2.cpu)"
+    echo "cpu_noise_s = $(cpu_of isf_a.cpu isf_e.cpu noise_ring.cpu hold_phi1.cpu hold_phi2.cpu)"
     echo "cpu_s = $(calc "$(cpu_of ./*.cpu) + $(figure fit_cpu_s fit.log)")"
 }
 

@@ -525,6 +525,13 @@ std::vector<PlacedDevice> place_vco_devices(const std::string& netlist_path, con
     for (const Instance& device : devices) {
         PlacedDevice place{instance + "." + device.name, "", ""};
         const std::vector<std::string>& node = device.nodes;
+        double value = 0.0;
+        if (device.name[0] == 'r' && parse_number(device.model, value) && value >= 1e12) {
+            // The sign-off ties floating nodes of the extraction down through 1e15
+            // ohm. Their noise is counted, read at the first stage's load node.
+            placed.push_back({place.instance, "floating_ties", "a1n"});
+            continue;
+        }
         auto at_load = [&](std::size_t k) { return k < node.size() && load.count(node[k]); };
         switch (kind_of(device)) {
         case 'm':
@@ -639,9 +646,11 @@ std::vector<std::string> unassigned_devices(const NoiseTable& table, const std::
 // Sampled filter noise
 // ------------------------------------------------------------------------------
 
-double held_variance(const NoiseTable& table)
+double held_variance(double capacitance, double temperature)
 {
-    return integrate(Spectrum{table.frequency, table.output}, table.frequency.front(), table.frequency.back());
+    if (!(capacitance > 0.0) || !(temperature > -273.15))
+        throw ModelError("a held sample needs a positive capacitance and a temperature above absolute zero");
+    return 1.380649e-23 * (temperature + 273.15) / capacitance;
 }
 
 double master_error_variance(double master, double slave, double update)

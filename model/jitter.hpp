@@ -139,9 +139,9 @@ std::vector<std::string> unassigned_devices(const NoiseTable& table, const std::
 // Sampled filter noise
 // ------------------------------------------------------------------------------
 
-// Voltage held at a switch opening: the whole output noise of the run with that
-// switch closed, V^2
-double held_variance(const NoiseTable& table);
+// Voltage held at a switch opening, V^2: kT/C of the capacitance held at the
+// temperature in degrees C, whatever resistance charged it
+double held_variance(double capacitance, double temperature);
 
 // Master-referred variance of one update: the master's own sample at the end of
 // phi1 and the slave's sample at the end of phi2 over the update

@@ -32,8 +32,8 @@ const char* usage =
     "       loopmodel trim-map --fit FIT [--fit FIT ...] --out SVH\n"
     "       loopmodel jitter --isf-a DAT --schedule-a TXT --isf-e DAT --schedule-e TXT\n"
     "                        --runs DIR --vco-netlist SP --vco-instance X --ip X... --gate-source RULE...\n"
-    "                        --load-source RULE@NODE... --bench-source RULE --filter-phi1 DAT\n"
-    "                        --filter-phi2 DAT --k K --update A --latency L --fref HZ --n N\n"
+    "                        --load-source RULE@NODE... --bench-source RULE --held-master F\n"
+    "                        --held-slave F --temperature C --k K --update A --latency L --fref HZ --n N\n"
     "                        --kpd-per-ui V --from HZ --to HZ --pin-before S --pin-settle S\n"
     "                        --pin-after S --out TXT\n"
     "\n"
@@ -48,8 +48,8 @@ const char* usage =
     "from its netlist: ring and bank devices at their own load or follower node through\n"
     "that kind of node's ISF, mirror inputs and pin resistors at the mirror gates through\n"
     "the pins' gains, mirror outputs at their tails through the tails' gains. Gate sources\n"
-    "are read at the mirror gates, load sources at their node, and the filter as the held\n"
-    "samples of phi1 and phi2, one master error a period. DIR holds noise_NODE.dat for\n"
+    "are read at the mirror gates, load sources at their node, and the filter as kT/C of\n"
+    "the capacitance held when phi1 and phi2 open, one master error a period. DIR holds noise_NODE.dat for\n"
     "a1p..a3n, e1p..e3n, t1..t3, l1..l3, gate_tune, gate_latch and gate_both.\n";
 
 class UsageError : public std::runtime_error {
@@ -675,6 +675,8 @@ int command_jitter(const Options& options)
     };
     ring_source("ring", group("ring"));
     ring_source("bank", group("bank"));
+    if (std::any_of(placed.begin(), placed.end(), [](const PlacedDevice& device) { return device.group == "floating_ties"; }))
+        ring_source("floating_ties", group("floating_ties"));
     for (std::size_t k = 0; k < load_rules.size(); ++k) {
         std::vector<PlacedDevice> devices;
         std::set<std::string> seen;
@@ -731,8 +733,11 @@ int command_jitter(const Options& options)
 
     // Detector side: the master's sample at the end of phi1 and the slave's at
     // the end of phi2, as one master error a period
-    const double master = held_variance(read_noise_table(options.text("--filter-phi1")));
-    const double slave  = held_variance(read_noise_table(options.text("--filter-phi2")));
+    const double temperature = options.number("--temperature");
+    const double master = held_variance(options.number("--held-master"), temperature);
+    const double slave  = held_variance(options.number("--held-slave"), temperature);
+    figure("held_master_pf", 1e12 * options.number("--held-master"), 4);
+    figure("held_slave_pf", 1e12 * options.number("--held-slave"), 4);
     const double held   = master_error_variance(master, slave, loop.update);
     figure("sample_master_uv", 1e6 * std::sqrt(master), 4);
     figure("sample_slave_uv", 1e6 * std::sqrt(slave), 4);
@@ -823,7 +828,7 @@ int main(int argc, char** argv)
         if (command == "jitter")
             return command_jitter(Options(argc, argv, 2,
                 {"--isf-a", "--schedule-a", "--isf-e", "--schedule-e", "--runs", "--vco-netlist", "--vco-instance",
-                 "--gate-source", "--load-source", "--bench-source", "--ip", "--filter-phi1", "--filter-phi2",
+                 "--gate-source", "--load-source", "--bench-source", "--ip", "--held-master", "--held-slave", "--temperature",
                  "--k", "--update", "--latency", "--fref", "--n", "--kpd-per-ui", "--from", "--to",
                  "--pin-before", "--pin-settle", "--pin-after", "--out"}));
         if (command == "trim-map")

@@ -237,29 +237,24 @@ TEST_CASE(three_stages_each_at_its_own_node)
 }
 
 // C1 = 0.44 pF shares into C2 = 0.42 pF: kT/C1 on the master at the end of phi1,
-// kT/(C1 + C2) on both at the end of phi2, and a = C1 / (C1 + C2).
+// kT/(C1 + C2) on both at the end of phi2, and a = C1 / (C1 + C2). The slave's
+// sample counts as a master error of its own over a, so 1 / a^2 in power.
 TEST_CASE(charge_sharing_samples)
 {
-    const double kt = 1.380649e-23 * 300.15, c1 = 0.44e-12, c2 = 0.42e-12, resistance = 20e3;
-    auto held = [&](const std::string& name, double capacitance) {
-        std::ostringstream text;
-        text << " frequency inoise_spectrum onoise_n.xmssf.xr1.nr1 onoise_spectrum\n";
-        for (double f = 1e3; f <= 1.001e13; f *= 1.2589254) {
-            const double x = 2.0 * M_PI * f * resistance * capacitance;
-            const double density = 4.0 * kt * resistance / (1.0 + x * x);
-            text << f << ' ' << 1e-9 << ' ' << std::sqrt(density) << ' ' << std::sqrt(density) << '\n';
-        }
-        return held_variance(read_noise_table(write_scratch(name, text.str())));
-    };
-    const double master = held("phi1.dat", c1), slave = held("phi2.dat", c1 + c2);
-    CHECK_NEAR(std::sqrt(master), std::sqrt(kt / c1), 0.01 * std::sqrt(kt / c1));
-    CHECK_NEAR(std::sqrt(slave), std::sqrt(kt / (c1 + c2)), 0.01 * std::sqrt(kt / c1));
+    const double kt = 1.380649e-23 * 300.15, c1 = 0.44e-12, c2 = 0.42e-12;
+    const double master = held_variance(c1, 27.0), slave = held_variance(c1 + c2, 27.0);
+    CHECK_NEAR(1e6 * std::sqrt(master), 97.0, 0.5);
+    CHECK_NEAR(slave, kt / (c1 + c2), 1e-6 * slave);
+    CHECK_NEAR(held_variance(c1, 125.0) / master, 398.15 / 300.15, 1e-9);
+
     const double update = c1 / (c1 + c2);
     const double referred = kt / c1 + kt / (c1 + c2) / (update * update);
-    CHECK_NEAR(master_error_variance(master, slave, update), referred, 0.02 * referred);
-    CHECK_NEAR(1e6 * std::sqrt(kt / c1), 97.0, 0.5);
+    CHECK_NEAR(master_error_variance(master, slave, update), referred, 1e-6 * referred);
+    // the same held charge shared into twice the slave weighs more
+    CHECK(master_error_variance(master, held_variance(c1 + 2 * c2, 27.0), c1 / (c1 + 2 * c2)) > referred);
     CHECK_MODEL_ERROR(master_error_variance(master, slave, 0.0), "update");
     CHECK_MODEL_ERROR(master_error_variance(-1.0, slave, 0.5), "variances");
+    CHECK_MODEL_ERROR(held_variance(0.0, 27.0), "positive capacitance");
 }
 
 // A pin resistor whose noise fills the pin's voltage at 1 GHz, where the ring
@@ -301,12 +296,14 @@ TEST_CASE(vco_devices_placed_where_they_act)
         "X14 vcc a3p bufp vss npn13G2\n"
         "X15 bufp vss vss rppd w=1u l=20u\n"
         "Cw0 a1n vss 7.16e-15\n"
+        "Rfloat0 net_132_94_28_7 0 1e15\n"
         ".ends vco\n";
     const std::vector<PlacedDevice> placed = place_vco_devices(write_scratch("vco_small.sp", netlist), "vco", "xvco");
     std::map<std::string, std::pair<std::string, std::string>> where;
     for (const PlacedDevice& device : placed)
         where[device.instance] = {device.group, device.node};
-    CHECK(where.size() == 14);
+    CHECK(where.size() == 15);
+    CHECK(where["xvco.rfloat0"] == std::make_pair(std::string("floating_ties"), std::string("a1n")));
     CHECK(where["xvco.x2"] == std::make_pair(std::string("pin_resistors"), std::string("gate")));
     CHECK(where["xvco.x3"] == std::make_pair(std::string("mirror_inputs"), std::string("gate")));
     CHECK(where["xvco.x4"] == std::make_pair(std::string("mirror_outputs"), std::string("t1")));
