@@ -682,70 +682,92 @@ outside CI.
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 integrated jitter (figure loop.jitter_ps) is an estimate from simulated sensitivities and device
 noise. The TIE of section 7.2 comes from noiseless runs and is no measure of random jitter. The
-loop bench makes the estimate from three runs that follow the warm-up in its slot, beside the
-settling run, and from the model's loop at the lock point.
+loop bench makes the estimate from runs that follow the warm-up in its slot, beside the settling
+run, and from the model's loop at the lock point. `make jitter CORNER=X` runs the same estimate
+alone, with the band search and the fit at Vlo, Vmid and Vhi that it needs.
 
-1. The ISF run is the ring deck (ring, bias, V2I and their loads) at the bench's band and first
-   lock estimate, for 96 ns at the 1.8 ps cap. It takes 24 kicks of 2 fC spread over the cycle
-   at the ring node that the ring bench kicks, seven cycles apart, and four more at 4 fC. Each
-   kick's phase shift comes from lines fitted to four rising output crossings before it and four
-   from two cycles after it. The same run then steps 1 uA into itune and then into ilatch, and
-   the frequency change gives each pin's current-to-frequency gain.
-2. The ring deck's .noise runs at its operating point, where every pair of the ring is balanced
-   as at its crossings. They give the device noise referred as a current to the kicked node and
-   to each tuning pin, and across the two pins, which gives each device's cross term.
-3. The filter's .noise runs with every switch closed and the master reset to Vmid. The filter
-   (R1, the master, the sampling switch and the slave bank) counts as one source, whose noise at
-   vctrl integrates to the kT/C of the sampled node, about 209 uV at tt.
+1. Two kicked runs of the ring deck (ring, bias, V2I and their loads) at the bench's band and
+   first lock estimate, side by side at the 1.8 ps cap. One kicks a load node (a1n) 24 times
+   with 2 fC spread over the cycle, seven cycles apart, and four more times with 4 fC. It then
+   steps 1 uA into itune and into ilatch and 10 uA into one tail of each kind (t1, l1), which
+   give the current-to-frequency gain of each. The other kicks a follower's emitter (e1n) 40
+   times, because that node's ISF has peaks a tenth of a cycle wide. Each kick's phase shift
+   comes from lines fitted to four rising output crossings before it and four from two cycles
+   after it.
+2. .noise of the ring deck at its operating point, where every pair is balanced as at its
+   crossings, with Vmid from the control reference. It is read at each load node (a1p to a3n)
+   and follower node (e1p to e3n) from a test source there, at each tail (t1 to l3), and at the
+   two mirror gates (mb, ma) from test sources at the tuning pins, one gate and the two against
+   each other.
+3. An AC run of the filter cell at the loop's trim code, with phi1 closed and then phi2 closed,
+   gives the capacitance that each switch opening holds (Im(Y)/w at 1 MHz).
 
-The ring devices (every device of the vco cell but its MOS) reach phase through the ISF, their
-white noise through the ISF's rms and their low-frequency noise through its mean. The mirrors
-(the vco cell's MOS), the V2I and the bias reach frequency through the two pins' gains. A source
-that moves both pins the same way counts by the difference of the gains, since itune speeds the
-ring up and ilatch slows it down. These ring-side sources are shaped by 1/(1 + G) of the model's
-loop, with the K, update and latency that the bench's model prints at the lock point. The filter
-gives a fresh sample each update, taken as a detector error of that voltage over the update
-times Kpd, and is shaped by G/(1 + G). Each spectrum is integrated from 10 kHz to 50 MHz.
+Each device is counted where its noise acts. The vco's devices are sorted from its extracted
+netlist by their connections. A ring or bank device is read at the load or follower node of its
+own stage and side, through that kind of node's ISF, its white noise through the ISF's rms and
+its low-frequency noise through its mean. The mirror inputs, the pin resistors, the V2I, the
+bias and the control reference are read at the mirror gates, each referred to a pin current
+through the transimpedance from that pin to its gate, and reach frequency through the pins'
+gains. A device that moves both gates counts with its cross term. A mirror output is read at its
+own tail and reaches frequency through that tail's gain. The buffer and the divider read the
+ring at the node that their follower takes. These ring-side spectra are shaped by 1/(1 + G) of
+the model's loop, with the K, update and latency that the model prints at the lock point. The
+filter holds kT/C1 on the master when phi1 opens, whatever the reset left, and kT/(C1 + C2) on
+master and slave when phi2 opens. The two count as one master error a period, the slave's over
+the update, shaped by G/(1 + G). Each spectrum is integrated from 10 kHz to 50 MHz. The
+estimate fails if a device of the IP is in no source or in two. The bench's own control and
+band sources are printed apart (jitter_bench_ps, 0.13 to 0.17 ps) and left out of the sum. The
+timing noise that the feedback dividers, the XOR and the non-overlap generator add at the
+detector's edges is not estimated yet (signoff/pending, key jitter_sources).
 
-Several parts are lumped or left out. All ring devices are referred to the one kicked node with
-the ring linearized at its balanced point, and the output devices of the tail mirrors appear
-only through their input devices. At the pins, the devices outside the listed sources (the vco
-cell's own resistors and HBTs, the bench's loads and its 1 kohm control sources) are not
-counted (figure unmatched_pins_pct, below). The filter's .noise takes Vmid from an ideal
-source, so the noise of ctrl_ref's reset level is not counted either. The filter's sample
-counts as a master error divided by the update, the larger of the two readings.
+The first estimate read every device at the tuning pins as a pin voltage over the pin's
+impedance. A mirror diode's noise moves only its own gate, and the 5.9 kohm pin resistor sits
+between pin and gate, so that reading counted the mirror inputs 5.5 to 12.7 times low in power.
+It also read every ring device at the one kicked node, which weighs the second and third stages
+by 0.1 and less, left the tail mirrors' output devices out, and integrated the filter's noise
+with every switch closed, which counts the small capacitances behind the switches. That
+estimate gave 7.41, 8.86 and 5.99 ps at tt, slow and fast (clean-clone run of commit 080d9fe).
 
-The estimate at each corner is listed below by source (loop bench in the clean-clone run of
-commit 080d9fe, extracted ring), with each source's closed-loop phase noise at 1 MHz offset and
-its integrated jitter.
+Counted in full, the estimate is listed below by source, with each source's closed-loop phase
+noise at 1 MHz offset, its integrated jitter and its share of the jitter power (`make jitter`
+on the extracted ring, noise runs of commit 26f0599 with the held capacitances and the estimate
+of commit 5605e97 rerun in the same folders).
 
-=======================  ========================  ========================  ========================
-Source                   tt: dBc/Hz, ps (share)    slow: dBc/Hz, ps (share)  fast: dBc/Hz, ps (share)
-=======================  ========================  ========================  ========================
-V2I                      -91.9, 5.17 (48.7 %)      -89.8, 5.70 (41.4 %)      -94.1, 4.43 (54.7 %)
-Bias                     -91.9, 3.66 (24.5 %)      -89.1, 4.74 (28.6 %)      -94.8, 2.80 (21.9 %)
-Tail and tuning mirrors  -96.8, 3.12 (17.7 %)      -94.3, 3.95 (19.8 %)      -99.5, 2.35 (15.3 %)
-Filter                   -101.4, 1.96 (7.0 %)      -98.7, 2.26 (6.5 %)       -104.0, 1.61 (7.2 %)
-Ring devices             -107.7, 1.06 (2.0 %)      -101.9, 1.70 (3.7 %)      -114.3, 0.56 (0.9 %)
-Buffer and dividers      -176.1, 0.0004            -164.2, 0.0013            -188.0, 0.0001
-All                      7.41 ps                   8.86 ps                   5.99 ps
-=======================  ========================  ========================  ========================
+=====================  ========================  ========================  ========================
+Source                 tt: dBc/Hz, ps (share)    slow: dBc/Hz, ps (share)  fast: dBc/Hz, ps (share)
+=====================  ========================  ========================  ========================
+Mirror inputs          -87.4, 9.20 (62.1 %)      -86.9, 9.29 (55.6 %)      -88.5, 8.36 (69.9 %)
+Bias                   -91.9, 3.66 (9.9 %)       -89.1, 4.74 (14.5 %)      -94.8, 2.80 (7.9 %)
+Ring devices           -98.6, 3.04 (6.8 %)       -96.0, 3.36 (7.3 %)       -109.2, 1.01 (1.0 %)
+V2I tails              -98.7, 2.98 (6.5 %)       -97.0, 2.99 (5.8 %)       -100.5, 2.72 (7.4 %)
+V2I steering           -99.1, 2.79 (5.7 %)       -96.3, 3.23 (6.7 %)       -102.0, 2.23 (5.0 %)
+V2I bias-line filters  -95.3, 2.59 (4.9 %)       -93.4, 2.88 (5.4 %)       -97.3, 2.26 (5.1 %)
+V2I pair and Rdeg      -105.9, 1.31 (1.3 %)      -102.6, 1.57 (1.6 %)      -109.0, 1.03 (1.1 %)
+V2I reference          -101.7, 1.28 (1.2 %)      -99.3, 1.54 (1.5 %)       -104.3, 1.04 (1.1 %)
+Mirror outputs         -105.7, 1.12 (0.9 %)      -105.2, 1.12 (0.8 %)      -106.9, 1.00 (1.0 %)
+Filter                 -109.0, 0.81 (0.5 %)      -106.6, 0.91 (0.5 %)      -111.5, 0.69 (0.5 %)
+Bank and decoder       -113.2, 0.56 (0.2 %)      -109.4, 0.72 (0.3 %)      -116.2, 0.40 (0.2 %)
+Control reference      -123.8, 0.11              -120.9, 0.14              -126.7, 0.08
+Pin resistors          -152.8, 0.01              -149.9, 0.02              -154.6, 0.01
+Buffer and divider     under 0.003 ps            under 0.003 ps            under 0.001 ps
+All                    11.67 ps                  12.46 ps                  10.00 ps
+=====================  ========================  ========================  ========================
 
-The ISF's rms is 0.0085, 0.0101 and 0.0054 rad/fC at tt, slow and fast. The 4 fC kicks lay
-within 18.5, 1.7 and 13.3 % of the ISF's peak of the 2 fC ones, against the 20 % that the model
-accepts, most of it the interpolation error between kicks. The pin gains are 24.3, 24.1 and 22.2
-MHz/uA at itune and -25.2, -26.5 and -20.3 MHz/uA at ilatch. The estimate meets the limit of
-10 ps at every corner and misses the stretch goal of 7 ps at tt and slow. Most of it is the
-noise of the tuning path, which the ring turns into frequency with a gain of about 24 MHz/uA.
-The V2I leads, mostly with the white noise of one resistor, and the mirrors' share is mostly
-flicker noise. Below the loop bandwidth this noise is shaped only by the loop's gain, so slow,
-with the lowest K, is the worst corner. The devices left out at the pins hold 30, 36 and 26 %
-of the pins' noise up to 50 MHz at tt, slow and fast (unmatched_pins_pct). Counted in full,
-they would raise the estimate to about 8.7, 10.9 and 6.9 ps, over the limit at slow, although
-part of that noise is the bench's own 1 kohm control sources, which are not part of the IP.
-Until those devices are assigned to their sources, the estimate stands in signoff/pending as
-incomplete (key jitter_sources). The noise runs took 372 to 460 CPU-seconds beside the
-warm-up.
+The load node's ISF has an rms of 0.0085, 0.0101 and 0.0054 rad/fC at tt, slow and fast, and
+the follower node's 0.0110, 0.0112 and 0.0031. The held capacitances are 0.47, 0.50 and 0.44 pF
+on the master and 0.80, 0.86 and 0.74 pF shared, so the held samples are 94 and 72 uV at tt.
+The pin gains are 24.3, 24.1 and 22.2 MHz/uA at itune and -25.2, -26.5 and -20.3 MHz/uA at
+ilatch, and a tail of the switching pairs moves the ring by about 0.33 MHz/uA.
+
+Counted in full, the estimate misses the specification's 10 ps at tt and slow and meets it at
+fast by a few femtoseconds, so the jitter row stands in signoff/pending. Four fifths of it is the
+tuning path, which the ring turns into frequency at about 24 MHz/uA of pin current. The mirror
+inputs lead at every corner: 41 uA diodes of 0.45 um2 with a flicker corner near 10 MHz,
+mirrored 1:24 into the 1 mA tails. The bias cell, the V2I's tail devices, its PTAT and Vbe/R
+steering and the 50 kohm, 1 pF filters of its bias lines, whose 3.2 MHz corner sits where the
+loop stops suppressing noise, follow. Below the loop bandwidth this noise is shaped only by the
+loop's gain, so slow, with the lowest K, is the worst corner. The noise runs took about 1000
+CPU-seconds a corner under a loaded machine.
 
 The phase noise by source at slow, the worst corner, is plotted below (the same run).
 

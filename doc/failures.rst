@@ -1121,3 +1121,47 @@ followed by the first check kick (no offset) only about six ring cycles later. T
 crossings fitted from two cycles after that kick then reached past the check kick, and the
 loop model refused the run (ISF run at tt, schematic). The kicks are now seven cycles apart, and
 the model still refuses any kick whose fit overlaps the next one.
+
+
+92. Mirror inputs read at the tuning pins
+=========================================
+
+The first jitter estimate turned every device's noise voltage at a tuning pin into a pin current
+by dividing by the pin's impedance. Each pin feeds its mirror diode through a 5.9 kohm rppd, so
+the diode's own noise moves its gate and hardly the pin current, and the reading counted it 5.5
+to 12.7 times low in power (7.41, 8.86 and 5.99 ps at tt, slow and fast, clean-clone run of
+commit 080d9fe). The estimate now reads the tuning path at the mirror gates and refers each
+device through the transimpedance from its pin to that gate. It gives 11.67, 12.46 and 10.00
+ps, over the specification's 10 ps at tt and slow.
+
+
+93. A follower's ISF from 24 kicks
+==================================
+
+The follower node's ISF has two peaks about a tenth of a cycle wide. With 24 kicks a cycle, one
+pair of neighbouring kicks straddled a peak, and a check kick between them read 31 % of the peak
+away from the line joined between them, so the model refused the run (`make jitter` at tt,
+commit 4833474). The kicks themselves agreed with their own linearity. The follower's run now
+takes 40 kicks, beside the load node's run of 24, and its check kicks lie within 6.5 to 12.7 %.
+
+
+94. Devices of the extraction that no rule places
+=================================================
+
+The extracted vco holds plain capacitors for its wire loads and 1e15 ohm resistors with which
+the sign-off ties floating nodes down. The device placement knew only the kit's subcircuits and
+stopped on the first of each. Plain capacitors carry no noise and are now left out, and the ties
+form their own source, read at the first stage's load node, which the table prints (under
+1e-7 ps).
+
+
+95. The filter's sample integrated from 1 Hz
+============================================
+
+A filter sample taken as the whole output noise of the node with its switch closed counted the
+small capacitances behind the switches up to 10 THz (124 and 203 uV at tt against the 97 and
+72 uV of kT/C). Integrated only over the node's own roll-off from 1 Hz, it met kT/C at tt, but
+at slow the junction leakage through the simulator's 1 Gohm node shunt is no thermal noise, and
+the slave read 200 uV. The estimate now takes kT/C of the capacitance that the AC run reads at
+each switch opening (0.47 pF on the master and 0.80 pF shared at tt), which holds whatever
+resistance charged it.

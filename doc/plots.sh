@@ -148,14 +148,15 @@ noise_figure() {
     columns=$(awk 'NR == 1 { print NF; exit }' "$folder/jitter_spectrum.txt")
 
     gnuplot <<PLOT
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo size 760,420 font ",10"
 set output "$out/phase_noise.png"
 set logscale x
 set format x "10^{%T}"
 set xlabel "offset from 2.8 GHz (Hz)"
 set ylabel "L (dBc/Hz)"
+set yrange [-170:*]
 set grid
-set key top right font ",8"
+set key outside right font ",8" noenhanced
 set title "Phase noise by source at $name, estimate (loop bench, extracted ring), $jitter ps rms"
 plot for [column = 2:$columns] "$folder/jitter_spectrum.txt" using 1:column with lines \
      lw (column == $columns ? 2.5 : 1.2) title columnheader(column)
