@@ -65,7 +65,8 @@ VERILATED_TRIM := $(BUILD)/verilated_trim
 RTL            := $(wildcard ../rtl/*.sv) ../rtl/trim_map.svh
 TRIM_TEST_MAP  := ../tests/cases/logic/trim_map.svh
 LOGIC_LIBRARY  := $(OBJ)/logic.o $(VERILATED)/libVtulip_ctrl.a $(VERILATED)/libverilated.a
-LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim logic_bench_model
+LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim logic_bench_model \
+                  logic_bench_faults
 LOGIC_OBJECTS  := $(OBJ)/logic.o $(LOGIC_BENCH:%=$(OBJ)/%.o)
 LOGIC_LDLIBS   := -pthread
 

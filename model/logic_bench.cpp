@@ -41,7 +41,17 @@ void Disturbance::run_period(const Controls& controls, std::vector<MonitorEdge>&
     }
     if (stuck_hold_ != 0 && controls.loop_en)
         applied.hold_sel = stuck_hold_;
+    if (controls.band == stuck_band_ && controls.band > 0)
+        applied.band = controls.band - 1;
     inner_.run_period(applied, edges, mon_state);
+
+    // the prescaler stays where the last running band left it
+    dead_now_ = controls.band == dead_band_;
+    if (dead_now_) {
+        edges.clear();
+        mon_state = last_state_;
+    }
+    last_state_ = mon_state;
 }
 
 void Disturbance::force(int hold_sel, int periods)
@@ -86,6 +96,8 @@ std::unique_ptr<BenchPlant> make_plant(Comb comb)
         TestPlantSettings settings;
         if (comb == Comb::narrow)
             settings.tuning = narrow_tuning;
+        if (comb == Comb::overlap)
+            throw std::invalid_argument("the overlap comb runs on the model plant only");
         return std::make_unique<TestBenchPlant>(settings);
     }
     return make_model_plant(comb);
@@ -245,6 +257,8 @@ int main(int argc, char** argv)
         start_from_reset, divide_changes, band_boundary, out_of_band, warm_ring,
         loss_of_lock,     lock_timeout,   register_port, overrides,   trim_mechanism,
         neighbour_check,  trim_order,     startup_writes, scale_sweep,
+        dead_band,        narrow_overlap_drift, stuck_band, same_divide_rewrite,
+        startup_selftest, trim_override_timing,
     };
     for (const auto run_case : cases) {
         try {

@@ -41,7 +41,8 @@ private:
 // ------------------------------------------------------------------------------
 
 // Forces the control for a number of periods (a disturbance), or from every loop closure on
-// (a filter stuck at a limit), on top of another plant.
+// (a filter stuck at a limit), on top of another plant. A dead band gives the monitor no
+// edges, and a stuck band runs as the band below it.
 class Disturbance : public Plant {
 public:
     explicit Disturbance(Plant& inner) : inner_(inner) {}
@@ -49,16 +50,22 @@ public:
     void   run_period(const Controls& controls, std::vector<MonitorEdge>& edges,
                       int& mon_state) override;
     double time() const override { return inner_.time(); }
-    double output_frequency() const override { return inner_.output_frequency(); }
+    double output_frequency() const override { return dead_now_ ? 0.0 : inner_.output_frequency(); }
 
     void force(int hold_sel, int periods);
     void stick_when_closed(int hold_sel);
+    void kill_band(int band) { dead_band_ = band; }
+    void stick_band(int band) { stuck_band_ = band; }
 
 private:
     Plant& inner_;
     int    forced_hold_    = 0;
     int    forced_periods_ = 0;
     int    stuck_hold_     = 0;
+    int    dead_band_      = -1;
+    int    stuck_band_     = -1;
+    bool   dead_now_       = false;
+    int    last_state_     = 3;
 };
 
 // ------------------------------------------------------------------------------
@@ -93,9 +100,11 @@ private:
 
 // The loop model is the plant, and the small test plant stands in for it on request. The
 // narrow comb has the band span of the ring fitted at tt, about 7 % against the bench's 9 %,
-// at a lower loop gain.
+// at a lower loop gain. The overlap comb puts bands 1 and 2 at 231 to 254 and 251 to 276
+// counts, the narrowest overlap that the specification allows at N = 16, and spaces every
+// band alike (model plant only).
 enum class PlantKind { model, test };
-enum class Comb { wide, narrow };
+enum class Comb { wide, narrow, overlap };
 
 void                        select_plant(PlantKind kind);
 std::unique_ptr<BenchPlant> make_plant(Comb comb = Comb::wide);
@@ -165,5 +174,11 @@ void neighbour_check(Checks& checks);
 void trim_order(Checks& checks);
 void startup_writes(Checks& checks);
 void scale_sweep(Checks& checks);
+void dead_band(Checks& checks);
+void narrow_overlap_drift(Checks& checks);
+void stuck_band(Checks& checks);
+void same_divide_rewrite(Checks& checks);
+void startup_selftest(Checks& checks);
+void trim_override_timing(Checks& checks);
 
 }  // namespace tulip::bench

@@ -177,10 +177,22 @@ void band_boundary(Checks& checks)
         const int  expected = offset < 0 ? 10 : 9;
         const bool locked   = loop.status().locked;
         const std::string name = format("boundary_band10_at_limit%+d", offset);
-        checks.record(name + "_band", band == expected,
-                      format("band %d, expected %d", band, expected));
-        const std::string detail = lock_detail(loop, taken, "reset");
-        checks.record(name + "_lock", locked && locked_and_near(loop, taken), detail);
+
+        // the self-test follows a write in the bias wait, and its search must agree
+        bool       table_run = false;
+        const long again     = loop.run_until(
+            [&] {
+                table_run = table_run || loop.controls().hold_sel == 1;
+                return table_run && settled(loop);
+            },
+            startup_limit);
+        const int after = loop.controls().band;
+        checks.record(name + "_band", band == expected && after == expected,
+                      format("band %d, %d after the self-test, expected %d", band, after,
+                             expected));
+        const std::string detail = lock_detail(loop, again, "the first lock");
+        checks.record(name + "_lock", locked && taken >= 0 && locked_and_near(loop, again),
+                      detail);
     }
 }
 
@@ -465,10 +477,14 @@ void overrides(Checks& checks)
     startup(loop);
     const int natural = loop.controls().band;
 
+    // The value already held starts no search while locked, so each search below is entered
+    // through P = 4, which the forced band fails.
     loop.write(registers::control, registers::auto_relock | registers::band_override_enable |
                                        (natural << registers::band_override_shift) |
                                        registers::trim_override_enable |
                                        (6 << registers::trim_override_shift));
+    loop.write(registers::divide, 0);
+    search_after_write(loop, loop.periods());
     loop.write(registers::divide, 3);
     long taken = search_after_write(loop, loop.periods());
     checks.record("override_band_and_trim",
@@ -478,6 +494,8 @@ void overrides(Checks& checks)
                          loop.status().locked ? "locked" : "not locked"));
 
     loop.write(registers::control, registers::auto_relock | registers::band_override_enable);
+    loop.write(registers::divide, 0);
+    search_after_write(loop, loop.periods());
     loop.write(registers::divide, 3);
     taken = search_after_write(loop, loop.periods());
     checks.record("override_band_out_of_range_fails",
@@ -697,7 +715,7 @@ void trim_order(Checks& checks)
 
     // searches on the map's codes, then on trim overrides that change the code every time
     const int override_codes[] = {-1, -1, -1, -1, 6, 1, 7, 0};
-    const int settings[]       = {0, 2, 1, 3, 3, 0, 2, 1};
+    const int settings[]       = {0, 2, 1, 3, 2, 0, 3, 1};
     loop.run_until(watch, startup_limit);
     for (int index = 0; index < 8; ++index) {
         const int code = override_codes[index];
@@ -772,15 +790,20 @@ void startup_writes(Checks& checks)
         checks.record(name + "_limit_counted_live", live_limits > 0,
                       format("%d periods with a limit forced after the search began",
                              live_limits));
-        const std::string detail = lock_detail(loop, taken, "the write");
+        // After a write in the bias wait the self-test follows the lock at once, so the
+        // frequency is not read two windows later there.
+        const std::string detail = in_bias ? format("%s after the write", when(taken).c_str())
+                                           : lock_detail(loop, taken, "the write");
         checks.record(name + "_lock",
-                      locked && taken <= lock_limit && locked_and_near(loop, taken), detail);
+                      locked && taken <= lock_limit && (in_bias || locked_and_near(loop, taken)),
+                      detail);
 
         const int status = loop.read(registers::status);
         checks.record(name + "_coverage_waits", !(status & registers::coverage_ok),
                       format("status 0x%04x", status));
 
-        loop.write(registers::control, registers::auto_relock | registers::selftest_start);
+        if (!in_bias)
+            loop.write(registers::control, registers::auto_relock | registers::selftest_start);
         bool       table_run = false;
         const long relocked  = loop.run_until(
             [&] {

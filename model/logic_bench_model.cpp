@@ -75,13 +75,48 @@ LoopFit bench_fit(double gain)
     return fit;
 }
 
+// Bands 1 and 2 read 231 to 254 and 251 to 276 counts at Vlo and Vhi, and every band is
+// spaced and spans alike. Band 2 reads 258.5 at Vmid, below the middle of its span, so that
+// on a ring 1.5 % faster its 16-cycle step still keeps it and the search ends on band 2 with
+// band 1 as the neighbour. Its curve is a parabola in ln f from Vlo to Vhi, straight beyond.
+LoopFit overlap_fit()
+{
+    LoopFit fit = bench_fit(loop_gain);
+    const double vlo    = fit.filter.vlo;
+    const double vhi    = fit.filter.vhi;
+    const double ratio  = std::sqrt(251.0 / 231.0 * 276.0 / 254.0);
+    const double span   = std::log(std::sqrt(254.0 / 231.0 * 276.0 / 251.0));
+    const double band1  = 231.0 * fit.fref / 16.0;
+    const double middle = (fit.filter.vmid - vlo) / (vhi - vlo);
+    const double share  = std::log(258.5 / 251.0) / std::log(276.0 / 251.0);
+    const double linear = (share - middle * middle) / (middle - middle * middle);
+
+    const auto shape = [&](double u) {
+        if (u < 0.0)
+            return linear * u;
+        if (u > 1.0)
+            return 1.0 + (2.0 - linear) * (u - 1.0);
+        return linear * u + (1.0 - linear) * u * u;
+    };
+    for (int band = 0; band < 16; ++band) {
+        fit.ring[band].clear();
+        for (int point = 0; point < 9; ++point) {
+            const double vctrl = ring_lowest + (ring_highest - ring_lowest) * point / 8.0;
+            const double u     = (vctrl - vlo) / (vhi - vlo);
+            fit.ring[band].push_back({vctrl, band1 * std::pow(ratio, band - 1) *
+                                                 std::exp(span * (band == 2 ? shape(u) : u))});
+        }
+    }
+    return fit;
+}
+
 // ------------------------------------------------------------------------------
 // Plant
 // ------------------------------------------------------------------------------
 
 class ModelBenchPlant : public BenchPlant {
 public:
-    explicit ModelBenchPlant(double gain) : fit_(bench_fit(gain)), model_(fit_), ring_(fit_.ring) {}
+    explicit ModelBenchPlant(const LoopFit& fit) : fit_(fit), model_(fit_), ring_(fit_.ring) {}
 
     Plant& plant() override { return model_; }
 
@@ -110,7 +145,9 @@ private:
 
 std::unique_ptr<BenchPlant> make_model_plant(Comb comb)
 {
-    return std::make_unique<ModelBenchPlant>(comb == Comb::narrow ? narrow_gain : loop_gain);
+    if (comb == Comb::overlap)
+        return std::make_unique<ModelBenchPlant>(overlap_fit());
+    return std::make_unique<ModelBenchPlant>(bench_fit(comb == Comb::narrow ? narrow_gain : loop_gain));
 }
 
 }  // namespace tulip::bench

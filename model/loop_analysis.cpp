@@ -242,11 +242,12 @@ BandCheck check_band(const BandTable& table, int band, int measured, long live, 
     check.low    = 2LL * table.low.at(band) * live;
     check.high   = 2LL * table.high.at(band) * live;
     check.target = sum * target;
-    const bool valid = sum != 0 && live != 0 && table.high.at(band) > table.low.at(band);
+    const bool valid = sum != 0 && live != 0 && table.low.at(band) != 0 &&
+                       table.high.at(band) > table.low.at(band);
     check.in_range = valid && check.low + sum * guard <= check.target &&
                      check.target + sum * guard <= check.high;
-    // as the logic judges a band whose guards both miss: its stored range, one count wider
-    check.inside = valid && table.low.at(band) - 1 <= target && target <= table.high.at(band) + 1;
+    // as the logic judges a band whose guards both miss: its scaled range, one count wider
+    check.inside = valid && check.low - sum <= check.target && check.target <= check.high + sum;
     check.margin = std::min(check.target - check.low, check.high - check.target);
     return check;
 }

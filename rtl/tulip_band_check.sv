@@ -58,6 +58,7 @@ module tulip_band_check #(
     localparam logic [27:0] GUARD_COUNTS = GUARD[27:0];
 
     logic [2:0]  step;
+    logic [3:0]  first_latched;
     logic [12:0] scale;
     logic [12:0] live_double;
     logic [12:0] sum_measured;
@@ -99,6 +100,7 @@ module tulip_band_check #(
     logic signed [28:0] margin_low;
     logic signed [28:0] margin_high;
     logic signed [28:0] margin;
+    logic               valid;
     logic               pass;
     logic               holds;
     logic               above_middle;
@@ -118,18 +120,23 @@ module tulip_band_check #(
             margin = margin_high;
     end
 
-    assign pass  = (!known_low || margin_low >= $signed({1'b0, guard_scaled})) &&
+    // A dead or stuck element reads a zero count, a zero scale or an empty span, and every
+    // scaled term of such a band is zero, so the band must fail before the comparisons.
+    assign valid = scale != 13'd0 && live != 12'd0 &&
+                   (table_path ? low_check != 12'd0 && high_check > low_check
+                               : limit_count != 13'd0 && !half_span[12] && half_span != 13'd0);
+
+    assign pass  = valid &&
+                   (!known_low || margin_low >= $signed({1'b0, guard_scaled})) &&
                    (!known_high || margin_high >= $signed({1'b0, guard_scaled}));
-    // A band held in the table holds the target when its stored range, widened by the one
-    // count that a stored limit can be off, does. The scaled range moved a limit that equals
-    // 16N across it on a live count one off, and a stored limit one count above its exact
-    // value left the end bands in search_fail beside a ring that reached the target. A band
-    // that holds it only within that count and does not lock is caught by the lock timeout.
-    // A live limit is widened by its own count, two units of the doubled 8-cycle window, for
-    // the same reason: band 0 counted one over 16N live at fast and the search failed there.
-    assign holds = table_path ? {3'd0, target} + 12'd1 >= low_check &&
-                                {3'd0, target} <= high_check + 12'd1
-                              : margin + $signed({15'd0, scale, 1'b0}) >= 0;
+
+    // A band holds the target when its scaled range, widened by the one count that a stored
+    // limit can be off, does. A live limit is widened by its own count, two units of the
+    // doubled 16-cycle window, because band 0 counted one over 16N live at fast and the search
+    // failed there. A band that holds the target only within that count and does not lock is
+    // caught by the lock timeout.
+    assign holds = valid && (table_path ? margin + $signed({16'd0, scale}) >= 0
+                                        : margin + $signed({15'd0, scale, 1'b0}) >= 0);
 
     // the target's side, from the stored limits or from the one measured live
     assign side_high        = table_path ? margin_high < margin_low : known_high;
@@ -205,6 +212,7 @@ module tulip_band_check #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step            <= IDLE;
+            first_latched   <= 4'd0;
             scale           <= 13'd0;
             limit_count     <= 13'd0;
             mid_estimate    <= 13'd0;
@@ -235,11 +243,12 @@ module tulip_band_check #(
                 case (step)
                     IDLE:
                         if (start) begin
-                            scale        <= held_measured ? sum_measured : live_double;
-                            check_band   <= first_band;
-                            mid_estimate <= first_band == measured_band ? {1'b0, live} : live_down;
-                            neighbour    <= 1'b0;
-                            step         <= TARGET;
+                            scale         <= held_measured ? sum_measured : live_double;
+                            check_band    <= first_band;
+                            first_latched <= first_band;
+                            mid_estimate  <= first_band == measured_band ? {1'b0, live} : live_down;
+                            neighbour     <= 1'b0;
+                            step          <= TARGET;
                         end
 
                     TARGET: begin
@@ -253,7 +262,7 @@ module tulip_band_check #(
                         if (held_check) begin
                             step <= LOW;
                         end else begin
-                            measure_high    <= neighbour ? check_band < first_band : above_middle;
+                            measure_high    <= neighbour ? check_band < first_latched : above_middle;
                             measure_request <= 1'b1;
                             step            <= MEASURE;
                         end
@@ -298,13 +307,13 @@ module tulip_band_check #(
                                 in_range    <= holds;
                                 chosen_band <= check_band;
                                 trim_code   <= map_code;
-                            end else if ((first_holds || holds) && first_margin >= margin) begin
+                            end else if (first_holds && (!holds || first_margin >= margin)) begin
                                 in_range    <= 1'b1;
-                                chosen_band <= first_band;
+                                chosen_band <= first_latched;
                                 trim_code   <= first_code;
                             end else begin
                                 in_range    <= holds;
-                                chosen_band <= holds ? check_band : first_band;
+                                chosen_band <= holds ? check_band : first_latched;
                                 trim_code   <= holds ? map_code : first_code;
                             end
                         end else begin

@@ -74,7 +74,10 @@ module tulip_registers (
             divide_write         <= 1'b0;
         end else begin
             selftest_start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
-            divide_write   <= reg_we && reg_addr == DIVIDE;
+
+            // The value already held starts no search while locked, so a rewrite keeps the loop.
+            divide_write   <= reg_we && reg_addr == DIVIDE &&
+                              (reg_wdata[1:0] != div_sel || !locked);
 
             if (reg_we && reg_addr == CONTROL) begin
                 auto_relock          <= reg_wdata[1];

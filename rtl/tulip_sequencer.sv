@@ -100,6 +100,10 @@ module tulip_sequencer #(
     localparam logic [11:0] COUNT_P6 = 12'd384;
     localparam logic [11:0] COUNT_P7 = 12'd448;
 
+    // Two readings of one ring can differ by two counts, so a band must read at least three
+    // above the band below it.
+    localparam logic [11:0] RISE = 12'd3;
+
     // ------------------------------------------------------------------------------
     // Targets
     // ------------------------------------------------------------------------------
@@ -137,6 +141,13 @@ module tulip_sequencer #(
     logic [3:0]  cover_band;
     logic [3:0]  covered;
     logic [3:0]  covered_next;
+    logic [11:0] previous_low;
+    logic [11:0] previous_high;
+    logic        comb_sound;
+    logic        comb_sound_next;
+    logic        selftest_pending;
+    logic        search_trim_enable;
+    logic [2:0]  search_trim;
     logic [1:0]  bit_index;
     logic [3:0]  bit_mask;
     logic [3:0]  band_cleared;
@@ -184,6 +195,11 @@ module tulip_sequencer #(
         if (low_a + 12'd2 <= COUNT_P7 && COUNT_P7 + 12'd2 <= high_a) covered_next[3] = 1'b1;
     end
 
+    // every band with a positive span, its limits above those of the band below
+    assign comb_sound_next = comb_sound && low_a != 12'd0 && high_a > low_a &&
+                             (cover_band == 4'd0 ||
+                              (low_a >= previous_low + RISE && high_a >= previous_high + RISE));
+
     // A search step clears the bit under test when the band counts above the target plus
     // half a band step, so the search ends on the nearest band.
     assign bit_mask     = 4'b0001 << bit_index;
@@ -196,10 +212,13 @@ module tulip_sequencer #(
     assign loss        = state == ST_TRACK && window_done && window_bad;
 
     // A divide write gives the self-test way to the search, and one during the bias wait
-    // starts the search when the wait ends. The coverage scan ends in the search anyway.
+    // starts the search when the wait ends and leaves the self-test to follow the search.
+    // A self-test start written in the bias wait waits there too. The coverage scan ends in
+    // the search anyway.
     assign bias_done      = state == ST_BIAS && wait_count == 10'd0;
     assign enter_selftest = (selftest_start && state != ST_BIAS) ||
-                            (bias_done && !divide_pending && !divide_write);
+                            (bias_done && !divide_pending && !divide_write) ||
+                            (selftest_pending && (state == ST_TRACK || state == ST_FAILED));
     assign enter_search   = (divide_write && state != ST_BIAS && state != ST_COVERAGE) ||
                             (bias_done && (divide_pending || divide_write)) ||
                             (state == ST_COVERAGE && cover_band == 4'd15) ||
@@ -213,34 +232,40 @@ module tulip_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= ST_BIAS;
-            wait_count     <= BIAS_COUNT;
-            launch         <= 1'b0;
-            divide_pending <= 1'b0;
-            window_long    <= 1'b0;
-            entry          <= 5'd0;
-            second_window  <= 1'b0;
-            first_count    <= 12'd0;
-            cover_band     <= 4'd0;
-            covered        <= 4'd0;
-            bit_index      <= 2'd0;
-            forced_band    <= 1'b0;
-            measured_band  <= 4'd0;
-            live           <= 12'd0;
-            windows        <= 3'd0;
-            good_run       <= 2'd0;
-            table_write    <= 1'b0;
-            table_entry    <= 5'd0;
-            table_value    <= 12'd0;
-            check_start    <= 1'b0;
-            band           <= 4'd0;
-            trim           <= 3'd0;
-            loop_en        <= 1'b0;
-            hold_sel       <= HOLD_MID;
-            locked         <= 1'b0;
-            lost_lock      <= 1'b0;
-            search_fail    <= 1'b0;
-            coverage_ok    <= 1'b0;
+            state              <= ST_BIAS;
+            wait_count         <= BIAS_COUNT;
+            launch             <= 1'b0;
+            divide_pending     <= 1'b0;
+            selftest_pending   <= 1'b0;
+            search_trim_enable <= 1'b0;
+            search_trim        <= 3'd0;
+            previous_low       <= 12'd0;
+            previous_high      <= 12'd0;
+            comb_sound         <= 1'b0;
+            window_long        <= 1'b0;
+            entry              <= 5'd0;
+            second_window      <= 1'b0;
+            first_count        <= 12'd0;
+            cover_band         <= 4'd0;
+            covered            <= 4'd0;
+            bit_index          <= 2'd0;
+            forced_band        <= 1'b0;
+            measured_band      <= 4'd0;
+            live               <= 12'd0;
+            windows            <= 3'd0;
+            good_run           <= 2'd0;
+            table_write        <= 1'b0;
+            table_entry        <= 5'd0;
+            table_value        <= 12'd0;
+            check_start        <= 1'b0;
+            band               <= 4'd0;
+            trim               <= 3'd0;
+            loop_en            <= 1'b0;
+            hold_sel           <= HOLD_MID;
+            locked             <= 1'b0;
+            lost_lock          <= 1'b0;
+            search_fail        <= 1'b0;
+            coverage_ok        <= 1'b0;
         end else begin
             table_write <= 1'b0;
             check_start <= 1'b0;
@@ -253,6 +278,10 @@ module tulip_sequencer #(
                 divide_pending <= 1'b0;
             if (window_start)
                 launch <= 1'b0;
+            if (enter_selftest)
+                selftest_pending <= 1'b0;
+            else if (state == ST_BIAS && (selftest_start || divide_write))
+                selftest_pending <= 1'b1;
 
             if (loss)
                 lost_lock <= 1'b1;
@@ -275,7 +304,9 @@ module tulip_sequencer #(
 
             end else if (enter_search) begin
                 if (state == ST_COVERAGE)
-                    coverage_ok <= &covered_next;
+                    coverage_ok <= &covered_next && comb_sound_next;
+                search_trim_enable <= trim_override_enable;
+                search_trim        <= trim_override;
                 state       <= ST_SEARCH;
                 loop_en     <= 1'b0;
                 hold_sel    <= HOLD_MID;
@@ -317,6 +348,7 @@ module tulip_sequencer #(
                                     hold_sel   <= HOLD_MID;
                                     cover_band <= 4'd0;
                                     covered    <= 4'd0;
+                                    comb_sound <= 1'b1;
                                 end else begin
                                     entry      <= next_entry;
                                     band       <= next_entry[4:1];
@@ -329,8 +361,11 @@ module tulip_sequencer #(
 
                     // one band a cycle; the last one enters the search above
                     ST_COVERAGE: begin
-                        covered    <= covered_next;
-                        cover_band <= cover_band + 4'd1;
+                        covered       <= covered_next;
+                        comb_sound    <= comb_sound_next;
+                        previous_low  <= low_a;
+                        previous_high <= high_a;
+                        cover_band    <= cover_band + 4'd1;
                     end
 
                     // four-step binary search, or one final count on an override band
@@ -365,7 +400,7 @@ module tulip_sequencer #(
                             band     <= check_chosen;
                             hold_sel <= HOLD_MID;
                             if (check_in_range) begin
-                                trim       <= trim_override_enable ? trim_override : check_trim;
+                                trim       <= search_trim_enable ? search_trim : check_trim;
                                 state      <= ST_TRIM;
                                 wait_count <= hold_sel == HOLD_MID ? TRIM_COUNT : HOLD_COUNT;
                             end else begin
