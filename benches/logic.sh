@@ -36,8 +36,9 @@ else
 fi
 [ -n "$cells" ] && echo "synth_cells = $cells"
 
-# bench around the plant
-/usr/bin/time -o bench.cpu -f "%U %S" "$bench" --check "lint_clean=$lint" \
+# bench around the plant, every register that reset leaves unset at a random value
+/usr/bin/time -o bench.cpu -f "%U %S" "$bench" +verilator+rand+reset+2 +verilator+seed+11 \
+    --check "lint_clean=$lint" \
     --check "synthesis=$synthesis" > bench.log 2>&1 || {
     cat bench.log
     echo "error: the logic bench failed, see $PWD/bench.log" >&2

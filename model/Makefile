@@ -86,12 +86,15 @@ $(LOGIC_OBJECTS): CPPFLAGS += -I$(VERILATED) -I$(VERILATED_TRIM) \
                              -isystem $(VERILATOR_ROOT)/include/vltstd
 $(LOGIC_OBJECTS): $(VERILATED)/libVtulip_ctrl.a $(VERILATED_TRIM)/libVtulip_trim.a
 
-# Lint warnings are left to the logic bench, so they do not stop the build.
+# Lint warnings are left to the logic bench, so they do not stop the build. Unknown values
+# and initial values are drawn at run time, so a register that reset leaves unset starts
+# wherever the bench's seed puts it instead of at zero.
 $(VERILATED)/libVtulip_ctrl.a: $(RTL)
 	@test -n "$(VERILATOR_ROOT)" || { echo "error: verilator is not installed" >&2; exit 1; }
 	rm -rf $(VERILATED)
 	mkdir -p $(VERILATED)
-	$(VERILATOR) --cc -Wno-fatal -I../rtl --top-module tulip_ctrl -Mdir $(VERILATED) \
+	$(VERILATOR) --cc -Wno-fatal --x-assign unique --x-initial unique -I../rtl \
+	    --top-module tulip_ctrl -Mdir $(VERILATED) \
 	    $(filter %.sv,$(RTL)) > /dev/null
 	$(MAKE) -C $(VERILATED) -f Vtulip_ctrl.mk CXX=$(CXX) libVtulip_ctrl.a libverilated.a
 

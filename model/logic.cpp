@@ -11,8 +11,30 @@
 
 namespace tulip {
 
+namespace {
+
+std::vector<std::string> verilator_arguments;
+
+// The initial values are drawn when the model is made, so the options go in first.
+std::unique_ptr<VerilatedContext> make_context()
+{
+    auto context = std::make_unique<VerilatedContext>();
+    std::vector<const char*> words = {"logic"};
+    for (const std::string& argument : verilator_arguments)
+        words.push_back(argument.c_str());
+    context->commandArgs(static_cast<int>(words.size()), words.data());
+    return context;
+}
+
+}  // namespace
+
+void Logic::set_arguments(const std::vector<std::string>& arguments)
+{
+    verilator_arguments = arguments;
+}
+
 Logic::Logic()
-    : context_(std::make_unique<VerilatedContext>()),
+    : context_(make_context()),
       top_(std::make_unique<Vtulip_ctrl>(context_.get(), "tulip_ctrl"))
 {
     top_->clk       = 0;

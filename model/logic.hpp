@@ -6,6 +6,7 @@
 #include "plant.hpp"
 
 #include <memory>
+#include <string>
 #include <vector>
 
 class Vtulip_ctrl;
@@ -77,6 +78,10 @@ class Logic {
 public:
     Logic();
     ~Logic();
+
+    // Verilator's run-time options (+verilator+rand+reset+2, +verilator+seed+N) for every
+    // Logic made after the call
+    static void set_arguments(const std::vector<std::string>& arguments);
     Logic(const Logic&) = delete;
     Logic& operator=(const Logic&) = delete;
 

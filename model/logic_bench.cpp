@@ -220,9 +220,17 @@ int main(int argc, char** argv)
 
     Checks checks;
 
-    // results of the lint and synthesis steps, as --check NAME=pass|fail
-    const char* usage = "usage: logic_bench [--plant model|test] [--check NAME=pass|fail]...\n";
-    for (int index = 1; index < argc; index += 2) {
+    // Verilator's own options first, then the results of the lint and synthesis steps, as
+    // --check NAME=pass|fail
+    const char* usage = "usage: logic_bench [+verilator+OPTION]... [--plant model|test] "
+                        "[--check NAME=pass|fail]...\n";
+    std::vector<std::string> verilator_options;
+    int first = 1;
+    for (; first < argc && std::string(argv[first]).rfind("+verilator+", 0) == 0; ++first)
+        verilator_options.push_back(argv[first]);
+    tulip::Logic::set_arguments(verilator_options);
+
+    for (int index = first; index < argc; index += 2) {
         if (index + 1 >= argc) {
             std::cerr << usage;
             return 2;

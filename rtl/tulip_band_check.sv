@@ -66,6 +66,7 @@ module tulip_band_check #(
     logic [12:0] mid_estimate;
     logic        neighbour;
     logic        table_path;
+    logic [12:0] half_span;
 
     logic [12:0] factor_a;
     logic [12:0] factor_b;
@@ -154,7 +155,6 @@ module tulip_band_check #(
     logic [12:0] sum;
     logic [26:0] point_numerator;
     logic [26:0] point_denominator;
-    logic [12:0] half_span;
     logic [12:0] low_estimate;
     logic [12:0] target_wide;
     logic [2:0]  map_code;
