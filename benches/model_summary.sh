@@ -33,12 +33,15 @@ grep '^error:' "$run/command.log"
 echo
 
 echo "Lock time of the logic around the model over the ring-scale sweep"
-grep -v '^# miss\|^# search differs' "$run/locktime.out" | sed -n 's/^# //p'
-misses=$(grep -c '^# miss' "$run/locktime.out")
-if [ "$misses" -gt 0 ]; then
-    echo "First listed misses, of $misses (all in $run/locktime.out):"
-    grep '^# miss' "$run/locktime.out" | head -n 12 | sed 's/^# miss: /  /'
-fi
+grep -v '^# miss\|^# search differs\|^# drift miss\|^# drift search differs' "$run/locktime.out" |
+    sed -n 's/^# //p'
+for kind in miss 'drift miss'; do
+    misses=$(grep -c "^# $kind" "$run/locktime.out")
+    if [ "$misses" -gt 0 ]; then
+        echo "First listed ${kind}es, of $misses (all in $run/locktime.out):"
+        grep "^# $kind" "$run/locktime.out" | head -n 12 | sed "s/^# $kind: /  /"
+    fi
+done
 echo
 
 # ------------------------------------------------------------------------------

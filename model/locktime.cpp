@@ -9,6 +9,7 @@
 #include "sweep.hpp"
 #include "text.hpp"
 
+#include <cstdio>
 #include <ctime>
 #include <iostream>
 #include <string>
@@ -26,6 +27,10 @@ constexpr long change_limit    = 2000;  // from a divide write
 constexpr long bias_write      = 3;     // after reset, inside the bias wait
 constexpr long selftest_early  = 100;   // after the self-test first forces a limit
 constexpr long selftest_midway = 1200;
+
+// ring moved after the self-test, as a die that warms up after it
+constexpr double drift_low  = -0.02;
+constexpr double drift_high = 0.02;
 
 class Loop : public LogicLoop {
 public:
@@ -157,12 +162,55 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
     }
 }
 
+// ------------------------------------------------------------------------------
+// Table written at one ring scale, ring at another
+// ------------------------------------------------------------------------------
+
+// The self-test writes the table at the table's scale and the loop locks at N 28. The ring
+// then moves by each drift in turn, and the four settings are written, the last one N 28
+// again, so every drift starts locked at N 28 on the same table.
+void run_drift(const LoopFit& fit, double table_scale, long drifts, std::vector<SweepCase>& cases)
+{
+    const BandTable table = band_table(fit, table_scale);
+    Loop loop(fit, table_scale);
+    loop.logic().reset();
+    const bool started = loop.run_until([&] { return loop.settled(); }, startup_limit) >= 0 &&
+                         loop.logic().status().locked;
+
+    for (long k = 0; k < drifts; ++k) {
+        const double drift = drifts == 1 ? drift_low
+                                         : drift_low + (drift_high - drift_low) * k / (drifts - 1);
+        const double ring_scale = table_scale * (1.0 + drift);
+        const BandTable ring = band_table(fit, ring_scale);
+        loop.model().set_ring_scale(ring_scale);
+
+        int from = loop.logic().controls().div_sel;
+        for (const int to : {0, 1, 2, 3}) {
+            char name[96];
+            std::snprintf(name, sizeof name, "N %d to %d with the table at %.4f",
+                          divide_ratio(from), divide_ratio(to), table_scale);
+            SweepCase change{ring_scale, name, to, CaseKind::change};
+            change.table_scale = table_scale;
+            change.holdable    = holds_target(ring, to);
+            const long periods = started ? loop.change(to, change_limit) : -1;
+            change = finish(loop, change, periods, change_limit);
+            if (started)
+                change.model_band = model_band(fit, table, to, ring_scale, change.band);
+            cases.push_back(change);
+            from = to;
+        }
+    }
+}
+
 void usage()
 {
     std::cerr << "usage: locktime --fit FIT [--steps COUNT] [--low SCALE] [--high SCALE]\n"
+                 "                [--tables COUNT] [--drifts COUNT]\n"
                  "       locktime --fit FIT --trace FILE --divide-change FROM TO [--scale S]\n"
                  "Runs the logic around the model fitted in FIT with the ring scaled from LOW to\n"
-                 "HIGH (0.90 to 1.10) in COUNT fixed steps (201).\n";
+                 "HIGH (0.90 to 1.10) in COUNT fixed steps (201). Then writes the table at\n"
+                 "TABLES scales over the same span (201) and moves the ring in DRIFTS steps from\n"
+                 "-2 % to +2 % (17) after the self-test.\n";
 }
 
 }  // namespace
@@ -175,7 +223,9 @@ int main(int argc, char** argv)
             return trace_program(arguments, std::cerr);
 
     std::string path;
-    long   steps = 201;
+    long   steps  = 201;
+    long   tables = 201;
+    long   drifts = 17;
     double low   = 0.90;
     double high  = 1.10;
     for (int i = 1; i < argc; i += 2) {
@@ -190,6 +240,10 @@ int main(int argc, char** argv)
             path = value;
         else if (name == "--steps")
             good = parse_count(value, steps) && steps >= 1;
+        else if (name == "--tables")
+            good = parse_count(value, tables) && tables >= 1;
+        else if (name == "--drifts")
+            good = parse_count(value, drifts) && drifts >= 1;
         else if (name == "--low")
             good = parse_number(value, low) && low > 0.0;
         else if (name == "--high")
@@ -201,7 +255,7 @@ int main(int argc, char** argv)
             return 2;
         }
     }
-    if (path.empty() || (steps == 1 && low != high)) {
+    if (path.empty() || (steps == 1 && low != high) || (tables == 1 && low != high)) {
         usage();
         return 2;
     }
@@ -216,9 +270,20 @@ int main(int argc, char** argv)
         }
         const double cpu = static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC;
 
+        const std::clock_t drift_started = std::clock();
+        std::vector<SweepCase> drifted;
+        for (long k = 0; k < tables; ++k) {
+            const double scale = tables == 1 ? low : low + (high - low) * k / (tables - 1);
+            run_drift(fit, scale, drifts, drifted);
+        }
+        const double drift_cpu =
+            static_cast<double>(std::clock() - drift_started) / CLOCKS_PER_SEC;
+
         const SweepSummary summary = summarize(cases, 1.0 / fit.fref);
         print_sweep(std::cout, fit.corner, cases, summary, 1.0 / fit.fref);
         std::cout << "sweep_cpu_s = " << format_figure(cpu, 4) << '\n';
+        print_drift(std::cout, fit.corner, drifted, summarize(drifted, 1.0 / fit.fref));
+        std::cout << "drift_cpu_s = " << format_figure(drift_cpu, 4) << '\n';
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "error: " << error.what() << '\n';

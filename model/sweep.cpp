@@ -168,4 +168,59 @@ void print_sweep(std::ostream& output, const std::string& corner,
     output << "lock_reset_us = " << format_figure(summary.lock_reset * 1e6, 4) << '\n';
 }
 
+void print_drift(std::ostream& output, const std::string& corner,
+                 const std::vector<SweepCase>& cases, const SweepSummary& summary)
+{
+    double low   = cases.front().table_scale;
+    double high  = low;
+    double least = 0.0;
+    double most  = 0.0;
+    for (const SweepCase& sweep : cases) {
+        if (!(sweep.table_scale > 0.0))
+            throw ModelError("a drift case has no table scale");
+        const double drift = sweep.scale / sweep.table_scale - 1.0;
+        low   = std::min(low, sweep.table_scale);
+        high  = std::max(high, sweep.table_scale);
+        least = std::min(least, drift);
+        most  = std::max(most, drift);
+    }
+
+    char line[240];
+    std::snprintf(line, sizeof line,
+                  "# drifted table at %s: written at ring scales %.4f to %.4f, ring moved by "
+                  "%+.2f to %+.2f %% after the self-test, %ld cases\n",
+                  corner.c_str(), low, high, 100.0 * least, 100.0 * most, summary.cases);
+    output << line;
+    for (const SweepCase& sweep : cases) {
+        const double drift = 100.0 * (sweep.scale / sweep.table_scale - 1.0);
+        if (is_miss(sweep)) {
+            std::snprintf(line, sizeof line,
+                          "# drift miss: table at %.4f, ring at %.4f (%+.2f %%), %s, %s on band %d\n",
+                          sweep.table_scale, sweep.scale, drift, sweep.name.c_str(),
+                          outcome_name(sweep.outcome), sweep.band);
+            output << line;
+        } else if (sweep.outcome == Outcome::locked && sweep.model_band >= 0 &&
+                   sweep.model_band != sweep.band) {
+            std::snprintf(line, sizeof line,
+                          "# drift search differs: table at %.4f, ring at %.4f (%+.2f %%), %s, "
+                          "the logic locked on band %d, the model's search ends on %d\n",
+                          sweep.table_scale, sweep.scale, drift, sweep.name.c_str(), sweep.band,
+                          sweep.model_band);
+            output << line;
+        }
+    }
+    std::snprintf(line, sizeof line,
+                  "# drift: %ld misses, %ld timeouts, %ld search_fail with no band to hold the "
+                  "target, %ld locks on another band than the model's search\n",
+                  summary.misses, summary.timeouts, summary.unreachable, summary.mismatches);
+    output << line;
+    output << "# drift worst lock time: " << summary.worst << ", "
+           << format_figure(summary.lock * 1e6, 4) << " us\n";
+
+    output << "drift_cases = " << summary.cases << '\n';
+    output << "drift_failures = " << summary.misses << '\n';
+    output << "drift_search_differs = " << summary.mismatches << '\n';
+    output << "drift_lock_us = " << format_figure(summary.lock * 1e6, 4) << '\n';
+}
+
 }  // namespace tulip

@@ -26,6 +26,7 @@ struct SweepCase {
     long        from_reset = -1;       // reset case only, self-test included
     int         band     = -1;         // the logic's band at the end
     int         model_band = -1;       // the model's own search, divide changes only
+    double      table_scale = 0.0;     // ring scale at the self-test, where it differs
 };
 
 struct SweepSummary {
@@ -47,5 +48,10 @@ double counted_periods(const SweepCase& sweep);       // -1 where the case does 
 SweepSummary summarize(const std::vector<SweepCase>& cases, double period);
 void print_sweep(std::ostream& output, const std::string& corner,
                  const std::vector<SweepCase>& cases, const SweepSummary& summary, double period);
+
+// The divide changes with the table written at one ring scale and the ring at another.
+// "Covered" is a case whose setting some band's range holds at the ring's own scale.
+void print_drift(std::ostream& output, const std::string& corner,
+                 const std::vector<SweepCase>& cases, const SweepSummary& summary);
 
 }  // namespace tulip

@@ -442,6 +442,41 @@ TEST_CASE(band_check_takes_the_neighbour_on_the_targets_side)
     CHECK(!check_band(table, 12, 14, 463, 448).inside);
 }
 
+// The narrowest overlap at N = 16 (band 1 at 231 to 254, band 2 at 251 to 276) on a ring
+// about 1.5 % faster than at the self-test: live 290 on band 3 stored at 272 to 300 scales by
+// 580 / 572. Band 2 scales to 254.5 .. 279.9 and band 1 to 234.2 .. 257.6, so both miss
+// the guard and both hold 256, band 1 with more room, though band 1's stored range does not.
+TEST_CASE(band_check_judges_holding_on_the_scaled_range)
+{
+    BandTable table;
+    table.low.assign(16, 0);
+    table.high.assign(16, 0);
+    table.low[1] = 231;
+    table.high[1] = 254;
+    table.low[2] = 251;
+    table.high[2] = 276;
+    table.low[3] = 272;
+    table.high[3] = 300;
+    const BandCheck chosen    = check_band(table, 2, 3, 290, 256);
+    const BandCheck neighbour = check_band(table, 1, 3, 290, 256);
+    CHECK(!chosen.in_range && chosen.inside);
+    CHECK(!neighbour.in_range && neighbour.inside);
+    CHECK(neighbour.margin == 2LL * 254 * 290 - 572LL * 256);
+    CHECK(chosen.margin == 572LL * 256 - 2LL * 251 * 290);
+    CHECK(neighbour.margin > chosen.margin);
+
+    // 3.1 % faster: band 2's stored range holds 256, its scaled one starts at 258.9
+    CHECK(!check_band(table, 2, 3, 295, 256).inside);
+    CHECK(check_band(table, 2, 3, 288, 256).in_range);
+
+    // a dead band, a dead measured band and a zero count hold nothing
+    CHECK(!check_band(table, 5, 3, 290, 256).inside);
+    CHECK(!check_band(table, 2, 5, 290, 256).inside);
+    CHECK(!check_band(table, 2, 3, 0, 256).inside);
+    table.low[2] = 0;
+    CHECK(!check_band(table, 2, 3, 290, 256).inside);
+}
+
 TEST_CASE(trim_map_round_trips_and_bins_like_the_logic)
 {
     TrimMap map;

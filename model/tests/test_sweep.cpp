@@ -132,3 +132,66 @@ TEST_CASE(target_held_by_a_table_range)
     table.high[1] = 255;
     CHECK(!holds_target(table, 0));
 }
+
+// ------------------------------------------------------------------------------
+// Table written at one ring scale, searched on another
+// ------------------------------------------------------------------------------
+
+namespace {
+
+SweepCase drifted(SweepCase sweep, double table_scale)
+{
+    sweep.table_scale = table_scale;
+    sweep.name        = "N 28 to 16 with the table at 0.9500";
+    return sweep;
+}
+
+std::string printed_drift(const std::vector<SweepCase>& cases)
+{
+    std::ostringstream output;
+    print_drift(output, "slow", cases, summarize(cases, period));
+    return output.str();
+}
+
+}  // namespace
+
+TEST_CASE(drift_sweep_lists_a_miss_and_counts_its_wait)
+{
+    const SweepCase quick = drifted(locked(0.969, 150), 0.95);
+    const SweepCase slow  = drifted(locked(0.931, 240), 0.95);
+    const SweepCase miss  = drifted(failed(0.969, true), 0.95);
+    for (const auto& cases : {std::vector<SweepCase>{quick, slow}, std::vector<SweepCase>{slow, quick}}) {
+        const std::string text = printed_drift(cases);
+        CHECK(text.find("drift_cases = 2\n") != std::string::npos);
+        CHECK(text.find("drift_failures = 0\n") != std::string::npos);
+        CHECK(text.find("drift_lock_us = 2.4\n") != std::string::npos);
+        CHECK(text.find("ring moved by -2.00 to +2.00 %") != std::string::npos);
+    }
+
+    const std::string text = printed_drift({quick, miss, slow});
+    CHECK(text.find("drift_failures = 1\n") != std::string::npos);
+    CHECK(text.find("drift_lock_us = 20\n") != std::string::npos);
+    CHECK(text.find("# drift miss: table at 0.9500, ring at 0.9690 (+2.00 %), N 28 to 16 with the "
+                    "table at 0.9500, search_fail on band 2") != std::string::npos);
+
+    // a search_fail where no band holds 16N is the right answer
+    const std::string right = printed_drift({quick, drifted(failed(0.969, false), 0.95)});
+    CHECK(right.find("drift_failures = 0\n") != std::string::npos);
+    CHECK(right.find("# drift miss") == std::string::npos);
+}
+
+TEST_CASE(drift_sweep_lists_a_lock_on_another_band_than_the_model)
+{
+    SweepCase other  = drifted(locked(1.0, 100), 0.98);
+    other.model_band = 3;
+    const std::string text = printed_drift({other});
+    CHECK(text.find("drift_search_differs = 1\n") != std::string::npos);
+    CHECK(text.find("(+2.04 %)") != std::string::npos);
+    CHECK(text.find("the model's search ends on 3") != std::string::npos);
+}
+
+TEST_CASE(drift_sweep_refuses_a_case_without_a_table_scale)
+{
+    CHECK_MODEL_ERROR(printed_drift({locked(1.0, 100)}), "no table scale");
+    CHECK_MODEL_ERROR(printed_drift({}), "no case");
+}
