@@ -495,6 +495,32 @@ none locks on a band other than the one the model's search chooses. Before the l
 band check was widened by its own count, two cases at fast ended in search_fail at band 0's edge
 (failure note 89).
 
+A die that warms up after its self-test searches a table written at another ring scale. The
+model bench therefore runs a second sweep: the self-test writes the table at ring scales from
+0.90 to 1.10 in 201 steps, the loop locks at N = 28, and the ring then moves by -2 to +2 % in 17
+steps, with the four settings written at each step (13668 cases). A case is covered when some
+band's range at the ring's own scale, in whole counts, holds 16N. The sweep prints drift_cases,
+drift_failures (covered cases that end in search_fail or run out of time), drift_search_differs
+(locks on another band than the model's own search on the same table) and drift_lock_us (the
+worst over the sweep, a miss counting as the whole wait). The rows on it are listed below.
+
+==============  ==============
+Row             Limit
+==============  ==============
+drift_cases     13668 or more
+drift_failures  0
+==============  ==============
+
+The figures of both sweeps with the repaired band check (failure notes 92 to 94) are listed
+below (``make dynamics`` at each corner, commit DYN_COMMIT, model fitted to the extracted ring,
+on a machine shared with other runs).
+
+====================  =====  =====  =====
+Figure                tt     slow   fast
+====================  =====  =====  =====
+DYN_TABLE
+====================  =====  =====  =====
+
 7. Closed loop at 2.8 GHz
 =========================
 
@@ -760,8 +786,10 @@ The phase noise by source at slow, the worst corner, is plotted below (the same 
 The logic (rtl/) runs on ref. Its reset is asserted at once and released on ref. After reset it
 holds the loop open with Vmid forced and waits 10 reference cycles for the bias. It then runs
 the self-test: every band at Vlo and at Vhi, each entry the rounded mean of two 32-cycle
-counts, into the 32-entry band table. The coverage flag is set when every setting lies inside
-some band less two counts at each end.
+counts, into the 32-entry band table. The coverage flag is set when every band spans a positive
+range, each band's limits read at least three counts above those of the band below, and every
+setting lies inside some band less two counts at each end. A dead band element (no count) or a
+stuck one (a band that runs as its neighbour) therefore clears it.
 
 The band search starts at the end of the self-test and on any write to the divide register. It
 opens the loop, forces Vmid and runs a four-step binary search from band 8, with 16-cycle
@@ -770,11 +798,14 @@ test when the count exceeds the target plus half a band step (16N + N/2 for a 32
 so the search ends on the nearest band. The chosen band's stored limits are then scaled by the
 Vmid count of the last step over the mean of the stored limits of the band counted in that
 step, so that a die that has warmed since the self-test does not fail a good band. The band
-passes when the target lies inside its scaled range less two counts. If it fails, the
-neighbouring band on the target's side is checked once with the same scaling. If both fail, the
-band that holds the target with the larger margin is taken, where a band holds the target when
-its stored range widened by one count does, because a stored limit can be a count off. Only
-when neither band holds the target is search_fail set, and the loop stays open.
+passes when the target lies inside its scaled range less two counts. A band with a zero count,
+a zero scale or an empty span fails, so the search never closes the loop on a dead band. If
+the chosen band fails, the neighbouring band on the target's side is checked once with the same
+scaling. If both fail, the band with the larger margin among those that hold the target is
+taken, where a band holds the target when its scaled range widened by one count does, because a
+stored limit can be a count off. Both bands are judged on their scaled ranges, and the chosen
+band is latched when the check starts. Only when neither band holds the target is search_fail
+set, and the loop stays open.
 
 On a good band the trim code is looked up from the band's span and lock point in the trim map
 and applied while the hold still forces Vmid (state 8, trim). The hold is released and the loop
@@ -788,9 +819,13 @@ and with automatic relock enabled it restarts the search.
 A write to the divide register during start-up is a divide change. During the self-test it
 starts the search at once, and during the bias wait it starts the search when the wait ends.
 The band table then holds only the bands that the self-test has reached, if any, and each
-entry carries a written bit. For a band whose entries are not both written, only the limit on the target's side
-is counted live in a 16-cycle window, first for the chosen band and then for the neighbour's
-facing limit. The coverage flag then waits for a self-test started from the register.
+entry carries a written bit. For a band whose entries are not both written, only the limit on
+the target's side is counted live in a 16-cycle window, first for the chosen band and then for
+the neighbour's facing limit. After a write in the bias wait, and after a self-test start
+written there, the self-test runs once the search has locked or failed, and its own search
+follows, so the loop opens for about 26 us after the first lock. After a write during the
+self-test the coverage flag waits for a self-test started from the register. A write of the
+value that the divide register already holds starts no search while the loop is locked.
 
 The monitor counts divide-by-2 cycles over the window. Its prescaler is parked with every TSPC
 output statically driven before its state is read, so the crossing carries a static word.
@@ -809,7 +844,8 @@ Address     Name     Access      Fields
                                  (reset 1), [2] band override enable, [6:3] band override,
                                  [7] trim override enable, [10:8] trim override
 0x01        DIVIDE   read/write  [1:0] div_sel, P = 4 + div_sel (reset 3). A write starts
-                                 the search.
+                                 the search, unless it holds the value already set while
+                                 the loop is locked.
 0x02        STATUS   read        [0] locked, [1] lost_lock (write 1 to clear), [2]
                                  search_fail, [3] coverage_ok, [4] busy, [11:8] state
 0x03        CODES    read        [3:0] band, [6:4] trim, [7] loop_en, [9:8] hold_sel
@@ -818,8 +854,9 @@ Address     Name     Access      Fields
 ==========  =======  ==========  ============================================================
 
 The state field reads 0 bias wait, 1 self-test, 2 coverage, 3 search, 4 check, 5 acquire,
-6 track, 7 failed and 8 trim. Overrides take effect at the next search, and a band override replaces
-the four search steps with one final count. Table writes are dropped while the self-test runs.
+6 track, 7 failed and 8 trim. Overrides take effect at the next search, so a trim override
+written during a search leaves that search's trim code as the map gives it, and a band override
+replaces the four search steps with one final count. Table writes are dropped while the self-test runs.
 An entry written by the self-test or by the register port counts as held.
 
 8.3 Verification
@@ -837,30 +874,72 @@ boundary, the narrowest legal overlap at N = 16, and gaps at N = 16 of one count
 and locks) and three counts (which fails at once). A ring-scale sweep from 0.90 to 1.10 in steps
 of 0.005 runs on both combs with a divide write in the bias wait and one in the self-test at
 every scale. The trim-order case checks the hold, trim and release order at five trim changes.
-The reset test runs the logic in Icarus and fails on any unknown output. Their figures are
-listed below (logic and reset benches in the clean-clone run of commit 7a2ebea, no corners).
-The logic bench took 7.8 CPU-seconds, with its lint and synthesis.
+
+The faulty combs of the design review (T-6 to T-10) have their own cases, listed below with the
+outcome that each must reach.
+
+==============================================  ==================================================
+Case                                            Expected outcome
+==============================================  ==================================================
+Band 8 dead, from reset, then N = 16 and 20     coverage_ok reads 0; each search ends in
+                                                search_fail with the loop open, or locks on a
+                                                band whose ring range holds 16N; the loop never
+                                                closes on band 8
+Band 13 dead, N = 28 from reset                 the loop never closes on band 13, also in the
+                                                searches that follow
+Band 13 dead, N = 28 written in the bias wait   as above, before and after the self-test that
+                                                follows the search
+Overlap comb (band 1 at 231 to 254, band 2 at   lock on band 1 or 2 within 3 us of the write
+251 to 276), ring moved by -1.5 to +1.5 % in
+steps of 0.25 % after the self-test, N = 16
+Narrow comb at scale 1.0226, band 1 running as  the loop closes on band 2 and locks; the
+band 0, N = 16 written in the bias wait         self-test that follows clears coverage_ok
+Locked at N = 28, DIVIDE = 3 written again      locked and loop_en stay high and busy stays low
+                                                for 3 us
+Self-test start and N = 20 written in the bias  lock at N = 20, then the self-test runs, sets
+wait                                            coverage_ok and the loop locks again
+Trim override written during a search           that search keeps the map's code, and the next
+                                                search applies the override
+==============================================  ==================================================
+
+The overlap comb spaces every band like bands 1 and 2, and puts band 2's Vmid count at 258.5,
+below the middle of its span, so that the search ends on band 2 with band 1 as the neighbour,
+and band 3's Vlo entry is planted a count low (272). At +1.25 and +1.5 % both bands then miss
+their guards while both hold 256.
+
+The Verilated logic is built with unknown and initial values drawn at run time
+(``--x-assign unique --x-initial unique``), and the bench runs with
+``+verilator+rand+reset+2 +verilator+seed+11``, so a register that reset leaves unset starts at
+a random value and changes the outcome. The reset test runs the logic in Icarus and fails on
+any unknown output. Their figures are listed below (``make logic`` and ``make reset`` at commit
+LOGIC_COMMIT, no corners). The logic bench took LOGIC_CPU CPU-seconds, with its lint and
+synthesis.
 
 =============================  ================  ===========================
 Figure                         Value             Limit
 =============================  ================  ===========================
-logic.checks                   107               20 or more
+logic.checks                   LOGIC_CHECKS               20 or more
 logic.failures                 0                 0
 logic.out_of_band_reported     1                 1 or more
 reset.unknown_outputs          0                 0
 reset.checked_bits             33                16 or more
-Generic cells (Yosys synth)    8847
+Generic cells (Yosys synth)    LOGIC_CELLS
 Write in bias wait to lock     2.21 us
 Write in self-test to lock     2.49 us
 =============================  ================  ===========================
 
-Lint is clean with Verilator 5.046 and 5.032, and the reset test passes in Icarus 13 and 12.
-With the search comparison inverted on a copy, the logic bench reports 78 failures (fault
-stage of the same run). Each of the new rules was also broken on a copy, and each break fails
-the bench: without the neighbour check 7 checks fail, with the margin rule inverted 2, with the
-release one period after the trim 1, and with the trim applied at the release 2. On the narrow
-comb the logic before the neighbour check left 28 of 533 sweep cases without lock, and the
-present logic none.
+Lint is clean with Verilator 5.046. With the search comparison inverted on a copy, the logic
+bench reports LOGIC_FAULT failures. On the logic of commit f5f7d4b, before these repairs, the same
+bench fails 13 checks: the coverage flag with band 8 dead, both band 13 cases, the overlap comb
+at +1.25 and +1.5 % (search_fail with the loop open), both stuck-band checks, the divide
+rewrite, the self-test start in the bias wait, the trim override, the self-test after a write in
+the bias wait and both band boundary cases, which now read the frequency after the self-test
+that follows. The band 8 searches at N = 16 and 20 end in search_fail on both, because the dead
+band hides bands 2 and 6 from the binary search. Each of the earlier rules was also broken on a
+copy, and each break fails the bench: without the neighbour check 7 checks fail, with the margin
+rule inverted 2, with the release one period after the trim 1, and with the trim applied at the
+release 2 (clean-clone run of commit 7a2ebea). On the narrow comb the logic before the neighbour
+check left 28 of 533 sweep cases without lock.
 
 9. Integration
 ==============

@@ -721,3 +721,87 @@ N = 4P with 50 % duty, counts of 16N at 6.25 MHz resolution, the monitor carry c
 160 MHz, control taps that track vdd as the XOR output does, spur and TIE from 4 mV of ripple,
 kT/C under 0.3 ps, acquisition from half a band step, the register map in a 6-bit address and
 a self-test of about 11 us.
+
+9. Dead, stuck and drifted combs
+================================
+
+The repaired band search was driven through the Verilated RTL and the logic bench's plant with
+dead, stuck and drifted combs that the logic bench did not hold, and a same-value divide write
+in lock. The findings on the logic are listed below. T-1 to T-5 of the same reading concern the
+jitter estimate and are kept with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-6
+     - Band 8 dead: the coverage flag read 1, because it asked only whether some stored range
+       held each setting. N = 16 and 20 then ended on band 8 with search_fail, though bands 2
+       and 6 hold them.
+     - high
+     - coverage_ok also needs every band to span a positive range and to read at least three
+       counts above the band below (commit 4777a6b).
+     - Logic bench cases dead_band8_coverage_flag, dead_band8_p4, dead_band8_p5 and
+       stuck_band1_coverage_flag.
+   * - T-7
+     - Band 13 dead at N = 28: the scale of the dead measured band was zero, every scaled
+       term zero, and the pass test held, so the loop closed on band 13 until the lock timeout.
+     - high
+     - A zero count, a zero scale or an empty span fails a band, in the logic and in the
+       model's check (commit 4777a6b).
+     - Logic bench cases dead_band13_from_reset and dead_band13_write_in_bias_wait: the loop
+       never closes on band 13.
+   * - T-8
+     - Narrowest overlap at N = 16, ring about 1.5 % faster than at the self-test: both bands
+       missed their guards and both held 256, but "holds" was judged on the chosen band's
+       stored range and the neighbour's scaled one, so search_fail was set.
+     - high
+     - "Holds" is judged on the scaled range widened by one count for both bands, and the
+       larger margin is taken among the bands that hold. The model's search does the same
+       (commit 4777a6b).
+     - Logic bench cases overlap_drift_-1.50_pct_lock to overlap_drift_+1.50_pct_lock (lock,
+       search_fail on the old logic at +1.25 and +1.5 %). Model unit case
+       band_check_judges_holding_on_the_scaled_range. The model bench's drifted-table sweep,
+       row drift_failures (commit fd9477d).
+   * - T-9
+     - Narrow comb at scale 1.0226, band 1 stuck at band 0's frequency, N = 16 written in the
+       bias wait: the check read the chosen band after the neighbour's live count had moved
+       it, and closed the loop on band 1.
+     - high
+     - The first band is latched when the check starts (commit 4777a6b).
+     - Logic bench case stuck_band1_p4_lock: closes and locks on band 2.
+   * - T-10
+     - DIVIDE = 3 written again in lock at N = 28 opened the loop for 114 periods.
+     - medium
+     - A divide write starts the search only when the value changes or the loop is not
+       locked (commit 4777a6b).
+     - Logic bench case same_divide_rewrite_keeps_lock.
+
+The minor findings on the logic are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24 30
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - A self-test start written during the bias wait was dropped, and after a divide write
+       in the bias wait no self-test ran at all.
+     - Both leave the self-test to run once the search has locked or failed (commit 4777a6b).
+     - Logic bench cases selftest_start_in_bias_wait_kept and
+       write_in_bias_wait_coverage_after_selftest.
+   * - trim_override was read when the check ended, so a CONTROL write during a search changed
+       that search's trim.
+     - The overrides are latched when the search starts (commit 4777a6b).
+     - Logic bench case trim_override_at_next_search.
+   * - The lock-time margin is thin: a sweep finer than the bench's (steps of 0.0005, every
+       setting) found 2.94 us on the narrow comb at scale 0.952, N = 28 written in the bias
+       wait, where the bench prints 2.85 us.
+     - None yet.
+     - Open, issue not yet taken.

@@ -1121,3 +1121,70 @@ followed by the first check kick (no offset) only about six ring cycles later. T
 crossings fitted from two cycles after that kick then reached past the check kick, and the
 loop model refused the run (ISF run at tt, schematic). The kicks are now seven cycles apart, and
 the model still refuses any kick whose fit overlaps the next one.
+
+
+92. A dead band closed the loop and read as covered
+===================================================
+
+Driven with band 13 dead at N = 28, the last search step counted band 13 at zero and kept its
+bit, so the chosen and the counted band were both 13. The scale, the sum of band 13's stored
+limits, was then zero, every scaled term was zero, and the pass test (0 >= 0) held. The loop
+closed on the dead band and the lock timeout set search_fail 2.6 us later. With band 8 dead the
+coverage flag still read 1, because it only asked whether some stored range held each setting
+(design review T-6, T-7). A zero count, a zero scale or an empty span now fails a band, and the
+coverage flag also needs every band to span a positive range and to read at least three counts
+above the band below. The new bench cases dead_band8_coverage_flag, dead_band13_from_reset and
+dead_band13_write_in_bias_wait fail on the logic of commit f5f7d4b and pass on the present
+logic (logic bench of commit a9ea9be on both).
+
+
+93. Raw and scaled ranges mixed in the both-fail rule
+=====================================================
+
+When both the chosen band and its neighbour missed their guards, the check judged "holds" on the
+chosen band's stored range and on the neighbour's scaled one (design review T-8). A first bench
+case on a comb of geometric bands did not show it: the search then ends on band 1 with band 2
+as the neighbour, and the old rule happened to take band 1. The failure needs the scale estimate
+between 1.0139 and 1.0158, with band 2 chosen. The overlap comb of the logic bench therefore
+puts band 2's Vmid count at 258.5, below the middle of its span, and plants band 3's Vlo entry a
+count low (272 for 272.7), as a self-test may read it. With the ring 1.25 and 1.5 % faster than
+at the self-test the old logic then set search_fail with the loop open, and the present logic,
+which judges both bands on their scaled ranges widened by one count, locks on band 1.
+
+
+94. First band read after the live count
+========================================
+
+The band check read the chosen band from the sequencer's band output when it made its decision.
+Where the table did not hold the band, the neighbour's live count had already moved that output
+to the neighbour, so the check could close the loop on a band that it had not chosen (design
+review T-9, narrow comb at scale 1.0226, band 1 stuck at band 0's frequency, N = 16 written in
+the bias wait: closed on band 1, search_fail 321 periods after the write). The first band is now
+latched when the check starts. The case stuck_band1_p4_lock locks on band 2.
+
+
+95. Same divide value rewritten in lock
+=======================================
+
+A write of the divide value already held opened a locked loop for 114 periods (design review
+T-10). The register block now passes a divide write on only when the value changes or the loop
+is not locked. The bench's override cases had relied on a rewrite to start a search with the
+overrides, so they now enter that search through N = 16, which the forced band fails.
+
+
+96. Self-test after a search opened the loop that the bench was reading
+=======================================================================
+
+A divide write in the bias wait now leaves the self-test to run after the search, as does a
+self-test start written there. The band boundary cases write in the bias wait and read the
+output frequency two windows after lock. By then the self-test had opened the loop and the
+frequency was 42 % low, so both cases failed. They now check the band after the first lock and
+again after the self-test's own search, and read the frequency two windows after that lock.
+
+
+97. Signal used before its declaration
+======================================
+
+The band check's validity test used half_span above the line that declared it. Verilator
+accepted it and the logic bench passed, but Icarus refused to elaborate the design, so the reset
+test failed to run. The declaration was moved up with the other state of the check.
