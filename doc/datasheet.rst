@@ -912,24 +912,23 @@ The Verilated logic is built with unknown and initial values drawn at run time
 ``+verilator+rand+reset+2 +verilator+seed+11``, so a register that reset leaves unset starts at
 a random value and changes the outcome. The reset test runs the logic in Icarus and fails on
 any unknown output. Their figures are listed below (``make logic`` and ``make reset`` at commit
-LOGIC_COMMIT, no corners). The logic bench took LOGIC_CPU CPU-seconds, with its lint and
-synthesis.
+fd9477d, no corners). The logic bench took 5.5 CPU-seconds, with its lint and synthesis.
 
 =============================  ================  ===========================
 Figure                         Value             Limit
 =============================  ================  ===========================
-logic.checks                   LOGIC_CHECKS               20 or more
+logic.checks                   130               20 or more
 logic.failures                 0                 0
 logic.out_of_band_reported     1                 1 or more
 reset.unknown_outputs          0                 0
 reset.checked_bits             33                16 or more
-Generic cells (Yosys synth)    LOGIC_CELLS
+Generic cells (Yosys synth)    8106
 Write in bias wait to lock     2.21 us
 Write in self-test to lock     2.49 us
 =============================  ================  ===========================
 
 Lint is clean with Verilator 5.046. With the search comparison inverted on a copy, the logic
-bench reports LOGIC_FAULT failures. On the logic of commit f5f7d4b, before these repairs, the same
+bench reports 95 failures. On the logic of commit f5f7d4b, before these repairs, the same
 bench fails 13 checks: the coverage flag with band 8 dead, both band 13 cases, the overlap comb
 at +1.25 and +1.5 % (search_fail with the loop open), both stuck-band checks, the divide
 rewrite, the self-test start in the bias wait, the trim override, the self-test after a write in
