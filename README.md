@@ -110,9 +110,11 @@ that `make layout` runs. `doc/plots.sh` needs gnuplot (gnuplot-nox).
 
 Every bench that holds the ring simulates the drawn cell's extraction, so each target below
 draws the layout first. The main job fits the loop model at one corner to the benches,
-sweeps the ring's scale through the logic, and prints the per-setting table (band, lock phase,
-K, latency, poles, bandwidth and peaking after search and trim), the lock times and the rows
-that it misses, in about ten minutes. It exits 0 whenever the bench ran to its end:
+sweeps the ring's scale through the logic, once with the band table written at the ring's own
+scale and once with the ring moved by up to 2 % after the self-test, and prints the
+per-setting table (band, lock phase, K, latency, poles, bandwidth and peaking after search and
+trim), the lock times and the rows that it misses, in about ten minutes. It exits 0 whenever
+the bench ran to its end:
 
     make dynamics CORNER=tt
 
