@@ -166,16 +166,15 @@ void run_scale(const LoopFit& fit, double scale, std::vector<SweepCase>& cases)
 // Table written at one ring scale, ring at another
 // ------------------------------------------------------------------------------
 
-// The self-test writes the table at the table's scale and the loop locks at N 28. The ring
-// then moves by each drift in turn, and the four settings are written, the last one N 28
-// again, so every drift starts locked at N 28 on the same table.
+// The self-test writes the table at the table's scale and the search for N 28 follows, which
+// fails where no band reaches 2.8 GHz. The ring then moves by each drift in turn, and the four
+// settings are written, the last one N 28 again, so every drift starts on the same table.
 void run_drift(const LoopFit& fit, double table_scale, long drifts, std::vector<SweepCase>& cases)
 {
     const BandTable table = band_table(fit, table_scale);
     Loop loop(fit, table_scale);
     loop.logic().reset();
-    const bool started = loop.run_until([&] { return loop.settled(); }, startup_limit) >= 0 &&
-                         loop.logic().status().locked;
+    const bool started = loop.run_until([&] { return loop.settled(); }, startup_limit) >= 0;
 
     for (long k = 0; k < drifts; ++k) {
         const double drift = drifts == 1 ? drift_low
