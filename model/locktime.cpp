@@ -190,7 +190,7 @@ void run_drift(const LoopFit& fit, double table_scale, long drifts, std::vector<
                           divide_ratio(from), divide_ratio(to), table_scale);
             SweepCase change{ring_scale, name, to, CaseKind::change};
             change.table_scale = table_scale;
-            change.holdable    = holds_target(ring, to);
+            change.holdable    = reaches_target(ring, to);
             const long periods = started ? loop.change(to, change_limit) : -1;
             change = finish(loop, change, periods, change_limit);
             if (started)

@@ -246,8 +246,11 @@ BandCheck check_band(const BandTable& table, int band, int measured, long live, 
                        table.high.at(band) > table.low.at(band);
     check.in_range = valid && check.low + sum * guard <= check.target &&
                      check.target + sum * guard <= check.high;
-    // as the logic judges a band whose guards both miss: its scaled range, one count wider
-    check.inside = valid && check.low - sum <= check.target && check.target <= check.high + sum;
+    // as the logic judges a band whose guards both miss: its scaled or its stored range, one
+    // count wider
+    const bool scaled_inside = check.low - sum <= check.target && check.target <= check.high + sum;
+    const bool stored_inside = table.low.at(band) - 1 <= target && target <= table.high.at(band) + 1;
+    check.inside = valid && (scaled_inside || stored_inside);
     check.margin = std::min(check.target - check.low, check.high - check.target);
     return check;
 }

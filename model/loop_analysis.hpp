@@ -75,7 +75,7 @@ BandTable band_table(const LoopFit& fit, double scale = 1.0);
 // the sum of the measured band's entries, as the logic keeps it.
 struct BandCheck {
     bool      in_range = false;
-    bool      inside   = false;        // inside the scaled range widened by one count
+    bool      inside   = false;        // inside the scaled or stored range, one count wider
     long long low      = 0;            // 2 low live
     long long high     = 0;            // 2 high live
     long long target   = 0;            // sum target

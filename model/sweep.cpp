@@ -40,6 +40,18 @@ bool holds_target(const BandTable& table, int div_sel)
     return false;
 }
 
+bool reaches_target(const BandTable& table, int div_sel)
+{
+    if (table.exact_low.size() != table.low.size() || table.exact_high.size() != table.high.size() ||
+        table.low.empty())
+        throw ModelError("the band table has no exact limits");
+    const double target = 16.0 * divide_ratio(div_sel);
+    for (std::size_t band = 0; band < table.exact_low.size(); ++band)
+        if (table.exact_low[band] <= target && target <= table.exact_high[band])
+            return true;
+    return false;
+}
+
 bool is_miss(const SweepCase& sweep)
 {
     return sweep.outcome == Outcome::timeout ||

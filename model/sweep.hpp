@@ -43,6 +43,9 @@ struct SweepSummary {
 };
 
 bool holds_target(const BandTable& table, int div_sel);
+
+// Some band's exact range, Vlo to Vhi, holds 16N
+bool reaches_target(const BandTable& table, int div_sel);
 bool is_miss(const SweepCase& sweep);
 double counted_periods(const SweepCase& sweep);       // -1 where the case does not count
 SweepSummary summarize(const std::vector<SweepCase>& cases, double period);
@@ -50,7 +53,7 @@ void print_sweep(std::ostream& output, const std::string& corner,
                  const std::vector<SweepCase>& cases, const SweepSummary& summary, double period);
 
 // The divide changes with the table written at one ring scale and the ring at another.
-// "Covered" is a case whose setting some band's range holds at the ring's own scale.
+// "Covered" is a case whose setting some band's exact range holds at the ring's own scale.
 void print_drift(std::ostream& output, const std::string& corner,
                  const std::vector<SweepCase>& cases, const SweepSummary& summary);
 

@@ -131,13 +131,20 @@ module tulip_band_check #(
                    (!known_low || margin_low >= $signed({1'b0, guard_scaled})) &&
                    (!known_high || margin_high >= $signed({1'b0, guard_scaled}));
 
-    // A band holds the target when its scaled range, widened by the one count that a stored
-    // limit can be off, does. A live limit is widened by its own count, two units of the
-    // doubled 16-cycle window, because band 0 counted one over 16N live at fast and the search
-    // failed there. A band that holds the target only within that count and does not lock is
-    // caught by the lock timeout.
-    assign holds = valid && (table_path ? margin + $signed({16'd0, scale}) >= 0
-                                        : margin + $signed({15'd0, scale, 1'b0}) >= 0);
+    // A band held in the table holds the target when its scaled range or its stored range,
+    // each widened by the one count that a stored limit can be off, does. The scale carries the
+    // live count's own count as well, so on an unmoved ring (scale 1.0018 at fast for a stored
+    // Vlo of 257 against 256.48) the scaled range alone missed a target that the ring reached.
+    // A live limit is widened by its own count, two units of the doubled 16-cycle window,
+    // because band 0 counted one over 16N live at fast and the search failed there. A band that
+    // holds the target only within that count and does not lock is caught by the lock timeout.
+    logic stored_holds;
+
+    assign stored_holds = {3'd0, target} + 12'd1 >= low_check &&
+                          {3'd0, target} <= high_check + 12'd1;
+    assign holds        = valid &&
+                          (table_path ? margin + $signed({16'd0, scale}) >= 0 || stored_holds
+                                      : margin + $signed({15'd0, scale, 1'b0}) >= 0);
 
     // the target's side, from the stored limits or from the one measured live
     assign side_high        = table_path ? margin_high < margin_low : known_high;

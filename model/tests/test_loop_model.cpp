@@ -445,7 +445,7 @@ TEST_CASE(band_check_takes_the_neighbour_on_the_targets_side)
 // The narrowest overlap at N = 16 (band 1 at 231 to 254, band 2 at 251 to 276) on a ring
 // about 1.5 % faster than at the self-test: live 290 on band 3 stored at 272 to 300 scales by
 // 580 / 572. Band 2 scales to 254.5 .. 279.9 and band 1 to 234.2 .. 257.6, so both miss
-// the guard and both hold 256, band 1 with more room, though band 1's stored range does not.
+// the guard and both hold 256, band 1 with more room, though its stored range does not.
 TEST_CASE(band_check_judges_holding_on_the_scaled_range)
 {
     BandTable table;
@@ -465,9 +465,14 @@ TEST_CASE(band_check_judges_holding_on_the_scaled_range)
     CHECK(chosen.margin == 572LL * 256 - 2LL * 251 * 290);
     CHECK(neighbour.margin > chosen.margin);
 
-    // 3.1 % faster: band 2's stored range holds 256, its scaled one starts at 258.9
-    CHECK(!check_band(table, 2, 3, 295, 256).inside);
+    // 3.1 % faster: band 2's scaled range starts at 258.9, its stored range still holds 256
+    const BandCheck moved = check_band(table, 2, 3, 295, 256);
+    CHECK(moved.low - 572 > moved.target);
+    CHECK(moved.inside);
     CHECK(check_band(table, 2, 3, 288, 256).in_range);
+
+    // band 3 scaled by 560 / 572 starts at 266.3, and neither range holds 256
+    CHECK(!check_band(table, 3, 3, 280, 256).inside);
 
     // a dead band, a dead measured band and a zero count hold nothing
     CHECK(!check_band(table, 5, 3, 290, 256).inside);

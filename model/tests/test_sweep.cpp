@@ -195,3 +195,21 @@ TEST_CASE(drift_sweep_refuses_a_case_without_a_table_scale)
     CHECK_MODEL_ERROR(printed_drift({locked(1.0, 100)}), "no table scale");
     CHECK_MODEL_ERROR(printed_drift({}), "no case");
 }
+
+TEST_CASE(target_reached_by_an_exact_range)
+{
+    BandTable table;
+    table.low        = {240, 256};
+    table.high       = {255, 270};
+    table.exact_low  = {240.2, 256.43};
+    table.exact_high = {255.4, 270.1};
+    CHECK(holds_target(table, 0));
+    CHECK(!reaches_target(table, 0));     // 256.43 rounds to 256
+    table.exact_low[1] = 255.93;
+    CHECK(reaches_target(table, 0));
+    table.exact_high[0] = 256.0;
+    table.exact_low[1]  = 256.43;
+    CHECK(reaches_target(table, 0));      // the top of band 0 at exactly 16N
+    table.exact_low.clear();
+    CHECK_MODEL_ERROR(reaches_target(table, 0), "no exact limits");
+}
