@@ -511,15 +511,41 @@ drift_cases     13668 or more
 drift_failures  0
 ==============  ==============
 
-The figures of both sweeps with the repaired band check (failure notes 92 to 94) are listed
-below (``make dynamics`` at each corner, commit DYN_COMMIT, model fitted to the extracted ring,
-on a machine shared with other runs).
+The figures of both sweeps with the repaired band check (failure notes 92 to 94 and 98) are
+listed below (``make dynamics`` at each corner at commit 33ba4d0, model fitted to the extracted
+ring, on a machine shared with other runs). The worst lock over the drifted cases that locked
+comes from the same program rerun on the fits of those runs at commit DRIFT_COMMIT.
 
-====================  =====  =====  =====
-Figure                tt     slow   fast
-====================  =====  =====  =====
-DYN_TABLE
-====================  =====  =====  =====
+======================================  =======  =======  =======
+Figure                                  tt       slow     fast
+======================================  =======  =======  =======
+sweep_cases                             5025     5025     5025
+search_failures                         0        0        0
+lock_us                                 2.85     2.92     2.83
+lock_reset_us                           26.51    26.87    26.51
+drift_cases                             13668    13668    13668
+drift_failures                          0        0        1
+drift_search_differs                    0        0        0
+drift_lock_us                           2.6      2.64     20
+Drift, worst lock of the locked cases   2.6 us   2.64 us  2.6 us
+sweep_cpu_s                             10.4     9.8      8.7
+drift_cpu_s                             9.3      9.9      8.4
+cpu_s                                   725      616      910
+======================================  =======  =======  =======
+
+In the drifted sweep 1161 cases at slow and 906 at fast end in search_fail with no band that
+reaches the target, and none locks on a band other than the one the model's search chooses.
+The miss at fast is a table written at ring scale 1.058 and searched on a ring 2 % slower,
+where band 0 reaches 16N at N = 16 only 0.07 count inside its Vlo end. It stays in
+signoff/pending (key drift_failures). The logic of commit f5f7d4b, before the repair, run in
+the same program on the same fits, misses none of the main sweep but 21 drifted cases at slow
+(N = 28, search_fail on band 15) and 41 at fast (N = 16, search_fail on band 0), and none at tt.
+
+The lock-time program took 8.5 CPU-seconds at tt and 10.4 at fast before the drifted sweep
+(``make dynamics`` at commit f5f7d4b on the same shared machine) and about 17 to 20 with it. The
+bench's CPU time is set by the fit, whose share moved from 439 to 705 CPU-seconds at tt between
+two runs of the same fit as the machine's load changed, so the budget of 600 CPU-seconds a
+corner cannot be judged from these runs.
 
 7. Closed loop at 2.8 GHz
 =========================
@@ -801,11 +827,11 @@ step, so that a die that has warmed since the self-test does not fail a good ban
 passes when the target lies inside its scaled range less two counts. A band with a zero count,
 a zero scale or an empty span fails, so the search never closes the loop on a dead band. If
 the chosen band fails, the neighbouring band on the target's side is checked once with the same
-scaling. If both fail, the band with the larger margin among those that hold the target is
-taken, where a band holds the target when its scaled range widened by one count does, because a
-stored limit can be a count off. Both bands are judged on their scaled ranges, and the chosen
-band is latched when the check starts. Only when neither band holds the target is search_fail
-set, and the loop stays open.
+scaling. If both fail, the band with the larger scaled margin among those that hold the target
+is taken. A band holds the target when its scaled range or its stored range, each widened by one
+count, does, because a stored limit can be a count off and the scale carries the live count's
+own count. Both bands are judged the same way, and the chosen band is latched when the check
+starts. Only when neither band holds the target is search_fail set, and the loop stays open.
 
 On a good band the trim code is looked up from the band's span and lock point in the trim map
 and applied while the hold still forces Vmid (state 8, trim). The hold is released and the loop

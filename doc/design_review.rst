@@ -761,9 +761,11 @@ jitter estimate and are kept with it.
        missed their guards and both held 256, but "holds" was judged on the chosen band's
        stored range and the neighbour's scaled one, so search_fail was set.
      - high
-     - "Holds" is judged on the scaled range widened by one count for both bands, and the
-       larger margin is taken among the bands that hold. The model's search does the same
-       (commit 4777a6b).
+     - Both bands are judged the same way, and the larger margin is taken among the bands
+       that hold. A band holds the target when its scaled range or its stored range, each
+       widened by one count, does. The model's search does the same (commits 4777a6b and
+       33ba4d0). The scaled range alone, as the review proposed, failed the model sweep at fast
+       (failure note 98).
      - Logic bench cases overlap_drift_-1.50_pct_lock to overlap_drift_+1.50_pct_lock (lock,
        search_fail on the old logic at +1.25 and +1.5 %). Model unit case
        band_check_judges_holding_on_the_scaled_range. The model bench's drifted-table sweep,

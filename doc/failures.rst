@@ -1188,3 +1188,35 @@ again after the self-test's own search, and read the frequency two windows after
 The band check's validity test used half_span above the line that declared it. Verilator
 accepted it and the logic bench passed, but Icarus refused to elaborate the design, so the reset
 test failed to run. The declaration was moved up with the other state of the check.
+
+
+98. Scaled range alone missed targets that the ring reached
+===========================================================
+
+With "holds" judged on the scaled range widened by one count alone, as design review T-8
+proposed, the model bench at fast (`make dynamics`, commit e2ba7c8, extracted ring) ended three
+cases of the main sweep in search_fail at scale 1.039 while band 0's table range held 16N (N = 16
+from N = 20 and 24 and a write midway in the self-test), so lock_us rose from 2.83 to 80 us, and
+seven cases of the drifted-table sweep at band 0's edge did the same. On an unmoved ring the
+stored Vlo of band 0 read 257 against 256.48 exact, and the scale, 568 / 567 from the live count
+of band 1, moved it to 257.45, beyond the one count. The stored limit carries one count of
+error and the scale another, through the live count. Three rules were run on the fits of that
+run:
+
+The misses of each rule are listed below. A drifted case counts as covered either when a band's
+range in whole counts holds 16N or, as row drift_failures counts it, when a band's exact range
+does.
+
+============================================  ==============  ==============  ==============
+Rule for "holds" when both guards miss        Main sweep      Drift, counts   Drift, exact
+============================================  ==============  ==============  ==============
+Scaled range, one count wider                 3 at fast       7 at fast       1 at fast
+Scaled range, two counts wider                none            none            none
+Scaled or stored range, each one count wider  none            4 at fast       1 at fast
+============================================  ==============  ==============  ==============
+
+Two counts on the scaled range cleared both sweeps at every corner, but it closes the loop on
+the logic bench's planted gap of three counts at N = 16 (case neighbour_gap3_n16_fails), which
+must fail at once, so the third rule was taken. Its one miss at fast is a table written at ring
+scale 1.058 and searched on a ring 2 % slower, where band 0 reaches 16N at N = 16 only 0.07 count
+inside its Vlo end (255.93). It stays in signoff/pending (key drift_failures).

@@ -227,7 +227,8 @@ void print_drift(std::ostream& output, const std::string& corner,
                   summary.misses, summary.timeouts, summary.unreachable, summary.mismatches);
     output << line;
     output << "# drift worst lock time: " << summary.worst << ", "
-           << format_figure(summary.lock * 1e6, 4) << " us\n";
+           << format_figure(summary.lock * 1e6, 4) << " us, "
+           << format_figure(summary.lock_locked * 1e6, 4) << " us over the cases that locked\n";
 
     output << "drift_cases = " << summary.cases << '\n';
     output << "drift_failures = " << summary.misses << '\n';
