@@ -497,9 +497,10 @@ band check was widened by its own count, two cases at fast ended in search_fail 
 
 A die that warms up after its self-test searches a table written at another ring scale. The
 model bench therefore runs a second sweep: the self-test writes the table at ring scales from
-0.90 to 1.10 in 201 steps, the loop locks at N = 28, and the ring then moves by -2 to +2 % in 17
-steps, with the four settings written at each step (13668 cases). A case is covered when some
-band's range at the ring's own scale, in whole counts, holds 16N. The sweep prints drift_cases,
+0.90 to 1.10 in 201 steps, the search for N = 28 follows, and the ring then moves by -2 to +2 %
+in 17 steps, with the four settings written at each step (13668 cases). A case is covered when
+some band's exact range from Vlo to Vhi at the ring's own scale holds 16N. The sweep prints
+drift_cases,
 drift_failures (covered cases that end in search_fail or run out of time), drift_search_differs
 (locks on another band than the model's own search on the same table) and drift_lock_us (the
 worst over the sweep, a miss counting as the whole wait). The rows on it are listed below.
@@ -514,7 +515,7 @@ drift_failures  0
 The figures of both sweeps with the repaired band check (failure notes 92 to 94 and 98) are
 listed below (``make dynamics`` at each corner at commit 33ba4d0, model fitted to the extracted
 ring, on a machine shared with other runs). The worst lock over the drifted cases that locked
-comes from the same program rerun on the fits of those runs at commit DRIFT_COMMIT.
+comes from the same program rerun on the fits of those runs at commit c2d9da2.
 
 ======================================  =======  =======  =======
 Figure                                  tt       slow     fast
