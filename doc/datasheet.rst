@@ -939,7 +939,7 @@ The Verilated logic is built with unknown and initial values drawn at run time
 ``+verilator+rand+reset+2 +verilator+seed+11``, so a register that reset leaves unset starts at
 a random value and changes the outcome. The reset test runs the logic in Icarus and fails on
 any unknown output. Their figures are listed below (``make logic`` and ``make reset`` at commit
-fd9477d, no corners). The logic bench took 5.5 CPU-seconds, with its lint and synthesis.
+c2d9da2, no corners). The logic bench took 6.7 CPU-seconds, with its lint and synthesis.
 
 =============================  ================  ===========================
 Figure                         Value             Limit
@@ -949,7 +949,7 @@ logic.failures                 0                 0
 logic.out_of_band_reported     1                 1 or more
 reset.unknown_outputs          0                 0
 reset.checked_bits             33                16 or more
-Generic cells (Yosys synth)    8106
+Generic cells (Yosys synth)    8139
 Write in bias wait to lock     2.21 us
 Write in self-test to lock     2.49 us
 =============================  ================  ===========================
