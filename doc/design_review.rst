@@ -769,7 +769,7 @@ jitter estimate and are kept with it.
      - Logic bench cases overlap_drift_-1.50_pct_lock to overlap_drift_+1.50_pct_lock (lock,
        search_fail on the old logic at +1.25 and +1.5 %). Model unit case
        band_check_judges_holding_on_the_scaled_range. The model bench's drifted-table sweep,
-       row drift_failures (commit fd9477d): none at tt and slow, 1 at fast, open in
+       row drift_failures (commits fd9477d and 33ba4d0): none at tt and slow, 1 at fast, open in
        signoff/pending (key drift_failures). The logic before the repair misses 21 drifted
        cases at slow and 41 at fast on the same fits.
    * - T-9

@@ -1149,7 +1149,7 @@ between 1.0139 and 1.0158, with band 2 chosen. The overlap comb of the logic ben
 puts band 2's Vmid count at 258.5, below the middle of its span, and plants band 3's Vlo entry a
 count low (272 for 272.7), as a self-test may read it. With the ring 1.25 and 1.5 % faster than
 at the self-test the old logic then set search_fail with the loop open, and the present logic,
-which judges both bands on their scaled ranges widened by one count, locks on band 1.
+which judges both bands the same way (failure note 98), locks on band 1.
 
 
 94. First band read after the live count
