@@ -766,7 +766,7 @@ jitter estimate and are kept with it.
        widened by one count, does. The model's search does the same (commits 4777a6b and
        33ba4d0). The scaled range alone, as the review proposed, failed the model sweep at fast
        (failure note 98).
-     - Logic bench cases overlap_drift_-1.50_pct_lock to overlap_drift_+1.50_pct_lock (lock,
+     - Logic bench cases ``overlap_drift_-1.50_pct_lock`` to ``overlap_drift_+1.50_pct_lock`` (lock,
        search_fail on the old logic at +1.25 and +1.5 %). Model unit case
        band_check_judges_holding_on_the_scaled_range. The model bench's drifted-table sweep,
        row drift_failures (commits fd9477d and 33ba4d0): none at tt and slow, 1 at fast, open in
