@@ -1165,3 +1165,102 @@ at slow the junction leakage through the simulator's 1 Gohm node shunt is no the
 the slave read 200 uV. The estimate now takes kT/C of the capacitance that the AC run reads at
 each switch opening (0.47 pF on the master and 0.80 pF shared at tt), which holds whatever
 resistance charged it.
+
+
+96. A dead band closed the loop and read as covered
+===================================================
+
+Driven with band 13 dead at N = 28, the last search step counted band 13 at zero and kept its
+bit, so the chosen and the counted band were both 13. The scale, the sum of band 13's stored
+limits, was then zero, every scaled term was zero, and the pass test (0 >= 0) held. The loop
+closed on the dead band and the lock timeout set search_fail 2.6 us later. With band 8 dead the
+coverage flag still read 1, because it only asked whether some stored range held each setting
+(design review T-6, T-7). A zero count, a zero scale or an empty span now fails a band, and the
+coverage flag also needs every band to span a positive range and to read at least three counts
+above the band below. The new bench cases dead_band8_coverage_flag, dead_band13_from_reset and
+dead_band13_write_in_bias_wait fail on the logic of commit f5f7d4b and pass on the present
+logic (logic bench of commit a9ea9be on both).
+
+
+97. Raw and scaled ranges mixed in the both-fail rule
+=====================================================
+
+When both the chosen band and its neighbour missed their guards, the check judged "holds" on the
+chosen band's stored range and on the neighbour's scaled one (design review T-8). A first bench
+case on a comb of geometric bands did not show it: the search then ends on band 1 with band 2
+as the neighbour, and the old rule happened to take band 1. The failure needs the scale estimate
+between 1.0139 and 1.0158, with band 2 chosen. The overlap comb of the logic bench therefore
+puts band 2's Vmid count at 258.5, below the middle of its span, and plants band 3's Vlo entry a
+count low (272 for 272.7), as a self-test may read it. With the ring 1.25 and 1.5 % faster than
+at the self-test the old logic then set search_fail with the loop open, and the present logic,
+which judges both bands the same way (failure note 98), locks on band 1.
+
+
+98. First band read after the live count
+========================================
+
+The band check read the chosen band from the sequencer's band output when it made its decision.
+Where the table did not hold the band, the neighbour's live count had already moved that output
+to the neighbour, so the check could close the loop on a band that it had not chosen (design
+review T-9, narrow comb at scale 1.0226, band 1 stuck at band 0's frequency, N = 16 written in
+the bias wait: closed on band 1, search_fail 321 periods after the write). The first band is now
+latched when the check starts. The case stuck_band1_p4_lock locks on band 2.
+
+
+99. Same divide value rewritten in lock
+=======================================
+
+A write of the divide value already held opened a locked loop for 114 periods (design review
+T-10). The register block now passes a divide write on only when the value changes or the loop
+is not locked. The bench's override cases had relied on a rewrite to start a search with the
+overrides, so they now enter that search through N = 16, which the forced band fails.
+
+
+100. Self-test after a search opened the loop that the bench was reading
+========================================================================
+
+A divide write in the bias wait now leaves the self-test to run after the search, as does a
+self-test start written there. The band boundary cases write in the bias wait and read the
+output frequency two windows after lock. By then the self-test had opened the loop and the
+frequency was 42 % low, so both cases failed. They now check the band after the first lock and
+again after the self-test's own search, and read the frequency two windows after that lock.
+
+
+101. Signal used before its declaration
+=======================================
+
+The band check's validity test used half_span above the line that declared it. Verilator
+accepted it and the logic bench passed, but Icarus refused to elaborate the design, so the reset
+test failed to run. The declaration was moved up with the other state of the check.
+
+
+102. Scaled range alone missed targets that the ring reached
+============================================================
+
+With "holds" judged on the scaled range widened by one count alone, as design review T-8
+proposed, the model bench at fast (`make dynamics`, commit e2ba7c8, extracted ring) ended three
+cases of the main sweep in search_fail at scale 1.039 while band 0's table range held 16N (N = 16
+from N = 20 and 24 and a write midway in the self-test), so lock_us rose from 2.83 to 80 us, and
+seven cases of the drifted-table sweep at band 0's edge did the same. On an unmoved ring the
+stored Vlo of band 0 read 257 against 256.48 exact, and the scale, 568 / 567 from the live count
+of band 1, moved it to 257.45, beyond the one count. The stored limit carries one count of
+error and the scale another, through the live count. Three rules were run on the fits of that
+run:
+
+The misses of each rule are listed below. A drifted case counts as covered either when a band's
+range in whole counts holds 16N or, as row drift_failures counts it, when a band's exact range
+does.
+
+============================================  ==============  ==============  ==============
+Rule for "holds" when both guards miss        Main sweep      Drift, counts   Drift, exact
+============================================  ==============  ==============  ==============
+Scaled range, one count wider                 3 at fast       7 at fast       1 at fast
+Scaled range, two counts wider                none            none            none
+Scaled or stored range, each one count wider  none            4 at fast       1 at fast
+============================================  ==============  ==============  ==============
+
+Two counts on the scaled range cleared both sweeps at every corner, but it closes the loop on
+the logic bench's planted gap of three counts at N = 16 (case neighbour_gap3_n16_fails), which
+must fail at once, so the third rule was taken. Its one miss at fast is a table written at ring
+scale 1.058 and searched on a ring 2 % slower, where band 0 reaches 16N at N = 16 only 0.07 count
+inside its Vlo end (255.93). It stays in signoff/pending (key drift_failures).

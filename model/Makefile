@@ -65,7 +65,8 @@ VERILATED_TRIM := $(BUILD)/verilated_trim
 RTL            := $(wildcard ../rtl/*.sv) ../rtl/trim_map.svh
 TRIM_TEST_MAP  := ../tests/cases/logic/trim_map.svh
 LOGIC_LIBRARY  := $(OBJ)/logic.o $(VERILATED)/libVtulip_ctrl.a $(VERILATED)/libverilated.a
-LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim logic_bench_model
+LOGIC_BENCH    := logic_plant logic_bench logic_bench_cases logic_bench_trim logic_bench_model \
+                  logic_bench_faults
 LOGIC_OBJECTS  := $(OBJ)/logic.o $(LOGIC_BENCH:%=$(OBJ)/%.o)
 LOGIC_LDLIBS   := -pthread
 
@@ -85,12 +86,15 @@ $(LOGIC_OBJECTS): CPPFLAGS += -I$(VERILATED) -I$(VERILATED_TRIM) \
                              -isystem $(VERILATOR_ROOT)/include/vltstd
 $(LOGIC_OBJECTS): $(VERILATED)/libVtulip_ctrl.a $(VERILATED_TRIM)/libVtulip_trim.a
 
-# Lint warnings are left to the logic bench, so they do not stop the build.
+# Lint warnings are left to the logic bench, so they do not stop the build. Unknown values
+# and initial values are drawn at run time, so a register that reset leaves unset starts
+# wherever the bench's seed puts it instead of at zero.
 $(VERILATED)/libVtulip_ctrl.a: $(RTL)
 	@test -n "$(VERILATOR_ROOT)" || { echo "error: verilator is not installed" >&2; exit 1; }
 	rm -rf $(VERILATED)
 	mkdir -p $(VERILATED)
-	$(VERILATOR) --cc -Wno-fatal -I../rtl --top-module tulip_ctrl -Mdir $(VERILATED) \
+	$(VERILATOR) --cc -Wno-fatal --x-assign unique --x-initial unique -I../rtl \
+	    --top-module tulip_ctrl -Mdir $(VERILATED) \
 	    $(filter %.sv,$(RTL)) > /dev/null
 	$(MAKE) -C $(VERILATED) -f Vtulip_ctrl.mk CXX=$(CXX) libVtulip_ctrl.a libverilated.a
 
