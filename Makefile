@@ -21,6 +21,7 @@ test: model
 	$(MAKE) -C model test
 	bash tests/gain_spread.sh
 	bash tests/locked_step.sh
+	bash tests/flow_figures.sh
 
 # ------------------------------------------------------------------------------
 # Ring and band bank: generated netlists, and the layout (GDS in build/layout,
@@ -119,6 +120,17 @@ logic: model
 
 reset:
 	$(SIGNOFF) sim $(CONFIG) reset --out build/reset -j 1
+
+# ------------------------------------------------------------------------------
+# Control logic through the stock OpenROAD flow, timed at slow and fast
+# ------------------------------------------------------------------------------
+# The flow runs on three threads (FLOW_CORES) in build/sim/flow.
+FLOW_CORES ?= 3
+.PHONY: flow
+
+flow:
+	rm -rf build/sim/flow
+	NUM_CORES=$(FLOW_CORES) $(SIGNOFF) sim $(CONFIG) flow --out build/sim/flow -j 1
 
 # ------------------------------------------------------------------------------
 # Sign-off, whole, on every configuration

@@ -10,11 +10,11 @@ for tool in make openroad yosys python3; do
 done
 [ -d "${FLOW_HOME:-}" ] || { echo "error: FLOW_HOME does not name the flow" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
-rm -rf orfs ./*.log ./*.sdc ./*.cpu
+rm -rf orfs flow.log sta_slow.log sta_fast.log slow.sdc fast.sdc flow.cpu sta_slow.cpu sta_fast.cpu
 
 # Flow
 config=$root/flow/config.mk
-if ! /usr/bin/time -o flow.cpu -f "%U %S" make -C "$FLOW_HOME" DESIGN_CONFIG="$config" \
+if ! /usr/bin/time -o flow.cpu -f "%U %S %e" make -C "$FLOW_HOME" DESIGN_CONFIG="$config" \
         WORK_HOME="$PWD/orfs" NUM_CORES="${NUM_CORES:-3}" > flow.log 2>&1; then
     tail -30 flow.log
     echo "error: the flow failed, see $PWD/flow.log" >&2
@@ -44,4 +44,5 @@ done
 # Figures
 python3 "$root/benches/flow_figures.py" --route "$logs/5_2_route.log" \
     --slow sta_slow.log slow.sdc --fast sta_fast.log fast.sdc
-echo "cpu_s = $(cat ./*.cpu | awk '{ total += $1 + $2 } END { printf "%.2f", total }')"
+echo "flow_wall_s = $(awk '{ print $3 }' flow.cpu)"
+echo "cpu_s = $(cat flow.cpu sta_slow.cpu sta_fast.cpu | awk '{ total += $1 + $2 } END { printf "%.2f", total }')"
