@@ -862,6 +862,57 @@ release one period after the trim 1, and with the trim applied at the release 2.
 comb the logic before the neighbour check left 28 of 533 sweep cases without lock, and the
 present logic none.
 
+8.4 Implementation
+------------------
+
+The logic is placed and routed on IHP SG13G2 by the stock OpenROAD flow scripts, with its
+configuration and constraints in flow/. Yosys reads the SystemVerilog through read_slang. The
+flow repairs timing at the slow and the fast corner together, rebuilds the port budgets on the
+built clock tree before its timing repair, and routes on tracks aligned to the cells' grid.
+The constraints are listed below.
+
+======================  ============================================================
+Item                    Constraint
+======================  ============================================================
+ref (clk)               10 ns
+mon (mon_clk)           6.25 ns (160 MHz, the prescaler's fastest carry clock)
+Uncertainty             0.20 ns setup, 0.05 ns hold, on both clocks
+Derate                  0.95 early and 1.05 late, cells and nets
+Inputs on ref           3.0 ns maximum, 0.3 ns minimum, driven by sg13g2_buf_4
+Outputs on ref          3.0 ns maximum, 0 ns minimum, 10 fF load
+mon_state               1.0 ns after mon
+mon to ref              10 ns bound, no hold check
+ref to mon              6.25 ns bound, no hold check
+======================  ============================================================
+
+Port delays count from the mean arrival of ref at the registers, as a neighbour in the ref
+domain sees it. The window samples carries and mon_state only after the gate has closed and
+the prescaler is parked, and the reset reaches the carry counter while mon_clk is still, so
+both directions between the clocks carry a static word. They keep a setup bound of one period
+of the receiving clock, and their hold checks are removed.
+
+The flow bench (benches/flow.sh) runs the flow and then times the routed layout with one
+corner's Liberty loaded at a time, with the flow's own extraction and the SDC read again. Its
+figures are listed below (flow bench with ``signoff sim`` at commit FLOWCOMMIT, routed
+layout, flow extraction). The worst setup path at slow ends on a scaled band limit in the band
+check, and the worst hold path at fast on a register read port output.
+
+===============================  ===========  ===========  ==========
+Figure                           Slow         Fast         Limit
+===============================  ===========  ===========  ==========
+Setup slack                      0.662 ns     4.519 ns     0 or more
+Hold slack                       0.329 ns     0.113 ns     0 or more
+Derate, early and late           5.00 %       5.00 %       5 % or more
+Detailed-route violations        0                         0
+Cells (fill left out)            8022
+Cell area                        121,596 um2
+===============================  ===========  ===========  ==========
+
+The extraction is the flow's nominal OpenRCX rules at both corners, so the wire corners are
+not part of these slacks. The bench took FLOWCPU CPU-seconds and FLOWWALL s of wall time with
+three threads on 8 cores shared with other runs, almost all of it in the flow, whose detailed
+routing took most of the time.
+
 9. Integration
 ==============
 
@@ -1002,9 +1053,9 @@ the clean-clone run of commit 080d9fe, it holds the following.
   fast and 0.3021 at tt against 0.30), all in section 6.2.
 * The ring's local gain spread (vco_gain_spread), 15.9, 16.9 and 13.1 % at tt, slow and fast
   against 10 % (section 4.3), with no circuit attempt yet.
-* Monitor and logic rows: monitor_count, whose bench with co-simulated logic is not built, and
-  the slack, derate and route rows of the OpenROAD flow script, which is not built.
-* Parts not built: the monitor bench, the flow script and the crossing runs.
+* Monitor row: monitor_count, whose bench with co-simulated logic is not built. The slack,
+  derate and route rows of the flow bench were met later (section 8.4) and are no longer open.
+* Parts not built: the monitor bench and the crossing runs.
 * Design items: the comb at the kit's wire corners (section 5, key wire_corner), the ring gain
   window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast and tt over
   0.30 (key ring_gain_window), the loop bench's wall time over the plan's 30 minutes (section

@@ -1121,3 +1121,12 @@ followed by the first check kick (no offset) only about six ring cycles later. T
 crossings fitted from two cycles after that kick then reached past the check kick, and the
 loop model refused the run (ISF run at tt, schematic). The kicks are now seven cycles apart, and
 the model still refuses any kick whose fit overlaps the next one.
+
+
+92. Flow bench clearing its run folder
+======================================
+
+The first flow bench cleared every log in its run folder before the flow started, and so also
+removed command.log, which signoff opens there for the command's output. The flow and the
+timing ran to their end, and ``signoff sim`` then stopped on the missing file. The bench now
+removes only the files that it writes itself.

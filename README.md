@@ -66,7 +66,7 @@ corner to those benches in the same run, with the Verilated logic around it.
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 107, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
-| Setup and hold slack, derate, route violations | see specification | not built | | | OpenROAD flow not built |
+| Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.113 ns, derate 5.00 %, 0 violations | fast | setup 0.662 ns at slow and 4.519 at fast, hold 0.329 at slow | routed layout, flow bench at commit FLOWCOMMIT (`signoff sim`, datasheet 8.4) |
 
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
@@ -103,7 +103,8 @@ signoff/pending, which CI prints.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
 ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator and Icarus
-Verilog for the logic, and Yosys with read_slang for its synthesis check. `.ci/run` installs
+Verilog for the logic, Yosys with read_slang for its synthesis check, and the OpenROAD flow scripts in `$FLOW_HOME` with
+OpenROAD for its layout. `.ci/run` installs
 the Debian packages it uses (make, g++, time, verilator, iverilog); ngspice, the kit, Yosys and
 `signoff` come with the machine image, as does the Python with KLayout's module (`$PYTHON_EXE`)
 that `make layout` runs. `doc/plots.sh` needs gnuplot (gnuplot-nox).
@@ -138,6 +139,13 @@ and its Vce row on the extracted ring, in about ten minutes):
     make layout
     signoff run signoff/vco.toml
 
+The control logic goes through the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on
+three threads, and its routed layout is timed at slow and at fast with a 5 % derate. It prints
+the slacks, the derate as applied and the detailed router's violations, and takes about 17
+minutes of wall time on a shared machine (run folder build/sim/flow):
+
+    make flow
+
 The tests build the measurements, the model and the logic, run their unit tests, run
 `signoff run` on every configuration in signoff/ and print the open items:
 
@@ -157,6 +165,7 @@ The folders hold the following.
 | benches/ | Block benches, the ring and loop decks, the loop and bands commands, behavioural stand-ins |
 | model/ | C++17 measurements (edges, frequency, lock error, TIE, ripple, spur, swing, power, bands), the event-driven loop model and its fits, the logic bench around the Verilated logic, and their tests |
 | rtl/ | Control logic in SystemVerilog (tulip_ctrl) and the generated trim map |
+| flow/ | The logic's configuration, constraints and step scripts for the stock OpenROAD flow |
 | signoff/ | The configurations (tulip_span.toml, and vco.toml for the drawn ring), the locked limits and the list of open items |
 | doc/ | Datasheet, review table, design failures, and plots.sh, which makes the PNGs in doc/img from named run folders |
 | tests/cases/ | Inputs the tests read |
