@@ -893,7 +893,7 @@ of the receiving clock, and their hold checks are removed.
 
 The flow bench (benches/flow.sh) runs the flow and then times the routed layout with one
 corner's Liberty loaded at a time, with the flow's own extraction and the SDC read again. Its
-figures are listed below (flow bench with ``signoff sim`` at commit FLOWCOMMIT, routed
+figures are listed below (flow bench with ``signoff sim`` at commit 5c946d9, routed
 layout, flow extraction). The worst setup path at slow ends on a scaled band limit in the band
 check, and the worst hold path at fast on a register read port output.
 
@@ -909,7 +909,7 @@ Cell area                        121,596 um2
 ===============================  ===========  ===========  ==========
 
 The extraction is the flow's nominal OpenRCX rules at both corners, so the wire corners are
-not part of these slacks. The bench took FLOWCPU CPU-seconds and FLOWWALL s of wall time with
+not part of these slacks. The bench took 2462 CPU-seconds and 1240 s of wall time (1229 s in the flow) with
 three threads on 8 cores shared with other runs, almost all of it in the flow, whose detailed
 routing took most of the time.
 
@@ -1041,6 +1041,10 @@ A first clean-clone run of the same circuits (commit b17e722), which failed only
 row that its estimate had met, ran its spec stage in 2475 s, with the loop bench at 3129, 3249
 and 3798 CPU-seconds and 2166, 2241 and 2473 s of wall time, because other runs shared the
 machine.
+
+The flow bench came after that run. Alone with signoff sim on a shared machine it took 2462
+CPU-seconds and 1240 s of wall time on three threads (section 8.4), and its time limit is 50
+minutes.
 
 10.2 Open items
 ---------------
