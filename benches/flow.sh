@@ -10,7 +10,7 @@ for tool in make openroad yosys python3; do
 done
 [ -d "${FLOW_HOME:-}" ] || { echo "error: FLOW_HOME does not name the flow" >&2; exit 1; }
 cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
-rm -rf orfs flow.log sta_slow.log sta_fast.log slow.sdc fast.sdc flow.cpu sta_slow.cpu sta_fast.cpu
+rm -rf orfs flow.log sta_slow.log sta_fast.log slow.sdc fast.sdc slow.spef fast.spef flow.cpu sta_slow.cpu sta_fast.cpu
 
 # Flow
 config=$root/flow/config.mk
@@ -29,8 +29,10 @@ declare -A liberty=(
     [slow]=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
     [fast]=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 )
+declare -A wire_scale=([slow]=1.1 [fast]=0.9)
 for corner in slow fast; do
     if ! FLOW_RESULTS=$results FLOW_CORNER=$corner FLOW_LIBERTY=${liberty[$corner]} \
+            FLOW_WIRE_SCALE=${wire_scale[$corner]} FLOW_RCX_RULES=$platform/rcx_patterns.rules \
             TULIP_SDC=$root/flow/tulip_ctrl.sdc \
             /usr/bin/time -o "sta_$corner.cpu" -f "%U %S" \
             openroad -no_init -no_splash -exit "$root/benches/flow_corner.tcl" \

@@ -7,13 +7,23 @@ set corner  $::env(FLOW_CORNER)
 # Design at one corner
 read_db $results/6_final.odb
 read_liberty $::env(FLOW_LIBERTY)
-read_spef $results/6_final.spef
+
+# Wires at the corner
+# The flow extracts with nominal rules only, so the wiring is extracted again
+# and scaled as the kit's capacitance corners are (1.1 slow, 0.9 fast), with
+# the resistance scaled alike.
+set wire_scale $::env(FLOW_WIRE_SCALE)
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+adjust_rc -res_factor $wire_scale -cc_factor $wire_scale -gndc_factor $wire_scale
+write_spef $corner.spef
+read_spef $corner.spef
 
 # The SDC budgets ports against the tree, and its later set_load is timed only
 # once the parasitics are read again.
 set ::clock_tree_built 1
 source $::env(TULIP_SDC)
-read_spef $results/6_final.spef
+read_spef $corner.spef
 
 # Constraints as applied, derates among them
 write_sdc -digits 4 $corner.sdc
