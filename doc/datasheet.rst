@@ -892,26 +892,28 @@ both directions between the clocks carry a static word. They keep a setup bound 
 of the receiving clock, and their hold checks are removed.
 
 The flow bench (benches/flow.sh) runs the flow and then times the routed layout with one
-corner's Liberty loaded at a time, with the flow's own extraction and the SDC read again. Its
-figures are listed below (flow bench with ``signoff sim`` at commit 5c946d9, routed
-layout, flow extraction). The worst setup path at slow ends on a scaled band limit in the band
-check, and the worst hold path at fast on a register read port output.
+corner's Liberty loaded at a time. At each corner the wiring is extracted again with the
+flow's OpenRCX rules and scaled by 1.1 at slow and 0.9 at fast, as the kit scales its
+capacitance at those corners, and the SDC is read again. Its figures are listed below (flow
+bench with ``make flow`` at commit 4b4e511, routed layout). The worst setup path at slow ends
+on a scaled band limit in the band check, and the worst hold path at fast on a register read
+port output.
 
 ===============================  ===========  ===========  ==========
 Figure                           Slow         Fast         Limit
 ===============================  ===========  ===========  ==========
-Setup slack                      0.662 ns     4.519 ns     0 or more
-Hold slack                       0.329 ns     0.113 ns     0 or more
+Setup slack                      0.449 ns     4.614 ns     0 or more
+Hold slack                       0.332 ns     0.111 ns     0 or more
 Derate, early and late           5.00 %       5.00 %       5 % or more
 Detailed-route violations        0                         0
 Cells (fill left out)            8022
 Cell area                        121,596 um2
 ===============================  ===========  ===========  ==========
 
-The extraction is the flow's nominal OpenRCX rules at both corners, so the wire corners are
-not part of these slacks. The bench took 2462 CPU-seconds and 1240 s of wall time (1229 s in the flow) with
-three threads on 8 cores shared with other runs, almost all of it in the flow, whose detailed
-routing took most of the time.
+With the flow's nominal extraction at both corners, the slacks were 0.662 and 4.519 ns for
+setup and 0.329 and 0.113 ns for hold (commit 5c946d9). The bench took 2467 CPU-seconds and
+1438 s of wall time (1424 s in the flow) with three threads on 8 cores shared with other
+runs, almost all of it in the flow's detailed routing.
 
 9. Integration
 ==============
@@ -1042,8 +1044,8 @@ row that its estimate had met, ran its spec stage in 2475 s, with the loop bench
 and 3798 CPU-seconds and 2166, 2241 and 2473 s of wall time, because other runs shared the
 machine.
 
-The flow bench came after that run. Alone with signoff sim on a shared machine it took 2462
-CPU-seconds and 1240 s of wall time on three threads (section 8.4), and its time limit is 50
+The flow bench came after that run. Alone with signoff sim on a shared machine it took 2467
+CPU-seconds and 1438 s of wall time on three threads (section 8.4), and its time limit is 60
 minutes.
 
 10.2 Open items

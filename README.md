@@ -66,7 +66,7 @@ corner to those benches in the same run, with the Verilated logic around it.
 | Monitor count (monitor_count) | 1 count or less | not built | | | |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 107, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
-| Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.113 ns, derate 5.00 %, 0 violations | fast | setup 0.662 ns at slow and 4.519 at fast, hold 0.329 at slow | routed layout, flow bench at commit 5c946d9 (`signoff sim`, datasheet 8.4) |
+| Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.111 ns, derate 5.00 %, 0 violations | fast | setup 0.449 ns at slow and 4.614 at fast, hold 0.332 at slow | routed layout, wiring scaled 1.1 at slow and 0.9 at fast, flow bench at commit 4b4e511 (`make flow`, datasheet 8.4) |
 
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
@@ -141,7 +141,7 @@ and its Vce row on the extracted ring, in about ten minutes):
 
 The control logic goes through the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on
 three threads, and its routed layout is timed at slow and at fast with a 5 % derate. It prints
-the slacks, the derate as applied and the detailed router's violations, and takes 15 to 21
+the slacks, the derate as applied and the detailed router's violations, and takes 15 to 25
 minutes of wall time on a shared machine (run folder build/sim/flow):
 
     make flow
