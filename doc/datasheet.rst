@@ -989,6 +989,59 @@ rule inverted 2, with the release one period after the trim 1, and with the trim
 release 2 (clean-clone run of commit 7a2ebea). On the narrow comb the logic before the neighbour
 check left 28 of 533 sweep cases without lock.
 
+8.4 Implementation
+------------------
+
+The logic is placed and routed on IHP SG13G2 by the stock OpenROAD flow scripts, with its
+configuration and constraints in flow/. Yosys reads the SystemVerilog through read_slang. The
+flow repairs timing at the slow and the fast corner together, rebuilds the port budgets on the
+built clock tree before its timing repair, and routes on tracks aligned to the cells' grid.
+The constraints are listed below.
+
+======================  ============================================================
+Item                    Constraint
+======================  ============================================================
+ref (clk)               10 ns
+mon (mon_clk)           6.25 ns (160 MHz, the prescaler's fastest carry clock)
+Uncertainty             0.20 ns setup, 0.05 ns hold, on both clocks
+Derate                  0.95 early and 1.05 late, cells and nets
+Inputs on ref           3.0 ns maximum, 0.3 ns minimum, driven by sg13g2_buf_4
+Outputs on ref          3.0 ns maximum, 0 ns minimum, 10 fF load
+mon_state               1.0 ns after mon
+mon to ref              10 ns bound, no hold check
+ref to mon              6.25 ns bound, no hold check
+======================  ============================================================
+
+Port delays count from the mean arrival of ref at the registers, as a neighbour in the ref
+domain sees it. The window samples carries and mon_state only after the gate has closed and
+the prescaler is parked, and the reset reaches the carry counter while mon_clk is still, so
+both directions between the clocks carry a static word. They keep a setup bound of one period
+of the receiving clock, and their hold checks are removed.
+
+The flow bench (benches/flow.sh) runs the flow and then times the routed layout with one
+corner's Liberty loaded at a time. At each corner the wiring is extracted again with the
+flow's OpenRCX rules and scaled by 1.1 at slow and 0.9 at fast, as the kit scales its
+capacitance at those corners, and the SDC is read again. Its figures are listed below (flow
+bench with ``make flow`` at commit 4b4e511, routed layout). The worst setup path at slow ends
+on a scaled band limit in the band check, and the worst hold path at fast on a register read
+port output.
+
+===============================  ===========  ===========  ==========
+Figure                           Slow         Fast         Limit
+===============================  ===========  ===========  ==========
+Setup slack                      0.449 ns     4.614 ns     0 or more
+Hold slack                       0.332 ns     0.111 ns     0 or more
+Derate, early and late           5.00 %       5.00 %       5 % or more
+Detailed-route violations        0                         0
+Cells (fill left out)            8022
+Cell area                        121,596 um2
+===============================  ===========  ===========  ==========
+
+With the flow's nominal extraction at both corners, the slacks were 0.662 and 4.519 ns for
+setup and 0.329 and 0.113 ns for hold (commit 5c946d9). The bench took 2467 CPU-seconds and
+1438 s of wall time (1424 s in the flow) with three threads on 8 cores shared with other
+runs, almost all of it in the flow's detailed routing.
+
 9. Integration
 ==============
 
@@ -1118,6 +1171,10 @@ row that its estimate had met, ran its spec stage in 2475 s, with the loop bench
 and 3798 CPU-seconds and 2166, 2241 and 2473 s of wall time, because other runs shared the
 machine.
 
+The flow bench came after that run. Alone with signoff sim on a shared machine it took 2467
+CPU-seconds and 1438 s of wall time on three threads (section 8.4), and its time limit is 60
+minutes.
+
 10.2 Open items
 ---------------
 
@@ -1129,9 +1186,9 @@ the clean-clone run of commit 080d9fe, it holds the following.
   fast and 0.3021 at tt against 0.30), all in section 6.2.
 * The ring's local gain spread (vco_gain_spread), 15.9, 16.9 and 13.1 % at tt, slow and fast
   against 10 % (section 4.3), with no circuit attempt yet.
-* Monitor and logic rows: monitor_count, whose bench with co-simulated logic is not built, and
-  the slack, derate and route rows of the OpenROAD flow script, which is not built.
-* Parts not built: the monitor bench, the flow script and the crossing runs.
+* Monitor row: monitor_count, whose bench with co-simulated logic is not built. The slack,
+  derate and route rows of the flow bench were met later (section 8.4) and are no longer open.
+* Parts not built: the monitor bench and the crossing runs.
 * Design items: the comb at the kit's wire corners (section 5, key wire_corner), the ring gain
   window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast and tt over
   0.30 (key ring_gain_window), the loop bench's wall time over the plan's 30 minutes (section

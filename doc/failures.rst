@@ -1264,3 +1264,12 @@ the logic bench's planted gap of three counts at N = 16 (case neighbour_gap3_n16
 must fail at once, so the third rule was taken. Its one miss at fast is a table written at ring
 scale 1.058 and searched on a ring 2 % slower, where band 0 reaches 16N at N = 16 only 0.07 count
 inside its Vlo end (255.93). It stays in signoff/pending (key drift_failures).
+
+
+103. Flow bench clearing its run folder
+=======================================
+
+The first flow bench cleared every log in its run folder before the flow started, and so also
+removed command.log, which signoff opens there for the command's output. The flow and the
+timing ran to their end, and ``signoff sim`` then stopped on the missing file. The bench now
+removes only the files that it writes itself.
