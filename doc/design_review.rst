@@ -27,8 +27,8 @@ that is not built yet, the row says so and the item stands in signoff/pending.
      - Loop and trim map sized in z by the fitted model. The gain window and the control
        limits were set again after the first transistor loop (P-1 to P-3).
      - Model bench rows bandwidth_low, bandwidth_high and peaking, and model_agreement from
-       the loop bench. No sign-off run has recorded them yet, so they stand in
-       signoff/pending.
+       the loop bench, met in the clean-clone run of commit 080d9fe (bandwidth 5.11 to
+       8.76 MHz, peaking at most 0.57 dB, model error at most 1.95 %).
    * - DR-2
      - With R1 C1 = 2.6 ns the sampled master slope changes 3:1 over the lock range, giving
        fc from 2.2 to 10.3 MHz.
