@@ -47,18 +47,18 @@ vmt2  t2  rt2 0
 vml2  l2  rl2 0
 vmt3  t3  rt3 0
 vml3  l3  rl3 0
-XRt1  rt1 dt1 0 rppd w=1u l=22.55u
-XRl1  rl1 dl1 0 rppd w=1u l=22.55u
-XRt2  rt2 dt2 0 rppd w=1u l=22.55u
-XRl2  rl2 dl2 0 rppd w=1u l=22.55u
-XRt3  rt3 dt3 0 rppd w=1u l=22.55u
-XRl3  rl3 dl3 0 rppd w=1u l=22.55u
-XMt1  dt1 dt1 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
-XMl1  dl1 dl1 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
-XMt2  dt2 dt2 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
-XMl2  dl2 dl2 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
-XMt3  dt3 dt3 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
-XMl3  dl3 dl3 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1
+XRt1  rt1 dt1 0 rppd w=1u l=5.4u
+XRl1  rl1 dl1 0 rppd w=1u l=5.4u
+XRt2  rt2 dt2 0 rppd w=1u l=5.4u
+XRl2  rl2 dl2 0 rppd w=1u l=5.4u
+XRt3  rt3 dt3 0 rppd w=1u l=5.4u
+XRl3  rl3 dl3 0 rppd w=1u l=5.4u
+XMt1  dt1 dt1 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
+XMl1  dl1 dl1 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
+XMt2  dt2 dt2 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
+XMl2  dl2 dl2 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
+XMt3  dt3 dt3 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
+XMl3  dl3 dl3 0 0 sg13_lv_nmos w=6u l=0.3u ng=2
 
 * ------------------------------------------------------------------------------
 * Figures

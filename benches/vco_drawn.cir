@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * The command bench vco_drawn.sh sets the tail currents and the band code.
 
-.param itune_a=40u ilatch_a=40u band_code=15
+.param itune_a=164u ilatch_a=164u band_code=15
 
 vcc    vcc    0  {vcc}
 vdd    vdd    0  {vdd}

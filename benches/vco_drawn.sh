@@ -10,13 +10,14 @@ cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
 # ------------------------------------------------------------------------------
 # Tail currents at Vlo and Vhi
 # ------------------------------------------------------------------------------
-# Means over 4 to 14 ns of the V2I outputs, in uA, itune and ilatch at Vlo, then
-# at Vhi: read off by hand from the vco bench deck of signoff/tulip_span.toml at
-# commit f529867 (band 15, schematic), with zero-volt sources in both outputs.
+# itune and ilatch at Vlo, then at Vhi, in uA, from the v2i bench of
+# signoff/tulip_span.toml (schematic), run on this revision's V2I with the tuning path at
+# four times the first build's current. Its loads are the ring's pin resistor and
+# input diode.
 case ${SIGNOFF_CORNER:?} in
-    tt)   currents="40.10 42.92 44.25 38.57" ;;
-    slow) currents="30.25 24.19 33.53 20.77" ;;
-    fast) currents="57.19 68.21 62.31 62.82" ;;
+    tt)   currents="160.19 171.26 176.54 154.13" ;;
+    slow) currents="120.86 96.48 133.89 82.90" ;;
+    fast) currents="228.54 272.18 248.55 251.09" ;;
     *)    echo "error: no tail currents for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 read -r tune_lo latch_lo tune_hi latch_hi <<< "$currents"

@@ -762,29 +762,32 @@ def via2(cell, x, y):
 # ------------------------------------------------------------------------------
 # Tail mirrors
 # ------------------------------------------------------------------------------
-# Two pin resistors over the diodes that set ma (iref) and mb (itune)
+# Two pin resistors over the diodes that set ma (iref) and mb (itune), and the
+# via positions where the ma and mb tracks start
 
-MIRROR_RES_L = 22.55
+MIRROR_RES_L = 5.4
+MIRROR_RES_Y = 4.8
+MIRROR_TAPS  = {'ma': (0.5, 3.7), 'mb': (3.5, 4.4)}
 
 
 def draw_mirror(layout):
     cell  = layout.create_cell('vco_mirror')
     res   = rppd(layout, MIRROR_RES_L)
-    diode = layout.create_cell('nmos', 'SG13_dev', {'w': '1.5u', 'l': '0.3u', 'ng': 1})
+    diode = layout.create_cell('nmos', 'SG13_dev', {'w': '6u', 'l': '0.3u', 'ng': 2})
     tap   = layout.create_cell('ptap1', 'SG13_dev', {'w': '1u', 'l': '1u'})
     for x in (0.0, 3.0):
-        # diode, gate contact above the channel tied to the drain
+        # diode, both gates joined above the channel and tied to the middle drain
         place(cell, diode, x, 0.0)
-        box(cell, GATPOLY, x + 0.34, 1.5, x + 0.64, 2.25)
-        square(cell, CONT, x + 0.49, 2.02, CONT_SIZE)
-        box(cell, METAL1, x + 0.39, 1.89, x + 0.91, 2.15)
-        box(cell, METAL1, x + 0.75, 1.5, x + 0.91, 2.15)
+        box(cell, GATPOLY, x + 0.34, 3.1, x + 1.32, 3.58)
+        square(cell, CONT, x + 0.83, 3.38, CONT_SIZE)
+        box(cell, METAL1, x + 0.68, 2.8, x + 0.98, 3.6)
 
-        # pin resistor above, source down to the rail
-        place(cell, res, x, 3.6)
-        box(cell, METAL1, x + 0.02, 2.15, x + 0.98, 3.47)
+        # pin resistor above, sources down to the rail
+        place(cell, res, x, MIRROR_RES_Y)
+        box(cell, METAL1, x + 0.02, 3.45, x + 0.98, MIRROR_RES_Y - 0.13)
         box(cell, METAL1, x + 0.07, -1.2, x + 0.23, 0.2)
-    box(cell, METAL1, -0.5, -2.2, 4.5, -1.2)
+        box(cell, METAL1, x + 1.43, -1.2, x + 1.59, 0.2)
+    box(cell, METAL1, -0.5, -2.2, 4.8, -1.2)
     place(cell, tap, 1.5, -2.2)
     return cell
 
@@ -948,7 +951,7 @@ def draw_vco(layout):
     # Tail mirrors
     mx, my = MIRROR_AT
     place(top, draw_mirror(layout), mx, my)
-    for net, dx, dy in (('ma', 0.5, 2.4), ('mb', 3.5, 3.2)):
+    for net, (dx, dy) in MIRROR_TAPS.items():
         via1(top, mx + dx, my + dy)
         hwire(top, METAL2, mx + dx, track_x(net), my + dy, 0.3)
         via2(top, track_x(net), my + dy)
@@ -983,8 +986,9 @@ def draw_vco(layout):
             label(top, METAL3, f'e{k + 1}{side}', track_x(f'e{k + 1}{side}'), y0 + ports['ep'][1])
     label(top, METAL1, 'vss', -3.5, 10.0)
     label(top, METAL1, 'vcc', -8.0, -10.0)
-    label(top, METAL1, 'iref', mx + 0.5, my + 26.5)
-    label(top, METAL1, 'itune', mx + 3.5, my + 26.5)
+    pin_y = my + MIRROR_RES_Y + MIRROR_RES_L + 0.28
+    label(top, METAL1, 'iref', mx + 0.5, pin_y)
+    label(top, METAL1, 'itune', mx + 3.5, pin_y)
     for bit, y in BUS_CENTRES.items():
         label(top, METAL2, f'b{bit}', -1.9, y)
 

@@ -59,19 +59,21 @@ HEADER = """\
 * ------------------------------------------------------------------------------
 * itune feeds the switching pairs and iref the latches, so the ring speeds up as
 * itune gains on iref. Both carry the loop signal from the V2I, so neither mirror
-* is filtered. The gate area of 0.3 um tail devices puts the mirror pole near
-* 150 MHz, so the ring settles within 4 ns of a start and adds little loop
-* delay. A series resistor lifts each pin to about 0.7 V.
-XRPA     iref   ma     vss              rppd w=1u l=22.55u             $ 5.9 kohm, pin level
-XMA      ma     ma     vss    vss       sg13_lv_nmos w=1.5u l=0.3u ng=1 $ 41 uA at mid control
-XRPB     itune  mb     vss              rppd w=1u l=22.55u             $ 5.9 kohm, pin level
-XMB      mb     mb     vss    vss       sg13_lv_nmos w=1.5u l=0.3u ng=1 $ 41 uA at mid control
-XMT1     t1     mb     vss    vss       sg13_lv_nmos w=36u l=0.3u ng=12 $ 24 x XMB, 1.0 mA
-XML1     l1     ma     vss    vss       sg13_lv_nmos w=12u l=0.3u ng=4 $ 8 x XMA, 0.33 mA
-XMT2     t2     mb     vss    vss       sg13_lv_nmos w=36u l=0.3u ng=12 $ 24 x XMB, 1.0 mA
-XML2     l2     ma     vss    vss       sg13_lv_nmos w=12u l=0.3u ng=4 $ 8 x XMA, 0.33 mA
-XMT3     t3     mb     vss    vss       sg13_lv_nmos w=36u l=0.3u ng=12 $ 24 x XMB, 1.0 mA
-XML3     l3     ma     vss    vss       sg13_lv_nmos w=12u l=0.3u ng=4 $ 8 x XMA, 0.33 mA
+* is filtered. The pins carry about 164 uA, four times the first build, so every
+* pin source falls fourfold against the tail. The output devices keep the
+* stage's tail footprint, so the inputs keep 0.3 um and the first build's
+* density, and the pole stays near 470 MHz at slow. A series resistor lifts each
+* pin to about 0.8 V.
+XRPA     iref   ma     vss              rppd w=1u l=5.4u               $ 1.46 kohm, pin level
+XMA      ma     ma     vss    vss       sg13_lv_nmos w=6u l=0.3u ng=2  $ 164 uA at the first build's density
+XRPB     itune  mb     vss              rppd w=1u l=5.4u               $ 1.46 kohm, pin level
+XMB      mb     mb     vss    vss       sg13_lv_nmos w=6u l=0.3u ng=2  $ 164 uA at the first build's density
+XMT1     t1     mb     vss    vss       sg13_lv_nmos w=36u l=0.3u ng=12 $ 6 x XMB, 1.0 mA
+XML1     l1     ma     vss    vss       sg13_lv_nmos w=12u l=0.3u ng=4 $ 2 x XMA, 0.33 mA
+XMT2     t2     mb     vss    vss       sg13_lv_nmos w=36u l=0.3u ng=12 $ 6 x XMB, 1.0 mA
+XML2     l2     ma     vss    vss       sg13_lv_nmos w=12u l=0.3u ng=4 $ 2 x XMA, 0.33 mA
+XMT3     t3     mb     vss    vss       sg13_lv_nmos w=36u l=0.3u ng=12 $ 6 x XMB, 1.0 mA
+XML3     l3     ma     vss    vss       sg13_lv_nmos w=12u l=0.3u ng=4 $ 2 x XMA, 0.33 mA
 
 * ------------------------------------------------------------------------------
 * Ring stages
