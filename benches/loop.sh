@@ -650,7 +650,7 @@ jitter_estimate() {
         --gate-source "v2i_reference=xv2i.xmrb,xv2i.xmb,xv2i.xrs,xv2i.xmd,xv2i.xmpd,xv2i.xmcd:all" \
         --gate-source "v2i_steering=xv2i.xmp1,xv2i.xmp2,xv2i.xmpn,xv2i.xmp3,xv2i.xmc1,xv2i.xmc2,xv2i.xmcn,xv2i.xmc3:all" \
         --gate-source "v2i_tails=xv2i.xm1,xv2i.xm2:all" \
-        --gate-source "v2i_pair=xv2i.xma,xv2i.xrdeg:all" \
+        --gate-source "v2i_pair=xv2i.xminl,xv2i.xmint,xv2i.xrdeg:all" \
         --gate-source "bias=xbias:all" --gate-source "vmid=xcref:all" \
         --load-source "buffer=xbuf:all@a3p" --load-source "dividers=xdiv,xconv:all@a2p" \
         --bench-source "bench=rctl,rb0,rb1,rb2,rb3:all" \
