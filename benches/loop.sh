@@ -647,8 +647,8 @@ jitter_estimate() {
         --vco-netlist "$netlist" --vco-instance xvco \
         --ip xvco --ip xv2i --ip xbias --ip xcref --ip xbuf --ip xdiv --ip xconv \
         --gate-source "v2i_filters=xv2i.xrpf,xv2i.xrcf,xv2i.xrdf,xv2i.xcpf,xv2i.xccf,xv2i.xcdf:all" \
-        --gate-source "v2i_reference=xv2i.xmrb,xv2i.xmb,xv2i.xrs,xv2i.xmd,xv2i.xmpd,xv2i.xmcd:all" \
-        --gate-source "v2i_steering=xv2i.xmp1,xv2i.xmp2,xv2i.xmpn,xv2i.xmp3,xv2i.xmc1,xv2i.xmc2,xv2i.xmcn,xv2i.xmc3:all" \
+        --gate-source "v2i_reference=xv2i.xmrb,xv2i.xmb,xv2i.xma,xv2i.xrs,xv2i.xmd:all" \
+        --gate-source "v2i_steering=xv2i.xmpd,xv2i.xmcd,xv2i.xmp1,xv2i.xmp2,xv2i.xmpn,xv2i.xmp3,xv2i.xmc1,xv2i.xmc2,xv2i.xmcn,xv2i.xmc3:all" \
         --gate-source "v2i_tails=xv2i.xm1,xv2i.xm2:all" \
         --gate-source "v2i_pair=xv2i.xminl,xv2i.xmint,xv2i.xrdeg:all" \
         --gate-source "bias=xbias:all" --gate-source "vmid=xcref:all" \
