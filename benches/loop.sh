@@ -497,6 +497,7 @@ locked_run() {
 # crossings around it, so the kicks need only be spread over the cycle.
 isf_kicks=24              # spread over one cycle at a load node
 follower_kicks=40         # a follower's ISF has peaks a tenth of a cycle wide
+follower_charge=1e-15     # 2 fC at a follower's peak read 26 % high at twice the charge (slow)
 isf_checks=4              # repeated at twice the charge
 isf_charge=2e-15
 isf_settle_ns=6
@@ -512,11 +513,11 @@ isf_node() {
 }
 
 # Kick and step times as "kick TIME CHARGE" and "step PIN TIME CURRENT" lines.
-# isf_schedule KICKS STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
+# isf_schedule KICKS CHARGE STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
 isf_schedule() {
-    awk -v kicks="$1" -v checks="$isf_checks" -v charge="$isf_charge" \
+    awk -v kicks="$1" -v checks="$isf_checks" -v charge="$2" \
         -v settle="$isf_settle_ns" -v window="$isf_window" -v cycle="$(calc "1 / $target")" \
-        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$2" 'BEGIN {
+        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$3" 'BEGIN {
             at = settle * 1e-9
             for (k = 0; k < kicks + checks; ++k) {
                 share = k < kicks ? k / kicks : (k - kicks) / checks
@@ -547,9 +548,9 @@ isf_sources() {
         END { printf "Iisf 0 %s pwl(0 0%s)\n", node, kick }' "$2"
 }
 
-# isf_run NAME NODE KICKS STEPS
+# isf_run NAME NODE KICKS CHARGE STEPS
 isf_run() {
-    isf_schedule "$3" "$4" > "$1_schedule.txt" || return 1
+    isf_schedule "$3" "$4" "$5" > "$1_schedule.txt" || return 1
     spice "$1" \
         ".param band=$band vctrl_set=$estimate" \
         ".include $root/benches/ring.cir" \
@@ -632,8 +633,8 @@ filter_hold_run() {
 noise_runs() {
     local node load_job follower_job status=0
     node=$(isf_node) || return 1
-    isf_run isf_a "$node" "$isf_kicks" steps & load_job=$!
-    isf_run isf_e xvco.e1n "$follower_kicks" kicks & follower_job=$!
+    isf_run isf_a "$node" "$isf_kicks" "$isf_charge" steps & load_job=$!
+    isf_run isf_e xvco.e1n "$follower_kicks" "$follower_charge" kicks & follower_job=$!
     wait "$load_job" || status=1
     wait "$follower_job" || status=1
     [ "$status" = 0 ] && noise_ring_run && filter_hold_run
