@@ -497,6 +497,7 @@ locked_run() {
 # crossings around it, so the kicks need only be spread over the cycle.
 isf_kicks=24              # spread over one cycle at a load node
 follower_kicks=40         # a follower's ISF has peaks a tenth of a cycle wide
+follower_charge=1e-15     # 2 fC at a follower's peak read 26 % high at twice the charge (slow)
 isf_checks=4              # repeated at twice the charge
 isf_charge=2e-15
 isf_settle_ns=6
@@ -512,11 +513,11 @@ isf_node() {
 }
 
 # Kick and step times as "kick TIME CHARGE" and "step PIN TIME CURRENT" lines.
-# isf_schedule KICKS STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
+# isf_schedule KICKS CHARGE STEPS: with STEPS = steps, the pin and tail steps follow the kicks.
 isf_schedule() {
-    awk -v kicks="$1" -v checks="$isf_checks" -v charge="$isf_charge" \
+    awk -v kicks="$1" -v checks="$isf_checks" -v charge="$2" \
         -v settle="$isf_settle_ns" -v window="$isf_window" -v cycle="$(calc "1 / $target")" \
-        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$2" 'BEGIN {
+        -v step="$pin_step" -v tail="$tail_step" -v pin_window="$pin_window_ns" -v steps="$3" 'BEGIN {
             at = settle * 1e-9
             for (k = 0; k < kicks + checks; ++k) {
                 share = k < kicks ? k / kicks : (k - kicks) / checks
@@ -547,9 +548,9 @@ isf_sources() {
         END { printf "Iisf 0 %s pwl(0 0%s)\n", node, kick }' "$2"
 }
 
-# isf_run NAME NODE KICKS STEPS
+# isf_run NAME NODE KICKS CHARGE STEPS
 isf_run() {
-    isf_schedule "$3" "$4" > "$1_schedule.txt" || return 1
+    isf_schedule "$3" "$4" "$5" > "$1_schedule.txt" || return 1
     spice "$1" \
         ".param band=$band vctrl_set=$estimate" \
         ".include $root/benches/ring.cir" \
@@ -632,8 +633,8 @@ filter_hold_run() {
 noise_runs() {
     local node load_job follower_job status=0
     node=$(isf_node) || return 1
-    isf_run isf_a "$node" "$isf_kicks" steps & load_job=$!
-    isf_run isf_e xvco.e1n "$follower_kicks" kicks & follower_job=$!
+    isf_run isf_a "$node" "$isf_kicks" "$isf_charge" steps & load_job=$!
+    isf_run isf_e xvco.e1n "$follower_kicks" "$follower_charge" kicks & follower_job=$!
     wait "$load_job" || status=1
     wait "$follower_job" || status=1
     [ "$status" = 0 ] && noise_ring_run && filter_hold_run
@@ -647,10 +648,10 @@ jitter_estimate() {
         --vco-netlist "$netlist" --vco-instance xvco \
         --ip xvco --ip xv2i --ip xbias --ip xcref --ip xbuf --ip xdiv --ip xconv \
         --gate-source "v2i_filters=xv2i.xrpf,xv2i.xrcf,xv2i.xrdf,xv2i.xcpf,xv2i.xccf,xv2i.xcdf:all" \
-        --gate-source "v2i_reference=xv2i.xmrb,xv2i.xmb,xv2i.xrs,xv2i.xmd,xv2i.xmpd,xv2i.xmcd:all" \
-        --gate-source "v2i_steering=xv2i.xmp1,xv2i.xmp2,xv2i.xmpn,xv2i.xmp3,xv2i.xmc1,xv2i.xmc2,xv2i.xmcn,xv2i.xmc3:all" \
+        --gate-source "v2i_reference=xv2i.xmrb,xv2i.xmb,xv2i.xma,xv2i.xrs,xv2i.xmd:all" \
+        --gate-source "v2i_steering=xv2i.xmpd,xv2i.xmcd,xv2i.xmp1,xv2i.xmp2,xv2i.xmpn,xv2i.xmp3,xv2i.xmc1,xv2i.xmc2,xv2i.xmcn,xv2i.xmc3:all" \
         --gate-source "v2i_tails=xv2i.xm1,xv2i.xm2:all" \
-        --gate-source "v2i_pair=xv2i.xma,xv2i.xrdeg:all" \
+        --gate-source "v2i_pair=xv2i.xminl,xv2i.xmint,xv2i.xrdeg:all" \
         --gate-source "bias=xbias:all" --gate-source "vmid=xcref:all" \
         --load-source "buffer=xbuf:all@a3p" --load-source "dividers=xdiv,xconv:all@a2p" \
         --bench-source "bench=rctl,rb0,rb1,rb2,rb3:all" \
