@@ -169,9 +169,16 @@ same deck with the trim changed on the release edge, the sequence of design revi
 4.3 Ring and V2I
 ----------------
 
-Both V2I tails come from vdd/Rs through a matched follower. The tails also carry a zero-sum
-term (PTAT into the tune tail, Vbe/R into the latch tail), and Rs is rsil, whose temperature
-coefficient raises the gain when hot. The ring tails carry 1.33 mA, with 0.3 mA followers and
+Both V2I tails come from vdd/Rs through a matched follower and a 1:1.64 mirror. The tails also
+carry a zero-sum term (PTAT into the tune tail, Vbe/R into the latch tail), and Rs is rsil,
+whose temperature coefficient raises the gain when hot. Each tuning pin carries about 164 uA at
+Vmid and tt, four times the first build, and feeds the ring's tail mirror through a 1.46 kohm
+pin resistor: 1:6 into the 1 mA switching-pair tails and 1:2 into the 0.33 mA latch tails, with
+6 um / 0.3 um inputs of the outputs' 3 um fingers. Every source in the tuning path then carries
+a quarter of its former power as a share of the pin current. The V2I's degeneration, filter
+resistors and the pin resistors are a quarter of the first build's, and the filters keep their
+3 MHz corners with 4 pF. The V2I takes 1.48 mW at tt (v2i bench), and the ring with the V2I
+19.48 mW at band 15 (vco bench, extracted ring), against 19.42 mW before. The ring tails carry 1.33 mA, with 0.3 mA followers and
 0.25 mA output followers. Each band element switches its two capacitors to vss through an
 sg13_hv_nmos. While the element is off, a keeper (sg13_hv_pmos, 0.3/2 um, gate on the switch
 gate) holds each drain at vcc, where it would otherwise float and creep under the ring swing

@@ -1273,3 +1273,64 @@ The first flow bench cleared every log in its run folder before the flow started
 removed command.log, which signoff opens there for the command's output. The flow and the
 timing ran to their end, and ``signoff sim`` then stopped on the missing file. The bench now
 removes only the files that it writes itself.
+
+
+104. Tuning tails out of headroom at the low vcc and high vdd crossing
+======================================================================
+
+A first flat V2I took its tail mirror (the diode under Rs's follower and both tails) at
+96 um / 2 um for flicker. At the slow corner with vdd at 1.26 V the diode's Vsg left the
+follower only about 0.1 V, so n sat 78 mV under vdd and s times vdd rose by 6.2 % from 1.14 to
+1.26 V (v2i bench at slow with vdd at both limits, schematic, branch tuning). At 160 um / 1 um
+n stays within 29 mV of vdd there and the rise is 2.9 %, against 2.7 % for the first build.
+
+
+105. Tail mirror pole under 150 MHz at 0.6 um inputs
+====================================================
+
+Mirror inputs of 12 um / 0.6 um into 72 um / 0.6 um outputs at 164 uA put the tune mirror's
+pole at 193 MHz at tt and 142 MHz at slow (a .noise and .ac deck of the bias, V2I and mirror
+with the tails held at 0.6 V, schematic). At 0.55 um it is 160 MHz at slow, and at 0.5 um
+198 MHz.
+
+
+106. Long tail mirror does not fit the ring stage
+=================================================
+
+The tune and latch tail devices lie under each stage's HBTs, 3 um fingers in a 3 um strip. At
+0.55 um the 72 um tune tail needs 6 um fingers, which makes the stage 26.1 um tall against the
+23.7 um pitch of the two bank rows beside it. The inputs were therefore kept at 0.3 um and the
+first build's density (6 um / 0.3 um into the unchanged 36 um and 12 um outputs), which leaves
+the outputs' footprint and every ring node as drawn. Referred at the mirror gates, the inputs'
+share of the frequency noise is about 1.5 times the 0.55 um design's in amplitude. A longer
+mirror needs the tails drawn outside the stages, with the tail nodes routed to them.
+
+
+107. Bias-line corners lowered by resistance
+============================================
+
+The V2I's two bias-line filters were taken toward 300 kHz by raising their resistors (to 250
+kohm on the tail gate line and 470 kohm on the replica line), with hv PMOS switches that short
+them while a settle input is high (bias bench with the ring's tail read through the V2I, tt,
+schematic, branch tuning). With the wells on vcc the replica line's switch had too little
+overdrive, and the line had not settled 50 ns after the ramp. With the wells on the switch's
+own terminal, the gate line sat 2 mV from its mirror diode through 250 kohm (about 8 nA of
+shunt and device leakage), so the bypassed and filtered states differed by 1.2 % of the tail.
+The change was not kept. A lower corner needs more capacitance on the lines (about 10 pF each)
+or much less leakage, and the bypass needs a settle output from the logic.
+
+
+108. A flat V2I moved the comb off its settings
+===============================================
+
+The flat V2I of the tuning branch (no PTAT or Vbe/R steering, Rs in rppd, four times the
+current) holds the tune-to-latch ratio at 1.000 from -40 to 125 C, but the CI corners pair ss
+with 125 C and ff with -40 C, where the steering had held the ring. A fixed code then ran
+about 8 % slower at slow and 4 % faster at fast. 2.8 GHz fell in no band at slow (band 15 at
+Vhi 2.638 GHz, setting margin -96.9 %) and 1.6 GHz in none at fast (-5.6 %), and the model bench
+stopped at both corners (bands and model benches on the extracted ring, branch tuning). The
+tuning path that landed keeps the steering and scales every current of the tails and the
+steering by four, with the flat ratio's tail mirrors, which leaves the comb where it was
+(setting margin 31.5, 31.9 and 16.2 %, overlap 31.5, 29.4 and 27.0 %, guard 12.4, 0.15 and
+0.57 % at tt, slow and fast). The flat V2I stays on that branch for the comb's re-size over the
+crossings.
