@@ -12,10 +12,10 @@ BIN      := $(BUILD)/bin
 CASES    := $(abspath ../tests/cases/meas)
 SCRATCH  := $(abspath $(BUILD)/tmp/meas_tests)
 
-LIBRARY  := measure text waveform bands programs
-PROGRAMS := loopmeas freqmeas bandsum
+LIBRARY  := measure text waveform bands monitor programs
+PROGRAMS := loopmeas freqmeas bandsum monmeas
 TESTS    := tests/runner tests/test_measure tests/test_waveform tests/test_bands \
-            tests/test_programs
+            tests/test_programs tests/test_monitor
 
 LIBRARY_OBJECTS := $(LIBRARY:%=$(OBJ)/%.o)
 TEST_OBJECTS    := $(TESTS:%=$(OBJ)/%.o)

@@ -5,6 +5,7 @@
 
 #include "bands.hpp"
 #include "measure.hpp"
+#include "monitor.hpp"
 #include "text.hpp"
 #include "waveform.hpp"
 
@@ -546,6 +547,93 @@ int run_bandsum(const std::vector<std::string>& arguments, std::ostream& out, st
                     {"worst_setting_ghz", format_figure(summary.worst_setting_hz * 1e-9)},
                     {"guard_excess_pct", format_figure(summary.guard_excess_pct)},
                     {"guard_worst_band", std::to_string(summary.guard_worst_band)}});
+    });
+}
+
+// ------------------------------------------------------------------------------
+// monmeas
+// ------------------------------------------------------------------------------
+
+namespace {
+
+const char* const monmeas_usage =
+    "monmeas band --data FILE --band B --vdd V --fref HZ --cycles N [--cap SECONDS]\n"
+    "       monmeas worst --bands B,B,... FILE...";
+
+// The logic's count register
+constexpr std::size_t count_bits = 12;
+
+void monitor_band(const Options& options, std::ostream& out)
+{
+    long band = 0;
+    if (!parse_count(options.text("--band"), band) || band < 0 || band > 15)
+        throw UsageError("option --band needs a band code from 0 to 15");
+    const MonitorRun run = read_monitor(Waveform::read_file(options.text("--data")),
+                                        options.positive("--vdd"), options.positive("--fref"),
+                                        options.count("--cycles"), count_bits);
+
+    Figures figures = {{"band", std::to_string(band)},
+                       {"count", std::to_string(run.count)},
+                       {"expected", format_figure(run.expected, 8)},
+                       {"error", format_figure(static_cast<double>(run.count) - run.expected)},
+                       {"freq_div2_hz", format_figure(run.divided_hz, 10)},
+                       {"ref_hz", format_figure(run.reference_hz, 10)},
+                       {"window_ns", format_figure((run.close - run.open) * 1e9, 8)},
+                       {"done_ns", format_figure(run.done_at * 1e9, 8)}};
+
+    // Steps in the shortest ring cycle, half a clk2 period
+    if (options.has("--cap"))
+        figures.push_back({"ring_steps_min",
+                           format_figure(0.5 * run.shortest_period / options.positive("--cap"), 6)});
+    print(out, figures);
+}
+
+void monitor_worst(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    if (arguments.size() < 3 || arguments[0] != "--bands")
+        throw UsageError("expected --bands and one file for each band");
+    std::vector<long> bands;
+    std::istringstream list(arguments[1]);
+    std::string item;
+    while (std::getline(list, item, ',')) {
+        long band = 0;
+        if (!parse_count(item, band) || band < 0 || band > 15)
+            throw UsageError("band '" + item + "' is not a code from 0 to 15");
+        bands.push_back(band);
+    }
+
+    std::vector<BandCount> counts;
+    for (std::size_t i = 2; i < arguments.size(); ++i) {
+        std::ifstream input(arguments[i]);
+        if (!input)
+            throw MeasureError("cannot open " + arguments[i]);
+        counts.push_back(read_band_count(input, arguments[i]));
+    }
+    const WorstCount worst = worst_count(counts, bands);
+    print(out, {{"count_error", format_figure(std::fabs(worst.error))},
+                {"worst_band", std::to_string(worst.band)},
+                {"worst_signed_error", format_figure(worst.error)}});
+}
+
+}  // namespace
+
+int run_monmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    return guarded("monmeas", monmeas_usage, err, [&] {
+        if (arguments.empty())
+            throw UsageError("name a measurement: band or worst");
+        const std::string command = arguments.front();
+        const std::vector<std::string> rest(arguments.begin() + 1, arguments.end());
+
+        std::ostringstream figures;
+        if (command == "band")
+            monitor_band(Options(rest, {"--data", "--band", "--vdd", "--fref", "--cycles", "--cap"}),
+                         figures);
+        else if (command == "worst")
+            monitor_worst(rest, figures);
+        else
+            throw UsageError("unknown measurement '" + command + "'");
+        out << figures.str();
     });
 }
 

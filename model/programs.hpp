@@ -11,6 +11,7 @@ namespace tulip {
 
 int run_loopmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_freqmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+int run_monmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_bandsum(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 
 }  // namespace tulip

@@ -1,0 +1,137 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# monitor.sh  Monitor count at bands 0, 8 and 15 with co-simulated logic
+# ------------------------------------------------------------------------------
+set -euo pipefail
+
+root=$PWD
+bin=${TULIP_BIN:-$root/build/bin}
+[ -x "$bin/monmeas" ] || { echo "error: $bin/monmeas is missing, run make first" >&2; exit 1; }
+for tool in iverilog ngspice; do
+    command -v "$tool" > /dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
+done
+header=${SIGNOFF_HEADER:?signoff sets SIGNOFF_HEADER}
+netlist=${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}
+corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
+vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
+cd "${SIGNOFF_DIR:?signoff sets SIGNOFF_DIR}"
+started=$(date +%s.%N)
+
+calc() { awk "BEGIN { print $* }"; }
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+bands="0 8 15"
+fref=100e6
+cycles=32
+steps_per_cycle=50
+
+# The ring kicked at 0.1 ns holds its frequency within 0.05 % from 3 ns (bands
+# bench), so the first ref edge, which opens the window, comes at 4 ns. The
+# count is latched two periods after the window closes and read 3 ns later.
+ref_delay=4e-9
+write_from=3.5e-9
+stop=$(calc "$ref_delay + ($cycles + 2) / $fref + 3e-9")
+
+# ------------------------------------------------------------------------------
+# Step cap from the bands bench's comb
+# ------------------------------------------------------------------------------
+# The comb f0 step^code span^limit lies at or above every ring run of its corner,
+# so a run at Vmid (limit 0.5) whose cap keeps 50 steps a cycle of the comb keeps
+# them on the ring. Conditions that match no row take the fastest comb with 20 %
+# more. The steps a ring cycle are checked on the run itself.
+combs=$(sed -n "/^combs='/,/^'/p" "$root/benches/bands.sh" | awk 'NF == 10')
+[ -n "$combs" ] || { echo "error: no comb read from benches/bands.sh" >&2; exit 1; }
+
+ring_cap() {
+    awk -v code="$1" -v steps="$steps_per_cycle" -v process="${SIGNOFF_PROCESS:?}" \
+        -v res="${SIGNOFF_RES:-typ}" -v cap="${SIGNOFF_CAP:-typ}" -v hbt="${SIGNOFF_HBT:-typ}" \
+        -v temp="${SIGNOFF_TEMP:?}" -v vdd="$vdd" '
+    NF == 10 {
+        comb = $8 * $9 ^ code * $10 ^ 0.5
+        if (highest == "" || comb > highest) highest = comb
+        if ($2 == process && $3 == res && $4 == cap && $5 == hbt && $6 == temp + 0 &&
+            $7 == vdd + 0) matched = comb
+    }
+    END {
+        top = matched != "" ? 1.02 * matched : 1.2 * highest
+        printf "%.4g\n", 1 / (steps * top)
+    }' <<< "$combs"
+}
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+rm -f monitor_logic.vvp band*.sp band*.log band*.dat band*.cpu band*.txt
+iverilog -g2012 -o monitor_logic.vvp "$root/benches/monitor_logic.sv" \
+    "$root/rtl/tulip_window.sv" "$root/rtl/tulip_carry_counter.sv" > logic.log 2>&1 ||
+    { cat logic.log >&2; echo "error: iverilog failed" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Runs, one thread each, side by side
+# ------------------------------------------------------------------------------
+simulate() {
+    local band=$1 run_cap=$2
+    {
+        echo "* monitor at $corner, band $band"
+        cat "$header" "$netlist"
+        echo ".param band=$band vctrl_set={vdd/2} ref_delay=$ref_delay"
+        echo ".model monitor_logic d_cosim simulation=\"ivlng\" sim_args=[\"$PWD/monitor_logic.vvp\"] delay=100p"
+        echo ".include $root/benches/ring.cir"
+        echo ".include $root/benches/monitor.cir"
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set noaskquit"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "option numdgt=12"
+        echo "save ref gate clk2 done count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11"
+        echo "tran $run_cap $stop $write_from $run_cap"
+        echo "wrdata band$band.dat ref gate clk2 done count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11"
+        echo ".endc"
+        echo ".end"
+    } > "band$band.sp"
+    /usr/bin/time -o "band$band.cpu" -f "%U %S" ngspice -b "band$band.sp" > "band$band.log" 2>&1 || {
+        echo "error: ngspice failed at band $band, see $PWD/band$band.log" >&2
+        return 1
+    }
+    if grep -Ei '^error' "band$band.log" | grep -q .; then
+        echo "error: ngspice reported an error at band $band, see $PWD/band$band.log" >&2
+        return 1
+    fi
+    [ -s "band$band.dat" ] || { echo "error: no waveform at band $band" >&2; return 1; }
+}
+
+declare -A caps=()
+jobs=()
+for band in $bands; do
+    caps[$band]=${MONITOR_CAP:-$(ring_cap "$band")}
+    simulate "$band" "${caps[$band]}" & jobs+=($!)
+done
+status=0
+for job in "${jobs[@]}"; do
+    wait "$job" || status=1
+done
+[ $status = 0 ] || exit 1
+
+# ------------------------------------------------------------------------------
+# Counts
+# ------------------------------------------------------------------------------
+results=()
+for band in $bands; do
+    "$bin/monmeas" band --data "band$band.dat" --band "$band" --vdd "$vdd" --fref "$fref" \
+        --cycles "$cycles" --cap "${caps[$band]}" > "band$band.txt"
+    results+=("band$band.txt")
+done
+"$bin/monmeas" worst "${results[@]}" > worst.txt
+
+for band in $bands; do
+    sed -n -e "s/^\(count\|expected\|error\|freq_div2_hz\|ring_steps_min\) = /\1_band$band = /p" "band$band.txt"
+done
+cat worst.txt
+for band in $bands; do
+    echo "cpu_band${band}_s = $(awk '{ print $1 + $2 }' "band$band.cpu")"
+done
+echo "cpu_s = $(cat band*.cpu | awk '{ total += $1 + $2 } END { print total }')"
+echo "wall_s = $(calc "$(date +%s.%N) - $started")"
