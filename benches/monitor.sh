@@ -63,7 +63,7 @@ ring_cap() {
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
-rm -f monitor_logic.vvp band*.sp band*.log band*.dat band*.cpu band*.txt
+rm -f monitor_logic.vvp band*.sp band*.log band*.dat band*.cpu band*.txt worst.txt
 iverilog -g2012 -o monitor_logic.vvp "$root/benches/monitor_logic.sv" \
     "$root/rtl/tulip_window.sv" "$root/rtl/tulip_carry_counter.sv" > logic.log 2>&1 ||
     { cat logic.log >&2; echo "error: iverilog failed" >&2; exit 1; }
@@ -104,34 +104,64 @@ simulate() {
 }
 
 declare -A caps=()
-jobs=()
+side_by_side() {
+    local band status=0
+    local -a jobs=()
+    for band in "$@"; do
+        simulate "$band" "${caps[$band]}" & jobs+=($!)
+    done
+    for band in "${jobs[@]}"; do
+        wait "$band" || status=1
+    done
+    return $status
+}
+
+measure() {
+    "$bin/monmeas" band --data "band$1.dat" --band "$1" --vdd "$vdd" --fref "$fref" \
+        --cycles "$cycles" --cap "${caps[$1]}" > "band$1.txt"
+}
+
+figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
+
 for band in $bands; do
     caps[$band]=${MONITOR_CAP:-$(ring_cap "$band")}
-    simulate "$band" "${caps[$band]}" & jobs+=($!)
 done
-status=0
-for job in "${jobs[@]}"; do
-    wait "$job" || status=1
-done
-[ $status = 0 ] || exit 1
+side_by_side $bands || exit 1
 
 # ------------------------------------------------------------------------------
 # Counts
 # ------------------------------------------------------------------------------
+# A run with fewer than 50 steps in its shortest ring cycle is repeated once at a
+# cap from its own frequency, and its first run's time counts too.
+finer=()
+for band in $bands; do
+    measure "$band"
+    if [ "$(calc "$(figure ring_steps_min "band$band.txt") < $steps_per_cycle")" = 1 ]; then
+        caps[$band]=$(calc "1 / ($steps_per_cycle * 1.02 * 2 * $(figure freq_div2_hz "band$band.txt"))")
+        mv "band$band.cpu" "band$band.coarse.cpu"
+        finer+=("$band")
+    fi
+done
+if [ "${#finer[@]}" -gt 0 ]; then
+    echo "monitor: repeating bands ${finer[*]} at a finer step cap" >&2
+    side_by_side "${finer[@]}" || exit 1
+    for band in "${finer[@]}"; do
+        measure "$band"
+    done
+fi
 results=()
 for band in $bands; do
-    "$bin/monmeas" band --data "band$band.dat" --band "$band" --vdd "$vdd" --fref "$fref" \
-        --cycles "$cycles" --cap "${caps[$band]}" > "band$band.txt"
     results+=("band$band.txt")
 done
-"$bin/monmeas" worst "${results[@]}" > worst.txt
+"$bin/monmeas" worst --bands "${bands// /,}" "${results[@]}" > worst.txt
 
 for band in $bands; do
     sed -n -e "s/^\(count\|expected\|error\|freq_div2_hz\|ring_steps_min\) = /\1_band$band = /p" "band$band.txt"
 done
 cat worst.txt
 for band in $bands; do
-    echo "cpu_band${band}_s = $(awk '{ print $1 + $2 }' "band$band.cpu")"
+    echo "cpu_band${band}_s = $(cat band$band.*cpu | awk '{ total += $1 + $2 } END { print total }')"
 done
+echo "refined_runs = ${#finer[@]}"
 echo "cpu_s = $(cat band*.cpu | awk '{ total += $1 + $2 } END { print total }')"
 echo "wall_s = $(calc "$(date +%s.%N) - $started")"
