@@ -1121,3 +1121,12 @@ followed by the first check kick (no offset) only about six ring cycles later. T
 crossings fitted from two cycles after that kick then reached past the check kick, and the
 loop model refused the run (ISF run at tt, schematic). The kicks are now seven cycles apart, and
 the model still refuses any kick whose fit overlaps the next one.
+
+
+92. Monitor bench operating point lost under KLU
+================================================
+
+The monitor deck at tt, band 0, was tried with ``.option klu`` to cut its CPU time, as the loop
+bench does. The operating point failed at once ("Timestep too small; initial timepoint" in the
+bias core's HBT, every source current NaN) after 12.5 CPU-seconds, while the default solver
+found it and ran the 347 ns in 335 CPU-seconds. The monitor bench keeps the default solver.
