@@ -40,7 +40,8 @@ stop=$(calc "$ref_delay + ($cycles + 2) / $fref + 3e-9")
 # The comb f0 step^code span^limit lies at or above every ring run of its corner,
 # so a run at Vmid (limit 0.5) whose cap keeps 50 steps a cycle of the comb keeps
 # them on the ring. Conditions that match no row take the fastest comb with 20 %
-# more. The steps a ring cycle are checked on the run itself.
+# more. The steps a ring cycle are checked on the run itself. At twice the steps
+# (band 0 at tt) the count stayed at 227 and the expected count moved by 0.08.
 combs=$(sed -n "/^combs='/,/^'/p" "$root/benches/bands.sh" | awk 'NF == 10')
 [ -n "$combs" ] || { echo "error: no comb read from benches/bands.sh" >&2; exit 1; }
 
