@@ -862,6 +862,59 @@ release one period after the trim 1, and with the trim applied at the release 2.
 comb the logic before the neighbour check left 28 of 533 sweep cases without lock, and the
 present logic none.
 
+8.4 Frequency monitor
+---------------------
+
+The monitor bench (benches/monitor.sh, bench ``monitor``) checks a count made by the logic
+against the frequency that the same transistor run gives. Each run is the ring deck at one band
+and Vmid (the extracted ring with its bias, V2I, output buffer, CML divider and converter) with
+the monitor front end on the converter's clk2 (schematic). The window logic runs in Icarus
+through d_cosim. It is tulip_window and tulip_carry_counter from rtl/, inside a wrapper that
+only flattens their ports into one input and one output vector and sets the long window. ref
+comes from a 100 MHz source with 50 ps edges behind 100 ohm, and mon_gate returns to the front
+end with 50 ps edges behind 200 ohm. The first ref edge after reset, at 4 ns, opens the window,
+and the count is read from the logic two periods after it closes. The expected count is the
+clk2 frequency, from its rising edges inside the window, times the 32 reference periods of the
+window. The three bands run side by side with one ngspice thread each, at a step cap of 50
+steps a ring cycle. At twice the steps (band 0 at tt) the count stayed at 227 and the expected
+count moved by 0.08.
+
+The counts are listed below (monitor bench, ``signoff sim`` at tt on commit 52f26ec and at slow
+and fast on commit 5adbddf, which changed only a comment; extracted ring with schematic front
+end and co-simulated logic).
+
+======  ====  ==============  =====  ==========  ======
+Corner  Band  clk2 (GHz)      Count  Expected    Error
+======  ====  ==============  =====  ==========  ======
+tt      0     0.7087          227    226.79      +0.21
+tt      8     1.1188          358    358.01      -0.01
+tt      15    1.6272          521    520.71      +0.29
+slow    0     0.6463          207    206.82      +0.18
+slow    8     0.9982          320    319.42      +0.58
+slow    15    1.3991          448    447.72      +0.28
+fast    0     0.8057          258    257.83      +0.17
+fast    8     1.2816          411    410.12      +0.88
+fast    15    1.8923          606    605.54      +0.46
+======  ====  ==============  =====  ==========  ======
+
+The row monitor_count reads the largest error of a corner, 0.29 at tt, 0.58 at slow
+and 0.88 at fast, against one count. The CPU time of each run and the bench's wall time
+are listed below (same runs, on a machine shared with other workers' runs at a load average of
+6 to 14 on 8 cores).
+
+======  ===========  ===========  ===========  =========  ========
+Corner  Band 0 (s)   Band 8 (s)   Band 15 (s)  cpu_s      Wall (s)
+======  ===========  ===========  ===========  =========  ========
+tt      350.2        522.5        763.5        1636.2     938
+slow    412.3        600.0        789.1        1801.4     1033
+fast    703.6        950.0        1284.2       2937.8     1710
+======  ===========  ===========  ===========  =========  ========
+
+The bench is over the plan's 900 CPU-seconds a corner (signoff/pending, key
+monitor_cpu_time). Each run holds 347 ns of the ring at 50 steps a ring cycle (the 4 ns start,
+the 320 ns window, the two park periods and the read), and the band 15 run takes 44 to 47 %
+of the corner's time.
+
 9. Integration
 ==============
 
@@ -980,6 +1033,9 @@ logic                 4.7
 reset                 0.03
 ====================  ========  ========  ========  ==============
 
+The monitor bench, added after that run, took 1636.2, 1801.4 and 2937.8 CPU-seconds at tt, slow and
+fast in the runs of section 8.4, against a plan of 900 a corner.
+
 The spec stage's benches add up to about 16,300 CPU-seconds. The loop bench holds the jitter
 estimate's noise runs (section 7.4), and it took 1883, 1911 and 2184 s of wall time at tt, slow
 and fast. The loop bench at every corner but tt, the model bench at every corner and the bands
@@ -1002,15 +1058,17 @@ the clean-clone run of commit 080d9fe, it holds the following.
   fast and 0.3021 at tt against 0.30), all in section 6.2.
 * The ring's local gain spread (vco_gain_spread), 15.9, 16.9 and 13.1 % at tt, slow and fast
   against 10 % (section 4.3), with no circuit attempt yet.
-* Monitor and logic rows: monitor_count, whose bench with co-simulated logic is not built, and
-  the slack, derate and route rows of the OpenROAD flow script, which is not built.
-* Parts not built: the monitor bench, the flow script and the crossing runs.
+* Logic rows: the slack, derate and route rows of the OpenROAD flow script, which is not built.
+  The monitor_count row is met at every corner by the monitor bench (section 8.4), which was
+  added after that run.
+* Parts not built: the flow script and the crossing runs.
 * Design items: the comb at the kit's wire corners (section 5, key wire_corner), the ring gain
   window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast and tt over
   0.30 (key ring_gain_window), the loop bench's wall time over the plan's 30 minutes (section
   7.2, key loop_cpu_time), the locked run's measured periods at 7 ps instead of 1.8 ps (key
   locked_step, failure note 87), and the jitter estimate's uncounted devices at the tuning pins
-  (section 7.4, key jitter_sources).
+  (section 7.4, key jitter_sources), and the monitor bench's CPU time over the plan's 900
+  CPU-seconds a corner (section 8.4, key monitor_cpu_time).
 
 Every other row is met at every corner: the transistor loop and the bands on the extracted ring,
 the block benches, the jitter estimate and the model's bandwidth, peaking and lock time.

@@ -63,10 +63,15 @@ corner to those benches in the same run, with the Verilated logic around it.
 | Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | extracted, loop bench |
 | Model against transistors, phase step (model_agreement) | 20 % or less | 1.95 % | fast | tt 1.27, slow 1.54 | extracted and model, loop bench |
 | Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.581 V | fast | tt 1.352, slow 1.156 | extracted, vco_drawn bench |
-| Monitor count (monitor_count) | 1 count or less | not built | | | |
+| Monitor count (monitor_count) | 1 count or less | 0.88 count | fast, band 8 | tt 0.29, slow 0.58 | extracted ring with schematic front end and co-simulated logic, monitor bench (`signoff sim` at commits 52f26ec and 5adbddf, datasheet 8.4) |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 107, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
 | Setup and hold slack, derate, route violations | see specification | not built | | | OpenROAD flow not built |
+
+The monitor row comes from `signoff sim` runs of the monitor bench on this branch's commits,
+not from the clean-clone run. That bench took 1636, 1801 and 2938 CPU-seconds and 938, 1033 and
+1710 s of wall time at tt, slow and fast on a shared machine, over the plan's 900
+CPU-seconds a corner (signoff/pending, key monitor_cpu_time).
 
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
@@ -132,6 +137,11 @@ wire_corner):
 
     make wire-corner
 
+The monitor bench counts through the logic, co-simulated in Icarus, at bands 0, 8 and 15 with
+three ngspice runs side by side. After `make model layout` it runs at one corner with:
+
+    signoff sim signoff/tulip_span.toml monitor --corner tt --out build/sim/monitor_tt -j 1
+
 The drawn vco cell is written to build/layout/vco.gds, and judged alone (DRC, LVS, extraction
 and its Vce row on the extracted ring, in about ten minutes):
 
@@ -154,8 +164,8 @@ The folders hold the following.
 |---|---|
 | spice/ | One subcircuit per block, and pll_core.sp |
 | layout/ | The KLayout script of the drawn vco cell, and the script that pictures it |
-| benches/ | Block benches, the ring and loop decks, the loop and bands commands, behavioural stand-ins |
-| model/ | C++17 measurements (edges, frequency, lock error, TIE, ripple, spur, swing, power, bands), the event-driven loop model and its fits, the logic bench around the Verilated logic, and their tests |
+| benches/ | Block benches, the ring and loop decks, the loop, bands and monitor commands, the monitor's logic wrapper, behavioural stand-ins |
+| model/ | C++17 measurements (edges, frequency, lock error, TIE, ripple, spur, swing, power, bands, monitor count), the event-driven loop model and its fits, the logic bench around the Verilated logic, and their tests |
 | rtl/ | Control logic in SystemVerilog (tulip_ctrl) and the generated trim map |
 | signoff/ | The configurations (tulip_span.toml, and vco.toml for the drawn ring), the locked limits and the list of open items |
 | doc/ | Datasheet, review table, design failures, and plots.sh, which makes the PNGs in doc/img from named run folders |
