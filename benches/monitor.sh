@@ -125,7 +125,7 @@ measure() {
 figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 
 for band in $bands; do
-    caps[$band]=${MONITOR_CAP:-$(ring_cap "$band")}
+    caps[$band]=$(ring_cap "$band")
 done
 side_by_side $bands || exit 1
 

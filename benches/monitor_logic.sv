@@ -3,8 +3,8 @@
 // ------------------------------------------------------------------------------
 `timescale 1ps / 1ps
 
-// d_cosim under Verilator reorders ports, so every pin goes through one input
-// vector and one output vector.
+// Every pin goes through one input vector and one output vector, because
+// d_cosim under Verilator reorders ports. Bit order is the same under Icarus.
 module monitor_logic (
     input  logic [7:0]  pins_in,
     output logic [13:0] pins_out
