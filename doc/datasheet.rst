@@ -910,7 +910,9 @@ slow    412.3        600.0        789.1        1801.4     1033
 fast    703.6        950.0        1284.2       2937.8     1710
 ======  ===========  ===========  ===========  =========  ========
 
-The bench is over the plan's 900 CPU-seconds a corner (signoff/pending, key
+A rerun at tt on commit c196346, which only dropped an unused cap override, gave the same counts
+in 1413.5 CPU-seconds (328.7, 450.9 and 633.9 for the bands) and 662 s of wall time, at a
+lighter load. The bench is over the plan's 900 CPU-seconds a corner (signoff/pending, key
 monitor_cpu_time). Each run holds 347 ns of the ring at 50 steps a ring cycle (the 4 ns start,
 the 320 ns window, the two park periods and the read), and the band 15 run takes 44 to 47 %
 of the corner's time.
