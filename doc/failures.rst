@@ -1334,3 +1334,12 @@ steering by four, with the flat ratio's tail mirrors, which leaves the comb wher
 (setting margin 31.5, 31.9 and 16.2 %, overlap 31.5, 29.4 and 27.0 %, guard 12.4, 0.15 and
 0.57 % at tt, slow and fast). The flat V2I stays on that branch for the comb's re-size over the
 crossings.
+
+
+109. Monitor bench operating point lost under KLU
+=================================================
+
+The monitor deck at tt, band 0, was tried with ``.option klu`` to cut its CPU time, as the loop
+bench does. The operating point failed at once ("Timestep too small; initial timepoint" in the
+bias core's HBT, every source current NaN) after 12.5 CPU-seconds, while the default solver
+found it and ran the 347 ns in 335 CPU-seconds. The monitor bench keeps the default solver.
