@@ -403,62 +403,69 @@ period.
 -------------------------
 
 Each setting after search and trim is listed below with its band, trim code, lock phase, gain,
-latency, dominant pole pair, bandwidth and peaking (model bench in the clean-clone run of commit
-080d9fe, model fitted to the extracted ring at each corner).
+latency, dominant pole pair, bandwidth and peaking (model bench of ``make trim-map`` at commit c4902d8, model fitted to the extracted ring at each corner, tuning path at four times the pin current).
 
 ======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
 Corner  N    Band  Trim  Phase (pi)  K       Latency  Poles (abs, deg)   Band (MHz)  Peak (dB)
 ======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
-tt      16   2     4     0.530       0.2831  1.713    0.768, 19.9        7.84        0.29
-tt      20   6     4     0.493       0.2767  1.735    0.768, 19.6        7.71        0.26
-tt      24   9     4     0.594       0.2640  1.684    0.760, 18.5        7.21        0.10
-tt      28   12    4     0.521       0.2566  1.726    0.762, 18.1        7.09        0.09
-slow    16   4     4     0.447       0.2340  1.884    0.771, 17.0        6.65        0.07
-slow    20   8     4     0.519       0.2215  1.853    0.765, 15.8        6.19        0.00
-slow    24   12    4     0.355       0.2136  1.943    0.770, 15.5        6.04        0.00
-slow    28   15    4     0.528       0.1902  1.866    0.757, 12.9        5.11        0.00
-fast    16   0     4     0.460       0.3211  1.654    0.768, 22.1        8.76        0.57
-fast    20   4     4     0.400       0.3138  1.686    0.770, 21.8        8.65        0.56
-fast    24   7     4     0.450       0.3052  1.661    0.766, 21.2        8.35        0.41
-fast    28   10    4     0.332       0.3055  1.723    0.772, 21.4        8.53        0.55
+tt      16   2     4     0.526       0.2832  1.696    0.766, 19.8        7.80        0.27
+tt      20   6     4     0.494       0.2779  1.715    0.767, 19.6        7.70        0.25
+tt      24   9     4     0.594       0.2642  1.665    0.759, 18.4        7.17        0.08
+tt      28   12    4     0.524       0.2567  1.705    0.761, 18.0        7.04        0.07
+slow    16   4     4     0.450       0.2277  1.858    0.767, 16.4        6.41        0.02
+slow    20   8     4     0.529       0.2148  1.824    0.760, 15.1        5.92        0.00
+slow    24   12    4     0.352       0.2076  1.921    0.766, 14.8        5.80        0.00
+slow    28   15    4     0.529       0.1845  1.843    0.753, 12.1        4.88        0.00
+fast    16   0     4     0.451       0.3151  1.644    0.766, 21.7        8.58        0.48
+fast    20   4     4     0.392       0.3150  1.676    0.769, 21.8        8.66        0.55
+fast    24   7     4     0.441       0.3062  1.651    0.765, 21.2        8.36        0.40
+fast    28   10    4     0.324       0.3078  1.712    0.772, 21.5        8.57        0.56
 ======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
 
-Each setting has a second pole pair near 0.45 at about 9 degrees. The rows of the specification
-and of the project on the model are summarised below (the same run).
+At tt, N = 24 can also land on band 9 with code 5 (update 0.460), where a count or a table
+entry comes out one off its nearest value, and then reads 7.05 MHz and 0.29 dB. Each setting
+has a second pole pair near 0.45 at about 9 degrees. The rows of the specification and of the
+project on the model are summarised below (the same run).
 
 =====================  ===========  ===========  ===========  ============  ======
 Row                    tt           slow         fast         Limit         Met
 =====================  ===========  ===========  ===========  ============  ======
-bandwidth_low (MHz)    7.09         5.11         8.36         4 or more     yes
-bandwidth_high (MHz)   7.84         6.65         8.76         10 or less    yes
-peaking (dB)           0.29         0.07         0.57         1.5 or less   yes
-lock_time (us)         2.85         2.92         2.83         3 or less     yes
-loop_latency (T)       1.735        1.943        1.723        1.7 or less   no
-loop_gain_low (K)      0.2231       0.1794       0.2562       0.23 or more  no
-loop_gain_high (K)     0.3021       0.2507       0.3405       0.30 or less  no
+bandwidth_low (MHz)    7.04         4.88         8.36         4 or more     yes
+bandwidth_high (MHz)   7.80         6.42         8.66         10 or less    yes
+peaking (dB)           0.29         0.02         0.56         1.5 or less   yes
+lock_time (us)         2.85         2.92         2.60         3 or less     yes
+loop_latency (T)       1.715        1.921        1.712        1.7 or less   no
+loop_gain_low (K)      0.2266       0.1748       0.2574       0.23 or more  no
+loop_gain_high (K)     0.3013       0.2429       0.3274       0.30 or less  no
 =====================  ===========  ===========  ===========  ============  ======
 
 The last three are project rows that bound the loop's sizing. The latency is highest where the
-lock phase is low, at N = 24 at slow (0.36 pi) and N = 28 at fast (0.33 pi). K spans 0.18 to 0.34
-over bands, corners and lock points, a ratio of 1.90 against the 1.3 that the gain window
+lock phase is low, at N = 24 at slow (0.35 pi) and N = 28 at fast (0.32 pi). K spans 0.17 to 0.33
+over bands, corners and lock points, a ratio of 1.87 against the 1.3 that the gain window
 allows. The ring gain falls from band 0 to band 15 and Kpd moves 1.3 times over the corners, so
-band 15 at slow reads 0.179 and band 0 at fast 0.341. Bandwidth and peaking still hold at every
+band 15 at slow reads 0.175 and band 0 at fast 0.327. Bandwidth and peaking still hold at every
 setting and corner, so these rows stand in signoff/pending rather than being fixed. A shorter
 divider path or an earlier phi2 would lower the latency everywhere.
+
+The tuning path at four times the pin current (section 4.3) moved none of these toward its
+limit. In the clean-clone run of commit 080d9fe, on the first tuning path, the latency read
+1.735, 1.943 and 1.723, K 0.1794 to 0.3405, and the fast corner 8.76 MHz and 0.57 dB.
 
 6.3 Trim map
 ------------
 
 The trim map (rtl/trim_map.svh) is generated by ``make trim-map``, which runs ``loopmodel
-trim-map`` on the model bench's fits at tt, slow and fast (fits to the extracted ring in the
-trim-map run of commit 6aa3702, map committed at 697521a). Over the 336 lock points that the
-band check lets through, two counts inside each end of every band, code 4 (update 0.515) lies
-nearest the bandwidth and peaking targets at every lock point, so the map holds that one code
-and tolerates any error in the gain estimate. At the slow corner K falls to 0.18 to 0.205 in
-band 15, and from 1 of 7 lock points in band 4 to all 7 in band 15 (and 1 of 7 in band 15 at
-tt) no code meets the targets; those points take the code nearest them, and none misses the
-limits. Over all lock points the map gives 4.57 to 9.16 MHz and at most 0.89 dB. The map on the
-stand-in ring (commit d4abdad) gave code 5 to the top of the narrowest bands.
+trim-map`` on the model bench's fits at tt, slow and fast (fits to the extracted ring with the
+tuning path at four times the pin current, map committed at c4902d8 and regenerated unchanged at
+that commit). Over the 336 lock points that the band check lets through, two counts inside each
+end of every band, the map holds code 4 (update 0.515) where 16N lies in the lower 11/16 of the
+band's span and code 5 (update 0.460) above it, whatever the band's gain, so it tolerates any
+error in the gain estimate. At the slow corner K falls to 0.175 to 0.199 in band 15, and from 1
+of 7 lock points in band 0 to all 7 in bands 13 to 15 (and 1 of 7 in band 15 at tt) no code
+meets the targets; those points take the code nearest them, and none misses the limits. Over
+all lock points the map gives 4.45 to 9.12 MHz and at most 0.84 dB. The map on the first tuning
+path (commit 697521a) held code 4 at every lock point, and the map on the stand-in ring (commit
+d4abdad) gave code 5 to the top of the narrowest bands.
 
 With the ring gain doubled in the fits, as a halved V2I degeneration resistor would give, the
 model reads bw_max of 13.5 to 14.6 MHz, over the 10 MHz limit.
@@ -483,20 +490,19 @@ sweep_cases            2613 or more
 sweep_search_failures  0
 =====================  ==============
 
-The sweep's figures are listed below (model bench in the clean-clone run of commit 080d9fe,
-model fitted to the extracted ring at each corner).
+The sweep's figures are listed below (model bench of ``make trim-map`` at commit c4902d8, model fitted to the extracted ring at each corner, tuning path at four times the pin current).
 
 =================  =====  =====  =====
 Figure             tt     slow   fast
 =================  =====  =====  =====
 sweep_cases        5025   5025   5025
 search_failures    0      0      0
-lock_us            2.85   2.92   2.83
-lock_reset_us      26.51  26.87  26.51
-sweep_cpu_s        8.2    8.1    8.0
+lock_us            2.85   2.92   2.60
+lock_reset_us      26.51  26.55  26.51
+sweep_cpu_s        9.8    8.4    7.8
 =================  =====  =====  =====
 
-At slow 489 cases and at fast 333 end in search_fail with no band that holds the target, at
+At slow 495 cases and at fast 352 end in search_fail with no band that holds the target, at
 scales where 2.8 GHz (slow) or 1.6 GHz (fast) lies in no band. No case misses or times out, and
 none locks on a band other than the one the model's search chooses. Before the live limit of the
 band check was widened by its own count, two cases at fast ended in search_fail at band 0's edge
@@ -520,31 +526,31 @@ drift_failures  0
 ==============  ==============
 
 The figures of both sweeps with the repaired band check (failure notes 96 to 98 and 102) are
-listed below (``make dynamics`` at each corner at commit 33ba4d0, model fitted to the extracted
-ring, on a machine shared with other runs). The worst lock over the drifted cases that locked
-comes from the same program rerun on the fits of those runs at commit c2d9da2.
+listed below (model bench of ``make trim-map`` at commit c4902d8, model fitted to the extracted ring at each corner, tuning path at four times the pin current, three model benches side by side).
 
 ======================================  =======  =======  =======
 Figure                                  tt       slow     fast
 ======================================  =======  =======  =======
 sweep_cases                             5025     5025     5025
 search_failures                         0        0        0
-lock_us                                 2.85     2.92     2.83
-lock_reset_us                           26.51    26.87    26.51
+lock_us                                 2.85     2.92     2.60
+lock_reset_us                           26.51    26.55    26.51
 drift_cases                             13668    13668    13668
 drift_failures                          0        0        1
 drift_search_differs                    0        0        0
-drift_lock_us                           2.6      2.64     20
-Drift, worst lock of the locked cases   2.6 us   2.64 us  2.6 us
-sweep_cpu_s                             10.4     9.8      8.7
-drift_cpu_s                             9.3      9.9      8.4
-cpu_s                                   725      616      910
+drift_lock_us                           2.64     2.64     20
+Drift, worst lock of the locked cases   2.64 us  2.64 us  2.6 us
+sweep_cpu_s                             9.8      8.4      7.8
+drift_cpu_s                             8.9      7.8      8.5
+cpu_s                                   511      560      677
 ======================================  =======  =======  =======
 
-In the drifted sweep 1161 cases at slow and 906 at fast end in search_fail with no band that
+In the drifted sweep 1179 cases at slow and 948 at fast end in search_fail with no band that
 reaches the target, and none locks on a band other than the one the model's search chooses.
-The miss at fast is a table written at ring scale 1.058 and searched on a ring 2 % slower,
-where band 0 reaches 16N at N = 16 only 0.07 count inside its Vlo end. It stays in
+The miss at fast is a table written at ring scale 1.040 and searched on a ring 0.75 % slower
+(1.0322), where N 28 to 16 ends in search_fail on band 0. On the first tuning path (``make
+dynamics`` at commit 33ba4d0) the one miss at fast was a table at 1.058 searched on a ring 2 %
+slower, where band 0 reached 16N only 0.07 count inside its Vlo end. It stays in
 signoff/pending (key drift_failures). The logic of commit f5f7d4b, before the repair, run in
 the same program on the same fits, misses none of the main sweep but 21 drifted cases at slow
 (N = 28, search_fail on band 15) and 41 at fast (N = 16, search_fail on band 0), and none at tt.
