@@ -720,6 +720,16 @@ double fm_phase_density(double gain, double current_density, double offset)
     return gain * gain * current_density / (offset * offset);
 }
 
+double free_running_phase(const std::vector<Spectrum>& frequency_noise, double offset)
+{
+    if (frequency_noise.empty())
+        throw ModelError("free-running phase: no source");
+    double phase = 0.0;
+    for (const Spectrum& spectrum : frequency_noise)
+        phase += fm_phase_density(1.0, density_at(spectrum, offset), offset);
+    return phase;
+}
+
 namespace {
 
 std::complex<double> open_loop(const LoopTransfer& loop, double frequency)

@@ -176,6 +176,10 @@ struct LoopTransfer {
     double fref    = 0.0;
 };
 
+// Phase density of the free-running ring from its sources' frequency noise,
+// Hz^2/Hz, at one offset
+double free_running_phase(const std::vector<Spectrum>& frequency_noise, double offset);
+
 // |1 / (1 + G)|^2, the ring side, and |G / (1 + G)|^2, the detector side
 double ring_transfer(const LoopTransfer& loop, double frequency);
 double detector_transfer(const LoopTransfer& loop, double frequency);

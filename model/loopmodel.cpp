@@ -777,6 +777,13 @@ int command_jitter(const Options& options)
         figure("frequency_share_" + frequency_names[k] + "_pct", 100.0 * frequency_shares[k], 3);
     std::cout << "largest source: " << largest_source(shares).name << '\n';
 
+    // Free-running ring at 1 MHz, its own devices and bank, for the figure of merit
+    std::vector<Spectrum> ring_frequency;
+    for (const Source& source : sources)
+        if (source.name == "ring" || source.name == "bank")
+            ring_frequency.push_back({offsets, source.frequency});
+    figure("pn_1mhz_free_ring_dbc", 10.0 * std::log10(free_running_phase(ring_frequency, 1e6) / 2.0), 4);
+
     const Source bench_source = gate_source(bench);
     figure("jitter_bench_ps",
            1e12 * jitter_from_phase(integrate(Spectrum{offsets, bench_source.phase}, from, to), output_hz), 4);

@@ -379,6 +379,17 @@ TEST_CASE(phase_from_isf_and_gain)
     CHECK_NEAR(jitter_from_phase(std::pow(2.0 * M_PI * 2.8e9 * 1e-12, 2), 2.8e9), 1e-12, 1e-18);
 }
 
+// White frequency noise of two sources, phase falling as 1 / f^2
+TEST_CASE(free_running_ring_from_its_frequency_noise)
+{
+    const Spectrum one{{1e4, 1e8}, {1e6, 1e6}};
+    const Spectrum three{{1e4, 1e8}, {3e6, 3e6}};
+    CHECK_NEAR(free_running_phase({one, three}, 1e6), 4e-6, 1e-12);
+    CHECK_NEAR(free_running_phase({three, one}, 2e6), 1e-6, 1e-12);
+    CHECK_NEAR(free_running_phase({one}, 1e6), 1e-6, 1e-12);
+    CHECK_MODEL_ERROR(free_running_phase({}, 1e6), "no source");
+}
+
 // At low offsets 1 + G is about K / (j w T), so the ring's share rises as w T / K
 TEST_CASE(loop_shaping)
 {
