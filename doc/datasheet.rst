@@ -757,7 +757,7 @@ alone, with the band search and the fit at Vlo, Vmid and Vhi that it needs.
    with 2 fC spread over the cycle, seven cycles apart, and four more times with 4 fC. It then
    steps 1 uA into itune and into ilatch and 10 uA into one tail of each kind (t1, l1), which
    give the current-to-frequency gain of each. The other kicks a follower's emitter (e1n) 40
-   times, because that node's ISF has peaks a tenth of a cycle wide. Each kick's phase shift
+   times with 1 fC, because that node's ISF has peaks a tenth of a cycle wide. Each kick's phase shift
    comes from lines fitted to four rising output crossings before it and four from two cycles
    after it.
 2. .noise of the ring deck at its operating point, where every pair is balanced as at its
@@ -794,10 +794,10 @@ by 0.1 and less, left the tail mirrors' output devices out, and integrated the f
 with every switch closed, which counts the small capacitances behind the switches. That
 estimate gave 7.41, 8.86 and 5.99 ps at tt, slow and fast (clean-clone run of commit 080d9fe).
 
-Counted in full, the estimate is listed below by source, with each source's closed-loop phase
-noise at 1 MHz offset, its integrated jitter and its share of the jitter power (`make jitter`
-on the extracted ring, noise runs of commit 26f0599 with the held capacitances and the estimate
-of commit 5605e97 rerun in the same folders).
+Counted in full on the first tuning path, the estimate is listed below by source, with each
+source's closed-loop phase noise at 1 MHz offset, its integrated jitter and its share of the
+jitter power (`make jitter` on the extracted ring, noise runs of commit 26f0599 with the held
+capacitances and the estimate of commit 5605e97 rerun in the same folders).
 
 =====================  ========================  ========================  ========================
 Source                 tt: dBc/Hz, ps (share)    slow: dBc/Hz, ps (share)  fast: dBc/Hz, ps (share)
@@ -825,15 +825,52 @@ on the master and 0.80, 0.86 and 0.74 pF shared, so the held samples are 94 and 
 The pin gains are 24.3, 24.1 and 22.2 MHz/uA at itune and -25.2, -26.5 and -20.3 MHz/uA at
 ilatch, and a tail of the switching pairs moves the ring by about 0.33 MHz/uA.
 
-Counted in full, the estimate misses the specification's 10 ps at tt and slow and meets it at
-fast by a few femtoseconds, so the jitter row stands in signoff/pending. Four fifths of it is the
-tuning path, which the ring turns into frequency at about 24 MHz/uA of pin current. The mirror
-inputs lead at every corner: 41 uA diodes of 0.45 um2 with a flicker corner near 10 MHz,
-mirrored 1:24 into the 1 mA tails. The bias cell, the V2I's tail devices, its PTAT and Vbe/R
-steering and the 50 kohm, 1 pF filters of its bias lines, whose 3.2 MHz corner sits where the
-loop stops suppressing noise, follow. Below the loop bandwidth this noise is shaped only by the
-loop's gain, so slow, with the lowest K, is the worst corner. The noise runs took about 1000
-CPU-seconds a corner under a loaded machine.
+That estimate missed the specification's 10 ps at tt and slow. Four fifths of it was the tuning
+path, which the ring turned into frequency at about 24 MHz/uA of pin current. The mirror inputs
+led at every corner: 41 uA diodes of 0.45 um2 with a flicker corner near 10 MHz, mirrored 1:24
+into the 1 mA tails. In the first V2I the input pair XMA and XMB had the names of the replica's
+XMa and XMb, which SPICE reads without case, so the rows V2I reference and V2I pair and Rdeg of
+that table split the pair's and the replica's noise between them (failure note 110).
+
+The tuning path now runs at four times the pin current, with 1:6 and 1:2 tail mirrors and the
+V2I's tails and steering scaled with it (section 4.3). Its estimate is listed below in the same
+form (``make jitter`` at each corner at commit c4902d8, extracted ring, one folder a corner).
+
+=====================  ========================  ========================  ========================
+Source                 tt: dBc/Hz, ps (share)    slow: dBc/Hz, ps (share)  fast: dBc/Hz, ps (share)
+=====================  ========================  ========================  ========================
+Mirror inputs          -96.0, 3.40 (27.2 %)      -95.2, 3.52 (20.7 %)      -97.2, 3.07 (35.0 %)
+Bias                   -92.2, 3.40 (27.1 %)      -89.3, 4.53 (34.2 %)      -95.1, 2.57 (24.5 %)
+Ring devices           -100.5, 2.44 (13.9 %)     -96.4, 3.16 (16.6 %)      -109.6, 0.96 (3.4 %)
+V2I steering           -98.4, 2.54 (15.2 %)      -95.7, 3.01 (15.1 %)      -101.2, 2.04 (15.4 %)
+V2I tails              -103.8, 1.65 (6.4 %)      -102.1, 1.66 (4.5 %)      -105.6, 1.52 (8.6 %)
+V2I bias-line filters  -101.6, 1.17 (3.2 %)      -99.9, 1.33 (3.0 %)       -103.5, 1.02 (3.9 %)
+Mirror outputs         -105.3, 1.16 (3.2 %)      -104.8, 1.17 (2.3 %)      -106.6, 1.04 (4.0 %)
+Filter                 -109.0, 0.81 (1.5 %)      -106.6, 0.90 (1.4 %)      -111.5, 0.69 (1.8 %)
+V2I pair and Rdeg      -111.3, 0.70 (1.1 %)      -107.8, 0.86 (1.2 %)      -114.6, 0.54 (1.1 %)
+Bank and decoder       -111.6, 0.68 (1.1 %)      -108.3, 0.80 (1.1 %)      -109.5, 0.79 (2.3 %)
+Control reference      -123.6, 0.11              -120.5, 0.14              -126.6, 0.08
+V2I reference          -145.9, 0.02              -138.8, 0.02              -127.1, 0.08
+Pin resistors          -158.7, 0.004             -155.8, 0.005             -160.2, 0.003
+Buffer and divider     under 0.003 ps            under 0.005 ps            under 0.001 ps
+All                    6.52 ps                   7.76 ps                   5.19 ps
+=====================  ========================  ========================  ========================
+
+The jitter row is met at every corner, at 6.52, 7.76 and 5.19 ps against 10 ps, and the plan's
+target of 5 ps is not reached at tt and slow. The pins now move the ring by 6.36, 6.46 and 5.72
+MHz/uA at itune, a quarter of before, and the mirror inputs, four times wider at four times the
+current, fell from 9.20 to 3.40 ps at tt. The bias cell, whose 50 uA references set the
+V2I's tails and steering, now leads at slow (4.53 ps), followed by the mirror inputs, the ring and
+the steering. A temperature-flat V2I without steering would remove the steering's row and the
+bias's share through it, but it moved the comb off its settings at the CI corners (failure note
+108), so it waits for the comb's re-size over the crossings. The bias-line filters keep their
+3.2 MHz corners (failure note 107). The bench's own control and band sources read 0.16, 0.17 and
+0.13 ps.
+
+The load node's ISF has an rms of 0.0097, 0.0108 and 0.0056 rad/fC at tt, slow and fast, and the
+follower node's, kicked with 1 fC, 0.0082, 0.0101 and 0.0028. The held capacitances are 0.47,
+0.50 and 0.44 pF on the master and 0.80, 0.86 and 0.74 pF shared. The noise runs took 890 to
+1240 CPU-seconds a corner, beside the band search and fit that the target runs first.
 
 The phase noise by source at slow, the worst corner, is plotted below (the same run).
 

@@ -809,3 +809,104 @@ The minor findings on the logic are listed below.
        wait, where the bench prints 2.85 us.
      - None yet.
      - Open, issue not yet taken.
+
+
+10. Extracted loop and jitter estimate
+======================================
+
+The same reading checked the jitter estimate by small .noise decks put through the model's own
+formulas, and worked the tuning path's redesign by calculation (V-1 to V-5). The findings on the
+estimate and the tuning path are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - Each tuning pin feeds its mirror diode through the pin resistor, but the estimate read
+       every device as a pin voltage over the pin's impedance (8.83 kohm at tt, against 2.97
+       kohm at the gate), so the mirror inputs came out 5.5 to 12.7 times low in power.
+     - high
+     - Tuning-path devices are read at the mirror gates, each referred to its pin through the
+       transimpedance from pin to gate (commit 4833474).
+     - Model unit case diode_read_at_its_gate. The loop bench's estimate at every corner
+       (datasheet 7.4, mirror inputs 9.20, 9.29 and 8.36 ps before the tuning path changed).
+   * - T-2
+     - The uncounted devices were projected from their worst share of pin voltage over 1 kHz
+       to 1 GHz, which has no bearing on jitter.
+     - medium
+     - Each source's share is its share of the frequency noise from 10 kHz to 50 MHz, and the
+       estimate fails if a device of the IP is in no source or in two (commit 4833474).
+     - Model unit cases share_of_frequency_not_of_pin_voltage and devices_in_one_source_each.
+       The loop bench prints unassigned_devices and stops above 0.
+   * - T-3
+     - The ring's devices were referred to one kicked node, which weighs stages 2 and 3 by
+       0.1 and less.
+     - medium
+     - Each ring and bank device is read at its own stage's load or follower node, and both
+       kinds of node are kicked (commits 4833474 and 26f0599).
+     - Model unit case three_stages_each_at_its_own_node. The loop bench's two kicked runs
+       (isf_a, 24 kicks, and isf_e, 40 kicks).
+   * - T-4
+     - The filter's .noise with every switch closed counted the small capacitances behind the
+       switches, about 5.7 times the held samples in power.
+     - low
+     - kT/C of the capacitance held when phi1 and phi2 open, read from an AC run of the
+       filter cell with each switch closed, counted as one master error a period (commit
+       5605e97).
+     - Model unit case charge_sharing_samples. The filter row of the jitter table (0.81, 0.90
+       and FILTER_FAST ps at tt, slow and fast).
+   * - T-5
+     - Counted in full, the estimate read 11.67, 12.46 and 10.00 ps at tt, slow and fast, four
+       fifths of it from the tuning path.
+     - high
+     - The tuning path runs at four times the pin current (pins near 164 uA) with 1:6 and 1:2
+       tail mirrors of matched fingers and 1.46 kohm pin resistors, and the V2I's tails and
+       temperature steering are scaled with it (commit c3bde81). The temperature-flat V2I
+       moved the comb off its settings at the CI corners and waits for the comb's re-size
+       over the crossings (failure note 108).
+     - The jitter row, met at JITTER_TT, 7.76 and JITTER_FAST ps at tt, slow and fast
+       (``make jitter`` at commit c4902d8, datasheet 7.4), against the plan's 5 ps not yet.
+       The model's latency, bandwidth and peaking rows moved away from their limits (datasheet
+       6.2).
+
+The findings on the plan as changed for T-5 stand as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Finding
+     - State
+   * - V-1
+     - A filtered tail settles after the self-test has begun, unless its filter is bypassed
+       until the bias is ready.
+     - The bias-line filters keep their 3.2 MHz corners and no bypass. Lowering them by
+       resistance left a 1.2 % error between the bypassed and filtered states (failure note
+       107). Open.
+   * - V-2
+     - A fixed part of the tail from the bias cell makes K follow vdd.
+     - The whole tail still comes from the V2I. The printed s times vdd at 1.14 and 1.26 V is
+       not built. Open.
+   * - V-3
+     - Filtering does not reach the tuning path's share, and the reference, the filter
+       resistors, the mirror inputs and the outputs must be their own rows.
+     - The jitter table gives each as its own row (datasheet 7.4). The bias cell now leads at
+       slow (4.53 ps), ahead of the mirror inputs (3.53 ps).
+   * - V-4
+     - A slower mirror adds loop delay, so the pole must stay at 150 MHz or more at slow.
+     - The mirror inputs stay at 0.3 um with four times the width and current, so by their
+       transconductance over the gate capacitance the pole is about 3.6 times that of the first
+       build (worked, not simulated). The 0.55 um design that reached 160 MHz at slow did not
+       fit the drawn stage (failure notes 105 and 106). The model's latency fell at every
+       corner.
+   * - V-5
+     - The scaled tuning path is the better repair.
+     - Built with its currents and mirror ratios, with the first build's gate density
+       instead of the larger gate area, and without the lower filter corners.

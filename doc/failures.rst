@@ -1343,3 +1343,13 @@ The monitor deck at tt, band 0, was tried with ``.option klu`` to cut its CPU ti
 bench does. The operating point failed at once ("Timestep too small; initial timepoint" in the
 bias core's HBT, every source current NaN) after 12.5 CPU-seconds, while the default solver
 found it and ran the 347 ns in 335 CPU-seconds. The monitor bench keeps the default solver.
+
+
+110. Input pair and replica under one name
+==========================================
+
+The first V2I named its input pair XMA and XMB and its replica devices XMa and XMb. SPICE reads
+names without case, so the jitter estimate's rules for the reference (xmb, xma) took the pair's
+devices too, and its table split the pair's and the replica's noise between the rows V2I
+reference and V2I pair and Rdeg (1.28 and 1.31 ps at tt). The scaled V2I names the pair XMinl and
+XMint (commit b688508), and the reference then reads 0.02 ps.
