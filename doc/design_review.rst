@@ -860,7 +860,7 @@ estimate and the tuning path are listed below.
        filter cell with each switch closed, counted as one master error a period (commit
        5605e97).
      - Model unit case charge_sharing_samples. The filter row of the jitter table (0.81, 0.90
-       and FILTER_FAST ps at tt, slow and fast).
+       and 0.69 ps at tt, slow and fast).
    * - T-5
      - Counted in full, the estimate read 11.67, 12.46 and 10.00 ps at tt, slow and fast, four
        fifths of it from the tuning path.
@@ -870,7 +870,7 @@ estimate and the tuning path are listed below.
        temperature steering are scaled with it (commit c3bde81). The temperature-flat V2I
        moved the comb off its settings at the CI corners and waits for the comb's re-size
        over the crossings (failure note 108).
-     - The jitter row, met at JITTER_TT, 7.76 and JITTER_FAST ps at tt, slow and fast
+     - The jitter row, met at 6.52, 7.76 and 5.19 ps at tt, slow and fast
        (``make jitter`` at commit c4902d8, datasheet 7.4), against the plan's 5 ps not yet.
        The model's latency, bandwidth and peaking rows moved away from their limits (datasheet
        6.2).
