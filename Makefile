@@ -22,6 +22,7 @@ test: model
 	bash tests/gain_spread.sh
 	bash tests/locked_step.sh
 	bash tests/flow_figures.sh
+	bash tests/tuning_sweep.sh
 
 # ------------------------------------------------------------------------------
 # Ring and band bank: generated netlists, and the layout (GDS in build/layout,
@@ -166,6 +167,16 @@ wire-corner: model layout
 	grep -h '^bands_wire' build/wire_corner/slow.log build/wire_corner/fast.log \
 	    | tee build/wire_corner/summary.txt
 	test $$(wc -l < build/wire_corner/summary.txt) = 2
+
+# ------------------------------------------------------------------------------
+# V2I over temperature and supply, outside CI
+# ------------------------------------------------------------------------------
+# The tune-to-latch ratio at -40, 27 and 125 C and the V2I's slope times vdd at
+# 1.14 and 1.26 V, at each corner. Results in build/tuning_sweep/summary.txt.
+.PHONY: tuning-sweep
+
+tuning-sweep:
+	bash benches/tuning_sweep.sh build/tuning_sweep $(CORNERS)
 
 crossings:
 	@echo "error: the crossing benches (slow-cold, fast-hot at low supply, passives against transistors) are not built yet" >&2

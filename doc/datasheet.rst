@@ -205,6 +205,20 @@ The gain spread is the spread of the local slopes of the parabola through Vlo, V
 over the slope at Vmid, and it misses its project row (signoff/pending). Read as two half-band
 secants, as before failure note 86, it was about half as large.
 
+The V2I's tune-to-latch ratio r at Vmid over temperature, and its ratio slope times vdd at the
+supply's two limits, are listed below (``make tuning-sweep`` at commit c4902d8 with the sweep's
+own script, v2i bench at each corner, schematic). The ratio rises about 1.5 times from -40 to
+125 C by design, because the steering holds the ring's frequency at the CI corners, which pair
+ss with 125 C and ff with -40 C. The slope times vdd rises by 1.0 to 2.7 % from 1.14 to 1.26 V.
+
+======  ============  ===========  ============  =========================  =========================
+Corner  r at -40 C    r at 27 C    r at 125 C    Slope x vdd at 1.14 V      Slope x vdd at 1.26 V
+======  ============  ===========  ============  =========================  =========================
+tt      0.900         1.035        1.398         0.958                      0.972
+slow    0.887         1.030        1.421         1.210                      1.243
+fast    0.912         1.037        1.369         0.776                      0.784
+======  ============  ===========  ============  =========================  =========================
+
 The band 8 centre stays within 0.85 to 1.17 of tt, the shift that the comb absorbs. Halving the V2I degeneration resistor multiplies the V2I
 slope by 1.75 (v2i bench, tt). Moved one library at a time from tt (ring deck, band 8, Vmid),
 the ring frequency shifts by these factors at the slow and fast ends: rppd 0.93 and 1.08,
