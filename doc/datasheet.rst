@@ -206,9 +206,9 @@ over the slope at Vmid, and it misses its project row (signoff/pending). Read as
 secants, as before failure note 86, it was about half as large.
 
 The V2I's tune-to-latch ratio r at Vmid over temperature, and its ratio slope times vdd at the
-supply's two limits, are listed below (``make tuning-sweep`` at commit c4902d8 with the sweep's
-own script, v2i bench at each corner, schematic). The ratio rises about 1.5 times from -40 to
-125 C by design, because the steering holds the ring's frequency at the CI corners, which pair
+supply's two limits, are listed below (``make tuning-sweep`` at commit f77d7d7, which adds it,
+v2i bench at each corner, schematic). The ratio rises about 1.5 times from -40 to 125 C by
+design, because the steering holds the ring's frequency at the CI corners, which pair
 ss with 125 C and ff with -40 C. The slope times vdd rises by 1.0 to 2.7 % from 1.14 to 1.26 V.
 
 ======  ============  ===========  ============  =========================  =========================
