@@ -892,8 +892,10 @@ The findings on the plan as changed for T-5 stand as listed below.
        107). Open.
    * - V-2
      - A fixed part of the tail from the bias cell makes K follow vdd.
-     - The whole tail still comes from the V2I. The printed s times vdd at 1.14 and 1.26 V is
-       not built. Open.
+     - The whole tail still comes from the V2I. ``make tuning-sweep`` prints the V2I's ratio
+       slope times vdd at 1.14 and 1.26 V, which rises 1.0 to 2.7 %, and the ratio at -40, 27
+       and 125 C (datasheet 4.3). The ring's own s times vdd from the vco bench is not printed
+       yet.
    * - V-3
      - Filtering does not reach the tuning path's share, and the reference, the filter
        resistors, the mirror inputs and the outputs must be their own rows.
