@@ -178,6 +178,14 @@ wire-corner: model layout
 tuning-sweep:
 	bash benches/tuning_sweep.sh build/tuning_sweep $(CORNERS)
 
+# The tuning path's start-up from a supply ramp, outside CI's rows
+.PHONY: tail-start
+
+tail-start:
+	rm -rf build/tail_start
+	$(SIGNOFF) sim $(CONFIG) tail_start --corner tt,slow,fast --samples 0 --at temp=-40,27,125 \
+	    --out build/tail_start -j 3
+
 crossings:
 	@echo "error: the crossing benches (slow-cold, fast-hot at low supply, passives against transistors) are not built yet" >&2
 	@exit 1

@@ -1170,7 +1170,12 @@ schematic). The logic waits 10 reference cycles (100 ns) after reset before its 
 ref must run from the release of reset, and reset must be released with vcc already up. The
 bias bench measures ready_ns, the time after its 1 us supply ramp at which the bias comes within
 0.1 % of its steady value, and the project row bias_ready holds it at 50 ns or less, half the
-wait. It reads 22.9 to 33.2 ns over tt, slow and fast at -40, 27 and 125 C (the same run). A
+wait. It reads 22.9 to 33.2 ns over tt, slow and fast at -40, 27 and 125 C (the same run).
+The wait does not yet cover the tuning path. The tail_start bench (``make tail-start``,
+schematic bias, V2I and the ring's tail mirror on the ramp, outside CI's rows) reads the
+tune-to-latch ratio within 0.1 % of its steady value 346 to 805 ns after the ramp, and up to
+4.8 % off (slow, 125 C) when the first self-test window opens (failure note 111,
+signoff/pending, key tail_start). A
 start from reset reaches lock in 26.51 to 26.87 us, the worst over the ring-scale sweep at the
 three corners (section 6.4, model), most of it the self-test. The band table and the coverage
 flag can be read once busy has cleared.

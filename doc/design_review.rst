@@ -889,7 +889,9 @@ The findings on the plan as changed for T-5 stand as listed below.
        until the bias is ready.
      - The bias-line filters keep their 3.2 MHz corners and no bypass. Lowering them by
        resistance left a 1.2 % error between the bypassed and filtered states (failure note
-       107). Open.
+       107). The start-up bench (tail_start) shows that even these corners leave the tuning
+       ratio up to 4.8 % off when the first self-test window opens, and within 0.1 % only 346
+       to 805 ns after the ramp (failure note 111). Open.
    * - V-2
      - A fixed part of the tail from the bias cell makes K follow vdd.
      - The whole tail still comes from the V2I. ``make tuning-sweep`` prints the V2I's ratio

@@ -1353,3 +1353,20 @@ names without case, so the jitter estimate's rules for the reference (xmb, xma) 
 devices too, and its table split the pair's and the replica's noise between the rows V2I
 reference and V2I pair and Rdeg (1.28 and 1.31 ps at tt). The scaled V2I names the pair XMinl and
 XMint (commit b688508), and the reference then reads 0.02 ps.
+
+
+111. Tuning path still settling when the self-test begins
+=========================================================
+
+The bias wait of 10 reference cycles was sized on the bias cell alone, which comes within 0.1 %
+of its steady output 23 to 33 ns after the supply ramp. The ring's tails come from the bias
+through the V2I's filtered bias lines (12.5 kohm and 4 pF each, two in cascade on the reference
+path), and a start-up deck of the bias, the V2I and the ring's tail mirror on the ramp
+(``make tail-start``, schematic) reads the tune-to-latch ratio within 0.1 % only 346 to 805 ns
+after the ramp. When the first self-test window opens, 150 ns after reset, the ratio is still
+up to 4.8 % off at slow and 125 C and 1.26 % at fast and -40 C. The common part of the error
+(the tail 5.8 to 19.3 % off) moves the ring little, because the pins' gains nearly cancel. No
+fix is in yet: the filter resistors need a bypass from reset until the bias is ready, driven by
+the logic, as design review V-1 asks. A longer bias wait would cover it, but a divide write in
+the bias wait would then lock more than 3 us after the write. Listed in signoff/pending (key
+tail_start).
