@@ -178,12 +178,12 @@ wire-corner: model layout
 tuning-sweep:
 	bash benches/tuning_sweep.sh build/tuning_sweep $(CORNERS)
 
-# The tuning path's start-up from a supply ramp, outside CI's rows
+# The tuning path's start-up from a supply ramp, outside CI (signoff/startup.toml)
 .PHONY: tail-start
 
 tail-start:
 	rm -rf build/tail_start
-	$(SIGNOFF) sim $(CONFIG) tail_start --corner tt,slow,fast --samples 0 --at temp=-40,27,125 \
+	$(SIGNOFF) sim signoff/startup.toml tail_start --corner tt,slow,fast --samples 0 --at temp=-40,27,125 \
 	    --out build/tail_start -j 3
 
 crossings:

@@ -1172,7 +1172,7 @@ bias bench measures ready_ns, the time after its 1 us supply ramp at which the b
 0.1 % of its steady value, and the project row bias_ready holds it at 50 ns or less, half the
 wait. It reads 22.9 to 33.2 ns over tt, slow and fast at -40, 27 and 125 C (the same run).
 The wait does not yet cover the tuning path. The tail_start bench (``make tail-start``,
-schematic bias, V2I and the ring's tail mirror on the ramp, outside CI's rows) reads the
+schematic bias, V2I and the ring's tail mirror on the ramp, outside CI) reads the
 tune-to-latch ratio within 0.1 % of its steady value 346 to 805 ns after the ramp, and up to
 4.8 % off (slow, 125 C) when the first self-test window opens (failure note 111,
 signoff/pending, key tail_start). A
