@@ -129,6 +129,19 @@ takes about 25 minutes at one corner on an idle machine:
 
     make loop CORNER=tt
 
+The loop bench's jitter estimate alone (band search, fit, the ring's kicked runs, the noise
+runs and the filter's held capacitances, then the estimate by source) runs at one corner in
+about 20 minutes:
+
+    make jitter CORNER=slow
+
+The V2I's tune-to-latch ratio at -40, 27 and 125 C and its slope times vdd at 1.14 and 1.26 V
+at each corner, and the tuning path's start-up from the supply ramp (signoff/startup.toml),
+each take under a minute:
+
+    make tuning-sweep
+    make tail-start
+
 The swapped band elements, a planted fault kept outside CI because it reruns the bands bench
 at every corner, run on a patched copy in build/ with:
 
