@@ -167,9 +167,23 @@ wire-corner: model layout
 	    | tee build/wire_corner/summary.txt
 	test $$(wc -l < build/wire_corner/summary.txt) = 2
 
-crossings:
-	@echo "error: the crossing benches (slow-cold, fast-hot at low supply, passives against transistors) are not built yet" >&2
-	@exit 1
+# ------------------------------------------------------------------------------
+# Shortest benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+# The block benches run two at a time and the bands bench, which runs two ngspice
+# sessions itself, alone. A missed row is recorded; a run that crashes or prints
+# no figures fails the target. Results in build/crossings/summary.txt.
+CROSSING_CONFIG       := signoff/crossings.toml
+CROSSINGS             ?= slow_cold fast_hot_low ss_bcs ff_wcs
+CROSSING_RING_BENCHES ?= bands
+CROSSING_BENCHES      ?= vco mssf prog_counter monitor_fe cml2cmos nonoverlap cml_div2 \
+                         xor_pd tspc_div2 ctrl_ref bias out_buffer v2i
+
+crossings: model layout
+	rm -rf build/crossings
+	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" \
+	    CROSSING_RING_BENCHES="$(CROSSING_RING_BENCHES)" \
+	    bash benches/crossings.sh $(CROSSING_CONFIG) build/crossings
 
 pending:
 	@echo "Open items (signoff/pending):"
