@@ -36,6 +36,11 @@ def expected_rows(rows, bench):
             if row["figure"].split(".")[0] == bench and "corners" not in row and "samples" not in row]
 
 
+def corner_rows(rows):
+    # signoff sim prints a row held at named corners at any corner it is given
+    return {row["name"]: row["corners"] for row in rows if "corners" in row}
+
+
 def figures_of(text, bench, crossing):
     figures = {}
     pattern = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?: [^:]*)?: (.*)$")
@@ -49,7 +54,7 @@ def figures_of(text, bench, crossing):
     return figures
 
 
-def judge(out, bench, crossing, expected):
+def judge(out, bench, crossing, expected, held_at):
     # Returns (lines of the summary, missed rows, failures)
     lines, missed, failures = [], [], []
     log = os.path.join(out, bench, f"{crossing}.log")
@@ -83,7 +88,9 @@ def judge(out, bench, crossing, expected):
             continue
         value, unit, limit, where = judged.groups()
         word = "met" if verdict.startswith("met") else "missed"
-        if word == "missed":
+        if name in held_at:
+            word = f"{word}, held at {' '.join(held_at[name])} only"
+        elif word == "missed":
             missed.append(name)
         lines.append(f"{bench:<13} {crossing:<13} {name:<22} {value:>10} {unit:<6} {limit:<30} {word:<7} {where.strip()}")
 
@@ -115,13 +122,14 @@ def main():
     arguments = parser.parse_args()
 
     rows = rows_of(arguments.config)
+    held_at = corner_rows(rows)
     header = f"{'bench':<13} {'crossing':<13} {'row':<22} {'value':>10} {'unit':<6} {'limit':<30} {'status':<7} where"
     report = [f"Crossings of {arguments.config}, runs in {arguments.out}", "", header]
     all_missed, all_failed = [], []
     for bench in arguments.benches:
         expected = expected_rows(rows, bench)
         for crossing in arguments.crossings:
-            lines, missed, failures = judge(arguments.out, bench, crossing, expected)
+            lines, missed, failures = judge(arguments.out, bench, crossing, expected, held_at)
             report += lines
             all_missed += [f"{bench} {crossing} {name}" for name in missed]
             if failures:

@@ -137,6 +137,20 @@ foreach band 0 15
     let ta = 0
     let tb = 0
     meas tran ta when v(bufp)=v(bufn) rise=1 td=4n
+    meas tran tpair when v(bufp)=v(bufn) rise=2 td=4n
+
+    * A ring under about 1.1 GHz (band 0 at Vlo, slow and cold) does not give 10
+    * periods by 14 ns, so the run is repeated for 10.5 periods and 1 ns more.
+    * Every CI corner stays at 14 ns.
+    let tend = ta+10.5*(tpair-ta)
+    if tend > 14e-9
+      let stop = tend+1e-9
+      set stoptime = "$&stop"
+      tran 5p $stoptime 0 5p
+      let ta = 0
+      let tb = 0
+      meas tran ta when v(bufp)=v(bufn) rise=1 td=4n
+    end
     meas tran tb when v(bufp)=v(bufn) rise=11 td=4n
     let fring = 10/(tb-ta)
     meas tran vlimit avg v(vctrl) from=4n to=14n
