@@ -45,8 +45,19 @@ slow      ss       1.14     2.375    125     wcs
 fast      ff       1.26     2.625    -40     bcs
 ========  =======  =======  =======  ======  =====================
 
-The slow corner pairs slow passives with heat and the fast corner fast passives with cold. The
-crossings (slow and cold, fast and hot at low supply) have not been run.
+The slow corner pairs slow passives with heat and the fast corner fast passives with cold, so
+the ring's temperature shift and that of its passives partly cancel at both (design review
+R-11). The four crossings of the ranges listed below are run once outside CI by ``make
+crossings``, and their results are given in section 10.3.
+
+============  =======  =======  =======  ======  =================================
+Crossing      Process  vdd (V)  vcc (V)  T (C)   Resistors, caps, HBT
+============  =======  =======  =======  ======  =================================
+slow_cold     ss       1.14     2.375    -40     wcs
+fast_hot_low  ff       1.14     2.375    125     bcs
+ss_bcs        ss       1.14     2.375    125     bcs resistors and caps, wcs HBT
+ff_wcs        ff       1.26     2.625    -40     wcs resistors and caps, bcs HBT
+============  =======  =======  =======  ======  =================================
 
 3. Pins
 =======
@@ -1253,7 +1264,9 @@ the clean-clone run of commit 080d9fe, it holds the following.
   against 10 % (section 4.3), with no circuit attempt yet.
 * The slack, derate and route rows of the flow bench and the monitor_count row of the monitor
   bench were met later (sections 8.4 and 8.5) and are no longer open.
-* Parts not built: the crossing runs.
+* The rows that miss at the crossings of the ranges (section 10.3, keys crossing_bands,
+  crossing_vco, crossing_mssf, crossing_ctrl_ref and crossing_cml2cmos), and the bias bench,
+  which did not run at ss_bcs (key crossing_bias).
 * Design items: the comb at the kit's wire corners (section 5, key wire_corner), the ring gain
   window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast and tt over
   0.30 (key ring_gain_window), the loop bench's wall time over the plan's 30 minutes (section
@@ -1262,5 +1275,85 @@ the clean-clone run of commit 080d9fe, it holds the following.
   (section 7.4, key jitter_sources), and the monitor bench's CPU time over the plan's 900
   CPU-seconds a corner (section 8.5, key monitor_cpu_time).
 
-Every other row is met at every corner: the transistor loop and the bands on the extracted ring,
-the block benches, the jitter estimate and the model's bandwidth, peaking and lock time.
+Every other row is met at every CI corner: the transistor loop and the bands on the extracted
+ring, the block benches, the jitter estimate and the model's bandwidth, peaking and lock time.
+
+10.3 Crossings
+--------------
+
+The CI corners hide the ring's temperature shift and its passives' own shift, which cancel in
+part there (section 2). ``make crossings`` therefore runs the shortest bench of each block once
+at the four crossings of section 2, outside CI. Its configuration, signoff/crossings.toml, adds
+the four corners to the main one and changes nothing else. Each run is one ``signoff sim`` on
+one ngspice thread with no mismatch sample. The block benches run two at a time, and the bands
+bench runs alone because it runs two ngspice sessions itself. The target prints every row with
+its limit and writes build/crossings/summary.txt. A row that misses is recorded there, while a
+run that crashes or prints no figures fails the target.
+
+The loop, model and monitor benches are not run at the crossings, since they take 600 to 3400
+CPU-seconds a corner (section 10.1). The logic, reset and flow benches have no corners. The
+mismatch row band_overlap_mismatch is not run either.
+
+The figures at each crossing are listed below (``make crossings`` at commit 3122dca, 2306 s of
+wall time on a shared 8-core machine). The bands and vco benches simulate the extracted ring
+with every other block as its schematic, and every other bench is schematic.
+
+============  =========================  ==============  ================  ==============  ==============  ==============
+Bench         Row or figure              Limit           slow_cold         fast_hot_low    ss_bcs          ff_wcs
+============  =========================  ==============  ================  ==============  ==============  ==============
+bands (1)     setting_in_band (%)        0 or more       17.43 met         -127.93 missed  -61.45 missed   13.07 met
+bands (1)     band_overlap (%)           25 or more      25.13 met         32.33 met       32.88 met       21.06 missed
+bands (1)     comb_guard (%)             0 or more       -1.17 missed      -14.23 missed   -7.71 missed    11.70 met
+bands (1)     Range (GHz)                no row (2)      1.066 to 2.836    1.783 to 3.896  1.679 to 3.480  1.111 to 3.196
+vco (1)       vce_vco (V)                1.6 or less     1.359 met         1.162 met       1.163 met       1.477 met
+vco (1)       vco_gain_spread (%)        10 or less      14.01 missed      15.50 missed    15.76 missed    14.09 missed
+vco (1)       vco_power (mW)             20 at tt (3)    15.92             18.92           18.23           21.36 over
+v2i           tuning_flatness (%)        5 or less       0.22 met          3.61 met        3.56 met        0.70 met
+ctrl_ref      control_settling (ns)      20 or less      21.89 missed      5.62 met        10.00 met       8.05 met
+bias          bias_current (uA)          40 to 60        45.09 met         55.06 met       not run (4)     44.88 met
+bias          bias_ready (ns)            50 or less      33.24 met         25.95 met       not run (4)     31.05 met
+xor_pd        Delay, ref rising (ps)     no row          980.3             840.3           1136.1          603.1
+xor_pd        Pulse error (ps)           no row          15.03             0.49            9.90            3.69
+mssf          kpd_flatness (%)           10 or less      1.90 met          0.88 met        1.51 met        2.63 met
+mssf          sharing (%)                95 or more      68.88 missed      99.13 met       98.85 met       98.16 met
+mssf          update_mid                 0.465 to 0.565  0.412 missed      0.519 met       0.520 met       0.511 met
+mssf          trim_step (mV)             12 or less      20.58 missed      12.92 missed    5.49 met        7.63 met
+mssf          trim_step_control (mV)     100 or more     158.5 met         149.4 met       148.0 met       175.7 met
+nonoverlap    nonoverlap_gap_lead (ps)   100 or more     183.0 met         145.7 met       206.2 met       110.4 met
+nonoverlap    nonoverlap_gap_trail (ps)  100 or more     203.1 met         124.3 met       192.5 met       110.7 met
+nonoverlap    nonoverlap_gap_reset (ps)  100 or more     181.9 met         149.1 met       199.7 met       112.0 met
+cml_div2      vce_divider (V)            1.6 or less     0.966 met         0.887 met       0.995 met       1.033 met
+cml_div2      divider_toggle             1.999 to 2.001  2.00004 met       2.00004 met     2.00005 met     2.00005 met
+cml2cmos      converter_duty (%)         45 to 55        0 missed (5)      49.46 met       49.38 met       49.74 met
+cml2cmos      Duty at 1.4 GHz (%)        no row          50.20             50.25           49.65           50.48
+prog_counter  counter_ratio_p4           3.999 to 4.001  4.00000 met       3.99986 met     4.00001 met     4.00013 met
+prog_counter  counter_ratio_p5           4.999 to 5.001  4.99998 met       5.00002 met     5.00000 met     5.00004 met
+prog_counter  counter_ratio_p6           5.999 to 6.001  5.99992 met       6.00006 met     5.99994 met     6.00003 met
+prog_counter  counter_ratio (P = 7)      6.999 to 7.001  6.99994 met       7.00010 met     6.99995 met     6.99998 met
+tspc_div2     feedback_duty (%)          48 to 52        49.72 met         49.86 met       49.77 met       49.88 met
+out_buffer    vce_buffer (V)             1.6 or less     1.380 met         1.213 met       1.289 met       1.388 met
+out_buffer    buffer_swing (mV)          300 or more     444.9 met         373.7 met       335.7 met       466.0 met
+monitor_fe    monitor_front_end (count)  0               0 met             0 met           0 met           0 met
+============  =========================  ==============  ================  ==============  ==============  ==============
+
+(1) Extracted ring. (2) The range runs from band 0 at Vlo to band 15 at Vhi. (3) The row holds
+at tt only, so the figure gates nothing here. (4) The run at 125 C was voided by an ngspice
+error in its operating point, and the runs at -40 and 27 C read 55.24 and 55.55 uA and 22.81
+and 24.54 ns (failure note 111). (5) The output does not toggle at 2.2 GHz.
+
+Five blocks miss a row at a crossing. The comb misses at every crossing, as design review R-11
+found. At fast_hot_low and ss_bcs band 0 starts at 1.783 and 1.679 GHz, so 1.6 GHz lies in no
+band. At slow_cold band 15 reaches 2.836 GHz, short of the search's guard over 2.8 GHz, and at
+ff_wcs two bands overlap by only 21.06 %. The ring's gain spread misses at every crossing, as it
+does at the CI corners. The filter misses sharing, update and trim step at slow_cold, where R1
+C1 reads 26.1 ns and the master keeps 29.4 % of its last sample (19.1 ns and 3.6 % at tt,
+section 4.2), and its trim step misses by 0.92 mV at fast_hot_low.
+The control reference settles in 21.89 ns at slow_cold against 20 ns. The converter stops
+toggling at 2.2 GHz at slow_cold, while it still gives 50.20 % at 1.4 GHz, about the most that
+the divide-by-2 hands it there (the ring tops out at 2.836 GHz). The ring with the V2I takes
+21.36 mW at ff_wcs, over the 20 mW that holds at tt. These stand in signoff/pending.
+
+The target ends in failure, because the bias bench gives no figure at ss_bcs. Its first run,
+at commit 0767a38 (2729 s), gave the same figures except for the vco bench at slow_cold, where
+band 0 at Vlo ran too slowly for the bench's 14 ns runs and the run gave no figure (failure
+note 110).

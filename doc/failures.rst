@@ -1343,3 +1343,32 @@ The monitor deck at tt, band 0, was tried with ``.option klu`` to cut its CPU ti
 bench does. The operating point failed at once ("Timestep too small; initial timepoint" in the
 bias core's HBT, every source current NaN) after 12.5 CPU-seconds, while the default solver
 found it and ran the 347 ns in 335 CPU-seconds. The monitor bench keeps the default solver.
+
+
+110. vco bench runs too short at slow and cold
+==============================================
+
+At slow_cold band 0 at Vlo runs at about 1.07 GHz, so the eleventh rising crossing after 4 ns
+fell after the bench's 14 ns stop. The measure of tb failed, the logarithm of the frequency
+made from it gave an ngspice error, and the run gave no figure (``make crossings`` at commit
+0767a38, extracted ring). Each run now measures its first period, and a run whose 10.5 periods
+from the first crossing end after 14 ns is repeated until 1 ns past that point. At the slowest
+CI setting, band 0 at Vlo at slow (1.242 GHz), the periods end by about 13.3 ns, so no CI run is
+repeated. The vco bench at tt gave every measure of the earlier deck digit for digit, with the
+one new figure tpair (``signoff sim`` at tt with both decks, extracted ring). At slow_cold it
+now reads a gain spread of 14.01 % and a Vce of 1.359 V (commit 3122dca).
+
+
+111. Bias bench voided at ss_bcs and 125 C
+==========================================
+
+At ss devices with bcs resistors and capacitors, wcs HBTs and 125 C, ngspice's first attempt at
+the bias bench's operating point stopped on an overflow ("8.27155e+282, 2 out of range for ^"),
+the HBT self-heating then received NaN, and gmin stepping found the point. The run went on and
+its log reads 55.50 uA and 27.58 ns, but the sign-off voids any run with an ngspice error, so
+bias_current and bias_ready have no figure at that crossing (``make crossings`` at commits
+0767a38 and 3122dca, schematic). The runs at -40 and 27 C and the other crossings hold both
+rows. The bench is left as it is, because a start point that steers the first attempt (a
+nodeset on the bias core) would change the operating-point search at the CI corners too. The
+crossing stands open in signoff/pending (key crossing_bias) until the bench or the simulator
+options give it a clean start.
