@@ -2,8 +2,7 @@
 # ------------------------------------------------------------------------------
 # crossings.sh  Block benches at the crossings of the ranges
 # ------------------------------------------------------------------------------
-# usage: crossings.sh CONFIG OUT, with CROSSINGS, CROSSING_BENCHES and
-# CROSSING_RING_BENCHES set; crossings.sh --run CONFIG OUT BENCH CROSSING runs one
+# usage: crossings.sh CONFIG OUT (make crossings)
 set -uo pipefail
 
 # ------------------------------------------------------------------------------
