@@ -1339,7 +1339,7 @@ monitor_fe    monitor_front_end (count)  0               0 met             0 met
 (1) Extracted ring. (2) The range runs from band 0 at Vlo to band 15 at Vhi. (3) The row holds
 at tt only, so the figure gates nothing here. (4) The run at 125 C was voided by an ngspice
 error in its operating point, and the runs at -40 and 27 C read 55.24 and 55.55 uA and 22.81
-and 24.54 ns (failure note 111). (5) The output does not toggle at 2.2 GHz.
+and 24.54 ns (failure note 113). (5) The output does not toggle at 2.2 GHz.
 
 Five blocks miss a row at a crossing. The comb misses at every crossing, as design review R-11
 found. At fast_hot_low and ss_bcs band 0 starts at 1.783 and 1.679 GHz, so 1.6 GHz lies in no
@@ -1356,4 +1356,4 @@ the divide-by-2 hands it there (the ring tops out at 2.836 GHz). The ring with t
 The target ends in failure, because the bias bench gives no figure at ss_bcs. Its first run,
 at commit 0767a38 (2729 s), gave the same figures except for the vco bench at slow_cold, where
 band 0 at Vlo ran too slowly for the bench's 14 ns runs and the run gave no figure (failure
-note 110).
+note 112).

@@ -1345,7 +1345,7 @@ bias core's HBT, every source current NaN) after 12.5 CPU-seconds, while the def
 found it and ran the 347 ns in 335 CPU-seconds. The monitor bench keeps the default solver.
 
 
-110. vco bench runs too short at slow and cold
+112. vco bench runs too short at slow and cold
 ==============================================
 
 At slow_cold band 0 at Vlo runs at about 1.07 GHz, so the eleventh rising crossing after 4 ns
@@ -1359,7 +1359,7 @@ one new figure tpair (``signoff sim`` at tt with both decks, extracted ring). At
 now reads a gain spread of 14.01 % and a Vce of 1.359 V (commit 3122dca).
 
 
-111. Bias bench voided at ss_bcs and 125 C
+113. Bias bench voided at ss_bcs and 125 C
 ==========================================
 
 At ss devices with bcs resistors and capacitors, wcs HBTs and 125 C, ngspice's first attempt at
