@@ -316,9 +316,9 @@ and the plan was corrected again. The findings are listed below.
        1.15 of tt (bands bench, slow and fast, note 37), and the comb was re-sized. This is
        only partly met. Steps reach 5.9 % at fast against 5.7 %, and band 15 at slow ends
        1.7 % above 2.8 GHz where 2.45 % is needed (pending key comb_guard).
-     - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch. The
-       crossings where heat no longer pairs with slow passives are not run (pending key
-       crossing_runs).
+     - Bands bench rows setting_in_band, band_overlap and band_overlap_mismatch. At the
+       crossings where heat no longer pairs with slow passives, ``make crossings`` at commit
+       3122dca misses them (pending key crossing_bands).
    * - P-5
      - The only phase step in CI was the settling run's, with ring and dividers fitted to
        the benches the model uses, so the agreement row compared the model with itself. An
@@ -555,7 +555,10 @@ signoff/pending. The findings are listed below.
        coefficient.
      - high
      - None yet. The plan was corrected again over the crossings (section 7).
-     - Open in signoff/pending (key crossing_runs).
+     - ``make crossings`` (commit 3122dca, bands bench on the extracted ring): setting margin
+       -127.9 % at fast and hot and -61.5 % with ss devices on bcs passives, guard -1.17 % at
+       slow and cold, overlap 21.1 % with ff devices on wcs passives. Open in
+       signoff/pending (key crossing_bands).
 
 The minor findings of the same reading are listed below.
 
@@ -686,7 +689,7 @@ fixes yet. The findings are listed below.
      - high
      - None yet. The comb is to absorb a shift of about 1.5, judged by the bands bench at
        the crossings.
-     - Open in signoff/pending (key crossing_runs).
+     - Open in signoff/pending (key crossing_bands).
    * - S-2
      - The V2I's PTAT and Vbe/R steering moves the tune-to-latch ratio at Vmid from 0.385
        cold to 0.208 hot, 1.7 times its control span, and makes the ring 13 to 14 % faster
@@ -705,7 +708,7 @@ fixes yet. The findings are listed below.
        bank and not the HBT junctions.
      - high
      - None yet. Steps sized at tt for 25 % overlap at that crossing.
-     - Open in signoff/pending (key crossing_runs).
+     - Open in signoff/pending (key crossing_bands, 21.1 % at that crossing).
    * - S-5
      - With an I R swing, the 1.585 V at band 0 and fast becomes about 1.72 V with rppd 10 %
        high, and the swing falls under 0.4 V at fast and hot with low supply.
