@@ -124,10 +124,37 @@ measure() {
 
 figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 
+# ngspice stops a few ring runs at the fast corner on a timestep failure in an
+# HBT during the start-up kick, as the bands bench and the fit meet too. Such a
+# run is repeated once at 5 ps or 5/7 of its cap, whichever is less, and its
+# first run's time counts. Any other failure, or a second stop, fails the bench.
+stopped_in_kick() {
+    [ ! -s "band$1.dat" ] && awk '
+        /[Tt]imestep too small; time = / {
+            at = $0
+            sub(/.*time = /, "", at)
+            sub(/,.*/, "", at)
+            if (at + 0 < 1e-9) found = 1
+        }
+        END { exit !found }' "band$1.log"
+}
+
 for band in $bands; do
     caps[$band]=$(ring_cap "$band")
 done
-side_by_side $bands || exit 1
+stopped=()
+if ! side_by_side $bands; then
+    for band in $bands; do
+        [ -s "band$band.dat" ] && ! grep -Eqi '^error' "band$band.log" && continue
+        stopped_in_kick "$band" || exit 1
+        caps[$band]=$(awk -v cap="${caps[$band]}" 'BEGIN { finer = cap * 5 / 7; print (finer < 5e-12 ? finer : 5e-12) }')
+        mv "band$band.cpu" "band$band.stopped.cpu"
+        mv "band$band.log" "band$band.stopped.log"
+        stopped+=("$band")
+    done
+    echo "monitor: repeating bands ${stopped[*]}, stopped in the start-up kick, at a finer step cap" >&2
+    side_by_side "${stopped[@]}" || exit 1
+fi
 
 # ------------------------------------------------------------------------------
 # Counts
@@ -164,5 +191,6 @@ for band in $bands; do
     echo "cpu_band${band}_s = $(cat band$band.*cpu | awk '{ total += $1 + $2 } END { print total }')"
 done
 echo "refined_runs = ${#finer[@]}"
+echo "stopped_runs = ${#stopped[@]}"
 echo "cpu_s = $(cat band*.cpu | awk '{ total += $1 + $2 } END { print total }')"
 echo "wall_s = $(calc "$(date +%s.%N) - $started")"

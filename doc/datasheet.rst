@@ -897,7 +897,14 @@ follower node's, kicked with 1 fC, 0.0082, 0.0101 and 0.0028. The held capacitan
 0.50 and 0.44 pF on the master and 0.80, 0.86 and 0.74 pF shared. The noise runs took 890 to
 1240 CPU-seconds a corner, beside the band search and fit that the target runs first.
 
-The phase noise by source at slow, the worst corner, is plotted below (the same run).
+The free-running ring, counted from its own devices and the bank alone, reads -87.97, -86.73
+and -92.81 dBc/Hz at 1 MHz from 2.8 GHz at tt, slow and fast (loop bench in the clean-clone
+run of commit 5199821). With the 19.48, 14.72 and 26.75 mW that the ring and V2I draw at band 15
+(vco bench, same run), its figure of merit, L - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW), is
+-144.0, -144.0 and -147.5 dBc/Hz.
+
+The phase noise by source at slow, the worst corner, is plotted below (``make jitter`` at
+commit c4902d8).
 
 .. image:: img/phase_noise.png
 

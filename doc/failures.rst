@@ -1399,3 +1399,15 @@ rows. The bench is left as it is, because a start point that steers the first at
 nodeset on the bias core) would change the operating-point search at the CI corners too. The
 crossing stands open in signoff/pending (key crossing_bias) until the bench or the simulator
 options give it a clean start.
+
+
+114. Monitor run stopped in the ring's start-up kick
+====================================================
+
+In the clean-clone run of commit 5199821 the monitor bench's band 8 run at fast stopped 0.19 ns
+in, during the ring's start-up kick, with "Timestep too small" in a ring HBT at the 7.66 ps step
+cap, and the bench failed. The run had passed on the first tuning path. The bands bench and the
+fit meet the same stop at the fast corner and repeat such a run once at 5 ps. The monitor
+bench now does the same: a run that stops on a timestep failure before 1 ns, with no waveform,
+is repeated once at 5 ps or 5/7 of its cap, whichever is less, its first run's time counts, and
+any other failure or a second stop fails the bench. It prints stopped_runs.

@@ -34,44 +34,42 @@ spice/pll_core.sp connects them.
 
 ## 2. Results
 
-The figures below come from the clean-clone run of commit 080d9fe (`.ci/run` with an empty
+The figures below come from the clean-clone run of commit 5199821 (`.ci/run` with an empty
 HOME, which runs `signoff run signoff/tulip_span.toml -j 8` and `signoff run signoff/vco.toml
--j 3` side by side, 2026-12-22, 8 cores). That run took 3226 s; the sign-off's spec stage took 2186
-s and its fault stage 969 s. Each figure is given at its worst corner
-with the others beside it. "Extracted" means that the bench simulates the drawn vco cell's
-extraction (capacitance only) with every other block as its hand-written transistor netlist, in
-ngspice with the kit's models; every bench that holds the ring does so. "Schematic" means the
-hand-written transistor netlists alone. "Model" means the event-driven loop model fitted at each
-corner to those benches in the same run, with the Verilated logic around it.
+-j 3` side by side, 2026-12-23, 8 cores). That run took 4004 s; the sign-off's spec stage took
+3195 s and its fault stage 712 s. It ended red on one run: the monitor bench at fast stopped in
+the ring's start-up kick, and the bench now repeats such a run at a finer step cap (failure
+note 114), so the monitor row at fast comes from a `signoff sim` rerun of that bench. Each figure
+is given at its worst corner with the others beside it. "Extracted" means that the bench
+simulates the drawn vco cell's extraction (capacitance only) with every other block as its
+hand-written transistor netlist, in ngspice with the kit's models; every bench that holds the
+ring does so. "Schematic" means the hand-written transistor netlists alone. "Model" means the
+event-driven loop model fitted at each corner to those benches in the same run, with the
+Verilated logic around it.
 
 | Row | Limit | Worst figure | Corner | Others | Source |
 |---|---|---|---|---|---|
-| Every setting inside a band (setting_in_band) | 0 % or more | 16.1 % | fast | tt 33.0, slow 23.6 | extracted, bands bench |
-| Adjacent band overlap (band_overlap) | 25 % or more | 26.4 % | fast | tt 30.4, slow 28.8 | extracted, bands bench |
-| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 26.6 % | tt, sample 2 | 26.6 to 32.8 | extracted, bands bench |
-| Comb ends beyond the search's guard (comb_guard, project row) | 0 % or more | 0.60 % | fast | tt 12.4, slow 0.68 | extracted, bands bench |
-| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 5.11 MHz | slow | tt 7.09, fast 8.36 | model |
-| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.76 MHz | fast | tt 7.84, slow 6.65 | model |
-| Peaking after trim (peaking) | 1.5 dB or less | 0.57 dB | fast | tt 0.29, slow 0.07 | model |
-| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.83 | model with the logic |
-| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 8.86 ps | slow | tt 7.41, fast 5.99 | estimate from .noise and the ring ISF through the model's loop, loop bench (datasheet 7.4) |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 0.82 ppm | tt | | extracted, loop bench |
-| Lock error, every corner (lock) | 25 ppm or less | 0.84 ppm | slow | tt 0.82, fast 0.39 | extracted, loop bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -55.8 dBc | fast | tt -61.5, slow -65.2 | extracted, loop bench |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 1.37 ps | fast | tt 0.62, slow 0.30 | extracted, loop bench |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 335 mV | slow | tt 411, fast 464 | extracted, loop bench |
-| Power at 2.8 GHz (power) | 50 mW or less | 28.0 mW | tt | | extracted, loop bench |
-| Model against transistors, phase step (model_agreement) | 20 % or less | 1.95 % | fast | tt 1.27, slow 1.54 | extracted and model, loop bench |
-| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.581 V | fast | tt 1.352, slow 1.156 | extracted, vco_drawn bench |
-| Monitor count (monitor_count) | 1 count or less | 0.88 count | fast, band 8 | tt 0.29, slow 0.58 | extracted ring with schematic front end and co-simulated logic, monitor bench (`signoff sim` at commits 52f26ec and 5adbddf, datasheet 8.4) |
-| Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 107, 0, 1 | | | logic bench (RTL with the model) |
+| Every setting inside a band (setting_in_band) | 0 % or more | 16.2 % | fast | tt 31.5, slow 31.9 | extracted, bands bench |
+| Adjacent band overlap (band_overlap) | 25 % or more | 27.0 % | fast | tt 31.5, slow 29.4 | extracted, bands bench |
+| Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 29.5 % | tt, sample 2 | 29.5 to 34.2 | extracted, bands bench |
+| Comb ends beyond the search's guard (comb_guard, project row) | 0 % or more | 0.15 % | slow | tt 12.4, fast 0.57 | extracted, bands bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.88 MHz | slow | tt 7.04, fast 8.36 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.66 MHz | fast | tt 7.80, slow 6.42 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.56 dB | fast | tt 0.29, slow 0.02 | model |
+| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.60 | model with the logic |
+| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 7.76 ps | slow | tt 6.52, fast 5.19 | estimate from .noise and the ring ISF through the model's loop, every device where it acts, loop bench (datasheet 7.4) |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 3.67 ppm | tt | | extracted, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 3.67 ppm | tt | slow 2.36, fast 0.33 | extracted, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -56.6 dBc | fast | tt -62.8, slow -69.9 | extracted, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 3.12 ps | fast | tt 1.45, slow 0.62 | extracted, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 331 mV | slow | tt 409, fast 462 | extracted, loop bench |
+| Power at 2.8 GHz (power) | 50 mW or less | 28.1 mW | tt | | extracted, loop bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 2.72 % | fast | tt 1.64, slow 1.37 | extracted and model, loop bench |
+| Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.535 V | fast | tt 1.312, slow 1.124 | extracted, vco_drawn bench |
+| Monitor count (monitor_count) | 1 count or less | MONITOR_FAST | fast | tt 0.19, slow 0.22 | extracted ring with schematic front end and co-simulated logic, monitor bench (tt and slow in the same run, fast from the rerun) |
+| Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 130, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
-| Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.111 ns, derate 5.00 %, 0 violations | fast | setup 0.449 ns at slow and 4.614 at fast, hold 0.332 at slow | routed layout, wiring scaled 1.1 at slow and 0.9 at fast, flow bench at commit 4b4e511 (`make flow`, datasheet 8.4) |
-
-The monitor row comes from `signoff sim` runs of the monitor bench on this branch's commits,
-not from the clean-clone run. That bench took 1636, 1801 and 2938 CPU-seconds and 938, 1033 and
-1710 s of wall time at tt, slow and fast on a shared machine, over the plan's 900
-CPU-seconds a corner (signoff/pending, key monitor_cpu_time).
+| Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.104 ns, derate 5.00 %, 0 violations | fast | setup 0.444 ns at slow and 4.857 at fast, hold 0.319 at slow | routed layout, wiring scaled 1.1 at slow and 0.9 at fast, flow bench (datasheet 8.4) |
 
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
@@ -80,18 +78,21 @@ is 6.18, 7.26 and 8.15 mV at tt, slow and fast against 12 mV. The model bench sw
 scale from 0.90 to 1.10 in 201 steps through the logic at each corner (5025 cases: reset, the
 12 divide changes, and divide writes in the bias wait and the self-test), and no case ends in
 search_fail while a band's table range holds the target. The loop bench fits K and latency to
-the transistors' step response. K agrees with the model's at the lock point within 2.1 % (tt),
-0.27 % (slow) and 0.08 % (fast), and the latency within -0.064, -0.042 and -0.060 of a period.
+the transistors' step response. K agrees with the model's at the lock point within 0.92 % (tt),
+0.83 % (slow) and -1.36 % (fast), and the latency within -0.072, -0.088 and -0.064 of a period.
 
-These project rows are missed and listed in signoff/pending: the loop latency (1.943 periods
-at slow, 1.735 at tt and 1.723 at fast against 1.7), the loop gain window (K of 0.1794 at slow
-and 0.2231 at tt against 0.23, 0.3405 at fast and 0.3021 at tt against 0.30) and the ring's
-local gain spread (15.9, 16.9 and 13.1 % at tt, slow and fast against 10 %).
+These project rows are missed and listed in signoff/pending: the loop latency (1.921 periods
+at slow, 1.715 at tt and 1.712 at fast against 1.7), the loop gain window (K of 0.1748 at slow
+and 0.2266 at tt against 0.23, 0.3274 at fast and 0.3013 at tt against 0.30), the ring's local
+gain spread (15.05, 15.98 and 13.54 % at tt, slow and fast against 10 %) and one drifted case
+of the band search at fast. The crossings of the specification's ranges, run outside CI by
+`make crossings`, miss rows of the comb, the ring, the filter, the control reference and the
+converter (datasheet 10.3).
 
-The loop bench took 2612, 2790 and 3394 CPU-seconds (cpu_s, one ngspice thread a run) and
-1883, 1911 and 2184 s of wall time at tt, slow and fast, under the full load of that run. The
-bands bench took 330 to 455 CPU-seconds a run and the model bench 607 to 784. Section 10.1 of
-the datasheet lists every bench's CPU time.
+The loop bench took 3280, 3438 and 3929 CPU-seconds (cpu_s, one ngspice thread a run) and
+2272, 2307 and 2513 s of wall time at tt, slow and fast, under the full load of that run. The
+bands bench took 292 to 412 CPU-seconds a run, the model bench 527 to 679, and the monitor bench
+1580 and 1784 at slow and tt.
 
 ### 2.1 Drawn ring and planted faults
 
