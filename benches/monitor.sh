@@ -64,7 +64,7 @@ ring_cap() {
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
-rm -f monitor_logic.vvp band*.sp band*.log band*.dat band*.cpu band*.txt worst.txt
+rm -f monitor_logic.vvp band*.sp band*.log band*.dat band*.cpu band*.txt band*.failure worst.txt
 iverilog -g2012 -o monitor_logic.vvp "$root/benches/monitor_logic.sv" \
     "$root/rtl/tulip_window.sv" "$root/rtl/tulip_carry_counter.sv" > logic.log 2>&1 ||
     { cat logic.log >&2; echo "error: iverilog failed" >&2; exit 1; }
@@ -93,15 +93,26 @@ simulate() {
         echo ".endc"
         echo ".end"
     } > "band$band.sp"
+    # A failure is kept in band*.failure and printed by the caller, which repeats
+    # a run stopped in the start-up kick first
+    rm -f "band$band.failure"
     /usr/bin/time -o "band$band.cpu" -f "%U %S" ngspice -b "band$band.sp" > "band$band.log" 2>&1 || {
-        echo "error: ngspice failed at band $band, see $PWD/band$band.log" >&2
+        echo "error: ngspice failed at band $band, see $PWD/band$band.log" > "band$band.failure"
         return 1
     }
     if grep -Ei '^error' "band$band.log" | grep -q .; then
-        echo "error: ngspice reported an error at band $band, see $PWD/band$band.log" >&2
+        echo "error: ngspice reported an error at band $band, see $PWD/band$band.log" > "band$band.failure"
         return 1
     fi
-    [ -s "band$band.dat" ] || { echo "error: no waveform at band $band" >&2; return 1; }
+    [ -s "band$band.dat" ] || { echo "error: no waveform at band $band" > "band$band.failure"; return 1; }
+}
+
+report() {
+    local band
+    for band in "$@"; do
+        [ -s "band$band.failure" ] && cat "band$band.failure" >&2
+    done
+    return 0
 }
 
 declare -A caps=()
@@ -145,15 +156,15 @@ done
 stopped=()
 if ! side_by_side $bands; then
     for band in $bands; do
-        [ -s "band$band.dat" ] && ! grep -Eqi '^error' "band$band.log" && continue
-        stopped_in_kick "$band" || exit 1
+        [ -s "band$band.failure" ] || continue
+        stopped_in_kick "$band" || { report $bands; exit 1; }
         caps[$band]=$(awk -v cap="${caps[$band]}" 'BEGIN { finer = cap * 5 / 7; print (finer < 5e-12 ? finer : 5e-12) }')
         mv "band$band.cpu" "band$band.stopped.cpu"
         mv "band$band.log" "band$band.stopped.log"
         stopped+=("$band")
     done
     echo "monitor: repeating bands ${stopped[*]}, stopped in the start-up kick, at a finer step cap" >&2
-    side_by_side "${stopped[@]}" || exit 1
+    side_by_side "${stopped[@]}" || { report "${stopped[@]}"; exit 1; }
 fi
 
 # ------------------------------------------------------------------------------
@@ -172,7 +183,7 @@ for band in $bands; do
 done
 if [ "${#finer[@]}" -gt 0 ]; then
     echo "monitor: repeating bands ${finer[*]} at a finer step cap" >&2
-    side_by_side "${finer[@]}" || exit 1
+    side_by_side "${finer[@]}" || { report "${finer[@]}"; exit 1; }
     for band in "${finer[@]}"; do
         measure "$band"
     done
