@@ -1324,15 +1324,14 @@ minutes.
 ---------------
 
 signoff/pending holds the list of open items, and CI prints it on every run. In summary, after
-the clean-clone run of commit 080d9fe, it holds the following.
+the clean-clone run of commit 5199821, it holds the following.
 
-* Model rows: loop_latency (1.943 periods at slow, 1.735 at tt and 1.723 at fast against 1.7),
-  loop_gain_low (0.1794 at slow and 0.2231 at tt against 0.23) and loop_gain_high (0.3405 at
-  fast and 0.3021 at tt against 0.30), all in section 6.2.
-* The ring's local gain spread (vco_gain_spread), 15.9, 16.9 and 13.1 % at tt, slow and fast
+* Model rows: loop_latency (1.921 periods at slow, 1.715 at tt and 1.712 at fast against 1.7),
+  loop_gain_low (0.1748 at slow and 0.2266 at tt against 0.23) and loop_gain_high (0.3274 at
+  fast and 0.3013 at tt against 0.30), all in section 6.2, and drift_failures (one drifted case
+  at fast, section 6.4).
+* The ring's local gain spread (vco_gain_spread), 15.05, 15.98 and 13.54 % at tt, slow and fast
   against 10 % (section 4.3), with no circuit attempt yet.
-* The slack, derate and route rows of the flow bench and the monitor_count row of the monitor
-  bench were met later (sections 8.4 and 8.5) and are no longer open.
 * The rows that miss at the crossings of the ranges (section 10.3, keys crossing_bands,
   crossing_vco, crossing_mssf, crossing_ctrl_ref and crossing_cml2cmos), and the bias bench,
   which did not run at ss_bcs (key crossing_bias).
@@ -1340,9 +1339,11 @@ the clean-clone run of commit 080d9fe, it holds the following.
   window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast and tt over
   0.30 (key ring_gain_window), the loop bench's wall time over the plan's 30 minutes (section
   7.2, key loop_cpu_time), the locked run's measured periods at 7 ps instead of 1.8 ps (key
-  locked_step, failure note 87), and the jitter estimate's uncounted devices at the tuning pins
-  (section 7.4, key jitter_sources), and the monitor bench's CPU time over the plan's 900
-  CPU-seconds a corner (section 8.5, key monitor_cpu_time).
+  locked_step, failure note 87), the timing noise of the dividers, the XOR and the
+  non-overlap generator, which the jitter estimate does not count yet (section 7.4, key
+  jitter_sources), the monitor bench's CPU time over the plan's 900 CPU-seconds a corner
+  (section 8.5, key monitor_cpu_time), and the tuning path still settling when the self-test
+  begins (section 9, key tail_start).
 
 Every other row is met at every CI corner: the transistor loop and the bands on the extracted
 ring, the block benches, the jitter estimate and the model's bandwidth, peaking and lock time.
