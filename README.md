@@ -39,7 +39,7 @@ HOME, which runs `signoff run signoff/tulip_span.toml -j 8` and `signoff run sig
 -j 3` side by side, 2026-12-23, 8 cores). That run took 4004 s; the sign-off's spec stage took
 3195 s and its fault stage 712 s. It ended red on one run: the monitor bench at fast stopped in
 the ring's start-up kick, and the bench now repeats such a run at a finer step cap (failure
-note 114), so the monitor row at fast comes from a `signoff sim` rerun of that bench. Each figure
+note 114), so the monitor row at fast comes from a `signoff sim` rerun of that bench at commit 6e77161 (2152 CPU-seconds, 1712 s of wall time), which also read 0.19 count at tt as the clean-clone run did. Each figure
 is given at its worst corner with the others beside it. "Extracted" means that the bench
 simulates the drawn vco cell's extraction (capacitance only) with every other block as its
 hand-written transistor netlist, in ngspice with the kit's models; every bench that holds the
@@ -66,7 +66,7 @@ Verilated logic around it.
 | Power at 2.8 GHz (power) | 50 mW or less | 28.1 mW | tt | | extracted, loop bench |
 | Model against transistors, phase step (model_agreement) | 20 % or less | 2.72 % | fast | tt 1.64, slow 1.37 | extracted and model, loop bench |
 | Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.535 V | fast | tt 1.312, slow 1.124 | extracted, vco_drawn bench |
-| Monitor count (monitor_count) | 1 count or less | MONITOR_FAST | fast | tt 0.19, slow 0.22 | extracted ring with schematic front end and co-simulated logic, monitor bench (tt and slow in the same run, fast from the rerun) |
+| Monitor count (monitor_count) | 1 count or less | 0.22 count | slow | tt 0.19, fast 0.17 | extracted ring with schematic front end and co-simulated logic, monitor bench (tt and slow in the same run, fast from `signoff sim` at commit 6e77161, band 8 repeated after a stop in the start-up kick) |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 130, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
 | Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.104 ns, derate 5.00 %, 0 violations | fast | setup 0.444 ns at slow and 4.857 at fast, hold 0.319 at slow | routed layout, wiring scaled 1.1 at slow and 0.9 at fast, flow bench (datasheet 8.4) |
