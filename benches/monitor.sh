@@ -163,6 +163,7 @@ if ! side_by_side $bands; then
         mv "band$band.log" "band$band.stopped.log"
         stopped+=("$band")
     done
+    [ "${#stopped[@]}" -gt 0 ] || { echo "error: a band run failed with no record of why" >&2; exit 1; }
     echo "monitor: repeating bands ${stopped[*]}, stopped in the start-up kick, at a finer step cap" >&2
     side_by_side "${stopped[@]}" || { report "${stopped[@]}"; exit 1; }
 fi
