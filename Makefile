@@ -189,22 +189,25 @@ tail-start:
 # ------------------------------------------------------------------------------
 # Shortest benches at the crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
-# The block benches run two at a time and the bands bench, which runs two ngspice
-# sessions itself, alone. A missed row is recorded, while a run that crashes or
-# prints no figures fails the target. Results in build/crossings/summary.txt, or
-# under CROSSING_OUT for a rerun of a few, e.g. make crossings CROSSINGS=slow_cold
-# CROSSING_BENCHES=vco CROSSING_RING_BENCHES= CROSSING_OUT=build/crossings_rerun
+# The block benches run two at a time, and the bands bench and the model bench,
+# which run two ngspice sessions themselves, alone. The model bench runs at the
+# crossings in CROSSING_MODEL_AT, those for which its fit has a ring frequency
+# estimate. A missed row is recorded, while a run that crashes or prints no
+# figures fails the target. Results in build/crossings/summary.txt, or under
+# CROSSING_OUT for a rerun of a few, e.g. make crossings CROSSINGS=slow_cold
+# CROSSING_BENCHES=vco CROSSING_RING_BENCHES= CROSSING_MODEL_AT= CROSSING_OUT=build/crossings_rerun
 CROSSING_CONFIG       := signoff/crossings.toml
 CROSSING_OUT          ?= build/crossings
 CROSSINGS             ?= slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_RING_BENCHES ?= bands
+CROSSING_MODEL_AT     ?= slow_cold
 CROSSING_BENCHES      ?= vco mssf prog_counter monitor_fe cml2cmos nonoverlap cml_div2 \
                          xor_pd tspc_div2 ctrl_ref bias out_buffer v2i
 
 crossings: model layout
 	rm -rf $(CROSSING_OUT)
 	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" \
-	    CROSSING_RING_BENCHES="$(CROSSING_RING_BENCHES)" \
+	    CROSSING_RING_BENCHES="$(CROSSING_RING_BENCHES)" CROSSING_MODEL_AT="$(CROSSING_MODEL_AT)" \
 	    bash benches/crossings.sh $(CROSSING_CONFIG) $(CROSSING_OUT)
 
 pending:

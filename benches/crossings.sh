@@ -30,6 +30,7 @@ out=${2:?output folder}
 crossings=${CROSSINGS:?name the crossings}
 benches=${CROSSING_BENCHES:?name the block benches}
 ring_benches=${CROSSING_RING_BENCHES-}
+model_at=${CROSSING_MODEL_AT-}
 self=$(realpath "$0")
 mkdir -p "$out"
 
@@ -44,6 +45,15 @@ for bench in $ring_benches; do
 done
 
 # ------------------------------------------------------------------------------
+# Loop model, at the crossings named for it, one at a time
+# ------------------------------------------------------------------------------
+# Its fit runs two ngspice sessions as the bands bench does. It has a ring
+# frequency estimate only at the crossings that benches/fit.sh lists.
+for crossing in $model_at; do
+    bash "$self" --run "$config" "$out" model "$crossing"
+done
+
+# ------------------------------------------------------------------------------
 # Block benches, two at a time
 # ------------------------------------------------------------------------------
 for bench in $benches; do
@@ -55,5 +65,7 @@ done | xargs -P 2 -n 2 bash "$self" --run "$config" "$out"
 # ------------------------------------------------------------------------------
 # Summary
 # ------------------------------------------------------------------------------
+model=()
+[ -n "$model_at" ] && model=(--bench-crossings "model=${model_at// /,}")
 python3 "$(dirname "$self")/crossings_summary.py" --config "$config" --out "$out" \
-    --crossings $crossings --benches $ring_benches $benches
+    --crossings $crossings --benches $ring_benches $benches "${model[@]}"

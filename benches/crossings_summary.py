@@ -14,6 +14,7 @@ CONTEXT = {
     "vco": ["power_mw"],
     "cml2cmos": ["duty_1g4_pct"],
     "xor_pd": ["delay_ref_rise_ps", "mismatch_rise_ps", "pulse_error_ps", "power_uw"],
+    "model": ["master_tau_charge_ns", "master_tau_discharge_ns"],
 }
 
 VERDICT = re.compile(r"^row (\w+), ([^:]*): (.*)$")
@@ -118,17 +119,26 @@ def main():
     parser.add_argument("--config", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--crossings", nargs="+", required=True)
-    parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--benches", nargs="*", required=True)
+    parser.add_argument("--bench-crossings", action="append", default=[],
+                        help="BENCH=CROSSING[,CROSSING]: a bench run at its own crossings only")
     arguments = parser.parse_args()
+
+    runs = [(bench, arguments.crossings) for bench in arguments.benches]
+    for item in arguments.bench_crossings:
+        bench, _, crossings = item.partition("=")
+        if not bench or not crossings:
+            parser.error(f"--bench-crossings {item} is not BENCH=CROSSING[,CROSSING]")
+        runs.append((bench, crossings.split(",")))
 
     rows = rows_of(arguments.config)
     held_at = corner_rows(rows)
     header = f"{'bench':<13} {'crossing':<13} {'row':<22} {'value':>10} {'unit':<6} {'limit':<30} {'status':<7} where"
     report = [f"Crossings of {arguments.config}, runs in {arguments.out}", "", header]
     all_missed, all_failed = [], []
-    for bench in arguments.benches:
+    for bench, crossings in runs:
         expected = expected_rows(rows, bench)
-        for crossing in arguments.crossings:
+        for crossing in crossings:
             lines, missed, failures = judge(arguments.out, bench, crossing, expected, held_at)
             report += lines
             all_missed += [f"{bench} {crossing} {name}" for name in missed]

@@ -23,8 +23,6 @@ corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
 vdd=${SIGNOFF_VDD:?signoff sets SIGNOFF_VDD}
 fref=100e6
 ring_from=1.0e-9
-ring_run=4.5e-9
-ring_run_low=5.5e-9
 step_at=6e-9
 step_run=12e-9
 
@@ -76,13 +74,21 @@ fi
 # own runs on the extracted ring (make trim-map on the re-sized comb), raised by
 # the 0.8 % start-up drift seen at fast. A run's estimate lies on a geometric
 # comb between the two ends, and each band spans 8 % from Vlo to Vhi. A corner
-# without a row fails the fit.
+# without a row fails the fit. The crossing slow_cold (make crossings) takes the
+# bands bench's ends there, 1.066 and 2.836 GHz, raised the same way.
+#
+# Each ring run lasts ring_run, or ring_run_low in the six lowest bands, so that
+# the slowest ring of the corner still gives five cycles after ring_from. The
+# ring at slow_cold also starts later, so its runs are longer.
 band_span=0.08
+ring_run=4.5e-9
+ring_run_low=5.5e-9
 case $corner in
-tt)   comb_low=1.368e9  comb_high=3.393e9 ;;
-slow) comb_low=1.247e9  comb_high=2.897e9 ;;
-fast) comb_low=1.557e9  comb_high=3.947e9 ;;
-*)    echo "error: no ring frequency estimate for corner $corner" >&2; exit 1 ;;
+tt)        comb_low=1.368e9  comb_high=3.393e9 ;;
+slow)      comb_low=1.247e9  comb_high=2.897e9 ;;
+fast)      comb_low=1.557e9  comb_high=3.947e9 ;;
+slow_cold) comb_low=1.075e9  comb_high=2.859e9  ring_run=6e-9  ring_run_low=8e-9 ;;
+*)         echo "error: no ring frequency estimate for corner $corner" >&2; exit 1 ;;
 esac
 
 # Every ring run keeps 50 steps in a cycle at 1.05 times its estimate. Against
@@ -165,8 +171,7 @@ fi
 
 bit() { awk -v code="$1" -v weight="$2" -v vdd="$vdd" 'BEGIN { print (int(code / weight) % 2) * vdd }'; }
 
-# Run table: name, band, vctrl, stop time, step current, step cap. The six lowest
-# bands run 1 ns longer, so that the slow corner still gives five cycles after 1 ns.
+# Run table: name, band, vctrl, stop time, step current, step cap
 : > runs.txt
 index=0
 for band in $bands; do
@@ -279,6 +284,31 @@ for run in "${stopped[@]}"; do
     recap "$run" "$(awk -v run="$run" '$1 == run { cap = $6 * 5 / 7; printf "%.4g", cap < 5e-12 ? cap : 5e-12 }' runs.txt)"
 done
 again=("${stopped[@]}" "${short[@]}")
+
+# A band's gain is read from the slope through its points, and the settled
+# frequency moves by about 0.1 % between caps of 5 and 11 ps, which is 1 to 2 %
+# of a band's slope. So in a band with a repeated run every point runs at the
+# band's finest cap, and a point at another cap is run again (failure note 115).
+if [ "${#again[@]}" -gt 0 ]; then
+    while read -r run cap; do
+        recap "$run" "$cap"
+        [[ " ${again[*]} " == *" $run "* ]] || again+=("$run")
+    done < <(awk -v repeated=" ${again[*]} " '
+        $1 ~ /^ring_/ {
+            band[$1] = $2
+            cap[$1] = $6
+            names[++n] = $1
+            if (!($2 in finest) || $6 + 0 < finest[$2]) finest[$2] = $6 + 0
+            if (index(repeated, " " $1 " ")) touched[$2] = 1
+        }
+        END {
+            for (k = 1; k <= n; ++k) {
+                b = band[names[k]]
+                if ((b in touched) && (cap[names[k]] + 0 != finest[b] || index(repeated, " " names[k] " ")))
+                    print names[k], cap[names[k]] + 0 == finest[b] ? cap[names[k]] : finest[b]
+            }
+        }' runs.txt)
+fi
 if [ "${#again[@]}" -gt 0 ]; then
     echo "fit: repeating ${again[*]} at a finer step cap" >&2
     ring_session ring_retry "${again[@]}"

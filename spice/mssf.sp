@@ -35,17 +35,24 @@ Mbp  nb    xob   m   vdd sg13_lv_pmos w=3u   l=0.13u ng=1    $ gate charge cance
 
 Mn1  vmaster phi1  m     vss sg13_lv_nmos w=10u  l=0.13u ng=2  $ 650 ohm at mid-rail, slow corner, keeps node m fast
 Mp1  vmaster phi1b m     vdd sg13_lv_pmos w=20u  l=0.13u ng=4
-XC1  vmaster vss   cap_cmim w=13.6u l=13.6u                      $ 0.28 pF, 0.44 pF with the switches
+XC1  vmaster vss   cap_cmim w=13.4u l=13.4u                      $ 0.27 pF, 0.44 pF with the switches and the wells' junctions at zero bias
 
 * reset to Vmid
+* Every PMOS switch that works at mid-rail (reset and sharing) sits in an
+* n-well tied to Vmid instead of vdd. With no source-to-well bias its |Vth|
+* falls, which at ss, -40 C and 1.14 V, where neither half of a pair has much
+* overdrive at mid-rail, makes it about 6 times stronger. Vmid is a stiff,
+* decoupled node, so the well's edges couple there and not into the held
+* slave. A terminal at most 0.12 V (Vhi) above Vmid leaks about 2 nA into
+* the well at 125 C, 0.1 mV of droop a period on the smallest slave.
 Mrn  vmaster rst   vmid  vss sg13_lv_nmos w=48u  l=0.13u ng=8  $ 180 ohm at mid-rail, slow corner
-Mrp  vmaster rstb  vmid  vdd sg13_lv_pmos w=56u  l=0.13u ng=8  $ its charge cancels the NMOS's at mid-rail
+Mrp  vmaster rstb  vmid  vmid sg13_lv_pmos w=56u  l=0.13u ng=8  $ its charge cancels the NMOS's at mid-rail
 
 * Node m is reset with the master. It holds about 40 fF of switch junction
 * and resistor end, and would otherwise carry the last sample into the next
 * period.
 Mmn  m       rst   vmid  vss sg13_lv_nmos w=8u   l=0.13u ng=2
-Mmp  m       rstb  vmid  vdd sg13_lv_pmos w=10u  l=0.13u ng=2
+Mmp  m       rstb  vmid  vmid sg13_lv_pmos w=10u  l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Sampling switch
@@ -55,7 +62,7 @@ Mmp  m       rstb  vmid  vdd sg13_lv_pmos w=10u  l=0.13u ng=2
 * the slow corner.
 
 Mn2  vctrl phi2  vmaster vss sg13_lv_nmos w=36u  l=0.13u ng=6  $ 250 ohm at mid-rail, slow corner
-Mp2  vctrl phi2b vmaster vdd sg13_lv_pmos w=42u  l=0.13u ng=6  $ its charge cancels the NMOS's at mid-rail
+Mp2  vctrl phi2b vmaster vmid sg13_lv_pmos w=42u  l=0.13u ng=6  $ its charge cancels the NMOS's at mid-rail; well at Vmid
 
 * ------------------------------------------------------------------------------
 * Slave bank
