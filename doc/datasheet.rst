@@ -93,7 +93,7 @@ The blocks, their devices and their main figures at tt are listed below. Devices
 devices and exclude wire-load elements. Power counts the block's own supply pins. The figures
 come from the block benches at tt in the clean-clone run of commit 7a2ebea (schematic), except
 the xor_pd line, which comes from the xor_pd bench at commit d244d8c because that run does not
-simulate it.
+simulate it, and the ctrl_ref and mssf lines, which come from their benches at commit dd45293.
 
 =============  ========  =======  ==========  ===================================================
 Block          Supply    Devices  Power (mW)  Main figure at tt
@@ -101,9 +101,9 @@ Block          Supply    Devices  Power (mW)  Main figure at tt
 bias           vcc       24       0.61 (3)    idiv 49.5 to 49.7 uA from -40 to 125 C
 vco            vcc       391      19.4 (1)    local gain spread 15.9 %, largest Vce 1.35 V (4)
 v2i            vcc, vdd  26       0.69        ratio slope flat to 0.29 % from Vlo to Vhi
-ctrl_ref       vdd       30       0.281       Vlo, Vmid, Vhi at 0.396, 0.500, 0.604 vdd, settles in 9.1 ns
+ctrl_ref       vdd       30       0.281       Vlo, Vmid, Vhi at 0.396, 0.500, 0.604 vdd, settles in 9.0 ns
 xor_pd         vdd       54       0.055       812 ps delay, 0 ps between the ref and fb paths
-mssf           vdd       89       (2)         Kpd 0.351 vdd/pi, spread 0.64 % over 0.15 pi to 0.85 pi
+mssf           vdd       89       (2)         Kpd 0.353 vdd/pi, spread 0.95 % over 0.15 pi to 0.85 pi
 nonoverlap     vdd       96       0.197       gaps of 151, 148 and 148 ps, phi2 0.230 ns
 cml_div2       vcc       29       2.60        divides 4.4 GHz, largest Vce 1.02 V
 cml2cmos       vcc, vdd  20       0.32        duty 50.1 % at 2.2 GHz
@@ -124,58 +124,61 @@ R1 is 69.5 kohm of rppd (Ra), with 60 kohm (Rb) switched in from vdd while the X
 high, so the master charges 1.7 times faster than it discharges. That cancels the weight that
 a plain RC gives the later fb edges and flattens Kpd. A further 142 kohm (Rs), opened by phi1,
 centres the sampled curve on Vmid. The master and the node between the resistors and the phi1
-switch are both reset to Vmid. The slave bank is seven graded elements, switched in as a
+switch are both reset to Vmid. The reset and sharing switches work at mid-rail, where a 1.14 V
+supply leaves either half of a pair little overdrive, so their PMOS halves sit in n-wells tied
+to Vmid, with no source-to-well bias. At ss, -40 C and 1.14 V that makes a PMOS about six times
+stronger at mid-rail than in a well at vdd, while C1 is trimmed for the wells' junctions so that
+R1 C1, Kpd and the update stay where they were at the three corners. The slave bank is seven graded elements, switched in as a
 thermometer code of the three trim bits. Every edge of phi1, phi2 and rst is a tap of one
 22-stage inverter line, so their order is fixed by construction. ctrl_ref sets Vlo, Vmid and
 Vhi from one rppd string and carries about 40 pF of MOS decoupling on Vmid.
 
 The figures of the filter at the three corners are listed below (mssf, nonoverlap and ctrl_ref
-benches in the clean-clone run of commit 7a2ebea, schematic).
+benches, ``signoff sim`` at each corner at commit dd45293, schematic).
 
 ================================================  =============  =============  =============  ==============
 Figure                                            tt             slow           fast           Limit
 ================================================  =============  =============  =============  ==============
-Kpd at Vmid (vdd/pi)                              0.351          0.306          0.400
-Kpd spread over 0.15 pi to 0.85 pi (%)            0.64           5.84           0.98           10 or less
-Sampled master at 0.15 pi and 0.85 pi (vdd)       0.381, 0.627   0.400, 0.614   0.359, 0.641
-R1 C1 (ns)                                        19.1           22.6           16.0
-Master memory (%)                                 3.6            4.0            2.4
-Sharing completed in phi2, worst code (%)         98.1           97.8           98.9           95 or more
-Update at code 4                                  0.515          0.512          0.518          0.465 to 0.565
-Lock offset from switch charge (mV)               -8.9           -6.3           -10.7
-vctrl ripple at fref, 0.5 pi, code 0 (mV)         0.41           0.25           0.44
+Kpd at Vmid (vdd/pi)                              0.353          0.307          0.402
+Kpd spread over 0.15 pi to 0.85 pi (%)            0.95           6.17           1.09           10 or less
+Sampled master at 0.15 pi and 0.85 pi (vdd)       0.381, 0.628   0.399, 0.614   0.359, 0.642
+R1 C1 (ns)                                        19.1           22.6           15.9
+Master memory (%)                                 2.3            2.4            1.6
+Sharing completed in phi2, worst code (%)         99.0           99.1           98.9           95 or more
+Update at code 4                                  0.513          0.512          0.516          0.465 to 0.565
+Lock offset from switch charge (mV)               -7.9           -5.6           -9.4
+vctrl ripple at fref, 0.5 pi, code 0 (mV)         0.32           0.28           0.36
 phi2 width (ns)                                   0.230          0.344          0.162
 Gaps lead, trail, reset (ps)                      151, 148, 148  204, 193, 206  112, 110, 109  100 or more
 phi1 closed about the XOR ref edge (ps)           -459, +464     -664, +645     -333, +333
 XOR delay (ps)                                    812            1164           590
-Forced settling, Vmid to Vhi (ns)                 9.1            15.1           5.2            20 or less
+Forced settling, Vmid to Vhi (ns)                 9.0            14.9           5.2            20 or less
 ================================================  =============  =============  =============  ==============
 
-R1 C1 comes from the charge and discharge time constants, 14.1 and 24.2 ns at tt. The update is
+R1 C1 comes from the charge and discharge time constants, 13.9 and 24.2 ns at tt. The update is
 the share of an open-loop step of the sampled master that vctrl takes in one period, measured
-at every trim code. The updates at tt are listed below (mssf bench at tt in the clean-clone run
-of commit 7a2ebea, schematic).
+at every trim code. The updates at tt are listed below (the same mssf run at tt).
 
 =========  =====  =====  =====  =====  =====  =====  =====  =====
 Code       0      1      2      3      4      5      6      7
 =========  =====  =====  =====  =====  =====  =====  =====  =====
-Update     0.741  0.680  0.624  0.569  0.515  0.460  0.405  0.350
+Update     0.736  0.676  0.621  0.566  0.513  0.459  0.405  0.351
 =========  =====  =====  =====  =====  =====  =====  =====  =====
 
 Kpd moves by a factor of 1.3 over the corners, because R1 C1 moves by +18 % and -16 %. The
 taps are taken from the slow curve so that the locked fb edge stays out of the phi1 gap there,
-so the control range is 0.21 vdd. vctrl carries a 37 to 49 mV spike during phi2, while its
-content at fref is the 0.25 to 0.44 mV above.
+so the control range is 0.21 vdd. vctrl carries a 37 to 50 mV spike during phi2, while its
+content at fref is the 0.28 to 0.36 mV above.
 
 A trim change is made while ctrl_ref forces Vmid, and the loop is released two periods later.
 An idle slave element keeps its plate at vctrl through a 2 um PMOS tie, so that a freed plate
 settles well inside those two periods, and the last hold switches are balanced NMOS against PMOS with a
 dummy on vslave, so that the release itself moves vctrl little. The largest vctrl step over
 trim changes from code 0 to each code and back, read at the release and one period after it,
-is 6.18, 7.26 and 8.15 mV at tt, slow and fast, against 12 mV, which is 5 % of the control
-range (mssf bench in the clean-clone run of commit 7a2ebea, schematic, failure note 83). The
+is 6.39, 7.44 and 7.20 mV at tt, slow and fast, against 12 mV, which is 5 % of the control
+range (the same mssf runs, failure note 83). The
 same deck with the trim changed on the release edge, the sequence of design review R-2, reads
-158 to 165 mV, against the 100 mV or more that row trim_step_control requires of it.
+158 to 166 mV, against the 100 mV or more that row trim_step_control requires of it.
 
 4.3 Ring and V2I
 ----------------
