@@ -394,7 +394,9 @@ and 0.17 mV rms of the curve at tt, slow and fast (model bench in the clean-clon
 080d9fe, fitted to the extracted ring). Each ring run of the fits takes its own step
 cap from the corner's comb estimate, at 50 steps a cycle or more, and the fit prints
 ring_steps_min and fails below 50 (commit b39237e). The fitted frequency depends on the cap by
-about 0.1 % (failure note 79). The model bench's figures before and after the change are listed
+about 0.1 % (failure note 79), so where a run is repeated at a finer cap, after a timestep stop
+in the start-up kick or for too few steps, every point of its band runs again at the band's
+finest cap, and no band's slope mixes caps (failure note 115). The model bench's figures before and after the change are listed
 below (model bench, ``signoff sim`` one corner at a time, before at commit 33bfaab, after at
 commit 9ddd1df, model fitted to the schematic). Before it, band 15 at Vhi at fast kept only 37.1
 steps a cycle at the 7 ps cap.
@@ -431,69 +433,95 @@ period.
 -------------------------
 
 Each setting after search and trim is listed below with its band, trim code, lock phase, gain,
-latency, dominant pole pair, bandwidth and peaking (model bench of ``make trim-map`` at commit c4902d8, model fitted to the extracted ring at each corner, tuning path at four times the pin current).
+latency, dominant pole pair, bandwidth and peaking (model bench, ``signoff sim`` at each corner at commit 2c9b714, model fitted to the extracted ring at each corner, tuning path at four times the pin current, filter PMOS wells at Vmid).
 
 ======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
 Corner  N    Band  Trim  Phase (pi)  K       Latency  Poles (abs, deg)   Band (MHz)  Peak (dB)
 ======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
-tt      16   2     4     0.526       0.2832  1.696    0.766, 19.8        7.80        0.27
-tt      20   6     4     0.494       0.2779  1.715    0.767, 19.6        7.70        0.25
-tt      24   9     4     0.594       0.2642  1.665    0.759, 18.4        7.17        0.08
-tt      28   12    4     0.524       0.2567  1.705    0.761, 18.0        7.04        0.07
-slow    16   4     4     0.450       0.2277  1.858    0.767, 16.4        6.41        0.02
-slow    20   8     4     0.529       0.2148  1.824    0.760, 15.1        5.92        0.00
-slow    24   12    4     0.352       0.2076  1.921    0.766, 14.8        5.80        0.00
-slow    28   15    4     0.529       0.1845  1.843    0.753, 12.1        4.88        0.00
-fast    16   0     4     0.451       0.3151  1.644    0.766, 21.7        8.58        0.48
-fast    20   4     4     0.392       0.3150  1.676    0.769, 21.8        8.66        0.55
-fast    24   7     4     0.441       0.3062  1.651    0.765, 21.2        8.36        0.40
-fast    28   10    4     0.324       0.3078  1.712    0.772, 21.5        8.57        0.56
+tt      16   2     4     0.525       0.2846  1.667    0.764, 19.8        7.78        0.25
+tt      20   6     4     0.493       0.2793  1.685    0.765, 19.5        7.68        0.23
+tt      24   9     4     0.593       0.2654  1.635    0.757, 18.4        7.15        0.07
+tt      28   12    4     0.522       0.2580  1.673    0.759, 18.0        7.02        0.06
+slow    16   4     4     0.448       0.2290  1.812    0.764, 16.3        6.38        0.01
+slow    20   8     4     0.528       0.2160  1.775    0.758, 15.0        5.88        0.00
+slow    24   12    4     0.350       0.2088  1.869    0.764, 14.7        5.76        0.00
+slow    28   15    4     0.528       0.1855  1.786    0.750, 12.0        4.84        0.00
+fast    16   0     4     0.457       0.3175  1.628    0.766, 21.7        8.59        0.49
+fast    20   4     4     0.391       0.3167  1.663    0.770, 21.8        8.67        0.56
+fast    24   7     4     0.440       0.3078  1.637    0.765, 21.2        8.36        0.41
+fast    28   10    4     0.323       0.3094  1.698    0.772, 21.5        8.57        0.56
 ======  ===  ====  ====  ==========  ======  =======  =================  ==========  =========
 
-At tt, N = 24 can also land on band 9 with code 5 (update 0.460), where a count or a table
-entry comes out one off its nearest value, and then reads 7.05 MHz and 0.29 dB. Each setting
-has a second pole pair near 0.45 at about 9 degrees. The rows of the specification and of the
+Each setting has a second pole pair near 0.45 at about 9 degrees. The rows of the specification and of the
 project on the model are summarised below (the same run).
 
 =====================  ===========  ===========  ===========  ============  ======
 Row                    tt           slow         fast         Limit         Met
 =====================  ===========  ===========  ===========  ============  ======
-bandwidth_low (MHz)    7.04         4.88         8.36         4 or more     yes
-bandwidth_high (MHz)   7.80         6.42         8.66         10 or less    yes
-peaking (dB)           0.29         0.02         0.56         1.5 or less   yes
-lock_time (us)         2.85         2.92         2.60         3 or less     yes
-loop_latency (T)       1.715        1.921        1.712        1.7 or less   no
-loop_gain_low (K)      0.2266       0.1748       0.2574       0.23 or more  no
-loop_gain_high (K)     0.3013       0.2429       0.3274       0.30 or less  no
+bandwidth_low (MHz)    7.02         4.84         8.36         4 or more     yes
+bandwidth_high (MHz)   7.78         6.38         8.67         10 or less    yes
+peaking (dB)           0.25         0.01         0.56         1.5 or less   yes
+lock_time (us)         2.60         2.92         2.92         3 or less     yes
+loop_latency (T)       1.685        1.869        1.698        1.7 or less   no
+loop_gain_low (K)      0.2276       0.1757       0.2585       0.23 or more  no
+loop_gain_high (K)     0.303        0.2444       0.3292       0.30 or less  no
 =====================  ===========  ===========  ===========  ============  ======
 
 The last three are project rows that bound the loop's sizing. The latency is highest where the
-lock phase is low, at N = 24 at slow (0.35 pi) and N = 28 at fast (0.32 pi). K spans 0.17 to 0.33
+lock phase is low, at N = 24 at slow (0.35 pi) and N = 28 at fast (0.32 pi), and it misses at
+slow alone. K spans 0.18 to 0.33
 over bands, corners and lock points, a ratio of 1.87 against the 1.3 that the gain window
 allows. The ring gain falls from band 0 to band 15 and Kpd moves 1.3 times over the corners, so
-band 15 at slow reads 0.175 and band 0 at fast 0.327. Bandwidth and peaking still hold at every
+band 15 at slow reads 0.176 and band 0 at fast 0.329. Bandwidth and peaking still hold at every
 setting and corner, so these rows stand in signoff/pending rather than being fixed. A shorter
 divider path or an earlier phi2 would lower the latency everywhere.
 
-The tuning path at four times the pin current (section 4.3) moved none of these toward its
-limit. In the clean-clone run of commit 080d9fe, on the first tuning path, the latency read
-1.735, 1.943 and 1.723, K 0.1794 to 0.3405, and the fast corner 8.76 MHz and 0.57 dB.
+The filter's PMOS wells at Vmid (section 4.2, failure note 115) took the latency to 1.685,
+1.869 and 1.698 from 1.715, 1.921 and 1.712 (``make trim-map`` at commit c4902d8) and K at
+fast to 0.3292 from 0.3274. The tuning path at four times the pin current (section 4.3) moved
+none of these toward its limit. In the clean-clone run of commit 080d9fe, on the first tuning
+path, the latency read 1.735, 1.943 and 1.723, K 0.1794 to 0.3405, and the fast corner 8.76 MHz
+and 0.57 dB.
+
+At the crossing slow_cold (slow devices and passives, -40 C, low supplies), where the filter's
+sharing and reset are least complete (section 10.3), ``make crossings`` runs the model bench
+too. The settings there read as listed below (``signoff sim`` at commit 2c9b714, the same
+model bench).
+
+===  ====  ====  ======  ==========  ======  =======  =================  ==========  =========
+N    Band  Trim  Update  Phase (pi)  K       Latency  Poles (abs, deg)   Band (MHz)  Peak (dB)
+===  ====  ====  ======  ==========  ======  =======  =================  ==========  =========
+16   6     4     0.456   0.511       0.2533  2.204    0.827, 18.5        7.50        1.14
+20   10    4     0.456   0.375       0.2420  2.290    0.829, 17.9        7.26        1.08
+24   13    4     0.456   0.395       0.2328  2.300    0.826, 17.4        7.02        0.89
+28   15    4     0.456   0.693       0.2263  2.183    0.816, 16.8        6.67        0.54
+===  ====  ====  ======  ==========  ======  =======  =================  ==========  =========
+
+Peaking stays inside its 1.5 dB there, while the latency, 2.18 to 2.30 periods, and K at its
+lowest, 0.2216, miss their project rows (key crossing_model). Before the wells moved to Vmid
+the same bench read 2.34 dB and 2.656 periods there (commit 3e7285e with this fit's ring
+estimate for slow_cold).
 
 6.3 Trim map
 ------------
 
 The trim map (rtl/trim_map.svh) is generated by ``make trim-map``, which runs ``loopmodel
 trim-map`` on the model bench's fits at tt, slow and fast (fits to the extracted ring with the
-tuning path at four times the pin current, map committed at c4902d8 and regenerated unchanged at
-that commit). Over the 336 lock points that the band check lets through, two counts inside each
-end of every band, the map holds code 4 (update 0.515) where 16N lies in the lower 11/16 of the
-band's span and code 5 (update 0.460) above it, whatever the band's gain, so it tolerates any
-error in the gain estimate. At the slow corner K falls to 0.175 to 0.199 in band 15, and from 1
-of 7 lock points in band 0 to all 7 in bands 13 to 15 (and 1 of 7 in band 15 at tt) no code
-meets the targets; those points take the code nearest them, and none misses the limits. Over
-all lock points the map gives 4.45 to 9.12 MHz and at most 0.84 dB. The map on the first tuning
-path (commit 697521a) held code 4 at every lock point, and the map on the stand-in ring (commit
-d4abdad) gave code 5 to the top of the narrowest bands.
+tuning path at four times the pin current and the filter's PMOS wells at Vmid, map regenerated
+at commit 2c9b714). Over the 336 lock points that the band check lets through, two counts
+inside each end of every band, the map holds code 4 (update 0.513) where 16N lies in the lower
+11/16 of the band's span. Above that, it holds code 5 (update 0.459) in a band whose span is
+under 72/1024 of its mid count and code 4 in a wider one. It tolerates an error of 8.8 % in the
+gain estimate, against the 6.22 % that one count of the narrowest span makes. At the slow
+corner K falls to 0.176 to 0.200 in band 15, and from 1 of 7 lock points in band 0 to all 7 in
+bands 13 to 15 (and 1 of 7 in band 15 at tt) no code meets the targets; those points take the
+code nearest them, and none misses the limits. Over all lock points the map gives 4.42 to 9.13
+MHz and at most 0.85 dB. The map before the wells moved (commit c4902d8) held code 5 above
+11/16 whatever the band's gain; on the first fix's fits, before C1 was trimmed, the generator
+moved that bound to 8/16, and the map read 1.59 dB at slow_cold and a search failure at slow
+(failure note 115). The map on the first tuning path (commit 697521a) held code 4 at every lock
+point, and the map on the stand-in ring (commit d4abdad) gave code 5 to the top of the narrowest
+bands.
 
 With the ring gain doubled in the fits, as a halved V2I degeneration resistor would give, the
 model reads bw_max of 13.5 to 14.6 MHz, over the 10 MHz limit.
@@ -518,19 +546,19 @@ sweep_cases            2613 or more
 sweep_search_failures  0
 =====================  ==============
 
-The sweep's figures are listed below (model bench of ``make trim-map`` at commit c4902d8, model fitted to the extracted ring at each corner, tuning path at four times the pin current).
+The sweep's figures are listed below (model bench, ``signoff sim`` at each corner at commit 2c9b714, model fitted to the extracted ring at each corner, tuning path at four times the pin current, filter PMOS wells at Vmid, four model benches side by side).
 
 =================  =====  =====  =====
 Figure             tt     slow   fast
 =================  =====  =====  =====
 sweep_cases        5025   5025   5025
 search_failures    0      0      0
-lock_us            2.85   2.92   2.60
+lock_us            2.60   2.92   2.92
 lock_reset_us      26.51  26.55  26.51
-sweep_cpu_s        9.8    8.4    7.8
+sweep_cpu_s        6.9    6.9    7.4
 =================  =====  =====  =====
 
-At slow 495 cases and at fast 352 end in search_fail with no band that holds the target, at
+At slow 495 cases and at fast 344 end in search_fail with no band that holds the target, at
 scales where 2.8 GHz (slow) or 1.6 GHz (fast) lies in no band. No case misses or times out, and
 none locks on a band other than the one the model's search chooses. Before the live limit of the
 band check was widened by its own count, two cases at fast ended in search_fail at band 0's edge
@@ -554,32 +582,34 @@ drift_failures  0
 ==============  ==============
 
 The figures of both sweeps with the repaired band check (failure notes 96 to 98 and 102) are
-listed below (model bench of ``make trim-map`` at commit c4902d8, model fitted to the extracted ring at each corner, tuning path at four times the pin current, three model benches side by side).
+listed below (model bench, ``signoff sim`` at each corner at commit 2c9b714, model fitted to the extracted ring at each corner, tuning path at four times the pin current, filter PMOS wells at Vmid, four model benches side by side).
 
 ======================================  =======  =======  =======
 Figure                                  tt       slow     fast
 ======================================  =======  =======  =======
 sweep_cases                             5025     5025     5025
 search_failures                         0        0        0
-lock_us                                 2.85     2.92     2.60
+lock_us                                 2.60     2.92     2.92
 lock_reset_us                           26.51    26.55    26.51
 drift_cases                             13668    13668    13668
-drift_failures                          0        0        1
+drift_failures                          0        0        0
 drift_search_differs                    0        0        0
-drift_lock_us                           2.64     2.64     20
-Drift, worst lock of the locked cases   2.64 us  2.64 us  2.6 us
-sweep_cpu_s                             9.8      8.4      7.8
-drift_cpu_s                             8.9      7.8      8.5
-cpu_s                                   511      560      677
+drift_lock_us                           2.6      2.64     2.6
+Drift, worst lock of the locked cases   2.6 us   2.64 us  2.6 us
+sweep_cpu_s                             6.9      6.9      7.4
+drift_cpu_s                             7.4      7.2      7.7
+cpu_s                                   453      492      653
 ======================================  =======  =======  =======
 
-In the drifted sweep 1179 cases at slow and 948 at fast end in search_fail with no band that
-reaches the target, and none locks on a band other than the one the model's search chooses.
-The miss at fast is a table written at ring scale 1.040 and searched on a ring 0.75 % slower
-(1.0322), where N 28 to 16 ends in search_fail on band 0. On the first tuning path (``make
-dynamics`` at commit 33ba4d0) the one miss at fast was a table at 1.058 searched on a ring 2 %
-slower, where band 0 reached 16N only 0.07 count inside its Vlo end. It stays in
-signoff/pending (key drift_failures). The logic of commit f5f7d4b, before the repair, run in
+In the drifted sweep 1189 cases at slow and 930 at fast end in search_fail with no band that
+reaches the target, no covered case misses, and none locks on a band other than the one the
+model's search chooses. Before the filter's wells moved to Vmid (``make trim-map`` at commit
+c4902d8) one covered case at fast missed: a table written at ring scale 1.040 and searched on a
+ring 0.75 % slower (1.0322), where N 28 to 16 ended in search_fail on band 0. On the first
+tuning path (``make dynamics`` at commit 33ba4d0) the one miss at fast was a table at 1.058
+searched on a ring 2 % slower, where band 0 reached 16N only 0.07 count inside its Vlo end.
+Both sat within a count of band 0's end, and the fit at fast now reads band 0 at one 5 ps cap
+(section 6.1 and failure note 115), so a case that close may come back with another fit. The logic of commit f5f7d4b, before the repair, run in
 the same program on the same fits, misses none of the main sweep but 21 drifted cases at slow
 (N = 28, search_fail on band 15) and 41 at fast (N = 16, search_fail on band 0), and none at tt.
 
@@ -1327,17 +1357,17 @@ minutes.
 ---------------
 
 signoff/pending holds the list of open items, and CI prints it on every run. In summary, after
-the clean-clone run of commit 5199821, it holds the following.
+the clean-clone run of commit 5199821 and the model benches of commit 2c9b714, it holds the
+following.
 
-* Model rows: loop_latency (1.921 periods at slow, 1.715 at tt and 1.712 at fast against 1.7),
-  loop_gain_low (0.1748 at slow and 0.2266 at tt against 0.23) and loop_gain_high (0.3274 at
-  fast and 0.3013 at tt against 0.30), all in section 6.2, and drift_failures (one drifted case
-  at fast, section 6.4).
+* Model rows: loop_latency (1.869 periods at slow against 1.7, met at tt and fast),
+  loop_gain_low (0.1757 at slow and 0.2276 at tt against 0.23) and loop_gain_high (0.3292 at
+  fast and 0.303 at tt against 0.30), all in section 6.2.
 * The ring's local gain spread (vco_gain_spread), 15.05, 15.98 and 13.54 % at tt, slow and fast
   against 10 % (section 4.3), with no circuit attempt yet.
 * The rows that miss at the crossings of the ranges (section 10.3, keys crossing_bands,
-  crossing_vco, crossing_mssf, crossing_ctrl_ref and crossing_cml2cmos), and the bias bench,
-  which did not run at ss_bcs (key crossing_bias).
+  crossing_vco, crossing_mssf, crossing_model, crossing_ctrl_ref and crossing_cml2cmos), and the
+  bias bench, which did not run at ss_bcs (key crossing_bias).
 * Design items: the comb at the kit's wire corners (section 5, key wire_corner), the ring gain
   window that leaves the top bands at tt and slow under K = 0.23 and band 0 at fast and tt over
   0.30 (key ring_gain_window), the loop bench's wall time over the plan's 30 minutes (section
@@ -1363,12 +1393,17 @@ bench runs alone because it runs two ngspice sessions itself. The target prints 
 its limit and writes build/crossings/summary.txt. A row that misses is recorded there, while a
 run that crashes or prints no figures fails the target.
 
-The loop, model and monitor benches are not run at the crossings, since they take 600 to 3400
-CPU-seconds a corner (section 10.1). The logic, reset and flow benches have no corners. The
+The loop and monitor benches are not run at the crossings, since they take 600 to 3400
+CPU-seconds a corner (section 10.1). The model bench runs at slow_cold alone, the one crossing
+for which its fit has a ring frequency estimate (band 0 at Vlo 1.075 GHz and band 15 at Vhi
+2.859 GHz, the bands bench's ends there raised by 0.8 %), with ring runs of 6 ns, 8 ns in
+bands 0 to 5; its settings there are listed in section 6.2. The logic, reset and flow benches have no corners. The
 mismatch row band_overlap_mismatch is not run either.
 
 The figures at each crossing are listed below (``make crossings`` at commit 3122dca, 2306 s of
-wall time on a shared 8-core machine). The bands and vco benches simulate the extracted ring
+wall time on a shared 8-core machine, except the mssf lines, from ``signoff sim`` at each
+crossing at commit dd45293, and the model lines, from ``signoff sim`` at commit 2c9b714, both
+after the filter's PMOS wells moved to Vmid). The bands and vco benches simulate the extracted ring
 with every other block as its schematic, and every other bench is schematic.
 
 ============  =========================  ==============  ================  ==============  ==============  ==============
@@ -1387,11 +1422,18 @@ bias          bias_current (uA)          40 to 60        45.09 met         55.06
 bias          bias_ready (ns)            50 or less      33.24 met         25.95 met       not run (4)     31.05 met
 xor_pd        Delay, ref rising (ps)     no row          980.3             840.3           1136.1          603.1
 xor_pd        Pulse error (ps)           no row          15.03             0.49            9.90            3.69
-mssf          kpd_flatness (%)           10 or less      1.90 met          0.88 met        1.51 met        2.63 met
-mssf          sharing (%)                95 or more      68.88 missed      99.13 met       98.85 met       98.16 met
-mssf          update_mid                 0.465 to 0.565  0.412 missed      0.519 met       0.520 met       0.511 met
-mssf          trim_step (mV)             12 or less      20.58 missed      12.92 missed    5.49 met        7.63 met
-mssf          trim_step_control (mV)     100 or more     158.5 met         149.4 met       148.0 met       175.7 met
+mssf          kpd_flatness (%)           10 or less      3.42 met          1.54 met        1.70 met        2.77 met
+mssf          sharing (%)                95 or more      78.93 missed      99.11 met       99.10 met       99.09 met
+mssf          update_mid                 0.465 to 0.565  0.456 missed      0.516 met       0.518 met       0.509 met
+mssf          trim_step (mV)             12 or less      20.60 missed      11.99 met       5.72 met        7.05 met
+mssf          trim_step_control (mV)     100 or more     159.2 met         149.7 met       148.1 met       176.5 met
+model (1)     bandwidth_low (MHz)        4 or more       6.67 met          not run         not run         not run
+model (1)     bandwidth_high (MHz)       10 or less      7.50 met          not run         not run         not run
+model (1)     peaking (dB)               1.5 or less     1.14 met          not run         not run         not run
+model (1)     lock_time (us)             3 or less       2.92 met          not run         not run         not run
+model (1)     loop_latency (T)           1.7 or less     2.30 missed       not run         not run         not run
+model (1)     loop_gain_low (K)          0.23 or more    0.2216 missed     not run         not run         not run
+model (1)     loop_gain_high (K)         0.30 or less    0.2659 met        not run         not run         not run
 nonoverlap    nonoverlap_gap_lead (ps)   100 or more     183.0 met         145.7 met       206.2 met       110.4 met
 nonoverlap    nonoverlap_gap_trail (ps)  100 or more     203.1 met         124.3 met       192.5 met       110.7 met
 nonoverlap    nonoverlap_gap_reset (ps)  100 or more     181.9 met         149.1 met       199.7 met       112.0 met
@@ -1419,8 +1461,12 @@ found. At fast_hot_low and ss_bcs band 0 starts at 1.783 and 1.679 GHz, so 1.6 G
 band. At slow_cold band 15 reaches 2.836 GHz, short of the search's guard over 2.8 GHz, and at
 ff_wcs two bands overlap by only 21.06 %. The ring's gain spread misses at every crossing, as it
 does at the CI corners. The filter misses sharing, update and trim step at slow_cold, where R1
-C1 reads 26.1 ns and the master keeps 29.4 % of its last sample (19.1 ns and 3.6 % at tt,
-section 4.2), and its trim step misses by 0.92 mV at fast_hot_low.
+C1 reads 27.4 ns and the master keeps 17.5 % of its last sample (19.1 ns and 2.3 % at tt,
+section 4.2): at mid-rail its switches have little overdrive there even with the PMOS wells at
+Vmid, which raised the sharing from 68.88 % and cut the memory from 29.4 % (failure note 115).
+Its trim step holds at the other crossings, 11.99 mV at fast_hot_low. The model bench at
+slow_cold holds bandwidth, peaking and lock time, and misses the latency and K rows as it does
+at slow (key crossing_model).
 The control reference settles in 21.89 ns at slow_cold against 20 ns. The converter stops
 toggling at 2.2 GHz at slow_cold, while it still gives 50.20 % at 1.4 GHz, about the most that
 the divide-by-2 hands it there (the ring tops out at 2.836 GHz). The ring with the V2I takes

@@ -1263,7 +1263,8 @@ Two counts on the scaled range cleared both sweeps at every corner, but it close
 the logic bench's planted gap of three counts at N = 16 (case neighbour_gap3_n16_fails), which
 must fail at once, so the third rule was taken. Its one miss at fast is a table written at ring
 scale 1.058 and searched on a ring 2 % slower, where band 0 reaches 16N at N = 16 only 0.07 count
-inside its Vlo end (255.93). It stays in signoff/pending (key drift_failures).
+inside its Vlo end (255.93). It stood in signoff/pending (key drift_failures) until the fits
+moved with the filter of failure note 115, since when no drifted case misses.
 
 
 103. Flow bench clearing its run folder
@@ -1413,3 +1414,52 @@ is repeated once at 5 ps or 5/7 of its cap, whichever is less, its first run's t
 any other failure or a second stop fails the bench. It prints stopped_runs, and a run's failure
 only when the run is not repeated, because the sign-off counts any printed error line. Rerun at
 fast (``signoff sim`` at commit 6e77161), band 8 ran at 5 ps and the bench read 0.169 count.
+
+
+115. Filter reset and sharing short at slow silicon and -40 C
+=============================================================
+
+At ss devices with wcs passives, vdd 1.14 V, vcc 2.375 V and -40 C (the crossing slow_cold),
+the model bench fitted on the extracted ring read 2.34 dB of peaking against 1.5 dB and a
+latency of 2.656 periods, and a whole-loop run on transistors there, reported with the fault
+and not repeated here, still rang 30 periods after its release. The mssf bench there read 68.9 % sharing within phi2, an update of 0.412 at code 4
+and 29.4 % of the last sample left on the master after its reset (commit 3e7285e, with the
+fit's ring estimate and run lengths for that crossing). At mid-rail neither half of a reset
+or sharing pair had overdrive there: at vdd/2, 1 um of lv NMOS with its gate at vdd reads 101
+kohm and 1 um of lv PMOS in a well at vdd 231 kohm, against 18 and 29 kohm at ss and 125 C.
+The CI corners never showed it, and the model had not been run at a crossing.
+
+The reset and sharing PMOS (Mrp, Mmp, Mp2) now sit in n-wells tied to Vmid. With no
+source-to-well bias the same PMOS reads 36 kohm at slow_cold. With the wells alone, their
+zero-bias junctions on vmaster and the lower memory moved R1 C1 by +1.5 % and K at slow by
+-1.3 %, and one case of the lock-time sweep at slow (a write midway in the self-test to N = 28
+at ring scale 1.081) took a window more, 3.12 us against 3 us. C1 is therefore 13.4 um square
+instead of 13.6, which brings R1 C1, Kpd and the update back within 0.4 % of their earlier
+values at tt, slow and fast. At slow_cold the mssf bench now reads 78.9 % sharing, an update
+of 0.456 and 17.5 % memory, and the model bench 1.14 dB of peaking and 2.30 periods of
+latency (``signoff sim`` at commit dd45293).
+
+Four other sizings were run on the mssf decks at slow_cold and tt and not kept:
+
+* Each PMOS well tied to its own switch's source side (Mp2's to vmaster): 80.3 % sharing,
+  18.6 % memory, 1.00 dB at slow_cold, but the sharing switch's charge moved the lock offset
+  at tt from -8.9 to -21.6 mV, and the well's junction on vmaster raised R1 C1 by 7 %.
+* Wells at Vmid with both PMOS doubled: 84.7 % sharing and 13.0 % memory, but a lock offset
+  of +34.1 mV at tt.
+* Wells at Vmid with the reset PMOS doubled and the sharing PMOS at 49 um: 12.9 % memory and
+  a lock offset of 0.1 mV, but the reset's charge lifted the sampled curve by 33 mV at tt.
+* Wells at Vmid with both pairs 1.5 times wider, NMOS and PMOS together: 85.7 % sharing,
+  12.4 % memory, 0.496 update at slow_cold and -9.4 mV at tt, but R1 C1 at tt rose from 19.1
+  to 21.3 ns, lowering K at every corner where loop_gain_low already misses.
+
+The first, second and fourth are three recorded attempts at the sharing row at slow_cold; the
+best reads 85.7 %, against 95 %, and the row stands in signoff/pending (key crossing_mssf). Under
+about 0.6 V of overdrive a transmission gate at mid-rail scales only with its width, and a
+switch that completes in the phi2 that the line gives at slow_cold needs its gate driven past
+the rails.
+
+The trim map regenerated on the first fix's fits (with C1 unchanged) read 1.59 dB at slow_cold
+and a search failure at slow and was not kept either. On the kept filter's fits at fast two
+ring runs of bands 0 and 6 stopped in the start-up kick and were repeated at 5 ps, and the mix
+of caps inside one band read their top K as 0.341 and 0.333 against 0.329 and 0.323 at one
+cap. The fit now runs every point of a band with a repeated run at that band's finest cap.
