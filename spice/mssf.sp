@@ -45,7 +45,7 @@ XC1  vmaster vss   cap_cmim w=13.4u l=13.4u                      $ 0.27 pF, 0.44
 * decoupled node, so the well's edges couple there and not into the held
 * slave. A terminal at most 0.12 V (Vhi) above Vmid leaks about 2 nA into
 * the well at 125 C, 0.1 mV of droop a period on the smallest slave.
-Mrn  vmaster rst   vmid  vss sg13_lv_nmos w=48u  l=0.13u ng=8  $ 180 ohm at mid-rail, slow corner
+Mrn  vmaster rst   vmid  vss sg13_lv_nmos w=48u  l=0.13u ng=8  $ with Mrp 150 ohm at mid-rail at slow, 500 ohm at ss and -40 C
 Mrp  vmaster rstb  vmid  vmid sg13_lv_pmos w=56u  l=0.13u ng=8  $ its charge cancels the NMOS's at mid-rail
 
 * Node m is reset with the master. It holds about 40 fF of switch junction
@@ -58,10 +58,11 @@ Mmp  m       rstb  vmid  vmid sg13_lv_pmos w=10u  l=0.13u ng=2
 * Sampling switch
 * ------------------------------------------------------------------------------
 * Mid-rail leaves either half little overdrive, so the pair is wide enough to
-* finish the sharing into the largest slave to 97 % in the 0.34 ns phi2 of
-* the slow corner.
+* finish the sharing into the largest slave to 99 % in the 0.34 ns phi2 of
+* the slow corner. At ss, -40 C and 1.14 V it reaches only 79 % in a 0.29 ns
+* phi2; wider pairs move the switch charge or C1 at tt (failure note 115).
 
-Mn2  vctrl phi2  vmaster vss sg13_lv_nmos w=36u  l=0.13u ng=6  $ 250 ohm at mid-rail, slow corner
+Mn2  vctrl phi2  vmaster vss sg13_lv_nmos w=36u  l=0.13u ng=6  $ with Mp2 200 ohm at mid-rail at slow, 660 ohm at ss and -40 C
 Mp2  vctrl phi2b vmaster vmid sg13_lv_pmos w=42u  l=0.13u ng=6  $ its charge cancels the NMOS's at mid-rail; well at Vmid
 
 * ------------------------------------------------------------------------------
