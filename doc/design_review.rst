@@ -773,7 +773,7 @@ jitter estimate and are kept with it.
        search_fail on the old logic at +1.25 and +1.5 %). Model unit case
        band_check_judges_holding_on_the_scaled_range. The model bench's drifted-table sweep,
        row drift_failures (commits fd9477d and 33ba4d0): none at tt and slow, 1 at fast until
-       the fits moved with the filter of commit 2c9b714, none at any corner since. The logic before the repair misses 21 drifted
+       the filter and fit changes of failure note 115, none at any corner since. The logic before the repair misses 21 drifted
        cases at slow and 41 at fast on the same fits.
    * - T-9
      - Narrow comb at scale 1.0226, band 1 stuck at band 0's frequency, N = 16 written in the

@@ -1437,7 +1437,7 @@ at ring scale 1.081) took a window more, 3.12 us against 3 us. C1 is therefore 1
 instead of 13.6, which brings R1 C1, Kpd and the update back within 0.4 % of their earlier
 values at tt, slow and fast. At slow_cold the mssf bench now reads 78.9 % sharing, an update
 of 0.456 and 17.5 % memory, and the model bench 1.14 dB of peaking and 2.30 periods of
-latency (``signoff sim`` at commit dd45293).
+latency (``signoff sim`` at commits dd45293 and abca608).
 
 Four other sizings were run on the mssf decks at slow_cold and tt and not kept:
 
@@ -1459,7 +1459,10 @@ switch that completes in the phi2 that the line gives at slow_cold needs its gat
 the rails.
 
 The trim map regenerated on the first fix's fits (with C1 unchanged) read 1.59 dB at slow_cold
-and a search failure at slow and was not kept either. On the kept filter's fits at fast two
+and a search failure at slow and was not kept either. On the kept filter's fits the generator
+gives a map with a second gain bin, which holds the same rows but tolerates 8.8 % of gain error
+and took the logic's setup slack at slow from 0.44 to 0.02 ns (flow bench at commit 2c9b714),
+so the map of commit c4902d8 is kept (datasheet 6.3). On the kept filter's fits at fast two
 ring runs of bands 0 and 6 stopped in the start-up kick and were repeated at 5 ps, and the mix
 of caps inside one band read their top K as 0.341 and 0.333 against 0.329 and 0.323 at one
 cap. The fit now runs every point of a band with a repeated run at that band's finest cap.
