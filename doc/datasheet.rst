@@ -1361,7 +1361,7 @@ minutes.
 ---------------
 
 signoff/pending holds the list of open items, and CI prints it on every run. In summary, after
-the clean-clone run of commit 5199821 and the model benches of commit abca608, it holds the
+the clean-clone run of commit 4702da2, it holds the
 following.
 
 * Model rows: loop_latency (1.869 periods at slow against 1.7, met at tt and fast),

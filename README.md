@@ -34,12 +34,11 @@ spice/pll_core.sp connects them.
 
 ## 2. Results
 
-The figures below come from the clean-clone run of commit 5199821 (`.ci/run` with an empty
+The figures below come from the clean-clone run of commit 4702da2 (`.ci/run` with an empty
 HOME, which runs `signoff run signoff/tulip_span.toml -j 8` and `signoff run signoff/vco.toml
--j 3` side by side, 2026-12-23, 8 cores). That run took 4004 s; the sign-off's spec stage took
-3195 s and its fault stage 712 s. It ended red on one run: the monitor bench at fast stopped in
-the ring's start-up kick, and the bench now repeats such a run at a finer step cap (failure
-note 114), so the monitor row at fast comes from a `signoff sim` rerun of that bench at commit 6e77161 (2152 CPU-seconds, 1712 s of wall time), which also read 0.19 count at tt as the clean-clone run did. Each figure
+-j 3` side by side, 2026-12-24, 8 cores). That run took 5103 s and passed; the sign-off's spec
+stage took 4269 s and its fault stage 739 s. Its monitor bench at fast repeated one band run
+that had stopped in the ring's start-up kick (failure note 114). Each figure
 is given at its worst corner with the others beside it. "Extracted" means that the bench
 simulates the drawn vco cell's extraction (capacitance only) with every other block as its
 hand-written transistor netlist, in ngspice with the kit's models; every bench that holds the
@@ -53,20 +52,20 @@ Verilated logic around it.
 | Adjacent band overlap (band_overlap) | 25 % or more | 27.0 % | fast | tt 31.5, slow 29.4 | extracted, bands bench |
 | Band overlap under mismatch, 5 seeds (band_overlap_mismatch) | 25 % or more | 29.5 % | tt, sample 2 | 29.5 to 34.2 | extracted, bands bench |
 | Comb ends beyond the search's guard (comb_guard, project row) | 0 % or more | 0.15 % | slow | tt 12.4, fast 0.57 | extracted, bands bench |
-| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.88 MHz | slow | tt 7.04, fast 8.36 | model |
-| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.66 MHz | fast | tt 7.80, slow 6.42 | model |
-| Peaking after trim (peaking) | 1.5 dB or less | 0.56 dB | fast | tt 0.29, slow 0.02 | model |
-| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow | tt 2.85, fast 2.60 | model with the logic |
-| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 7.76 ps | slow | tt 6.52, fast 5.19 | estimate from .noise and the ring ISF through the model's loop, every device where it acts, loop bench (datasheet 7.4) |
-| Lock error, typical corner (lock_typical) | 25 ppm or less | 3.67 ppm | tt | | extracted, loop bench |
-| Lock error, every corner (lock) | 25 ppm or less | 3.67 ppm | tt | slow 2.36, fast 0.33 | extracted, loop bench |
-| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -56.6 dBc | fast | tt -62.8, slow -69.9 | extracted, loop bench |
-| TIE over the last 20 cycles (tie) | 8 ps or less | 3.12 ps | fast | tt 1.45, slow 0.62 | extracted, loop bench |
-| Output swing into 200 fF (output_swing) | 300 mV or more | 331 mV | slow | tt 409, fast 462 | extracted, loop bench |
+| Lowest bandwidth after trim (bandwidth_low) | 4 MHz or more | 4.84 MHz | slow | tt 7.02, fast 8.36 | model |
+| Highest bandwidth after trim (bandwidth_high) | 10 MHz or less | 8.67 MHz | fast | tt 7.78, slow 6.38 | model |
+| Peaking after trim (peaking) | 1.5 dB or less | 0.56 dB | fast | tt 0.27, slow 0.01 | model |
+| Lock after any divide change, search included, over the ring-scale sweep (lock_time) | 3 us or less | 2.92 us | slow, fast | tt 2.60 | model with the logic |
+| Integrated jitter, 10 kHz to 50 MHz (jitter) | 10 ps or less | 7.70 ps | slow | tt 6.49, fast 5.17 | estimate from .noise and the ring ISF through the model's loop, every device where it acts, loop bench (datasheet 7.4) |
+| Lock error, typical corner (lock_typical) | 25 ppm or less | 3.16 ppm | tt | | extracted, loop bench |
+| Lock error, every corner (lock) | 25 ppm or less | 3.16 ppm | tt | slow 2.12, fast 1.76 | extracted, loop bench |
+| Reference spur at 2.8 GHz (reference_spur) | -33 dBc or less | -57.4 dBc | fast | tt -65.6, slow -73.4 | extracted, loop bench |
+| TIE over the last 20 cycles (tie) | 8 ps or less | 2.87 ps | fast | tt 1.24, slow 0.53 | extracted, loop bench |
+| Output swing into 200 fF (output_swing) | 300 mV or more | 332 mV | slow | tt 409, fast 462 | extracted, loop bench |
 | Power at 2.8 GHz (power) | 50 mW or less | 28.1 mW | tt | | extracted, loop bench |
-| Model against transistors, phase step (model_agreement) | 20 % or less | 2.72 % | fast | tt 1.64, slow 1.37 | extracted and model, loop bench |
+| Model against transistors, phase step (model_agreement) | 20 % or less | 2.84 % | fast | tt 1.95, slow 1.86 | extracted and model, loop bench |
 | Largest Vce in the drawn ring (ring_vce) | 1.6 V or less | 1.535 V | fast | tt 1.312, slow 1.124 | extracted, vco_drawn bench |
-| Monitor count (monitor_count) | 1 count or less | 0.22 count | slow | tt 0.19, fast 0.17 | extracted ring with schematic front end and co-simulated logic, monitor bench (tt and slow in the same run, fast from `signoff sim` at commit 6e77161, band 8 repeated after a stop in the start-up kick) |
+| Monitor count (monitor_count) | 1 count or less | 0.22 count | slow | tt 0.19, fast 0.17 | extracted ring with schematic front end and co-simulated logic, monitor bench (at fast one band run repeated after a stop in the start-up kick) |
 | Logic bench checks, failures, search failure reported | 20 or more, 0, 1 or more | 130, 0, 1 | | | logic bench (RTL with the model) |
 | Reset: unknown outputs, bits checked | 0, 16 or more | 0, 33 | | | reset test (Icarus) |
 | Setup and hold slack at slow and fast, derate, route violations | 0 ns or more, 5 % or more, 0 | hold 0.104 ns, derate 5.00 %, 0 violations | fast | setup 0.444 ns at slow and 4.857 at fast, hold 0.319 at slow | routed layout, wiring scaled 1.1 at slow and 0.9 at fast, flow bench (datasheet 8.4) |
@@ -74,25 +73,26 @@ Verilated logic around it.
 The project's own rows on the block benches (Vce, swings, ratios, duty, gaps, Kpd spread,
 sharing, slave update, trim step, settling, tuning flatness, bias current and readiness, ring
 power) are met at every corner in the same run. The vctrl step at a trim change under the hold
-is 6.18, 7.26 and 8.15 mV at tt, slow and fast against 12 mV. The model bench sweeps the ring's
+is 6.39, 7.44 and 7.20 mV at tt, slow and fast against 12 mV. The model bench sweeps the ring's
 scale from 0.90 to 1.10 in 201 steps through the logic at each corner (5025 cases: reset, the
 12 divide changes, and divide writes in the bias wait and the self-test), and no case ends in
-search_fail while a band's table range holds the target. The loop bench fits K and latency to
-the transistors' step response. K agrees with the model's at the lock point within 0.92 % (tt),
-0.83 % (slow) and -1.36 % (fast), and the latency within -0.072, -0.088 and -0.064 of a period.
+search_fail while a band's table range holds the target; neither does a covered case of the
+drifted-table sweep. The loop bench fits K and latency to
+the transistors' step response. K agrees with the model's at the lock point within -0.12 % (tt),
+-0.70 % (slow) and -1.82 % (fast), and the latency within -0.081, -0.092 and -0.064 of a period.
 
-These project rows are missed and listed in signoff/pending: the loop latency (1.921 periods
-at slow, 1.715 at tt and 1.712 at fast against 1.7), the loop gain window (K of 0.1748 at slow
-and 0.2266 at tt against 0.23, 0.3274 at fast and 0.3013 at tt against 0.30), the ring's local
-gain spread (15.05, 15.98 and 13.54 % at tt, slow and fast against 10 %) and one drifted case
-of the band search at fast. The crossings of the specification's ranges, run outside CI by
-`make crossings`, miss rows of the comb, the ring, the filter, the control reference and the
-converter (datasheet 10.3).
+These project rows are missed and listed in signoff/pending: the loop latency (1.869 periods
+at slow against 1.7, 1.685 at tt and 1.698 at fast), the loop gain window (K of 0.1757 at slow
+and 0.2276 at tt against 0.23, 0.3292 at fast and 0.303 at tt against 0.30) and the ring's local
+gain spread (15.05, 15.98 and 13.54 % at tt, slow and fast against 10 %). The crossings of the
+specification's ranges, run outside CI by `make crossings`, miss rows of the comb, the ring,
+the filter, the control reference and the converter, and the loop model at slow_cold holds
+its peaking (1.14 dB) but misses latency and K there (datasheet 6.2 and 10.3).
 
-The loop bench took 3280, 3438 and 3929 CPU-seconds (cpu_s, one ngspice thread a run) and
-2272, 2307 and 2513 s of wall time at tt, slow and fast, under the full load of that run. The
-bands bench took 292 to 412 CPU-seconds a run, the model bench 527 to 679, and the monitor bench
-1580 and 1784 at slow and tt.
+The loop bench took 3345, 3509 and 4070 CPU-seconds (cpu_s, one ngspice thread a run) and
+2331, 2369 and 2637 s of wall time at tt, slow and fast, under the full load of that run. The
+bands bench took 320 to 447 CPU-seconds a run, the model bench 571 to 801, and the monitor bench
+1586, 1789 and 2574 at slow, tt and fast.
 
 ### 2.1 Drawn ring and planted faults
 
