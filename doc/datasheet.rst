@@ -127,7 +127,7 @@ centres the sampled curve on Vmid. The master and the node between the resistors
 switch are both reset to Vmid. The reset and sharing switches work at mid-rail, where a 1.14 V
 supply leaves either half of a pair little overdrive, so their PMOS halves sit in n-wells tied
 to Vmid, with no source-to-well bias. At ss, -40 C and 1.14 V that makes a PMOS about six times
-stronger at mid-rail than in a well at vdd, while C1 is trimmed for the wells' junctions so that
+stronger at mid-rail than in a well at vdd (failure note 115), while C1 is trimmed for the wells' junctions so that
 R1 C1, Kpd and the update stay where they were at the three corners. The slave bank is seven graded elements, switched in as a
 thermometer code of the three trim bits. Every edge of phi1, phi2 and rst is a tap of one
 22-stage inverter line, so their order is fixed by construction. ctrl_ref sets Vlo, Vmid and

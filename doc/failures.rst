@@ -1422,15 +1422,18 @@ fast (``signoff sim`` at commit 6e77161), band 8 ran at 5 ps and the bench read 
 At ss devices with wcs passives, vdd 1.14 V, vcc 2.375 V and -40 C (the crossing slow_cold),
 the model bench fitted on the extracted ring read 2.34 dB of peaking against 1.5 dB and a
 latency of 2.656 periods, and a whole-loop run on transistors there, reported with the fault
-and not repeated here, still rang 30 periods after its release. The mssf bench there read 68.9 % sharing within phi2, an update of 0.412 at code 4
-and 29.4 % of the last sample left on the master after its reset (commit 3e7285e, with the
-fit's ring estimate and run lengths for that crossing). At mid-rail neither half of a reset
+and not repeated here, still rang 30 periods after its release. The mssf bench there read
+68.9 % sharing within phi2, an update of 0.412 at code 4 and 29.4 % of the last sample left on
+the master after its reset (commit 3e7285e, with the fit's ring estimate and run lengths for
+that crossing). At mid-rail neither half of a reset
 or sharing pair had overdrive there: at vdd/2, 1 um of lv NMOS with its gate at vdd reads 101
-kohm and 1 um of lv PMOS in a well at vdd 231 kohm, against 18 and 29 kohm at ss and 125 C.
+kohm and 1 um of lv PMOS in a well at vdd 231 kohm, against 18 and 29 kohm at ss and 125 C
+(an ngspice operating point of one device with 1 mV across it at each corner, on the kit's
+corner models, run once and not kept as a bench).
 The CI corners never showed it, and the model had not been run at a crossing.
 
 The reset and sharing PMOS (Mrp, Mmp, Mp2) now sit in n-wells tied to Vmid. With no
-source-to-well bias the same PMOS reads 36 kohm at slow_cold. With the wells alone, their
+source-to-well bias the same PMOS reads 36 kohm at slow_cold (the same deck). With the wells alone, their
 zero-bias junctions on vmaster and the lower memory moved R1 C1 by +1.5 % and K at slow by
 -1.3 %, and one case of the lock-time sweep at slow (a write midway in the self-test to N = 28
 at ring scale 1.081) took a window more, 3.12 us against 3 us. C1 is therefore 13.4 um square
@@ -1439,7 +1442,9 @@ values at tt, slow and fast. At slow_cold the mssf bench now reads 78.9 % sharin
 of 0.456 and 17.5 % memory, and the model bench 1.14 dB of peaking and 2.30 periods of
 latency (``signoff sim`` at commits dd45293 and abca608).
 
-Four other sizings were run on the mssf decks at slow_cold and tt and not kept:
+Four other sizings were run and not kept. Each ran the mssf bench's own share, update, curve
+and ripple decks on an edited copy of the filter netlist at slow_cold and tt, and the first
+also the model bench at slow_cold (``signoff sim``, commit 3e7285e otherwise):
 
 * Each PMOS well tied to its own switch's source side (Mp2's to vmaster): 80.3 % sharing,
   18.6 % memory, 1.00 dB at slow_cold, but the sharing switch's charge moved the lock offset
@@ -1453,10 +1458,10 @@ Four other sizings were run on the mssf decks at slow_cold and tt and not kept:
   to 21.3 ns, lowering K at every corner where loop_gain_low already misses.
 
 The first, second and fourth are three recorded attempts at the sharing row at slow_cold; the
-best reads 85.7 %, against 95 %, and the row stands in signoff/pending (key crossing_mssf). Under
-about 0.6 V of overdrive a transmission gate at mid-rail scales only with its width, and a
-switch that completes in the phi2 that the line gives at slow_cold needs its gate driven past
-the rails.
+best reads 85.7 %, against 95 %, and the row stands in signoff/pending (key crossing_mssf). With
+only vdd/2, 0.57 V, between a gate at a rail and a channel at mid-rail, a wider gate brings its
+conductance and its charge up together, so a switch that completes in the 0.29 ns phi2 of
+slow_cold without moving the lock offset needs its gate driven past the rails.
 
 The trim map regenerated on the first fix's fits (with C1 unchanged) read 1.59 dB at slow_cold
 and a search failure at slow and was not kept either. On the kept filter's fits the generator
